@@ -1,0 +1,3 @@
+"""Cell characterisation and self-inflicted supply droop for sky130_fd_sc_hd."""
+
+__version__ = "0.1.0"

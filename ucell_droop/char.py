@@ -1,0 +1,147 @@
+"""Characterisation of a cell on its committed grid"""
+
+import tomllib
+
+import numpy as np
+
+from . import kit, measure, simulate
+from .config import ROOT
+from .errors import RunError, UsageError
+
+REFERENCE_SLEW_PS = 50.0
+
+
+def exclusions(path=None):
+    """Declared exclusions: {(cell, arc): {error, reason}}; arc is PIN-OUTPUT/EDGE or *."""
+    data = tomllib.loads((path or ROOT / "cells.toml").read_text())
+    found = {}
+    for entry in data.get("exclude", []):
+        for key in ("cell", "arc", "error", "reason"):
+            if not str(entry.get(key, "")).strip():
+                raise UsageError(f"an exclusion in cells.toml has no {key}")
+        found[(entry["cell"], entry["arc"])] = entry
+    return found
+
+
+def arc_name(pattern, output, input_edge):
+    return f"{pattern.pin}-{output}/{pattern.output_edge(output, input_edge)}"
+
+
+def plan(cell, grid):
+    """Every transient of a cell: switching patterns on the grid, quiet transitions along slew."""
+    slews, loads = grid["slew_ps"], grid["load_ff"]
+    runs = []
+    for pattern in cell.patterns:
+        for output, _ in pattern.outputs:
+            for slew in slews:
+                for load in loads:
+                    runs.append(simulate.Run(pattern.key, output, slew, load,
+                                             simulate.expected_slew(slew, load, loads[-1])))
+    for pattern in cell.quiet:
+        for slew in slews:
+            runs.append(simulate.Run(pattern.key, "", slew, loads[0], simulate.expected_slew(slew, 0.0, loads[-1]) + 20.0))
+    return runs
+
+
+def reference_slew(slews):
+    return min(slews, key=lambda slew: abs(np.log(slew / REFERENCE_SLEW_PS)))
+
+
+def characterise(cell, corner, grid, workers=None, build=None, excluded=None):
+    """Simulate and measure a cell. Returns the manifest and arrays of its store."""
+    excluded = exclusions() if excluded is None else excluded
+    runs = plan(cell, grid)
+    store, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
+    failed = dict(failures)
+    unattributed = [message for key, message in failures if not key]
+    leakage_path = simulate.simulate_leakage(cell, corner, build)
+    return assemble(cell, corner, grid, runs, [store.path(key) for key in keys], failed_keys(keys, failed),
+                    leakage_path, excluded, unattributed)
+
+
+def failed_keys(keys, failed):
+    return [failed.get(key) for key in keys]
+
+
+def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded, unattributed=()):
+    """Measure every run into the store's arrays, applying the exclusion rule."""
+    slews, loads = np.array(grid["slew_ps"]), np.array(grid["load_ff"])
+    vdd = corner.vdd
+    arrays = {"slew_ps": slews, "load_ff": loads}
+    recorded, errors = [], []
+
+    def table(name, shape):
+        if name not in arrays:
+            arrays[name] = np.full(shape, np.nan)
+        return arrays[name]
+
+    for run, path, failure in zip(runs, paths, failures):
+        pattern = cell.pattern(run.pattern)
+        i = int(np.flatnonzero(slews == run.slew_ps)[0])
+        j = int(np.flatnonzero(loads == run.load_ff)[0]) if run.timed else 0
+        nl = len(loads) if run.timed else 1
+        try:
+            if failure:
+                raise RunError(failure)
+            edges = measure.measure_run(path, run, vdd, pattern)
+        except RunError as error:
+            point = f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, {run.load_ff:.4g} fF"
+            arcs = [arc_name(pattern, run.timed, edge) for edge in ("rise", "fall")] if run.timed else [f"{pattern.pin}/quiet"]
+            if (cell.name, "*") in excluded or all((cell.name, arc) in excluded for arc in arcs):
+                recorded.append(f"{point}: {error}")
+                continue
+            errors.append(f"{point}: {error}")
+            continue
+        for edge, measured in edges.items():
+            base = f"{pattern.key}|{run.timed}|{edge}"
+            if run.timed:
+                table(f"{base}|delay_ps", (len(slews), nl))[i, j] = measured.delay * 1e12
+                table(f"{base}|slew_ps", (len(slews), nl))[i, j] = measured.slew * 1e12
+            rising_output = bool(run.timed) and pattern.output_edge(run.timed, edge) == "rise"
+            energy = vdd * measured.q_vpwr - (run.load_ff * 1e-15 * vdd * vdd if rising_output else 0.0)
+            table(f"{base}|q_vpwr_fc", (len(slews), nl))[i, j] = measured.q_vpwr * 1e15
+            table(f"{base}|q_vgnd_fc", (len(slews), nl))[i, j] = measured.q_vgnd * 1e15
+            table(f"{base}|q_pin_fc", (len(slews), nl))[i, j] = measured.q_pin * 1e15
+            table(f"{base}|energy_fj", (len(slews), nl))[i, j] = energy * 1e15
+            table(f"{base}|i_vpwr_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vpwr * 1e6
+            table(f"{base}|i_vgnd_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vgnd * 1e6
+            table(f"{base}|span_ps", (len(slews), nl, 2))[i, j] = np.array(measured.span) * 1e12
+    if unattributed and not errors:
+        errors.extend(unattributed)
+    if errors:
+        raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
+
+    states = list(cell.states())
+    leakage = measure.measure_leakage(leakage_path, vdd, states)
+    arrays["leakage_nw"] = np.array(leakage) * 1e9
+
+    reference = reference_slew(list(slews))
+    i = int(np.flatnonzero(slews == reference)[0])
+    capacitance = {}
+    for pin in cell.inputs:
+        charges = {"rise": [], "fall": []}
+        for pattern in cell.patterns + cell.quiet:
+            if pattern.pin != pin:
+                continue
+            outputs = [output for output, _ in pattern.outputs] or [""]
+            for edge in charges:
+                values = arrays.get(f"{pattern.key}|{outputs[0]}|{edge}|q_pin_fc")
+                if values is not None and np.isfinite(values[i, 0]):
+                    charges[edge].append(abs(values[i, 0]))
+        if not charges["rise"] or not charges["fall"]:
+            raise RunError(f"{cell.name} pin {pin}: no transient measured its capacitance")
+        capacitance[pin] = {edge: max(values) / vdd for edge, values in charges.items()}
+
+    manifest = {
+        "generated_by": "ucell-droop measure",
+        "cell": cell.name, "full_name": cell.full_name, "corner": corner.name, "process": corner.process,
+        "vdd": vdd, "temp": corner.temp, "area_um2": kit.cell_area(cell),
+        "inputs": cell.inputs, "outputs": cell.outputs, "function": cell.function,
+        "patterns": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides), "outputs": dict(p.outputs)} for p in cell.patterns],
+        "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in cell.quiet],
+        "states": [state for state in states],
+        "pin_capacitance_ff": capacitance,
+        "reference_point": {"slew_ps": reference, "load_ff": float(loads[0])},
+        "recorded_failures": recorded,
+    }
+    return manifest, arrays

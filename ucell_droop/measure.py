@@ -1,0 +1,155 @@
+"""Measurement of raw transients"""
+
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .config import ROOT
+from .errors import RunError
+
+SAMPLES = 256
+SETTLED = 0.01  # share of vdd by which an output may miss its rail at the end of a window
+
+
+def crossing(time, value, level, rising, after=0.0):
+    """First time after `after` at which value crosses level in the given sense, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value >= level if rising else value <= level
+    start = np.searchsorted(time, after, side="left")
+    for index in range(max(start, 1), len(time)):
+        if above[index] and not above[index - 1]:
+            t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise RunError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g}")
+
+
+def transition(time, value, vdd, rising, after, low=0.2, high=0.8):
+    """The 20-80% time of an edge that starts after `after`."""
+    first = crossing(time, value, (low if rising else high) * vdd, rising, after)
+    second = crossing(time, value, (high if rising else low) * vdd, rising, first)
+    return second - first
+
+
+def integral(time, current, start, stop):
+    """Trapezoidal integral of a current over [start, stop], the ends interpolated."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2.0)
+
+
+def settled_current(time, current, stop, span):
+    """Mean current over the last `span` seconds before stop: the leakage of the state reached."""
+    return integral(time, current, stop - span, stop) / span
+
+
+@dataclass
+class Edge:
+    delay: float  # s, input 50% to output 50%
+    slew: float  # s, output 20-80%
+    q_vpwr: float  # C drawn from VPWR over the window, less leakage
+    q_vgnd: float  # C returned into VGND over the window, less leakage
+    q_pin: float  # C into the related pin over the window
+    i_vpwr: np.ndarray  # A, SAMPLES points
+    i_vgnd: np.ndarray
+    span: tuple  # s, the waveform's first and last time, from the input 50% crossing
+
+
+def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None):
+    """Measure one input edge of a transient inside window (start, stop).
+
+    direction is the output's sense ("rise" or "fall") when an output is timed, else None.
+    """
+    time = vectors["time"]
+    start, stop = window
+    t_in = crossing(time, vectors["v(in)"], 0.5 * vdd, rising, start)
+    delay = slew = float("nan")
+    end = t_in + ramp
+    if output:
+        out = vectors[f"v(out_{output.lower()})"]
+        out_rising = direction == "rise"
+        t_out = crossing(time, out, 0.5 * vdd, out_rising, start)
+        delay = t_out - t_in
+        slew = transition(time, out, vdd, out_rising, start)
+        final = np.interp(stop, time, out)
+        if abs(final - (vdd if out_rising else 0.0)) > SETTLED * vdd:
+            raise RunError(f"output {output} has not settled by {stop:.4g} s ({final:.4g} V)")
+        end = max(end, t_out + 2.5 * slew / 0.6)
+    span = min(0.05 * (stop - start), 20e-12)
+    vpwr = -vectors["i(vpwr)"]
+    vgnd = vectors["i(vgnd)"]
+    leak_vpwr = settled_current(time, vpwr, stop, span)
+    leak_vgnd = settled_current(time, vgnd, stop, span)
+    q_vpwr = integral(time, vpwr, start, stop) - leak_vpwr * (stop - start)
+    q_vgnd = integral(time, vgnd, start, stop) - leak_vgnd * (stop - start)
+    q_pin = -integral(time, vectors["i(vin)"], start, stop)
+    first = t_in - ramp / 2.0
+    last = min(max(end, t_in + ramp / 2.0 + 1e-12), stop)
+    grid = np.linspace(first, last, SAMPLES)
+    return Edge(delay, slew, q_vpwr, q_vgnd, q_pin, np.interp(grid, time, vpwr) - leak_vpwr,
+                np.interp(grid, time, vgnd) - leak_vgnd, (first - t_in, last - t_in))
+
+
+def measure_run(path, run, vdd, pattern):
+    """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge."""
+    vectors, _ = ngspice.read_raw(path)
+    expected_stop = run.stop_ps * 1e-12
+    if abs(vectors["time"][-1] - expected_stop) > 1e-6 * expected_stop + 1e-15:
+        raise RunError(f"{path} ends at {vectors['time'][-1]:.4g} s, not {expected_stop:.4g} s")
+    ramp = run.ramp_ps * 1e-12
+    t2 = run.t2_ps * 1e-12
+    edges = {}
+    for rising, window in ((True, (run.t1_ps * 1e-12, t2)), (False, (t2, expected_stop))):
+        edge = "rise" if rising else "fall"
+        output = run.timed or None
+        direction = pattern.output_edge(output, edge) if output else None
+        edges[edge] = measure_edge(vectors, vdd, rising, window, ramp, output, direction)
+    return edges
+
+
+def measure_leakage(path, vdd, states):
+    """Leakage power in W of each input state, from the operating point's VPWR currents."""
+    vectors, _ = ngspice.read_raw(path)
+    powers = []
+    for index, _ in enumerate(states):
+        current = -vectors[f"i(vpwr{index})"]
+        if current.size != 1:
+            raise RunError(f"{path} is not an operating point")
+        powers.append(float(current[0]) * vdd)
+    return powers
+
+
+def write_atomic(path, writer):
+    """Write through a temporary name and rename, so a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.partial")
+    writer(temporary)
+    os.replace(temporary, path)
+
+
+def save_store(folder, cell, corner, manifest, arrays):
+    folder = Path(folder)
+
+    def write_arrays(temporary):
+        with open(temporary, "wb") as handle:
+            np.savez_compressed(handle, **arrays)
+
+    write_atomic(folder / f"{cell.name}.npz", write_arrays)
+    write_atomic(folder / f"{cell.name}.json", lambda temporary: temporary.write_text(json.dumps(manifest, indent=1) + "\n"))
+
+
+def load_store(cell_name, corner_name, build=None):
+    folder = Path(build or ROOT / "build") / "char" / corner_name
+    manifest_path, arrays_path = folder / f"{cell_name}.json", folder / f"{cell_name}.npz"
+    if not manifest_path.is_file() or not arrays_path.is_file():
+        raise RunError(f"no characterisation of {cell_name} at {corner_name} in {folder}")
+    manifest = json.loads(manifest_path.read_text())
+    with np.load(arrays_path) as data:
+        arrays = {name: data[name] for name in data.files}
+    return manifest, arrays
