@@ -1,6 +1,7 @@
 """Characterisation of a cell on its committed grid"""
 
 import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -47,23 +48,45 @@ def reference_slew(slews):
     return min(slews, key=lambda slew: abs(np.log(slew / REFERENCE_SLEW_PS)))
 
 
-def characterise(cell, corner, grid, workers=None, build=None, excluded=None):
-    """Simulate and measure a cell. Returns the manifest and arrays of its store."""
+def excluded_point(cell, pattern, run, excluded):
+    """Whether every arc that a run measures is declared left out."""
+    arcs = [arc_name(pattern, run.timed, edge) for edge in ("rise", "fall")] if run.timed else [f"{pattern.pin}/quiet"]
+    return (cell.name, "*") in excluded or all((cell.name, arc) in excluded for arc in arcs)
+
+
+def simulate_cell(cell, corner, grid, workers=None, build=None, excluded=None):
+    """Run every transient and the leakage deck. Failed runs of included arcs raise after all have run."""
     excluded = exclusions() if excluded is None else excluded
     runs = plan(cell, grid)
-    store, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
-    failed = dict(failures)
-    unattributed = [message for key, message in failures if not key]
-    leakage_path = simulate.simulate_leakage(cell, corner, build)
-    return assemble(cell, corner, grid, runs, [store.path(key) for key in keys], failed_keys(keys, failed),
-                    leakage_path, excluded, unattributed)
+    _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
+    simulate.simulate_leakage(cell, corner, build)
+    by_key = dict(zip(keys, runs))
+    fatal = [message for key, message in failures
+             if not key or not excluded_point(cell, cell.pattern(by_key[key].pattern), by_key[key], excluded)]
+    if fatal:
+        raise RunError(f"{len(fatal)} transient(s) of {cell.name} failed on included arcs:\n  " + "\n  ".join(fatal[:20]))
+    return len(runs)
 
 
-def failed_keys(keys, failed):
-    return [failed.get(key) for key in keys]
+def measure_cell(cell, corner, grid, build=None, excluded=None):
+    """Measure a cell from the raw results already in the store, and save its characterisation."""
+    excluded = exclusions() if excluded is None else excluded
+    runs = plan(cell, grid)
+    store = simulate.Store(cell, corner, build and Path(build))
+    paths = [store.path(store.arc_key(run)) for run in runs]
+    failures = [None if path.is_file() else "no raw result (the run failed or was never made)" for path in paths]
+    leakage_path = store.path(store.leakage_key())
+    if not leakage_path.is_file():
+        raise RunError(f"no raw leakage result for {cell.name}: run 'ucell-droop simulate' first")
+    manifest, arrays = assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded)
+    manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
+    manifest["transients"] = len(runs)
+    folder = Path(build or ROOT / "build") / "char" / corner.name
+    measure.save_store(folder, cell, corner, manifest, arrays)
+    return manifest, arrays
 
 
-def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded, unattributed=()):
+def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
     """Measure every run into the store's arrays, applying the exclusion rule."""
     slews, loads = np.array(grid["slew_ps"]), np.array(grid["load_ff"])
     vdd = corner.vdd
@@ -86,8 +109,7 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded, 
             edges = measure.measure_run(path, run, vdd, pattern)
         except RunError as error:
             point = f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, {run.load_ff:.4g} fF"
-            arcs = [arc_name(pattern, run.timed, edge) for edge in ("rise", "fall")] if run.timed else [f"{pattern.pin}/quiet"]
-            if (cell.name, "*") in excluded or all((cell.name, arc) in excluded for arc in arcs):
+            if excluded_point(cell, pattern, run, excluded):
                 recorded.append(f"{point}: {error}")
                 continue
             errors.append(f"{point}: {error}")
@@ -106,8 +128,6 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded, 
             table(f"{base}|i_vpwr_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vpwr * 1e6
             table(f"{base}|i_vgnd_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vgnd * 1e6
             table(f"{base}|span_ps", (len(slews), nl, 2))[i, j] = np.array(measured.span) * 1e12
-    if unattributed and not errors:
-        errors.extend(unattributed)
     if errors:
         raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
 

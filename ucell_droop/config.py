@@ -206,10 +206,21 @@ def load_limits(path=None):
 
 
 def load_grids(path=None):
-    """{cell: {"slew_ps": [...], "load_ff": [...]}} from grids.toml."""
+    """{cell: {"slew_ps", "load_ff", "last_load_ff", "met"}} from grids.toml."""
     path = Path(path or ROOT / "grids.toml")
     if not path.exists():
         raise UsageError(f"{path} is missing: run 'ucell-droop grid' first")
     data = tomllib.loads(path.read_text())
-    return {name: {"slew_ps": list(map(float, entry["slew_ps"])), "load_ff": list(map(float, entry["load_ff"]))}
-            for name, entry in data.items() if isinstance(entry, dict) and "slew_ps" in entry}
+    grids = {}
+    for name, entry in data.items():
+        try:
+            grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
+                           "load_ff": [float(value) for value in entry["load_ff"]],
+                           "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise UsageError(f"{path}: the grid of {name} can't be read ({error})") from error
+        for axis in ("slew_ps", "load_ff"):
+            values = grids[name][axis]
+            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+                raise UsageError(f"{path}: {name} {axis} must rise strictly from a positive value")
+    return grids

@@ -66,8 +66,9 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), un
                                   trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
-def render_arc(cell, corner, pattern, timed, runs, files):
-    netlist = kit.netlist_path(cell)
+def render_arc(cell, corner, pattern, timed, runs, files, header=None, netlist=None):
+    """A pattern transient deck; header and netlist default to the project's models and extraction."""
+    netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(netlist, cell)
     sides = dict(pattern.sides)
     nodes = {pin: "in" if pin == pattern.pin else f"side_{pin}" for pin in cell.inputs}
@@ -75,7 +76,7 @@ def render_arc(cell, corner, pattern, timed, runs, files):
     nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     values = [run.values(file) for run, file in zip(runs, files)]
     return _environment.get_template("arc.sp.j2").render(
-        cell=cell.full_name, pattern=pattern.key, header=kit.model_header(corner).rstrip(), netlist=str(netlist),
+        cell=cell.full_name, pattern=pattern.key, header=(header or kit.model_header(corner)).rstrip(), netlist=str(netlist),
         first=values[0], runs=values, sides=[(pin, sides[pin]) for pin in cell.inputs if pin in sides],
         ports=" ".join(nodes[port] for port in ports), subckt=cell.full_name, outputs=cell.outputs, timed=timed)
 
@@ -108,6 +109,8 @@ class Store:
                                hashlib.sha256(netlist.read_bytes()).hexdigest()])
 
     def key(self, text):
+        """The hash of a deck, its netlist, models and ngspice; paths are left out so that a moved copy still hits."""
+        text = text.replace(str(kit.netlist_path(self.cell)), "NETLIST").replace(os.environ.get("PDK_ROOT", "PDK_ROOT"), "PDK_ROOT")
         return hashlib.sha256((self.salt + "\n" + text).encode()).hexdigest()[:24]
 
     def arc_key(self, run):

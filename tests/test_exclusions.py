@@ -1,0 +1,102 @@
+"""The exclusion rule"""
+
+import pytest
+
+from ucell_droop import char, config, simulate
+from ucell_droop.errors import RunError, UsageError
+
+from synthetic import inverter_transient, write_leakage, write_transient
+
+GRID = {"slew_ps": [10.0, 100.0], "load_ff": [1.0, 20.0], "last_load_ff": 20.0, "met": True}
+
+
+@pytest.fixture
+def inverter():
+    return config.load_cells()[1]["clkinv_8"]
+
+
+@pytest.fixture
+def corner():
+    return config.load_corners()["tt_025C_1v80"]
+
+
+def stored_runs(tmp_path, cell):
+    """Synthetic raw files for every run of a small grid."""
+    runs = char.plan(cell, GRID)
+    paths = []
+    for index, run in enumerate(runs):
+        path = tmp_path / f"run{index}.raw"
+        write_transient(path, inverter_transient(run))
+        paths.append(path)
+    leakage = tmp_path / "leakage.raw"
+    write_leakage(leakage, [1e-11, 3e-11])
+    return runs, paths, leakage
+
+
+def test_all_points_measured(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    manifest, arrays = char.assemble(inverter, corner, GRID, runs, paths, [None] * len(runs), leakage, {})
+    assert arrays["A|Y|rise|delay_ps"].shape == (2, 2)
+    assert arrays["A|Y|rise|delay_ps"][1, 1] == pytest.approx(60.0, abs=0.2)
+    assert manifest["recorded_failures"] == []
+
+    # check leakage power per state, in nW
+    assert list(arrays["leakage_nw"]) == pytest.approx([1e-11 * 1.8e9, 3e-11 * 1.8e9])
+
+
+def test_failed_point_on_included_arc_fails(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    failures = [None] * len(runs)
+    failures[2] = "Timestep too small"
+    with pytest.raises(RunError, match=r"clkinv_8 A Y at 100 ps, 1 fF"):
+        char.assemble(inverter, corner, GRID, runs, paths, failures, leakage, {})
+
+
+def test_garbled_point_on_included_arc_fails(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    paths[1].write_bytes(paths[1].read_bytes()[:-100])
+    with pytest.raises(RunError, match="truncated"):
+        char.assemble(inverter, corner, GRID, runs, paths, [None] * len(runs), leakage, {})
+
+
+def test_declared_exclusion_is_recorded(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    failures = [None] * len(runs)
+    failures[3] = "Timestep too small"
+    excluded = {("clkinv_8", "A-Y/rise"): {}, ("clkinv_8", "A-Y/fall"): {}}
+    manifest, arrays = char.assemble(inverter, corner, GRID, runs, paths, failures, leakage, excluded)
+    assert len(manifest["recorded_failures"]) == 1
+    assert "Timestep too small" in manifest["recorded_failures"][0]
+
+    # check that nothing is filled in for the failed point
+    assert str(arrays["A|Y|rise|delay_ps"][1, 1]) == "nan"
+
+
+def test_one_excluded_edge_does_not_cover_the_other(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    failures = [None] * len(runs)
+    failures[0] = "Timestep too small"
+    with pytest.raises(RunError):
+        char.assemble(inverter, corner, GRID, runs, paths, failures, leakage, {("clkinv_8", "A-Y/rise"): {}})
+
+
+def test_exclusion_needs_its_reason(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[[exclude]]\ncell = "mux2i_1"\narc = "S-Y/fall"\nerror = "unseen slew 7.1%"\n')
+    with pytest.raises(UsageError, match="reason"):
+        char.exclusions(path)
+
+
+def test_missing_raw_result_fails(tmp_path, inverter, corner):
+    runs, paths, leakage = stored_runs(tmp_path, inverter)
+    paths[3].unlink()
+    failures = [None if path.is_file() else "no raw result" for path in paths]
+    with pytest.raises(RunError, match="no raw result"):
+        char.assemble(inverter, corner, GRID, runs, paths, failures, leakage, {})
+
+
+def test_run_windows_hold_the_expected_slew():
+    run = simulate.Run("A", "Y", 100.0, 20.0, 300.0)
+    assert run.ramp_ps == pytest.approx(166.667, abs=1e-3)
+    assert run.t2_ps - run.t1_ps - run.ramp_ps >= 8 * 300.0
+    assert run.step_ps == pytest.approx(15.0)

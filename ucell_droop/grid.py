@@ -1,0 +1,178 @@
+"""Index grid search"""
+
+import sys
+import tomllib
+
+import numpy as np
+
+from . import measure, simulate
+from .config import ROOT, load_limits
+from .errors import RunError
+
+FIRST_SLEW_PS, LAST_SLEW_PS = 5.0, 1500.0
+FIRST_LOAD_FF = 0.5
+TARGET_SLEW_PS = 1500.0
+POINTS = 7
+MOST_POINTS = 16
+BISECTIONS = 14
+
+
+def timing_points(cell, corner, runs, workers=None, build=None):
+    """{run: {(output, input edge): (delay ps, slew ps)}} for switching runs."""
+    store, keys, failures = simulate.simulate(cell, corner, runs, workers, build, label="grid runs")
+    if failures:
+        raise RunError(f"{len(failures)} grid runs of {cell.name} failed; first: {failures[0][1]}")
+    found = {}
+    for run, key in zip(runs, keys):
+        pattern = cell.pattern(run.pattern)
+        edges = measure.measure_run(store.path(key), run, corner.vdd, pattern)
+        found[run] = {(run.timed, edge): (value.delay * 1e12, value.slew * 1e12) for edge, value in edges.items()}
+    return found
+
+
+def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None):
+    """The largest output slew over every arc at the last input slew and one load."""
+    runs = [simulate.Run(pattern.key, output, LAST_SLEW_PS, load_ff, expected_ps)
+            for pattern in cell.patterns for output, _ in pattern.outputs]
+    found = timing_points(cell, corner, runs, workers, build)
+    return max(slew for result in found.values() for _, slew in result.values())
+
+
+def last_load(cell, corner, workers=None, build=None):
+    """The load at which the slowest arc's output slew reaches 1.5 ns: doubling, then bisection in log(load)."""
+    low, slew = 20.0, worst_slew(cell, corner, 20.0, TARGET_SLEW_PS, workers, build)
+    high = low
+    for _ in range(BISECTIONS):
+        if slew >= TARGET_SLEW_PS:
+            break
+        low, high = high, high * 2
+        slew = worst_slew(cell, corner, high, 2.5 * slew, workers, build)
+    else:
+        raise RunError(f"{cell.name} does not reach a {TARGET_SLEW_PS:g} ps output slew at {high:g} fF")
+    if high == low:
+        raise RunError(f"{cell.name} already exceeds a {TARGET_SLEW_PS:g} ps output slew at {low:g} fF")
+    for _ in range(BISECTIONS):
+        middle = float(np.sqrt(low * high))
+        if worst_slew(cell, corner, middle, 1.2 * TARGET_SLEW_PS, workers, build) < TARGET_SLEW_PS:
+            low = middle
+        else:
+            high = middle
+    return round(float(np.sqrt(low * high)), 3)
+
+
+def geometric(first, last, count=POINTS):
+    return [round(float(value), 4) for value in np.geomspace(first, last, count)]
+
+
+def allowed(direct, limits):
+    """Half the delay and slew limit: the refinement's bound."""
+    return 0.5 * max(limits["arc_error_pct"] / 100.0 * abs(direct), limits["arc_error_ps"])
+
+
+def interval_misses(table, slews, loads, middles, limits):
+    """Intervals whose middle misses bilinear interpolation.
+
+    table maps (slew, load) to {(output, edge): (delay, slew)} on the grid and at the middles, whose
+    kinds are "slew" (i, j), "load" (i, j) or "centre" (i, j). Returns the slew and load intervals to split.
+    """
+    split_slews, split_loads, centres = set(), set(), []
+    for kind, i, j in middles:
+        if kind == "slew":
+            x, y = (slews[i] + slews[i + 1]) / 2, loads[j]
+        elif kind == "load":
+            x, y = slews[i], (loads[j] + loads[j + 1]) / 2
+        else:
+            x, y = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
+        for arc, direct in table[(x, y)].items():
+            for quantity in (0, 1):
+                corners = {}
+                for a in (0, 1):
+                    for b in (0, 1):
+                        ii = min(i + a, len(slews) - 1) if kind != "load" else i
+                        jj = min(j + b, len(loads) - 1) if kind != "slew" else j
+                        corners[(a, b)] = table[(slews[ii], loads[jj])][arc][quantity]
+                u = 0.0 if kind == "load" else (x - slews[i]) / (slews[i + 1] - slews[i])
+                v = 0.0 if kind == "slew" else (y - loads[j]) / (loads[j + 1] - loads[j])
+                guess = ((1 - u) * (1 - v) * corners[(0, 0)] + u * (1 - v) * corners[(1, 0)]
+                         + (1 - u) * v * corners[(0, 1)] + u * v * corners[(1, 1)])
+                if abs(guess - direct[quantity]) > allowed(direct[quantity], limits):
+                    if kind == "slew":
+                        split_slews.add(i)
+                    elif kind == "load":
+                        split_loads.add(j)
+                    else:
+                        centres.append((i, j))
+    for i, j in centres:
+        if i not in split_slews and j not in split_loads:
+            split_slews.add(i)
+            split_loads.add(j)
+    return split_slews, split_loads
+
+
+def split(values, intervals, room):
+    """Add the middle of the worst-placed intervals, at most `room` of them."""
+    chosen = sorted(intervals, key=lambda index: values[index + 1] - values[index], reverse=True)[:room]
+    added = [round((values[index] + values[index + 1]) / 2, 4) for index in chosen]
+    return sorted(set(values) | set(added))
+
+
+def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, log=sys.stderr):
+    """Split intervals until every middle is within half the limit or an axis has 16 points."""
+    limits = limits or load_limits()
+    for rounds in range(1, 2 * MOST_POINTS):
+        middles = [("slew", i, j) for i in range(len(slews) - 1) for j in range(len(loads))]
+        middles += [("load", i, j) for i in range(len(slews)) for j in range(len(loads) - 1)]
+        middles += [("centre", i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        points = {(x, y) for x in slews for y in loads}
+        for kind, i, j in middles:
+            x = (slews[i] + slews[i + 1]) / 2 if kind != "load" else slews[i]
+            y = (loads[j] + loads[j + 1]) / 2 if kind != "slew" else loads[j]
+            points.add((x, y))
+        runs = {}
+        for x, y in sorted(points):
+            for pattern in cell.patterns:
+                for output, _ in pattern.outputs:
+                    runs[(pattern.key, output, x, y)] = simulate.Run(
+                        pattern.key, output, x, y, simulate.expected_slew(x, y, loads[-1]))
+        found = timing_points(cell, corner, list(runs.values()), workers, build)
+        table = {}
+        for (pattern_key, output, x, y), run in runs.items():
+            for (_, edge), value in found[run].items():
+                table.setdefault((x, y), {})[(pattern_key, output, edge)] = value
+        split_slews, split_loads = interval_misses(table, slews, loads, middles, limits)
+        print(f"  {cell.name} round {rounds}: {len(slews)} x {len(loads)} points, "
+              f"{len(split_slews)} slew and {len(split_loads)} load intervals to split", file=log, flush=True)
+        if not split_slews and not split_loads:
+            return slews, loads, True
+        room_slews, room_loads = MOST_POINTS - len(slews), MOST_POINTS - len(loads)
+        if (not split_slews or room_slews <= 0) and (not split_loads or room_loads <= 0):
+            return slews, loads, False
+        if room_slews > 0:
+            slews = split(slews, split_slews, room_slews)
+        if room_loads > 0:
+            loads = split(loads, split_loads, room_loads)
+    return slews, loads, False
+
+
+def search(cell, corner, workers=None, build=None, log=sys.stderr):
+    """The committed grid of one cell."""
+    last = last_load(cell, corner, workers, build)
+    print(f"  {cell.name}: output slew reaches {TARGET_SLEW_PS:g} ps at {last:g} fF", file=log, flush=True)
+    slews, loads, met = refine(cell, corner, geometric(FIRST_SLEW_PS, LAST_SLEW_PS), geometric(FIRST_LOAD_FF, last),
+                               workers, build, log=log)
+    return {"slew_ps": slews, "load_ff": loads, "last_load_ff": last, "met": met}
+
+
+def write_grids(grids, path=None):
+    """grids.toml, which says how it was made."""
+    path = path or ROOT / "grids.toml"
+    lines = ["# Generated by `ucell-droop grid` at 1.80 V and 25 C; edit cells.toml and rerun it instead.",
+             "# Input slew (20-80%) in ps and load in fF. met = false: an axis reached 16 points first.", ""]
+    for name in sorted(grids):
+        grid = grids[name]
+        lines += [f"[{name}]", f"slew_ps = [{', '.join(f'{value:g}' for value in grid['slew_ps'])}]",
+                  f"load_ff = [{', '.join(f'{value:g}' for value in grid['load_ff'])}]",
+                  f"last_load_ff = {grid['last_load_ff']:g}", f"met = {'true' if grid['met'] else 'false'}", ""]
+    text = "\n".join(lines)
+    tomllib.loads(text)
+    measure.write_atomic(path, lambda temporary: temporary.write_text(text))

@@ -1,0 +1,159 @@
+"""Unseen-point bench"""
+
+import os
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from . import config, measure, ngspice, simulate
+from .char import arc_name, exclusions
+from .errors import RunError, UsageError
+from .liberty import bilinear, read_tables
+
+POINTS = 10
+EDGE_MARGIN = 0.1  # share of an interval kept clear of its grid lines
+
+
+def latin_hypercube(count, dimensions, seed):
+    """Stratified samples in [0, 1): one per stratum on every axis."""
+    generator = np.random.default_rng(seed)
+    samples = np.empty((count, dimensions))
+    for axis in range(dimensions):
+        samples[:, axis] = (generator.permutation(count) + generator.uniform(0, 1, count)) / count
+    return samples
+
+
+def off_grid(index, fraction_position):
+    """A value inside an interval of a rising index, EDGE_MARGIN clear of its ends."""
+    index = np.asarray(index, float)
+    position = fraction_position * (len(index) - 1)
+    interval = min(int(position), len(index) - 2)
+    fraction = EDGE_MARGIN + (1 - 2 * EDGE_MARGIN) * (position - interval)
+    return float(index[interval] + fraction * (index[interval + 1] - index[interval])), interval
+
+
+def draw(slews, loads, seed, count=POINTS):
+    """count points off every grid line, the first in the last interval of both axes."""
+    points = []
+    for number, (u, v) in enumerate(latin_hypercube(count, 2, seed)):
+        if number == 0:
+            u = (len(slews) - 2 + u) / (len(slews) - 1)
+            v = (len(loads) - 2 + v) / (len(loads) - 1)
+        slew, _ = off_grid(slews, u)
+        load, _ = off_grid(loads, v)
+        points.append((round(slew, 4), round(load, 4)))
+    return points
+
+
+def pattern_seed(base, cell, pattern, output):
+    return base + zlib.crc32(f"{cell}|{pattern}|{output}".encode())
+
+
+def ratio(table, direct, limits):
+    """Error over the limit of 5% or 2 ps, the larger."""
+    return abs(table - direct) / max(limits["arc_error_pct"] / 100.0 * abs(direct), limits["arc_error_ps"])
+
+
+def table_value(tables, output, related, when, name, slew_ps, load_ff):
+    for group in tables["timing"]:
+        if group["output"] == output and group["related_pin"] == related and group.get("when", "") == when:
+            index_1, index_2, values = group["tables"][name]
+            return 1000.0 * bilinear(index_1, index_2, values, slew_ps / 1000.0, load_ff / 1000.0)
+    raise RunError(f"the library has no {name} of {output} from {related} with when '{when}'")
+
+
+def store_value(arrays, key, slew_ps, load_ff):
+    values = arrays[key]
+    return bilinear(list(arrays["slew_ps"]), list(arrays["load_ff"]), values, slew_ps, load_ff)
+
+
+def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_states):
+    """Worst figures of direct runs against the written tables and the stored charges."""
+    worst = {"delay_slew_ratio": (0.0, ""), "vpwr_charge_error_fc": (0.0, ""), "vgnd_charge_error_fc": (0.0, "")}
+
+    def keep(name, value, where):
+        if not worst[name][1] or value > worst[name][0]:
+            worst[name] = (value, where)
+
+    for run, edges in zip(runs, measured):
+        pattern = cell.pattern(run.pattern)
+        when = pattern.when() if multiple_states.get((pattern.pin, run.timed)) else ""
+        for edge, value in edges.items():
+            out_edge = pattern.output_edge(run.timed, edge)
+            where = f"{pattern.key} {run.timed} input {edge} at {run.slew_ps:g} ps, {run.load_ff:g} fF"
+            for name, direct in ((f"cell_{out_edge}", value.delay * 1e12), (f"{out_edge}_transition", value.slew * 1e12)):
+                table = table_value(tables, run.timed, pattern.pin, when, name, run.slew_ps, run.load_ff)
+                keep("delay_slew_ratio", ratio(table, direct, limits), f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
+            base = f"{pattern.key}|{run.timed}|{edge}"
+            for name, key, direct in (("vpwr_charge_error_fc", "q_vpwr_fc", value.q_vpwr * 1e15),
+                                      ("vgnd_charge_error_fc", "q_vgnd_fc", value.q_vgnd * 1e15)):
+                stored = store_value(arrays, f"{base}|{key}", run.slew_ps, run.load_ff)
+                keep(name, abs(stored - direct), f"{where}: model {stored:.2f} fC, ngspice {direct:.2f} fC")
+    return worst
+
+
+def main(arguments, data, cells):
+    if len(arguments.cells) != 1:
+        raise UsageError("unseen takes exactly one cell")
+    cell = config.get_cell(arguments.cells[0])
+    folder = Path(os.environ.get("SIGNOFF_DIR") or config.ROOT / "build" / "unseen" / cell.name)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    corner = config.load_corners().get(corner_name)
+    if corner is None:
+        raise UsageError(f"corner {corner_name} is not in the specification's limits")
+    if header and not Path(header).is_file() or netlist and not Path(netlist).is_file():
+        raise UsageError("SIGNOFF_HEADER or SIGNOFF_NETLIST names a missing file")
+    limits = config.load_limits()
+    grid = config.load_grids()[cell.name]
+    manifest, arrays = measure.load_store(cell.name, corner.name)
+    library = config.ROOT / "build" / "lib" / corner.name / f"ucell_{corner.name}.lib"
+    tables = read_tables(library, cells=[cell.full_name]).get(cell.full_name)
+    if tables is None:
+        raise RunError(f"{library} has no cell {cell.full_name}")
+    seed = int(data["seeds"]["unseen"])
+    excluded = {arc for name, arc in exclusions() if name == cell.name}
+
+    runs = []
+    for pattern in cell.patterns:
+        for output, _ in pattern.outputs:
+            for slew, load in draw(grid["slew_ps"], grid["load_ff"], pattern_seed(seed, cell.name, pattern.key, output)):
+                runs.append(simulate.Run(pattern.key, output, slew, load,
+                                         simulate.expected_slew(slew, load, grid["load_ff"][-1])))
+    print(f"unseen {cell.name} at {corner.name}: {len(runs)} points, {len(runs) * 2} edges", flush=True)
+
+    measured = []
+    for (pattern_key, output), members in _groups(runs).items():
+        pattern = cell.pattern(pattern_key)
+        files = [f"unseen_{index}.raw" for index in range(len(members))]
+        text = simulate.render_arc(cell, corner, pattern, output, members, files,
+                                   header=f".include {header}" if header else None, netlist=netlist)
+        run_folder = folder / "unseen"
+        log = ngspice.run(text, run_folder, "unseen")
+        if ngspice.errors(log):
+            raise RunError(f"unseen run of {cell.name} {pattern_key} failed: {ngspice.errors(log)[0]}")
+        for run, file in zip(members, files):
+            measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, pattern)))
+
+    multiple = {}
+    for pattern in cell.patterns:
+        for output, _ in pattern.outputs:
+            multiple[(pattern.pin, output)] = multiple.get((pattern.pin, output), 0) + 1
+    multiple = {key: count > 1 for key, count in multiple.items()}
+    kept = [(run, edges) for run, edges in measured
+            if not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded for edge in edges)]
+    worst = compare(cell, corner, [run for run, _ in kept], [edges for _, edges in kept], tables, arrays, limits, multiple)
+    for name, (value, where) in worst.items():
+        print(f"worst {name.replace('_', ' ')}: {where}")
+    for name, (value, _) in worst.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _groups(runs):
+    groups = {}
+    for run in runs:
+        groups.setdefault((run.pattern, run.timed), []).append(run)
+    return groups
