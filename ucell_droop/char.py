@@ -39,9 +39,13 @@ def plan(cell, grid):
                     runs.append(simulate.Run(pattern.key, output, slew, load,
                                              simulate.expected_slew(slew, load, loads[-1])))
     for pattern in cell.quiet:
-        for slew in slews:
-            runs.append(simulate.Run(pattern.key, "", slew, loads[0], simulate.expected_slew(slew, 0.0, loads[-1]) + 20.0))
+        runs.extend(quiet_run(pattern.key, slew, loads) for slew in slews)
     return runs
+
+
+def quiet_run(pattern_key, slew, loads):
+    """A transition that switches no output, with the timed output loaded by the grid's first load."""
+    return simulate.Run(pattern_key, "", slew, loads[0], simulate.expected_slew(slew, 0.0, loads[-1]) + 20.0)
 
 
 def reference_slew(slews):

@@ -8,6 +8,7 @@ import numpy as np
 from . import measure, simulate
 from .config import ROOT, load_limits
 from .errors import RunError
+from .liberty import bilinear
 
 FIRST_SLEW_PS, LAST_SLEW_PS = 5.0, 1500.0
 FIRST_LOAD_FF = 0.5
@@ -69,39 +70,36 @@ def allowed(direct, limits):
     return 0.5 * max(limits["arc_error_pct"] / 100.0 * abs(direct), limits["arc_error_ps"])
 
 
+def middle(kind, i, j, slews, loads):
+    """The point a middle stands for: a slew interval's, a load interval's or a cell's centre."""
+    x = (slews[i] + slews[i + 1]) / 2 if kind != "load" else slews[i]
+    y = (loads[j] + loads[j + 1]) / 2 if kind != "slew" else loads[j]
+    return x, y
+
+
 def interval_misses(table, slews, loads, middles, limits):
     """Intervals whose middle misses bilinear interpolation.
 
-    table maps (slew, load) to {(output, edge): (delay, slew)} on the grid and at the middles, whose
-    kinds are "slew" (i, j), "load" (i, j) or "centre" (i, j). Returns the slew and load intervals to split.
+    table maps (slew, load) to {arc: (delay, slew)} on the grid and at the middles, whose kinds are
+    "slew" (i, j), "load" (i, j) or "centre" (i, j). Returns the slew and load intervals to split.
     """
+    arcs = table[(slews[0], loads[0])]
+    grids = {(arc, quantity): np.array([[table[(x, y)][arc][quantity] for y in loads] for x in slews])
+             for arc in arcs for quantity in (0, 1)}
     split_slews, split_loads, centres = set(), set(), []
     for kind, i, j in middles:
-        if kind == "slew":
-            x, y = (slews[i] + slews[i + 1]) / 2, loads[j]
-        elif kind == "load":
-            x, y = slews[i], (loads[j] + loads[j + 1]) / 2
-        else:
-            x, y = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
-        for arc, direct in table[(x, y)].items():
-            for quantity in (0, 1):
-                corners = {}
-                for a in (0, 1):
-                    for b in (0, 1):
-                        ii = min(i + a, len(slews) - 1) if kind != "load" else i
-                        jj = min(j + b, len(loads) - 1) if kind != "slew" else j
-                        corners[(a, b)] = table[(slews[ii], loads[jj])][arc][quantity]
-                u = 0.0 if kind == "load" else (x - slews[i]) / (slews[i + 1] - slews[i])
-                v = 0.0 if kind == "slew" else (y - loads[j]) / (loads[j + 1] - loads[j])
-                guess = ((1 - u) * (1 - v) * corners[(0, 0)] + u * (1 - v) * corners[(1, 0)]
-                         + (1 - u) * v * corners[(0, 1)] + u * v * corners[(1, 1)])
-                if abs(guess - direct[quantity]) > allowed(direct[quantity], limits):
-                    if kind == "slew":
-                        split_slews.add(i)
-                    elif kind == "load":
-                        split_loads.add(j)
-                    else:
-                        centres.append((i, j))
+        x, y = middle(kind, i, j, slews, loads)
+        for (arc, quantity), values in grids.items():
+            direct = table[(x, y)][arc][quantity]
+            guess = bilinear(slews, loads, values, x, y)
+            if abs(guess - direct) <= allowed(direct, limits):
+                continue
+            if kind == "slew":
+                split_slews.add(i)
+            elif kind == "load":
+                split_loads.add(j)
+            else:
+                centres.append((i, j))
     for i, j in centres:
         if i not in split_slews and j not in split_loads:
             split_slews.add(i)
@@ -124,10 +122,7 @@ def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, lo
         middles += [("load", i, j) for i in range(len(slews)) for j in range(len(loads) - 1)]
         middles += [("centre", i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         points = {(x, y) for x in slews for y in loads}
-        for kind, i, j in middles:
-            x = (slews[i] + slews[i + 1]) / 2 if kind != "load" else slews[i]
-            y = (loads[j] + loads[j + 1]) / 2 if kind != "slew" else loads[j]
-            points.add((x, y))
+        points |= {middle(kind, i, j, slews, loads) for kind, i, j in middles}
         runs = {}
         for x, y in sorted(points):
             for pattern in cell.patterns:

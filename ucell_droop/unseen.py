@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config, measure, ngspice, simulate
-from .char import arc_name, exclusions
+from .char import arc_name, exclusions, quiet_run
 from .errors import RunError, UsageError
 from .liberty import bilinear, read_tables
 
@@ -33,17 +33,23 @@ def off_grid(index, fraction_position):
     return float(index[interval] + fraction * (index[interval + 1] - index[interval])), interval
 
 
+def positions(count, axes, seed):
+    """Stratified positions in [0, 1), the first moved into the last interval of each axis."""
+    samples = latin_hypercube(count, len(axes), seed)
+    for axis, index in enumerate(axes):
+        samples[0, axis] = (len(index) - 2 + samples[0, axis]) / (len(index) - 1)
+    return samples
+
+
 def draw(slews, loads, seed, count=POINTS):
     """count points off every grid line, the first in the last interval of both axes."""
-    points = []
-    for number, (u, v) in enumerate(latin_hypercube(count, 2, seed)):
-        if number == 0:
-            u = (len(slews) - 2 + u) / (len(slews) - 1)
-            v = (len(loads) - 2 + v) / (len(loads) - 1)
-        slew, _ = off_grid(slews, u)
-        load, _ = off_grid(loads, v)
-        points.append((round(slew, 4), round(load, 4)))
-    return points
+    return [(round(off_grid(slews, u)[0], 4), round(off_grid(loads, v)[0], 4))
+            for u, v in positions(count, (slews, loads), seed)]
+
+
+def draw_slews(slews, seed, count=POINTS):
+    """count input slews off every grid line, the first in the last interval."""
+    return [round(off_grid(slews, u)[0], 4) for (u,) in positions(count, (slews,), seed)]
 
 
 def pattern_seed(base, cell, pattern, output):
@@ -64,8 +70,10 @@ def table_value(tables, output, related, when, name, slew_ps, load_ff):
 
 
 def store_value(arrays, key, slew_ps, load_ff):
+    """A stored figure interpolated as the Liberty reader does; quiet transitions have one load."""
     values = arrays[key]
-    return bilinear(list(arrays["slew_ps"]), list(arrays["load_ff"]), values, slew_ps, load_ff)
+    loads = list(arrays["load_ff"]) if values.shape[1] > 1 else [float(arrays["load_ff"][0])]
+    return bilinear(list(arrays["slew_ps"]), loads, values, slew_ps, load_ff)
 
 
 def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_states):
@@ -80,11 +88,13 @@ def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_state
         pattern = cell.pattern(run.pattern)
         when = pattern.when() if multiple_states.get((pattern.pin, run.timed)) else ""
         for edge, value in edges.items():
-            out_edge = pattern.output_edge(run.timed, edge)
-            where = f"{pattern.key} {run.timed} input {edge} at {run.slew_ps:g} ps, {run.load_ff:g} fF"
-            for name, direct in ((f"cell_{out_edge}", value.delay * 1e12), (f"{out_edge}_transition", value.slew * 1e12)):
-                table = table_value(tables, run.timed, pattern.pin, when, name, run.slew_ps, run.load_ff)
-                keep("delay_slew_ratio", ratio(table, direct, limits), f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
+            where = f"{pattern.key} {run.timed or '(quiet)'} input {edge} at {run.slew_ps:g} ps, {run.load_ff:g} fF"
+            if run.timed:
+                out_edge = pattern.output_edge(run.timed, edge)
+                for name, direct in ((f"cell_{out_edge}", value.delay * 1e12), (f"{out_edge}_transition", value.slew * 1e12)):
+                    table = table_value(tables, run.timed, pattern.pin, when, name, run.slew_ps, run.load_ff)
+                    keep("delay_slew_ratio", ratio(table, direct, limits),
+                         f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
             base = f"{pattern.key}|{run.timed}|{edge}"
             for name, key, direct in (("vpwr_charge_error_fc", "q_vpwr_fc", value.q_vpwr * 1e15),
                                       ("vgnd_charge_error_fc", "q_vgnd_fc", value.q_vgnd * 1e15)):
@@ -122,6 +132,9 @@ def main(arguments, data, cells):
             for slew, load in draw(grid["slew_ps"], grid["load_ff"], pattern_seed(seed, cell.name, pattern.key, output)):
                 runs.append(simulate.Run(pattern.key, output, slew, load,
                                          simulate.expected_slew(slew, load, grid["load_ff"][-1])))
+    for pattern in cell.quiet:
+        for slew in draw_slews(grid["slew_ps"], pattern_seed(seed, cell.name, pattern.key, "")):
+            runs.append(quiet_run(pattern.key, slew, grid["load_ff"]))
     print(f"unseen {cell.name} at {corner.name}: {len(runs)} points, {len(runs) * 2} edges", flush=True)
 
     measured = []
@@ -143,7 +156,7 @@ def main(arguments, data, cells):
             multiple[(pattern.pin, output)] = multiple.get((pattern.pin, output), 0) + 1
     multiple = {key: count > 1 for key, count in multiple.items()}
     kept = [(run, edges) for run, edges in measured
-            if not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded for edge in edges)]
+            if not run.timed or not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded for edge in edges)]
     worst = compare(cell, corner, [run for run, _ in kept], [edges for _, edges in kept], tables, arrays, limits, multiple)
     for name, (value, where) in worst.items():
         print(f"worst {name.replace('_', ' ')}: {where}")

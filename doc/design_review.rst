@@ -1,0 +1,117 @@
+Design review
+=============
+
+The table below lists every fault that the design review of the architecture found, with the fix that the design now carries and the test or run that guards it. Where a fix belongs to a part that is not built yet, the last column names that part, and you will find it on the pending list (signoff/pending) until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A cubic fit in ln slew and ln load misses the delay and slew bound by 20 to 42 times at grid points of nand3_1 and clkinv_8, so every cell would fail its unseen points.
+     - serious
+     - Tables are interpolated bilinearly on a refined grid, as the Liberty reader does, and fitted only along supply.
+     - The unseen_nand3_1 and unseen_clkinv_8 benches test the written tables at 1.80 V. The supply fit is built in a later issue (model).
+   * - 2
+     - Rescaling a waveform to the load charge plus the internal charge puts the load's charge of a falling nand3_1 output on VPWR, which then draws 35.7 fC a cycle instead of 20.3 fC.
+     - serious
+     - VPWR and VGND charges are measured for each edge, and each supply's waveform is scaled to its own charge.
+     - tests/test_hand_checks.py (VPWR charge on a rising output and VGND charge on a falling output at the largest load, against C times vdd), and the charge rows of the unseen benches.
+   * - 3
+     - The planted fault that scales the supply current by 1000 changes only the measuring code, so a store that caches measurement rewrites an identical library and the fault is never caught.
+     - serious
+     - Only simulation is cached. The fault's build measures the raw runs in the copy again and rewrites the library.
+     - The ``[[fault]]`` entry tests/faults/current_scaled_1000.patch, which the energy item of signoff's ``arcs`` check catches.
+   * - 4
+     - The supply-slope finding compared a typical slope with a kit range so wide that no arc could fall outside it.
+     - serious
+     - Secants over the one interval that both process extremes cover (-40 C, 1.60 to 1.76 V) are compared at kit entries inside every library's range, with a slope floor.
+     - Built in a later issue (findings, slope).
+   * - 5
+     - The fa_1 ring stage switches SUM and COUT together, and one waveform per switching arc places about 40.9 fC a cycle where the stage draws 26.5 fC.
+     - serious
+     - Supply current belongs to the input pattern, one waveform is placed for each input transition, and the untimed output is left open.
+     - Built in a later issue (fa_1 and the feedback loop).
+   * - 6
+     - With the ss and ff corners locked, every bench ran at corners that had no data and failed as an accuracy row, which can't be pending.
+     - serious
+     - Only tt is locked. A corner is added to the lock when it is built, and parts not built yet stand on the pending list under project keys.
+     - The signoff run in CI, and the pending list check of .ci/run (tests/test_pending_check.py).
+   * - 7
+     - A cell that the build left out by itself broke its ring bench in OpenSTA, and a ``ucell:`` row for the left-out arc covered nothing, so signoff refused it.
+     - serious
+     - Exclusions are declared in cells.toml with the measured error and stand on the pending list under project keys. The build exits 1 when a point of an included arc fails.
+     - tests/test_exclusions.py
+   * - 8
+     - The refined grid at every supply, rings at three corners and a fault run that characterises again need about 69 minutes of CI on 2 cores.
+     - serious
+     - The grid is refined once at 1.80 V and committed in grids.toml, CI runs a fixed sample and the time step follows the output slew.
+     - The stage times and the total that .ci/run prints.
+   * - 9
+     - Most kit index points lie off the project's grid, so a charge finding would mostly measure the fit's own error.
+     - serious
+     - Each kit entry is compared with a direct run at its own index point.
+     - Built in a later issue (findings, charge).
+   * - 10
+     - OpenSTA cut the clkinv_8 ring at a stage of its own choosing and reported a period 9.1% short.
+     - minor
+     - The ring script cuts the loop with ``set_disable_timing`` and adds the cut stage back.
+     - Built in a later issue (ring benches).
+   * - 11
+     - droop_share_pct divides by a gap that is smaller than the STA error for every ring but clkinv_8 on the far rail.
+     - minor
+     - The figure is printed only where the gap exceeds 5% of the period.
+     - Built in a later issue (ring benches).
+   * - 12
+     - Supply views at 1.60 and 1.70 V were meant to test the loop's supply axis, although signoff re-simulates only grid entries.
+     - minor
+     - The views and the claim were removed, and unseen points cover the supply axis.
+     - Built in a later issue (supply sweep and model).
+   * - 13
+     - The point limit of 2 ps allows an error larger than the whole droop shift of a clkinv_8 stage on the far rail.
+     - minor
+     - The unseen benches also check the supply slope on pairs of points 0.10 V apart.
+     - Built in a later issue (model).
+
+Second review
+-------------
+
+A second review of the plan gave six more cases, listed here with their outcome. A case that is not built yet stands on the pending list under its own key (review2:1 and so on), and the rule that its part must follow is written into that row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 44
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Rule or test
+   * - 1
+     - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
+     - not built yet
+     - The supply fit and the model come later. CI must then simulate all 38 patterns at all five supplies.
+   * - 2
+     - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
+     - not built yet
+     - Such a pattern is run once for each timed output with the other open, and once with both open. The loop adds the two loaded waveforms and subtracts the open one.
+   * - 3
+     - Scaling a predicted waveform to a net charge near zero inverts it or multiplies it many times (clkinv_8, VPWR on a falling output).
+     - not built yet
+     - The model corrects the charge by adding a unit-area pulse times the charge difference and never scales the waveform.
+   * - 4
+     - Input transitions that switch no output (35 of them over nand3_1, a22oi_2 and mux2i_1) draw supply current but belong to no pattern, so their internal power and their current in the loop would be missing.
+     - fixed for Liberty
+     - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. The loop places their waveforms when it is built.
+   * - 5
+     - fa_1's internal energy would be written under both SUM and COUT, so a power tool counts it twice.
+     - not built yet
+     - The pattern's internal energy is split among the internal_power groups of the switching outputs so that they sum to it once.
+   * - 6
+     - The cache key ignored the contents of the model files, so a kit update under the same PDK_ROOT reused old runs.
+     - fixed
+     - The cache key hashes the contents of every model file that the corner loads, nested includes too (tests/test_kit.py).

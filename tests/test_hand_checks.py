@@ -1,0 +1,100 @@
+"""Stored figures against hand calculations and second simulations
+
+These read what `make models` built, so run it first; a missing build fails.
+"""
+
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from ucell_droop import char, config, kit, liberty, measure
+
+CASES = config.ROOT / "tests" / "cases" / "hand"
+CORNER = "tt_025C_1v80"
+LIBRARY = config.ROOT / "build" / "lib" / CORNER / f"ucell_{CORNER}.lib"
+
+
+def store(name):
+    return measure.load_store(name, CORNER)
+
+
+def second_simulation(deck, folder, **values):
+    """Run a test deck with the project's model header; returns ngspice's output."""
+    corner = config.load_corners()[CORNER]
+    cell = config.get_cell("clkinv_8")
+    text = (CASES / deck).read_text().format(header=kit.model_header(corner), netlist=kit.netlist_path(cell), **values)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def number(text, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    assert match, f"ngspice printed no {name}"
+    return float(match[1])
+
+
+@pytest.mark.parametrize("name", ["clkinv_8", "nand3_1"])
+def test_load_charge_goes_to_the_right_supply(name):
+    manifest, arrays = store(name)
+    load = float(arrays["load_ff"][-1])
+    charge = load * manifest["vdd"]
+    for pattern in manifest["patterns"]:
+        for output in pattern["outputs"]:
+            for edge in ("rise", "fall"):
+                sense = pattern["outputs"][output]
+                rising_output = (edge == "rise") == (sense > 0)
+                base = f"{pattern['key']}|{output}|{edge}"
+                q_vpwr = arrays[f"{base}|q_vpwr_fc"][0, -1]
+                q_vgnd = arrays[f"{base}|q_vgnd_fc"][0, -1]
+                drawn, other = (q_vpwr, q_vgnd) if rising_output else (q_vgnd, q_vpwr)
+
+                # the load's C times vdd comes from VPWR on a rising output, into VGND on a falling one
+                print(f"{name} {base}: {drawn:.1f} fC against C*vdd {charge:.1f} fC, other supply {other:.2f} fC")
+                assert 1.0 <= drawn / charge <= 1.1
+                assert abs(other) < 0.05 * charge
+
+
+def test_internal_energy_removes_the_load_once():
+    manifest, arrays = store("clkinv_8")
+    vdd, load = manifest["vdd"], arrays["load_ff"][-1]
+    rise = arrays["A|Y|fall|energy_fj"][0, -1]
+    q_vpwr = arrays["A|Y|fall|q_vpwr_fc"][0, -1]
+    assert rise == pytest.approx(vdd * q_vpwr - load * vdd * vdd, abs=1e-9)
+    assert abs(rise) < 0.1 * load * vdd * vdd
+
+
+def test_pin_capacitance_against_a_second_simulation(tmp_path):
+    manifest, arrays = store("clkinv_8")
+    slew = char.reference_slew(list(arrays["slew_ps"]))
+    ramp = slew / 0.6
+    output = second_simulation("pin_charge.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2000 + ramp:.4f}p",
+                               load=f"{arrays['load_ff'][0]}f")
+    vdd = manifest["vdd"]
+    rise = -number(output, "qrise") / vdd * 1e15
+    fall = number(output, "qfall") / vdd * 1e15
+    tables = liberty.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    pin = tables["pins"]["A"]
+    print(f"clkinv_8 A: Liberty {pin['rise_capacitance'] * 1e3:.3f} / {pin['fall_capacitance'] * 1e3:.3f} fF, "
+          f"second simulation {rise:.3f} / {fall:.3f} fF")
+    assert pin["rise_capacitance"] * 1e3 == pytest.approx(rise, rel=0.03)
+    assert pin["fall_capacitance"] * 1e3 == pytest.approx(fall, rel=0.03)
+    assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, rel=1e-5)
+
+
+def test_leakage_against_vdd_times_current(tmp_path):
+    manifest, _ = store("clkinv_8")
+    tables = liberty.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    written = {entry["when"]: entry["value"] for entry in tables["leakage"]}
+    for level, when in (("{vdd}", "A"), ("0", "!A")):
+        output = second_simulation("leakage_op.sp", tmp_path, level=level)
+        current = -number(output, r"i\(vpwr\)")
+        power_nw = current * manifest["vdd"] * 1e9
+        print(f"clkinv_8 {when}: Liberty {written[when]:.5g} nW, vdd times I(VPWR) {power_nw:.5g} nW")
+        assert written[when] == pytest.approx(power_nw, rel=0.01)
+    assert tables["cell_leakage_power"] == pytest.approx(np.mean(list(written.values())), rel=1e-5)
