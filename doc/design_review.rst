@@ -102,11 +102,11 @@ A second review of the plan gave six more cases, listed here with their outcome.
    * - 3
      - Scaling a predicted waveform to a net charge near zero inverts it or multiplies it many times (clkinv_8, VPWR on a falling output).
      - not built yet
-     - The model corrects the charge by adding a unit-area pulse times the charge difference and never scales the waveform.
+     - The model corrects the charge by adding a unit-area pulse times the charge difference and never scales the waveform. In the characterisation of this release (``make models``), the clkinv_8 VPWR charge on a falling output at 0.5 fF runs from -12.7 fC to -1.9 fC along input slew at 1.80 V, so it comes within the 2 fC limit of zero without crossing it, and the case holds.
    * - 4
      - Input transitions that switch no output (35 of them over nand3_1, a22oi_2 and mux2i_1) draw supply current but belong to no pattern, so their internal power and their current in the loop would be missing.
      - fixed for Liberty
-     - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. The loop places their waveforms when it is built.
+     - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. In ``make models`` each of them draws about 2 fC from VPWR on the falling input edge, so leaving them out would have been a real loss. The loop places their waveforms when it is built.
    * - 5
      - fa_1's internal energy would be written under both SUM and COUT, so a power tool counts it twice.
      - not built yet

@@ -215,7 +215,11 @@ def simulate_leakage(cell, corner, build=None):
 
 
 def _progress(label, cell, done, total, cached):
-    width = 30
-    filled = int(width * done / total) if total else width
-    print(f"\r  {cell.name:10s} {label:12s} [{'#' * filled}{'.' * (width - filled)}] {done}/{total} run, {cached} cached",
-          end="\n" if done == total else "", file=sys.stderr, flush=True)
+    """A bar on a terminal; elsewhere a line at every tenth of the runs."""
+    text = f"  {cell.name:10s} {label:12s} {done}/{total} run, {cached} cached"
+    if sys.stderr.isatty():
+        width = 30
+        filled = int(width * done / total) if total else width
+        print(f"\r{text} [{'#' * filled}{'.' * (width - filled)}]", end="\n" if done == total else "", file=sys.stderr, flush=True)
+    elif done == total or total and done * 10 // total != (done - 1) * 10 // total:
+        print(text, file=sys.stderr, flush=True)

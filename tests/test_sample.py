@@ -1,0 +1,13 @@
+"""Committed Liberty sample"""
+
+from ucell_droop import config
+
+SAMPLE = config.ROOT / "doc" / "samples" / "ucell_tt_025C_1v80.lib"
+
+
+def test_sample_is_small_and_says_how_it_was_made():
+    text = SAMPLE.read_text()
+    assert SAMPLE.stat().st_size < 300_000
+    assert text.startswith("/*") and "ucell-droop liberty" in text.splitlines()[0]
+    for name in ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__clkinv_8"):
+        assert f"cell (\"{name}\")" in text

@@ -1,0 +1,105 @@
+# ucell-droop
+
+ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
+
+This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (1.80 V, 25 C) and signs them off. The rail, the feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
+
+## Set-up
+
+You need a machine with ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command, and the project can't be signed off without it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
+
+Make a virtual environment and install the package, then run the two commands:
+
+```
+python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
+make models     # extract, simulate, measure and write build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib
+make check      # pytest, then signoff run signoff/ucell.toml
+```
+
+`make check` reads what `make models` built, so run it first. `.ci/run` does all of this on a fresh clone, installs the Debian packages it uses and prints the time of each stage.
+
+## Flow
+
+| Stage | Command | Reads | Writes (under build/) |
+|---|---|---|---|
+| Netlists | `ucell-droop extract` | kit layout, through `signoff extract` | extracted/CELL.spice |
+| Grid | `ucell-droop grid` | netlists | grids.toml (committed) |
+| Simulation | `ucell-droop simulate` | cells.toml, grids.toml, decks/ | raw/CORNER/CELL/KEY.raw |
+| Measurement | `ucell-droop measure` | raw/ | char/CORNER/CELL.npz and CELL.json |
+| Liberty | `ucell-droop liberty` | char/ | lib/CORNER/ucell_CORNER.lib |
+| Unseen points | `ucell-droop unseen CELL` | lib/, char/ | figures for signoff |
+
+`ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. A raw result is stored under the hash of its rendered deck, the netlist, the ngspice version and the contents of every model file that the corner loads, nested includes too, so a kit update runs everything again. Measurement is never cached. A failed run, a failed measurement or an output that has not settled is an error for that point, and nothing is filled in. An interrupted run resumes where it stopped, because every result is written under a temporary name and renamed when complete.
+
+## Cells and patterns
+
+cells.toml lists the six cells with their inputs, function and ring stage. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew at the grid's first load, for the input pins' internal power.
+
+Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`. Each worker has its own folder under build/runs and each ngspice process runs one thread.
+
+| Quantity | Definition |
+|---|---|
+| delay | related pin at 50% to output at 50% |
+| slew | output from 20% to 80%, not scaled |
+| VPWR charge, VGND charge | each supply's current over the edge's window, less the settled leakage times the window |
+| internal energy | vdd times the VPWR charge, less C times vdd squared on a rising output |
+| supply waveforms | VPWR and VGND currents resampled to 256 points, time from the input 50% crossing |
+| pin capacitance | charge into the related pin over the swing divided by vdd, at the grid slew nearest 50 ps and the first load, the largest over the pin's side states for each edge |
+| leakage | VPWR current times vdd in every input state, from an operating point (decks/leakage.sp.j2) |
+
+## Index grid
+
+The grid is the project's own rule. Input slew starts from 7 points spaced geometrically from 5 ps to 1.5 ns, and load from 7 points from 0.5 fF to the load at which the slowest arc's output slew reaches 1.5 ns at the largest input slew, found by bisection. `ucell-droop grid` then splits every interval whose middle, run directly, differs from bilinear interpolation by more than half the delay and slew limit, until none does or an axis has 16 points. grids.toml holds the result and says that it is generated. Characterisation and CI use the committed grid, so CI never repeats the search.
+
+| Cell | Input slews | Loads | Last load |
+|---|---|---|---|
+| nand3_1 | 13 | 11 | 137.2 fF |
+| clkinv_8 | 13 | 16 | 1685.7 fF |
+
+## Liberty
+
+build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. doc/samples/ucell_tt_025C_1v80.lib is the two-cell library (`make sample` copies it), and signoff checks that it equals the one just built.
+
+## Verification
+
+CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in OpenSTA and Yosys, runs the cells' logic in ngspice, compares the tables with the kit's (median) and simulates delays, slews, capacitance, energy and leakage again. The project adds what signoff does not judge:
+
+| Check | Where | Limit |
+|---|---|---|
+| written tables at 10 unseen points per pattern and output, off every grid line, one in the last interval of each axis | benches unseen_nand3_1, unseen_clkinv_8 | delay and slew within 5% or 2 ps, the larger |
+| VPWR and VGND charge at the same points and at 10 slews of every quiet transition | same benches | 2 fC for each supply and edge |
+| load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
+| pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
+| planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
+
+The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml and never enter the tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
+
+## Left-out cells and arcs
+
+An arc whose model misses a limit is declared in cells.toml, with its measured error and reason, and also stands on signoff/pending under a `left-out:` key:
+
+```
+[[exclude]]
+cell = "mux2i_1"
+arc = "S-Y/fall"
+error = "unseen slew 7.1% against 5%"
+reason = "..."
+```
+
+The arc name is PIN-OUTPUT/EDGE with the output's edge, and `arc = "*"` leaves a whole cell out. The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on. Bad input exits 2, naming the missing kit, cell, pin or file.
+
+## Pending list
+
+signoff/pending holds every part of the plan that is not built yet, each with a plain reason. .ci/run prints it and fails if a row names an accuracy item (the kit median, unseen points or timed paths), because those must pass and can never wait on the list.
+
+## Figures
+
+These figures come from `.ci/run` on a fresh clone (commit FIGURE_COMMIT, FIGURE_DATE, 2 cores).
+
+| Figure | Value |
+|---|---|
+| transients, nand3_1 | 546 (429 on the grid, 117 quiet) |
+| transients, clkinv_8 | 208 |
+| characterisation time (`make models`) | FIGURE_MODELS |
+| signoff | FIGURE_SIGNOFF |
+| whole CI run | FIGURE_TOTAL |
