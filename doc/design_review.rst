@@ -106,7 +106,7 @@ A second review of the plan gave six more cases, listed here with their outcome.
    * - 4
      - Input transitions that switch no output (35 of them over nand3_1, a22oi_2 and mux2i_1) draw supply current but belong to no pattern, so their internal power and their current in the loop would be missing.
      - fixed for Liberty
-     - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. In ``make models`` each of them draws about 2 fC from VPWR on the falling input edge, so leaving them out would have been a real loss. The loop places their waveforms when it is built.
+     - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. In ``make models`` each of them draws about 2 fC from VPWR on the falling input edge, as much as the unseen charge limit. The loop places their waveforms when it is built.
    * - 5
      - fa_1's internal energy would be written under both SUM and COUT, so a power tool counts it twice.
      - not built yet

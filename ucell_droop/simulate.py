@@ -179,7 +179,7 @@ def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
                          str(store.folder), str(build)))
     total, finished, failures = len(missing), 0, []
     _progress(label, cell, 0, total, len(runs) - total)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     if jobs:
         if workers == 1 or len(jobs) == 1:
             results = map(_run_batch, jobs)
