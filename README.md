@@ -94,12 +94,15 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone (commit FIGURE_COMMIT, FIGURE_DATE, 2 cores).
+These figures come from `.ci/run` on a fresh clone of commit 375cc35, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
 
 | Figure | Value |
 |---|---|
 | transients, nand3_1 | 546 (429 on the grid, 117 quiet) |
 | transients, clkinv_8 | 208 |
-| characterisation time (`make models`) | FIGURE_MODELS |
-| signoff | FIGURE_SIGNOFF |
-| whole CI run | FIGURE_TOTAL |
+| kit median error of delays and slews (signoff `reference`) | 8.6% over 2304 entries, against 10% |
+| worst unseen delay or slew error over its limit | 0.40 (nand3_1), 0.26 (clkinv_8) |
+| worst unseen charge error | 0.06 fC (nand3_1), 0.50 fC (clkinv_8) |
+| characterisation time (`make models`: extraction, simulation, measurement, Liberty) | 41 s (simulation 19 s for nand3_1, 16 s for clkinv_8) |
+| `make check` (pytest, then signoff with the fault run) | 32 s |
+| whole CI run, package installs included | 101 s |
