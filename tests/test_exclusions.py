@@ -100,3 +100,19 @@ def test_run_windows_hold_the_expected_slew():
     assert run.ramp_ps == pytest.approx(166.667, abs=1e-3)
     assert run.t2_ps - run.t1_ps - run.ramp_ps >= 8 * 300.0
     assert run.step_ps == pytest.approx(15.0)
+
+
+def test_quiet_output_must_hold_its_level(tmp_path, corner):
+    nand = config.load_cells()[1]["nand3_1"]
+    run = char.quiet_run("A:!B&C", 10.0, GRID["load_ff"])
+    path = tmp_path / "quiet.raw"
+
+    # an output that stays high passes, one that follows the pin fails
+    vectors = inverter_transient(run)
+    steady = dict(vectors, **{"v(out_y)": vectors["v(out_y)"] * 0 + 1.8})
+    write_transient(path, steady)
+    edges = char.measure.measure_run(path, run, corner.vdd, nand)
+    assert set(edges) == {"rise", "fall"}
+    write_transient(path, vectors)
+    with pytest.raises(RunError, match="function gives"):
+        char.measure.measure_run(path, run, corner.vdd, nand)

@@ -110,7 +110,7 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
         try:
             if failure:
                 raise RunError(failure)
-            edges = measure.measure_run(path, run, vdd, pattern)
+            edges = measure.measure_run(path, run, vdd, cell)
         except RunError as error:
             point = f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, {run.load_ff:.4g} fF"
             if excluded_point(cell, pattern, run, excluded):

@@ -25,8 +25,7 @@ def timing_points(cell, corner, runs, workers=None, build=None):
         raise RunError(f"{len(failures)} grid runs of {cell.name} failed; first: {failures[0][1]}")
     found = {}
     for run, key in zip(runs, keys):
-        pattern = cell.pattern(run.pattern)
-        edges = measure.measure_run(store.path(key), run, corner.vdd, pattern)
+        edges = measure.measure_run(store.path(key), run, corner.vdd, cell)
         found[run] = {(run.timed, edge): (value.delay * 1e12, value.slew * 1e12) for edge, value in edges.items()}
     return found
 

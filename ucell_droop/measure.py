@@ -95,8 +95,19 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
                 np.interp(grid, time, vgnd) - leak_vgnd, (first - t_in, last - t_in))
 
 
-def measure_run(path, run, vdd, pattern):
+def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
+    """Every output ends a window at the level that the cell's function gives, timed or not."""
+    state = dict(pattern.sides) | {pattern.pin: pin_level}
+    for output in cell.outputs:
+        expected = cell.evaluate(output, state) * vdd
+        final = float(np.interp(stop, vectors["time"], vectors[f"v(out_{output.lower()})"]))
+        if abs(final - expected) > SETTLED * vdd:
+            raise RunError(f"output {output} ends at {final:.4g} V where the function gives {expected:.4g} V")
+
+
+def measure_run(path, run, vdd, cell):
     """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge."""
+    pattern = cell.pattern(run.pattern)
     vectors, _ = ngspice.read_raw(path)
     expected_stop = run.stop_ps * 1e-12
     if abs(vectors["time"][-1] - expected_stop) > 1e-6 * expected_stop + 1e-15:
@@ -109,6 +120,7 @@ def measure_run(path, run, vdd, pattern):
         output = run.timed or None
         direction = pattern.output_edge(output, edge) if output else None
         edges[edge] = measure_edge(vectors, vdd, rising, window, ramp, output, direction)
+        check_levels(vectors, vdd, cell, pattern, window[1], 1 if rising else 0)
     return edges
 
 

@@ -148,7 +148,7 @@ def main(arguments, data, cells):
         if ngspice.errors(log):
             raise RunError(f"unseen run of {cell.name} {pattern_key} failed: {ngspice.errors(log)[0]}")
         for run, file in zip(members, files):
-            measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, pattern)))
+            measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, cell)))
 
     multiple = {}
     for pattern in cell.patterns:
