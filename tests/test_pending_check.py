@@ -62,19 +62,12 @@ def test_declared_exclusion_passes(tmp_path):
     "plan:unseen:nand3_1  VGND charge error of 2.4 fC on the falling edge",
     "plan:bench:unseen_nand3_1  not built yet, although it misses the slew limit",
     "left-out:nand3_1  unseen delay error 1.3 times the limit",
-])
-def test_unseen_row_fails(tmp_path, capsys, row):
-    assert check(tmp_path, row + "\n") == 1
-    assert "waives an accuracy figure" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("row", [
     "ucell:reference  kit median error is 14% on clkinv_8",
     "ucell:reference:sky130_fd_sc_hd__nand3_1  not built yet: the extracted netlist",
     "*:reference  the median is still open",
     "plan:median  kit median error is 14% on clkinv_8",
 ])
-def test_reference_row_fails(tmp_path, capsys, row):
+def test_unseen_or_reference_row_fails(tmp_path, capsys, row):
     assert check(tmp_path, row + "\n") == 1
     assert "waives an accuracy figure" in capsys.readouterr().err
 

@@ -166,8 +166,7 @@ def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
     store.folder.mkdir(parents=True, exist_ok=True)
     build = Path(build or ROOT / "build")
     keys = [store.arc_key(run) for run in runs]
-    missing = [(run, key) for run, key in zip(runs, keys) if not store.path(key).is_file()]
-    missing = list(dict(((key, run) for run, key in missing)).items())
+    missing = {key: run for run, key in zip(runs, keys) if not store.path(key).is_file()}.items()
     groups = {}
     for key, run in missing:
         groups.setdefault((run.pattern, run.timed), []).append((run, key))

@@ -2,6 +2,7 @@
 
 import os
 import zlib
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -150,11 +151,8 @@ def main(arguments, data, cells):
         for run, file in zip(members, files):
             measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, cell)))
 
-    multiple = {}
-    for pattern in cell.patterns:
-        for output, _ in pattern.outputs:
-            multiple[(pattern.pin, output)] = multiple.get((pattern.pin, output), 0) + 1
-    multiple = {key: count > 1 for key, count in multiple.items()}
+    states = Counter((pattern.pin, output) for pattern in cell.patterns for output, _ in pattern.outputs)
+    multiple = {key: count > 1 for key, count in states.items()}
     kept = [(run, edges) for run, edges in measured
             if not run.timed or not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded for edge in edges)]
     worst = compare(cell, corner, [run for run, _ in kept], [edges for _, edges in kept], tables, arrays, limits, multiple)
