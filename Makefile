@@ -1,25 +1,36 @@
 # ucell-droop build
 
 PYTHON ?= python3
-UCELL_DROOP ?= ucell-droop
+VENV ?= .venv
 SIGNOFF ?= signoff
 CORNER ?= tt_025C_1v80
+BIN = $(VENV)/bin
 LIBRARY = build/lib/$(CORNER)/ucell_$(CORNER).lib
 
-.PHONY: models grid check sample clean
+.PHONY: models grid check sample venv clean
 
-models:
-	$(UCELL_DROOP) models --corner $(CORNER)
+# Make the virtual environment and install the package when either is missing or older than
+# pyproject.toml, so that the two commands of the README work on a fresh clone without activation.
+$(BIN)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --disable-pip-version-check -q -e ".[test]"
+	touch $@
 
-grid:
-	$(UCELL_DROOP) grid
+venv: $(BIN)/.installed
 
-# Exit code 5 means pytest collected no tests, and it fails like any other code.
-check:
-	$(PYTHON) -m pytest -q; status=$$?; \
+models: $(BIN)/.installed
+	$(BIN)/ucell-droop models --corner $(CORNER)
+
+grid: $(BIN)/.installed
+	$(BIN)/ucell-droop grid
+
+# Exit code 5 means pytest collected no tests, and it fails like any other code. signoff's
+# bench commands call python3, so the environment's bin folder comes first on its PATH.
+check: $(BIN)/.installed
+	$(BIN)/python -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
-	$(SIGNOFF) run signoff/ucell.toml
+	PATH="$(abspath $(BIN)):$$PATH" $(SIGNOFF) run signoff/ucell.toml
 
 sample:
 	cp $(LIBRARY) doc/samples/ucell_$(CORNER).lib

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The table below lists every fault that the design review of the architecture found, with the fix that the design now carries and the test or run that guards it. Where a fix belongs to a part that is not built yet, the last column names that part, and you will find it on the pending list (signoff/pending) until it is built.
+ucell-droop runs each input pattern of a cell as one ngspice transient on ideal supplies, keeps the VPWR and VGND current of every edge, and writes the measured tables as Liberty. The stages that follow, not built yet, place those currents on a resistive rail, feed the drooped supply back into the delays and hold the predicted ring periods against ngspice of the whole ring.
+
+Before it was built, the design was reviewed twice against its requirements. Each fault below was shown with a failing case. The first table gives the fix that the design now carries and the test or run that guards it. Where a fix belongs to a part that is not built yet, the last column names that part, and you will find it on the pending list (signoff/pending) until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -114,4 +116,4 @@ A second review of the plan gave six more cases, listed here with their outcome.
    * - 6
      - The cache key ignored the contents of the model files, so a kit update under the same PDK_ROOT reused old runs.
      - fixed
-     - The cache key hashes the contents of every model file that the corner loads, nested includes too (tests/test_kit.py).
+     - The cache key hashes the contents of every model file that the corner loads, nested includes too (tests/test_kit.py). The deck is keyed with the model files named from the kit's folder, so the spelling of PDK_ROOT does not change the key (tests/test_cli.py).

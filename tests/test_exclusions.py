@@ -4,6 +4,7 @@ import pytest
 
 from ucell_droop import char, config, simulate
 from ucell_droop.errors import RunError, UsageError
+from ucell_droop.store import table_key as key
 
 from synthetic import inverter_transient, write_leakage, write_transient
 
@@ -36,8 +37,8 @@ def stored_runs(tmp_path, cell):
 def test_all_points_measured(tmp_path, inverter, corner):
     runs, paths, leakage = stored_runs(tmp_path, inverter)
     manifest, arrays = char.assemble(inverter, corner, GRID, runs, paths, [None] * len(runs), leakage, {})
-    assert arrays["A|Y|rise|delay_ps"].shape == (2, 2)
-    assert arrays["A|Y|rise|delay_ps"][1, 1] == pytest.approx(60.0, abs=0.2)
+    assert arrays[key("A", "Y", "rise", "delay_ps")].shape == (2, 2)
+    assert arrays[key("A", "Y", "rise", "delay_ps")][1, 1] == pytest.approx(60.0, abs=0.2)
     assert manifest["recorded_failures"] == []
 
     # check leakage power per state, in nW
@@ -69,7 +70,7 @@ def test_declared_exclusion_is_recorded(tmp_path, inverter, corner):
     assert "Timestep too small" in manifest["recorded_failures"][0]
 
     # check that nothing is filled in for the failed point
-    assert str(arrays["A|Y|rise|delay_ps"][1, 1]) == "nan"
+    assert str(arrays[key("A", "Y", "rise", "delay_ps")][1, 1]) == "nan"
 
 
 def test_one_excluded_edge_does_not_cover_the_other(tmp_path, inverter, corner):
@@ -82,9 +83,10 @@ def test_one_excluded_edge_does_not_cover_the_other(tmp_path, inverter, corner):
 
 def test_exclusion_needs_its_reason(tmp_path):
     path = tmp_path / "cells.toml"
-    path.write_text('[[exclude]]\ncell = "mux2i_1"\narc = "S-Y/fall"\nerror = "unseen slew 7.1%"\n')
+    path.write_text((config.ROOT / "cells.toml").read_text()
+                    + '[[exclude]]\ncell = "mux2i_1"\narc = "S-Y/fall"\nerror = "unseen slew 7.1%"\n')
     with pytest.raises(UsageError, match="reason"):
-        char.exclusions(path)
+        config.load_cells(path)
 
 
 def test_missing_raw_result_fails(tmp_path, inverter, corner):

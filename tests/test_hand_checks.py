@@ -9,22 +9,23 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import char, config, kit, liberty, measure
+from ucell_droop import char, config, kit, liberty, store
+from ucell_droop.store import table_key as key
 
 CASES = config.ROOT / "tests" / "cases" / "hand"
 CORNER = "tt_025C_1v80"
-LIBRARY = config.ROOT / "build" / "lib" / CORNER / f"ucell_{CORNER}.lib"
+LIBRARY = store.library_path(CORNER)
 
 
-def store(name):
-    return measure.load_store(name, CORNER)
+def characterisation(name):
+    return store.load_char(name, CORNER)
 
 
 def second_simulation(deck, folder, **values):
     """Run a test deck with the project's model header; returns ngspice's output."""
     corner = config.load_corners()[CORNER]
     cell = config.get_cell("clkinv_8")
-    text = (CASES / deck).read_text().format(header=kit.model_header(corner), netlist=kit.netlist_path(cell), **values)
+    text = (CASES / deck).read_text().format(header=kit.model_header(corner, cell.kit), netlist=kit.netlist_path(cell), **values)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -41,7 +42,7 @@ def number(text, name):
 
 @pytest.mark.parametrize("name", ["clkinv_8", "nand3_1"])
 def test_load_charge_goes_to_the_right_supply(name):
-    manifest, arrays = store(name)
+    manifest, arrays = characterisation(name)
     load = float(arrays["load_ff"][-1])
     charge = load * manifest["vdd"]
     for pattern in manifest["patterns"]:
@@ -49,9 +50,9 @@ def test_load_charge_goes_to_the_right_supply(name):
             for edge in ("rise", "fall"):
                 sense = pattern["outputs"][output]
                 rising_output = (edge == "rise") == (sense > 0)
-                base = f"{pattern['key']}|{output}|{edge}"
-                q_vpwr = arrays[f"{base}|q_vpwr_fc"][0, -1]
-                q_vgnd = arrays[f"{base}|q_vgnd_fc"][0, -1]
+                base = f"{pattern['key']} {output} {edge}"
+                q_vpwr = arrays[key(pattern["key"], output, edge, "q_vpwr_fc")][0, -1]
+                q_vgnd = arrays[key(pattern["key"], output, edge, "q_vgnd_fc")][0, -1]
                 drawn, other = (q_vpwr, q_vgnd) if rising_output else (q_vgnd, q_vpwr)
 
                 # the load's C times vdd comes from VPWR on a rising output, into VGND on a falling one
@@ -61,16 +62,16 @@ def test_load_charge_goes_to_the_right_supply(name):
 
 
 def test_internal_energy_removes_the_load_once():
-    manifest, arrays = store("clkinv_8")
+    manifest, arrays = characterisation("clkinv_8")
     vdd, load = manifest["vdd"], arrays["load_ff"][-1]
-    rise = arrays["A|Y|fall|energy_fj"][0, -1]
-    q_vpwr = arrays["A|Y|fall|q_vpwr_fc"][0, -1]
+    rise = arrays[key("A", "Y", "fall", "energy_fj")][0, -1]
+    q_vpwr = arrays[key("A", "Y", "fall", "q_vpwr_fc")][0, -1]
     assert rise == pytest.approx(vdd * q_vpwr - load * vdd * vdd, abs=1e-9)
     assert abs(rise) < 0.1 * load * vdd * vdd
 
 
 def test_pin_capacitance_against_a_second_simulation(tmp_path):
-    manifest, arrays = store("clkinv_8")
+    manifest, arrays = characterisation("clkinv_8")
     slew = char.reference_slew(list(arrays["slew_ps"]))
     ramp = slew / 0.6
     output = second_simulation("pin_charge.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2000 + ramp:.4f}p",
@@ -88,7 +89,7 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path):
 
 
 def test_leakage_against_vdd_times_current(tmp_path):
-    manifest, _ = store("clkinv_8")
+    manifest, _ = characterisation("clkinv_8")
     tables = liberty.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
     written = {entry["when"]: entry["value"] for entry in tables["leakage"]}
     for level, when in (("{vdd}", "A"), ("0", "!A")):

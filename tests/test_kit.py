@@ -25,25 +25,25 @@ def test_nokit_fails(monkeypatch, tmp_path):
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(UsageError, match="PDK_ROOT"):
-        kit.kit_root()
+        kit.kit_root("sky130A")
 
 
 def test_missing_section_fails(monkeypatch, tmp_path):
     fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(UsageError, match="ss"):
-        kit.model_files("ss")
+        kit.model_files("ss", "sky130A")
 
 
 def test_nested_model_change_changes_the_digest(monkeypatch, tmp_path):
     combined = fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    before = kit.models_digest("tt")
-    assert kit.models_digest("tt") == before
+    before = kit.models_digest("tt", "sky130A")
+    assert kit.models_digest("tt", "sky130A") == before
 
     # change only the nested file
     (combined / "continuous" / "nested.spice").write_text(".param a=2\n")
-    assert kit.models_digest("tt") != before
+    assert kit.models_digest("tt", "sky130A") != before
 
 
 def test_store_key_follows_models_not_paths(monkeypatch, tmp_path):
@@ -52,16 +52,16 @@ def test_store_key_follows_models_not_paths(monkeypatch, tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(f".subckt {cell.full_name} A VGND VNB VPB VPWR Y\n.ends\n")
     monkeypatch.setattr(kit, "netlist_path", lambda cell: netlist)
-    monkeypatch.setattr(kit, "models_digest", lambda process, kit="sky130A": "models-1")
+    monkeypatch.setattr(kit, "models_digest", lambda process, kit: "models-1")
     run = simulate.Run("A", "Y", 50.0, 5.0, 30.0)
     first = simulate.Store(cell, corner, tmp_path).arc_key(run)
 
     # check that a new model file forces a new run
-    monkeypatch.setattr(kit, "models_digest", lambda process, kit="sky130A": "models-2")
+    monkeypatch.setattr(kit, "models_digest", lambda process, kit: "models-2")
     assert simulate.Store(cell, corner, tmp_path).arc_key(run) != first
 
     # check that an edited netlist does too, but a moved one does not
-    monkeypatch.setattr(kit, "models_digest", lambda process, kit="sky130A": "models-1")
+    monkeypatch.setattr(kit, "models_digest", lambda process, kit: "models-1")
     moved = tmp_path / "elsewhere" / "cell.spice"
     moved.parent.mkdir()
     moved.write_text(netlist.read_text())

@@ -7,9 +7,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import kit, liberty, measure
+from ucell_droop import kit, liberty, store
 from ucell_droop.config import Cell, Corner, derive_patterns
 from ucell_droop.errors import RunError, UsageError
+from ucell_droop.store import table_key as key
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 PREFIX = "sky130_fd_sc_hd__"
@@ -54,15 +55,14 @@ def make_store(name, inputs, function):
     for number, pattern in enumerate(patterns):
         for output, _ in pattern.outputs:
             for edge in EDGES:
-                base = f"{pattern.key}|{output}|{edge}"
-                arrays[f"{base}|delay_ps"] = delay(pattern.key, number, edge)
-                arrays[f"{base}|slew_ps"] = slew(pattern.key, number, edge)
-                arrays[f"{base}|energy_fj"] = energy(number, edge)
-                arrays[f"{base}|q_pin_fc"] = np.full(SLEW.shape, 3.0)
+                arrays[key(pattern.key, output, edge, "delay_ps")] = delay(pattern.key, number, edge)
+                arrays[key(pattern.key, output, edge, "slew_ps")] = slew(pattern.key, number, edge)
+                arrays[key(pattern.key, output, edge, "energy_fj")] = energy(number, edge)
+                arrays[key(pattern.key, output, edge, "q_pin_fc")] = np.full(SLEW.shape, 3.0)
     for number, pattern in enumerate(quiet):
         for edge in EDGES:
-            arrays[f"{pattern.key}||{edge}|energy_fj"] = quiet_energy(number, edge)
-            arrays[f"{pattern.key}||{edge}|q_pin_fc"] = np.full((len(SLEWS), 1), 3.0)
+            arrays[key(pattern.key, "", edge, "energy_fj")] = quiet_energy(number, edge)
+            arrays[key(pattern.key, "", edge, "q_pin_fc")] = np.full((len(SLEWS), 1), 3.0)
     states = list(cell.states())
     arrays["leakage_nw"] = 0.7 * np.arange(1, len(states) + 1)
 
@@ -95,8 +95,8 @@ def stores(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     loaded = []
     for cell, manifest, arrays in (inverter(), mux()):
-        measure.save_store(build / "char" / CORNER.name, cell, CORNER, manifest, arrays)
-        loaded.append(measure.load_store(cell.name, CORNER.name, build))
+        store.save_char(cell, CORNER, manifest, arrays, build)
+        loaded.append(store.load_char(cell.name, CORNER.name, build))
     return loaded
 
 
@@ -193,15 +193,15 @@ def test_inverter_round_trip(tables):
     assert (timing["output"], timing["related_pin"], timing["when"], timing["sense"]) == ("Y", "A", "", "negative_unate")
     index_1, index_2, _ = timing["tables"]["cell_rise"]
     assert index_1 == pytest.approx(SLEWS / 1000) and index_2 == pytest.approx(LOADS / 1000)
-    assert table(timing, "cell_rise") == pytest.approx(arrays["A|Y|fall|delay_ps"] / 1000, rel=1e-6)
-    assert table(timing, "cell_fall") == pytest.approx(arrays["A|Y|rise|delay_ps"] / 1000, rel=1e-6)
-    assert table(timing, "rise_transition") == pytest.approx(arrays["A|Y|fall|slew_ps"] / 1000, rel=1e-6)
-    assert table(timing, "fall_transition") == pytest.approx(arrays["A|Y|rise|slew_ps"] / 1000, rel=1e-6)
+    assert table(timing, "cell_rise") == pytest.approx(arrays[key("A", "Y", "fall", "delay_ps")] / 1000, rel=1e-6)
+    assert table(timing, "cell_fall") == pytest.approx(arrays[key("A", "Y", "rise", "delay_ps")] / 1000, rel=1e-6)
+    assert table(timing, "rise_transition") == pytest.approx(arrays[key("A", "Y", "fall", "slew_ps")] / 1000, rel=1e-6)
+    assert table(timing, "fall_transition") == pytest.approx(arrays[key("A", "Y", "rise", "slew_ps")] / 1000, rel=1e-6)
 
     (power,) = cell["internal_power"]
     assert power["when"] == ""
-    assert table(power, "rise_power") == pytest.approx(arrays["A|Y|fall|energy_fj"] / 1000, rel=1e-6)
-    assert table(power, "fall_power") == pytest.approx(arrays["A|Y|rise|energy_fj"] / 1000, rel=1e-6)
+    assert table(power, "rise_power") == pytest.approx(arrays[key("A", "Y", "fall", "energy_fj")] / 1000, rel=1e-6)
+    assert table(power, "fall_power") == pytest.approx(arrays[key("A", "Y", "rise", "energy_fj")] / 1000, rel=1e-6)
 
 
 def test_side_states_have_when_and_sdf_cond(tables):
@@ -224,11 +224,11 @@ def test_default_group_takes_slower_state_at_each_entry(tables):
     low, high = "A0:!A1&!S", "A0:A1&!S"
 
     # check that each state is the slower one somewhere
-    first, second = arrays[f"{low}|Y|fall|delay_ps"], arrays[f"{high}|Y|fall|delay_ps"]
+    first, second = arrays[key(low, "Y", "fall", "delay_ps")], arrays[key(high, "Y", "fall", "delay_ps")]
     assert (first > second).any() and (second > first).any()
 
     slowest = np.maximum(first, second)
-    transition = np.where(first >= second, arrays[f"{low}|Y|fall|slew_ps"], arrays[f"{high}|Y|fall|slew_ps"])
+    transition = np.where(first >= second, arrays[key(low, "Y", "fall", "slew_ps")], arrays[key(high, "Y", "fall", "slew_ps")])
     assert table(default, "cell_rise") == pytest.approx(slowest / 1000, rel=1e-6)
     assert table(default, "rise_transition") == pytest.approx(transition / 1000, rel=1e-6)
     assert not np.allclose(table(default, "cell_rise"), first / 1000)
@@ -244,18 +244,18 @@ def test_non_unate_default_takes_output_edges_from_both_senses(tables):
     cell = tables[PREFIX + "mux2i_1"]
     (default,) = groups(cell, "timing", "S", "")
     negative, positive = "S:!A0&A1", "S:A0&!A1"
-    rising = np.maximum(arrays[f"{negative}|Y|fall|delay_ps"], arrays[f"{positive}|Y|rise|delay_ps"])
-    falling = np.maximum(arrays[f"{negative}|Y|rise|delay_ps"], arrays[f"{positive}|Y|fall|delay_ps"])
+    rising = np.maximum(arrays[key(negative, "Y", "fall", "delay_ps")], arrays[key(positive, "Y", "rise", "delay_ps")])
+    falling = np.maximum(arrays[key(negative, "Y", "rise", "delay_ps")], arrays[key(positive, "Y", "fall", "delay_ps")])
     assert table(default, "cell_rise") == pytest.approx(rising / 1000, rel=1e-6)
     assert table(default, "cell_fall") == pytest.approx(falling / 1000, rel=1e-6)
     assert table(groups(cell, "timing", "S", positive[2:])[0], "cell_rise") == pytest.approx(
-        arrays[f"{positive}|Y|rise|delay_ps"] / 1000, rel=1e-6)
+        arrays[key(positive, "Y", "rise", "delay_ps")] / 1000, rel=1e-6)
 
 
 def test_internal_power_per_state_and_mean(tables):
     _, _, arrays = mux()
     cell = tables[PREFIX + "mux2i_1"]
-    first, second = arrays["A0:!A1&!S|Y|fall|energy_fj"], arrays["A0:A1&!S|Y|fall|energy_fj"]
+    first, second = arrays[key("A0:!A1&!S", "Y", "fall", "energy_fj")], arrays[key("A0:A1&!S", "Y", "fall", "energy_fj")]
     assert table(groups(cell, "internal_power", "A0", "A1&!S")[0], "rise_power") == pytest.approx(second / 1000, rel=1e-6)
     assert table(groups(cell, "internal_power", "A0", "")[0], "rise_power") == pytest.approx((first + second) / 2000, rel=1e-6)
     assert len(groups(cell, "internal_power", "S")) == 3
@@ -266,7 +266,7 @@ def test_internal_power_per_state_and_mean(tables):
     (group,) = [group for group in quiet if group["when"] == "A0&A1"]
     index_1, index_2, values = group["tables"]["fall_power"]
     assert index_1 == pytest.approx(SLEWS / 1000) and index_2 == []
-    assert values == pytest.approx(arrays["S:A0&A1||fall|energy_fj"][:, 0] / 1000, rel=1e-6)
+    assert values == pytest.approx(arrays[key("S:A0&A1", "", "fall", "energy_fj")][:, 0] / 1000, rel=1e-6)
     assert len([group for group in cell["internal_power"] if group["pin"] == "A0"]) == 2
 
 
@@ -282,7 +282,7 @@ def test_leakage_states_follow_input_order(tables):
 
 def test_nan_in_a_table_names_the_arc(tmp_path):
     _, manifest, arrays = mux()
-    arrays["S:A0&!A1|Y|fall|slew_ps"][2, 1] = np.nan
+    arrays[key("S:A0&!A1", "Y", "fall", "slew_ps")][2, 1] = np.nan
     with pytest.raises(RunError, match=r"mux2i_1 arc S-Y/fall when A0&!A1.*at slew 160 ps, load 4 fF"):
         liberty.write_library([(manifest, arrays)], CORNER, tmp_path / "bad.lib")
     assert not (tmp_path / "bad.lib").exists()
@@ -290,7 +290,7 @@ def test_nan_in_a_table_names_the_arc(tmp_path):
 
 def test_nan_in_a_quiet_table_names_the_pin(tmp_path):
     _, manifest, arrays = mux()
-    arrays["A1:!A0&!S||rise|energy_fj"][0, 0] = np.nan
+    arrays[key("A1:!A0&!S", "", "rise", "energy_fj")][0, 0] = np.nan
     with pytest.raises(RunError, match=r"arc A1/quiet when !A0&!S"):
         liberty.write_library([(manifest, arrays)], CORNER, tmp_path / "bad.lib")
 
@@ -298,8 +298,8 @@ def test_nan_in_a_quiet_table_names_the_pin(tmp_path):
 def test_excluded_arcs_are_left_out(tmp_path):
     _, manifest, arrays = mux()
     manifest["excluded_arcs"] = ["A0-Y/rise", "A1-Y/rise", "A1-Y/fall"]
-    arrays["A0:A1&!S|Y|fall|delay_ps"][:] = np.nan
-    del arrays["A1:!A0&S|Y|rise|slew_ps"]
+    arrays[key("A0:A1&!S", "Y", "fall", "delay_ps")][:] = np.nan
+    del arrays[key("A1:!A0&S", "Y", "rise", "slew_ps")]
     path = tmp_path / "excluded.lib"
     liberty.write_library([(manifest, arrays)], CORNER, path)
     cell = liberty.read_tables(path)[PREFIX + "mux2i_1"]
@@ -358,7 +358,7 @@ def test_reader_filters_cells(library):
 
 
 def test_reader_takes_kit_clkinv_8():
-    path = kit.kit_liberty(CORNER.name)
+    path = kit.kit_liberty(Cell("clkinv_8", PREFIX, ["A"], {"Y": "!A"}, kit="sky130A"), CORNER.name)
     cell = liberty.read_tables(path, cells=[PREFIX + "clkinv_8"])[PREFIX + "clkinv_8"]
     assert cell["area"] == pytest.approx(16.2656)
     assert cell["pins"]["A"]["rise_capacitance"] == pytest.approx(0.021581)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from ucell_droop import config, measure, unseen
+from ucell_droop.store import table_key as key
 
 LIMITS = {"arc_error_pct": 5, "arc_error_ps": 2}
 SLEWS = [5.0, 20.0, 80.0, 320.0]
@@ -63,8 +64,8 @@ def test_compare_takes_the_worst_in_either_order():
     tables = table({"cell_rise": flat, "cell_fall": flat, "rise_transition": flat, "fall_transition": flat})
     arrays = {"slew_ps": np.array([10.0, 100.0]), "load_ff": np.array([1.0, 10.0])}
     for edge_name in ("rise", "fall"):
-        arrays[f"A|Y|{edge_name}|q_vpwr_fc"] = np.full((2, 2), 5.0)
-        arrays[f"A|Y|{edge_name}|q_vgnd_fc"] = np.full((2, 2), 5.0)
+        arrays[key("A", "Y", edge_name, "q_vpwr_fc")] = np.full((2, 2), 5.0)
+        arrays[key("A", "Y", edge_name, "q_vgnd_fc")] = np.full((2, 2), 5.0)
     first = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0)
     second = unseen.simulate.Run("A", "Y", 60.0, 6.0, 10.0)
     bad = {"rise": edge(25.0, 20.0, 6.5), "fall": edge(20.0, 20.0)}
@@ -90,8 +91,8 @@ def test_quiet_transition_compares_charge_only():
     cell = config.load_cells()[1]["nand3_1"]
     corner = config.load_corners()["tt_025C_1v80"]
     arrays = {"slew_ps": np.array([10.0, 100.0]), "load_ff": np.array([1.0, 10.0])}
-    arrays["A:!B&C||rise|q_vpwr_fc"] = np.array([[1.0], [3.0]])
-    arrays["A:!B&C||rise|q_vgnd_fc"] = np.array([[2.0], [2.0]])
+    arrays[key("A:!B&C", "", "rise", "q_vpwr_fc")] = np.array([[1.0], [3.0]])
+    arrays[key("A:!B&C", "", "rise", "q_vgnd_fc")] = np.array([[2.0], [2.0]])
     run = unseen.simulate.Run("A:!B&C", "", 55.0, 1.0, 30.0)
     worst = unseen.compare(cell, corner, [run], [{"rise": edge(float("nan"), float("nan"), 2.5, 2.0)}],
                            {"timing": []}, arrays, LIMITS, {})

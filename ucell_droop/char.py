@@ -1,27 +1,17 @@
 """Characterisation of a cell on its committed grid"""
 
-import tomllib
-from pathlib import Path
-
 import numpy as np
 
-from . import kit, measure, simulate
-from .config import ROOT
-from .errors import RunError, UsageError
+from . import config, kit, measure, simulate, store
+from .errors import RunError
 
 REFERENCE_SLEW_PS = 50.0
 
 
-def exclusions(path=None):
-    """Declared exclusions: {(cell, arc): {error, reason}}; arc is PIN-OUTPUT/EDGE or *."""
-    data = tomllib.loads((path or ROOT / "cells.toml").read_text())
-    found = {}
-    for entry in data.get("exclude", []):
-        for key in ("cell", "arc", "error", "reason"):
-            if not str(entry.get(key, "")).strip():
-                raise UsageError(f"an exclusion in cells.toml has no {key}")
-        found[(entry["cell"], entry["arc"])] = entry
-    return found
+def exclusions():
+    """Declared exclusions of cells.toml: {(cell, arc): entry}."""
+    data, cells = config.load_cells()
+    return config.load_exclusions(data, cells)
 
 
 def arc_name(pattern, output, input_edge):
@@ -76,17 +66,16 @@ def measure_cell(cell, corner, grid, build=None, excluded=None):
     """Measure a cell from the raw results already in the store, and save its characterisation."""
     excluded = exclusions() if excluded is None else excluded
     runs = plan(cell, grid)
-    store = simulate.Store(cell, corner, build and Path(build))
-    paths = [store.path(store.arc_key(run)) for run in runs]
+    raw = simulate.Store(cell, corner, build)
+    paths = [raw.path(raw.arc_key(run)) for run in runs]
     failures = [None if path.is_file() else "no raw result (the run failed or was never made)" for path in paths]
-    leakage_path = store.path(store.leakage_key())
+    leakage_path = raw.path(raw.leakage_key())
     if not leakage_path.is_file():
         raise RunError(f"no raw leakage result for {cell.name}: run 'ucell-droop simulate' first")
     manifest, arrays = assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded)
     manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
     manifest["transients"] = len(runs)
-    folder = Path(build or ROOT / "build") / "char" / corner.name
-    measure.save_store(folder, cell, corner, manifest, arrays)
+    store.save_char(cell, corner, manifest, arrays, build)
     return manifest, arrays
 
 
@@ -119,19 +108,18 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
             errors.append(f"{point}: {error}")
             continue
         for edge, measured in edges.items():
-            base = f"{pattern.key}|{run.timed}|{edge}"
-            if run.timed:
-                table(f"{base}|delay_ps", (len(slews), nl))[i, j] = measured.delay * 1e12
-                table(f"{base}|slew_ps", (len(slews), nl))[i, j] = measured.slew * 1e12
             rising_output = bool(run.timed) and pattern.output_edge(run.timed, edge) == "rise"
             energy = vdd * measured.q_vpwr - (run.load_ff * 1e-15 * vdd * vdd if rising_output else 0.0)
-            table(f"{base}|q_vpwr_fc", (len(slews), nl))[i, j] = measured.q_vpwr * 1e15
-            table(f"{base}|q_vgnd_fc", (len(slews), nl))[i, j] = measured.q_vgnd * 1e15
-            table(f"{base}|q_pin_fc", (len(slews), nl))[i, j] = measured.q_pin * 1e15
-            table(f"{base}|energy_fj", (len(slews), nl))[i, j] = energy * 1e15
-            table(f"{base}|i_vpwr_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vpwr * 1e6
-            table(f"{base}|i_vgnd_ua", (len(slews), nl, measure.SAMPLES))[i, j] = measured.i_vgnd * 1e6
-            table(f"{base}|span_ps", (len(slews), nl, 2))[i, j] = np.array(measured.span) * 1e12
+            figures = {"q_vpwr_fc": measured.q_vpwr * 1e15, "q_vgnd_fc": measured.q_vgnd * 1e15,
+                       "q_pin_fc": measured.q_pin * 1e15, "energy_fj": energy * 1e15}
+            if run.timed:
+                figures |= {"delay_ps": measured.delay * 1e12, "slew_ps": measured.slew * 1e12}
+            waveforms = {"i_vpwr_ua": measured.i_vpwr * 1e6, "i_vgnd_ua": measured.i_vgnd * 1e6,
+                         "span_ps": np.array(measured.span) * 1e12}
+            for quantity, value in figures.items():
+                table(store.table_key(pattern.key, run.timed, edge, quantity), (len(slews), nl))[i, j] = value
+            for quantity, value in waveforms.items():
+                table(store.table_key(pattern.key, run.timed, edge, quantity), (len(slews), nl, len(value)))[i, j] = value
     if errors:
         raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
 
@@ -149,7 +137,7 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
                 continue
             outputs = [output for output, _ in pattern.outputs] or [""]
             for edge in charges:
-                values = arrays.get(f"{pattern.key}|{outputs[0]}|{edge}|q_pin_fc")
+                values = arrays.get(store.table_key(pattern.key, outputs[0], edge, "q_pin_fc"))
                 if values is not None and np.isfinite(values[i, 0]):
                     charges[edge].append(abs(values[i, 0]))
         if not charges["rise"] or not charges["fall"]:

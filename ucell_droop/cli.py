@@ -1,17 +1,37 @@
 """Command line"""
 
 import argparse
+import os
+import signal
 import sys
 import time
+from contextlib import contextmanager
+from pathlib import Path
 
-from . import char, config, kit
+from . import char, config, jobs, kit, store
 from .errors import RunError, UsageError
 
+DEFAULT_CORNER = "tt_025C_1v80"
 
-def _cells(names, data, cells):
-    names = names or data["library"]["characterised"]
+DESCRIPTION = """Characterise sky130_fd_sc_hd cells with ngspice and write their Liberty library.
+
+The kit named in cells.toml ([library] kit) must be installed under $PDK_ROOT, and ngspice and
+signoff must be on PATH. Every stage works in the project's build/ folder, which one run holds
+at a time."""
+
+
+class Interrupted(KeyboardInterrupt):
+    """A SIGTERM, ended like a Ctrl-C."""
+
+
+def _terminate(signum, frame):
+    raise Interrupted(signum)
+
+
+def _chosen(names, data, cells):
+    """Cells named on the command line, or the characterised cells of cells.toml."""
     chosen = []
-    for name in names:
+    for name in names or data["library"]["characterised"]:
         short = name.removeprefix(data["library"]["prefix"])
         if short not in cells:
             raise UsageError(f"cell {name} is not in cells.toml")
@@ -19,102 +39,173 @@ def _cells(names, data, cells):
     return chosen
 
 
-def _corner(name):
-    corners = config.load_corners()
-    if name not in corners:
-        raise UsageError(f"corner {name} is not in the specification's limits ({', '.join(corners)})")
-    return corners[name]
+@contextmanager
+def _stage_of(cell, corner):
+    """A stage that fails for a cell removes the cell's characterisation and the corner library,
+    so that nothing it would have rewritten is left looking current."""
+    try:
+        yield
+    except BaseException:
+        store.discard_char(cell.name, corner.name)
+        store.discard(store.library_path(corner.name))
+        raise
 
 
-def _grid(cell):
-    grids = config.load_grids()
-    if cell.name not in grids:
-        raise UsageError(f"grids.toml has no grid for {cell.name}: run 'ucell-droop grid {cell.name}'")
-    return grids[cell.name]
-
-
-def command_extract(arguments, data, cells):
-    for cell in _cells(arguments.cells, data, cells):
+def command_extract(arguments, data, cells, corner):
+    for cell in _chosen(arguments.cells, data, cells):
         path = kit.extract(cell)
         kit.netlist_ports(path, cell)
         print(f"extracted {cell.full_name} to {path.relative_to(config.ROOT)}")
 
 
-def command_grid(arguments, data, cells):
+def command_grid(arguments, data, cells, corner):
     from . import grid as grid_search
-    corner = _corner(arguments.corner)
     grids = config.load_grids() if (config.ROOT / "grids.toml").exists() else {}
-    for cell in _cells(arguments.cells, data, cells):
+    for cell in _chosen(arguments.cells, data, cells):
         print(f"grid search for {cell.name}", flush=True)
         grids[cell.name] = grid_search.search(cell, corner, arguments.jobs)
         grid_search.write_grids(grids)
         print(f"  {cell.name}: {len(grids[cell.name]['slew_ps'])} slews x {len(grids[cell.name]['load_ff'])} loads")
 
 
-def command_simulate(arguments, data, cells):
-    corner = _corner(arguments.corner)
-    for cell in _cells(arguments.cells, data, cells):
+def command_simulate(arguments, data, cells, corner):
+    chosen = _chosen(arguments.cells, data, cells)
+    grids = {cell.name: config.grid_of(cell) for cell in chosen}
+    for cell in chosen:
         start = time.monotonic()
-        count = char.simulate_cell(cell, corner, _grid(cell), arguments.jobs)
+        with _stage_of(cell, corner):
+            count = char.simulate_cell(cell, corner, grids[cell.name], arguments.jobs)
         print(f"simulated {cell.name} at {corner.name}: {count} transients in {time.monotonic() - start:.0f} s")
 
 
-def command_measure(arguments, data, cells):
-    corner = _corner(arguments.corner)
-    for cell in _cells(arguments.cells, data, cells):
-        manifest, _ = char.measure_cell(cell, corner, _grid(cell))
+def command_measure(arguments, data, cells, corner):
+    chosen = _chosen(arguments.cells, data, cells)
+    grids = {cell.name: config.grid_of(cell) for cell in chosen}
+    for cell in chosen:
+        with _stage_of(cell, corner):
+            manifest, _ = char.measure_cell(cell, corner, grids[cell.name])
         for failure in manifest["recorded_failures"]:
             print(f"  recorded on a declared exclusion: {failure}")
         print(f"measured {cell.name} at {corner.name}: {manifest['transients']} transients")
 
 
-def command_liberty(arguments, data, cells):
-    from . import liberty, measure
-    corner = _corner(arguments.corner)
-    stores = [measure.load_store(cell.name, corner.name) for cell in _cells(arguments.cells, data, cells)]
-    path = config.ROOT / "build" / "lib" / corner.name / f"ucell_{corner.name}.lib"
-    liberty.write_library(stores, corner, path)
-    print(f"wrote {path.relative_to(config.ROOT)} with {len(stores)} cells")
+def command_liberty(arguments, data, cells, corner):
+    from . import liberty
+
+    # the corner library holds every characterised cell; a subset goes only to a file of its own
+    if arguments.cells and not arguments.output:
+        raise UsageError("the corner library holds every characterised cell: "
+                         "write a subset with --output FILE, or name no cells")
+    path = Path(arguments.output) if arguments.output else store.library_path(corner.name)
+    chosen = _chosen(arguments.cells, data, cells)
+    try:
+        stores = [store.load_char(cell.name, corner.name) for cell in chosen]
+        liberty.write_library(stores, corner, path)
+    except BaseException:
+        store.discard(path)
+        raise
+    print(f"wrote {os.path.relpath(path)} with {len(stores)} cells")
 
 
-def command_models(arguments, data, cells):
+def command_models(arguments, data, cells, corner):
     start = time.monotonic()
-    for step in (command_extract, command_simulate, command_measure, command_liberty):
-        step(arguments, data, cells)
+    for step in (command_extract, command_simulate, command_measure):
+        step(arguments, data, cells, corner)
+    command_liberty(argparse.Namespace(cells=[], output=None), data, cells, corner)
     print(f"models done in {time.monotonic() - start:.0f} s")
 
 
-def command_unseen(arguments, data, cells):
+def command_unseen(arguments, data, cells, corner):
     from . import unseen
-    return unseen.main(arguments, data, cells)
+    if len(arguments.cells) != 1:
+        raise UsageError("unseen takes exactly one cell")
+    (cell,) = _chosen(arguments.cells, data, cells)
+    if cell.name not in data["library"]["characterised"]:
+        raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    return unseen.main(arguments, data, cells, corner)
+
+
+def _jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of workers")
+    return value
+
+
+# name, function, help, takes -j, holds the build folder, tools it runs
+COMMANDS = (
+    ("extract", command_extract, "extract the cells' layouts through signoff", False, True, ("signoff",)),
+    ("grid", command_grid, "search the index grid at 1.80 V and write grids.toml", True, True, ("ngspice",)),
+    ("simulate", command_simulate, "run every transient that is not in the store yet", True, True, ("ngspice",)),
+    ("measure", command_measure, "measure the stored transients into build/char", False, True, ()),
+    ("liberty", command_liberty, "write the corner's Liberty library of every characterised cell", False, True, ()),
+    ("models", command_models, "extract, simulate, measure and write the library", True, True, ("signoff", "ngspice")),
+    ("unseen", command_unseen, "compare the written tables with direct runs at unseen points", False, False, ("ngspice",)),
+)
+
+
+def parser(corners):
+    top = argparse.ArgumentParser(prog="ucell-droop", description=DESCRIPTION,
+                                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    for name, function, text, parallel, holds_build, tools in COMMANDS:
+        sub = commands.add_parser(name, help=text, description=text)
+        if name == "unseen":
+            sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
+        else:
+            sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")
+        corner_text = f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})"
+        if name == "unseen":
+            corner_text += "; SIGNOFF_CORNER, where set, comes first"
+        if name != "extract":
+            sub.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners), help=corner_text)
+        else:
+            sub.set_defaults(corner=DEFAULT_CORNER)
+        if parallel:
+            sub.add_argument("-j", "--jobs", type=_jobs, default=None,
+                             help="ngspice processes at once (default: one a core that this process may use)")
+        if name == "liberty":
+            sub.add_argument("--output", metavar="FILE", help="write the named cells to FILE instead")
+        sub.set_defaults(function=function, holds_build=holds_build, tools=tools)
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ucell-droop", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, text in (
-            ("extract", command_extract, "extract the cells' layouts through signoff"),
-            ("grid", command_grid, "search the index grid at 1.80 V and write grids.toml"),
-            ("simulate", command_simulate, "run every transient that is not in the store yet"),
-            ("measure", command_measure, "measure the stored transients into build/char"),
-            ("liberty", command_liberty, "write the corner's Liberty library"),
-            ("models", command_models, "extract, simulate, measure and write the library"),
-            ("unseen", command_unseen, "compare the written tables with direct runs at unseen points")):
-        sub = commands.add_parser(name, help=text)
-        sub.add_argument("cells", nargs="*", help="cells (default: the characterised cells of cells.toml)")
-        sub.add_argument("--corner", default="tt_025C_1v80")
-        sub.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one a core)")
-        sub.set_defaults(function=function)
-    arguments = parser.parse_args(argv)
+    previous = signal.signal(signal.SIGTERM, _terminate)
     try:
+        corners = config.load_corners()
+        try:
+            arguments = parser(corners).parse_args(argv)
+        except SystemExit as done:
+            return done.code
+        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command == "unseen" else None
+        corner_name = corner_name or arguments.corner
+        if corner_name not in corners:
+            raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")
         data, cells = config.load_cells()
-        result = arguments.function(arguments, data, cells)
+        for tool in arguments.tools:
+            jobs.require(tool)
+        if arguments.holds_build:
+            with store.lock(config.BUILD):
+                result = arguments.function(arguments, data, cells, corners[corner_name])
+        else:
+            result = arguments.function(arguments, data, cells, corners[corner_name])
     except UsageError as error:
         print(f"ucell-droop: {error}", file=sys.stderr)
         return 2
     except RunError as error:
         print(f"ucell-droop: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as error:
+        signum = error.args[0] if isinstance(error, Interrupted) else signal.SIGINT
+        print(f"ucell-droop: interrupted by {signal.Signals(signum).name}; only complete results were kept",
+              file=sys.stderr)
+        return 128 + signum
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return result or 0
 
 

@@ -9,6 +9,30 @@ from pathlib import Path
 from .errors import UsageError
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+EDGES = ("rise", "fall")
+
+# Each supply pin and the supply that it sits on; the body pins follow their rails.
+RAILS = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
+
+
+def rail_voltage(pin, vdd):
+    return vdd if RAILS[pin] == "VPWR" else 0.0
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def output_edge(sense, input_edge):
+    """The output's edge for an input edge, by the arc's sense (+1 or -1)."""
+    return input_edge if sense > 0 else other_edge(input_edge)
+
+
+def when_text(assignment):
+    """A side state or input state, {pin: 0 or 1} or its items, in Liberty's syntax."""
+    items = assignment.items() if isinstance(assignment, dict) else assignment
+    return "&".join(pin if value else f"!{pin}" for pin, value in items)
 
 
 @dataclass(frozen=True)
@@ -29,14 +53,11 @@ class Pattern:
 
     def when(self):
         """The side state in Liberty's syntax, or an empty string."""
-        return "&".join(name if value else f"!{name}" for name, value in self.sides)
+        return when_text(self.sides)
 
     def output_edge(self, output, input_edge):
         """The edge of an output for a rising or falling related pin."""
-        sense = dict(self.outputs)[output]
-        if sense > 0:
-            return input_edge
-        return "fall" if input_edge == "rise" else "rise"
+        return output_edge(dict(self.outputs)[output], input_edge)
 
 
 @dataclass
@@ -48,6 +69,7 @@ class Cell:
     patterns: list = field(default_factory=list)
     quiet: list = field(default_factory=list)  # transitions that switch no output
     ring: dict = field(default_factory=dict)
+    kit: str = ""
 
     @property
     def full_name(self):
@@ -71,6 +93,12 @@ class Cell:
             if pattern.key == key:
                 return pattern
         raise UsageError(f"cell {self.name} has no input pattern {key}")
+
+    def arcs(self):
+        """Every arc name that an exclusion may give: PIN-OUTPUT/EDGE and PIN/quiet."""
+        names = {f"{pattern.pin}-{output}/{edge}" for pattern in self.patterns
+                 for output, _ in pattern.outputs for edge in EDGES}
+        return names | {f"{pattern.pin}/quiet" for pattern in self.quiet}
 
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*|[01])|([!&|^()]))")
@@ -155,27 +183,95 @@ def derive_patterns(inputs, function):
     return patterns, quiet
 
 
-def load_cells(path=None):
-    """The cells of cells.toml, with their derived patterns."""
-    path = Path(path or ROOT / "cells.toml")
+def read_toml(path):
+    """A TOML file's table; a missing or garbled file is bad input."""
+    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise UsageError(f"can't read {path}: {error}") from error
-    prefix = data["library"]["prefix"]
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise UsageError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"can't read {path}: {error}") from None
+
+
+def _entry(table, key, kind, where):
+    """table[key], which must be of the given type."""
+    if key not in table:
+        raise UsageError(f"{where} has no '{key}'")
+    value = table[key]
+    if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+        raise UsageError(f"{where}: '{key}' is not a {getattr(kind, '__name__', 'value')}")
+    return value
+
+
+def _cell(entry, library, path, number):
+    """One [[cell]] entry, checked, with its derived patterns."""
+    where = f"{path.name}: [[cell]] {entry.get('name', f'number {number}')}"
+    name = _entry(entry, "name", str, where)
+    inputs = _entry(entry, "inputs", list, where)
+    function = _entry(entry, "function", dict, where)
+    count = _entry(entry, "patterns", int, where)
+    ring = _entry(entry, "ring", dict, where)
+    if not inputs or not all(isinstance(pin, str) and pin for pin in inputs) or len(set(inputs)) != len(inputs):
+        raise UsageError(f"{where}: 'inputs' must be distinct pin names")
+    if not function or not all(isinstance(value, str) for value in function.values()):
+        raise UsageError(f"{where}: 'function' must give each output an expression")
+    patterns, quiet = derive_patterns(inputs, function)
+    if len(patterns) != count:
+        raise UsageError(f"{name}: the function gives {len(patterns)} input patterns, {path.name} says {count}")
+    for key in ("input", "output", "sides"):
+        _entry(ring, key, dict if key == "sides" else str, f"{where} ring")
+    if ring["input"] not in inputs or ring["output"] not in function:
+        raise UsageError(f"{where}: the ring names a pin that the cell does not have")
+    return Cell(name, library["prefix"], list(inputs), dict(function), patterns, quiet, dict(ring), library["kit"])
+
+
+def load_cells(path=None):
+    """The cells of cells.toml, with their derived patterns; every key is checked."""
+    path = Path(path or ROOT / "cells.toml")
+    data = read_toml(path)
+    library = _entry(data, "library", dict, path.name)
+    for key, kind in (("kit", str), ("prefix", str), ("characterised", list)):
+        _entry(library, key, kind, f"{path.name} [library]")
+        if kind is str and not library[key].strip():
+            raise UsageError(f"{path.name} [library]: '{key}' is empty")
+    _entry(_entry(data, "seeds", dict, path.name), "unseen", int, f"{path.name} [seeds]")
+
+    # derive every cell's patterns
     cells = {}
-    for entry in data["cell"]:
-        patterns, quiet = derive_patterns(entry["inputs"], entry["function"])
-        if len(patterns) != entry["patterns"]:
-            raise UsageError(f"{entry['name']}: the function gives {len(patterns)} input patterns, cells.toml says {entry['patterns']}")
-        cells[entry["name"]] = Cell(entry["name"], prefix, list(entry["inputs"]), dict(entry["function"]),
-                                    patterns, quiet, dict(entry.get("ring", {})))
+    for number, entry in enumerate(_entry(data, "cell", list, path.name), 1):
+        cell = _cell(entry, library, path, number)
+        if cell.name in cells:
+            raise UsageError(f"{path.name}: cell {cell.name} stands twice")
+        cells[cell.name] = cell
+    for name in library["characterised"]:
+        if name not in cells:
+            raise UsageError(f"{path.name} [library]: characterised cell {name} has no [[cell]] entry")
+    load_exclusions(data, cells, path)
     return data, cells
 
 
+def load_exclusions(data, cells, path=None):
+    """Declared exclusions: {(cell, arc): entry}; arc is PIN-OUTPUT/EDGE, PIN/quiet or *."""
+    where = Path(path or ROOT / "cells.toml").name
+    found = {}
+    for entry in data.get("exclude", []):
+        for key in ("cell", "arc", "error", "reason"):
+            if not str(entry.get(key, "")).strip():
+                raise UsageError(f"{where}: an [[exclude]] entry has no {key}")
+        cell = cells.get(entry["cell"])
+        if cell is None:
+            raise UsageError(f"{where}: [[exclude]] names cell {entry['cell']}, which has no [[cell]] entry")
+        if entry["arc"] != "*" and entry["arc"] not in cell.arcs():
+            raise UsageError(f"{where}: [[exclude]] names arc {entry['arc']}, which {cell.name} does not have "
+                             f"({', '.join(sorted(cell.arcs()))})")
+        found[(entry["cell"], entry["arc"])] = entry
+    return found
+
+
 def get_cell(name, path=None):
-    _, cells = load_cells(path)
-    short = name.removeprefix("sky130_fd_sc_hd__")
+    data, cells = load_cells(path)
+    short = name.removeprefix(data["library"]["prefix"])
     if short not in cells:
         raise UsageError(f"cell {name} is not in cells.toml")
     return cells[short]
@@ -192,17 +288,18 @@ class Corner:
 def load_corners(path=None):
     """The corners of the specification's limits file."""
     path = Path(path or ROOT / "signoff" / "ucell.limits.toml")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise UsageError(f"can't read {path}: {error}") from error
-    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            for entry in data.get("corner", [])}
+    corners = {}
+    for entry in read_toml(path).get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise UsageError(f"{path}: a corner can't be read ({error!r})") from None
+    return corners
 
 
 def load_limits(path=None):
     path = Path(path or ROOT / "signoff" / "ucell.limits.toml")
-    return tomllib.loads(path.read_text())["limits"]
+    return _entry(read_toml(path), "limits", dict, path.name)
 
 
 def load_grids(path=None):
@@ -210,17 +307,23 @@ def load_grids(path=None):
     path = Path(path or ROOT / "grids.toml")
     if not path.exists():
         raise UsageError(f"{path} is missing: run 'ucell-droop grid' first")
-    data = tomllib.loads(path.read_text())
     grids = {}
-    for name, entry in data.items():
+    for name, entry in read_toml(path).items():
         try:
             grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
                            "load_ff": [float(value) for value in entry["load_ff"]],
                            "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"])}
         except (KeyError, TypeError, ValueError) as error:
-            raise UsageError(f"{path}: the grid of {name} can't be read ({error})") from error
+            raise UsageError(f"{path}: the grid of {name} can't be read ({error!r})") from None
         for axis in ("slew_ps", "load_ff"):
             values = grids[name][axis]
             if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
                 raise UsageError(f"{path}: {name} {axis} must rise strictly from a positive value")
     return grids
+
+
+def grid_of(cell, path=None):
+    grids = load_grids(path)
+    if cell.name not in grids:
+        raise UsageError(f"grids.toml has no grid for {cell.name}: run 'ucell-droop grid {cell.name}'")
+    return grids[cell.name]

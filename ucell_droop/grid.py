@@ -5,7 +5,7 @@ import tomllib
 
 import numpy as np
 
-from . import measure, simulate
+from . import measure, simulate, store
 from .config import ROOT, load_limits
 from .errors import RunError
 from .liberty import bilinear
@@ -169,4 +169,4 @@ def write_grids(grids, path=None):
                   f"last_load_ff = {grid['last_load_ff']:g}", f"met = {'true' if grid['met'] else 'false'}", ""]
     text = "\n".join(lines)
     tomllib.loads(text)
-    measure.write_atomic(path, lambda temporary: temporary.write_text(text))
+    store.write_atomic(path, lambda temporary: temporary.write_text(text))

@@ -3,28 +3,29 @@
 import hashlib
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from .config import ROOT
+from . import jobs
+from .config import BUILD, ROOT
 from .errors import RunError, UsageError
 
-LIBRARY = "sky130_fd_sc_hd"
 MODEL_PARAMETERS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
 
 
-def kit_root(kit="sky130A"):
+def kit_root(kit):
     """The kit's folder under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise UsageError("PDK_ROOT is not set")
+    if not kit:
+        raise UsageError("no kit is named ([library] kit of cells.toml)")
     folder = Path(root) / kit
     if not (folder / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
         raise UsageError(f"the kit {kit} is not installed under PDK_ROOT ({root})")
     return folder
 
 
-def model_files(process, kit="sky130A"):
+def model_files(process, kit):
     """The model files of a process corner, in the order that the kit's section loads them."""
     combined = kit_root(kit) / "libs.tech" / "combined"
     text = (combined / "sky130.lib.spice").read_text()
@@ -41,10 +42,16 @@ def model_files(process, kit="sky130A"):
     return files
 
 
-def model_header(corner, kit="sky130A"):
-    """Model includes, temperature and vdd for a corner: the lines a deck starts with."""
+def model_header(corner, kit, symbolic=False):
+    """Model includes, temperature and vdd for a corner: the lines a deck starts with.
+
+    symbolic names each model file from the kit's folder as KIT/..., which is how the result store
+    keys a deck, so that the key does not depend on how PDK_ROOT is spelt.
+    """
+    root = kit_root(kit)
     lines = [MODEL_PARAMETERS]
-    lines += [f".include {path}" for path in model_files(corner.process, kit)]
+    lines += [f".include {'KIT/' + path.relative_to(root).as_posix() if symbolic else path}"
+              for path in model_files(corner.process, kit)]
     lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 
@@ -66,7 +73,7 @@ def _nested(path, seen):
             yield from _nested(child, seen)
 
 
-def models_digest(process, kit="sky130A"):
+def models_digest(process, kit):
     """A hash of the contents of every model file a corner loads, nested includes too."""
     digest, seen = hashlib.sha256(), set()
     for top in model_files(process, kit):
@@ -77,16 +84,22 @@ def models_digest(process, kit="sky130A"):
 
 
 def netlist_path(cell):
-    return ROOT / "build" / "extracted" / f"{cell.full_name}.spice"
+    """Where `signoff extract` writes a cell's netlist: always the project's own build folder."""
+    return BUILD / "extracted" / f"{cell.full_name}.spice"
 
 
 def extract(cell, config="signoff/ucell.toml"):
     """Extract a cell's layout with parasitic capacitance through signoff."""
-    kit_root()
+    kit_root(cell.kit)
+    command = [jobs.require("signoff"), "extract", config, cell.full_name]
     path = netlist_path(cell)
-    done = subprocess.run(["signoff", "extract", config, cell.full_name], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not path.is_file():
-        raise RunError(f"signoff extract failed for {cell.full_name}: {done.stdout.strip()} {done.stderr.strip()}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    log = path.with_suffix(".extract.log")
+    path.unlink(missing_ok=True)
+    code = jobs.wait(jobs.start(command, ROOT, log))
+    if code != 0 or not path.is_file():
+        said = " ".join(log.read_text(errors="replace").split())[-400:]
+        raise RunError(f"signoff extract failed for {cell.full_name} (exit {code}): {said}")
     return path
 
 
@@ -105,10 +118,19 @@ def netlist_ports(path, cell):
     return ports
 
 
-def cell_area(cell, kit="sky130A"):
+def library_name(cell):
+    """The kit's library of a cell, from its name prefix (sky130_fd_sc_hd__ gives sky130_fd_sc_hd)."""
+    return cell.prefix.rstrip("_")
+
+
+def cell_area(cell):
     """Area in um2 from the kit's LEF."""
-    lef = kit_root(kit) / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
-    text = lef.read_text()
+    library = library_name(cell)
+    lef = kit_root(cell.kit) / "libs.ref" / library / "lef" / f"{library}.lef"
+    try:
+        text = lef.read_text()
+    except OSError as error:
+        raise UsageError(f"can't read the kit's LEF {lef}: {error}") from None
     match = re.search(rf"^MACRO {re.escape(cell.full_name)}\s*$(.*?)^END {re.escape(cell.full_name)}", text, re.S | re.M)
     if not match:
         raise UsageError(f"the kit's LEF has no macro {cell.full_name}")
@@ -116,5 +138,7 @@ def cell_area(cell, kit="sky130A"):
     return round(float(size[1]) * float(size[2]), 6)
 
 
-def kit_liberty(corner_name, kit="sky130A"):
-    return kit_root(kit) / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner_name}.lib"
+def kit_liberty(cell, corner_name):
+    """The kit's own Liberty file of a cell's library at a corner."""
+    library = library_name(cell)
+    return kit_root(cell.kit) / "libs.ref" / library / "lib" / f"{library}__{corner_name}.lib"

@@ -5,16 +5,49 @@ from bisect import bisect_right
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from . import measure
+from . import store
+from .config import EDGES, RAILS, output_edge, rail_voltage, when_text
 from .errors import RunError, UsageError
 
-EDGES = ("rise", "fall")
-DEFAULT_MAX_TRANSITION_NS = 1.5
 SENSES = {1: "positive_unate", -1: "negative_unate"}
-POWER_PINS = (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"), ("VPB", "nwell", None), ("VNB", "pwell", None))
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+BIAS_PINS = {"VPWR": "VPB", "VGND": "VNB"}
+
+
+class Units:
+    """The library's units, and the one conversion from the store's ps, fF, fJ and nW."""
+
+    TIME = "1ns"
+    CAPACITANCE = "1, pf"
+    VOLTAGE = "1V"
+    CURRENT = "1mA"
+    LEAKAGE = "1nW"
+    PS = 1000.0  # ps in the time unit
+    FF = 1000.0  # fF in the capacitance unit
+    FJ = 1000.0  # fJ in the energy unit, the voltage unit times the capacitance unit
+
+    @classmethod
+    def time(cls, ps):
+        return np.asarray(ps, float) / cls.PS
+
+    @classmethod
+    def capacitance(cls, ff):
+        return np.asarray(ff, float) / cls.FF
+
+    @classmethod
+    def energy(cls, fj):
+        return np.asarray(fj, float) / cls.FJ
+
+    @classmethod
+    def leakage(cls, nw):
+        return np.asarray(nw, float)
+
+
+DEFAULT_MAX_TRANSITION_PS = 1500.0
 
 
 def _number(value):
@@ -23,14 +56,6 @@ def _number(value):
 
 def _numbers(values):
     return ", ".join(_number(value) for value in values)
-
-
-def _other(edge):
-    return "fall" if edge == "rise" else "rise"
-
-
-def _when(assignment):
-    return "&".join(pin if value else f"!{pin}" for pin, value in assignment.items())
 
 
 class _Text:
@@ -114,14 +139,14 @@ class _Cell:
         for pattern in self.manifest["patterns"]:
             if pattern["pin"] != pin or output not in pattern["outputs"]:
                 continue
-            state = _State(_when(pattern["sides"]), int(pattern["outputs"][output]))
+            state = _State(when_text(pattern["sides"]), int(pattern["outputs"][output]))
             for edge in EDGES:
-                output_edge = edge if state.sense > 0 else _other(edge)
-                arc = f"{pin}-{output}/{output_edge}"
+                out_edge = output_edge(state.sense, edge)
+                arc = f"{pin}-{output}/{out_edge}"
                 if self.is_excluded(arc):
                     continue
-                state.tables[output_edge] = {
-                    quantity: self.table(f"{pattern['key']}|{output}|{edge}|{quantity}", arc, state.when, shape)
+                state.tables[out_edge] = {
+                    quantity: self.table(store.table_key(pattern["key"], output, edge, quantity), arc, state.when, shape)
                     for quantity in ("delay_ps", "slew_ps", "energy_fj")}
             states.append(state)
         return states if any(state.tables for state in states) else []
@@ -137,11 +162,11 @@ def _slowest(states, edge):
 
 def _header(out, corner):
     out.attribute("delay_model", "table_lookup")
-    out.string("time_unit", "1ns")
-    out.string("voltage_unit", "1V")
-    out.string("current_unit", "1mA")
-    out.string("leakage_power_unit", "1nW")
-    out.line("capacitive_load_unit (1, pf);")
+    out.string("time_unit", Units.TIME)
+    out.string("voltage_unit", Units.VOLTAGE)
+    out.string("current_unit", Units.CURRENT)
+    out.string("leakage_power_unit", Units.LEAKAGE)
+    out.line(f"capacitive_load_unit ({Units.CAPACITANCE});")
     out.string("pulling_resistance_unit", "1kohm")
     for edge in EDGES:
         out.attribute(f"input_threshold_pct_{edge}", 50)
@@ -157,13 +182,13 @@ def _header(out, corner):
         out.attribute("voltage", _number(corner.vdd))
         out.attribute("temperature", _number(corner.temp))
     out.attribute("default_operating_conditions", corner.name)
-    for name, voltage in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
-        out.line(f"voltage_map ({name}, {_number(voltage)});")
-    out.attribute("default_max_transition", _number(DEFAULT_MAX_TRANSITION_NS))
+    for name in RAILS:
+        out.line(f"voltage_map ({name}, {_number(rail_voltage(name, corner.vdd))});")
+    out.attribute("default_max_transition", _number(Units.time(DEFAULT_MAX_TRANSITION_PS)))
 
 
 def _templates(out, cell):
-    slews, loads = _numbers(cell.slews / 1000.0), _numbers(cell.loads / 1000.0)
+    slews, loads = _numbers(Units.time(cell.slews)), _numbers(Units.capacitance(cell.loads))
     with out.group("lu_table_template", f"delay_{cell.short}"):
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "total_output_net_capacitance")
@@ -189,8 +214,8 @@ def _timing(out, cell, pin, when, sense, tables):
         out.attribute("timing_sense", sense)
         out.attribute("timing_type", "combinational")
         for edge, (delay, slew) in tables.items():
-            out.table(f"cell_{edge}", f"delay_{cell.short}", delay / 1000.0)
-            out.table(f"{edge}_transition", f"delay_{cell.short}", slew / 1000.0)
+            out.table(f"cell_{edge}", f"delay_{cell.short}", Units.time(delay))
+            out.table(f"{edge}_transition", f"delay_{cell.short}", Units.time(slew))
 
 
 def _internal_power(out, cell, pin, when, energies):
@@ -201,7 +226,7 @@ def _internal_power(out, cell, pin, when, energies):
             out.string("when", when)
         out.string("related_pg_pin", "VPWR")
         for edge, energy in energies.items():
-            out.table(f"{edge}_power", f"power_outputs_{cell.short}", energy / 1000.0)
+            out.table(f"{edge}_power", f"power_outputs_{cell.short}", Units.energy(energy))
 
 
 def _output_pin(out, cell, output):
@@ -211,7 +236,7 @@ def _output_pin(out, cell, output):
         out.string("function", manifest["function"][output])
         out.string("related_power_pin", "VPWR")
         out.string("related_ground_pin", "VGND")
-        out.attribute("max_capacitance", _number(cell.loads[-1] / 1000.0))
+        out.attribute("max_capacitance", _number(Units.capacitance(cell.loads[-1])))
 
         # collect the side states of each related pin
         arcs = [(pin, cell.states(output, pin)) for pin in manifest["inputs"]]
@@ -251,9 +276,9 @@ def _input_pin(out, cell, pin):
         out.attribute("direction", "input")
         out.string("related_power_pin", "VPWR")
         out.string("related_ground_pin", "VGND")
-        out.attribute("capacitance", _number((rise + fall) / 2000.0))
-        out.attribute("rise_capacitance", _number(rise / 1000.0))
-        out.attribute("fall_capacitance", _number(fall / 1000.0))
+        out.attribute("capacitance", _number(Units.capacitance((rise + fall) / 2.0)))
+        out.attribute("rise_capacitance", _number(Units.capacitance(rise)))
+        out.attribute("fall_capacitance", _number(Units.capacitance(fall)))
 
         # write the power of transitions that switch no output
         arc = f"{pin}/quiet"
@@ -262,14 +287,14 @@ def _input_pin(out, cell, pin):
         for pattern in cell.manifest["quiet"]:
             if pattern["pin"] != pin:
                 continue
-            when = _when(pattern["sides"])
+            when = when_text(pattern["sides"])
             with out.group("internal_power"):
                 if when:
                     out.string("when", when)
                 out.string("related_pg_pin", "VPWR")
                 for edge in EDGES:
-                    energy = cell.table(f"{pattern['key']}||{edge}|energy_fj", arc, when, (len(cell.slews), 1))
-                    out.table(f"{edge}_power", f"power_inputs_{cell.short}", energy[:, 0] / 1000.0)
+                    energy = cell.table(store.table_key(pattern["key"], "", edge, "energy_fj"), arc, when, (len(cell.slews), 1))
+                    out.table(f"{edge}_power", f"power_inputs_{cell.short}", Units.energy(energy[:, 0]))
 
 
 def _cell(out, cell):
@@ -281,23 +306,23 @@ def _cell(out, cell):
         raise RunError(f"{cell.name}: {leakage.size} leakage values for {len(manifest['states'])} states")
     for state, value in zip(manifest["states"], leakage):
         if not np.isfinite(value):
-            raise RunError(f"{cell.name} leakage when {_when(state)} is {value}; nothing is filled in")
+            raise RunError(f"{cell.name} leakage when {when_text(state)} is {value}; nothing is filled in")
 
     with out.group("cell", f'"{cell.name}"'):
         out.attribute("area", _number(manifest["area_um2"]))
-        out.attribute("cell_leakage_power", _number(leakage.mean()))
-        for name, kind, bias in POWER_PINS:
+        out.attribute("cell_leakage_power", _number(Units.leakage(leakage.mean())))
+        for name in RAILS:
             with out.group("pg_pin", f'"{name}"'):
-                out.attribute("pg_type", kind)
+                out.attribute("pg_type", PG_TYPES[name])
                 out.string("voltage_name", name)
-                if bias:
-                    out.string("related_bias_pin", bias)
+                if name in BIAS_PINS:
+                    out.string("related_bias_pin", BIAS_PINS[name])
 
         # write leakage, then the pins
         for state, value in zip(manifest["states"], leakage):
             with out.group("leakage_power"):
-                out.string("when", _when(state))
-                out.attribute("value", _number(value))
+                out.string("when", when_text(state))
+                out.attribute("value", _number(Units.leakage(value)))
         for pin in manifest["inputs"]:
             _input_pin(out, cell, pin)
         for output in manifest["outputs"]:
@@ -322,7 +347,7 @@ def write_library(cells, corner, path):
         for cell in checked:
             _cell(out, cell)
     text = "\n".join(out.lines) + "\n"
-    measure.write_atomic(path, lambda temporary: temporary.write_text(text))
+    store.write_atomic(path, lambda temporary: temporary.write_text(text))
     return Path(path)
 
 
@@ -439,8 +464,16 @@ def _floats(text, where):
         raise RunError(f"{where}: can't read a number in {text[:60]!r}") from None
 
 
+class Table(NamedTuple):
+    """A table as read, in the library's units; a one-dimensional table has an empty index_2."""
+
+    index_1: list
+    index_2: list
+    values: np.ndarray
+
+
 def _table(group, templates, where):
-    """(index_1, index_2, values) of a table group, indexes taken from its template when the table has none."""
+    """A table group, indexes taken from its template when the table has none."""
     template = templates.get(group.names[0]) if group.names else None
     where = f"{where} {group.kind}"
     indexes = []
@@ -464,7 +497,7 @@ def _table(group, templates, where):
         if len(rows) != 1 or len(rows[0]) != 1:
             raise RunError(f"{where}: a table with no index holds {[len(row) for row in rows]} values")
         values = np.array(rows[0][0])
-    return index_1, index_2, values
+    return Table(index_1, index_2, values)
 
 
 def _tables(group, templates, where):
@@ -511,8 +544,7 @@ def _read_cell(cell, templates):
 def read_tables(path, cells=None):
     """Area, pin capacitance, timing, internal power and leakage of each cell of a Liberty file, in its units.
 
-    Tables are (index_1, index_2, values); a one-dimensional table has an empty index_2 and 1-D values.
-    With cells, only those cells are parsed.
+    Tables are Table tuples; with cells, only those cells are parsed.
     """
     try:
         text = Path(path).read_text()

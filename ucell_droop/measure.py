@@ -1,14 +1,10 @@
 """Measurement of raw transients"""
 
-import json
-import os
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import ngspice
-from .config import ROOT
 from .errors import RunError
 
 SAMPLES = 256
@@ -67,6 +63,8 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
     """
     time = vectors["time"]
     start, stop = window
+
+    # time the output from the input's 50% crossing
     t_in = crossing(time, vectors["v(in)"], 0.5 * vdd, rising, start)
     delay = slew = float("nan")
     end = t_in + ramp
@@ -79,15 +77,25 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
         final = np.interp(stop, time, out)
         if abs(final - (vdd if out_rising else 0.0)) > SETTLED * vdd:
             raise RunError(f"output {output} has not settled by {stop:.4g} s ({final:.4g} V)")
+
+        # The kept waveform ends 2.5 full-swing output ramps after the output's 50% crossing, so that
+        # it holds the edge's tail; the charges below are integrated over the whole window all the same.
         end = max(end, t_out + 2.5 * slew / 0.6)
+
+    # Leakage is the mean over the last 20 ps of the window (5% of it when shorter), where the
+    # settling gap guarantees that the state has been reached.
     span = min(0.05 * (stop - start), 20e-12)
     vpwr = -vectors["i(vpwr)"]
     vgnd = vectors["i(vgnd)"]
     leak_vpwr = settled_current(time, vpwr, stop, span)
     leak_vgnd = settled_current(time, vgnd, stop, span)
+
+    # integrate each supply's charge less its leakage, and the related pin's charge
     q_vpwr = integral(time, vpwr, start, stop) - leak_vpwr * (stop - start)
     q_vgnd = integral(time, vgnd, start, stop) - leak_vgnd * (stop - start)
     q_pin = -integral(time, vectors["i(vin)"], start, stop)
+
+    # resample the supply waveforms from the start of the input ramp
     first = t_in - ramp / 2.0
     last = min(max(end, t_in + ramp / 2.0 + 1e-12), stop)
     grid = np.linspace(first, last, SAMPLES)
@@ -108,18 +116,23 @@ def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
 def measure_run(path, run, vdd, cell):
     """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge."""
     pattern = cell.pattern(run.pattern)
+
+    # read the run whole, to its stop time
     vectors, _ = ngspice.read_raw(path)
-    expected_stop = run.stop_ps * 1e-12
-    if abs(vectors["time"][-1] - expected_stop) > 1e-6 * expected_stop + 1e-15:
-        raise RunError(f"{path} ends at {vectors['time'][-1]:.4g} s, not {expected_stop:.4g} s")
+    stop = run.stop_ps * 1e-12
+    ngspice.check_end(vectors, stop, str(path))
+
+    # measure the rising edge up to t2 and the falling edge after it
     ramp = run.ramp_ps * 1e-12
     t2 = run.t2_ps * 1e-12
     edges = {}
-    for rising, window in ((True, (run.t1_ps * 1e-12, t2)), (False, (t2, expected_stop))):
+    for rising, window in ((True, (run.t1_ps * 1e-12, t2)), (False, (t2, stop))):
         edge = "rise" if rising else "fall"
         output = run.timed or None
         direction = pattern.output_edge(output, edge) if output else None
         edges[edge] = measure_edge(vectors, vdd, rising, window, ramp, output, direction)
+
+        # check every output's level, timed or not, against the function
         check_levels(vectors, vdd, cell, pattern, window[1], 1 if rising else 0)
     return edges
 
@@ -129,39 +142,10 @@ def measure_leakage(path, vdd, states):
     vectors, _ = ngspice.read_raw(path)
     powers = []
     for index, _ in enumerate(states):
+        if f"i(vpwr{index})" not in vectors:
+            raise RunError(f"{path} has no VPWR current of input state {index}")
         current = -vectors[f"i(vpwr{index})"]
         if current.size != 1:
             raise RunError(f"{path} is not an operating point")
         powers.append(float(current[0]) * vdd)
     return powers
-
-
-def write_atomic(path, writer):
-    """Write through a temporary name and rename, so a reader never sees half a file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.partial")
-    writer(temporary)
-    os.replace(temporary, path)
-
-
-def save_store(folder, cell, corner, manifest, arrays):
-    folder = Path(folder)
-
-    def write_arrays(temporary):
-        with open(temporary, "wb") as handle:
-            np.savez_compressed(handle, **arrays)
-
-    write_atomic(folder / f"{cell.name}.npz", write_arrays)
-    write_atomic(folder / f"{cell.name}.json", lambda temporary: temporary.write_text(json.dumps(manifest, indent=1) + "\n"))
-
-
-def load_store(cell_name, corner_name, build=None):
-    folder = Path(build or ROOT / "build") / "char" / corner_name
-    manifest_path, arrays_path = folder / f"{cell_name}.json", folder / f"{cell_name}.npz"
-    if not manifest_path.is_file() or not arrays_path.is_file():
-        raise RunError(f"no characterisation of {cell_name} at {corner_name} in {folder}")
-    manifest = json.loads(manifest_path.read_text())
-    with np.load(arrays_path) as data:
-        arrays = {name: data[name] for name in data.files}
-    return manifest, arrays

@@ -2,14 +2,14 @@
 
 import os
 import re
-import shutil
 import subprocess
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from .errors import RunError, UsageError
+from . import jobs
+from .errors import RunError
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -21,9 +21,7 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 @lru_cache(maxsize=1)
 def version():
     """ngspice's own version line."""
-    if not shutil.which("ngspice"):
-        raise UsageError("ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    done = subprocess.run([jobs.require("ngspice"), "--version"], capture_output=True, text=True)
     lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
     if done.returncode != 0 or not lines:
         raise RunError(f"ngspice --version failed: {done.stderr.strip()}")
@@ -35,20 +33,32 @@ def errors(log):
     return [line.strip()[:200] for line in log.splitlines() if _ERROR.search(line)]
 
 
-def run(deck_text, folder, name="deck"):
-    """Run a deck in batch mode in its worker's folder. Returns the log text; raises on a failed process."""
+def start(deck_text, folder, name="deck"):
+    """Start a deck in batch mode in its worker's folder, one thread, with its own .spiceinit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    env = {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1", "PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(folder)}
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=env)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RunError(f"ngspice exited {done.returncode} on {deck}: {'; '.join(errors(log)[:2])}")
+    (folder / f"{name}.sp").write_text(deck_text)
+    env = {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1", "HOME": str(folder),
+           "PATH": os.environ.get("PATH", "/usr/bin:/bin")}
+    return jobs.start([jobs.require("ngspice"), "-b", f"{name}.sp"], folder, folder / f"{name}.log", env)
+
+
+def finish(folder, name, code):
+    """The log of a finished deck; a failed process or an error line in the log voids it."""
+    log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    found = errors(log)
+    if code != 0:
+        raise RunError(f"ngspice exited {code} on {Path(folder) / name}.sp: {'; '.join(found[:2])}")
+    if found:
+        raise RunError(f"ngspice reported on {Path(folder) / name}.sp: {'; '.join(found[:2])}")
     return log
+
+
+def run(deck_text, folder, name="deck"):
+    """Run a deck to its end and return its log."""
+    process = start(deck_text, folder, name)
+    return finish(folder, name, jobs.wait(process))
 
 
 def read_raw(path):
@@ -68,10 +78,11 @@ def read_raw(path):
         names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.M)
     except TypeError as error:
         raise RunError(f"{path} has a garbled header") from error
-    if "complex" in header.split("Flags:")[-1].splitlines()[0] or len(names) != variables:
+    if "complex" in header.split("Flags:")[-1].splitlines()[0] or len(names) != variables or not variables:
         raise RunError(f"{path} has a garbled header")
     body = data[marker + len("Binary:\n"):]
-    # ngspice writes the point count before the last point in a tran; trust the body, but only whole rows
+
+    # ngspice may count one point more or less than it writes in a transient, so only whole rows are trusted
     if len(body) % (8 * variables) or len(body) < 8 * variables:
         raise RunError(f"{path} is truncated")
     rows = len(body) // (8 * variables)
@@ -81,3 +92,10 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise RunError(f"{path} holds a value that is not finite")
     return {name.lower(): table[:, index].copy() for index, name in enumerate(names)}, header
+
+
+def check_end(vectors, stop, where):
+    """A transient must reach its stop time (s); one that ended early is no result."""
+    end = float(vectors["time"][-1])
+    if abs(end - stop) > 1e-6 * stop + 1e-15:
+        raise RunError(f"{where} ends at {end:.6g} s, not {stop:.6g} s")

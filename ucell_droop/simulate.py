@@ -1,7 +1,6 @@
 """Batched pattern transients with a result store"""
 
 import hashlib
-import multiprocessing
 import os
 import sys
 from dataclasses import dataclass
@@ -9,13 +8,14 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit, ngspice
-from .config import ROOT
+from . import jobs, kit, ngspice
+from .config import BUILD, RAILS, ROOT, when_text
 from .errors import RunError
 
 DECKS = ROOT / "decks"
 BATCH = 48
 START_PS = 20.0
+NETLIST = "NETLIST"
 
 
 @dataclass(frozen=True)
@@ -38,6 +38,8 @@ class Run:
 
     @property
     def settle_ps(self):
+        # Eight output slews are about eleven time constants of the output node, so it ends within
+        # 0.01% of its rail; 300 ps at least lets the fastest arcs' supply current tails die out.
         return round(max(8.0 * self.expected_ps, 300.0) + self.ramp_ps, 3)
 
     @property
@@ -58,7 +60,13 @@ class Run:
 
 
 def expected_slew(slew_ps, load_ff, last_load_ff, target_ps=1500.0):
-    """A rough output slew, from the load at which the grid's output slew reaches its target."""
+    """A rough output slew, from the load at which the grid's output slew reaches its target.
+
+    It sets only the time step and the settling gap. The grid's last load is where the slowest arc
+    reaches target_ps, so the load term is an upper bound for every arc; the input slew's share and
+    the 5 ps floor are rough fits to nand3_1 and clkinv_8 at small loads. Too large costs time, and
+    too small is caught by the settling check of the measurement.
+    """
     return 0.4 * slew_ps + 5.0 + target_ps * load_ff / last_load_ff
 
 
@@ -66,159 +74,210 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), un
                                   trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
+def _nodes(cell, ports, names):
+    """Deck node of each port: inputs and outputs by `names`, supply pins on their rails' nodes."""
+    return " ".join(names[port] if port in names else names[RAILS[port]] for port in ports)
+
+
 def render_arc(cell, corner, pattern, timed, runs, files, header=None, netlist=None):
     """A pattern transient deck; header and netlist default to the project's models and extraction."""
     netlist = netlist or kit.netlist_path(cell)
-    ports = kit.netlist_ports(netlist, cell)
+    ports = kit.netlist_ports(kit.netlist_path(cell) if netlist == NETLIST else netlist, cell)
     sides = dict(pattern.sides)
-    nodes = {pin: "in" if pin == pattern.pin else f"side_{pin}" for pin in cell.inputs}
-    nodes |= {output: f"out_{output}" for output in cell.outputs}
-    nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    names = {pin: "in" if pin == pattern.pin else f"side_{pin}" for pin in cell.inputs}
+    names |= {output: f"out_{output}" for output in cell.outputs} | {"VPWR": "vpwr", "VGND": "vgnd"}
     values = [run.values(file) for run, file in zip(runs, files)]
     return _environment.get_template("arc.sp.j2").render(
-        cell=cell.full_name, pattern=pattern.key, header=(header or kit.model_header(corner)).rstrip(), netlist=str(netlist),
-        first=values[0], runs=values, sides=[(pin, sides[pin]) for pin in cell.inputs if pin in sides],
-        ports=" ".join(nodes[port] for port in ports), subckt=cell.full_name, outputs=cell.outputs, timed=timed)
+        cell=cell.full_name, pattern=pattern.key, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
+        netlist=str(netlist), first=values[0], runs=values, sides=[(pin, sides[pin]) for pin in cell.inputs if pin in sides],
+        ports=_nodes(cell, ports, names), subckt=cell.full_name, outputs=cell.outputs, timed=timed)
 
 
-def render_leakage(cell, corner, file):
-    netlist = kit.netlist_path(cell)
-    ports = kit.netlist_ports(netlist, cell)
+def render_leakage(cell, corner, file, header=None, netlist=None):
+    netlist = netlist or kit.netlist_path(cell)
+    ports = kit.netlist_ports(kit.netlist_path(cell) if netlist == NETLIST else netlist, cell)
     states = []
     for index, state in enumerate(cell.states()):
-        nodes = {pin: f"in{index}_{pin}" for pin in cell.inputs} | {output: f"out{index}_{output}" for output in cell.outputs}
-        nodes |= {"VPWR": f"vpwr{index}", "VPB": f"vpwr{index}", "VGND": f"vgnd{index}", "VNB": f"vgnd{index}"}
-        label = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
-        states.append({"index": index, "label": label, "pins": list(state.items()),
-                       "ports": " ".join(nodes[port] for port in ports)})
+        names = {pin: f"in{index}_{pin}" for pin in cell.inputs} | {output: f"out{index}_{output}" for output in cell.outputs}
+        names |= {"VPWR": f"vpwr{index}", "VGND": f"vgnd{index}"}
+        states.append({"index": index, "label": when_text(state), "pins": list(state.items()),
+                       "ports": _nodes(cell, ports, names)})
     return _environment.get_template("leakage.sp.j2").render(
-        cell=cell.full_name, header=kit.model_header(corner).rstrip(), netlist=str(netlist), states=states,
-        subckt=cell.full_name, file=file)
+        cell=cell.full_name, header=(header or kit.model_header(corner, cell.kit)).rstrip(), netlist=str(netlist),
+        states=states, subckt=cell.full_name, file=file)
 
 
 class Store:
     """Raw results under build/raw/CORNER/CELL, named by the hash of what made them."""
 
-    def __init__(self, cell, corner, root=None):
+    def __init__(self, cell, corner, build=None):
         self.cell, self.corner = cell, corner
-        self.folder = Path(root or ROOT / "build") / "raw" / corner.name / cell.name
+        self.folder = Path(build or BUILD) / "raw" / corner.name / cell.name
         netlist = kit.netlist_path(cell)
         if not netlist.is_file():
             raise RunError(f"netlist {netlist} is missing: run 'ucell-droop extract' first")
-        self.salt = "\n".join([ngspice.version(), kit.models_digest(corner.process),
+        self.salt = "\n".join([ngspice.version(), kit.models_digest(corner.process, cell.kit),
                                hashlib.sha256(netlist.read_bytes()).hexdigest()])
+        self.header = kit.model_header(corner, cell.kit, symbolic=True)
 
     def key(self, text):
-        """The hash of a deck, its netlist, models and ngspice; paths are left out so that a moved copy still hits."""
-        text = text.replace(str(kit.netlist_path(self.cell)), "NETLIST").replace(os.environ.get("PDK_ROOT", "PDK_ROOT"), "PDK_ROOT")
+        """The hash of a deck rendered without paths, with its netlist, models and ngspice."""
         return hashlib.sha256((self.salt + "\n" + text).encode()).hexdigest()[:24]
 
     def arc_key(self, run):
         pattern = self.cell.pattern(run.pattern)
-        return self.key(render_arc(self.cell, self.corner, pattern, run.timed, [run], ["result.raw"]))
+        return self.key(render_arc(self.cell, self.corner, pattern, run.timed, [run], ["result.raw"],
+                                   header=self.header, netlist=NETLIST))
 
     def leakage_key(self):
-        return self.key(render_leakage(self.cell, self.corner, "result.raw"))
+        return self.key(render_leakage(self.cell, self.corner, "result.raw", header=self.header, netlist=NETLIST))
 
     def path(self, key):
         return self.folder / f"{key}.raw"
 
 
-def _worker_folder(build):
-    identity = multiprocessing.current_process()._identity
-    return Path(build) / "runs" / f"w{identity[0] if identity else 0}"
+def check_arc_result(path, run):
+    """A stored transient counts only if it reads whole and reaches its stop time."""
+    vectors, _ = ngspice.read_raw(path)
+    ngspice.check_end(vectors, run.stop_ps * 1e-12, path.name)
 
 
-def _run_batch(job):
-    """Run one batch in this worker's folder, and move each complete raw file into the store."""
-    cell, corner, pattern_key, timed, runs, keys, store_folder, build = job
-    folder = _worker_folder(build)
-    pattern = cell.pattern(pattern_key)
-    files = [f"{key}.raw" for key in keys]
-    for file in files:
-        (folder / file).unlink(missing_ok=True)
-    text = render_arc(cell, corner, pattern, timed, runs, files)
-    failures = []
-    try:
-        log = ngspice.run(text, folder, f"{cell.name}")
-    except RunError as error:
-        log, failures = "", [("", str(error))]
-    if log and ngspice.errors(log):
-        failures.append(("", "; ".join(ngspice.errors(log)[:2])))
-    done = []
-    for run, key, file in zip(runs, keys, files):
-        produced = folder / file
-        try:
-            vectors, _ = ngspice.read_raw(produced)
-            if abs(vectors["time"][-1] - run.stop_ps * 1e-12) > 1e-15 + 1e-6 * run.stop_ps * 1e-12:
-                raise RunError(f"{produced.name} ends at {vectors['time'][-1]:.4g} s, not {run.stop_ps:.6g} ps")
-        except RunError as error:
-            failures.append((key, f"{run}: {error}"))
+def check_leakage_result(path, cell):
+    vectors, _ = ngspice.read_raw(path)
+    missing = [index for index, _ in enumerate(cell.states()) if f"i(vpwr{index})" not in vectors]
+    if missing or len(vectors[f"i(vpwr{len(list(cell.states())) - 1})"]) != 1:
+        raise RunError(f"{path.name} is not the operating point of every input state")
+
+
+def _stored(store, runs, keys, log=sys.stderr):
+    """The runs whose result is not in the store yet; a stored result that fails its check is removed."""
+    missing, rejected = {}, []
+    for run, key in zip(runs, keys):
+        if key in missing:
             continue
-        os.replace(produced, Path(store_folder) / file)
-        done.append(key)
-    return done, failures
+        path = store.path(key)
+        if path.is_file():
+            try:
+                check_arc_result(path, run)
+                continue
+            except RunError as error:
+                rejected.append(str(error))
+                path.unlink()
+        missing[key] = run
+    for message in rejected[:10]:
+        print(f"  {store.cell.name}: stored result rejected, simulating it again: {message}", file=log, flush=True)
+    if len(rejected) > 10:
+        print(f"  {store.cell.name}: {len(rejected) - 10} more stored results rejected", file=log, flush=True)
+    return missing, len(rejected)
 
 
 def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
     """Make sure every run has a raw file in the store. Returns the store, each run's key and the failures."""
-    store = Store(cell, corner, build and Path(build))
+    build = Path(build or BUILD)
+    store = Store(cell, corner, build)
     store.folder.mkdir(parents=True, exist_ok=True)
-    build = Path(build or ROOT / "build")
     keys = [store.arc_key(run) for run in runs]
-    missing = {key: run for run, key in zip(runs, keys) if not store.path(key).is_file()}.items()
+    missing, rejected = _stored(store, runs, keys)
+
+    # batch the missing runs by pattern and timed output, so one process loads the models once for many
     groups = {}
-    for key, run in missing:
+    for key, run in missing.items():
         groups.setdefault((run.pattern, run.timed), []).append((run, key))
-    jobs = []
-    for (pattern_key, timed), members in groups.items():
-        for start in range(0, len(members), BATCH):
-            chunk = members[start:start + BATCH]
-            jobs.append((cell, corner, pattern_key, timed, [run for run, _ in chunk], [key for _, key in chunk],
-                         str(store.folder), str(build)))
-    total, finished, failures = len(missing), 0, []
-    _progress(label, cell, 0, total, len(runs) - total)
-    workers = workers or len(os.sched_getaffinity(0))
-    if jobs:
-        if workers == 1 or len(jobs) == 1:
-            results = map(_run_batch, jobs)
-            pool = None
-        else:
-            pool = multiprocessing.get_context("fork").Pool(min(workers, len(jobs)))
-            results = pool.imap_unordered(_run_batch, jobs)
+    batches = [members[start:start + BATCH] for members in groups.values() for start in range(0, len(members), BATCH)]
+
+    # run every batch, one ngspice process in each worker's folder
+    progress = Progress(label, cell, len(missing), len(set(keys)) - len(missing))
+    failures = []
+
+    def launch(batch, slot):
+        folder = build / "runs" / f"w{slot}"
+        pattern = cell.pattern(batch[0][0].pattern)
+        for _, key in batch:
+            (folder / f"{key}.raw").unlink(missing_ok=True)
+        text = render_arc(cell, corner, pattern, batch[0][0].timed, [run for run, _ in batch],
+                          [f"{key}.raw" for _, key in batch])
+        return ngspice.start(text, folder, cell.name)
+
+    def collect(batch, slot, code):
+        folder = build / "runs" / f"w{slot}"
+
+        # a failed process or an error line voids the batch for the cell, whatever its arcs
         try:
-            for done, failed in results:
-                finished += len(done)
-                failures += failed
-                _progress(label, cell, finished, total, len(runs) - total)
-        finally:
-            if pool:
-                pool.close()
-                pool.join()
+            ngspice.finish(folder, cell.name, code)
+        except RunError as error:
+            failures.append(("", str(error)))
+
+        # store each result that reads whole and reached its stop time
+        for run, key in batch:
+            produced = folder / f"{key}.raw"
+            try:
+                check_arc_result(produced, run)
+            except RunError as error:
+                failures.append((key, f"{run}: {error}"))
+                continue
+            os.replace(produced, store.path(key))
+            progress.advance(1)
+
+    jobs.run_all(batches, workers or len(os.sched_getaffinity(0)), launch, collect)
+    progress.close()
     return store, keys, failures
 
 
 def simulate_leakage(cell, corner, build=None):
-    store = Store(cell, corner, build and Path(build))
+    build = Path(build or BUILD)
+    store = Store(cell, corner, build)
     store.folder.mkdir(parents=True, exist_ok=True)
-    key = store.leakage_key()
-    if not store.path(key).is_file():
-        folder = Path(build or ROOT / "build") / "runs" / "w0"
-        (folder / f"{key}.raw").unlink(missing_ok=True)
-        log = ngspice.run(render_leakage(cell, corner, f"{key}.raw"), folder, f"{cell.name}_leakage")
-        if ngspice.errors(log):
-            raise RunError(f"leakage run of {cell.name} failed: {ngspice.errors(log)[0]}")
-        ngspice.read_raw(folder / f"{key}.raw")
-        os.replace(folder / f"{key}.raw", store.path(key))
-    return store.path(key)
+    path = store.path(store.leakage_key())
+    if path.is_file():
+        try:
+            check_leakage_result(path, cell)
+            return path
+        except RunError as error:
+            print(f"  {cell.name}: stored result rejected, simulating it again: {error}", file=sys.stderr, flush=True)
+            path.unlink()
+    folder = build / "runs" / "w0"
+    (folder / path.name).unlink(missing_ok=True)
+    try:
+        ngspice.run(render_leakage(cell, corner, path.name), folder, f"{cell.name}_leakage")
+        check_leakage_result(folder / path.name, cell)
+    except RunError as error:
+        raise RunError(f"leakage run of {cell.name} failed: {error}") from None
+    os.replace(folder / path.name, path)
+    return path
 
 
-def _progress(label, cell, done, total, cached):
-    """A bar on a terminal; elsewhere a line at every tenth of the runs."""
-    text = f"  {cell.name:10s} {label:12s} {done}/{total} run, {cached} cached"
-    if sys.stderr.isatty():
-        width = 30
-        filled = int(width * done / total) if total else width
-        print(f"\r{text} [{'#' * filled}{'.' * (width - filled)}]", end="\n" if done == total else "", file=sys.stderr, flush=True)
-    elif done == total or total and done * 10 // total != (done - 1) * 10 // total:
-        print(text, file=sys.stderr, flush=True)
+class Progress:
+    """A bar on a terminal; elsewhere a line at the start, at every tenth of the runs and at the end."""
+
+    WIDTH = 30
+
+    def __init__(self, label, cell, total, cached, stream=None):
+        self.label, self.cell, self.total, self.cached = label, cell, total, cached
+        self.stream = stream or sys.stderr
+        self.done, self.tenth = 0, 0
+        self.terminal = self.stream.isatty()
+        self._show()
+
+    def _text(self):
+        return f"  {self.cell.name:10s} {self.label:12s} {self.done}/{self.total} run, {self.cached} cached"
+
+    def _show(self):
+        if self.terminal:
+            filled = self.WIDTH * self.done // self.total if self.total else self.WIDTH
+            print(f"\r{self._text()} [{'#' * filled}{'.' * (self.WIDTH - filled)}]", end="", file=self.stream, flush=True)
+        else:
+            print(self._text(), file=self.stream, flush=True)
+
+    def advance(self, count):
+        self.done += count
+        tenth = 10 * self.done // self.total if self.total else 10
+        if self.terminal or tenth > self.tenth and self.done < self.total:
+            self._show()
+        self.tenth = max(self.tenth, tenth)
+
+    def close(self):
+        if self.terminal:
+            self._show()
+            print(file=self.stream, flush=True)
+        elif self.total:
+            self._show()

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, measure, ngspice, simulate
-from .char import arc_name, exclusions, quiet_run
+from . import config, measure, ngspice, simulate, store
+from .char import arc_name, quiet_run
 from .errors import RunError, UsageError
-from .liberty import bilinear, read_tables
+from .liberty import Units, bilinear, read_tables
 
 POINTS = 10
 EDGE_MARGIN = 0.1  # share of an interval kept clear of its grid lines
@@ -65,8 +65,8 @@ def ratio(table, direct, limits):
 def table_value(tables, output, related, when, name, slew_ps, load_ff):
     for group in tables["timing"]:
         if group["output"] == output and group["related_pin"] == related and group.get("when", "") == when:
-            index_1, index_2, values = group["tables"][name]
-            return 1000.0 * bilinear(index_1, index_2, values, slew_ps / 1000.0, load_ff / 1000.0)
+            written = group["tables"][name]
+            return Units.PS * bilinear(*written, Units.time(slew_ps), Units.capacitance(load_ff))
     raise RunError(f"the library has no {name} of {output} from {related} with when '{when}'")
 
 
@@ -96,37 +96,39 @@ def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_state
                     table = table_value(tables, run.timed, pattern.pin, when, name, run.slew_ps, run.load_ff)
                     keep("delay_slew_ratio", ratio(table, direct, limits),
                          f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
-            base = f"{pattern.key}|{run.timed}|{edge}"
-            for name, key, direct in (("vpwr_charge_error_fc", "q_vpwr_fc", value.q_vpwr * 1e15),
-                                      ("vgnd_charge_error_fc", "q_vgnd_fc", value.q_vgnd * 1e15)):
-                stored = store_value(arrays, f"{base}|{key}", run.slew_ps, run.load_ff)
+            for name, quantity, direct in (("vpwr_charge_error_fc", "q_vpwr_fc", value.q_vpwr * 1e15),
+                                           ("vgnd_charge_error_fc", "q_vgnd_fc", value.q_vgnd * 1e15)):
+                key = store.table_key(pattern.key, run.timed, edge, quantity)
+                stored = store_value(arrays, key, run.slew_ps, run.load_ff)
                 keep(name, abs(stored - direct), f"{where}: model {stored:.2f} fC, ngspice {direct:.2f} fC")
     return worst
 
 
-def main(arguments, data, cells):
-    if len(arguments.cells) != 1:
-        raise UsageError("unseen takes exactly one cell")
-    cell = config.get_cell(arguments.cells[0])
-    folder = Path(os.environ.get("SIGNOFF_DIR") or config.ROOT / "build" / "unseen" / cell.name)
+def main(arguments, data, cells, corner):
+    """Run the unseen points of one characterised cell and print the worst figures."""
+    cell = cells[arguments.cells[0].removeprefix(data["library"]["prefix"])]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or config.BUILD / "unseen" / cell.name)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
-    corner = config.load_corners().get(corner_name)
-    if corner is None:
-        raise UsageError(f"corner {corner_name} is not in the specification's limits")
-    if header and not Path(header).is_file() or netlist and not Path(netlist).is_file():
-        raise UsageError("SIGNOFF_HEADER or SIGNOFF_NETLIST names a missing file")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if path and not Path(path).is_file():
+            raise UsageError(f"{name} names {path}, which is missing")
+    with store.lock(folder):
+        return _bench(cell, corner, data, cells, folder, header, netlist)
+
+
+def _bench(cell, corner, data, cells, folder, header, netlist):
     limits = config.load_limits()
-    grid = config.load_grids()[cell.name]
-    manifest, arrays = measure.load_store(cell.name, corner.name)
-    library = config.ROOT / "build" / "lib" / corner.name / f"ucell_{corner.name}.lib"
+    grid = config.grid_of(cell)
+    manifest, arrays = store.load_char(cell.name, corner.name)
+    library = store.library_path(corner.name)
     tables = read_tables(library, cells=[cell.full_name]).get(cell.full_name)
     if tables is None:
         raise RunError(f"{library} has no cell {cell.full_name}")
     seed = int(data["seeds"]["unseen"])
-    excluded = {arc for name, arc in exclusions() if name == cell.name}
+    excluded = {arc for name, arc in config.load_exclusions(data, cells) if name == cell.name}
 
+    # draw the points of every pattern and quiet transition
     runs = []
     for pattern in cell.patterns:
         for output, _ in pattern.outputs:
@@ -138,6 +140,7 @@ def main(arguments, data, cells):
             runs.append(quiet_run(pattern.key, slew, grid["load_ff"]))
     print(f"unseen {cell.name} at {corner.name}: {len(runs)} points, {len(runs) * 2} edges", flush=True)
 
+    # simulate them directly, one batch a pattern and output
     measured = []
     for (pattern_key, output), members in _groups(runs).items():
         pattern = cell.pattern(pattern_key)
@@ -145,12 +148,14 @@ def main(arguments, data, cells):
         text = simulate.render_arc(cell, corner, pattern, output, members, files,
                                    header=f".include {header}" if header else None, netlist=netlist)
         run_folder = folder / "unseen"
-        log = ngspice.run(text, run_folder, "unseen")
-        if ngspice.errors(log):
-            raise RunError(f"unseen run of {cell.name} {pattern_key} failed: {ngspice.errors(log)[0]}")
+        try:
+            ngspice.run(text, run_folder, "unseen")
+        except RunError as error:
+            raise RunError(f"unseen run of {cell.name} {pattern_key} failed: {error}") from None
         for run, file in zip(members, files):
             measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, cell)))
 
+    # compare the arcs that are written
     states = Counter((pattern.pin, output) for pattern in cell.patterns for output, _ in pattern.outputs)
     multiple = {key: count > 1 for key, count in states.items()}
     kept = [(run, edges) for run, edges in measured

@@ -1,0 +1,67 @@
+"""Copies of the project for command-line tests"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from ucell_droop import config
+
+SOURCES = ("ucell_droop", "decks", "signoff", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
+
+# Two slews and two loads a cell, so that a whole characterisation takes a few seconds.
+SMALL_GRIDS = """[nand3_1]
+slew_ps = [10, 100]
+load_ff = [1, 10]
+last_load_ff = 10
+met = true
+
+[clkinv_8]
+slew_ps = [10, 100]
+load_ff = [1, 40]
+last_load_ff = 40
+met = true
+"""
+
+
+def copy_project(folder, netlists=None):
+    """The project's sources in a new folder, with extracted netlists when given."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in SOURCES:
+        source = config.ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, folder / name)
+    if netlists:
+        shutil.copytree(netlists, folder / "build" / "extracted")
+    return folder
+
+
+def run_cli(folder, *arguments, env=None, timeout=600):
+    """Run the copy's own package as a user would, from the copy's root."""
+    print(f"running ucell-droop {' '.join(arguments)} in {folder}", flush=True)
+    return subprocess.run([sys.executable, "-m", "ucell_droop.cli", *arguments], cwd=folder, env=env or dict(os.environ),
+                          capture_output=True, text=True, timeout=timeout)
+
+
+def start_cli(folder, *arguments):
+    return subprocess.Popen([sys.executable, "-m", "ucell_droop.cli", *arguments], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def processes_in(folder, name="ngspice"):
+    """Process ids of a program whose working folder lies inside a folder."""
+    folder = str(Path(folder).resolve())
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == name and os.readlink(entry / "cwd").startswith(folder):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return found

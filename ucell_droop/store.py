@@ -1,0 +1,98 @@
+"""Characterisation store and build folder"""
+
+import fcntl
+import json
+import os
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from .config import BUILD
+from .errors import RunError, UsageError
+
+
+def table_key(pattern_key, output, edge, quantity):
+    """The name of one stored table: pattern, timed output ('' when quiet), related pin's edge, quantity."""
+    return f"{pattern_key}|{output}|{edge}|{quantity}"
+
+
+def char_folder(corner_name, build=None):
+    return Path(build or BUILD) / "char" / corner_name
+
+
+def library_path(corner_name, build=None):
+    return Path(build or BUILD) / "lib" / corner_name / f"ucell_{corner_name}.lib"
+
+
+def write_atomic(path, writer):
+    """Write through a temporary name and rename, so a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.partial")
+    try:
+        writer(temporary)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def save_char(cell, corner, manifest, arrays, build=None):
+    folder = char_folder(corner.name, build)
+
+    def write_arrays(temporary):
+        with open(temporary, "wb") as handle:
+            np.savez_compressed(handle, **arrays)
+
+    # arrays first, so that a manifest is never newer than what it describes
+    write_atomic(folder / f"{cell.name}.npz", write_arrays)
+    write_atomic(folder / f"{cell.name}.json", lambda temporary: temporary.write_text(json.dumps(manifest, indent=1) + "\n"))
+
+
+def load_char(cell_name, corner_name, build=None):
+    folder = char_folder(corner_name, build)
+    manifest_path, arrays_path = folder / f"{cell_name}.json", folder / f"{cell_name}.npz"
+    if not manifest_path.is_file() or not arrays_path.is_file():
+        raise RunError(f"no characterisation of {cell_name} at {corner_name} in {folder}: run 'ucell-droop models'")
+    try:
+        manifest = json.loads(manifest_path.read_text())
+        with np.load(arrays_path) as data:
+            arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError) as error:
+        raise RunError(f"the characterisation of {cell_name} in {folder} can't be read ({error})") from None
+    return manifest, arrays
+
+
+def discard(*paths):
+    """Remove outputs that a failed stage would otherwise leave looking current."""
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+def discard_char(cell_name, corner_name, build=None):
+    folder = char_folder(corner_name, build)
+    discard(folder / f"{cell_name}.npz", folder / f"{cell_name}.json")
+
+
+@contextmanager
+def lock(folder):
+    """Hold a folder for this run alone; a second run is refused at once."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ".lock"
+    with open(path, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "unknown"
+            raise UsageError(f"another ucell-droop run (process {holder}) is using {folder}; "
+                             "wait for it to end, then run again") from None
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)

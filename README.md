@@ -8,15 +8,16 @@ This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (1.80 V, 25 C) a
 
 You need a machine with ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command, and the project can't be signed off without it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending.
 
-Make a virtual environment and install the package, then run the two commands:
+From a fresh clone, run the two commands:
 
 ```
-python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]"
 make models     # extract, simulate, measure and write build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib
 make check      # pytest, then signoff run signoff/ucell.toml
 ```
 
-`make check` reads what `make models` built, so run it first. `.ci/run` does all of this on a fresh clone, installs the Debian packages it uses and prints the time of each stage.
+The first of them makes a virtual environment in .venv and installs the package and its test dependencies there, so you need not activate anything. It does so again when pyproject.toml changes. `make check` reads what `make models` built, so run it first. `.ci/run` does all of this on a fresh clone, installs the Debian packages it uses and prints the time of each stage.
+
+The project is under the Apache License 2.0 (LICENSE), the licence of the sky130 kit.
 
 ## Flow
 
@@ -29,13 +30,29 @@ make check      # pytest, then signoff run signoff/ucell.toml
 | Liberty | `ucell-droop liberty` | char/ | lib/CORNER/ucell_CORNER.lib |
 | Unseen points | `ucell-droop unseen CELL` | lib/, char/ | figures for signoff |
 
-`ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. A raw result is stored under the hash of its rendered deck, the netlist, the ngspice version and the contents of every model file that the corner loads, nested includes too, so a kit update runs everything again. Measurement is never cached. A failed run, a failed measurement or an output that has not settled is an error for that point, and nothing is filled in. An interrupted run resumes where it stopped, because every result is written under a temporary name and renamed when complete.
+`ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
+
+A raw result is stored under the hash of its rendered deck, the netlist, the ngspice version and the contents of every model file that the corner loads, nested includes too, so a kit update runs everything again. The deck is hashed with its model files named from the kit's folder, so the spelling of PDK_ROOT does not matter. A stored result is read whole and checked for its stop time before it counts, and one that fails the check is simulated again and reported. Measurement is never cached. A failed run, a failed measurement or an output that has not settled is an error for that point, and nothing is filled in.
+
+Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current.
+
+Every command but `unseen` holds build/ for itself, and a second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
+
+| Bad input | Response |
+|---|---|
+| PDK_ROOT unset, or a kit in cells.toml that is not installed | exit 2, naming PDK_ROOT or the kit |
+| a missing or misspelt key in cells.toml, bad TOML in cells.toml or grids.toml | exit 2, naming the file and key |
+| an `[[exclude]]` entry whose cell or arc does not exist | exit 2, naming the cell or arc |
+| a cell not in cells.toml, a cell with no grid, `unseen` of a cell that is not characterised | exit 2, naming the cell |
+| ngspice or signoff not on PATH | exit 2, naming the tool, before anything runs |
+| a corner not in the specification's limits, `-j` below 1 | exit 2, before anything runs |
+| a failed run or measurement on an included arc | exit 1, naming the point |
 
 ## Cells and patterns
 
 cells.toml lists the six cells with their inputs, function and ring stage. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew at the grid's first load, for the input pins' internal power.
 
-Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`. Each worker has its own folder under build/runs and each ngspice process runs one thread.
+Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`. Each ngspice process has its own folder under build/runs and runs one thread.
 
 | Quantity | Definition |
 |---|---|
@@ -86,7 +103,7 @@ error = "unseen slew 7.1% against 5%"
 reason = "..."
 ```
 
-The arc name is PIN-OUTPUT/EDGE with the output's edge, and `arc = "*"` leaves a whole cell out. The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on. Bad input exits 2, naming the missing kit, cell, pin or file.
+The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's quiet transitions, and `arc = "*"` leaves a whole cell out. The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on.
 
 ## Pending list
 
