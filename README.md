@@ -111,7 +111,7 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 375cc35, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
+These figures come from `.ci/run` on a fresh clone of commit 4eb1ca8, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
 
 | Figure | Value |
 |---|---|
@@ -120,6 +120,7 @@ These figures come from `.ci/run` on a fresh clone of commit 375cc35, run on 202
 | kit median error of delays and slews (signoff `reference`) | 8.6% over 2304 entries, against 10% |
 | worst unseen delay or slew error over its limit | 0.40 (nand3_1), 0.26 (clkinv_8) |
 | worst unseen charge error | 0.06 fC (nand3_1), 0.50 fC (clkinv_8) |
-| characterisation time (`make models`: extraction, simulation, measurement, Liberty) | 41 s (simulation 19 s for nand3_1, 16 s for clkinv_8) |
-| `make check` (pytest, then signoff with the fault run) | 32 s |
-| whole CI run, package installs included | 101 s |
+| characterisation time (`make models`: extraction, simulation, measurement, Liberty) | 43 s (simulation 20 s for nand3_1, 16 s for clkinv_8) |
+| making the virtual environment (`make venv`, first run only) | 22 s |
+| `make check` (pytest, then signoff with the fault run) | 70 s |
+| whole CI run, package installs included | 141 s |
