@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 BIN = $(VENV)/bin
 LIBRARY = build/lib/$(CORNER)/ucell_$(CORNER).lib
 
-.PHONY: models grid check sample venv clean
+.PHONY: models model grid check bench sample venv clean
 
 # Make the virtual environment and install the package when either is missing or older than
 # pyproject.toml, so that the two commands of the README work on a fresh clone without activation.
@@ -21,6 +21,10 @@ venv: $(BIN)/.installed
 models: $(BIN)/.installed
 	$(BIN)/ucell-droop models --corner $(CORNER)
 
+# refit the supply model alone from the characterisation that `make models` left
+model: $(BIN)/.installed
+	$(BIN)/ucell-droop model --corner $(CORNER)
+
 grid: $(BIN)/.installed
 	$(BIN)/ucell-droop grid
 
@@ -31,6 +35,10 @@ check: $(BIN)/.installed
 	if [ $$status -eq 5 ]; then echo "make check: pytest collected no tests" >&2; fi; \
 	exit $$status
 	PATH="$(abspath $(BIN)):$$PATH" $(SIGNOFF) run signoff/ucell.toml
+
+# simulate clkinv_8's sweep through ucell-droop and through plain ngspice, from empty stores
+bench: $(BIN)/.installed
+	$(BIN)/python -m ucell_droop.speed clkinv_8
 
 sample:
 	cp $(LIBRARY) doc/samples/ucell_$(CORNER).lib

@@ -29,6 +29,7 @@ alterparam tr={{ run.tr }}
 alterparam t1={{ run.t1 }}
 alterparam t2={{ run.t2 }}
 alterparam cl={{ run.cl }}
+alterparam vdd={{ run.vdd }}
 reset
 tran {{ run.step }} {{ run.stop }} 0 {{ run.step }}
 write {{ run.file }} v(in) {% for output in outputs %}v(out_{{ output }}) {% endfor %}i(vpwr) i(vgnd) i(vin){% if timed %} i(vload_{{ timed }}){% endif %}

@@ -92,7 +92,7 @@ def test_store_key_ignores_pdk_root_spelling(monkeypatch, tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(f".subckt {cell.full_name} A VGND VNB VPB VPWR Y\n.ends\n")
     monkeypatch.setattr(simulate.kit, "netlist_path", lambda cell: netlist)
-    run = simulate.Run("A", "Y", 50.0, 5.0, 30.0)
+    run = simulate.Run("A", "Y", 50.0, 5.0, 30.0, 1.8)
     keys = set()
     for spelling in (os.environ["PDK_ROOT"], os.environ["PDK_ROOT"] + "/", os.environ["PDK_ROOT"] + "//./"):
         monkeypatch.setenv("PDK_ROOT", spelling)
@@ -106,9 +106,9 @@ def test_store_key_ignores_pdk_root_spelling(monkeypatch, tmp_path):
 def test_second_run_in_one_clone_is_refused(tmp_path, netlists):
     folder = copy_project(tmp_path / "project", netlists)
 
-    # keep the first four loads of clkinv_8, about 50 transients
+    # keep the first two loads of clkinv_8, about 130 transients over the five supplies
     grid = config.load_grids()["clkinv_8"]
-    (folder / "grids.toml").write_text(f"[clkinv_8]\nslew_ps = {grid['slew_ps']}\nload_ff = {grid['load_ff'][:4]}\n"
+    (folder / "grids.toml").write_text(f"[clkinv_8]\nslew_ps = {grid['slew_ps']}\nload_ff = {grid['load_ff'][:2]}\n"
                                        f"last_load_ff = {grid['last_load_ff']}\nmet = true\n")
     first = start_cli(folder, "simulate", "clkinv_8", "-j", "2")
     try:
@@ -273,7 +273,7 @@ def test_progress_on_a_terminal_draws_a_bar():
 def test_help_names_pdk_root_corners_and_jobs_where_they_act(capsys):
     assert cli.main(["--help"]) == 0
     assert "PDK_ROOT" in capsys.readouterr().out
-    for command in ("extract", "grid", "simulate", "measure", "liberty", "models", "unseen"):
+    for command in ("extract", "grid", "simulate", "measure", "model", "liberty", "models", "unseen"):
         assert cli.main([command, "--help"]) == 0
         text = " ".join(capsys.readouterr().out.split())
         assert ("{tt_025C_1v80}" in text and "(default: tt_025C_1v80)" in text) == (command != "extract"), command

@@ -1,6 +1,7 @@
 """One Ctrl-C on a real characterisation"""
 
 import signal
+import time
 
 from ucell_droop import ngspice
 
@@ -25,7 +26,9 @@ def test_one_ctrl_c_ends_models(tmp_path, netlists):
 
         # one SIGINT, then a generous wait
         process.send_signal(signal.SIGINT)
+        sent = time.monotonic()
         output, errors = process.communicate(timeout=60)
+        print(f"models ended {time.monotonic() - sent:.2f} s after the signal")
     finally:
         if process.poll() is None:
             process.kill()

@@ -53,7 +53,7 @@ def test_store_key_follows_models_not_paths(monkeypatch, tmp_path):
     netlist.write_text(f".subckt {cell.full_name} A VGND VNB VPB VPWR Y\n.ends\n")
     monkeypatch.setattr(kit, "netlist_path", lambda cell: netlist)
     monkeypatch.setattr(kit, "models_digest", lambda process, kit: "models-1")
-    run = simulate.Run("A", "Y", 50.0, 5.0, 30.0)
+    run = simulate.Run("A", "Y", 50.0, 5.0, 30.0, 1.8)
     first = simulate.Store(cell, corner, tmp_path).arc_key(run)
 
     # check that a new model file forces a new run
@@ -71,7 +71,7 @@ def test_store_key_follows_models_not_paths(monkeypatch, tmp_path):
     assert simulate.Store(cell, corner, tmp_path).arc_key(run) != first
 
     # check that another point has another key
-    assert simulate.Store(cell, corner, tmp_path).arc_key(simulate.Run("A", "Y", 51.0, 5.0, 30.0)) != first
+    assert simulate.Store(cell, corner, tmp_path).arc_key(simulate.Run("A", "Y", 51.0, 5.0, 30.0, 1.8)) != first
 
 
 def test_missing_netlist_fails(monkeypatch, tmp_path):

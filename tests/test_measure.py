@@ -92,8 +92,22 @@ def test_measure_edge_inverter():
     # check the waveform's length and its time origin at the input 50% crossing
     assert rise.i_vgnd.shape == (measure.SAMPLES,)
     assert rise.span[0] == pytest.approx(-25e-12, abs=1e-15)
-    step = (rise.span[1] - rise.span[0]) / (measure.SAMPLES - 1)
-    assert np.sum(rise.i_vgnd) * step == pytest.approx(18e-15, rel=0.02)
+    widths = np.diff(measure.bin_edges(*rise.span))
+    assert np.sum(rise.i_vgnd * widths) == pytest.approx(18e-15, rel=1e-3)
+
+
+def test_bins_keep_a_spike_narrower_than_a_bin():
+    time = np.linspace(0.0, 1e-9, 100001)
+    current = np.where((time > 300e-12) & (time < 302e-12), 1e-3, 0.0) + np.where(time > 500e-12, 1e-6, 0.0)
+    bins = measure.binned(time, current, np.linspace(0.0, 1e-9, 11))
+    assert bins[3] == pytest.approx(2e-15 / 100e-12, rel=0.01)
+    assert bins[7] == pytest.approx(1e-6, rel=1e-3) and bins[0] == 0.0
+    assert np.sum(bins) * 100e-12 == pytest.approx(2e-15 + 0.5e-15, rel=0.01)
+
+
+def test_bin_edges_split_at_the_ramp_end():
+    edges = measure.bin_edges(-10.0, 90.0, 8)
+    assert list(edges) == pytest.approx([-10, -5, 0, 5, 10, 30, 50, 70, 90])
 
 
 def test_measure_edge_unsettled_output_fails():

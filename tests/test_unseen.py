@@ -66,8 +66,8 @@ def test_compare_takes_the_worst_in_either_order():
     for edge_name in ("rise", "fall"):
         arrays[key("A", "Y", edge_name, "q_vpwr_fc")] = np.full((2, 2), 5.0)
         arrays[key("A", "Y", edge_name, "q_vgnd_fc")] = np.full((2, 2), 5.0)
-    first = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0)
-    second = unseen.simulate.Run("A", "Y", 60.0, 6.0, 10.0)
+    first = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.8)
+    second = unseen.simulate.Run("A", "Y", 60.0, 6.0, 10.0, 1.8)
     bad = {"rise": edge(25.0, 20.0, 6.5), "fall": edge(20.0, 20.0)}
     good = {"rise": edge(21.0, 20.0, 5.5), "fall": edge(20.0, 20.0, q_vgnd=4.0)}
     for order in ((first, bad, second, good), (first, good, second, bad)):
@@ -82,7 +82,7 @@ def test_compare_takes_the_worst_in_either_order():
 def test_compare_missing_table_fails():
     cell = config.load_cells()[1]["clkinv_8"]
     corner = config.load_corners()["tt_025C_1v80"]
-    run = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0)
+    run = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.8)
     with pytest.raises(unseen.RunError, match="no cell_fall"):
         unseen.compare(cell, corner, [run], [{"rise": edge(20, 20)}], {"timing": []}, {}, LIMITS, {})
 
@@ -93,7 +93,7 @@ def test_quiet_transition_compares_charge_only():
     arrays = {"slew_ps": np.array([10.0, 100.0]), "load_ff": np.array([1.0, 10.0])}
     arrays[key("A:!B&C", "", "rise", "q_vpwr_fc")] = np.array([[1.0], [3.0]])
     arrays[key("A:!B&C", "", "rise", "q_vgnd_fc")] = np.array([[2.0], [2.0]])
-    run = unseen.simulate.Run("A:!B&C", "", 55.0, 1.0, 30.0)
+    run = unseen.simulate.Run("A:!B&C", "", 55.0, 1.0, 30.0, 1.8)
     worst = unseen.compare(cell, corner, [run], [{"rise": edge(float("nan"), float("nan"), 2.5, 2.0)}],
                            {"timing": []}, arrays, LIMITS, {})
 
@@ -106,3 +106,104 @@ def test_quiet_slews_are_off_the_grid():
     slews = unseen.draw_slews(SLEWS, 3)
     assert SLEWS[-2] < slews[0] < SLEWS[-1]
     assert all(value not in SLEWS for value in slews)
+
+
+# three axes and the model
+
+
+SUPPLIES = [1.5, 1.6, 1.7, 1.8, 1.9]
+
+
+def test_three_axis_points_and_their_partners_are_off_the_grid():
+    upper = unseen.upper_supplies(SUPPLIES)
+    assert upper == [1.6, 1.7, 1.8, 1.9]
+    points = unseen.draw_points((SLEWS, LOADS, upper), 9)
+    assert SLEWS[-2] < points[0][0] < SLEWS[-1] and LOADS[-2] < points[0][1] < LOADS[-1]
+    assert 1.8 < points[0][2] < 1.9
+    for _, _, vdd in points:
+        for value in (vdd, vdd - unseen.PAIR_V):
+            position = np.searchsorted(SUPPLIES, value)
+            assert 0 < position < len(SUPPLIES)
+            assert min(value - SUPPLIES[position - 1], SUPPLIES[position] - value) >= 0.0099
+
+
+def test_plan_pairs_each_point_and_projects_it():
+    cell = config.load_cells()[1]["clkinv_8"]
+    corner = config.load_corners()["tt_025C_1v80"]
+    grid = {"slew_ps": SLEWS, "load_ff": LOADS}
+    points = unseen.plan(cell, corner, grid, SUPPLIES, 5)
+    assert len(points) == unseen.POINTS
+    for point in points:
+        assert point.high.vdd - point.low.vdd == pytest.approx(0.1)
+        assert point.nominal.vdd == 1.8
+        assert (point.high.slew_ps, point.high.load_ff) == (point.nominal.slew_ps, point.nominal.load_ff)
+
+
+class FixedModel:
+    """A model that gives one event whatever it is asked."""
+
+    def __init__(self, event):
+        self.event = event
+
+    def predict(self, pattern, output, edge, slew_ps, load_ff, vdd):
+        return self.event
+
+
+def binned_edge(delay, slew, vpwr_peak, vgnd_peak):
+    """A measured edge whose waveforms are square pulses on the measurement's bins."""
+    span = (-10e-12, 246e-12)
+    edges = measure.bin_edges(*span)
+    current = np.zeros(measure.SAMPLES)
+    current[200:210] = 1.0
+    charge_vpwr = float(np.sum(current * vpwr_peak * 1e-6 * np.diff(edges)))
+    charge_vgnd = float(np.sum(current * vgnd_peak * 1e-6 * np.diff(edges)))
+    return measure.Edge(delay * 1e-12, slew * 1e-12, charge_vpwr, charge_vgnd, 0.0, current * vpwr_peak * 1e-6,
+                        current * vgnd_peak * 1e-6, span)
+
+
+def test_compare_model_takes_the_worst_in_either_order():
+    cell = config.load_cells()[1]["clkinv_8"]
+    from ucell_droop.model import Event
+    edges = measure.bin_edges(-10.0, 246.0)
+    current = np.zeros(measure.SAMPLES)
+    current[200:210] = 1.0
+    event = Event(20.0, 30.0, float(np.sum(current * 100 * np.diff(edges))) / 1000, 0.0, edges, current * 100.0,
+                  edges, current * 0.0 + 1e-3)
+    fixed = FixedModel(event)
+    high = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.8)
+    low = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.7)
+
+    # the bad pair misses delay by 4 ps and the peak by 20%, the good pair by 1 ps and 5%
+    bad = ((high, {"rise": binned_edge(24.0, 30.0, 120.0, 1e-3)}), (low, {"rise": binned_edge(28.0, 30.0, 100.0, 1e-3)}))
+    good = ((high, {"rise": binned_edge(21.0, 30.0, 105.0, 1e-3)}), (low, {"rise": binned_edge(22.0, 30.0, 100.0, 1e-3)}))
+    for pairs in ((bad, good), (good, bad)):
+        worst = unseen.compare_model(cell, fixed, list(pairs), LIMITS)
+        assert worst["model_delay_slew_ratio"][0] == pytest.approx(8.0 / 2.0)
+        assert worst["peak_current_error_pct"][0] == pytest.approx(100.0 * 20.0 / 120.0, rel=1e-6)
+
+        # the model's slope is zero, ngspice's -40 and -10 ps/V
+        assert worst["supply_slope_error_pct"][0] == pytest.approx(100.0)
+        assert "1.7 V" in worst["supply_slope_error_pct"][1]
+
+
+def test_compare_model_judges_a_small_supply_against_the_edges_larger_peak():
+    cell = config.load_cells()[1]["clkinv_8"]
+    from ucell_droop.model import Event
+    edges = measure.bin_edges(-10.0, 246.0)
+    current = np.zeros(measure.SAMPLES)
+    current[200:210] = 1.0
+    charge = float(np.sum(current * np.diff(edges))) / 1000
+    event = Event(20.0, 30.0, 100 * charge, 2 * charge, edges, current * 100.0, edges, current * 2.0)
+    run = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.8)
+    low = unseen.simulate.Run("A", "Y", 50.0, 5.0, 10.0, 1.7)
+    measured = {"rise": binned_edge(20.0, 30.0, 100.0, 1.0)}
+    worst = unseen.compare_model(cell, FixedModel(event), [((run, measured), (low, {"rise": binned_edge(21.0, 30.0, 100.0, 1.0)}))], LIMITS)
+
+    # VGND's peak is 2 against 1 uA: 100% of its own, 1% of the edge's larger peak
+    assert worst["peak_current_error_pct"][0] == pytest.approx(1.0, rel=1e-6)
+    assert worst["peak_current_own_error_pct"][0] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_compare_model_refuses_a_figure_that_is_not_finite():
+    with pytest.raises(unseen.RunError, match="not finite|nan"):
+        unseen.Worst(("x",)).keep("x", float("nan"), "somewhere")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import config, kit, measure, simulate, store
+from . import config, kit, measure, simulate, store, supply_cap
 from .errors import RunError
 
 REFERENCE_SLEW_PS = 50.0
@@ -18,24 +18,31 @@ def arc_name(pattern, output, input_edge):
     return f"{pattern.pin}-{output}/{pattern.output_edge(output, input_edge)}"
 
 
-def plan(cell, grid):
-    """Every transient of a cell: switching patterns on the grid, quiet transitions along slew."""
+def plan(cell, grid, corner, supplies):
+    """Every transient of a cell at every supply: switching patterns on the grid, quiet transitions along slew."""
     slews, loads = grid["slew_ps"], grid["load_ff"]
     runs = []
-    for pattern in cell.patterns:
-        for output, _ in pattern.outputs:
-            for slew in slews:
-                for load in loads:
-                    runs.append(simulate.Run(pattern.key, output, slew, load,
-                                             simulate.expected_slew(slew, load, loads[-1])))
-    for pattern in cell.quiet:
-        runs.extend(quiet_run(pattern.key, slew, loads) for slew in slews)
+    for vdd in supplies:
+        for pattern in cell.patterns:
+            for output, _ in pattern.outputs:
+                for slew in slews:
+                    for load in loads:
+                        runs.append(timed_run(pattern.key, output, slew, load, vdd, loads, corner))
+        for pattern in cell.quiet:
+            runs.extend(quiet_run(pattern.key, slew, vdd, loads, corner) for slew in slews)
     return runs
 
 
-def quiet_run(pattern_key, slew, loads):
+def timed_run(pattern_key, output, slew, load, vdd, loads, corner):
+    """A pattern transient with the output loaded; the grid was searched at the corner's supply."""
+    expected = simulate.expected_slew(slew, load, loads[-1], vdd, corner.vdd)
+    return simulate.Run(pattern_key, output, slew, load, expected, vdd)
+
+
+def quiet_run(pattern_key, slew, vdd, loads, corner):
     """A transition that switches no output, with the timed output loaded by the grid's first load."""
-    return simulate.Run(pattern_key, "", slew, loads[0], simulate.expected_slew(slew, 0.0, loads[-1]) + 20.0)
+    expected = simulate.expected_slew(slew, 0.0, loads[-1], vdd, corner.vdd) + 20.0
+    return simulate.Run(pattern_key, "", slew, loads[0], expected, vdd)
 
 
 def reference_slew(slews):
@@ -48,12 +55,13 @@ def excluded_point(cell, pattern, run, excluded):
     return (cell.name, "*") in excluded or all((cell.name, arc) in excluded for arc in arcs)
 
 
-def simulate_cell(cell, corner, grid, workers=None, build=None, excluded=None):
+def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, excluded=None):
     """Run every transient and the leakage deck. Failed runs of included arcs raise after all have run."""
     excluded = exclusions() if excluded is None else excluded
-    runs = plan(cell, grid)
+    runs = plan(cell, grid, corner, supplies)
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
+    supply_cap.simulate(cell, corner, build)
     by_key = dict(zip(keys, runs))
     fatal = [message for key, message in failures
              if not key or not excluded_point(cell, cell.pattern(by_key[key].pattern), by_key[key], excluded)]
@@ -62,28 +70,35 @@ def simulate_cell(cell, corner, grid, workers=None, build=None, excluded=None):
     return len(runs)
 
 
-def measure_cell(cell, corner, grid, build=None, excluded=None):
+def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
     """Measure a cell from the raw results already in the store, and save its characterisation."""
     excluded = exclusions() if excluded is None else excluded
-    runs = plan(cell, grid)
+    runs = plan(cell, grid, corner, supplies)
     raw = simulate.Store(cell, corner, build)
     paths = [raw.path(raw.arc_key(run)) for run in runs]
     failures = [None if path.is_file() else "no raw result (the run failed or was never made)" for path in paths]
     leakage_path = raw.path(raw.leakage_key())
     if not leakage_path.is_file():
         raise RunError(f"no raw leakage result for {cell.name}: run 'ucell-droop simulate' first")
-    manifest, arrays = assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded)
+    manifest, arrays = assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, excluded)
+    supply_step = supply_cap.stored(cell, corner, build)
+    if not supply_step.is_file():
+        raise RunError(f"no raw supply step for {cell.name}: run 'ucell-droop simulate' first")
+    manifest["supply_cap_ff"] = supply_cap.measure(supply_step, cell, corner.vdd)
     manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
     manifest["transients"] = len(runs)
     store.save_char(cell, corner, manifest, arrays, build)
     return manifest, arrays
 
 
-def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
-    """Measure every run into the store's arrays, applying the exclusion rule."""
-    slews, loads = np.array(grid["slew_ps"]), np.array(grid["load_ff"])
-    vdd = corner.vdd
-    arrays = {"slew_ps": slews, "load_ff": loads}
+def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, excluded):
+    """Measure every run into the store's arrays, applying the exclusion rule.
+
+    Each table has a leading supply axis, then input slew, then load (one for a quiet transition).
+    """
+    slews, loads, supplies = np.array(grid["slew_ps"]), np.array(grid["load_ff"]), np.array(supplies, float)
+    nominal = store.supply_index(supplies, corner.vdd)
+    arrays = {"supply_v": supplies, "slew_ps": slews, "load_ff": loads}
     recorded, errors = [], []
 
     def table(name, shape):
@@ -93,15 +108,17 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
 
     for run, path, failure in zip(runs, paths, failures):
         pattern = cell.pattern(run.pattern)
+        k = store.supply_index(supplies, run.vdd)
         i = int(np.flatnonzero(slews == run.slew_ps)[0])
         j = int(np.flatnonzero(loads == run.load_ff)[0]) if run.timed else 0
-        nl = len(loads) if run.timed else 1
+        shape = (len(supplies), len(slews), len(loads) if run.timed else 1)
         try:
             if failure:
                 raise RunError(failure)
-            edges = measure.measure_run(path, run, vdd, cell)
+            edges = measure.measure_run(path, run, cell)
         except RunError as error:
-            point = f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, {run.load_ff:.4g} fF"
+            point = (f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, "
+                     f"{run.load_ff:.4g} fF, {run.vdd:.3g} V")
             if excluded_point(cell, pattern, run, excluded):
                 recorded.append(f"{point}: {error}")
                 continue
@@ -109,6 +126,7 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
             continue
         for edge, measured in edges.items():
             rising_output = bool(run.timed) and pattern.output_edge(run.timed, edge) == "rise"
+            vdd = run.vdd
             energy = vdd * measured.q_vpwr - (run.load_ff * 1e-15 * vdd * vdd if rising_output else 0.0)
             figures = {"q_vpwr_fc": measured.q_vpwr * 1e15, "q_vgnd_fc": measured.q_vgnd * 1e15,
                        "q_pin_fc": measured.q_pin * 1e15, "energy_fj": energy * 1e15}
@@ -117,12 +135,14 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
             waveforms = {"i_vpwr_ua": measured.i_vpwr * 1e6, "i_vgnd_ua": measured.i_vgnd * 1e6,
                          "span_ps": np.array(measured.span) * 1e12}
             for quantity, value in figures.items():
-                table(store.table_key(pattern.key, run.timed, edge, quantity), (len(slews), nl))[i, j] = value
+                table(store.table_key(pattern.key, run.timed, edge, quantity), shape)[k, i, j] = value
             for quantity, value in waveforms.items():
-                table(store.table_key(pattern.key, run.timed, edge, quantity), (len(slews), nl, len(value)))[i, j] = value
+                table(store.table_key(pattern.key, run.timed, edge, quantity), shape + (len(value),))[k, i, j] = value
     if errors:
         raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
 
+    # leakage and pin capacitance at the corner's own supply
+    vdd = corner.vdd
     states = list(cell.states())
     leakage = measure.measure_leakage(leakage_path, vdd, states)
     arrays["leakage_nw"] = np.array(leakage) * 1e9
@@ -138,8 +158,8 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
             outputs = [output for output, _ in pattern.outputs] or [""]
             for edge in charges:
                 values = arrays.get(store.table_key(pattern.key, outputs[0], edge, "q_pin_fc"))
-                if values is not None and np.isfinite(values[i, 0]):
-                    charges[edge].append(abs(values[i, 0]))
+                if values is not None and np.isfinite(values[nominal, i, 0]):
+                    charges[edge].append(abs(values[nominal, i, 0]))
         if not charges["rise"] or not charges["fall"]:
             raise RunError(f"{cell.name} pin {pin}: no transient measured its capacitance")
         capacitance[pin] = {edge: max(values) / vdd for edge, values in charges.items()}
@@ -147,7 +167,7 @@ def assemble(cell, corner, grid, runs, paths, failures, leakage_path, excluded):
     manifest = {
         "generated_by": "ucell-droop measure",
         "cell": cell.name, "full_name": cell.full_name, "corner": corner.name, "process": corner.process,
-        "vdd": vdd, "temp": corner.temp, "area_um2": kit.cell_area(cell),
+        "vdd": vdd, "supplies_v": [float(value) for value in supplies], "temp": corner.temp, "area_um2": kit.cell_area(cell),
         "inputs": cell.inputs, "outputs": cell.outputs, "function": cell.function,
         "patterns": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides), "outputs": dict(p.outputs)} for p in cell.patterns],
         "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in cell.quiet],

@@ -8,7 +8,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import char, config, jobs, kit, store
+from . import char, config, jobs, kit, model, store
 from .errors import RunError, UsageError
 
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -47,7 +47,7 @@ def _stage_of(cell, corner):
         yield
     except BaseException:
         store.discard_char(cell.name, corner.name)
-        store.discard(store.library_path(corner.name))
+        store.discard(model.model_path(cell.name, corner.name), store.library_path(corner.name))
         raise
 
 
@@ -71,22 +71,35 @@ def command_grid(arguments, data, cells, corner):
 def command_simulate(arguments, data, cells, corner):
     chosen = _chosen(arguments.cells, data, cells)
     grids = {cell.name: config.grid_of(cell) for cell in chosen}
+    supplies = config.supplies(data, corner)
     for cell in chosen:
         start = time.monotonic()
         with _stage_of(cell, corner):
-            count = char.simulate_cell(cell, corner, grids[cell.name], arguments.jobs)
+            count = char.simulate_cell(cell, corner, grids[cell.name], supplies, arguments.jobs)
         print(f"simulated {cell.name} at {corner.name}: {count} transients in {time.monotonic() - start:.0f} s")
 
 
 def command_measure(arguments, data, cells, corner):
     chosen = _chosen(arguments.cells, data, cells)
     grids = {cell.name: config.grid_of(cell) for cell in chosen}
+    supplies = config.supplies(data, corner)
     for cell in chosen:
         with _stage_of(cell, corner):
-            manifest, _ = char.measure_cell(cell, corner, grids[cell.name])
+            manifest, _ = char.measure_cell(cell, corner, grids[cell.name], supplies)
         for failure in manifest["recorded_failures"]:
             print(f"  recorded on a declared exclusion: {failure}")
         print(f"measured {cell.name} at {corner.name}: {manifest['transients']} transients")
+
+
+def command_model(arguments, data, cells, corner):
+    for cell in _chosen(arguments.cells, data, cells):
+        start = time.monotonic()
+        try:
+            path = model.write(cell.name, corner.name)
+        except BaseException:
+            store.discard(model.model_path(cell.name, corner.name))
+            raise
+        print(f"modelled {cell.name} at {corner.name} in {time.monotonic() - start:.0f} s: {os.path.relpath(path)}")
 
 
 def command_liberty(arguments, data, cells, corner):
@@ -100,7 +113,7 @@ def command_liberty(arguments, data, cells, corner):
     chosen = _chosen(arguments.cells, data, cells)
     try:
         stores = [store.load_char(cell.name, corner.name) for cell in chosen]
-        liberty.write_library(stores, corner, path)
+        liberty.write_library([(manifest, store.at_supply(arrays, corner.vdd)) for manifest, arrays in stores], corner, path)
     except BaseException:
         store.discard(path)
         raise
@@ -109,7 +122,7 @@ def command_liberty(arguments, data, cells, corner):
 
 def command_models(arguments, data, cells, corner):
     start = time.monotonic()
-    for step in (command_extract, command_simulate, command_measure):
+    for step in (command_extract, command_simulate, command_measure, command_model):
         step(arguments, data, cells, corner)
     command_liberty(argparse.Namespace(cells=[], output=None), data, cells, corner)
     print(f"models done in {time.monotonic() - start:.0f} s")
@@ -141,8 +154,10 @@ COMMANDS = (
     ("grid", command_grid, "search the index grid at 1.80 V and write grids.toml", True, True, ("ngspice",)),
     ("simulate", command_simulate, "run every transient that is not in the store yet", True, True, ("ngspice",)),
     ("measure", command_measure, "measure the stored transients into build/char", False, True, ()),
+    ("model", command_model, "fit the supply model of each cell into build/model", False, True, ()),
     ("liberty", command_liberty, "write the corner's Liberty library of every characterised cell", False, True, ()),
-    ("models", command_models, "extract, simulate, measure and write the library", True, True, ("signoff", "ngspice")),
+    ("models", command_models, "extract, simulate, measure, model and write the library", True, True,
+     ("signoff", "ngspice")),
     ("unseen", command_unseen, "compare the written tables with direct runs at unseen points", False, False, ("ngspice",)),
 )
 

@@ -231,10 +231,14 @@ def load_cells(path=None):
     path = Path(path or ROOT / "cells.toml")
     data = read_toml(path)
     library = _entry(data, "library", dict, path.name)
-    for key, kind in (("kit", str), ("prefix", str), ("characterised", list)):
+    for key, kind in (("kit", str), ("prefix", str), ("characterised", list), ("supplies_v", list)):
         _entry(library, key, kind, f"{path.name} [library]")
         if kind is str and not library[key].strip():
             raise UsageError(f"{path.name} [library]: '{key}' is empty")
+    supplies = library["supplies_v"]
+    if (not supplies or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                                for value in supplies) or any(b <= a for a, b in zip(supplies, supplies[1:]))):
+        raise UsageError(f"{path.name} [library]: 'supplies_v' must rise strictly from a positive value")
     _entry(_entry(data, "seeds", dict, path.name), "unseen", int, f"{path.name} [seeds]")
 
     # derive every cell's patterns
@@ -267,6 +271,15 @@ def load_exclusions(data, cells, path=None):
                              f"({', '.join(sorted(cell.arcs()))})")
         found[(entry["cell"], entry["arc"])] = entry
     return found
+
+
+def supplies(data, corner):
+    """The swept supplies in V; the corner's own supply must be one of them."""
+    values = [float(value) for value in data["library"]["supplies_v"]]
+    if not any(abs(value - corner.vdd) < 1e-9 for value in values):
+        raise UsageError(f"cells.toml [library] supplies_v ({', '.join(f'{v:g}' for v in values)} V) "
+                         f"does not hold the supply of {corner.name} ({corner.vdd:g} V)")
+    return values
 
 
 def get_cell(name, path=None):

@@ -20,19 +20,19 @@ BISECTIONS = 14
 
 def timing_points(cell, corner, runs, workers=None, build=None):
     """{run: {(output, input edge): (delay ps, slew ps)}} for switching runs."""
-    store, keys, failures = simulate.simulate(cell, corner, runs, workers, build, label="grid runs")
+    raw, keys, failures = simulate.simulate(cell, corner, runs, workers, build, label="grid runs")
     if failures:
         raise RunError(f"{len(failures)} grid runs of {cell.name} failed; first: {failures[0][1]}")
     found = {}
     for run, key in zip(runs, keys):
-        edges = measure.measure_run(store.path(key), run, corner.vdd, cell)
+        edges = measure.measure_run(raw.path(key), run, cell)
         found[run] = {(run.timed, edge): (value.delay * 1e12, value.slew * 1e12) for edge, value in edges.items()}
     return found
 
 
 def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None):
     """The largest output slew over every arc at the last input slew and one load."""
-    runs = [simulate.Run(pattern.key, output, LAST_SLEW_PS, load_ff, expected_ps)
+    runs = [simulate.Run(pattern.key, output, LAST_SLEW_PS, load_ff, expected_ps, corner.vdd)
             for pattern in cell.patterns for output, _ in pattern.outputs]
     found = timing_points(cell, corner, runs, workers, build)
     return max(slew for result in found.values() for _, slew in result.values())
@@ -127,7 +127,7 @@ def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, lo
             for pattern in cell.patterns:
                 for output, _ in pattern.outputs:
                     runs[(pattern.key, output, x, y)] = simulate.Run(
-                        pattern.key, output, x, y, simulate.expected_slew(x, y, loads[-1]))
+                        pattern.key, output, x, y, simulate.expected_slew(x, y, loads[-1], corner.vdd, corner.vdd), corner.vdd)
         found = timing_points(cell, corner, list(runs.values()), workers, build)
         table = {}
         for (pattern_key, output, x, y), run in runs.items():

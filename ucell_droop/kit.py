@@ -3,6 +3,7 @@
 import hashlib
 import os
 import re
+from functools import lru_cache
 from pathlib import Path
 
 from . import jobs
@@ -108,13 +109,21 @@ def netlist_ports(path, cell):
     path = Path(path)
     if not path.is_file():
         raise UsageError(f"netlist {path} is missing: run 'ucell-droop extract' first")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.full_name)}\s+(.*)$", path.read_text())
+    stat = path.stat()
+    pins = tuple(cell.inputs + cell.outputs + ["VPWR", "VGND", "VPB", "VNB"])
+    return list(_ports(str(path), stat.st_mtime_ns, stat.st_size, cell.full_name, pins))
+
+
+@lru_cache(maxsize=64)
+def _ports(path, modified, size, subckt, pins):
+    """The ports of a netlist's subcircuit, read once for each version of the file."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", Path(path).read_text())
     if not match:
-        raise UsageError(f"{path} has no subcircuit {cell.full_name}")
-    ports = match[1].split()
-    for pin in cell.inputs + cell.outputs + ["VPWR", "VGND", "VPB", "VNB"]:
+        raise UsageError(f"{path} has no subcircuit {subckt}")
+    ports = tuple(match[1].split())
+    for pin in pins:
         if pin not in ports:
-            raise UsageError(f"pin {pin} of {cell.name} is not in the netlist {path}")
+            raise UsageError(f"pin {pin} of {subckt.split('__')[-1]} is not in the netlist {path}")
     return ports
 
 

@@ -39,6 +39,43 @@ def integral(time, current, start, stop):
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2.0)
 
 
+def bin_edges(first, last, bins=SAMPLES):
+    """Edges of a waveform's bins: half of them over the input ramp, from first to -first, half after it.
+
+    Times are from the input's 50% crossing, so the ramp runs from first to -first. The current that
+    the input's edge drives through the gate capacitance is a spike as short as the ramp, which bins
+    spread evenly over a span as long as a large load's output edge would miss or alias.
+    """
+    half = bins // 2
+    return np.concatenate([np.linspace(first, -first, half + 1), np.linspace(-first, last, bins - half + 1)[1:]])
+
+
+def binned(time, current, edges):
+    """Mean current in each bin between edges, from the running charge.
+
+    Each bin holds exactly the charge that flowed in it, so a spike narrower than a bin is spread
+    over the bin instead of being missed or caught by sampling.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2.0)])
+    return np.diff(np.interp(edges, time, charge)) / np.diff(edges)
+
+
+def peak_current(edges, current):
+    """The largest mean current over any window of a SAMPLES-th of the span, wherever the window sits.
+
+    Binned waveforms hold mean currents, and a peak read from the bins alone would move with where
+    the bin edges fall; the sliding window gives the same figure for the same waveform in any bins.
+    """
+    edges, current = np.asarray(edges, float), np.asarray(current, float)
+    window = (edges[-1] - edges[0]) / SAMPLES
+    running = np.concatenate([[0.0], np.cumsum(current * np.diff(edges))])
+    starts = np.union1d(edges, edges - window)
+    starts = starts[(starts >= edges[0]) & (starts <= edges[-1] - window * (1 - 1e-9))]
+    means = (np.interp(starts + window, edges, running) - np.interp(starts, edges, running)) / window
+    return float(np.max(np.abs(means)))
+
+
 def settled_current(time, current, stop, span):
     """Mean current over the last `span` seconds before stop: the leakage of the state reached."""
     return integral(time, current, stop - span, stop) / span
@@ -51,7 +88,7 @@ class Edge:
     q_vpwr: float  # C drawn from VPWR over the window, less leakage
     q_vgnd: float  # C returned into VGND over the window, less leakage
     q_pin: float  # C into the related pin over the window
-    i_vpwr: np.ndarray  # A, SAMPLES points
+    i_vpwr: np.ndarray  # A, mean current in each of the SAMPLES bins of bin_edges over the span
     i_vgnd: np.ndarray
     span: tuple  # s, the waveform's first and last time, from the input 50% crossing
 
@@ -95,12 +132,12 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
     q_vgnd = integral(time, vgnd, start, stop) - leak_vgnd * (stop - start)
     q_pin = -integral(time, vectors["i(vin)"], start, stop)
 
-    # resample the supply waveforms from the start of the input ramp
-    first = t_in - ramp / 2.0
-    last = min(max(end, t_in + ramp / 2.0 + 1e-12), stop)
-    grid = np.linspace(first, last, SAMPLES)
-    return Edge(delay, slew, q_vpwr, q_vgnd, q_pin, np.interp(grid, time, vpwr) - leak_vpwr,
-                np.interp(grid, time, vgnd) - leak_vgnd, (first - t_in, last - t_in))
+    # bin the supply waveforms from the start of the input ramp to its end and on to the output's tail
+    first = -ramp / 2.0
+    last = min(max(end, t_in + ramp / 2.0 + 1e-12), stop) - t_in
+    edges = t_in + bin_edges(first, last)
+    return Edge(delay, slew, q_vpwr, q_vgnd, q_pin, binned(time, vpwr - leak_vpwr, edges),
+                binned(time, vgnd - leak_vgnd, edges), (first, last))
 
 
 def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
@@ -113,9 +150,10 @@ def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
             raise RunError(f"output {output} ends at {final:.4g} V where the function gives {expected:.4g} V")
 
 
-def measure_run(path, run, vdd, cell):
+def measure_run(path, run, cell):
     """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge."""
     pattern = cell.pattern(run.pattern)
+    vdd = run.vdd
 
     # read the run whole, to its stop time
     vectors, _ = ngspice.read_raw(path)

@@ -27,6 +27,7 @@ class Run:
     slew_ps: float  # input 20-80% time
     load_ff: float
     expected_ps: float  # expected output slew, which sets the step and the settling gap
+    vdd: float
 
     @property
     def ramp_ps(self):
@@ -56,18 +57,20 @@ class Run:
 
     def values(self, file):
         return {"tr": f"{self.ramp_ps:.3f}p", "t1": f"{self.t1_ps:.3f}p", "t2": f"{self.t2_ps:.3f}p",
-                "cl": f"{self.load_ff:.6g}f", "step": f"{self.step_ps:.3f}p", "stop": f"{self.stop_ps:.3f}p", "file": file}
+                "cl": f"{self.load_ff:.6g}f", "step": f"{self.step_ps:.3f}p", "stop": f"{self.stop_ps:.3f}p",
+                "vdd": f"{self.vdd:.6g}", "file": file}
 
 
-def expected_slew(slew_ps, load_ff, last_load_ff, target_ps=1500.0):
+def expected_slew(slew_ps, load_ff, last_load_ff, vdd, grid_vdd, target_ps=1500.0):
     """A rough output slew, from the load at which the grid's output slew reaches its target.
 
     It sets only the time step and the settling gap. The grid's last load is where the slowest arc
-    reaches target_ps, so the load term is an upper bound for every arc; the input slew's share and
-    the 5 ps floor are rough fits to nand3_1 and clkinv_8 at small loads. Too large costs time, and
-    too small is caught by the settling check of the measurement.
+    reaches target_ps at grid_vdd, so the load term is an upper bound for every arc; the input slew's
+    share and the 5 ps floor are rough fits to nand3_1 and clkinv_8 at small loads. Below grid_vdd it
+    grows with the square of the supply ratio, which covers the drive lost at 1.50 V with room to
+    spare. Too large costs time, and too small is caught by the settling check of the measurement.
     """
-    return 0.4 * slew_ps + 5.0 + target_ps * load_ff / last_load_ff
+    return (0.4 * slew_ps + 5.0 + target_ps * load_ff / last_load_ff) * max(grid_vdd / vdd, 1.0) ** 2
 
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
@@ -171,6 +174,20 @@ def _stored(store, runs, keys, log=sys.stderr):
     return missing, len(rejected)
 
 
+def batched(missing):
+    """Runs {key: run} in batches of one pattern and timed output, so one process loads the models once for many."""
+    groups = {}
+    for key, run in missing.items():
+        groups.setdefault((run.pattern, run.timed), []).append((run, key))
+    return [members[start:start + BATCH] for members in groups.values() for start in range(0, len(members), BATCH)]
+
+
+def render_batch(cell, corner, batch):
+    """The deck of one batch [(run, key)], each run writing KEY.raw."""
+    pattern = cell.pattern(batch[0][0].pattern)
+    return render_arc(cell, corner, pattern, batch[0][0].timed, [run for run, _ in batch], [f"{key}.raw" for _, key in batch])
+
+
 def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
     """Make sure every run has a raw file in the store. Returns the store, each run's key and the failures."""
     build = Path(build or BUILD)
@@ -178,12 +195,7 @@ def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
     store.folder.mkdir(parents=True, exist_ok=True)
     keys = [store.arc_key(run) for run in runs]
     missing, rejected = _stored(store, runs, keys)
-
-    # batch the missing runs by pattern and timed output, so one process loads the models once for many
-    groups = {}
-    for key, run in missing.items():
-        groups.setdefault((run.pattern, run.timed), []).append((run, key))
-    batches = [members[start:start + BATCH] for members in groups.values() for start in range(0, len(members), BATCH)]
+    batches = batched(missing)
 
     # run every batch, one ngspice process in each worker's folder
     progress = Progress(label, cell, len(missing), len(set(keys)) - len(missing))
@@ -191,12 +203,9 @@ def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
 
     def launch(batch, slot):
         folder = build / "runs" / f"w{slot}"
-        pattern = cell.pattern(batch[0][0].pattern)
         for _, key in batch:
             (folder / f"{key}.raw").unlink(missing_ok=True)
-        text = render_arc(cell, corner, pattern, batch[0][0].timed, [run for run, _ in batch],
-                          [f"{key}.raw" for _, key in batch])
-        return ngspice.start(text, folder, cell.name)
+        return ngspice.start(render_batch(cell, corner, batch), folder, cell.name)
 
     def collect(batch, slot, code):
         folder = build / "runs" / f"w{slot}"

@@ -17,6 +17,21 @@ def table_key(pattern_key, output, edge, quantity):
     return f"{pattern_key}|{output}|{edge}|{quantity}"
 
 
+def supply_index(supplies, vdd):
+    """The index of a supply on the store's supply axis; a supply that was not swept is an error."""
+    found = np.flatnonzero(np.isclose(np.asarray(supplies, float), vdd, rtol=0, atol=1e-9))
+    if not len(found):
+        raise RunError(f"the store has no runs at {vdd:g} V (it holds {', '.join(f'{v:g}' for v in supplies)} V)")
+    return int(found[0])
+
+
+def at_supply(arrays, vdd):
+    """The store's tables at one supply, each without its supply axis, as the Liberty writer reads them."""
+    index = supply_index(arrays["supply_v"], vdd)
+    return {name: values if name in ("supply_v", "slew_ps", "load_ff", "leakage_nw") else values[index]
+            for name, values in arrays.items()}
+
+
 def char_folder(corner_name, build=None):
     return Path(build or BUILD) / "char" / corner_name
 

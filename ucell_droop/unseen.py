@@ -3,17 +3,21 @@
 import os
 import zlib
 from collections import Counter
+from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from . import config, measure, ngspice, simulate, store
-from .char import arc_name, quiet_run
+from . import config, jobs, measure, ngspice, simulate, store
+from .char import arc_name, quiet_run, timed_run
 from .errors import RunError, UsageError
 from .liberty import Units, bilinear, read_tables
+from .model import Model
 
 POINTS = 10
 EDGE_MARGIN = 0.1  # share of an interval kept clear of its grid lines
+PAIR_V = 0.10  # each point's partner lies this much lower in supply, for the slope
 
 
 def latin_hypercube(count, dimensions, seed):
@@ -42,15 +46,25 @@ def positions(count, axes, seed):
     return samples
 
 
+def draw_points(axes, seed, count=POINTS):
+    """count points off every grid line of each axis, the first in the last interval of every axis."""
+    return [tuple(round(off_grid(axis, u)[0], 4) for axis, u in zip(axes, sample))
+            for sample in positions(count, axes, seed)]
+
+
 def draw(slews, loads, seed, count=POINTS):
-    """count points off every grid line, the first in the last interval of both axes."""
-    return [(round(off_grid(slews, u)[0], 4), round(off_grid(loads, v)[0], 4))
-            for u, v in positions(count, (slews, loads), seed)]
+    """count points in slew and load, off every grid line, the first in both last intervals."""
+    return draw_points((slews, loads), seed, count)
 
 
 def draw_slews(slews, seed, count=POINTS):
     """count input slews off every grid line, the first in the last interval."""
-    return [round(off_grid(slews, u)[0], 4) for (u,) in positions(count, (slews,), seed)]
+    return [slew for (slew,) in draw_points((slews,), seed, count)]
+
+
+def upper_supplies(supplies):
+    """The supply grid lines that leave room for a partner PAIR_V lower."""
+    return [value for value in supplies if value >= supplies[0] + PAIR_V - 1e-9]
 
 
 def pattern_seed(base, cell, pattern, output):
@@ -77,31 +91,155 @@ def store_value(arrays, key, slew_ps, load_ff):
     return bilinear(list(arrays["slew_ps"]), loads, values, slew_ps, load_ff)
 
 
+class Worst:
+    """The largest value of each figure and where it was found; the first of equal values is kept."""
+
+    def __init__(self, names):
+        self.found = {name: (0.0, "") for name in names}
+
+    def keep(self, name, value, where):
+        if not np.isfinite(value):
+            raise RunError(f"{name} is {value} at {where}")
+        if not self.found[name][1] or value > self.found[name][0]:
+            self.found[name] = (float(value), where)
+
+
+def _where(pattern, run, edge):
+    return (f"{pattern.key} {run.timed or '(quiet)'} input {edge} at {run.slew_ps:g} ps, "
+            f"{run.load_ff:g} fF, {run.vdd:.4g} V")
+
+
 def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_states):
-    """Worst figures of direct runs against the written tables and the stored charges."""
-    worst = {"delay_slew_ratio": (0.0, ""), "vpwr_charge_error_fc": (0.0, ""), "vgnd_charge_error_fc": (0.0, "")}
-
-    def keep(name, value, where):
-        if not worst[name][1] or value > worst[name][0]:
-            worst[name] = (value, where)
-
+    """Worst figures of direct runs at the corner's supply against the written tables and the stored charges."""
+    worst = Worst(("delay_slew_ratio", "vpwr_charge_error_fc", "vgnd_charge_error_fc"))
     for run, edges in zip(runs, measured):
         pattern = cell.pattern(run.pattern)
         when = pattern.when() if multiple_states.get((pattern.pin, run.timed)) else ""
         for edge, value in edges.items():
-            where = f"{pattern.key} {run.timed or '(quiet)'} input {edge} at {run.slew_ps:g} ps, {run.load_ff:g} fF"
+            where = _where(pattern, run, edge)
             if run.timed:
                 out_edge = pattern.output_edge(run.timed, edge)
                 for name, direct in ((f"cell_{out_edge}", value.delay * 1e12), (f"{out_edge}_transition", value.slew * 1e12)):
                     table = table_value(tables, run.timed, pattern.pin, when, name, run.slew_ps, run.load_ff)
-                    keep("delay_slew_ratio", ratio(table, direct, limits),
-                         f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
+                    worst.keep("delay_slew_ratio", ratio(table, direct, limits),
+                               f"{where} {name}: table {table:.2f} ps, ngspice {direct:.2f} ps")
             for name, quantity, direct in (("vpwr_charge_error_fc", "q_vpwr_fc", value.q_vpwr * 1e15),
                                            ("vgnd_charge_error_fc", "q_vgnd_fc", value.q_vgnd * 1e15)):
                 key = store.table_key(pattern.key, run.timed, edge, quantity)
                 stored = store_value(arrays, key, run.slew_ps, run.load_ff)
-                keep(name, abs(stored - direct), f"{where}: model {stored:.2f} fC, ngspice {direct:.2f} fC")
-    return worst
+                worst.keep(name, abs(stored - direct), f"{where}: store {stored:.2f} fC, ngspice {direct:.2f} fC")
+    return worst.found
+
+
+MODEL_FIGURES = ("model_delay_slew_ratio", "model_vpwr_charge_error_fc", "model_vgnd_charge_error_fc",
+                 "peak_current_error_pct", "peak_current_own_error_pct", "supply_slope_error_pct")
+
+
+def compare_model(cell, model, pairs, limits):
+    """Worst figures of the model against direct runs; pairs are ((run, edges) at V, (run, edges) at V - 0.10 V)."""
+    worst = Worst(MODEL_FIGURES)
+    for pair in pairs:
+        delays = {}
+        for run, edges in pair:
+            pattern = cell.pattern(run.pattern)
+            for edge, value in edges.items():
+                where = _where(pattern, run, edge)
+                event = model.predict(run.pattern, run.timed, edge, run.slew_ps, run.load_ff if run.timed else None, run.vdd)
+
+                # delay and slew
+                if run.timed:
+                    for name, predicted, direct in (("delay", event.delay_ps, value.delay * 1e12),
+                                                    ("slew", event.slew_ps, value.slew * 1e12)):
+                        worst.keep("model_delay_slew_ratio", ratio(predicted, direct, limits),
+                                   f"{where} {name}: model {predicted:.2f} ps, ngspice {direct:.2f} ps")
+                    delays.setdefault(edge, []).append((run.vdd, event.delay_ps, value.delay * 1e12))
+
+                # charge of each supply
+                direct_edges = measure.bin_edges(*value.span) * 1e12
+                peaks = {}
+                for supply, predicted, direct, edges_ps, current, binned in (
+                        ("vpwr", event.q_vpwr_fc, value.q_vpwr * 1e15, event.vpwr_edges_ps, event.i_vpwr_ua, value.i_vpwr),
+                        ("vgnd", event.q_vgnd_fc, value.q_vgnd * 1e15, event.vgnd_edges_ps, event.i_vgnd_ua, value.i_vgnd)):
+                    worst.keep(f"model_{supply}_charge_error_fc", abs(predicted - direct),
+                               f"{where} {supply.upper()}: model {predicted:.2f} fC, ngspice {direct:.2f} fC")
+                    peaks[supply] = (measure.peak_current(edges_ps, current), measure.peak_current(direct_edges, binned * 1e6))
+
+                # Each supply's peak error is judged against the larger of the edge's two peaks, the
+                # current that moves the rail; against its own peak it is printed and gates nothing.
+                largest = max(direct for _, direct in peaks.values())
+                for supply, (predicted, direct) in peaks.items():
+                    text = f"{where} {supply.upper()}: model peak {predicted:.1f} uA, ngspice {direct:.1f} uA"
+                    worst.keep("peak_current_error_pct", 100.0 * abs(predicted - direct) / largest,
+                               f"{text}, edge's largest {largest:.1f} uA")
+                    worst.keep("peak_current_own_error_pct", 100.0 * abs(predicted - direct) / direct, text)
+
+        # slope of delay against supply over the pair
+        for edge, points in delays.items():
+            (high, model_high, direct_high), (low, model_low, direct_low) = points
+            direct = (direct_high - direct_low) / (high - low)
+            predicted = (model_high - model_low) / (high - low)
+            worst.keep("supply_slope_error_pct", 100.0 * abs(predicted - direct) / abs(direct),
+                       f"{_where(cell.pattern(pair[0][0].pattern), pair[0][0], edge)} to {low:.4g} V: "
+                       f"model {predicted:.1f} ps/V, ngspice {direct:.1f} ps/V")
+    return worst.found
+
+
+@dataclass(frozen=True)
+class Point:
+    """One unseen point: its run at V, its partner PAIR_V lower and its projection to the corner's supply."""
+
+    high: simulate.Run
+    low: simulate.Run
+    nominal: simulate.Run
+
+
+def _point(make, vdd, nominal):
+    return Point(make(vdd), make(round(vdd - PAIR_V, 4)), make(nominal))
+
+
+def plan(cell, corner, grid, supplies, seed):
+    """The unseen points of every pattern's outputs and every quiet transition."""
+    points = []
+    upper = upper_supplies(supplies)
+    for pattern in cell.patterns:
+        for output, _ in pattern.outputs:
+            for slew, load, vdd in draw_points((grid["slew_ps"], grid["load_ff"], upper),
+                                               pattern_seed(seed, cell.name, pattern.key, output)):
+                make = partial(timed_run, pattern.key, output, slew, load, loads=grid["load_ff"], corner=corner)
+                points.append(_point(make, vdd, corner.vdd))
+    for pattern in cell.quiet:
+        for slew, vdd in draw_points((grid["slew_ps"], upper), pattern_seed(seed, cell.name, pattern.key, "")):
+            make = partial(quiet_run, pattern.key, slew, loads=grid["load_ff"], corner=corner)
+            points.append(_point(make, vdd, corner.vdd))
+    return points
+
+
+def run_all(cell, corner, runs, folder, header, netlist):
+    """Every run simulated directly and measured: {run: edges}. A failed run fails the bench."""
+    groups = {}
+    for run in dict.fromkeys(runs):
+        groups.setdefault((run.pattern, run.timed), []).append(run)
+    batches = [members[start:start + simulate.BATCH] for members in groups.values()
+               for start in range(0, len(members), simulate.BATCH)]
+    measured = {}
+
+    def launch(batch, slot):
+        pattern = cell.pattern(batch[0].pattern)
+        files = [f"unseen_{index}.raw" for index in range(len(batch))]
+        text = simulate.render_arc(cell, corner, pattern, batch[0].timed, batch, files,
+                                   header=f".include {header}" if header else None, netlist=netlist)
+        return ngspice.start(text, folder / f"w{slot}", "unseen")
+
+    def collect(batch, slot, code):
+        try:
+            ngspice.finish(folder / f"w{slot}", "unseen", code)
+        except RunError as error:
+            raise RunError(f"unseen run of {cell.name} {batch[0].pattern} failed: {error}") from None
+        for index, run in enumerate(batch):
+            measured[run] = measure.measure_run(folder / f"w{slot}" / f"unseen_{index}.raw", run, cell)
+
+    jobs.run_all(batches, len(os.sched_getaffinity(0)), launch, collect)
+    return measured
 
 
 def main(arguments, data, cells, corner):
@@ -120,56 +258,38 @@ def main(arguments, data, cells, corner):
 def _bench(cell, corner, data, cells, folder, header, netlist):
     limits = config.load_limits()
     grid = config.grid_of(cell)
+    supplies = config.supplies(data, corner)
     manifest, arrays = store.load_char(cell.name, corner.name)
+    arrays = store.at_supply(arrays, corner.vdd)
+    model = Model.load(cell.name, corner.name)
     library = store.library_path(corner.name)
     tables = read_tables(library, cells=[cell.full_name]).get(cell.full_name)
     if tables is None:
         raise RunError(f"{library} has no cell {cell.full_name}")
-    seed = int(data["seeds"]["unseen"])
     excluded = {arc for name, arc in config.load_exclusions(data, cells) if name == cell.name}
 
-    # draw the points of every pattern and quiet transition
-    runs = []
-    for pattern in cell.patterns:
-        for output, _ in pattern.outputs:
-            for slew, load in draw(grid["slew_ps"], grid["load_ff"], pattern_seed(seed, cell.name, pattern.key, output)):
-                runs.append(simulate.Run(pattern.key, output, slew, load,
-                                         simulate.expected_slew(slew, load, grid["load_ff"][-1])))
-    for pattern in cell.quiet:
-        for slew in draw_slews(grid["slew_ps"], pattern_seed(seed, cell.name, pattern.key, "")):
-            runs.append(quiet_run(pattern.key, slew, grid["load_ff"]))
-    print(f"unseen {cell.name} at {corner.name}: {len(runs)} points, {len(runs) * 2} edges", flush=True)
+    # draw the points and simulate them directly
+    points = plan(cell, corner, grid, supplies, int(data["seeds"]["unseen"]))
+    runs = [run for point in points for run in (point.high, point.low, point.nominal)]
+    print(f"unseen {cell.name} at {corner.name}: {len(points)} points, {len(set(runs))} transients", flush=True)
+    measured = run_all(cell, corner, runs, folder / "unseen", header, netlist)
 
-    # simulate them directly, one batch a pattern and output
-    measured = []
-    for (pattern_key, output), members in _groups(runs).items():
-        pattern = cell.pattern(pattern_key)
-        files = [f"unseen_{index}.raw" for index in range(len(members))]
-        text = simulate.render_arc(cell, corner, pattern, output, members, files,
-                                   header=f".include {header}" if header else None, netlist=netlist)
-        run_folder = folder / "unseen"
-        try:
-            ngspice.run(text, run_folder, "unseen")
-        except RunError as error:
-            raise RunError(f"unseen run of {cell.name} {pattern_key} failed: {error}") from None
-        for run, file in zip(members, files):
-            measured.append((run, measure.measure_run(run_folder / file, run, corner.vdd, cell)))
+    # leave out the arcs that are declared left out
+    def kept(run):
+        return not run.timed or not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded
+                                        for edge in ("rise", "fall"))
 
-    # compare the arcs that are written
+    points = [point for point in points if kept(point.high)]
+
+    # compare the written tables at the corner's supply, then the model at every supply
     states = Counter((pattern.pin, output) for pattern in cell.patterns for output, _ in pattern.outputs)
     multiple = {key: count > 1 for key, count in states.items()}
-    kept = [(run, edges) for run, edges in measured
-            if not run.timed or not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded for edge in edges)]
-    worst = compare(cell, corner, [run for run, _ in kept], [edges for _, edges in kept], tables, arrays, limits, multiple)
+    nominal = [point.nominal for point in points]
+    worst = compare(cell, corner, nominal, [measured[run] for run in nominal], tables, arrays, limits, multiple)
+    worst |= compare_model(cell, model, [((point.high, measured[point.high]), (point.low, measured[point.low]))
+                                         for point in points], limits)
     for name, (value, where) in worst.items():
         print(f"worst {name.replace('_', ' ')}: {where}")
     for name, (value, _) in worst.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def _groups(runs):
-    groups = {}
-    for run in runs:
-        groups.setdefault((run.pattern, run.timed), []).append(run)
-    return groups

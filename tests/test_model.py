@@ -1,0 +1,204 @@
+"""Supply fit, interpolation, waveform model and charge correction"""
+
+import numpy as np
+import pytest
+
+from ucell_droop import measure, model, store
+from ucell_droop.errors import RunError
+from ucell_droop.store import table_key as key
+
+SUPPLIES = np.array([1.5, 1.6, 1.7, 1.8, 1.9])
+SLEWS = np.array([10.0, 40.0, 160.0])
+LOADS = np.array([1.0, 4.0, 16.0, 64.0])
+BINS = measure.SAMPLES
+
+# every grid corner differs, and the supply dependence is a quadratic
+CORNERS = np.array([[3.0, 7.0, 11.0, 19.0], [5.0, 2.0, 13.0, 23.0], [17.0, 29.0, 31.0, 37.0]])
+
+
+def supply_factor(vdd):
+    return 1.0 + 0.8 * (1.8 - vdd) + 2.5 * (1.8 - vdd) ** 2
+
+
+def pulse(edges, charge_fc, centre, width):
+    """A binned Gaussian pulse of a given charge."""
+    centres = (edges[1:] + edges[:-1]) / 2.0
+    shape = np.exp(-0.5 * ((centres - centre) / width) ** 2)
+    return shape * charge_fc * 1000.0 / np.sum(shape * np.diff(edges))
+
+
+def synthetic_store():
+    """A one-pattern inverter store with tables of known form and Gaussian supply pulses."""
+    shape = (len(SUPPLIES), len(SLEWS), len(LOADS))
+    arrays = {"supply_v": SUPPLIES, "slew_ps": SLEWS, "load_ff": LOADS}
+    factor = supply_factor(SUPPLIES)[:, None, None]
+    for edge, offset in (("rise", 0.0), ("fall", 1.0)):
+        arrays[key("A", "Y", edge, "delay_ps")] = (CORNERS + offset)[None] * factor
+        arrays[key("A", "Y", edge, "slew_ps")] = (2.0 * CORNERS + offset)[None] * factor
+        arrays[key("A", "Y", edge, "q_vpwr_fc")] = np.broadcast_to(0.5 * LOADS[None, None] * factor, shape).copy()
+        arrays[key("A", "Y", edge, "q_vgnd_fc")] = np.broadcast_to(0.2 + 0.01 * SLEWS[None, :, None] * factor, shape).copy()
+        spans = np.zeros(shape + (2,))
+        spans[..., 0] = -SLEWS[None, :, None] / 1.2
+        spans[..., 1] = 100.0 + 10.0 * LOADS[None, None, :]
+        currents = {"i_vpwr_ua": np.zeros(shape + (BINS,)), "i_vgnd_ua": np.zeros(shape + (BINS,))}
+        for index in np.ndindex(shape):
+            edges = measure.bin_edges(*spans[index])
+            width = 5.0 + 0.2 * SLEWS[index[1]] + LOADS[index[2]]
+            currents["i_vpwr_ua"][index] = pulse(edges, arrays[key("A", "Y", edge, "q_vpwr_fc")][index], 20.0, width)
+            currents["i_vgnd_ua"][index] = pulse(edges, arrays[key("A", "Y", edge, "q_vgnd_fc")][index], 10.0, width)
+        for name, values in currents.items():
+            arrays[key("A", "Y", edge, name)] = values
+        arrays[key("A", "Y", edge, "span_ps")] = spans
+    manifest = {"cell": "clkinv_8", "vdd": 1.8, "supplies_v": list(SUPPLIES),
+                "patterns": [{"key": "A", "pin": "A", "sides": {}, "outputs": {"Y": -1}}], "quiet": []}
+    return manifest, arrays
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    manifest, arrays = synthetic_store()
+    return model.Model(model.build(manifest, arrays))
+
+
+def bilinear_by_hand(slew, load):
+    """The grid corners' bilinear value, written out apart from the model's code."""
+    i = int(np.searchsorted(SLEWS, slew)) - 1
+    j = int(np.searchsorted(LOADS, load)) - 1
+    t = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    u = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    return ((1 - t) * (1 - u) * CORNERS[i, j] + t * (1 - u) * CORNERS[i + 1, j]
+            + (1 - t) * u * CORNERS[i, j + 1] + t * u * CORNERS[i + 1, j + 1])
+
+
+# supply fit
+
+
+def test_supply_fit_recovers_a_quadratic_exactly():
+    values = np.array([supply_factor(vdd) * CORNERS for vdd in SUPPLIES])
+    coefficients = model.fit_supply(SUPPLIES, values, 1.8)
+    for vdd in (1.53, 1.64, 1.8, 1.87):
+        assert model.at_supply(coefficients, vdd, 1.8) == pytest.approx(supply_factor(vdd) * CORNERS, rel=1e-10)
+
+
+def test_supply_fit_refuses_a_missing_value():
+    values = np.array([supply_factor(vdd) * CORNERS for vdd in SUPPLIES])
+    values[2, 1, 1] = np.nan
+    with pytest.raises(RunError, match="not finite"):
+        model.fit_supply(SUPPLIES, values, 1.8)
+
+
+@pytest.mark.parametrize("slew, load, vdd", [(25.0, 2.5, 1.55), (150.0, 2.5, 1.64), (25.0, 60.0, 1.73),
+                                             (130.0, 50.0, 1.88)])
+def test_off_grid_in_every_axis_and_last_interval(fitted, slew, load, vdd):
+    event = fitted.predict("A", "Y", "rise", slew, load, vdd)
+    expected = bilinear_by_hand(slew, load) * supply_factor(vdd)
+    print(f"{slew} ps, {load} fF, {vdd} V: model {event.delay_ps:.6f} ps, by hand {expected:.6f} ps")
+    assert event.delay_ps == pytest.approx(expected, rel=1e-9)
+    assert event.slew_ps == pytest.approx((2.0 * bilinear_by_hand(slew, load)) * supply_factor(vdd), rel=1e-9)
+    assert event.q_vpwr_fc == pytest.approx(0.5 * load * supply_factor(vdd), rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, load, vdd, axis", [(9.99, 2.0, 1.7, "input slew"), (160.01, 2.0, 1.7, "input slew"),
+                                                   (20.0, 0.99, 1.7, "load"), (20.0, 64.01, 1.7, "load"),
+                                                   (20.0, 2.0, 1.499, "supply"), (20.0, 2.0, 1.901, "supply")])
+def test_query_just_past_each_end_fails(fitted, slew, load, vdd, axis):
+    with pytest.raises(model.OutsideGrid, match=axis):
+        fitted.predict("A", "Y", "rise", slew, load, vdd)
+    fitted.predict("A", "Y", "rise", min(max(slew, 10.0), 160.0), min(max(load, 1.0), 64.0), min(max(vdd, 1.5), 1.9))
+
+
+def test_quiet_and_timed_queries_are_told_apart(fitted):
+    with pytest.raises(RunError, match="needs a load"):
+        fitted.predict("A", "Y", "rise", 20.0, None, 1.7)
+    with pytest.raises(RunError, match="no pattern"):
+        fitted.predict("B", "Y", "rise", 20.0, 2.0, 1.7)
+
+
+# waveforms
+
+
+def test_waveforms_at_grid_points_keep_peak_and_charge(fitted):
+    manifest, arrays = synthetic_store()
+    for index in np.ndindex(len(SUPPLIES), len(SLEWS), len(LOADS)):
+        vdd, slew, load = SUPPLIES[index[0]], SLEWS[index[1]], LOADS[index[2]]
+        event = fitted.predict("A", "Y", "fall", slew, load, vdd)
+        stored = arrays[key("A", "Y", "fall", "i_vgnd_ua")][index]
+        edges = measure.bin_edges(*arrays[key("A", "Y", "fall", "span_ps")][index])
+        assert measure.peak_current(event.vgnd_edges_ps, event.i_vgnd_ua) == pytest.approx(
+            measure.peak_current(edges, stored), rel=1e-4)
+        assert model.charge(event.vgnd_edges_ps, event.i_vgnd_ua) == pytest.approx(
+            arrays[key("A", "Y", "fall", "q_vgnd_fc")][index], rel=1e-9)
+
+
+def test_peak_current_is_a_mean_over_a_bin_width_wherever_it_sits():
+    edges = np.linspace(0.0, 256.0, 257)
+    current = np.where(np.arange(256) == 100, 50.0, 2.0)
+    assert measure.peak_current(edges, current) == pytest.approx(50.0)
+    assert measure.peak_current(edges, -current) == pytest.approx(50.0)
+
+    # the same waveform in quarter bins gives the same peak
+    fine = np.linspace(0.0, 256.0, 1025)
+    assert measure.peak_current(fine, np.repeat(current, 4)) == pytest.approx(50.0)
+
+    # a spike a quarter of the window wide counts as its mean over the window
+    spike = np.where(np.arange(1024) == 401, 100.0, 0.0)
+    assert measure.peak_current(fine, spike) == pytest.approx(25.0)
+
+
+def test_charge_correction_at_a_net_charge_near_zero():
+    # second review case 3: lobes of +15.5 and -15 fC, and a predicted net of -0.5 fC
+    edges = np.linspace(0.0, 400.0, 257)
+    current = pulse(edges, 15.5, 100.0, 20.0) + pulse(edges, -15.0, 250.0, 20.0)
+    corrected = model.correct_charge(edges, current, -0.5)
+    assert model.charge(edges, corrected) == pytest.approx(-0.5, abs=1e-9)
+    for lobe in (slice(0, 128), slice(128, 256)):
+        before, after = np.max(np.abs(current[lobe])), np.max(np.abs(corrected[lobe]))
+        print(f"lobe peak {before:.2f} uA becomes {after:.2f} uA")
+        assert abs(after - before) < 0.05 * before
+
+
+def test_charge_correction_never_multiplies():
+    # a waveform whose net charge is zero takes the missing charge without being scaled
+    edges = np.linspace(0.0, 400.0, 257)
+    current = pulse(edges, 10.0, 100.0, 20.0) + pulse(edges, -10.0, 250.0, 20.0)
+    corrected = model.correct_charge(edges, current, 1.0)
+    assert model.charge(edges, current) == pytest.approx(0.0, abs=1e-9)
+    assert model.charge(edges, corrected) == pytest.approx(1.0)
+    assert np.max(np.abs(corrected)) < 1.2 * np.max(np.abs(current))
+
+
+# files
+
+
+def test_model_file_truncated_or_garbled_fails(tmp_path, monkeypatch):
+    manifest, arrays = synthetic_store()
+    built = model.build(manifest, arrays)
+    path = model.model_path("clkinv_8", "tt_025C_1v80", tmp_path)
+    path.parent.mkdir(parents=True)
+    with open(path, "wb") as handle:
+        np.savez_compressed(handle, **built)
+    assert model.Model.load("clkinv_8", "tt_025C_1v80", tmp_path).predict("A", "Y", "rise", 20.0, 2.0, 1.7)
+
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(RunError, match="can't be read"):
+        model.Model.load("clkinv_8", "tt_025C_1v80", tmp_path)
+    path.write_bytes(b"garbled" * 100)
+    with pytest.raises(RunError, match="can't be read"):
+        model.Model.load("clkinv_8", "tt_025C_1v80", tmp_path)
+    path.unlink()
+    with pytest.raises(RunError, match="no model"):
+        model.Model.load("clkinv_8", "tt_025C_1v80", tmp_path)
+
+    # a model that lacks one waveform part is refused
+    del built[key("A", "Y", "fall", "i_vgnd_ua") + "|weights"]
+    with pytest.raises(RunError, match="no A|Y|fall|i_vgnd_ua|weights"):
+        model.Model(built)
+
+
+def test_store_without_a_supply_fails_and_names_it():
+    manifest, arrays = synthetic_store()
+    keep = [0, 1, 3, 4]
+    thinned = {name: (values[keep] if name not in ("slew_ps", "load_ff") else values) for name, values in arrays.items()}
+    with pytest.raises(RunError, match="1.7 V"):
+        model.build(manifest, thinned)

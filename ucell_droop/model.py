@@ -1,0 +1,320 @@
+"""Supply-dependent model of each pattern's timing, charge and supply waveforms"""
+
+import json
+import zipfile
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from . import store
+from .config import BUILD, EDGES
+from .errors import RunError
+from .measure import bin_edges, peak_current
+
+DEGREE = 2
+COMPONENTS = 6
+QUANTITIES = ("delay_ps", "slew_ps", "q_vpwr_fc", "q_vgnd_fc", "span_ps")
+SUPPLY_CURRENTS = {"i_vpwr_ua": "q_vpwr_fc", "i_vgnd_ua": "q_vgnd_fc"}
+UA_PS_PER_FC = 1000.0
+
+
+class OutsideGrid(RunError):
+    """A query outside the characterised grid: nothing is extrapolated."""
+
+
+def model_path(cell_name, corner_name, build=None):
+    return Path(build or BUILD) / "model" / corner_name / f"{cell_name}.npz"
+
+
+def fit_supply(supplies, values, nominal):
+    """Least-squares polynomial of degree 2 along the leading supply axis.
+
+    Returns coefficients of shape (3,) + values.shape[1:], in powers of (vdd - nominal).
+    """
+    from sklearn.linear_model import LinearRegression
+    from sklearn.preprocessing import PolynomialFeatures
+
+    values = np.asarray(values, float)
+    if values.shape[0] != len(supplies):
+        raise RunError(f"{values.shape[0]} supplies of values for {len(supplies)} supplies")
+    if not np.all(np.isfinite(values)):
+        raise RunError("a value to fit along supply is not finite")
+    features = PolynomialFeatures(DEGREE).fit_transform((np.asarray(supplies, float) - nominal)[:, None])
+    regression = LinearRegression(fit_intercept=False).fit(features, values.reshape(len(supplies), -1))
+    return regression.coef_.T.reshape((DEGREE + 1,) + values.shape[1:])
+
+
+def at_supply(coefficients, vdd, nominal):
+    """A fitted table at one supply."""
+    powers = (vdd - nominal) ** np.arange(DEGREE + 1)
+    return np.tensordot(powers, coefficients, axes=1)
+
+
+def _place(axis, value, name):
+    """Lower index and fraction of a value on an axis; outside the axis is an error."""
+    axis = np.asarray(axis, float)
+    if len(axis) == 1:
+        return 0, 0, 0.0
+    if not axis[0] <= value <= axis[-1]:
+        raise OutsideGrid(f"{name} {value:g} is outside the grid ({axis[0]:g} to {axis[-1]:g})")
+    low = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+    return low, low + 1, float((value - axis[low]) / (axis[low + 1] - axis[low]))
+
+
+def bilinear(table, slews, loads, slew_ps, load_ff):
+    """A table of shape (slews, loads, ...) at one point, as the Liberty reader interpolates inside the grid."""
+    i0, i1, u = _place(slews, slew_ps, "input slew (ps)")
+    j0, j1, v = _place(loads, load_ff, "load (fF)")
+    return ((1 - u) * (1 - v) * table[i0, j0] + u * (1 - v) * table[i1, j0]
+            + (1 - u) * v * table[i0, j1] + u * v * table[i1, j1])
+
+
+def charge(edges_ps, current_ua):
+    """The charge in fC of a binned waveform: bin currents over bins between edges."""
+    return float(np.sum(current_ua * np.diff(edges_ps))) / UA_PS_PER_FC
+
+
+def shoulder_pulse(edges, current):
+    """A pulse of unit area that follows the waveform's magnitude and vanishes at its peak.
+
+    It spreads a correction over the event where current flows and leaves the peak where the model
+    put it; a pulse over the whole span instead moved the peaks of short events by up to 12%.
+    """
+    magnitude = np.abs(current)
+    pulse = magnitude * (1.0 - magnitude / magnitude.max())
+    area = np.sum(pulse * np.diff(edges))
+    if area <= 0:
+        raise RunError("a waveform with one level throughout can't take a charge correction")
+    return pulse / area
+
+
+def correct_charge(edges_ps, current_ua, charge_fc):
+    """Add a unit-area pulse times the missing charge, so that the waveform holds exactly the charge.
+
+    The waveform is never multiplied, because a supply's net charge can pass through zero while its
+    lobes stay large, and a ratio there would invert or blow up the waveform.
+    """
+    missing = (charge_fc - charge(edges_ps, current_ua)) * UA_PS_PER_FC
+    return current_ua + missing * shoulder_pulse(edges_ps, current_ua)
+
+
+@dataclass
+class Event:
+    """What the model gives for one input edge; each supply's bins, in time from the input's 50% crossing."""
+
+    delay_ps: float
+    slew_ps: float
+    q_vpwr_fc: float
+    q_vgnd_fc: float
+    vpwr_edges_ps: np.ndarray  # one more than the bins
+    i_vpwr_ua: np.ndarray  # mean current in each bin
+    vgnd_edges_ps: np.ndarray
+    i_vgnd_ua: np.ndarray
+
+
+def landmark_edges(first, centre, last, bins):
+    """Bin edges with half the bins from first to the centre's time and half from there to last."""
+    half = bins // 2
+    return np.concatenate([np.linspace(first, centre, half + 1), np.linspace(centre, last, bins - half + 1)[1:]])
+
+
+def centre_time(edges, current):
+    """The time by which half of the magnitude of a binned waveform has flowed."""
+    running = np.concatenate([[0.0], np.cumsum(np.abs(current) * np.diff(edges))])
+    return float(np.interp(0.5 * running[-1], running, edges))
+
+
+
+
+def rebin(edges, current, new_edges):
+    """Mean current in new bins, from the running charge of a binned waveform."""
+    charge = np.concatenate([[0.0], np.cumsum(current * np.diff(edges))])
+    return np.diff(np.interp(new_edges, edges, charge)) / np.diff(new_edges)
+
+
+def _waveforms(values, spans, nominal, supplies):
+    """Principal components of binned waveforms (supplies, slews, loads, bins), one basis for each input slew.
+
+    Each waveform is moved onto bins that put the time by which half its magnitude has flowed at the
+    middle, so that neighbouring grid points line up and blending them does not smear the pulse, and
+    scaled to a unit largest bin. Its peak current is kept as a figure of its own, times the input
+    ramp: a charge, which follows input slew far more nearly linearly than the peak, which falls
+    about as the inverse of the slew where the input's edge drives the current. The peak and the
+    centre's time are fitted and interpolated like the other figures, so no scale ever comes from a
+    net charge.
+    """
+    from sklearn.decomposition import PCA
+
+    bins = values.shape[-1]
+    shapes = np.empty(values.shape)
+    centre = np.empty(values.shape[:-1])
+    peak = np.empty(values.shape[:-1])
+    for index in np.ndindex(values.shape[:-1]):
+        edges = bin_edges(*spans[index], bins)
+        centre[index] = centre_time(edges, values[index])
+        peak[index] = peak_current(edges, values[index])
+        shapes[index] = rebin(edges, values[index], landmark_edges(edges[0], centre[index], edges[-1], bins))
+    if np.any(peak <= 0):
+        raise RunError("a stored waveform is zero throughout")
+    shapes /= np.max(np.abs(shapes), axis=-1)[..., None]
+
+    # one basis for each input slew, over its loads and supplies
+    count = min(COMPONENTS, shapes.shape[0] * shapes.shape[2], bins)
+    means = np.empty((shapes.shape[1], bins))
+    components = np.zeros((shapes.shape[1], count, bins))
+    weights = np.zeros(shapes.shape[:3] + (count,))
+    for index in range(shapes.shape[1]):
+        column = shapes[:, index].reshape(-1, bins)
+        analysis = PCA(n_components=count, svd_solver="full").fit(column)
+        means[index], components[index] = analysis.mean_, analysis.components_
+        weights[:, index] = analysis.transform(column).reshape(shapes.shape[0], shapes.shape[2], count)
+    ramp = -2.0 * spans[..., 0]
+    return {"mean": means, "components": components, "weights": fit_supply(supplies, weights, nominal),
+            "peak_ramp": fit_supply(supplies, peak * ramp, nominal), "centre": fit_supply(supplies, centre, nominal)}
+
+
+def build(manifest, arrays):
+    """The model's arrays of one cell's store (which must hold every supply in manifest['supplies_v'])."""
+    from threadpoolctl import threadpool_limits
+
+    # One BLAS thread: threaded decompositions of these small matrices ran about 30 times slower here.
+    with threadpool_limits(limits=1):
+        return _build(manifest, arrays)
+
+
+def _build(manifest, arrays):
+    supplies = np.asarray(arrays["supply_v"], float)
+    for vdd in manifest["supplies_v"]:
+        store.supply_index(supplies, vdd)
+    if len(supplies) <= DEGREE:
+        raise RunError(f"{len(supplies)} supplies can't carry a fit of degree {DEGREE}")
+    nominal = float(manifest["vdd"])
+    model = {"supply_v": supplies, "slew_ps": arrays["slew_ps"], "load_ff": arrays["load_ff"]}
+    for pattern_key, output in _events(manifest):
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                if not output and quantity in ("delay_ps", "slew_ps"):
+                    continue
+                key = store.table_key(pattern_key, output, edge, quantity)
+                if key not in arrays:
+                    raise RunError(f"the store of {manifest['cell']} has no {key}")
+                model[key] = fit_supply(supplies, arrays[key], nominal)
+            spans = arrays[store.table_key(pattern_key, output, edge, "span_ps")]
+            for current in SUPPLY_CURRENTS:
+                key = store.table_key(pattern_key, output, edge, current)
+                for part, values in _waveforms(arrays[key], spans, nominal, supplies).items():
+                    model[f"{key}|{part}"] = values
+    model["manifest"] = np.array(json.dumps(manifest))
+    return model
+
+
+def _events(manifest):
+    """(pattern, timed output) of every pattern's outputs and every quiet transition; '' when quiet."""
+    pairs = [(pattern["key"], output) for pattern in manifest["patterns"] for output in pattern["outputs"]]
+    return pairs + [(pattern["key"], "") for pattern in manifest["quiet"]]
+
+
+def write(cell_name, corner_name, build_folder=None):
+    """Fit the model of one cell from its characterisation and write build/model/CORNER/CELL.npz."""
+    manifest, arrays = store.load_char(cell_name, corner_name, build_folder)
+    model = build(manifest, arrays)
+    path = model_path(cell_name, corner_name, build_folder)
+
+    def save(temporary):
+        with open(temporary, "wb") as handle:
+            np.savez_compressed(handle, **model)
+
+    store.write_atomic(path, save)
+    return path
+
+
+class Model:
+    """A cell's model at any input slew, load and supply inside its grid."""
+
+    def __init__(self, arrays):
+        self.arrays = arrays
+        self.manifest = json.loads(str(arrays["manifest"]))
+        self.supplies = np.asarray(arrays["supply_v"], float)
+        self.slews = np.asarray(arrays["slew_ps"], float)
+        self.loads = np.asarray(arrays["load_ff"], float)
+        self.nominal = float(self.manifest["vdd"])
+        for pattern_key, output in _events(self.manifest):
+            for edge in EDGES:
+                for name in self._names(pattern_key, output, edge):
+                    if name not in arrays:
+                        raise RunError(f"the model of {self.manifest['cell']} has no {name}")
+
+    @staticmethod
+    def _names(pattern_key, output, edge):
+        names = [store.table_key(pattern_key, output, edge, quantity) for quantity in QUANTITIES
+                 if output or quantity not in ("delay_ps", "slew_ps")]
+        for current in SUPPLY_CURRENTS:
+            key = store.table_key(pattern_key, output, edge, current)
+            names += [f"{key}|{part}" for part in ("mean", "components", "weights", "peak_ramp", "centre")]
+        return names
+
+    @classmethod
+    def load(cls, cell_name, corner_name, build=None):
+        path = model_path(cell_name, corner_name, build)
+        if not path.is_file():
+            raise RunError(f"no model of {cell_name} at {corner_name} in {path.parent}: run 'ucell-droop model'")
+        try:
+            with np.load(path) as data:
+                arrays = {name: data[name] for name in data.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise RunError(f"the model {path} can't be read ({error})") from None
+        if "manifest" not in arrays:
+            raise RunError(f"the model {path} has no manifest")
+        return cls(arrays)
+
+    def _value(self, name, slew_ps, load_ff, vdd):
+        loads = self.loads if load_ff is not None else self.loads[:1]
+        return bilinear(at_supply(self.arrays[name], vdd, self.nominal), self.slews, loads, slew_ps,
+                        load_ff if load_ff is not None else loads[0])
+
+    def _shape(self, name, slew_ps, load_ff, vdd):
+        """A unit-peak waveform: each neighbouring slew's basis rebuilt at the load and supply, then blended."""
+        low, high, fraction = _place(self.slews, slew_ps, "input slew (ps)")
+        loads = self.loads if load_ff is not None else self.loads[:1]
+        weights = at_supply(self.arrays[f"{name}|weights"], vdd, self.nominal)
+        shape = 0.0
+        for index, share in ((low, 1.0 - fraction), (high, fraction)):
+            column = bilinear(weights[[index]], [0.0], loads, 0.0, load_ff if load_ff is not None else loads[0])
+            rebuilt = self.arrays[f"{name}|mean"][index] + column @ self.arrays[f"{name}|components"][index]
+            shape = shape + share * rebuilt
+
+        return shape
+
+    def predict(self, pattern_key, output, edge, slew_ps, load_ff, vdd):
+        """One input edge of a pattern; a quiet transition has output '' and load_ff None."""
+        if bool(output) != (load_ff is not None):
+            raise RunError("a timed output needs a load, and a quiet transition takes none")
+        if not self.supplies[0] <= vdd <= self.supplies[-1]:
+            raise OutsideGrid(f"supply (V) {vdd:g} is outside the grid ({self.supplies[0]:g} to {self.supplies[-1]:g})")
+        key = partial(store.table_key, pattern_key, output, edge)
+        if key("span_ps") not in self.arrays:
+            raise RunError(f"the model of {self.manifest['cell']} has no pattern {pattern_key} output '{output}'")
+
+        # figures, then the bins that the waveforms were kept in
+        figures = {quantity: float(self._value(key(quantity), slew_ps, load_ff, vdd))
+                   for quantity in ("delay_ps", "slew_ps", "q_vpwr_fc", "q_vgnd_fc") if output or quantity[0] == "q"}
+        first, last = self._value(key("span_ps"), slew_ps, load_ff, vdd)
+        bins = self.arrays[key("i_vpwr_ua") + "|mean"].shape[-1]
+
+        # rebuild each supply's waveform in its own bins, at its modelled peak and charge
+        currents = {}
+        for current, quantity in SUPPLY_CURRENTS.items():
+            name = key(current)
+            centre = min(max(float(self._value(f"{name}|centre", slew_ps, load_ff, vdd)), first), last)
+            edges = landmark_edges(first, centre, last, bins)
+            shape = self._shape(name, slew_ps, load_ff, vdd)
+
+            # The rebuilt shape is brought to the modelled peak current, measured as the store's was,
+            # so that its peak is the model's and not what the truncated basis happens to leave.
+            peak = self._value(f"{name}|peak_ramp", slew_ps, load_ff, vdd) / (-2.0 * first)
+            shape = shape * (peak / peak_current(edges, shape))
+            currents[current] = (edges, correct_charge(edges, shape, figures[quantity]))
+        return Event(figures.get("delay_ps", float("nan")), figures.get("slew_ps", float("nan")),
+                     figures["q_vpwr_fc"], figures["q_vgnd_fc"], *currents["i_vpwr_ua"], *currents["i_vgnd_ua"])
