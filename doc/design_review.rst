@@ -1,7 +1,7 @@
 Design review
 =============
 
-ucell-droop runs each input pattern of a cell as one ngspice transient on ideal supplies, keeps the VPWR and VGND current of every edge, and writes the measured tables as Liberty. The stages that follow, not built yet, place those currents on a resistive rail, feed the drooped supply back into the delays and hold the predicted ring periods against ngspice of the whole ring.
+ucell-droop runs each input pattern of a cell as one ngspice transient on ideal supplies, keeps the VPWR and VGND current of every edge, and writes the measured tables as Liberty. A model fitted along supply then gives those tables and waveforms at any slew, load and supply inside the grid. The stages that follow, not built yet, place those currents on a resistive rail, feed the drooped supply back into the delays and hold the predicted ring periods against ngspice of the whole ring.
 
 Before it was built, the design was reviewed twice against its requirements. Each fault below was shown with a failing case. The first table gives the fix that the design now carries and the test or run that guards it. Where a fix belongs to a part that is not built yet, the last column names that part, and you will find it on the pending list (signoff/pending) until it is built.
 
@@ -18,7 +18,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - A cubic fit in ln slew and ln load misses the delay and slew bound by 20 to 42 times at grid points of nand3_1 and clkinv_8, so every cell would fail its unseen points.
      - serious
      - Tables are interpolated bilinearly on a refined grid, as the Liberty reader does, and fitted only along supply.
-     - The unseen_nand3_1 and unseen_clkinv_8 benches test the written tables at 1.80 V. The supply fit is built in a later issue (model).
+     - The unseen_nand3_1 and unseen_clkinv_8 benches test the written tables at 1.80 V and the model in slew, load and supply (model rows of signoff/ucell.toml).
    * - 2
      - Rescaling a waveform to the load charge plus the internal charge puts the load's charge of a falling nand3_1 output on VPWR, which then draws 35.7 fC a cycle instead of 20.3 fC.
      - serious
@@ -73,12 +73,12 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - Supply views at 1.60 and 1.70 V were meant to test the loop's supply axis, although signoff re-simulates only grid entries.
      - minor
      - The views and the claim were removed, and unseen points cover the supply axis.
-     - Built in a later issue (supply sweep and model).
+     - The unseen benches draw their points between 1.60 and 1.90 V, off every supply grid line (RUN_FIGURES_12).
    * - 13
      - The point limit of 2 ps allows an error larger than the whole droop shift of a clkinv_8 stage on the far rail.
      - minor
      - The unseen benches also check the supply slope on pairs of points 0.10 V apart.
-     - Built in a later issue (model).
+     - The supply_slope rows of the unseen benches (RUN_FIGURES_13).
 
 Second review
 -------------
@@ -95,16 +95,16 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - Rule or test
    * - 1
      - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
-     - not built yet
-     - The supply fit and the model come later. CI must then simulate all 38 patterns at all five supplies.
+     - fixed for nand3_1 and clkinv_8
+     - CI simulates every pattern and quiet transition of both cells at all five supplies (RUN_FIGURES_R1). The other four cells stand on the pending list under review2:1 until they are built the same way.
    * - 2
      - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
      - not built yet
      - Such a pattern is run once for each timed output with the other open, and once with both open. The loop adds the two loaded waveforms and subtracts the open one.
    * - 3
      - Scaling a predicted waveform to a net charge near zero inverts it or multiplies it many times (clkinv_8, VPWR on a falling output).
-     - not built yet
-     - The model corrects the charge by adding a unit-area pulse times the charge difference and never scales the waveform. In the characterisation of this release (``make models``), the clkinv_8 VPWR charge on a falling output at 0.5 fF runs from -12.7 fC to -1.9 fC along input slew at 1.80 V, so it comes within the 2 fC limit of zero without crossing it, and the case holds.
+     - fixed
+     - The model corrects the charge by adding a unit-area pulse times the charge difference and never multiplies the waveform to reach it (tests/test_model.py, lobes of +15.5 and -15 fC brought to a net of -0.5 fC). The pulse follows the waveform's magnitude and vanishes at its peak, which keeps the modelled peak. In the characterisation of this release (``make models``), the clkinv_8 VPWR charge on a falling output at 0.5 fF runs from -12.7 fC to -1.9 fC along input slew at 1.80 V, so it comes within the 2 fC limit of zero without crossing it, and the case holds. RUN_FIGURES_R3
    * - 4
      - Input transitions that switch no output (35 of them over nand3_1, a22oi_2 and mux2i_1) draw supply current but belong to no pattern, so their internal power and their current in the loop would be missing.
      - fixed for Liberty

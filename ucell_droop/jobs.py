@@ -5,10 +5,12 @@ import shutil
 import signal
 import subprocess
 import time
+from contextlib import contextmanager
 
 from .errors import UsageError
 
 POLL_SECONDS = 0.02
+HELD = {signal.SIGINT, signal.SIGTERM}
 
 
 def require(tool):
@@ -19,15 +21,29 @@ def require(tool):
     return path
 
 
+@contextmanager
+def held():
+    """Hold Ctrl-C and SIGTERM until a child that was started is also recorded, so none is left behind."""
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, HELD)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
+def _release():
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, HELD)
+
+
 def start(command, folder, log, env=None):
-    """Start a command in its folder, its output going to a log.
+    """Start a command in its folder, its output going to a log; call it inside held().
 
     Each child gets a session of its own, so a Ctrl-C on the terminal reaches only this process,
     which then stops every child itself and prints one line instead of each child's complaint.
     """
     with open(log, "w") as handle:
         return subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=handle,
-                                stderr=subprocess.STDOUT, start_new_session=True)
+                                stderr=subprocess.STDOUT, start_new_session=True, preexec_fn=_release)
 
 
 def stop(processes):
@@ -46,12 +62,15 @@ def stop(processes):
         signal.signal(signal.SIGINT, previous)
 
 
-def wait(process):
-    """A child's exit code; it is killed if anything interrupts the wait."""
+def run(command, folder, log, env=None):
+    """Run a command to its end and return its exit code; it is killed if anything interrupts it."""
+    running = []
     try:
-        return process.wait()
+        with held():
+            running.append(start(command, folder, log, env))
+        return running[0].wait()
     except BaseException:
-        stop([process])
+        stop(running)
         raise
 
 
@@ -66,7 +85,8 @@ def run_all(jobs, slots, launch, collect):
         while pending or running:
             while pending and free:
                 slot, job = free.pop(0), pending.pop(0)
-                running[launch(job, slot)] = (job, slot)
+                with held():
+                    running[launch(job, slot)] = (job, slot)
             finished = [process for process in running if process.poll() is not None]
             if not finished:
                 time.sleep(POLL_SECONDS)

@@ -97,7 +97,7 @@ def extract(cell, config="signoff/ucell.toml"):
     path.parent.mkdir(parents=True, exist_ok=True)
     log = path.with_suffix(".extract.log")
     path.unlink(missing_ok=True)
-    code = jobs.wait(jobs.start(command, ROOT, log))
+    code = jobs.run(command, ROOT, log)
     if code != 0 or not path.is_file():
         said = " ".join(log.read_text(errors="replace").split())[-400:]
         raise RunError(f"signoff extract failed for {cell.full_name} (exit {code}): {said}")

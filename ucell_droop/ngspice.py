@@ -33,15 +33,21 @@ def errors(log):
     return [line.strip()[:200] for line in log.splitlines() if _ERROR.search(line)]
 
 
-def start(deck_text, folder, name="deck"):
-    """Start a deck in batch mode in its worker's folder, one thread, with its own .spiceinit."""
+def _prepare(deck_text, folder, name):
+    """Write a deck and its .spiceinit into its worker's folder; returns the command and its environment."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck_text)
     env = {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1", "HOME": str(folder),
            "PATH": os.environ.get("PATH", "/usr/bin:/bin")}
-    return jobs.start([jobs.require("ngspice"), "-b", f"{name}.sp"], folder, folder / f"{name}.log", env)
+    return [jobs.require("ngspice"), "-b", f"{name}.sp"], env
+
+
+def start(deck_text, folder, name="deck"):
+    """Start a deck in batch mode, one thread, with its own .spiceinit; call it inside jobs.held()."""
+    command, env = _prepare(deck_text, folder, name)
+    return jobs.start(command, folder, Path(folder) / f"{name}.log", env)
 
 
 def finish(folder, name, code):
@@ -57,8 +63,8 @@ def finish(folder, name, code):
 
 def run(deck_text, folder, name="deck"):
     """Run a deck to its end and return its log."""
-    process = start(deck_text, folder, name)
-    return finish(folder, name, jobs.wait(process))
+    command, env = _prepare(deck_text, folder, name)
+    return finish(folder, name, jobs.run(command, folder, Path(folder) / f"{name}.log", env))
 
 
 def read_raw(path):

@@ -97,8 +97,9 @@ def run_plain(cell, corner, runs, workers, build):
             while pending and len(running) < workers:
                 number, batch = pending.pop(0)
                 folder = Path(build) / "runs" / f"deck{number}"
-                process = ngspice.start(simulate.render_batch(cell, corner, batch), folder)
-                running[process.pid] = (process, folder, batch)
+                with jobs.held():
+                    process = ngspice.start(simulate.render_batch(cell, corner, batch), folder)
+                    running[process.pid] = (process, folder, batch)
 
             # Each ngspice is reaped here with wait4 for its own peak. RUSAGE_CHILDREN after all would
             # also count the ucell-droop run and ngspice --version, which this process reaped earlier.

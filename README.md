@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (1.80 V, 25 C) and signs them off. The rail, the feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, and signs them off. The rail, the feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ You need a machine with ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky13
 From a fresh clone, run the two commands:
 
 ```
-make models     # extract, simulate, measure and write build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib
+make models     # extract, simulate, measure, model and write build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib
 make check      # pytest, then signoff run signoff/ucell.toml
 ```
 
@@ -27,8 +27,9 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Grid | `ucell-droop grid` | netlists | grids.toml (committed) |
 | Simulation | `ucell-droop simulate` | cells.toml, grids.toml, decks/ | raw/CORNER/CELL/KEY.raw |
 | Measurement | `ucell-droop measure` | raw/ | char/CORNER/CELL.npz and CELL.json |
+| Model | `ucell-droop model` | char/ | model/CORNER/CELL.npz |
 | Liberty | `ucell-droop liberty` | char/ | lib/CORNER/ucell_CORNER.lib |
-| Unseen points | `ucell-droop unseen CELL` | lib/, char/ | figures for signoff |
+| Unseen points | `ucell-droop unseen CELL` | lib/, char/, model/ | figures for signoff |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
@@ -52,7 +53,9 @@ Every command but `unseen` holds build/ for itself, and a second run in the same
 
 cells.toml lists the six cells with their inputs, function and ring stage. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew at the grid's first load, for the input pins' internal power.
 
-Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`. Each ngspice process has its own folder under build/runs and runs one thread.
+Every pattern and quiet transition runs at each supply of cells.toml (`supplies_v`, 1.50 to 1.90 V in steps of 0.10 V), on the committed grid, at the corner's temperature. The characterisation store (build/char/CORNER/) holds each table with a leading supply axis, and the library is written from the corner's own supply, 1.80 V. Leakage, pin capacitance and supply capacitance are taken at that supply.
+
+Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`, the supply among them. Each ngspice process has its own folder under build/runs and runs one thread.
 
 | Quantity | Definition |
 |---|---|
@@ -60,7 +63,9 @@ Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to
 | slew | output from 20% to 80%, not scaled |
 | VPWR charge, VGND charge | each supply's current over the edge's window, less the settled leakage times the window |
 | internal energy | vdd times the VPWR charge, less C times vdd squared on a rising output |
-| supply waveforms | VPWR and VGND currents resampled to 256 points, time from the input 50% crossing |
+| supply waveforms | VPWR and VGND currents, less leakage, as the mean current in each of 256 bins, time from the input 50% crossing: 128 bins over the input ramp and 128 from its end to 2.5 full output ramps past the output's 50% crossing |
+| peak current | the largest mean current over any window of a 256th of the waveform's span, wherever it sits |
+| supply capacitance | VPWR to VGND capacitance of the idle cell in each input state, from the charge of a 10 mV step on VPWR with the high inputs on VPWR (decks/supply_cap.sp.j2) |
 | pin capacitance | charge into the related pin over the swing divided by vdd, at the grid slew nearest 50 ps and the first load, the largest over the pin's side states for each edge |
 | leakage | VPWR current times vdd in every input state, from an operating point (decks/leakage.sp.j2) |
 
@@ -77,19 +82,41 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 
 build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. doc/samples/ucell_tt_025C_1v80.lib is the two-cell library (`make sample` copies it), and signoff checks that it equals the one just built.
 
+## Model
+
+`ucell-droop model` writes build/model/CORNER/CELL.npz, which gives delay, slew, VPWR and VGND charge and the two supply waveforms of every pattern, output and edge, and of every quiet transition, at any input slew, load and supply inside the grid. A query outside the grid in any axis is an error that names the axis and value. Nothing is extrapolated.
+
+Along slew and load the model interpolates bilinearly on the committed grid, as the Liberty reader does. Along supply each table entry is fitted by least squares of degree 2 over the five supplies (scikit-learn). At 1.80 V the model therefore differs from the written tables only by the residual of that fit.
+
+Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The shapes of each input slew are reduced to at most 6 principal components over that slew's loads and supplies, and their weights follow the rule above. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The peak, the centre and the weights are each fitted along supply and interpolated like the tables.
+
+A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on this release's unseen points of both cells, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
+
 ## Verification
 
 CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in OpenSTA and Yosys, runs the cells' logic in ngspice, compares the tables with the kit's (median) and simulates delays, slews, capacitance, energy and leakage again. The project adds what signoff does not judge:
 
 | Check | Where | Limit |
 |---|---|---|
-| written tables at 10 unseen points per pattern and output, off every grid line, one in the last interval of each axis | benches unseen_nand3_1, unseen_clkinv_8 | delay and slew within 5% or 2 ps, the larger |
-| VPWR and VGND charge at the same points and at 10 slews of every quiet transition | same benches | 2 fC for each supply and edge |
+| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8 | delay and slew within 5% or 2 ps, the larger |
+| stored VPWR and VGND charge at the same points at 1.80 V, and at 10 points of every quiet transition | same benches | 2 fC for each supply and edge |
+| model delay and slew at the unseen points in slew, load and supply, and at their partners 0.10 V lower | same benches | 5% or 2 ps, the larger |
+| model VPWR and VGND charge at the same points | same benches | 2 fC for each supply and edge |
+| model peak current of each supply at the same points | same benches | 10% of the larger of the edge's two supply peaks |
+| the delay's slope against supply over each pair | same benches | 25% of the slope |
+| the whole model at every grid point of the store | tests/test_hand_checks.py | peak current within 10% of the edge's larger peak |
+| supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
 
-The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml and never enter the tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
+The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml, off every grid line in slew, load and supply (1.60 to 1.90 V), with one point in the last interval of each axis, and never enter the tables or the model. Each point is simulated at its supply, at a partner 0.10 V lower and at 1.80 V, for the written tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
+
+The peak current of the supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) is also printed against its own peak, as a stretch row that gates nothing. It misses 10% (see the figures below) and stands on the pending list.
+
+## Simulation speed
+
+`make bench` runs clkinv_8's sweep twice from empty stores in one invocation: once through `ucell-droop simulate`, and once as the same rendered decks run by plain ngspice in as many processes. It prints the transients per second and the largest process's peak memory of each, and the ratio of the two rates. `ucell-droop simulate` also runs the leakage and supply-step decks and reads back every result, and all of that is counted against it.
 
 ## Left-out cells and arcs
 
