@@ -73,12 +73,12 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - Supply views at 1.60 and 1.70 V were meant to test the loop's supply axis, although signoff re-simulates only grid entries.
      - minor
      - The views and the claim were removed, and unseen points cover the supply axis.
-     - The unseen benches draw their points between 1.60 and 1.90 V, off every supply grid line (RUN_FIGURES_12).
+     - The unseen benches draw their points between 1.60 and 1.90 V, off every supply grid line. In ``.ci/run`` on commit ddd6504 the model's worst delay or slew error there was 0.46 (nand3_1) and 0.52 (clkinv_8) of the limit.
    * - 13
      - The point limit of 2 ps allows an error larger than the whole droop shift of a clkinv_8 stage on the far rail.
      - minor
      - The unseen benches also check the supply slope on pairs of points 0.10 V apart.
-     - The supply_slope rows of the unseen benches (RUN_FIGURES_13).
+     - The supply_slope rows of the unseen benches. In ``.ci/run`` on commit ddd6504 the worst slope error was 8.2% (nand3_1) and 8.7% (clkinv_8) of the slope, against 25%.
 
 Second review
 -------------
@@ -96,7 +96,7 @@ A second review of the plan gave six more cases, listed here with their outcome.
    * - 1
      - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
      - fixed for nand3_1 and clkinv_8
-     - CI simulates every pattern and quiet transition of both cells at all five supplies (RUN_FIGURES_R1). The other four cells stand on the pending list under review2:1 until they are built the same way.
+     - CI simulates every pattern and quiet transition of both cells at all five supplies: 2730 transients of nand3_1 and 1040 of clkinv_8 in ``.ci/run`` on commit ddd6504. The other four cells stand on the pending list under review2:1 until they are built the same way.
    * - 2
      - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
      - not built yet
@@ -104,7 +104,7 @@ A second review of the plan gave six more cases, listed here with their outcome.
    * - 3
      - Scaling a predicted waveform to a net charge near zero inverts it or multiplies it many times (clkinv_8, VPWR on a falling output).
      - fixed
-     - The model corrects the charge by adding a unit-area pulse times the charge difference and never multiplies the waveform to reach it (tests/test_model.py, lobes of +15.5 and -15 fC brought to a net of -0.5 fC). The pulse follows the waveform's magnitude and vanishes at its peak, which keeps the modelled peak. In the characterisation of this release (``make models``), the clkinv_8 VPWR charge on a falling output at 0.5 fF runs from -12.7 fC to -1.9 fC along input slew at 1.80 V, so it comes within the 2 fC limit of zero without crossing it, and the case holds. RUN_FIGURES_R3
+     - The model corrects the charge by adding a unit-area pulse times the charge difference and never multiplies the waveform to reach it (tests/test_model.py, lobes of +15.5 and -15 fC brought to a net of -0.5 fC). The pulse follows the waveform's magnitude and vanishes at its peak, which keeps the modelled peak. In the characterisation of this release (``make models``), the clkinv_8 VPWR charge on a falling output at 0.5 fF runs from -12.7 fC to -1.9 fC along input slew at 1.80 V, so it comes within the 2 fC limit of zero without crossing it, and the case holds. In ``.ci/run`` on commit ddd6504 the model's worst charge error at unseen points was 0.09 fC (nand3_1) and 0.51 fC (clkinv_8).
    * - 4
      - Input transitions that switch no output (35 of them over nand3_1, a22oi_2 and mux2i_1) draw supply current but belong to no pattern, so their internal power and their current in the loop would be missing.
      - fixed for Liberty

@@ -138,16 +138,29 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 4eb1ca8, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
+These figures come from `.ci/run` on a fresh clone of commit ddd6504, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
 
-| Figure | Value |
-|---|---|
-| transients, nand3_1 | 546 (429 on the grid, 117 quiet) |
-| transients, clkinv_8 | 208 |
-| kit median error of delays and slews (signoff `reference`) | 8.6% over 2304 entries, against 10% |
-| worst unseen delay or slew error over its limit | 0.40 (nand3_1), 0.26 (clkinv_8) |
-| worst unseen charge error | 0.06 fC (nand3_1), 0.50 fC (clkinv_8) |
-| characterisation time (`make models`: extraction, simulation, measurement, Liberty) | 43 s (simulation 20 s for nand3_1, 16 s for clkinv_8) |
-| making the virtual environment (`make venv`, first run only) | 22 s |
-| `make check` (pytest, then signoff with the fault run) | 70 s |
-| whole CI run, package installs included | 141 s |
+| Figure | nand3_1 | clkinv_8 |
+|---|---|---|
+| transients, over the five supplies | 2730 (546 a supply: 429 on the grid, 117 quiet) | 1040 (208 a supply) |
+| kit median error of delays and slews (signoff `reference`, both cells) | 8.6% over 2304 entries, against 10% | |
+| written tables at unseen points: worst delay or slew error over its limit | 0.40 | 0.26 |
+| stored charge at unseen points: worst error | 0.06 fC | 0.50 fC |
+| model at unseen points: worst delay or slew error over its limit | 0.46 | 0.52 |
+| model at unseen points: worst charge error | 0.09 fC | 0.51 fC |
+| model at unseen points: worst peak current error, of the edge's larger peak | 7.0% | 4.1% |
+| the same of the supply's own peak (stretch row, not met) | 16.1% | 26.4% |
+| model at unseen points: worst error of the delay's supply slope | 8.2% | 8.7% |
+| simulation time in `make models` | 125 s | 100 s |
+| model fit time | 13 s | 3 s |
+
+`make models` took 262 s in all, `make venv` 46 s, `make check` (pytest, then signoff with the fault run) 198 s, and the whole CI run, package installs included, 513 s.
+
+`make bench` at commit ddd6504, run on 2026-12-19 under `taskset -c 2,3` with `-j 2`, gave:
+
+| Run of clkinv_8's sweep | Transients | Seconds | Transients per second | Largest process |
+|---|---|---|---|---|
+| `ucell-droop simulate` | 1040 | 99.2 | 10.49 | 47.7 MiB |
+| plain ngspice, same decks | 1040 | 94.5 | 11.00 | 33.6 MiB |
+
+ucell-droop ran at 0.953 of plain ngspice's rate. The largest process of the first run is the Python process itself.
