@@ -138,6 +138,28 @@ def command_unseen(arguments, data, cells, corner):
     return unseen.main(arguments, data, cells, corner)
 
 
+def command_ring_spice(arguments, data, cells, corner):
+    from . import ring
+    for cell in _chosen(arguments.cells, data, cells):
+        print(f"running the {arguments.rail} ring of {cell.name} in ngspice", flush=True)
+        start = time.monotonic()
+        path, found = ring.write_spice(cell, corner, arguments.rail)
+        lowest = min(tap["min_v"] for tap in found["taps"])
+        middle = found["taps"][len(found["taps"]) // 2]["mean_v"]
+        print(f"{cell.name} on {arguments.rail}: period {found['period_ps']:.1f} ps, lowest supply {lowest:.4f} V, "
+              f"mean mid-row supply {middle:.4f} V, {time.monotonic() - start:.0f} s: {os.path.relpath(path)}")
+
+
+def command_playback(arguments, data, cells, corner):
+    from . import playback
+    if len(arguments.cells) != 1:
+        raise UsageError("playback takes exactly one cell")
+    (cell,) = _chosen(arguments.cells, data, cells)
+    if cell.name not in data["library"]["characterised"]:
+        raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    return playback.main(arguments, data, cells, corner)
+
+
 def _jobs(text):
     try:
         value = int(text)
@@ -159,6 +181,9 @@ COMMANDS = (
     ("models", command_models, "extract, simulate, measure, model and write the library", True, True,
      ("signoff", "ngspice")),
     ("unseen", command_unseen, "compare the written tables with direct runs at unseen points", False, False, ("ngspice",)),
+    ("ring-spice", command_ring_spice, "run the cells' rings in ngspice on a rail case", False, True, ("ngspice",)),
+    ("playback", command_playback, "play the model's currents on the far rail at the events of the ngspice ring",
+     False, False, ("ngspice",)),
 )
 
 
@@ -168,12 +193,12 @@ def parser(corners):
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
     for name, function, text, parallel, holds_build, tools in COMMANDS:
         sub = commands.add_parser(name, help=text, description=text)
-        if name == "unseen":
+        if name in ("unseen", "playback"):
             sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")
         corner_text = f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})"
-        if name == "unseen":
+        if name in ("unseen", "playback"):
             corner_text += "; SIGNOFF_CORNER, where set, comes first"
         if name != "extract":
             sub.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners), help=corner_text)
@@ -184,6 +209,9 @@ def parser(corners):
                              help="ngspice processes at once (default: one a core that this process may use)")
         if name == "liberty":
             sub.add_argument("--output", metavar="FILE", help="write the named cells to FILE instead")
+        if name == "ring-spice":
+            sub.add_argument("--rail", default="far", metavar="CASE",
+                             help="far, strapped (tests/cases/rails), a case file, or ideal (default: far)")
         sub.set_defaults(function=function, holds_build=holds_build, tools=tools)
     return top
 
@@ -196,7 +224,7 @@ def main(argv=None):
             arguments = parser(corners).parse_args(argv)
         except SystemExit as done:
             return done.code
-        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command == "unseen" else None
+        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback") else None
         corner_name = corner_name or arguments.corner
         if corner_name not in corners:
             raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")

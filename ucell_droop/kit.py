@@ -132,8 +132,8 @@ def library_name(cell):
     return cell.prefix.rstrip("_")
 
 
-def cell_area(cell):
-    """Area in um2 from the kit's LEF."""
+def _macro(cell):
+    """The text of a cell's MACRO in the kit's LEF."""
     library = library_name(cell)
     lef = kit_root(cell.kit) / "libs.ref" / library / "lef" / f"{library}.lef"
     try:
@@ -143,8 +143,45 @@ def cell_area(cell):
     match = re.search(rf"^MACRO {re.escape(cell.full_name)}\s*$(.*?)^END {re.escape(cell.full_name)}", text, re.S | re.M)
     if not match:
         raise UsageError(f"the kit's LEF has no macro {cell.full_name}")
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match[1])
-    return round(float(size[1]) * float(size[2]), 6)
+    return match[1]
+
+
+def cell_size(cell):
+    """Width and height in um from the kit's LEF."""
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", _macro(cell))
+    if not size:
+        raise UsageError(f"the kit's LEF gives no SIZE for {cell.full_name}")
+    return float(size[1]), float(size[2])
+
+
+def cell_area(cell):
+    """Area in um2 from the kit's LEF."""
+    width, height = cell_size(cell)
+    return round(width * height, 6)
+
+
+def rail_width(cell):
+    """Width in um of the cell's met1 VPWR rail, from the height of its pin's rectangle in the LEF."""
+    pin = re.search(r"PIN VPWR\b(.*?)END VPWR", _macro(cell), re.S)
+    rect = re.search(r"LAYER met1\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", pin[1] if pin else "")
+    if not rect:
+        raise UsageError(f"the kit's LEF gives no met1 rectangle for VPWR of {cell.full_name}")
+    return round(float(rect[4]) - float(rect[2]), 6)
+
+
+def sheet_resistance(cell, layer="met1"):
+    """Sheet resistance in ohm per square of a layer, from the kit's nominal technology LEF."""
+    library = library_name(cell)
+    path = kit_root(cell.kit) / "libs.ref" / library / "techlef" / f"{library}__nom.tlef"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UsageError(f"can't read the kit's technology LEF {path}: {error}") from None
+    match = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}", text, re.S | re.M)
+    value = re.search(r"RESISTANCE\s+RPERSQ\s+([\d.eE+-]+)", match[1] if match else "")
+    if not value:
+        raise UsageError(f"{path} gives no sheet resistance of {layer}")
+    return float(value[1])
 
 
 def kit_liberty(cell, corner_name):

@@ -1,0 +1,27 @@
+* ucell-droop ring: {{ cell }}, {{ stages }} stages, rail case {{ case }}
+{{ header }}
+.include {{ netlist }}
+* gear integration: trapezoidal ringing on coarse steps corrupts the supply currents
+.option method=gear
+
+* ideal supplies, then the straps and the met1 between the rails' nodes
+VSUPPLY supply 0 {vdd}
+{% for name, first, second, ohm in resistors %}
+R{{ name }} {{ first }} {{ second }} {{ ohm }}
+{% endfor %}
+
+* stage k drives s<k> from s<k-1>; s0 is the last stage's output
+{% for stage in instances %}
+X{{ stage.index }} {{ stage.ports }} {{ subckt }}
+{% endfor %}
+
+* start the ring from two nodes, so that it does not sit at its balance point
+.ic v({{ start[0] }})=0 v({{ start[1] }})={{ vdd }}
+
+.control
+set filetype=binary
+tran {{ step }} {{ stop }} 0 {{ step }}
+write {{ file }}{% for node in probes %} v({{ node }}){% endfor %}
+
+.endc
+.end

@@ -1,0 +1,138 @@
+"""Model currents played on the rail at the events of an ngspice ring"""
+
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import config, rail, ring, store
+from .errors import RunError, UsageError
+from .model import Model
+
+CASE = "far"
+STEP_PS = 1.0
+SETTLED_V = 1e-4
+MOST_PASSES = 30
+DROOP_PCT = 10.0
+DROOP_V = 2e-3
+
+
+def tap_capacitance_f(cell, manifest):
+    """Each tap's supply capacitance: the mean over the two input states that a ring stage passes through."""
+    pattern = ring.ring_pattern(cell)
+    found = []
+    for state, capacitance in zip(cell.states(), manifest["supply_cap_ff"]):
+        if all(state[pin] == value for pin, value in pattern.sides):
+            found.append(capacitance)
+    if len(found) != 2:
+        raise RunError(f"{cell.name}: {len(found)} input states fit the ring stage, not 2")
+    return float(np.mean(found)) * 1e-15
+
+
+def place_events(row, model, cell, manifest, events, supplies, steps):
+    """Each tap's VPWR and VGND current over the steps, one model waveform for each input transition."""
+    pattern = ring.ring_pattern(cell)
+    output = cell.ring["output"]
+    load = ring.stage_load_ff(manifest, cell)
+    vpwr, vgnd = np.zeros((row.nodes, steps)), np.zeros((row.nodes, steps))
+    for event, vdd in zip(events, supplies):
+        out_edge = pattern.output_edge(output, event["input_edge"])
+        predicted = model.predict(pattern.key, output, event["input_edge"], event["input_slew_ps"], load[out_edge], vdd)
+        node = row.taps[event["stage"] - 1]
+        start = event["t_in_ps"]
+        vpwr[node] += rail.place(steps, STEP_PS * 1e-12, (start + predicted.vpwr_edges_ps) * 1e-12, predicted.i_vpwr_ua * 1e-6)
+        vgnd[node] += rail.place(steps, STEP_PS * 1e-12, (start + predicted.vgnd_edges_ps) * 1e-12, predicted.i_vgnd_ua * 1e-6)
+    return vpwr, vgnd
+
+
+def event_supplies(row, events, vpwr, vgnd):
+    """Each event's supply: the mean of VPWR minus VGND at its tap from its input to its output crossing."""
+    supplies = []
+    for event in events:
+        node = row.taps[event["stage"] - 1]
+        first = int(event["t_in_ps"] / STEP_PS)
+        last = max(int(np.ceil(event["t_out_ps"] / STEP_PS)), first + 1)
+        supplies.append(float(np.mean(vpwr[node, first:last] - vgnd[node, first:last])))
+    return supplies
+
+
+def play(cell, corner, spice, model, manifest, log=print):
+    """Solve the rail under the model's currents at the ngspice ring's events until the supplies settle.
+
+    Returns the rail's VPWR and VGND (taps by steps), the events' supplies and the passes taken.
+    """
+    row = rail.build(rail.load_case(spice["case"], cell, ring.STAGES), rail.ohm_per_um(cell),
+                     tap_capacitance_f(cell, manifest))
+    events = spice["events"]
+    steps = int(np.ceil((max(event["t_out_ps"] for event in events) + 2 * spice["period_ps"]) / STEP_PS))
+    supplies = [corner.vdd] * len(events)
+    for passes in range(1, MOST_PASSES + 2):
+        if passes > MOST_PASSES:
+            raise RunError(f"the event supplies of {cell.name} did not settle in {MOST_PASSES} passes; "
+                           f"the last pass moved one by {moved * 1e3:.3g} mV")
+        vpwr_a, vgnd_a = place_events(row, model, cell, manifest, events, supplies, steps)
+        vpwr, vgnd = rail.solve(row, STEP_PS * 1e-12, vpwr_a, vgnd_a, corner.vdd)
+        updated = event_supplies(row, events, vpwr, vgnd)
+        moved = float(np.max(np.abs(np.subtract(updated, supplies))))
+        supplies = updated
+        log(f"  pass {passes}: event supplies from {min(supplies):.4f} to {max(supplies):.4f} V, moved {moved * 1e3:.3f} mV")
+        if moved <= SETTLED_V:
+            break
+    return vpwr[row.taps], vgnd[row.taps], supplies, passes
+
+
+def droop_ratio(model_v, spice_v, vdd):
+    """Droop error over the larger of 10% of ngspice's droop and 2 mV."""
+    model_droop, spice_droop = vdd - model_v, vdd - spice_v
+    return abs(model_droop - spice_droop) / max(DROOP_PCT / 100.0 * abs(spice_droop), DROOP_V)
+
+
+def compare(spice, vpwr, vgnd, vdd):
+    """The worst peak and mean droop error of any tap over ngspice's judged periods, with where."""
+    start, stop = spice["window_ps"]
+    first, last = int(start / STEP_PS), int(np.ceil(stop / STEP_PS))
+    supply = (vpwr - vgnd)[:, first:last]
+    worst = {"peak_droop_error_ratio": (0.0, ""), "mean_droop_error_ratio": (0.0, "")}
+    for index, tap in enumerate(spice["taps"]):
+        for name, model_v, spice_v in (("peak_droop_error_ratio", supply[index].min(), tap["min_v"]),
+                                       ("mean_droop_error_ratio", supply[index].mean(), tap["mean_v"])):
+            value = droop_ratio(model_v, spice_v, vdd)
+            if not np.isfinite(value):
+                raise RunError(f"{name} is {value} at stage {tap['stage']}")
+            if not worst[name][1] or value > worst[name][0]:
+                worst[name] = (value, f"stage {tap['stage']}: model droop {(vdd - model_v) * 1e3:.2f} mV, "
+                                      f"ngspice {(vdd - spice_v) * 1e3:.2f} mV")
+    return worst
+
+
+def main(arguments, data, cells, corner):
+    """The playback bench of one characterised cell on the far rail case."""
+    cell = cells[arguments.cells[0].removeprefix(data["library"]["prefix"])]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or config.BUILD / "playback" / cell.name)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if path and not Path(path).is_file():
+            raise UsageError(f"{name} names {path}, which is missing")
+    with store.lock(folder):
+        manifest, _ = store.load_char(cell.name, corner.name)
+        model = Model.load(cell.name, corner.name)
+
+        # run the whole ring in ngspice on the rail
+        start = time.monotonic()
+        spice = ring.run_spice(cell, corner, CASE, folder / "ring", f".include {header}" if header else None, netlist)
+        spice_seconds = time.monotonic() - start
+        print(f"playback {cell.name}: ngspice ring on {CASE}, period {spice['period_ps']:.1f} ps, "
+              f"{len(spice['events'])} events, {spice_seconds:.1f} s", flush=True)
+
+        # play the model's currents at its events
+        start = time.monotonic()
+        vpwr, vgnd, _, passes = play(cell, corner, spice, model, manifest, log=lambda text: print(text, flush=True))
+        play_seconds = time.monotonic() - start
+    worst = compare(spice, vpwr, vgnd, corner.vdd)
+    for name, (value, where) in worst.items():
+        print(f"worst {name.replace('_', ' ')}: {where}")
+    print(f"rail solve {play_seconds:.1f} s in {passes} passes, ngspice ring {spice_seconds:.1f} s")
+    for name, (value, _) in worst.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,221 @@
+"""Ring oscillators of a cell in ngspice"""
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import config, kit, ngspice, rail, simulate, store
+from .config import BUILD
+from .errors import RunError, UsageError
+from .liberty import bilinear
+
+STAGES = 11
+PERIODS = 6
+JUDGED = 3
+IDEAL = "ideal"
+
+
+def ring_pattern(cell):
+    """The input pattern of the ring's stage, from the cell's ring configuration."""
+    sides = cell.ring["sides"]
+    key = cell.ring["input"]
+    if sides:
+        key += ":" + config.when_text([(pin, sides[pin]) for pin in cell.inputs if pin in sides])
+    pattern = cell.pattern(key)
+    if dict(pattern.outputs).get(cell.ring["output"], 0) >= 0:
+        raise UsageError(f"the ring stage of {cell.name} does not invert, so {STAGES} stages would not oscillate")
+    return pattern
+
+
+def stage_load_ff(manifest, cell):
+    """The load of each stage: the next stage's ring input, as rise and fall pin capacitance in fF."""
+    return manifest["pin_capacitance_ff"][cell.ring["input"]]
+
+
+def estimate(cell, corner, manifest, arrays):
+    """A first guess of the period and the fastest output slew, in ps, from the stored tables."""
+    pattern = ring_pattern(cell)
+    output = cell.ring["output"]
+    arrays = store.at_supply(arrays, corner.vdd)
+    slews, loads = list(arrays["slew_ps"]), list(arrays["load_ff"])
+    capacitance = stage_load_ff(manifest, cell)
+    slew = {"rise": 50.0, "fall": 50.0}
+    for _ in range(10):
+        delays, outputs = {}, {}
+        for edge in config.EDGES:
+            out_edge = pattern.output_edge(output, edge)
+            load = capacitance[out_edge]
+            delays[edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "delay_ps")], slew[edge], load)
+            outputs[out_edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "slew_ps")], slew[edge], load)
+        slew = outputs
+    return STAGES * (delays["rise"] + delays["fall"]), min(slew.values())
+
+
+def instances(cell, ports, pattern, taps):
+    """Each stage's ports: ring input from the stage before, side inputs and supplies on its own taps."""
+    found = []
+    for index in range(1, STAGES + 1):
+        power, ground = taps[index - 1]
+        nodes = {pin: power if value else ground for pin, value in pattern.sides}
+        nodes |= {cell.ring["input"]: f"s{index - 1}", cell.ring["output"]: f"s{index % STAGES}"}
+        nodes |= {output: f"open{index}_{output}" for output in cell.outputs if output != cell.ring["output"]}
+        nodes |= {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
+        found.append({"index": index, "ports": " ".join(nodes[port] for port in ports)})
+    return found
+
+
+def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0):
+    """The ring deck on a rail case (or on ideal supplies), with the node names the measurement reads."""
+    netlist = netlist or kit.netlist_path(cell)
+    ports = kit.netlist_ports(netlist, cell)
+    pattern = ring_pattern(cell)
+    resistors, probes = [], [f"s{index}" for index in range(STAGES)]
+    if case == IDEAL:
+        taps = [("supply", "0")] * STAGES
+    else:
+        row = rail.build(rail.load_case(case, cell, STAGES), rail.ohm_per_um(cell), capacitance_f)
+        taps = [(f"vp{node}", f"vg{node}") for node in row.taps]
+        for node in range(row.nodes):
+            if row.forward[node] > 0:
+                ohm = f"{1.0 / row.forward[node]:.6g}"
+                resistors += [(f"P{node}", f"vp{node}", f"vp{node + 1}", ohm), (f"G{node}", f"vg{node}", f"vg{node + 1}", ohm)]
+            if row.strap[node] > 0:
+                ohm = f"{1.0 / row.strap[node]:.6g}"
+                resistors += [(f"SP{node}", "supply", f"vp{node}", ohm), (f"SG{node}", "0", f"vg{node}", ohm)]
+        probes += [f"vp{node}" for node in row.taps] + [f"vg{node}" for node in row.taps]
+    step = max(slew_ps / 20.0, 0.05)
+    return simulate._environment.get_template("ring.sp.j2").render(
+        cell=cell.full_name, stages=STAGES, case=case, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
+        netlist=str(netlist), resistors=resistors, instances=instances(cell, ports, pattern, taps),
+        subckt=cell.full_name, start=(f"s{STAGES - 1}", "s0"), vdd=f"{corner.vdd:g}", step=f"{step:.4g}p",
+        stop=f"{(PERIODS + 2) * period_ps:.6g}p", file=file, probes=probes), taps
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, each with its sense (+1 rising, -1 falling), interpolated."""
+    above = value - level >= 0
+    index = np.flatnonzero(above[1:] != above[:-1])
+    t0, t1 = time[index], time[index + 1]
+    v0 = (value - level)[index]
+    v1 = (value - level)[index + 1]
+    return t0 + (t1 - t0) * v0 / (v0 - v1), np.where(above[index + 1], 1, -1)
+
+
+@dataclass
+class Event:
+    """One stage's input transition and the output edge it caused, times in ps."""
+
+    stage: int
+    input_edge: str
+    t_in_ps: float
+    t_out_ps: float
+    input_slew_ps: float
+    output_slew_ps: float
+
+
+def _edges(time, value, power, ground):
+    """Each edge of a node: 50% time, sense and 20-80% slew, levels taken from the local supplies."""
+    swing = power - ground
+    middle, sense = crossings(time, value - ground, 0.5 * swing)
+    low, _ = crossings(time, value - ground, 0.2 * swing)
+    high, _ = crossings(time, value - ground, 0.8 * swing)
+    edges = []
+    for moment, direction in zip(middle, sense):
+        before_low = low[low <= moment]
+        before_high = high[high <= moment]
+        after_low = low[low > moment]
+        after_high = high[high > moment]
+        if direction > 0 and len(before_low) and len(after_high):
+            edges.append((moment, "rise", after_high[0] - before_low[-1]))
+        elif direction < 0 and len(before_high) and len(after_low):
+            edges.append((moment, "fall", after_low[0] - before_high[-1]))
+    return edges
+
+
+def measure(time, nodes, taps, vdd):
+    """Period, events and tap supplies of a ring run; time in s, nodes {name: volts}.
+
+    The period is the mean over the last JUDGED periods of stage 1's rising output, and the run
+    must hold PERIODS periods after its first edge. Tap figures are taken over those periods.
+    """
+    supplies = {}
+    for power, ground in set(taps):
+        supplies[(power, ground)] = (np.broadcast_to(nodes.get(power, vdd), time.shape),
+                                     np.broadcast_to(nodes.get(ground, 0.0), time.shape))
+    edges = {}
+    for stage in range(STAGES):
+        power, ground = supplies[taps[stage - 1 if stage else STAGES - 1]]
+        edges[stage] = _edges(time, nodes[f"s{stage}"], power, ground)
+
+    # period of stage 1's output, s1
+    rising = [moment for moment, edge, _ in edges[1] if edge == "rise"]
+    if len(rising) < PERIODS + 1:
+        raise RunError(f"the ring made {max(len(rising) - 1, 0)} periods, fewer than {PERIODS}")
+    judged = np.diff(rising[-JUDGED - 1:])
+    start, stop = rising[-JUDGED - 1], rising[-1]
+
+    # pair each stage's input edge with the output edge that follows it
+    events = []
+    for stage in range(1, STAGES + 1):
+        inputs, outputs = edges[stage - 1], edges[stage % STAGES]
+        for moment, edge, slew in inputs:
+            later = [(out_moment, out_slew) for out_moment, out_edge, out_slew in outputs
+                     if out_moment > moment and out_edge != edge]
+            if later:
+                events.append(Event(stage, edge, moment * 1e12, later[0][0] * 1e12, slew * 1e12, later[0][1] * 1e12))
+
+    # each tap's lowest and mean supply over the judged periods
+    inside = (time >= start) & (time <= stop)
+    tap_figures = []
+    for stage, tap in enumerate(taps, 1):
+        power, ground = supplies[tap]
+        supply = (power - ground)[inside]
+        mean = np.trapezoid(supply, time[inside]) / (time[inside][-1] - time[inside][0])
+        tap_figures.append({"stage": stage, "min_v": float(supply.min()), "mean_v": float(mean)})
+    return {"period_ps": float(judged.mean() * 1e12), "periods_ps": [float(value * 1e12) for value in judged],
+            "window_ps": [start * 1e12, stop * 1e12], "events": [asdict(event) for event in events],
+            "taps": tap_figures}
+
+
+def run_spice(cell, corner, case, folder, header=None, netlist=None):
+    """The whole ring in ngspice on a rail case or on ideal supplies: its measured figures."""
+    manifest, arrays = store.load_char(cell.name, corner.name)
+    period, slew = estimate(cell, corner, manifest, arrays)
+    text, taps = render(cell, corner, case, period, slew, "ring.raw", header, netlist)
+    folder = Path(folder)
+    (folder / "ring.raw").unlink(missing_ok=True)
+    try:
+        ngspice.run(text, folder, "ring")
+    except RunError as error:
+        raise RunError(f"the {case} ring of {cell.name} failed: {error}") from None
+    vectors, _ = ngspice.read_raw(folder / "ring.raw")
+    nodes = {name[2:-1]: values for name, values in vectors.items() if name.startswith("v(")}
+    found = measure(vectors["time"], nodes, taps, corner.vdd)
+    return {"cell": cell.name, "corner": corner.name, "case": case, "vdd": corner.vdd} | found
+
+
+def ring_path(cell_name, case, build=None):
+    return Path(build or BUILD) / "ring" / f"{cell_name}_{case}_spice.json"
+
+
+def write_spice(cell, corner, case, build=None):
+    """Run the ring and write build/ring/CELL_CASE_spice.json."""
+    folder = Path(build or BUILD) / "runs" / f"ring_{cell.name}_{case}"
+    found = run_spice(cell, corner, case, folder)
+    path = ring_path(cell.name, case, build)
+    store.write_atomic(path, lambda temporary: temporary.write_text(json.dumps(found, indent=1) + "\n"))
+    return path, found
+
+
+def load_spice(cell_name, case, build=None):
+    path = ring_path(cell_name, case, build)
+    if not path.is_file():
+        raise RunError(f"no ngspice ring of {cell_name} on {case} in {path.parent}: run 'ucell-droop ring-spice'")
+    try:
+        found = json.loads(path.read_text())
+        found["period_ps"], found["events"], found["taps"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"the ring file {path} can't be read ({error!r})") from None
+    return found

@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, and signs them off. The rail, the feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, and signs them off. The feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -30,6 +30,8 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Model | `ucell-droop model` | char/ | model/CORNER/CELL.npz |
 | Liberty | `ucell-droop liberty` | char/ | lib/CORNER/ucell_CORNER.lib |
 | Unseen points | `ucell-droop unseen CELL` | lib/, char/, model/ | figures for signoff |
+| Ring in ngspice | `ucell-droop ring-spice CELL --rail CASE` | char/, netlists, a rail case | ring/CELL_CASE_spice.json |
+| Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
@@ -92,6 +94,23 @@ Each waveform is kept as a shape, its peak current and the time by which half of
 
 A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on this release's unseen points of both cells, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
 
+## Rail
+
+A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice.
+
+A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail, where the row runs from 0 to its length. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length or a strap of non-positive resistance is an error that names it (exit 2).
+
+| Case | Straps | Use |
+|---|---|---|
+| far | 1 ohm, 200 um of rail left of the row | the playback bench and the ring figures |
+| strapped | 1 ohm at both ends of an 11-stage clkinv_8 row | for users; its drop is a few millivolts, so it is not judged |
+
+The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
+
+`ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
+
+The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1 and playback_clkinv_8) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
+
 ## Verification
 
 CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in OpenSTA and Yosys, runs the cells' logic in ngspice, compares the tables with the kit's (median) and simulates delays, slews, capacitance, energy and leakage again. The project adds what signoff does not judge:
@@ -106,6 +125,8 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the delay's slope against supply over each pair | same benches | 25% of the slope |
 | the whole model at every grid point of the store | tests/test_hand_checks.py | peak current within 10% of the edge's larger peak |
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
+| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8 | 10% of the droop or 2 mV, the larger |
+| the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
@@ -163,4 +184,4 @@ These figures come from `.ci/run` on a fresh clone of commit ddd6504, run on 202
 | `ucell-droop simulate` | 1040 | 99.2 | 10.49 | 47.7 MiB |
 | plain ngspice, same decks | 1040 | 94.5 | 11.00 | 33.6 MiB |
 
-ucell-droop ran at 0.953 of plain ngspice's rate. The largest process of the first run is the Python process itself.
+ucell-droop ran at 0.953 of plain ngspice's rate. The largest process of the first run must be the Python process, since no ngspice process of the second run came near it.
