@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 BIN = $(VENV)/bin
 LIBRARY = build/lib/$(CORNER)/ucell_$(CORNER).lib
 
-.PHONY: models model grid check bench sample venv clean
+.PHONY: models model grid rings check bench sample venv clean
 
 # Make the virtual environment and install the package when either is missing or older than
 # pyproject.toml, so that the two commands of the README work on a fresh clone without activation.
@@ -24,6 +24,11 @@ models: $(BIN)/.installed
 # refit the supply model alone from the characterisation that `make models` left
 model: $(BIN)/.installed
 	$(BIN)/ucell-droop model --corner $(CORNER)
+
+# time each ring in ngspice, in the model with and without its own drop and in OpenSTA, and write
+# build/reports/rings.txt, build/ring/CELL.json and build/sdf/CELL_far.sdf
+rings: $(BIN)/.installed
+	$(BIN)/ucell-droop rings --corner $(CORNER)
 
 grid: $(BIN)/.installed
 	$(BIN)/ucell-droop grid

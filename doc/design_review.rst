@@ -1,7 +1,7 @@
 Design review
 =============
 
-ucell-droop runs each input pattern of a cell as one ngspice transient on ideal supplies, keeps the VPWR and VGND current of every edge, and writes the measured tables as Liberty. A model fitted along supply then gives those tables and waveforms at any slew, load and supply inside the grid. The stages that follow, not built yet, place those currents on a resistive rail, feed the drooped supply back into the delays and hold the predicted ring periods against ngspice of the whole ring.
+ucell-droop runs each input pattern of a cell as one ngspice transient on ideal supplies, keeps the VPWR and VGND current of every edge, and writes the measured tables as Liberty. A model fitted along supply then gives those tables and waveforms at any slew, load and supply inside the grid. Those currents are then placed on a resistive rail, the drooped supply is fed back into the delays, and the predicted ring periods are held against ngspice of the whole ring.
 
 Before it was built, the design was reviewed twice against its requirements. Each fault below was shown with a failing case. The first table gives the fix that the design now carries and the test or run that guards it. Where a fix belongs to a part that is not built yet, the last column names that part, and you will find it on the pending list (signoff/pending) until it is built.
 
@@ -38,7 +38,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - The fa_1 ring stage switches SUM and COUT together, and one waveform per switching arc places about 40.9 fC a cycle where the stage draws 26.5 fC.
      - serious
      - Supply current belongs to the input pattern, one waveform is placed for each input transition, and the untimed output is left open.
-     - Built in a later issue (fa_1 and the feedback loop).
+     - The feedback loop places exactly one waveform of each supply for each input transition, a quiet one or a two-output fa_1 pattern timed on SUM alike (tests/test_droop.py). fa_1 itself is not built yet.
    * - 6
      - With the ss and ff corners locked, every bench ran at corners that had no data and failed as an accuracy row, which can't be pending.
      - serious
@@ -62,13 +62,13 @@ Before it was built, the design was reviewed twice against its requirements. Eac
    * - 10
      - OpenSTA cut the clkinv_8 ring at a stage of its own choosing and reported a period 9.1% short.
      - minor
-     - The ring script cuts the loop with ``set_disable_timing`` and adds the cut stage back.
-     - Built in a later issue (ring benches).
+     - The ring script times a ring opened at stage 1's input, from a rising and a falling edge at the cut, so that all 22 stage delays are in the period. It does not use ``set_disable_timing``, because on a closed nand3_1 ring with tied side inputs OpenSTA reported every delay as zero from the internal startpoint.
+     - tests/test_droop.py holds the period equal to the sum of the 22 stage delays that OpenSTA reports one by one.
    * - 11
      - droop_share_pct divides by a gap that is smaller than the STA error for every ring but clkinv_8 on the far rail.
      - minor
      - The figure is printed only where the gap exceeds 5% of the period.
-     - Built in a later issue (ring benches).
+     - The ring benches, and tests/test_droop.py just past the threshold.
    * - 12
      - Supply views at 1.60 and 1.70 V were meant to test the loop's supply axis, although signoff re-simulates only grid entries.
      - minor

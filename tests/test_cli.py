@@ -274,7 +274,7 @@ def test_help_names_pdk_root_corners_and_jobs_where_they_act(capsys):
     assert cli.main(["--help"]) == 0
     assert "PDK_ROOT" in capsys.readouterr().out
     for command in ("extract", "grid", "simulate", "measure", "model", "liberty", "models", "unseen", "ring-spice",
-                    "playback"):
+                    "playback", "rings"):
         assert cli.main([command, "--help"]) == 0
         text = " ".join(capsys.readouterr().out.split())
         assert ("{tt_025C_1v80}" in text and "(default: tt_025C_1v80)" in text) == (command != "extract"), command

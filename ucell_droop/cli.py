@@ -160,6 +160,11 @@ def command_playback(arguments, data, cells, corner):
     return playback.main(arguments, data, cells, corner)
 
 
+def command_rings(arguments, data, cells, corner):
+    from . import rings
+    return rings.main(arguments, data, cells, corner)
+
+
 def _jobs(text):
     try:
         value = int(text)
@@ -184,6 +189,8 @@ COMMANDS = (
     ("ring-spice", command_ring_spice, "run the cells' rings in ngspice on a rail case", False, True, ("ngspice",)),
     ("playback", command_playback, "play the model's currents on the far rail at the events of the ngspice ring",
      False, False, ("ngspice",)),
+    ("rings", command_rings, "time each cell's ring in ngspice, in the model with and without its own drop, "
+     "and in OpenSTA", False, False, ("ngspice", "sta")),
 )
 
 
@@ -198,7 +205,7 @@ def parser(corners):
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")
         corner_text = f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})"
-        if name in ("unseen", "playback"):
+        if name in ("unseen", "playback", "rings"):
             corner_text += "; SIGNOFF_CORNER, where set, comes first"
         if name != "extract":
             sub.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners), help=corner_text)
@@ -224,7 +231,7 @@ def main(argv=None):
             arguments = parser(corners).parse_args(argv)
         except SystemExit as done:
             return done.code
-        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback") else None
+        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings") else None
         corner_name = corner_name or arguments.corner
         if corner_name not in corners:
             raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")

@@ -122,8 +122,10 @@ def main(arguments, data, cells, corner):
         start = time.monotonic()
         spice = ring.run_spice(cell, corner, CASE, folder / "ring", f".include {header}" if header else None, netlist)
         spice_seconds = time.monotonic() - start
+        middle = spice["taps"][len(spice["taps"]) // 2]
         print(f"playback {cell.name}: ngspice ring on {CASE}, period {spice['period_ps']:.1f} ps, "
-              f"{len(spice['events'])} events, {spice_seconds:.1f} s", flush=True)
+              f"{len(spice['events'])} events, {spice_seconds:.1f} s; mid-row supply (stage {middle['stage']}) "
+              f"{middle['min_v']:.4f} V at its lowest, {middle['mean_v']:.4f} V on average", flush=True)
 
         # play the model's currents at its events
         start = time.monotonic()

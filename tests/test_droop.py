@@ -1,0 +1,154 @@
+"""The feedback loop, its figures, sign-off of the ring and SDF"""
+
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ucell_droop import config, droop, rail, ring, rings, sta, store
+from ucell_droop.errors import RunError
+from ucell_droop.model import Event
+
+CELL = config.get_cell("clkinv_8")
+OHM_PER_UM = 0.125 / 0.48
+CURRENT_UA = 1000.0
+STRAP_OHM = 100.0
+DELAY_PS = 100.0  # at 1.8 V, growing as 1.8 V over the supply
+
+
+class SupplyModel:
+    """A cell whose delay is 100 ps times 1.8 V over its supply, drawing 1 mA from VPWR into VGND throughout."""
+
+    def __init__(self):
+        self.calls = []
+
+    def predict(self, pattern, output, edge, slew_ps, load_ff, vdd):
+        self.calls.append((pattern, output, edge))
+        delay = DELAY_PS * 1.8 / vdd
+        edges = np.array([0.0, delay])
+        current = np.array([CURRENT_UA])
+        charge = CURRENT_UA * delay / 1000.0
+        return Event(delay if output else float("nan"), 50.0 if output else float("nan"), charge, charge,
+                     edges, current, edges, current)
+
+
+def two_stage_row(tmp_path):
+    case = tmp_path / "two.toml"
+    case.write_text(f"[[strap]]\nat_um = 0.0\nresistance_ohm = {STRAP_OHM}\n")
+    return rail.build(rail.load_case(case, CELL, 2), OHM_PER_UM, 0.0)
+
+
+def test_loop_on_two_stages_reaches_the_known_answer(tmp_path):
+    row = two_stage_row(tmp_path)
+    load = {"rise": 10.0, "fall": 10.0}
+    result = droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, stages=2)
+
+    # by hand: each stage alone draws 1 mA through the strap and the rail to its centre, on both rails
+    supplies = [1.8 - 2 * CURRENT_UA * 1e-6 * (STRAP_OHM + OHM_PER_UM * centre) for centre in (2.99, 8.97)]
+    expected = sum(DELAY_PS * 1.8 / supply for supply in supplies)
+    print(f"period {result.period_ps:.3f} ps in {result.passes} passes, by hand {expected:.3f} ps")
+    assert result.period_ps == pytest.approx(expected, rel=2e-3)
+    assert result.period_ps > 2 * DELAY_PS * 1.05
+    flat = droop.flat(SupplyModel(), CELL, load, 1.8, stages=2)
+    assert flat.period_ps == pytest.approx(2 * DELAY_PS, rel=1e-9)
+
+
+def test_loop_one_pass_short_fails_with_its_last_figures(tmp_path):
+    row = two_stage_row(tmp_path)
+    load = {"rise": 10.0, "fall": 10.0}
+    needed = droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, stages=2).passes
+    with pytest.raises(RunError, match=rf"did not settle in {needed - 1} passes: period [\d.]+ ps, which moved by"):
+        droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, most_passes=needed - 1, stages=2)
+
+
+def test_one_waveform_for_each_input_transition(tmp_path):
+    # a quiet nand3_1 transition and a two-output fa_1 pattern timed on SUM, each placed exactly once
+    row = two_stage_row(tmp_path)
+    model = SupplyModel()
+    transitions = [droop.Transition(1, "A:!B&C", "", "rise", 10.0, 30.0, None, 1.8),
+                   droop.Transition(2, "A:B&!CIN", "SUM", "fall", 300.0, 30.0, 4.0, 1.8)]
+    droop.predict(model, transitions)
+    vpwr, vgnd = droop.place(row, transitions, 600)
+    assert model.calls == [("A:!B&C", "", "rise"), ("A:B&!CIN", "SUM", "fall")]
+    placed = np.sum(vpwr, axis=1) * droop.STEP_PS * 1e-12 * 1e15
+    assert placed[row.taps[0]] == pytest.approx(transitions[0].event.q_vpwr_fc, rel=1e-6)
+    assert placed[row.taps[1]] == pytest.approx(transitions[1].event.q_vpwr_fc, rel=1e-6)
+    assert transitions[0].t_out_ps == transitions[0].t_in_ps
+
+
+# figures
+
+
+def test_droop_shift_at_one_point_and_its_threshold():
+    # the model moves the period by 60 ps where ngspice moves it by 80 ps: 25% off
+    assert droop.shift_error_pct(800.0, 860.0, 850.0, 930.0) == pytest.approx(25.0)
+    assert droop.shift_error_pct(800.0, 900.0, 850.0, 930.0) == pytest.approx(25.0)
+
+    # a shift of 2% of the ideal period is not judged, just past it is
+    assert droop.shift_error_pct(800.0, 800.0, 1000.0, 1020.0) is None
+    assert droop.shift_error_pct(800.0, 800.0, 1000.0, 1020.1) == pytest.approx(100.0)
+
+
+def test_droop_share_at_one_point_and_its_threshold():
+    # the model's 60 ps of drop against a 100 ps gap is 60%
+    assert droop.droop_share_pct(800.0, 860.0, 830.0, 930.0) == pytest.approx(60.0)
+
+    # a gap of 5% of the ngspice period is not printed, just past it is
+    assert droop.droop_share_pct(800.0, 860.0, 950.0, 1000.0) is None
+    assert droop.droop_share_pct(800.0, 860.0, 949.9, 1000.0) == pytest.approx(60.0 / 50.1 * 100.0)
+
+
+def test_bench_figures_leave_out_what_is_not_judged():
+    periods = {"period_sta_ps": 1495.0, "period_kit_ps": 1262.0, "period_flat_ps": 1486.0, "period_droop_ps": 1499.0,
+               "period_spice_ideal_ps": 1581.0, "period_spice_rail_ps": 1594.0}
+    found = rings.figures(periods, 1499.0005)
+    assert "droop_shift_error_pct" not in found and "droop_share_pct" in found
+    assert found["period_error_pct"] == pytest.approx(100.0 * 95.0 / 1594.0)
+    assert found["sta_error_pct"] == pytest.approx(100.0 * 86.0 / 1581.0)
+    assert found["sdf_period_error_ps"] == pytest.approx(0.0005)
+
+
+# sign-off and SDF
+
+
+def sta_text(tmp_path, script):
+    (tmp_path / "run.tcl").write_text(script)
+    done = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    return text
+
+
+def test_sta_period_is_the_sum_of_the_22_stage_delays(tmp_path):
+    period, delays, text = sta.period(CELL, store.library_path("tt_025C_1v80"), {"rise": 30.0, "fall": 25.0}, tmp_path)
+    assert sorted(delays) == list(range(1, ring.STAGES + 1))
+    total = sum(sum(arcs.values()) for arcs in delays.values())
+    print(f"period {period:.4f} ps, sum of the stage delays {total:.4f} ps")
+    assert period == pytest.approx(total, abs=0.01)
+    assert 700.0 < period < 1000.0
+
+
+def test_sdf_of_a_chain_is_read_back_with_its_delays(tmp_path):
+    given = {1: {"rise": 11.0, "fall": 13.0}, 2: {"rise": 17.0, "fall": 19.0}, 3: {"rise": 23.0, "fall": 29.0}}
+    sta.write_sdf(CELL, given, tmp_path / "chain.sdf")
+    (tmp_path / "chain.v").write_text(
+        "module ring (cut, back);\n  input cut;\n  output back;\n  wire s1, s2;\n"
+        f"  {CELL.full_name} X1 (.A(cut), .Y(s1));\n  {CELL.full_name} X2 (.A(s1), .Y(s2));\n"
+        f"  {CELL.full_name} X3 (.A(s2), .Y(back));\nendmodule\n")
+    text = sta_text(tmp_path, f"read_liberty {store.library_path('tt_025C_1v80')}\nread_verilog chain.v\n"
+                              "link_design ring\nread_sdf chain.sdf\n"
+                              "report_checks -rise_from [get_ports cut] -unconstrained -digits 6\n"
+                              "report_checks -fall_from [get_ports cut] -unconstrained -digits 6\n")
+    assert not re.search(r"^(Warning|Error)", text, re.M), text
+    arrivals = [float(value) for value in re.findall(r"^\s*([\d.]+)\s+data arrival time", text, re.M)]
+
+    # a rising input makes X1 fall, X2 rise and X3 fall; the chain's SDF gives those edges
+    assert arrivals == pytest.approx([(13.0 + 17.0 + 29.0) / 1000, (11.0 + 19.0 + 23.0) / 1000], abs=1e-6)
+
+
+def test_report_of_a_missing_path_fails():
+    with pytest.raises(RunError, match="0 paths"):
+        sta.parse("ring path from rise\nNo paths found.\nring path from fall\nNo paths found.\n")

@@ -1,0 +1,151 @@
+"""Ring benches: ngspice, the model with and without its own drop, and sign-off"""
+
+import json
+import os
+import time
+from pathlib import Path
+
+from . import config, droop, kit, playback, rail, ring, sta, store
+from .config import BUILD
+from .errors import UsageError
+from .model import Model
+
+CASE = "far"
+LIMIT_SHIFT_PCT = 2.0
+LIMIT_GAP_PCT = 5.0
+FIGURES = ("period_sta_ps", "period_kit_ps", "period_flat_ps", "period_droop_ps", "period_spice_ideal_ps",
+           "period_spice_rail_ps", "period_error_pct", "sta_error_pct", "droop_shift_error_pct", "droop_share_pct",
+           "sdf_period_error_ps")
+
+
+def last_period(result):
+    """The transitions of the last judged period, from stage 1's rising input to the next."""
+    rising = [transition.t_in_ps for transition in result.transitions if transition.stage == 1 and transition.edge == "rise"]
+    start, stop = rising[-2], rising[-1]
+    return [transition for transition in result.transitions if start <= transition.t_in_ps < stop]
+
+
+def cut_slews(result):
+    """Stage 1's input slew on each edge in the last period, where the loop is opened for sign-off."""
+    return {transition.edge: transition.slew_ps for transition in last_period(result) if transition.stage == 1}
+
+
+def stage_delays(result):
+    """Each stage's delay by output edge over the last period, in ps."""
+    delays = {}
+    for transition in last_period(result):
+        out_edge = "rise" if transition.edge == "fall" else "fall"
+        delays.setdefault(transition.stage, {})[out_edge] = transition.event.delay_ps
+    return delays
+
+
+def figures(periods, sdf_period_ps):
+    """The bench's figures from the six periods; those that are not judged or printed are left out."""
+    found = dict(periods)
+    found["period_error_pct"] = 100.0 * abs(periods["period_droop_ps"] - periods["period_spice_rail_ps"]) / periods["period_spice_rail_ps"]
+    found["sta_error_pct"] = 100.0 * abs(periods["period_sta_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
+    shift = droop.shift_error_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_spice_ideal_ps"],
+                                  periods["period_spice_rail_ps"], LIMIT_SHIFT_PCT)
+    share = droop.droop_share_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_sta_ps"],
+                                  periods["period_spice_rail_ps"], LIMIT_GAP_PCT)
+    if shift is not None:
+        found["droop_shift_error_pct"] = shift
+    if share is not None:
+        found["droop_share_pct"] = share
+    found["sdf_period_error_ps"] = abs(sdf_period_ps - periods["period_droop_ps"])
+    return found
+
+
+def run(cell, corner, folder, header=None, netlist=None, log=print):
+    """Every figure of one cell's ring bench, and the files it wrote in folder."""
+    folder = Path(folder)
+    manifest, _ = store.load_char(cell.name, corner.name)
+    model = Model.load(cell.name, corner.name)
+    load = ring.stage_load_ff(manifest, cell)
+    periods, seconds = {}, {}
+
+    # run the whole ring in ngspice on ideal supplies and on the rail
+    for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (CASE, "period_spice_rail_ps")):
+        start = time.monotonic()
+        log(f"ngspice ring of {cell.name} on {case}")
+        periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{case}", header, netlist)["period_ps"]
+        seconds[case] = time.monotonic() - start
+
+    # the model on ideal supplies, then with its own drop on the rail
+    flat = droop.flat(model, cell, load, corner.vdd)
+    row = rail.build(rail.load_case(CASE, cell, ring.STAGES), rail.ohm_per_um(cell), playback.tap_capacitance_f(cell, manifest))
+    start = time.monotonic()
+    log(f"feedback loop of {cell.name} on {CASE}")
+    result = droop.loop(model, cell, load, corner.vdd, row, log=log)
+    seconds["loop"] = time.monotonic() - start
+    periods["period_flat_ps"], periods["period_droop_ps"] = flat.period_ps, result.period_ps
+
+    # sign-off with the written library and with the kit's, then the converged delays as SDF
+    slews = cut_slews(flat)
+    periods["period_sta_ps"], _, _ = sta.period(cell, store.library_path(corner.name), slews, folder / "sta")
+    periods["period_kit_ps"], _, _ = sta.period(cell, kit.kit_liberty(cell, corner.name), slews, folder / "sta_kit")
+    sdf = sta.write_sdf(cell, stage_delays(result), folder / f"{cell.name}_{CASE}.sdf")
+    sdf_period, _, _ = sta.period(cell, store.library_path(corner.name), cut_slews(result), folder / "sta_sdf", sdf)
+    found = figures(periods, sdf_period)
+    return found, seconds, sdf
+
+
+def report_lines(cell, found, seconds):
+    """The report's rows of one cell: its periods and where its gap to sign-off comes from."""
+    kit_gap = found["period_spice_rail_ps"] - found["period_kit_ps"]
+    library = found["period_spice_ideal_ps"] - found["period_kit_ps"]
+    own = found["period_spice_rail_ps"] - found["period_spice_ideal_ps"]
+    modelled = found["period_droop_ps"] - found["period_flat_ps"]
+    lines = [f"{cell.name}: ngspice {found['period_spice_ideal_ps']:.1f} ps on ideal supplies and "
+             f"{found['period_spice_rail_ps']:.1f} ps on the {CASE} rail; sign-off with the kit's library "
+             f"{found['period_kit_ps']:.1f} ps, with ucell-droop's {found['period_sta_ps']:.1f} ps",
+             f"  gap to sign-off with the kit's library: {kit_gap:+.1f} ps, of which the library's own error "
+             f"{library:+.1f} ps and the cells' own drop {own:+.1f} ps in ngspice ({modelled:+.1f} ps in the model)",
+             f"  model: {found['period_flat_ps']:.1f} ps on ideal supplies, {found['period_droop_ps']:.1f} ps with its "
+             f"own drop; loop {seconds['loop']:.1f} s against {seconds[CASE]:.1f} s for the ngspice ring "
+             f"({seconds['loop'] / seconds[CASE]:.2f} of it)"]
+    if "droop_share_pct" in found:
+        lines.append(f"  the model gives the cells' own drop {found['droop_share_pct']:.1f}% of the gap between "
+                     f"ngspice on the rail and sign-off with ucell-droop's library")
+    else:
+        lines.append(f"  the gap between ngspice on the rail and sign-off with ucell-droop's library is within "
+                     f"{LIMIT_GAP_PCT:g}% of the period, so no share of it is given")
+    if "droop_shift_error_pct" not in found:
+        lines.append(f"  the drop moves the ngspice period by no more than {LIMIT_SHIFT_PCT:g}%, so the model's "
+                     f"shift is not judged")
+    return lines
+
+
+def main(arguments, data, cells, corner):
+    """The ring bench of one cell (under signoff), or every named cell with its report (make rings)."""
+    chosen = [cells[name.removeprefix(data["library"]["prefix"])] for name in arguments.cells or data["library"]["characterised"]]
+    for cell in chosen:
+        if cell.name not in data["library"]["characterised"]:
+            raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if path and not Path(path).is_file():
+            raise UsageError(f"{name} names {path}, which is missing")
+    if os.environ.get("SIGNOFF_DIR") and len(chosen) != 1:
+        raise UsageError("a ring bench takes exactly one cell")
+
+    report = []
+    for cell in chosen:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or BUILD / "rings" / cell.name)
+        with store.lock(folder):
+            found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
+                                      log=lambda text: print(text, flush=True))
+        if not os.environ.get("SIGNOFF_DIR"):
+            store.write_atomic(BUILD / "sdf" / sdf.name, lambda temporary: temporary.write_text(sdf.read_text()))
+            store.write_atomic(BUILD / "ring" / f"{cell.name}.json",
+                               lambda temporary: temporary.write_text(json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
+        report += report_lines(cell, found, seconds)
+        for line in report_lines(cell, found, seconds):
+            print(line)
+        for name in FIGURES:
+            if name in found:
+                print(f"{name} = {found[name]:.6g}")
+    if not os.environ.get("SIGNOFF_DIR"):
+        text = "\n".join(["Ring periods and where the gap to sign-off comes from (ucell-droop rings)", ""] + report) + "\n"
+        store.write_atomic(BUILD / "reports" / "rings.txt", lambda temporary: temporary.write_text(text))
+    return 0

@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, and signs them off. The feedback loop, the ring benches and the other four cells of cells.toml come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other four cells of cells.toml, the other corners, CCS, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -32,6 +32,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Unseen points | `ucell-droop unseen CELL` | lib/, char/, model/ | figures for signoff |
 | Ring in ngspice | `ucell-droop ring-spice CELL --rail CASE` | char/, netlists, a rail case | ring/CELL_CASE_spice.json |
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
+| Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
@@ -111,6 +112,27 @@ The rail is solved in time by backward Euler. At each step the node equations ar
 
 The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1 and playback_clkinv_8) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
+## Feedback loop and ring benches
+
+The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. It then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1). The ring runs 6 periods and is judged on the last 3.
+
+The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8) times each ring five ways and prints:
+
+| Figure | Meaning |
+|---|---|
+| period_spice_ideal_ps, period_spice_rail_ps | ngspice of the whole ring, on ideal supplies and on the far rail |
+| period_flat_ps, period_droop_ps | the model on ideal supplies, and the loop on the far rail |
+| period_sta_ps, period_kit_ps | OpenSTA at 1.80 V with the written library and with the kit's tt library (tcl/ring.tcl) |
+| period_error_pct | period_droop_ps against period_spice_rail_ps |
+| sta_error_pct | period_sta_ps against period_spice_ideal_ps |
+| droop_shift_error_pct | (period_droop − period_flat) against (period_spice_rail − period_spice_ideal), printed and judged only where ngspice's shift exceeds 2% of the period |
+| droop_share_pct | the part of the gap between period_spice_rail_ps and period_sta_ps that the model gives the cells' own drop, printed only where the gap exceeds 5% of the period |
+| sdf_period_error_ps | OpenSTA's period from the SDF of the converged delays against period_droop_ps |
+
+OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
+
+`make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from.
+
 ## Verification
 
 CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in OpenSTA and Yosys, runs the cells' logic in ngspice, compares the tables with the kit's (median) and simulates delays, slews, capacitance, energy and leakage again. The project adds what signoff does not judge:
@@ -127,6 +149,12 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
 | each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8 | 10% of the droop or 2 mV, the larger |
 | the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
+| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8 | 10% |
+| OpenSTA's ring period with the written library, against ngspice on ideal supplies | same benches | 10% |
+| the model's period shift from its own drop, against ngspice's (clkinv_8; nand3_1's ngspice shift is under 2%) | bench ring_clkinv_8 | 25% of the shift |
+| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8 | 0.1 ps |
+| the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
+| planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
