@@ -1,14 +1,11 @@
 """Copies of the project for command-line tests"""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from ucell_droop import config
-
-SOURCES = ("ucell_droop", "decks", "signoff", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
+from ucell_droop.speed import copy_project  # noqa: F401
 
 # Two slews and two loads a cell, so that a whole characterisation takes a few seconds.
 SMALL_GRIDS = """[nand3_1]
@@ -23,21 +20,6 @@ load_ff = [1, 40]
 last_load_ff = 40
 met = true
 """
-
-
-def copy_project(folder, netlists=None):
-    """The project's sources in a new folder, with extracted netlists when given."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in SOURCES:
-        source = config.ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, folder / name)
-    if netlists:
-        shutil.copytree(netlists, folder / "build" / "extracted")
-    return folder
 
 
 def run_cli(folder, *arguments, env=None, timeout=600):

@@ -45,10 +45,10 @@ def test_loop_on_two_stages_reaches_the_known_answer(tmp_path):
     load = {"rise": 10.0, "fall": 10.0}
     result = droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, stages=2)
 
-    # by hand: each stage alone draws 1 mA through the strap and the rail to its centre, on both rails
+    # in closed form: each stage alone draws 1 mA through the strap and the rail to its centre, on both rails
     supplies = [1.8 - 2 * CURRENT_UA * 1e-6 * (STRAP_OHM + OHM_PER_UM * centre) for centre in (2.99, 8.97)]
     expected = sum(DELAY_PS * 1.8 / supply for supply in supplies)
-    print(f"period {result.period_ps:.3f} ps in {result.passes} passes, by hand {expected:.3f} ps")
+    print(f"period {result.period_ps:.3f} ps in {result.passes} passes, in closed form {expected:.3f} ps")
     assert result.period_ps == pytest.approx(expected, rel=2e-3)
     assert result.period_ps > 2 * DELAY_PS * 1.05
     flat = droop.flat(SupplyModel(), CELL, load, 1.8, stages=2)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ucell_droop import measure, model, store
+from ucell_droop import measure, model
 from ucell_droop.errors import RunError
 from ucell_droop.store import table_key as key
 
@@ -92,7 +92,7 @@ def test_supply_fit_refuses_a_missing_value():
 def test_off_grid_in_every_axis_and_last_interval(fitted, slew, load, vdd):
     event = fitted.predict("A", "Y", "rise", slew, load, vdd)
     expected = bilinear_by_hand(slew, load) * supply_factor(vdd)
-    print(f"{slew} ps, {load} fF, {vdd} V: model {event.delay_ps:.6f} ps, by hand {expected:.6f} ps")
+    print(f"{slew} ps, {load} fF, {vdd} V: model {event.delay_ps:.6f} ps, written out {expected:.6f} ps")
     assert event.delay_ps == pytest.approx(expected, rel=1e-9)
     assert event.slew_ps == pytest.approx((2.0 * bilinear_by_hand(slew, load)) * supply_factor(vdd), rel=1e-9)
     assert event.q_vpwr_fc == pytest.approx(0.5 * load * supply_factor(vdd), rel=1e-9)

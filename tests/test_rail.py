@@ -74,7 +74,7 @@ def test_dc_drop_at_two_taps_against_i_times_r(tmp_path):
     vgnd_a[row.taps[0]], vgnd_a[row.taps[1]] = first, second
     vpwr, vgnd = rail.solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
 
-    # by hand: both currents cross the strap and 102.99 um of rail, the second tap's 5.98 um more
+    # in closed form: both currents cross the strap and 102.99 um of rail, the second tap's 5.98 um more
     shared = (first + second) * (2.0 + OHM_PER_UM * (100.0 + 2.99))
     own = second * OHM_PER_UM * 5.98
     print(f"VPWR drop at the taps {1.8 - vpwr[row.taps, -1]} V against {shared} and {shared + own} V")

@@ -128,13 +128,19 @@ def command_models(arguments, data, cells, corner):
     print(f"models done in {time.monotonic() - start:.0f} s")
 
 
-def command_unseen(arguments, data, cells, corner):
-    from . import unseen
+def _characterised(arguments, data, cells):
+    """The one characterised cell that a bench command takes."""
     if len(arguments.cells) != 1:
-        raise UsageError("unseen takes exactly one cell")
+        raise UsageError(f"{arguments.command} takes exactly one cell")
     (cell,) = _chosen(arguments.cells, data, cells)
     if cell.name not in data["library"]["characterised"]:
         raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    return cell
+
+
+def command_unseen(arguments, data, cells, corner):
+    from . import unseen
+    _characterised(arguments, data, cells)
     return unseen.main(arguments, data, cells, corner)
 
 
@@ -152,11 +158,7 @@ def command_ring_spice(arguments, data, cells, corner):
 
 def command_playback(arguments, data, cells, corner):
     from . import playback
-    if len(arguments.cells) != 1:
-        raise UsageError("playback takes exactly one cell")
-    (cell,) = _chosen(arguments.cells, data, cells)
-    if cell.name not in data["library"]["characterised"]:
-        raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    _characterised(arguments, data, cells)
     return playback.main(arguments, data, cells, corner)
 
 
@@ -165,13 +167,14 @@ def command_rings(arguments, data, cells, corner):
     return rings.main(arguments, data, cells, corner)
 
 
-def _jobs(text):
+def positive_count(text):
+    """A command-line count of processes, which must be a whole number of at least 1."""
     try:
         value = int(text)
     except ValueError:
         value = 0
     if value < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of workers")
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of processes")
     return value
 
 
@@ -212,7 +215,7 @@ def parser(corners):
         else:
             sub.set_defaults(corner=DEFAULT_CORNER)
         if parallel:
-            sub.add_argument("-j", "--jobs", type=_jobs, default=None,
+            sub.add_argument("-j", "--jobs", type=positive_count, default=None,
                              help="ngspice processes at once (default: one a core that this process may use)")
         if name == "liberty":
             sub.add_argument("--output", metavar="FILE", help="write the named cells to FILE instead")

@@ -132,14 +132,18 @@ def library_name(cell):
     return cell.prefix.rstrip("_")
 
 
+def _kit_file(path, what):
+    """The text of one of the kit's files; a missing or unreadable one is bad set-up."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise UsageError(f"can't read the kit's {what} {path}: {error}") from None
+
+
 def _macro(cell):
     """The text of a cell's MACRO in the kit's LEF."""
     library = library_name(cell)
-    lef = kit_root(cell.kit) / "libs.ref" / library / "lef" / f"{library}.lef"
-    try:
-        text = lef.read_text()
-    except OSError as error:
-        raise UsageError(f"can't read the kit's LEF {lef}: {error}") from None
+    text = _kit_file(kit_root(cell.kit) / "libs.ref" / library / "lef" / f"{library}.lef", "LEF")
     match = re.search(rf"^MACRO {re.escape(cell.full_name)}\s*$(.*?)^END {re.escape(cell.full_name)}", text, re.S | re.M)
     if not match:
         raise UsageError(f"the kit's LEF has no macro {cell.full_name}")
@@ -173,10 +177,7 @@ def sheet_resistance(cell, layer="met1"):
     """Sheet resistance in ohm per square of a layer, from the kit's nominal technology LEF."""
     library = library_name(cell)
     path = kit_root(cell.kit) / "libs.ref" / library / "techlef" / f"{library}__nom.tlef"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise UsageError(f"can't read the kit's technology LEF {path}: {error}") from None
+    text = _kit_file(path, "technology LEF")
     match = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}", text, re.S | re.M)
     value = re.search(r"RESISTANCE\s+RPERSQ\s+([\d.eE+-]+)", match[1] if match else "")
     if not value:

@@ -5,7 +5,7 @@ import os
 import time
 from pathlib import Path
 
-from . import config, droop, kit, playback, rail, ring, sta, store
+from . import droop, kit, playback, rail, ring, sta, store
 from .config import BUILD
 from .errors import UsageError
 from .model import Model

@@ -232,27 +232,34 @@ def simulate(cell, corner, runs, workers=None, build=None, label="transients"):
     return store, keys, failures
 
 
-def simulate_leakage(cell, corner, build=None):
-    build = Path(build or BUILD)
-    store = Store(cell, corner, build)
-    store.folder.mkdir(parents=True, exist_ok=True)
-    path = store.path(store.leakage_key())
+def stored_or_run(cell, path, render, check, label, build=None):
+    """A single stored result of a cell, checked, or its deck simulated into the store.
+
+    render(file) gives the deck that writes file, and check(path) raises on a result that can't be used.
+    """
     if path.is_file():
         try:
-            check_leakage_result(path, cell)
+            check(path)
             return path
         except RunError as error:
             print(f"  {cell.name}: stored result rejected, simulating it again: {error}", file=sys.stderr, flush=True)
             path.unlink()
-    folder = build / "runs" / "w0"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(build or BUILD) / "runs" / "w0"
     (folder / path.name).unlink(missing_ok=True)
     try:
-        ngspice.run(render_leakage(cell, corner, path.name), folder, f"{cell.name}_leakage")
-        check_leakage_result(folder / path.name, cell)
+        ngspice.run(render(path.name), folder, f"{cell.name}_{label.replace(' ', '_')}")
+        check(folder / path.name)
     except RunError as error:
-        raise RunError(f"leakage run of {cell.name} failed: {error}") from None
+        raise RunError(f"{label} run of {cell.name} failed: {error}") from None
     os.replace(folder / path.name, path)
     return path
+
+
+def simulate_leakage(cell, corner, build=None):
+    store = Store(cell, corner, build)
+    return stored_or_run(cell, store.path(store.leakage_key()), lambda file: render_leakage(cell, corner, file),
+                         lambda path: check_leakage_result(path, cell), "leakage", build)
 
 
 class Progress:

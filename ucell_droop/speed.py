@@ -12,11 +12,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import char, config, jobs, kit, ngspice, simulate
+from .cli import positive_count
 from .errors import RunError, UsageError
 
 DEFAULT_CELL = "clkinv_8"
 DEFAULT_CORNER = "tt_025C_1v80"
-SOURCES = ("ucell_droop", "decks", "signoff", "cells.toml", "grids.toml", "pyproject.toml")
+SOURCES = ("ucell_droop", "decks", "tcl", "signoff", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
 TAIL_LINES = 20
 
 
@@ -44,15 +45,18 @@ def table(tool, plain):
     return "\n".join(lines)
 
 
-def copy_project(folder):
-    """The project's sources and extracted netlists in a new folder, with an empty store."""
+def copy_project(folder, netlists=None):
+    """The project's sources in a new folder with an empty store, and the extracted netlists when given."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     for name in SOURCES:
         source = config.ROOT / name
         if source.is_dir():
             shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
         else:
             shutil.copy2(source, folder / name)
-    shutil.copytree(config.BUILD / "extracted", folder / "build" / "extracted")
+    if netlists:
+        shutil.copytree(netlists, folder / "build" / "extracted")
     return folder
 
 
@@ -134,7 +138,7 @@ def benchmark(cell, corner, workers, data):
 
     with tempfile.TemporaryDirectory(prefix="ucell-speed-") as temporary:
         # copy the project with an empty store
-        folder = copy_project(Path(temporary) / "project")
+        folder = copy_project(Path(temporary) / "project", config.BUILD / "extracted")
         print(f"copied the project to {folder}", flush=True)
 
         # run 1 through the tool
@@ -155,16 +159,6 @@ def benchmark(cell, corner, workers, data):
     return table(tool, plain)
 
 
-def _workers(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of processes")
-    return value
-
-
 def main(argv=None):
     try:
         corners = config.load_corners()
@@ -173,7 +167,7 @@ def main(argv=None):
             description="Run a cell's supply sweep through ucell-droop simulate and through plain ngspice, "
                         "each from an empty store, and compare their rates.")
         parser.add_argument("cell", nargs="?", default=DEFAULT_CELL, help=f"a cell of cells.toml (default: {DEFAULT_CELL})")
-        parser.add_argument("-j", "--jobs", type=_workers, default=len(os.sched_getaffinity(0)),
+        parser.add_argument("-j", "--jobs", type=positive_count, default=len(os.sched_getaffinity(0)),
                             help="ngspice processes at once (default: one a core that this process may use)")
         parser.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners),
                             help=f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})")

@@ -1,15 +1,13 @@
 """Supply capacitance of idle cells"""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 from . import kit, ngspice
 from .config import BUILD, when_text
 from .errors import RunError
 from .measure import integral, settled_current
-from .simulate import NETLIST, Store, _environment, _nodes
+from .simulate import NETLIST, Store, _environment, _nodes, stored_or_run
 
 STEP = 0.010  # V, the rise of VPWR
 T1 = 200e-12  # s, start of the supply ramp
@@ -56,25 +54,8 @@ def stored(cell, corner, build=None):
 
 def simulate(cell, corner, build=None):
     """The raw supply step of every input state, from the store or simulated into it."""
-    build = Path(build or BUILD)
-    path = stored(cell, corner, build)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if path.is_file():
-        try:
-            check_result(path, cell)
-            return path
-        except RunError as error:
-            print(f"  {cell.name}: stored result rejected, simulating it again: {error}", file=sys.stderr, flush=True)
-            path.unlink()
-    folder = build / "runs" / "w0"
-    (folder / path.name).unlink(missing_ok=True)
-    try:
-        ngspice.run(render(cell, corner, path.name), folder, f"{cell.name}_supply_cap")
-        check_result(folder / path.name, cell)
-    except RunError as error:
-        raise RunError(f"supply capacitance run of {cell.name} failed: {error}") from None
-    os.replace(folder / path.name, path)
-    return path
+    return stored_or_run(cell, stored(cell, corner, build), lambda file: render(cell, corner, file),
+                         lambda path: check_result(path, cell), "supply capacitance", build)
 
 
 def measure(path, cell, vdd):
