@@ -68,10 +68,14 @@ def command_grid(arguments, data, cells, corner):
         print(f"  {cell.name}: {len(grids[cell.name]['slew_ps'])} slews x {len(grids[cell.name]['load_ff'])} loads")
 
 
-def command_simulate(arguments, data, cells, corner):
+def _swept(arguments, data, cells, corner):
+    """The chosen cells with their grids and the swept supplies, all checked before any stage runs."""
     chosen = _chosen(arguments.cells, data, cells)
-    grids = {cell.name: config.grid_of(cell) for cell in chosen}
-    supplies = config.supplies(data, corner)
+    return chosen, {cell.name: config.grid_of(cell) for cell in chosen}, config.supplies(data, corner)
+
+
+def command_simulate(arguments, data, cells, corner):
+    chosen, grids, supplies = _swept(arguments, data, cells, corner)
     for cell in chosen:
         start = time.monotonic()
         with _stage_of(cell, corner):
@@ -80,9 +84,7 @@ def command_simulate(arguments, data, cells, corner):
 
 
 def command_measure(arguments, data, cells, corner):
-    chosen = _chosen(arguments.cells, data, cells)
-    grids = {cell.name: config.grid_of(cell) for cell in chosen}
-    supplies = config.supplies(data, corner)
+    chosen, grids, supplies = _swept(arguments, data, cells, corner)
     for cell in chosen:
         with _stage_of(cell, corner):
             manifest, _ = char.measure_cell(cell, corner, grids[cell.name], supplies)
@@ -226,40 +228,48 @@ def parser(corners):
     return top
 
 
-def main(argv=None):
+def exit_code(program, function):
+    """Run a command's function and map what it raises to the exit codes: 2 bad input, 1 a failed run,
+    128 and the signal's number when interrupted."""
     previous = signal.signal(signal.SIGTERM, _terminate)
     try:
-        corners = config.load_corners()
-        try:
-            arguments = parser(corners).parse_args(argv)
-        except SystemExit as done:
-            return done.code
-        corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings") else None
-        corner_name = corner_name or arguments.corner
-        if corner_name not in corners:
-            raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")
-        data, cells = config.load_cells()
-        for tool in arguments.tools:
-            jobs.require(tool)
-        if arguments.holds_build:
-            with store.lock(config.BUILD):
-                result = arguments.function(arguments, data, cells, corners[corner_name])
-        else:
-            result = arguments.function(arguments, data, cells, corners[corner_name])
+        return function() or 0
     except UsageError as error:
-        print(f"ucell-droop: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 2
     except RunError as error:
-        print(f"ucell-droop: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt as error:
         signum = error.args[0] if isinstance(error, Interrupted) else signal.SIGINT
-        print(f"ucell-droop: interrupted by {signal.Signals(signum).name}; only complete results were kept",
+        print(f"{program}: interrupted by {signal.Signals(signum).name}; only complete results were kept",
               file=sys.stderr)
         return 128 + signum
     finally:
         signal.signal(signal.SIGTERM, previous)
-    return result or 0
+
+
+def _run(argv):
+    corners = config.load_corners()
+    try:
+        arguments = parser(corners).parse_args(argv)
+    except SystemExit as done:
+        return done.code
+    corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings") else None
+    corner_name = corner_name or arguments.corner
+    if corner_name not in corners:
+        raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")
+    data, cells = config.load_cells()
+    for tool in arguments.tools:
+        jobs.require(tool)
+    if arguments.holds_build:
+        with store.lock(config.BUILD):
+            return arguments.function(arguments, data, cells, corners[corner_name])
+    return arguments.function(arguments, data, cells, corners[corner_name])
+
+
+def main(argv=None):
+    return exit_code("ucell-droop", lambda: _run(argv))
 
 
 if __name__ == "__main__":

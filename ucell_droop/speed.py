@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import char, config, jobs, kit, ngspice, simulate
-from .cli import positive_count
+from .cli import exit_code, positive_count
 from .errors import RunError, UsageError
 
 DEFAULT_CELL = "clkinv_8"
@@ -159,35 +159,29 @@ def benchmark(cell, corner, workers, data):
     return table(tool, plain)
 
 
-def main(argv=None):
+def _run(argv):
+    corners = config.load_corners()
+    parser = argparse.ArgumentParser(
+        prog="python -m ucell_droop.speed",
+        description="Run a cell's supply sweep through ucell-droop simulate and through plain ngspice, "
+                    "each from an empty store, and compare their rates.")
+    parser.add_argument("cell", nargs="?", default=DEFAULT_CELL, help=f"a cell of cells.toml (default: {DEFAULT_CELL})")
+    parser.add_argument("-j", "--jobs", type=positive_count, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: one a core that this process may use)")
+    parser.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners),
+                        help=f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})")
     try:
-        corners = config.load_corners()
-        parser = argparse.ArgumentParser(
-            prog="python -m ucell_droop.speed",
-            description="Run a cell's supply sweep through ucell-droop simulate and through plain ngspice, "
-                        "each from an empty store, and compare their rates.")
-        parser.add_argument("cell", nargs="?", default=DEFAULT_CELL, help=f"a cell of cells.toml (default: {DEFAULT_CELL})")
-        parser.add_argument("-j", "--jobs", type=positive_count, default=len(os.sched_getaffinity(0)),
-                            help="ngspice processes at once (default: one a core that this process may use)")
-        parser.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners),
-                            help=f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})")
-        try:
-            arguments = parser.parse_args(argv)
-        except SystemExit as done:
-            return done.code
-        data, _ = config.load_cells()
-        cell = config.get_cell(arguments.cell)
-        print(benchmark(cell, corners[arguments.corner], arguments.jobs, data))
-    except UsageError as error:
-        print(f"ucell_droop.speed: {error}", file=sys.stderr)
-        return 2
-    except RunError as error:
-        print(f"ucell_droop.speed: {error}", file=sys.stderr)
-        return 1
-    except KeyboardInterrupt:
-        print("ucell_droop.speed: interrupted", file=sys.stderr)
-        return 130
+        arguments = parser.parse_args(argv)
+    except SystemExit as done:
+        return done.code
+    data, _ = config.load_cells()
+    cell = config.get_cell(arguments.cell)
+    print(benchmark(cell, corners[arguments.corner], arguments.jobs, data))
     return 0
+
+
+def main(argv=None):
+    return exit_code("ucell_droop.speed", lambda: _run(argv))
 
 
 if __name__ == "__main__":
