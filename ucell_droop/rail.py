@@ -176,28 +176,33 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
     """VPWR and VGND at every node and step, by backward Euler and Gauss-Seidel with over-relaxation.
 
     vpwr_a and vgnd_a are (nodes, steps): the current each node's cell draws from VPWR and returns
-    into VGND over each step. Every step starts from the one before (the rails at rest at first).
-    A sweep updates the nodes in red-black order, VPWR's even nodes with VGND's odd ones, and then
-    corrects the shift, tilt and bow of each group of strongly joined nodes on each rail. Without
-    that correction a row fed through a long rail moves as a whole by a few per cent of a sweep's
-    change, and a step stopped at 1 uV of change was still 100 uV from the direct solution. A step stops when no
-    node moves by more than TOLERANCE_V in a sweep; one that takes more than most_sweeps fails.
+    into VGND over each step. The rails are at rest at first, and each step starts from the step
+    before, carried on at its own rate. A sweep updates the nodes in red-black order, VPWR's even
+    nodes with VGND's odd ones, and then corrects the shift, tilt and bow of each group of strongly
+    joined nodes on each rail. Without that correction a row fed through a long rail moves as a
+    whole by a few per cent of a sweep's change, and a step stopped at 1 uV of change was still
+    100 uV from the direct solution. A step stops when no node moves by more than TOLERANCE_V in a
+    sweep, and one that takes more than most_sweeps fails.
     """
     nodes, steps = vpwr_a.shape
     matrix = system(rail, step_s)
     diagonal = np.diag(matrix)
     storage = rail.capacitance / step_s
     basis = coarse_basis(rail)
-    coarse = basis.T @ matrix @ basis
+    correction = basis @ np.linalg.solve(basis.T @ matrix @ basis, basis.T)
     even = np.arange(nodes) % 2 == 0
     red = np.concatenate([even, ~even])
     state = np.concatenate([np.full(nodes, float(vdd)), np.zeros(nodes)])
+    before = state.copy()
     result = np.empty((2 * nodes, steps))
 
     for step in range(steps):
         history = state[:nodes] - state[nodes:]
         right = np.concatenate([rail.strap * vdd + storage * history - vpwr_a[:, step],
                                 -storage * history + vgnd_a[:, step]])
+
+        # start from the last step carried on at its own rate
+        state, before = 2.0 * state - before, state
         for sweep in range(1, most_sweeps + 2):
             if sweep > most_sweeps:
                 raise RunError(f"the rail did not settle at step {step} ({step * step_s * 1e12:.4g} ps) after "
@@ -206,15 +211,14 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
 
             # relax the red nodes, then the black ones
             for colour in (red, ~red):
-                target = state + (right - matrix @ state) / diagonal
-                moved = relaxation * (target - state) * colour
+                moved = relaxation * (right - matrix @ state) / diagonal * colour
                 state += moved
-                change = max(change, float(np.max(np.abs(moved))))
+                change = max(change, float(np.abs(moved).max()))
 
-            # correct each group's common shift on each rail
-            shift = basis @ np.linalg.solve(coarse, basis.T @ (right - matrix @ state))
+            # correct each group's shift, tilt and bow on each rail
+            shift = correction @ (right - matrix @ state)
             state += shift
-            change = max(change, float(np.max(np.abs(shift))))
+            change = max(change, float(np.abs(shift).max()))
             if change <= TOLERANCE_V:
                 break
         result[:, step] = state
