@@ -228,3 +228,9 @@ def test_droop_ratio_just_past_each_limit():
     assert playback.droop_ratio(1.8 - 0.0119, 1.79, 1.8) < 1.0
     assert playback.droop_ratio(1.8 - 0.0121, 1.79, 1.8) > 1.0
     assert playback.droop_ratio(1.8 - 0.0449, 1.75, 1.8) > 1.0
+
+
+def test_strapped_case_feeds_both_ends_of_any_row():
+    for name, length in (("clkinv_8", 65.78), ("nand3_1", 20.24)):
+        case = rail.load_case("strapped", config.get_cell(name), 11)
+        assert [strap.at_um for strap in case.straps] == pytest.approx([0.0, length])

@@ -66,11 +66,13 @@ def load_case(name, cell, stages):
 
     # read the straps
     straps = []
+    ends = {"start": 0.0, "end": float(length)}
     for entry in data.get("strap", []):
         try:
-            strap = Strap(float(entry["at_um"]), float(entry["resistance_ohm"]))
+            at = ends[entry["at"]] if "at" in entry else float(entry["at_um"])
+            strap = Strap(at, float(entry["resistance_ohm"]))
         except (KeyError, TypeError, ValueError):
-            raise UsageError(f"{where}: a strap needs at_um and resistance_ohm") from None
+            raise UsageError(f"{where}: a strap needs at_um (or at = \"start\" or \"end\") and resistance_ohm") from None
         if strap.resistance_ohm <= 0:
             raise UsageError(f"{where}: the strap at {strap.at_um:g} um has a non-positive resistance")
         if 0 < strap.at_um < length and any(x < strap.at_um < x + width for x in x_um):

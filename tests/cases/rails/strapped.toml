@@ -2,9 +2,9 @@
 # is there for users and is not judged.
 
 [[strap]]
-at_um = 0.0
+at = "start"
 resistance_ohm = 1.0
 
 [[strap]]
-at_um = 65.78
+at = "end"
 resistance_ohm = 1.0

@@ -99,12 +99,12 @@ A predicted waveform is rebuilt at the query's centre, brought to the modelled p
 
 A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice.
 
-A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail, where the row runs from 0 to its length. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length or a strap of non-positive resistance is an error that names it (exit 2).
+A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length or a strap of non-positive resistance is an error that names it (exit 2).
 
 | Case | Straps | Use |
 |---|---|---|
 | far | 1 ohm, 200 um of rail left of the row | the playback bench and the ring figures |
-| strapped | 1 ohm at both ends of an 11-stage clkinv_8 row | for users; its drop is a few millivolts, so it is not judged |
+| strapped | 1 ohm at both ends of the row (`at = "start"` and `at = "end"`) | for users; its drop is a few millivolts, so it is not judged |
 
 The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
 
