@@ -40,7 +40,7 @@ A raw result is stored under the hash of its rendered deck, the netlist, the ngs
 
 Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current.
 
-Every command but `unseen` holds build/ for itself, and a second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback` and `rings`), which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
 
 | Bad input | Response |
 |---|---|
@@ -48,7 +48,7 @@ Every command but `unseen` holds build/ for itself, and a second run in the same
 | a missing or misspelt key in cells.toml, bad TOML in cells.toml or grids.toml | exit 2, naming the file and key |
 | an `[[exclude]]` entry whose cell or arc does not exist | exit 2, naming the cell or arc |
 | a cell not in cells.toml, a cell with no grid, `unseen` of a cell that is not characterised | exit 2, naming the cell |
-| ngspice or signoff not on PATH | exit 2, naming the tool, before anything runs |
+| ngspice, signoff or OpenSTA (`sta`) not on PATH, where the command runs it | exit 2, naming the tool, before anything runs |
 | a corner not in the specification's limits, `-j` below 1 | exit 2, before anything runs |
 | a failed run or measurement on an included arc | exit 1, naming the point |
 
@@ -187,7 +187,7 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit ddd6504, run on 2026-12-19 under `taskset -c 0,1` so that it had 2 cores.
+These figures come from `.ci/run` on a fresh clone of commit 27428bc, run on 2026-12-19 under `taskset -c 2,3` so that it had 2 cores.
 
 | Figure | nand3_1 | clkinv_8 |
 |---|---|---|
@@ -200,10 +200,37 @@ These figures come from `.ci/run` on a fresh clone of commit ddd6504, run on 202
 | model at unseen points: worst peak current error, of the edge's larger peak | 7.0% | 4.1% |
 | the same of the supply's own peak (stretch row, not met) | 16.1% | 26.4% |
 | model at unseen points: worst error of the delay's supply slope | 8.2% | 8.7% |
-| simulation time in `make models` | 125 s | 100 s |
-| model fit time | 13 s | 3 s |
+| ngspice ring period, ideal supplies and far rail | 1580.7 ps, 1594.2 ps | 847.9 ps, 928.0 ps |
+| ngspice mid-row supply on the far rail (stage 6), lowest and mean | 1.7911 V, 1.7922 V | 1.6987 V, 1.7126 V |
+| playback: worst tap's peak droop error over its limit | 0.09 (9.03 mV against 9.20 mV) | 0.89 (99.73 mV against 91.56 mV) |
+| playback: worst tap's mean droop error over its limit | 0.001 | 0.09 |
+| playback: rail solve against the ngspice ring | 7.7 s (2 passes) against 7.1 s | 10.1 s (4 passes) against 21.5 s |
+| model ring period, ideal supplies and with its own drop | 1486.3 ps, 1499.5 ps | 826.1 ps, 908.6 ps |
+| OpenSTA ring period, written library and kit library | 1494.9 ps, 1262.2 ps | 829.9 ps, 928.7 ps |
+| period error (model with drop against ngspice on the rail), STA error | 5.9%, 5.4% | 2.1%, 2.1% |
+| droop shift error | not judged (ngspice shift 0.85%) | 3.0% |
+| droop share of the gap to sign-off with the written library | 13.3% | 84.1% |
+| feedback loop against the ngspice ring on the far rail | 5.0 s against 6.5 s (0.77) | 11.6 s against 20.0 s (0.58) |
+| simulation time in `make models` | 116 s | 91 s |
+| model fit time | 12 s | 3 s |
 
-`make models` took 262 s in all, `make venv` 46 s, `make check` (pytest, then signoff with the fault run) 198 s, and the whole CI run, package installs included, 513 s.
+`make models` took 240 s in all, `make venv` 43 s, `make check` (pytest, then signoff with both fault runs) 290 s, and the whole CI run, package installs included, 579 s.
+
+The ring benches printed where each ring's gap to sign-off comes from (`make rings` writes the same to build/reports/rings.txt):
+
+```
+nand3_1: ngspice 1580.7 ps on ideal supplies and 1594.2 ps on the far rail; sign-off with the kit's library 1262.2 ps, with ucell-droop's 1494.9 ps
+  gap to sign-off with the kit's library: +332.0 ps, of which the library's own error +318.5 ps and the cells' own drop +13.5 ps in ngspice (+13.2 ps in the model)
+  model: 1486.3 ps on ideal supplies, 1499.5 ps with its own drop; loop 5.0 s against 6.5 s for the ngspice ring (0.77 of it)
+  the model gives the cells' own drop 13.3% of the gap between ngspice on the rail and sign-off with ucell-droop's library
+  the drop moves the ngspice period by no more than 2%, so the model's shift is not judged
+clkinv_8: ngspice 847.9 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 928.7 ps, with ucell-droop's 829.9 ps
+  gap to sign-off with the kit's library: -0.7 ps, of which the library's own error -80.8 ps and the cells' own drop +80.1 ps in ngspice (+82.5 ps in the model)
+  model: 826.1 ps on ideal supplies, 908.6 ps with its own drop; loop 11.6 s against 20.0 s for the ngspice ring (0.58 of it)
+  the model gives the cells' own drop 84.1% of the gap between ngspice on the rail and sign-off with ucell-droop's library
+```
+
+On the far rail the clkinv_8 ring's own drop lengthens its period by 9.4% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1 ps of ngspice on the rail. The nand3_1 ring's drop is under 1%, and its gap to sign-off with the kit's library comes almost all from the library: the kit's tables time the ring 20% faster than ngspice of the extracted netlists.
 
 `make bench` at commit ddd6504, run on 2026-12-19 under `taskset -c 2,3` with `-j 2`, gave:
 
