@@ -33,6 +33,7 @@ def fit_supply(supplies, values, nominal):
 
     Returns coefficients of shape (3,) + values.shape[1:], in powers of (vdd - nominal).
     """
+    # scikit-learn is imported where it is used, because loading it costs every command about 3 s
     from sklearn.linear_model import LinearRegression
     from sklearn.preprocessing import PolynomialFeatures
 
