@@ -53,13 +53,16 @@ def place(row, transitions, steps, step_ps=STEP_PS):
     return vpwr, vgnd
 
 
-def effective_supplies(row, transitions, vpwr, vgnd, step_ps=STEP_PS):
-    """Each transition's supply: the mean of VPWR minus VGND at its tap from its input to its output crossing."""
+def effective_supplies(row, windows, vpwr, vgnd, step_ps=STEP_PS):
+    """Each window's supply: the mean of VPWR minus VGND at the tap of stage, from t_in to t_out (ps).
+
+    windows are (stage, t_in_ps, t_out_ps), an event's input and output 50% crossings.
+    """
     supplies = []
-    for transition in transitions:
-        node = row.taps[transition.stage - 1]
-        first = int(transition.t_in_ps / step_ps)
-        last = max(int(np.ceil(transition.t_out_ps / step_ps)), first + 1)
+    for stage, t_in, t_out in windows:
+        node = row.taps[stage - 1]
+        first = int(t_in / step_ps)
+        last = max(int(np.ceil(t_out / step_ps)), first + 1)
         supplies.append(float(np.mean(vpwr[node, first:last] - vgnd[node, first:last])))
     return supplies
 
@@ -147,7 +150,8 @@ def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages
         steps = int(np.ceil((transitions[-1].t_out_ps + period) / STEP_PS))
         vpwr_a, vgnd_a = place(row, transitions, steps)
         vpwr, vgnd = rail.solve(row, STEP_PS * 1e-12, vpwr_a, vgnd_a, vdd)
-        supplies = effective_supplies(row, transitions, vpwr, vgnd)
+        supplies = effective_supplies(row, [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions],
+                                      vpwr, vgnd)
         previous = (transitions, period)
     raise RunError(f"the loop did not settle in {most_passes} passes: period {period:.3f} ps, which moved by "
                    f"{change:.4g} ps, and transitions moved by up to {moved:.4g} ps in the last pass")

@@ -6,74 +6,47 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, rail, ring, store
+from . import config, droop, rail, ring, store
 from .errors import RunError, UsageError
 from .model import Model
 
 CASE = "far"
-STEP_PS = 1.0
 SETTLED_V = 1e-4
 MOST_PASSES = 30
 DROOP_PCT = 10.0
 DROOP_V = 2e-3
 
 
-def tap_capacitance_f(cell, manifest):
-    """Each tap's supply capacitance: the mean over the two input states that a ring stage passes through."""
-    pattern = ring.ring_pattern(cell)
-    found = []
-    for state, capacitance in zip(cell.states(), manifest["supply_cap_ff"]):
-        if all(state[pin] == value for pin, value in pattern.sides):
-            found.append(capacitance)
-    if len(found) != 2:
-        raise RunError(f"{cell.name}: {len(found)} input states fit the ring stage, not 2")
-    return float(np.mean(found)) * 1e-15
-
-
-def place_events(row, model, cell, manifest, events, supplies, steps):
-    """Each tap's VPWR and VGND current over the steps, one model waveform for each input transition."""
+def transitions(cell, manifest, events, supplies):
+    """The model's transition for each ngspice event, at its stage's load and its own supply."""
     pattern = ring.ring_pattern(cell)
     output = cell.ring["output"]
     load = ring.stage_load_ff(manifest, cell)
-    vpwr, vgnd = np.zeros((row.nodes, steps)), np.zeros((row.nodes, steps))
-    for event, vdd in zip(events, supplies):
-        out_edge = pattern.output_edge(output, event["input_edge"])
-        predicted = model.predict(pattern.key, output, event["input_edge"], event["input_slew_ps"], load[out_edge], vdd)
-        node = row.taps[event["stage"] - 1]
-        start = event["t_in_ps"]
-        vpwr[node] += rail.place(steps, STEP_PS * 1e-12, (start + predicted.vpwr_edges_ps) * 1e-12, predicted.i_vpwr_ua * 1e-6)
-        vgnd[node] += rail.place(steps, STEP_PS * 1e-12, (start + predicted.vgnd_edges_ps) * 1e-12, predicted.i_vgnd_ua * 1e-6)
-    return vpwr, vgnd
-
-
-def event_supplies(row, events, vpwr, vgnd):
-    """Each event's supply: the mean of VPWR minus VGND at its tap from its input to its output crossing."""
-    supplies = []
-    for event in events:
-        node = row.taps[event["stage"] - 1]
-        first = int(event["t_in_ps"] / STEP_PS)
-        last = max(int(np.ceil(event["t_out_ps"] / STEP_PS)), first + 1)
-        supplies.append(float(np.mean(vpwr[node, first:last] - vgnd[node, first:last])))
-    return supplies
+    return [droop.Transition(event["stage"], pattern.key, output, event["input_edge"], event["t_in_ps"],
+                             event["input_slew_ps"], load[pattern.output_edge(output, event["input_edge"])], vdd)
+            for event, vdd in zip(events, supplies)]
 
 
 def play(cell, corner, spice, model, manifest, log=print):
     """Solve the rail under the model's currents at the ngspice ring's events until the supplies settle.
 
-    Returns the rail's VPWR and VGND (taps by steps), the events' supplies and the passes taken.
+    Each event's supply is taken over its own ngspice crossings. Returns the rail's VPWR and VGND
+    (taps by steps), the events' supplies and the passes taken.
     """
     row = rail.build(rail.load_case(spice["case"], cell, ring.STAGES), rail.ohm_per_um(cell),
-                     tap_capacitance_f(cell, manifest))
+                     ring.tap_capacitance_f(cell, manifest))
     events = spice["events"]
-    steps = int(np.ceil((max(event["t_out_ps"] for event in events) + 2 * spice["period_ps"]) / STEP_PS))
+    windows = [(event["stage"], event["t_in_ps"], event["t_out_ps"]) for event in events]
+    steps = int(np.ceil((max(event["t_out_ps"] for event in events) + 2 * spice["period_ps"]) / droop.STEP_PS))
     supplies = [corner.vdd] * len(events)
     for passes in range(1, MOST_PASSES + 2):
         if passes > MOST_PASSES:
             raise RunError(f"the event supplies of {cell.name} did not settle in {MOST_PASSES} passes; "
                            f"the last pass moved one by {moved * 1e3:.3g} mV")
-        vpwr_a, vgnd_a = place_events(row, model, cell, manifest, events, supplies, steps)
-        vpwr, vgnd = rail.solve(row, STEP_PS * 1e-12, vpwr_a, vgnd_a, corner.vdd)
-        updated = event_supplies(row, events, vpwr, vgnd)
+        placed = droop.predict(model, transitions(cell, manifest, events, supplies))
+        vpwr_a, vgnd_a = droop.place(row, placed, steps)
+        vpwr, vgnd = rail.solve(row, droop.STEP_PS * 1e-12, vpwr_a, vgnd_a, corner.vdd)
+        updated = droop.effective_supplies(row, windows, vpwr, vgnd)
         moved = float(np.max(np.abs(np.subtract(updated, supplies))))
         supplies = updated
         log(f"  pass {passes}: event supplies from {min(supplies):.4f} to {max(supplies):.4f} V, moved {moved * 1e3:.3f} mV")
@@ -91,7 +64,7 @@ def droop_ratio(model_v, spice_v, vdd):
 def compare(spice, vpwr, vgnd, vdd):
     """The worst peak and mean droop error of any tap over ngspice's judged periods, with where."""
     start, stop = spice["window_ps"]
-    first, last = int(start / STEP_PS), int(np.ceil(stop / STEP_PS))
+    first, last = int(start / droop.STEP_PS), int(np.ceil(stop / droop.STEP_PS))
     supply = (vpwr - vgnd)[:, first:last]
     worst = {"peak_droop_error_ratio": (0.0, ""), "mean_droop_error_ratio": (0.0, "")}
     for index, tap in enumerate(spice["taps"]):

@@ -34,6 +34,16 @@ def stage_load_ff(manifest, cell):
     return manifest["pin_capacitance_ff"][cell.ring["input"]]
 
 
+def tap_capacitance_f(cell, manifest):
+    """Each tap's supply capacitance: the mean over the two input states that a ring stage passes through."""
+    pattern = ring_pattern(cell)
+    found = [capacitance for state, capacitance in zip(cell.states(), manifest["supply_cap_ff"])
+             if all(state[pin] == value for pin, value in pattern.sides)]
+    if len(found) != 2:
+        raise RunError(f"{cell.name}: {len(found)} input states fit the ring stage, not 2")
+    return float(np.mean(found)) * 1e-15
+
+
 def estimate(cell, corner, manifest, arrays):
     """A first guess of the period and the fastest output slew, in ps, from the stored tables."""
     pattern = ring_pattern(cell)

@@ -5,7 +5,7 @@ import os
 import time
 from pathlib import Path
 
-from . import droop, kit, playback, rail, ring, sta, store
+from . import droop, kit, rail, ring, sta, store
 from .config import BUILD
 from .errors import UsageError
 from .model import Model
@@ -73,7 +73,7 @@ def run(cell, corner, folder, header=None, netlist=None, log=print):
 
     # the model on ideal supplies, then with its own drop on the rail
     flat = droop.flat(model, cell, load, corner.vdd)
-    row = rail.build(rail.load_case(CASE, cell, ring.STAGES), rail.ohm_per_um(cell), playback.tap_capacitance_f(cell, manifest))
+    row = rail.build(rail.load_case(CASE, cell, ring.STAGES), rail.ohm_per_um(cell), ring.tap_capacitance_f(cell, manifest))
     start = time.monotonic()
     log(f"feedback loop of {cell.name} on {CASE}")
     result = droop.loop(model, cell, load, corner.vdd, row, log=log)

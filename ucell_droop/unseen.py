@@ -216,11 +216,7 @@ def plan(cell, corner, grid, supplies, seed):
 
 def run_all(cell, corner, runs, folder, header, netlist):
     """Every run simulated directly and measured: {run: edges}. A failed run fails the bench."""
-    groups = {}
-    for run in dict.fromkeys(runs):
-        groups.setdefault((run.pattern, run.timed), []).append(run)
-    batches = [members[start:start + simulate.BATCH] for members in groups.values()
-               for start in range(0, len(members), simulate.BATCH)]
+    batches = [[run for run, _ in batch] for batch in simulate.batched({run: run for run in runs})]
     measured = {}
 
     def launch(batch, slot):
