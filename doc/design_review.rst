@@ -117,3 +117,41 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - The cache key ignored the contents of the model files, so a kit update under the same PDK_ROOT reused old runs.
      - fixed
      - The cache key hashes the contents of every model file that the corner loads, nested includes too (tests/test_kit.py). The deck is keyed with the model files named from the kit's folder, so the spelling of PDK_ROOT does not change the key (tests/test_cli.py).
+
+Third review
+------------
+
+A third review read the parts planned after the first two cells (the supply sub-grid, CCS, the well capacitance, the ring stage timing, the user's ring options and the budget for six cells). Its cases and their outcome in this release are below. A case that is not built yet stands on the pending list under its own key (review3:R7 and so on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Rule or test
+   * - R7
+     - An off-nominal supply ratio interpolated between sub-grid loads misses a slow-input clkinv_8 delay at 1.94 fF and 1.50 V by 27.4 ps against a 9.1 ps bound.
+     - not built yet
+     - Every quantity is corrected as a difference from its 1.80 V value, and fixed unseen points sit in the weakest sub-grid cell. CI still runs the whole grid at every supply, so the case can't arise yet.
+   * - R8
+     - The fa_1 rings could take most of the CI hour.
+     - not built yet
+     - Each cell's bench stage count goes into cells.toml, and the fa_1 ring is timed before it is added.
+   * - R9
+     - ccs_path could pass with no CCS vector used: OpenSTA falls back to NLDM without a warning off a resistive net or off the vectors' axes, and it keeps one reference_time for each input slew while the testbench's second edge comes at a load-dependent time.
+     - fixed
+     - Each vector is timed from the start of its own edge's input ramp, so every vector of one slew shares reference_time, half the full ramp (tests/test_ccs.py moves a window by 7.5 ns and gets the same vector, tests/test_liberty.py reads reference_time back for every vector). Every net of the ccs_path bench is a resistive SPEF ladder inside the axes, and the bench fails unless OpenSTA's CCS calculator reports timing every cell from its vectors and every stage's delay differs from the NLDM calculator's (tests/test_ccs_path.py). The ccs_path bench and its rows in signoff/ucell.toml.
+   * - R10
+     - A ring at a nominal 1.50 V on the far rail asks the model for about 1.44 V, below the sweep.
+     - not built yet
+     - A transition whose effective supply leaves 1.50 to 1.90 V ends the run with exit 1 naming the stage and supply. The user ring options come with the stage timing work.
+   * - R11
+     - Choosing the ring's stage-timing method where it brings the period closer to ngspice judges the figure on the run that made the choice.
+     - not built yet
+     - The method is fixed by rule from runs of one stage alone, before any whole ring is compared.
+   * - R12
+     - The extracted clkinv_8 already holds its n-well area capacitance (1.225 fF, VNB to VPB), so adding the well junction for each cell would count the area twice.
+     - reason corrected
+     - The pending row plan:supply-capacitance-well now names only the sidewall of a row's merged well as missing, to be added to the model's rail and every ngspice deck on the rail alike.

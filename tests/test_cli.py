@@ -1,6 +1,7 @@
 """The command line on copies of the project: set-up, reruns, two runs, bad input and stale outputs"""
 
 import io
+import json
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from ucell_droop import cli, config, liberty, simulate, store
+from ucell_droop import cli, config, liberty_reader, simulate, store
 from ucell_droop.errors import UsageError
 
 from project import SMALL_GRIDS, copy_project, run_cli, start_cli
@@ -142,7 +143,7 @@ def test_lock_refuses_a_second_holder(tmp_path):
 
 def test_liberty_keeps_every_characterised_cell(small):
     before = library(small).read_bytes()
-    assert len(liberty.read_tables(library(small))) == 2
+    assert len(liberty_reader.read_tables(library(small))) == 2
 
     done = run_cli(small, "liberty", "nand3_1")
     assert done.returncode == 2
@@ -152,7 +153,7 @@ def test_liberty_keeps_every_characterised_cell(small):
     # write the subset to a file of its own
     done = run_cli(small, "liberty", "nand3_1", "--output", "nand3_1.lib")
     assert done.returncode == 0, done.stderr
-    assert list(liberty.read_tables(small / "nand3_1.lib")) == ["sky130_fd_sc_hd__nand3_1"]
+    assert list(liberty_reader.read_tables(small / "nand3_1.lib")) == ["sky130_fd_sc_hd__nand3_1"]
     assert library(small).read_bytes() == before
 
 
@@ -184,6 +185,24 @@ BAD_INPUT = {
     "no grid": (lambda folder: None, ["unseen", "a22oi_2"], "a22oi_2"),
     "jobs": (lambda folder: None, ["simulate", "-j", "-3"], "-3"),
     "corner": (lambda folder: None, ["models", "--corner", "tt_025C_1v8"], "tt_025C_1v8"),
+    # the kit is named before the netlists that extract would write
+    "kit before netlists": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
+                            ["simulate", "nand3_1"], "the kit nokit is not installed"),
+    "rings of a cell not in cells.toml": (lambda folder: None, ["rings", "nand3"], "cell nand3 is not in cells.toml"),
+    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "a22oi_2"],
+                                               "a22oi_2 is not characterised"),
+    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "a22oi_2", "--output", "a.lib"],
+                                            "a22oi_2 is not characterised"),
+    "liberty to a folder": (lambda folder: (folder / "libs").mkdir(), ["liberty", "nand3_1", "--output", "libs"],
+                            "--output names libs, which is a folder"),
+    "misspelt rail key": (lambda folder: (folder / "mine.toml").write_text(
+        "[[strap]]\nat_um = -10.0\nresistence_ohm = 5.0\n"), ["ring-spice", "nand3_1", "--rail", "mine.toml"],
+        "rail case mine, strap 1: unknown key resistence_ohm"),
+    "nan rail resistance": (lambda folder: (folder / "mine.toml").write_text(
+        "[[strap]]\nat_um = -10.0\nresistance_ohm = nan\n"), ["ring-spice", "clkinv_8", "--rail", "mine.toml"],
+        "resistance_ohm must be a finite positive number, not nan"),
+    "rail strap a number": (lambda folder: (folder / "mine.toml").write_text("strap = 5\n"),
+                            ["ring-spice", "clkinv_8", "--rail", "mine.toml"], "strap must be a list"),
 }
 
 
@@ -200,6 +219,17 @@ def test_bad_input_exits_2_naming_it(case, tmp_path):
 
     # nothing was started
     assert not (folder / "build" / "extracted").exists() and not (folder / "build" / "raw").exists()
+
+
+@pytest.mark.parametrize("command", ["unseen", "playback", "rings"])
+def test_signoff_dir_naming_a_file_exits_2(command, tmp_path):
+    folder = copy_project(tmp_path / "project")
+    (folder / "a_file").write_text("not a folder\n")
+    done = run_cli(folder, command, "clkinv_8", env=dict(os.environ, SIGNOFF_DIR=str(folder / "a_file")))
+    print(done.stderr)
+    assert done.returncode == 2
+    assert f"SIGNOFF_DIR names {folder / 'a_file'}, which is not a folder" in done.stderr
+    assert "Traceback" not in done.stderr
 
 
 @pytest.mark.parametrize("tool, arguments", [("signoff", ["extract", "clkinv_8"]), ("ngspice", ["unseen", "clkinv_8"]),
@@ -226,6 +256,78 @@ def test_failed_measure_leaves_nothing_looking_current(small):
 
     # the cell measured before it keeps its own store
     assert char_store(small, "nand3_1").exists()
+
+
+def test_input_error_in_a_stage_keeps_the_build(small):
+    before = {path: path.read_bytes() for path in (char_store(small, "nand3_1"), library(small))}
+    edit(small, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"')
+    for command in ("simulate", "measure"):
+        done = run_cli(small, command, "nand3_1")
+        print(done.stderr)
+        assert done.returncode == 2 and "nokit" in done.stderr
+        assert all(path.read_bytes() == text for path, text in before.items())
+
+
+def test_failed_liberty_output_keeps_the_named_file(small):
+    notes = small / "notes.lib"
+    notes.write_text("the user's own notes\n")
+    char_store(small, "clkinv_8").write_bytes(b"garbled")
+    for arguments, code in ((["a22oi_2"], 2), (["clkinv_8"], 1)):
+        done = run_cli(small, "liberty", *arguments, "--output", "notes.lib")
+        print(done.stderr)
+        assert done.returncode == code and "Traceback" not in done.stderr
+        assert notes.read_text() == "the user's own notes\n"
+
+
+CORRUPT = {
+    "char cut short": (lambda folder: cut(char_store(folder, "clkinv_8"), 2000), "clkinv_8.npz"),
+    "char garbled": (lambda folder: garble(char_store(folder, "clkinv_8")), "clkinv_8.npz"),
+    "manifest without pin capacitance": (lambda folder: drop_key(char_store(folder, "clkinv_8").with_suffix(".json"),
+                                                                 "pin_capacitance_ff"), "clkinv_8.json"),
+}
+
+
+def cut(path, size):
+    path.write_bytes(path.read_bytes()[:size])
+
+
+def garble(path):
+    """Overwrite bytes inside the first stored array's compressed data, keeping the zip's headers."""
+    data = bytearray(path.read_bytes())
+    data[200:400] = bytes(range(200))
+    path.write_bytes(bytes(data))
+
+
+def drop_key(path, key):
+    manifest = json.loads(path.read_text())
+    del manifest[key]
+    path.write_text(json.dumps(manifest))
+
+
+@pytest.mark.parametrize("case", sorted(CORRUPT))
+@pytest.mark.parametrize("command", ["liberty", "model", "playback"])
+def test_corrupt_store_exits_1_naming_the_file(small, case, command):
+    if command == "playback":
+        assert run_cli(small, "model", "clkinv_8").returncode == 0
+    change, named = CORRUPT[case]
+    change(small)
+    done = run_cli(small, command, *(["clkinv_8"] if command != "liberty" else []))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert named in done.stderr and "run 'ucell-droop models'" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+@pytest.mark.parametrize("damage", ["cut", "garbled"])
+def test_corrupt_model_exits_1_naming_it(small, damage):
+    assert run_cli(small, "model", "clkinv_8").returncode == 0
+    path = small / "build" / "model" / CORNER / "clkinv_8.npz"
+    cut(path, path.stat().st_size // 2) if damage == "cut" else garble(path)
+    done = run_cli(small, "playback", "clkinv_8")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "clkinv_8.npz" in done.stderr and "run 'ucell-droop models'" in done.stderr
+    assert "Traceback" not in done.stderr
 
 
 def test_failed_liberty_leaves_no_library(small):
@@ -274,7 +376,7 @@ def test_help_names_pdk_root_corners_and_jobs_where_they_act(capsys):
     assert cli.main(["--help"]) == 0
     assert "PDK_ROOT" in capsys.readouterr().out
     for command in ("extract", "grid", "simulate", "measure", "model", "liberty", "models", "unseen", "ring-spice",
-                    "playback", "rings"):
+                    "playback", "rings", "ccs-path"):
         assert cli.main([command, "--help"]) == 0
         text = " ".join(capsys.readouterr().out.split())
         assert ("{tt_025C_1v80}" in text and "(default: tt_025C_1v80)" in text) == (command != "extract"), command

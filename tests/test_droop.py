@@ -55,6 +55,14 @@ def test_loop_on_two_stages_reaches_the_known_answer(tmp_path):
     assert flat.period_ps == pytest.approx(2 * DELAY_PS, rel=1e-9)
 
 
+def test_loop_prints_every_pass_as_it_goes(tmp_path):
+    lines = []
+    result = droop.loop(SupplyModel(), CELL, {"rise": 10.0, "fall": 10.0}, 1.8, two_stage_row(tmp_path), log=lines.append,
+                        stages=2)
+    print("\n".join(lines))
+    assert [int(line.split()[1].rstrip(":")) for line in lines] == list(range(1, result.passes + 1))
+
+
 def test_loop_one_pass_short_fails_with_its_last_figures(tmp_path):
     row = two_stage_row(tmp_path)
     load = {"rise": 10.0, "fall": 10.0}
@@ -108,6 +116,77 @@ def test_bench_figures_leave_out_what_is_not_judged():
     assert found["period_error_pct"] == pytest.approx(100.0 * 95.0 / 1594.0)
     assert found["sta_error_pct"] == pytest.approx(100.0 * 86.0 / 1581.0)
     assert found["sdf_period_error_ps"] == pytest.approx(0.0005)
+
+
+# the ring report and stale ring results
+
+
+class FakeBench:
+    """rings.run stood in for: each cell's figures, or a failure for the cells named in `failing`."""
+
+    def __init__(self, monkeypatch, build):
+        self.failing, self.period = set(), 1000.0
+        monkeypatch.setattr(rings, "BUILD", build)
+        monkeypatch.setattr(rings, "run", self.run)
+        monkeypatch.setattr(rings.kit, "netlist_ports", lambda *arguments: [])
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    def run(self, cell, corner, folder, header=None, netlist=None, log=print):
+        if cell.name in self.failing:
+            raise RunError(f"the ring of {cell.name} failed")
+        sdf = folder / f"{cell.name}.sdf"
+        sdf.write_text(f"(DELAYFILE {self.period})\n")
+        periods = {"period_sta_ps": self.period, "period_kit_ps": self.period, "period_flat_ps": self.period,
+                   "period_droop_ps": self.period, "period_spice_ideal_ps": self.period,
+                   "period_spice_rail_ps": self.period}
+        return rings.figures(periods, self.period), {"far": 2.0, "loop": 1.0}, sdf
+
+
+def bench_report(build):
+    return (build / "reports" / "rings.txt").read_text()
+
+
+def test_single_cell_bench_keeps_the_others_in_the_report(monkeypatch, tmp_path):
+    bench = FakeBench(monkeypatch, tmp_path)
+    data, cells = config.load_cells()
+    corner = config.load_corners()["tt_025C_1v80"]
+    chosen = [cells[name] for name in ("nand3_1", "clkinv_8")]
+    rings.main(chosen, data, cells, corner)
+    bench.period = 1234.5
+    rings.main(chosen[:1], data, cells, corner)
+    text = bench_report(tmp_path)
+    print(text)
+    assert "nand3_1: ngspice 1234.5 ps" in text and "clkinv_8: ngspice 1000.0 ps" in text
+
+
+def test_failed_bench_removes_the_cells_results_and_marks_the_report(monkeypatch, tmp_path):
+    bench = FakeBench(monkeypatch, tmp_path)
+    data, cells = config.load_cells()
+    corner = config.load_corners()["tt_025C_1v80"]
+    chosen = [cells[name] for name in ("nand3_1", "clkinv_8")]
+    rings.main(chosen, data, cells, corner)
+    assert rings.result_path("clkinv_8", tmp_path).is_file() and rings.sdf_path("clkinv_8", tmp_path).is_file()
+    bench.failing = {"clkinv_8"}
+    with pytest.raises(RunError, match="the ring of clkinv_8 failed"):
+        rings.main(chosen, data, cells, corner)
+    text = bench_report(tmp_path)
+    print(text)
+    assert not rings.result_path("clkinv_8", tmp_path).exists() and not rings.sdf_path("clkinv_8", tmp_path).exists()
+    assert "clkinv_8: no current result" in text and "nand3_1: ngspice 1000.0 ps" in text
+
+
+def test_interrupted_ring_spice_removes_its_old_result(monkeypatch, tmp_path):
+    path = ring.ring_path("clkinv_8", "far", tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text("{}")
+
+    def interrupted(*arguments, **keywords):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(ring, "run_spice", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        ring.write_spice(CELL, config.load_corners()["tt_025C_1v80"], "far", tmp_path)
+    assert not path.exists()
 
 
 # sign-off and SDF

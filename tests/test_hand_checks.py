@@ -10,8 +10,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import char, config, jobs, kit, liberty, measure, model, store
+from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, store
 from ucell_droop.store import table_key as key
+from ucell_droop.tables import bilinear
 
 CASES = config.ROOT / "tests" / "cases" / "hand"
 CORNER = "tt_025C_1v80"
@@ -82,7 +83,7 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path):
     vdd = manifest["vdd"]
     rise = -number(output, "qrise") / vdd * 1e15
     fall = number(output, "qfall") / vdd * 1e15
-    tables = liberty.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    tables = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
     pin = tables["pins"]["A"]
     print(f"clkinv_8 A: Liberty {pin['rise_capacitance'] * 1e3:.3f} / {pin['fall_capacitance'] * 1e3:.3f} fF, "
           f"second simulation {rise:.3f} / {fall:.3f} fF")
@@ -93,7 +94,7 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path):
 
 def test_leakage_against_vdd_times_current(tmp_path):
     manifest, _ = characterisation("clkinv_8")
-    tables = liberty.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    tables = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
     written = {entry["when"]: entry["value"] for entry in tables["leakage"]}
     for level, when in (("{vdd}", "A"), ("0", "!A")):
         output = second_simulation("leakage_op.sp", tmp_path, level=level)
@@ -132,3 +133,43 @@ def test_model_rebuilds_stored_waveforms_at_grid_points(name):
     print(f"{name}: worst peak error {worst[0]:.3g}% of the edge's larger peak ({worst[1]}), "
           f"{own[0]:.3g}% of its own ({own[1]})")
     assert worst[0] <= 10.0
+
+
+def test_ccs_vector_integral_against_c_times_vdd():
+    tables = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    (timing,) = tables["timing"]
+    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
+        vector = sorted(timing["vectors"][edge], key=lambda vector: (vector.slew, vector.load))[100]
+        charge = np.trapezoid(vector.values, vector.times)  # pC, from mA and ns
+        expected = sign * vector.load * 1.8
+        print(f"clkinv_8 Y {edge} at {vector.slew * 1e3:g} ps, {vector.load * 1e3:g} fF: {charge * 1e3:.3f} fC "
+              f"against C times vdd {expected * 1e3:.3f} fC")
+        assert charge == pytest.approx(expected, rel=0.01)
+
+
+def test_receiver_capacitance_against_a_resistor_drive(tmp_path):
+    # A 2 kohm driver charges the pin through each half of its swing in R C ln 2 (0 to 50%) and R C ln 5
+    # (50 to 90%). At 435 fF the output moves little while the pin does; at small loads it switches
+    # during the slow last part of the pin's swing, which the 50-90% time would then count.
+    resistance, load = 2000.0, 435.321
+    output = second_simulation("receiver_rc.sp", tmp_path, resistance=f"{resistance:g}", load=f"{load}f")
+    tables = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
+    (timing,) = tables["timing"]
+    found, written = {}, {}
+    for edge, start, middle, last, low, high in (("rise", 100e-12, "rise50", "rise90", "rise20", "rise80"),
+                                                 ("fall", 2100e-12, "fall50", "fall10", "fall80", "fall20")):
+        slew = number(output, high) - number(output, low)
+        found[edge] = ((number(output, middle) - start - 0.5e-12) / (resistance * np.log(2)) * 1e15,
+                       (number(output, last) - number(output, middle)) / (resistance * np.log(5)) * 1e15)
+        written[edge] = tuple(bilinear(*timing["tables"][f"receiver_capacitance{half}_{edge}"], slew * 1e9, load / 1000) * 1e3
+                              for half in (1, 2))
+        print(f"clkinv_8 A {edge} at a {slew * 1e12:.1f} ps swing: resistor drive {found[edge][0]:.2f} / "
+              f"{found[edge][1]:.2f} fF, Liberty {written[edge][0]:.2f} / {written[edge][1]:.2f} fF")
+
+    # each half of each edge within 8%; a swapped edge or half would miss by more than that
+    for edge in ("rise", "fall"):
+        other = "fall" if edge == "rise" else "rise"
+        for half in (0, 1):
+            assert written[edge][half] == pytest.approx(found[edge][half], rel=0.08)
+            assert written[other][half] != pytest.approx(found[edge][half], rel=0.08)
+            assert written[edge][1 - half] != pytest.approx(found[edge][half], rel=0.08)

@@ -7,10 +7,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import kit, liberty, store
+from ucell_droop import kit, liberty, liberty_reader, store
 from ucell_droop.config import Cell, Corner, derive_patterns
 from ucell_droop.errors import RunError, UsageError
 from ucell_droop.store import table_key as key
+from ucell_droop.tables import bilinear
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 PREFIX = "sky130_fd_sc_hd__"
@@ -45,11 +46,29 @@ def quiet_energy(number, edge):
     return (0.6 + 0.1 * number + (0.2 if edge == "rise" else 0.0) + 0.002 * SLEWS)[:, None]
 
 
+def receiver(number, edge, half):
+    return 1.5 + 0.1 * number + (0.2 if edge == "rise" else 0.0) + (0.4 if half == 2 else 0.0) + 0.001 * SLEW + 0.002 * LOAD
+
+
+def vectors(key, number, edge, out_edge):
+    """A triangle of current at each grid point, from the middle of the input ramp to twice the delay past
+    it, whose integral is C times vdd; the unused points are NaN."""
+    times = np.full(SLEW.shape + (8,), np.nan)
+    currents = np.full(SLEW.shape + (8,), np.nan)
+    width = delay(key, number, edge)
+    for i, j in np.ndindex(SLEW.shape):
+        start = SLEWS[i] / 0.6 / 2.0
+        times[i, j, :3] = start, start + width[i, j], start + 2.0 * width[i, j]
+        peak = LOADS[j] * CORNER.vdd / width[i, j] * 1e3  # uA, fF V / ps
+        currents[i, j, :3] = 0.0, peak if out_edge == "rise" else -peak, 0.0
+    return times, currents
+
+
 def make_store(name, inputs, function):
     """The manifest and arrays that characterisation would give, with made-up smooth numbers."""
     patterns, quiet = derive_patterns(inputs, function)
     cell = Cell(name, PREFIX, inputs, function, patterns, quiet)
-    arrays = {"slew_ps": SLEWS, "load_ff": LOADS}
+    arrays = {"supply_v": np.array([CORNER.vdd]), "slew_ps": SLEWS, "load_ff": LOADS}
 
     # fill the switching and quiet tables
     for number, pattern in enumerate(patterns):
@@ -59,8 +78,15 @@ def make_store(name, inputs, function):
                 arrays[key(pattern.key, output, edge, "slew_ps")] = slew(pattern.key, number, edge)
                 arrays[key(pattern.key, output, edge, "energy_fj")] = energy(number, edge)
                 arrays[key(pattern.key, output, edge, "q_pin_fc")] = np.full(SLEW.shape, 3.0)
+                arrays[key(pattern.key, output, edge, "receiver1_ff")] = receiver(number, edge, 1)
+                arrays[key(pattern.key, output, edge, "receiver2_ff")] = receiver(number, edge, 2)
+                times, currents = vectors(pattern.key, number, edge, pattern.output_edge(output, edge))
+                arrays[key(pattern.key, output, edge, "ccs_time_ps")] = times
+                arrays[key(pattern.key, output, edge, "ccs_current_ua")] = currents
     for number, pattern in enumerate(quiet):
         for edge in EDGES:
+            arrays[key(pattern.key, "", edge, "receiver1_ff")] = receiver(number, edge, 1)[:, :1] + 0.5
+            arrays[key(pattern.key, "", edge, "receiver2_ff")] = receiver(number, edge, 2)[:, :1] + 0.5
             arrays[key(pattern.key, "", edge, "energy_fj")] = quiet_energy(number, edge)
             arrays[key(pattern.key, "", edge, "q_pin_fc")] = np.full((len(SLEWS), 1), 3.0)
     states = list(cell.states())
@@ -69,14 +95,14 @@ def make_store(name, inputs, function):
     manifest = {
         "generated_by": "ucell-droop measure",
         "cell": name, "full_name": cell.full_name, "corner": CORNER.name, "process": CORNER.process,
-        "vdd": CORNER.vdd, "temp": CORNER.temp, "area_um2": 3.75 * (len(inputs) + 1),
+        "vdd": CORNER.vdd, "supplies_v": [CORNER.vdd], "temp": CORNER.temp, "area_um2": 3.75 * (len(inputs) + 1),
         "inputs": inputs, "outputs": cell.outputs, "function": function,
         "patterns": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides), "outputs": dict(p.outputs)} for p in patterns],
         "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in quiet],
         "states": states,
         "pin_capacitance_ff": {pin: {"rise": 2.0 + index, "fall": 1.6 + index} for index, pin in enumerate(inputs)},
         "reference_point": {"slew_ps": 40.0, "load_ff": 1.0},
-        "recorded_failures": [],
+        "recorded_failures": [], "supply_cap_ff": [10.0] * len(states), "excluded_arcs": [], "transients": 0,
     }
     return cell, manifest, arrays
 
@@ -109,7 +135,7 @@ def library(stores, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def tables(library):
-    return liberty.read_tables(library)
+    return liberty_reader.read_tables(library)
 
 
 def groups(cell, kind, related_pin, when=None):
@@ -154,7 +180,7 @@ def test_opensta_delay_matches_bilinear(library, tables, tmp_path):
     for arc, name in ((r"A \^ -> Y v", "cell_fall"), (r"A v -> Y \^", "cell_rise")):
         found = re.search(arc + r".*?Delay = ([-\d.e]+)", output, re.S)
         assert found, output
-        expected = liberty.bilinear(*timing["tables"][name], 0.07, 0.01)
+        expected = bilinear(*timing["tables"][name], 0.07, 0.01)
         assert float(found[1]) == pytest.approx(expected, rel=1e-5)
 
 
@@ -215,6 +241,48 @@ def test_side_states_have_when_and_sdf_cond(tables):
     assert groups(cell, "timing", "S", "!A0&A1")[0]["sense"] == "negative_unate"
     assert groups(cell, "timing", "S", "A0&!A1")[0]["sense"] == "positive_unate"
     assert groups(cell, "timing", "S", "")[0]["sense"] == "non_unate"
+
+
+def test_ccs_vectors_of_one_slew_share_their_reference_time(tables):
+    (timing,) = tables[PREFIX + "clkinv_8"]["timing"]
+    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
+        vectors = timing["vectors"][edge]
+        points = np.array(sorted((vector.slew, vector.load) for vector in vectors))
+        assert points == pytest.approx(np.array([(slew / 1000, load / 1000) for slew in SLEWS for load in LOADS]))
+        for vector in vectors:
+            # the input's 50% crossing, half its full ramp from the ramp's start, in ns
+            assert vector.reference_time == pytest.approx(vector.slew / 0.6 / 2, rel=1e-4)
+
+            # the current flows into the load on a rise and out of it on a fall, C times vdd in all (pC)
+            assert np.sign(vector.values[np.argmax(np.abs(vector.values))]) == sign
+            assert np.trapezoid(vector.values, vector.times) == pytest.approx(sign * vector.load * CORNER.vdd, rel=1e-4)
+
+
+def test_receiver_capacitance_by_related_edge_and_pin(tables):
+    cell = tables[PREFIX + "clkinv_8"]
+    (timing,) = cell["timing"]
+    for edge in EDGES:
+        for half in (1, 2):
+            expected = receiver(0, edge, half) / 1000
+            assert table(timing, f"receiver_capacitance{half}_{edge}") == pytest.approx(expected, rel=1e-6)
+
+
+def test_pin_receiver_capacitance_is_the_largest_over_loads_and_quiet_transitions(library):
+    text = library.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__mux2i_1")')
+    pin = text[text.index('pin ("A0")', start):]
+    block = pin[pin.index("receiver_capacitance ()"):pin.index("internal_power")]
+    found = re.search(r"receiver_capacitance2_fall \(receiver_mux2i_1\) \{\s*values \(\"([^\"]+)\"", block)
+    values = np.array([float(value) for value in found[1].split(",")])
+
+    # A0 has two switching states (numbers 0 and 1) and two quiet ones, whose figures are 0.5 fF larger
+    _, _, arrays = mux()
+    switching = [arrays[key(pattern, "Y", "fall", "receiver2_ff")].max(axis=1) for pattern in ("A0:!A1&!S", "A0:A1&!S")]
+    quiet = [arrays[key(pattern, "", "fall", "receiver2_ff")][:, 0] for pattern in ("A0:!A1&S", "A0:A1&S")]
+    expected = np.max(switching + quiet, axis=0) / 1000
+    print(values, expected)
+    assert values == pytest.approx(expected, rel=1e-6)
+    assert (np.max(quiet, axis=0) > np.max(switching, axis=0)).all()
 
 
 def test_default_group_takes_slower_state_at_each_entry(tables):
@@ -302,12 +370,14 @@ def test_excluded_arcs_are_left_out(tmp_path):
     del arrays[key("A1:!A0&S", "Y", "rise", "slew_ps")]
     path = tmp_path / "excluded.lib"
     liberty.write_library([(manifest, arrays)], CORNER, path)
-    cell = liberty.read_tables(path)[PREFIX + "mux2i_1"]
+    cell = liberty_reader.read_tables(path)[PREFIX + "mux2i_1"]
 
     assert groups(cell, "timing", "A1") == [] and groups(cell, "internal_power", "A1") == []
     a0 = groups(cell, "timing", "A0")
     assert len(a0) == 3
-    assert all(set(group["tables"]) == {"cell_fall", "fall_transition"} for group in a0)
+    # the output falls as the related pin rises, so its receiver capacitance is of a rising input alone
+    assert all(set(group["tables"]) == {"cell_fall", "fall_transition", "receiver_capacitance1_rise",
+                                        "receiver_capacitance2_rise"} for group in a0)
     assert all(set(group["tables"]) == {"fall_power"} for group in groups(cell, "internal_power", "A0"))
     assert {group["when"] for group in groups(cell, "timing", "S")} == {"", "!A0&A1", "A0&!A1"}
 
@@ -327,7 +397,7 @@ def test_reader_refuses_truncated_file(library, tmp_path):
         path = tmp_path / "cut.lib"
         path.write_text(text[:cut])
         with pytest.raises(RunError):
-            liberty.read_tables(path)
+            liberty_reader.read_tables(path)
 
 
 def test_reader_refuses_short_values_row(library, tmp_path):
@@ -338,7 +408,7 @@ def test_reader_refuses_short_values_row(library, tmp_path):
     path = tmp_path / "short.lib"
     path.write_text(text[:row + 1] + text[comma + 1:])
     with pytest.raises(RunError, match="values are"):
-        liberty.read_tables(path)
+        liberty_reader.read_tables(path)
 
 
 def test_reader_refuses_unparsable_number(library, tmp_path):
@@ -347,19 +417,19 @@ def test_reader_refuses_unparsable_number(library, tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text(text[:row + 1] + "0.0x1" + text[row + 1:])
     with pytest.raises(RunError, match="can't read a number"):
-        liberty.read_tables(path)
+        liberty_reader.read_tables(path)
 
 
 def test_reader_filters_cells(library):
-    found = liberty.read_tables(library, cells=[PREFIX + "mux2i_1"])
+    found = liberty_reader.read_tables(library, cells=[PREFIX + "mux2i_1"])
     assert list(found) == [PREFIX + "mux2i_1"]
     with pytest.raises(RunError, match="no cell"):
-        liberty.read_tables(library, cells=[PREFIX + "nand3_1"])
+        liberty_reader.read_tables(library, cells=[PREFIX + "nand3_1"])
 
 
 def test_reader_takes_kit_clkinv_8():
     path = kit.kit_liberty(Cell("clkinv_8", PREFIX, ["A"], {"Y": "!A"}, kit="sky130A"), CORNER.name)
-    cell = liberty.read_tables(path, cells=[PREFIX + "clkinv_8"])[PREFIX + "clkinv_8"]
+    cell = liberty_reader.read_tables(path, cells=[PREFIX + "clkinv_8"])[PREFIX + "clkinv_8"]
     assert cell["area"] == pytest.approx(16.2656)
     assert cell["pins"]["A"]["rise_capacitance"] == pytest.approx(0.021581)
     (timing,) = cell["timing"]
@@ -387,26 +457,26 @@ def test_bilinear_inside():
     # x in the first interval, y in the second
     t, u = (0.02 - 0.01) / 0.03, (0.007 - 0.004) / 0.012
     expected = corners(4.0, 9.0, 2.0, 5.0, t, u)
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.02, 0.007) == pytest.approx(expected)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.02, 0.007) == pytest.approx(expected)
     assert expected == pytest.approx(5.0)
 
 
 def test_bilinear_last_interval():
     t, u = (0.1 - 0.04) / 0.12, (0.013 - 0.004) / 0.012
     expected = corners(9.0, 6.0, 5.0, 12.0, t, u)
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.1, 0.013) == pytest.approx(expected)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.1, 0.013) == pytest.approx(expected)
     assert expected == pytest.approx(8.25)
 
 
 def test_bilinear_grid_point():
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.04, 0.016) == pytest.approx(5.0)
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.16, 0.016) == pytest.approx(12.0)
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.01, 0.001) == pytest.approx(1.0)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.04, 0.016) == pytest.approx(5.0)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.16, 0.016) == pytest.approx(12.0)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.01, 0.001) == pytest.approx(1.0)
 
 
 def test_bilinear_extrapolates_from_edge_intervals():
     # x beyond the last slew, y below the first load
     t, u = (0.22 - 0.04) / 0.12, (0.0005 - 0.001) / 0.003
     expected = corners(3.0, 7.0, 9.0, 6.0, t, u)
-    assert liberty.bilinear(AXIS_1, AXIS_2, VALUES, 0.22, 0.0005) == pytest.approx(expected)
+    assert bilinear(AXIS_1, AXIS_2, VALUES, 0.22, 0.0005) == pytest.approx(expected)
     assert expected == pytest.approx(9.75)

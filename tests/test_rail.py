@@ -1,6 +1,9 @@
 """Rail cases, the rail solver and the ring's measurement"""
 
 import json
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -12,6 +15,7 @@ from ucell_droop.errors import RunError, UsageError
 
 CELL = config.get_cell("clkinv_8")
 OHM_PER_UM = 0.125 / 0.48
+CORNER = config.load_corners()["tt_025C_1v80"]
 
 
 def case_file(tmp_path, text, name="case"):
@@ -39,9 +43,25 @@ BAD_CASES = {
     "off the row": ("x_um = [0.0, 62.0]\nlength_um = 65.0\n" + STRAP, "lies off the row"),
     "overlap": ("x_um = [0.0, 3.0]\n" + STRAP, "overlap"),
     "no strap": ("x_um = [0.0, 5.98]\n", "has no strap"),
-    "non-positive length": ("length_um = 0.0\n" + STRAP, "must be positive"),
-    "non-positive strap": ("[[strap]]\nat_um = -10.0\nresistance_ohm = 0.0\n", "non-positive resistance"),
+    "non-positive length": ("length_um = 0.0\n" + STRAP, "length_um must be a finite positive number, not 0.0"),
+    "non-positive strap": ("[[strap]]\nat_um = -10.0\nresistance_ohm = 0.0\n",
+                           "strap 1: resistance_ohm must be a finite positive number, not 0.0"),
     "garbled": ("[[strap]\nat_um = 1\n", "can't read"),
+    "misspelt x_um": ("xum = [0.0, 5.98]\n" + STRAP, "unknown key xum"),
+    "misspelt resistance": ("[[strap]]\nat_um = -10.0\nresistence_ohm = 5.0\n", "strap 1: unknown key resistence_ohm"),
+    "both positions": ("[[strap]]\nat = \"start\"\nat_um = 3.0\nresistance_ohm = 1.0\n", "strap 1: give at_um or at"),
+    "neither position": ("[[strap]]\nresistance_ohm = 1.0\n", "strap 1: give at_um or at"),
+    "unknown end": ("[[strap]]\nat = \"middle\"\nresistance_ohm = 1.0\n", "at must be \"start\" or \"end\", not 'middle'"),
+    "no resistance": ("[[strap]]\nat_um = -10.0\n", "strap 1: no resistance_ohm"),
+    "nan resistance": ("[[strap]]\nat_um = -10.0\nresistance_ohm = nan\n", "resistance_ohm must be a finite positive"),
+    "inf resistance": ("[[strap]]\nat_um = -10.0\nresistance_ohm = inf\n", "resistance_ohm must be a finite positive"),
+    "text resistance": ("[[strap]]\nat_um = -10.0\nresistance_ohm = \"1\"\n", "resistance_ohm must be a finite positive"),
+    "nan at_um": ("[[strap]]\nat_um = nan\nresistance_ohm = 1.0\n", "at_um must be a finite number, not nan"),
+    "nan length": ("length_um = nan\n" + STRAP, "length_um must be a finite positive number, not nan"),
+    "nan x_um": ("x_um = [0.0, nan]\n" + STRAP, r"x_um\[1\] must be a finite number"),
+    "strap a number": ("strap = 5\n", "strap must be a list of \\[\\[strap\\]\\] tables, not 5"),
+    "too many straps": ("[[strap]]\nat_um = -10.0\nresistance_ohm = 1.0\n" * (rail.MOST_STRAPS + 1),
+                        f"has {rail.MOST_STRAPS + 1} straps, more than {rail.MOST_STRAPS}"),
 }
 
 
@@ -207,15 +227,64 @@ def test_tap_lowest_and_mean_supply_in_either_order(dip_first):
 
 def test_garbled_or_missing_ring_file_fails(tmp_path):
     with pytest.raises(RunError, match="no ngspice ring"):
-        ring.load_spice("clkinv_8", "far", tmp_path)
+        ring.load_spice(CELL, "far", tmp_path)
     path = ring.ring_path("clkinv_8", "far", tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"period_ps": 900.0}))
     with pytest.raises(RunError, match="can't be read"):
-        ring.load_spice("clkinv_8", "far", tmp_path)
+        ring.load_spice(CELL, "far", tmp_path)
     path.write_text("{ not json")
     with pytest.raises(RunError, match="can't be read"):
-        ring.load_spice("clkinv_8", "far", tmp_path)
+        ring.load_spice(CELL, "far", tmp_path)
+
+
+def test_ring_file_of_a_changed_case_is_refused(tmp_path):
+    case = case_file(tmp_path, "[[strap]]\nat_um = -100.0\nresistance_ohm = 2.0\n", "mine")
+    path = ring.ring_path("clkinv_8", case, tmp_path)
+    assert path.name == "clkinv_8_mine_spice.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"period_ps": 900.0, "events": [], "taps": [], "rail": ring.rail_record(CELL, case)}))
+    assert ring.load_spice(CELL, case, tmp_path)["period_ps"] == 900.0
+    case.write_text("[[strap]]\nat_um = -100.0\nresistance_ohm = 3.0\n")
+    with pytest.raises(RunError, match="another version of the rail case mine"):
+        ring.load_spice(CELL, case, tmp_path)
+
+
+class ShortRings:
+    """ngspice stood in for by rings that make `made` periods in the stop time until it reaches `enough_ps`."""
+
+    def __init__(self, monkeypatch, enough_ps):
+        self.stops, self.enough_ps = [], enough_ps
+        monkeypatch.setattr(ring.store, "load_char", lambda *arguments: ({}, {}))
+        monkeypatch.setattr(ring, "estimate", lambda *arguments: (1000.0, 50.0))
+        monkeypatch.setattr(ring, "render", self.render)
+        monkeypatch.setattr(ring.ngspice, "run", lambda *arguments: None)
+        monkeypatch.setattr(ring.ngspice, "read_raw", lambda path: ({"time": np.zeros(2)}, {}))
+        monkeypatch.setattr(ring, "measure", self.measure)
+
+    def render(self, *arguments, stop_ps=None, **keywords):
+        self.stops.append(stop_ps)
+        return "", []
+
+    def measure(self, *arguments):
+        if self.stops[-1] < self.enough_ps:
+            raise ring.ShortRun(4)
+        return {"period_ps": 1500.0}
+
+
+def test_ring_slowed_by_its_rail_is_run_longer(monkeypatch, tmp_path):
+    rings = ShortRings(monkeypatch, 12_000.0)
+    found = ring.run_spice(CELL, CORNER, "far", tmp_path)
+    assert rings.stops == [8000.0, 16000.0]
+    assert found["period_ps"] == 1500.0 and found["case"] == "far"
+
+
+def test_ring_slowed_past_every_retry_says_so(monkeypatch, tmp_path):
+    rings = ShortRings(monkeypatch, 1e9)
+    with pytest.raises(RunError, match=r"made 4 periods in 64000 ps, fewer than 6, after 3 longer runs: its drop "
+                                       r"slowed it past the stop time"):
+        ring.run_spice(CELL, CORNER, "far", tmp_path)
+    assert rings.stops == [8000.0, 16000.0, 32000.0, 64000.0]
 
 
 # playback figures
@@ -234,3 +303,38 @@ def test_strapped_case_feeds_both_ends_of_any_row():
     for name, length in (("clkinv_8", 65.78), ("nand3_1", 20.24)):
         case = rail.load_case("strapped", config.get_cell(name), 11)
         assert [strap.at_um for strap in case.straps] == pytest.approx([0.0, length])
+
+
+LARGE_ROW = """
+import resource
+resource.setrlimit(resource.RLIMIT_AS, ({limit}, {limit}))
+import numpy as np
+from ucell_droop import config, rail
+
+cell = config.get_cell("clkinv_8")
+before = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+width = 5.98
+# 19,989 straps left of eleven abutted cells, 1 and 20 um apart in turn, so that half the joints are weak
+gaps = np.where(np.arange(19989) % 2, 20.0, 1.0)
+straps = tuple(rail.Strap(-float(at), 1.0) for at in np.cumsum(gaps))
+case = rail.Case("large", tuple(index * width for index in range(11)), width, 11 * width, straps)
+row = rail.build(case, rail.ohm_per_um(cell), 18e-15)
+vpwr_a, vgnd_a = np.zeros((row.nodes, 1)), np.zeros((row.nodes, 1))
+vpwr_a[row.taps], vgnd_a[row.taps] = 1e-3, 1e-3
+vpwr, vgnd = rail.solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+after = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+print(row.nodes, int(rail.groups(row)[-1]) + 1, before, after, float(np.min(vpwr - vgnd)))
+"""
+
+
+def test_twenty_thousand_node_row_solves_a_step_in_little_memory():
+    # a dense matrix of this row's 40,000 unknowns would take 12.8 GB; the process may map 2 GB
+    # and its peak resident memory may grow by 100 MB
+    done = subprocess.run([sys.executable, "-c", LARGE_ROW.format(limit=2 << 30)], capture_output=True, text=True,
+                          env=dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1"), timeout=600)
+    print(done.stdout, done.stderr[-2000:])
+    assert done.returncode == 0
+    nodes, group_count, before, after, lowest = done.stdout.split()
+    assert int(nodes) == 20_000 and int(group_count) > 9_000
+    assert (int(after) - int(before)) / 1024 <= 100.0
+    assert 1.0 < float(lowest) < 1.8

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import config, kit, measure, simulate, store, supply_cap
+from . import ccs, config, kit, measure, simulate, store, supply_cap
 from .errors import RunError
 
 REFERENCE_SLEW_PS = 50.0
@@ -115,7 +115,7 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
         try:
             if failure:
                 raise RunError(failure)
-            edges = measure.measure_run(path, run, cell)
+            edges = measure.measure_run(path, run, cell, vectors_too=k == nominal)
         except RunError as error:
             point = (f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, "
                      f"{run.load_ff:.4g} fF, {run.vdd:.3g} V")
@@ -134,10 +134,18 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
                 figures |= {"delay_ps": measured.delay * 1e12, "slew_ps": measured.slew * 1e12}
             waveforms = {"i_vpwr_ua": measured.i_vpwr * 1e6, "i_vgnd_ua": measured.i_vgnd * 1e6,
                          "span_ps": np.array(measured.span) * 1e12}
+            figures |= {"receiver1_ff": measured.receiver[0] * 1e15, "receiver2_ff": measured.receiver[1] * 1e15}
             for quantity, value in figures.items():
                 table(store.table_key(pattern.key, run.timed, edge, quantity), shape)[k, i, j] = value
             for quantity, value in waveforms.items():
                 table(store.table_key(pattern.key, run.timed, edge, quantity), shape + (len(value),))[k, i, j] = value
+
+            # keep the CCS vector, its unused points left as NaN
+            if measured.vector is not None:
+                count = len(measured.vector.time_s)
+                for quantity, value in (("ccs_time_ps", measured.vector.time_s * 1e12),
+                                        ("ccs_current_ua", measured.vector.current_a * 1e6)):
+                    table(store.table_key(pattern.key, run.timed, edge, quantity), shape + (ccs.MOST_POINTS,))[k, i, j, :count] = value
     if errors:
         raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
 

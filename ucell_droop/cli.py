@@ -39,12 +39,33 @@ def _chosen(names, data, cells):
     return chosen
 
 
+def _characterised_cells(names, data, cells):
+    """Cells named on the command line (or all) that are characterised; any other is an input error."""
+    chosen = _chosen(names, data, cells)
+    for cell in chosen:
+        if cell.name not in data["library"]["characterised"]:
+            raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    return chosen
+
+
+def _kit_and_netlists(chosen, corner, netlists=True):
+    """Check the kit, the corner's model section and then each cell's netlist, before any stage starts."""
+    for cell in chosen:
+        kit.model_files(corner.process, cell.kit)
+    if netlists:
+        for cell in chosen:
+            kit.netlist_ports(kit.netlist_path(cell), cell)
+
+
 @contextmanager
 def _stage_of(cell, corner):
-    """A stage that fails for a cell removes the cell's characterisation and the corner library,
-    so that nothing it would have rewritten is left looking current."""
+    """A stage that fails for a cell after it has started removes the cell's characterisation and the
+    corner library, so that nothing it would have rewritten is left looking current. Inputs are checked
+    before a stage starts; an input error met inside one leaves the build as it was."""
     try:
         yield
+    except UsageError:
+        raise
     except BaseException:
         store.discard_char(cell.name, corner.name)
         store.discard(model.model_path(cell.name, corner.name), store.library_path(corner.name))
@@ -69,9 +90,13 @@ def command_grid(arguments, data, cells, corner):
 
 
 def _swept(arguments, data, cells, corner):
-    """The chosen cells with their grids and the swept supplies, all checked before any stage runs."""
+    """The chosen cells with their grids and the swept supplies, and their kit and netlists, all checked
+    before any stage runs."""
     chosen = _chosen(arguments.cells, data, cells)
-    return chosen, {cell.name: config.grid_of(cell) for cell in chosen}, config.supplies(data, corner)
+    found = chosen, {cell.name: config.grid_of(cell) for cell in chosen}, config.supplies(data, corner)
+    config.load_exclusions(data, cells)
+    _kit_and_netlists(chosen, corner, netlists=arguments.command != "measure")
+    return found
 
 
 def command_simulate(arguments, data, cells, corner):
@@ -111,13 +136,20 @@ def command_liberty(arguments, data, cells, corner):
     if arguments.cells and not arguments.output:
         raise UsageError("the corner library holds every characterised cell: "
                          "write a subset with --output FILE, or name no cells")
-    path = Path(arguments.output) if arguments.output else store.library_path(corner.name)
-    chosen = _chosen(arguments.cells, data, cells)
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    if arguments.output:
+        path = Path(arguments.output)
+        if path.is_dir():
+            raise UsageError(f"--output names {path}, which is a folder: name a file")
+    else:
+        path = store.library_path(corner.name)
     try:
         stores = [store.load_char(cell.name, corner.name) for cell in chosen]
         liberty.write_library([(manifest, store.at_supply(arrays, corner.vdd)) for manifest, arrays in stores], corner, path)
     except BaseException:
-        store.discard(path)
+        # the corner library is the build's own; a file named by --output is left as it was
+        if not arguments.output:
+            store.discard(path)
         raise
     print(f"wrote {os.path.relpath(path)} with {len(stores)} cells")
 
@@ -134,9 +166,7 @@ def _characterised(arguments, data, cells):
     """The one characterised cell that a bench command takes."""
     if len(arguments.cells) != 1:
         raise UsageError(f"{arguments.command} takes exactly one cell")
-    (cell,) = _chosen(arguments.cells, data, cells)
-    if cell.name not in data["library"]["characterised"]:
-        raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
+    (cell,) = _characterised_cells(arguments.cells, data, cells)
     return cell
 
 
@@ -147,15 +177,21 @@ def command_unseen(arguments, data, cells, corner):
 
 
 def command_ring_spice(arguments, data, cells, corner):
-    from . import ring
-    for cell in _chosen(arguments.cells, data, cells):
+    from . import ring, rail
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    _kit_and_netlists(chosen, corner, netlists=False)
+    if arguments.rail != ring.IDEAL:
+        for cell in chosen:
+            rail.load_case(arguments.rail, cell, ring.STAGES)
+    _kit_and_netlists(chosen, corner)
+    for cell in chosen:
         print(f"running the {arguments.rail} ring of {cell.name} in ngspice", flush=True)
         start = time.monotonic()
         path, found = ring.write_spice(cell, corner, arguments.rail)
         lowest = min(tap["min_v"] for tap in found["taps"])
-        middle = found["taps"][len(found["taps"]) // 2]["mean_v"]
-        print(f"{cell.name} on {arguments.rail}: period {found['period_ps']:.1f} ps, lowest supply {lowest:.4f} V, "
-              f"mean mid-row supply {middle:.4f} V, {time.monotonic() - start:.0f} s: {os.path.relpath(path)}")
+        middle = found["taps"][len(found["taps"]) // 2]
+        print(f"{cell.name} on {found['case']}: period {found['period_ps']:.1f} ps, lowest supply {lowest:.4f} V, "
+              f"mean mid-row supply {middle['mean_v']:.4f} V, {time.monotonic() - start:.0f} s: {os.path.relpath(path)}")
 
 
 def command_playback(arguments, data, cells, corner):
@@ -164,9 +200,18 @@ def command_playback(arguments, data, cells, corner):
     return playback.main(arguments, data, cells, corner)
 
 
+def command_ccs_path(arguments, data, cells, corner):
+    from . import ccs_path
+    chosen = _characterised_cells(list(ccs_path.STAGES), data, cells)
+    _kit_and_netlists(chosen, corner, netlists=False)
+    return ccs_path.main(arguments, data, cells, corner)
+
+
 def command_rings(arguments, data, cells, corner):
     from . import rings
-    return rings.main(arguments, data, cells, corner)
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    _kit_and_netlists(chosen, corner, netlists=False)
+    return rings.main(chosen, data, cells, corner)
 
 
 def positive_count(text):
@@ -194,6 +239,8 @@ COMMANDS = (
     ("ring-spice", command_ring_spice, "run the cells' rings in ngspice on a rail case", False, True, ("ngspice",)),
     ("playback", command_playback, "play the model's currents on the far rail at the events of the ngspice ring",
      False, False, ("ngspice",)),
+    ("ccs-path", command_ccs_path, "time a wired chain of the cells in OpenSTA with CCS and with NLDM, against "
+     "ngspice", False, False, ("ngspice", "sta")),
     ("rings", command_rings, "time each cell's ring in ngspice, in the model with and without its own drop, "
      "and in OpenSTA", False, False, ("ngspice", "sta")),
 )
@@ -207,10 +254,12 @@ def parser(corners):
         sub = commands.add_parser(name, help=text, description=text)
         if name in ("unseen", "playback"):
             sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
+        elif name == "ccs-path":
+            sub.set_defaults(cells=[])
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")
         corner_text = f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})"
-        if name in ("unseen", "playback", "rings"):
+        if name in ("unseen", "playback", "rings", "ccs-path"):
             corner_text += "; SIGNOFF_CORNER, where set, comes first"
         if name != "extract":
             sub.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners), help=corner_text)
@@ -255,7 +304,7 @@ def _run(argv):
         arguments = parser(corners).parse_args(argv)
     except SystemExit as done:
         return done.code
-    corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings") else None
+    corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings", "ccs-path") else None
     corner_name = corner_name or arguments.corner
     if corner_name not in corners:
         raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")

@@ -137,7 +137,9 @@ def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages
     for passes in range(1, most_passes + 1):
         transitions = propagate(model, cell, load, supplies, first, stages)
         period, window = period_of(transitions)
-        if previous is not None:
+        if previous is None:
+            log(f"  pass {passes}: period {period:.3f} ps at {vdd:g} V throughout")
+        else:
             moved = max(abs(now.t_in_ps - before.t_in_ps) for now, before in zip(transitions, previous[0]))
             change = abs(period - previous[1])
             log(f"  pass {passes}: period {period:.3f} ps, transitions moved by up to {moved:.3f} ps")

@@ -8,7 +8,7 @@ import numpy as np
 from . import measure, simulate, store
 from .config import ROOT, load_limits
 from .errors import RunError
-from .liberty import bilinear
+from .tables import bilinear
 
 FIRST_SLEW_PS, LAST_SLEW_PS = 5.0, 1500.0
 FIRST_LOAD_FF = 0.5

@@ -173,16 +173,38 @@ def rail_width(cell):
     return round(float(rect[4]) - float(rect[2]), 6)
 
 
-def sheet_resistance(cell, layer="met1"):
-    """Sheet resistance in ohm per square of a layer, from the kit's nominal technology LEF."""
+def _layer(cell, layer):
+    """A routing layer's section of the kit's nominal technology LEF, and the file's path."""
     library = library_name(cell)
     path = kit_root(cell.kit) / "libs.ref" / library / "techlef" / f"{library}__nom.tlef"
     text = _kit_file(path, "technology LEF")
     match = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}", text, re.S | re.M)
-    value = re.search(r"RESISTANCE\s+RPERSQ\s+([\d.eE+-]+)", match[1] if match else "")
+    return (match[1] if match else ""), path
+
+
+def _layer_value(cell, layer, pattern, what):
+    section, path = _layer(cell, layer)
+    value = re.search(pattern + r"\s+([\d.eE+-]+)\s*;", section)
     if not value:
-        raise UsageError(f"{path} gives no sheet resistance of {layer}")
+        raise UsageError(f"{path} gives no {what} of {layer}")
     return float(value[1])
+
+
+def sheet_resistance(cell, layer="met1"):
+    """Sheet resistance in ohm per square of a layer, from the kit's nominal technology LEF."""
+    return _layer_value(cell, layer, r"RESISTANCE\s+RPERSQ", "sheet resistance")
+
+
+def wire_width(cell, layer="met1"):
+    """A layer's default wire width in um."""
+    return _layer_value(cell, layer, r"(?m)^\s*WIDTH", "width")
+
+
+def wire_capacitance(cell, layer="met1"):
+    """Capacitance in F per um of a wire of the layer's default width: its area and both its edges."""
+    area = _layer_value(cell, layer, r"CAPACITANCE\s+CPERSQDIST", "area capacitance")
+    edge = _layer_value(cell, layer, r"EDGECAPACITANCE", "edge capacitance")
+    return (area * wire_width(cell, layer) + 2.0 * edge) * 1e-12
 
 
 def kit_liberty(cell, corner_name):

@@ -1,15 +1,12 @@
-"""Liberty writer and reader"""
+"""Liberty writer"""
 
-import re
-from bisect import bisect_right
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
-from . import store
+from . import simulate, store
 from .config import EDGES, RAILS, output_edge, rail_voltage, when_text
 from .errors import RunError, UsageError
 
@@ -29,6 +26,7 @@ class Units:
     PS = 1000.0  # ps in the time unit
     FF = 1000.0  # fF in the capacitance unit
     FJ = 1000.0  # fJ in the energy unit, the voltage unit times the capacitance unit
+    UA = 1000.0  # uA in the current unit
 
     @classmethod
     def time(cls, ps):
@@ -46,6 +44,10 @@ class Units:
     def leakage(cls, nw):
         return np.asarray(nw, float)
 
+    @classmethod
+    def current(cls, ua):
+        return np.asarray(ua, float) / cls.UA
+
 
 DEFAULT_MAX_TRANSITION_PS = 1500.0
 
@@ -56,6 +58,11 @@ def _number(value):
 
 def _numbers(values):
     return ", ".join(_number(value) for value in values)
+
+
+def _short_numbers(values):
+    """CCS points to 5 digits, 1 fs and 10 nA at their largest, which keeps the library small."""
+    return ", ".join(format(float(value), ".5g") for value in values)
 
 
 class _Text:
@@ -101,6 +108,7 @@ class _State:
     when: str
     sense: int
     tables: dict = field(default_factory=dict)
+    receivers: dict = field(default_factory=dict)  # by the related pin's edge: (first half, second half) in fF
 
 
 class _Cell:
@@ -148,16 +156,43 @@ class _Cell:
                 state.tables[out_edge] = {
                     quantity: self.table(store.table_key(pattern["key"], output, edge, quantity), arc, state.when, shape)
                     for quantity in ("delay_ps", "slew_ps", "energy_fj")}
+                state.tables[out_edge]["vectors"] = self.vectors(pattern["key"], output, edge, arc, state.when)
+                state.receivers[edge] = tuple(
+                    self.table(store.table_key(pattern["key"], output, edge, quantity), arc, state.when, shape)
+                    for quantity in ("receiver1_ff", "receiver2_ff"))
             states.append(state)
         return states if any(state.tables for state in states) else []
 
+    def vectors(self, pattern_key, output, edge, arc, when):
+        """The CCS vectors of an arc, times in ps and currents in uA: an array of (times, currents) at each
+        grid point, each vector's unused points trimmed; a grid point with no vector is refused."""
+        where = f"{self.name} arc {arc}" + (f" when {when}" if when else "")
+        times, currents = (self.arrays.get(store.table_key(pattern_key, output, edge, quantity))
+                           for quantity in ("ccs_time_ps", "ccs_current_ua"))
+        shape = (len(self.slews), len(self.loads))
+        if times is None or currents is None or times.shape[:2] != shape or times.shape != currents.shape:
+            raise RunError(f"{where}: the store has no CCS vectors on the grid")
+        found = np.empty(shape, dtype=object)
+        for i, j in np.ndindex(shape):
+            kept = np.isfinite(times[i, j])
+            if kept.sum() < 2 or not np.isfinite(currents[i, j][kept]).all() or np.any(np.diff(times[i, j][kept]) <= 0):
+                raise RunError(f"{where}: no CCS vector at slew {self.slews[i]:g} ps, load {self.loads[j]:g} fF")
+            found[i, j] = (times[i, j][kept], currents[i, j][kept])
+        return found
+
 
 def _slowest(states, edge):
-    """Delay and slew, at each entry, of the state whose delay there is the largest."""
+    """Delay, slew and CCS vectors, at each entry, of the state whose delay there is the largest."""
     delays = np.stack([state.tables[edge]["delay_ps"] for state in states])
-    slews = np.stack([state.tables[edge]["slew_ps"] for state in states])
     pick = np.argmax(delays, axis=0)[None]
-    return np.take_along_axis(delays, pick, 0)[0], np.take_along_axis(slews, pick, 0)[0]
+    return {quantity: np.take_along_axis(np.stack([state.tables[edge][quantity] for state in states]), pick, 0)[0]
+            for quantity in ("delay_ps", "slew_ps", "vectors")}
+
+
+def _largest_receivers(states):
+    """Receiver capacitance, at each entry, the largest over the side states, by the related pin's edge."""
+    return {edge: tuple(np.max([state.receivers[edge][half] for state in states], axis=0) for half in (0, 1))
+            for edge in EDGES if all(edge in state.receivers for state in states)}
 
 
 def _header(out, corner):
@@ -184,6 +219,9 @@ def _header(out, corner):
     out.attribute("default_operating_conditions", corner.name)
     for name in RAILS:
         out.line(f"voltage_map ({name}, {_number(rail_voltage(name, corner.vdd))});")
+
+    # OpenSTA's CCS delay calculator takes the supply from a voltage map named VDD alone
+    out.line(f"voltage_map (VDD, {_number(corner.vdd)});")
     out.attribute("default_max_transition", _number(Units.time(DEFAULT_MAX_TRANSITION_PS)))
 
 
@@ -194,6 +232,13 @@ def _templates(out, cell):
         out.attribute("variable_2", "total_output_net_capacitance")
         out.line(f'index_1 ("{slews}");')
         out.line(f'index_2 ("{loads}");')
+    with out.group("lu_table_template", f"receiver_{cell.short}"):
+        out.attribute("variable_1", "input_net_transition")
+        out.line(f'index_1 ("{slews}");')
+    with out.group("output_current_template", f"ccs_{cell.short}"):
+        out.attribute("variable_1", "input_net_transition")
+        out.attribute("variable_2", "total_output_net_capacitance")
+        out.attribute("variable_3", "time")
     with out.group("power_lut_template", f"power_outputs_{cell.short}"):
         out.attribute("variable_1", "input_transition_time")
         out.attribute("variable_2", "total_output_net_capacitance")
@@ -204,8 +249,9 @@ def _templates(out, cell):
         out.line(f'index_1 ("{slews}");')
 
 
-def _timing(out, cell, pin, when, sense, tables):
-    """One timing group; tables are {output edge: (delay ps, slew ps)}."""
+def _timing(out, cell, pin, when, sense, tables, receivers):
+    """One timing group; tables are {output edge: {delay_ps, slew_ps, vectors}}, receivers
+    {related pin's edge: (first half, second half) in fF}."""
     with out.group("timing"):
         out.string("related_pin", pin)
         if when:
@@ -213,9 +259,30 @@ def _timing(out, cell, pin, when, sense, tables):
             out.string("sdf_cond", when)
         out.attribute("timing_sense", sense)
         out.attribute("timing_type", "combinational")
-        for edge, (delay, slew) in tables.items():
-            out.table(f"cell_{edge}", f"delay_{cell.short}", Units.time(delay))
-            out.table(f"{edge}_transition", f"delay_{cell.short}", Units.time(slew))
+        for edge, table in tables.items():
+            out.table(f"cell_{edge}", f"delay_{cell.short}", Units.time(table["delay_ps"]))
+            out.table(f"{edge}_transition", f"delay_{cell.short}", Units.time(table["slew_ps"]))
+        for edge, halves in receivers.items():
+            for number, values in enumerate(halves, 1):
+                out.table(f"receiver_capacitance{number}_{edge}", f"delay_{cell.short}", Units.capacitance(values))
+        for edge, table in tables.items():
+            _output_current(out, cell, edge, table["vectors"])
+
+
+def _output_current(out, cell, edge, vectors):
+    """The CCS vectors of one output edge, each timed from the start of its own input ramp, so that every
+    vector of one input slew has the same reference_time, the input's 50% crossing."""
+    with out.group(f"output_current_{edge}"):
+        for i, slew in enumerate(cell.slews):
+            reference = Units.time(simulate.ramp_ps(slew) / 2.0)
+            for j, load in enumerate(cell.loads):
+                times, currents = vectors[i, j]
+                with out.group("vector", f"ccs_{cell.short}"):
+                    out.attribute("reference_time", _number(reference))
+                    out.line(f'index_1 ("{_number(Units.time(slew))}");')
+                    out.line(f'index_2 ("{_number(Units.capacitance(load))}");')
+                    out.line(f'index_3 ("{_short_numbers(Units.time(times))}");')
+                    out.line(f'values ("{_short_numbers(Units.current(currents))}");')
 
 
 def _internal_power(out, cell, pin, when, energies):
@@ -246,12 +313,12 @@ def _output_pin(out, cell, output):
         for pin, states in arcs:
             several = len(states) > 1
             for state in states:
-                tables = {edge: (table["delay_ps"], table["slew_ps"]) for edge, table in state.tables.items()}
-                _timing(out, cell, pin, state.when if several else "", SENSES[state.sense], tables)
+                _timing(out, cell, pin, state.when if several else "", SENSES[state.sense], state.tables, state.receivers)
             if several:
                 senses = {state.sense for state in states}
                 sense = SENSES[senses.pop()] if len(senses) == 1 else "non_unate"
-                _timing(out, cell, pin, "", sense, {edge: _slowest(states, edge) for edge in states[0].tables})
+                _timing(out, cell, pin, "", sense, {edge: _slowest(states, edge) for edge in states[0].tables},
+                        _largest_receivers(states))
 
         # write internal power per side state, then their mean
         for pin, states in arcs:
@@ -279,6 +346,7 @@ def _input_pin(out, cell, pin):
         out.attribute("capacitance", _number(Units.capacitance((rise + fall) / 2.0)))
         out.attribute("rise_capacitance", _number(Units.capacitance(rise)))
         out.attribute("fall_capacitance", _number(Units.capacitance(fall)))
+        _pin_receivers(out, cell, pin)
 
         # write the power of transitions that switch no output
         arc = f"{pin}/quiet"
@@ -295,6 +363,31 @@ def _input_pin(out, cell, pin):
                 for edge in EDGES:
                     energy = cell.table(store.table_key(pattern["key"], "", edge, "energy_fj"), arc, when, (len(cell.slews), 1))
                     out.table(f"{edge}_power", f"power_inputs_{cell.short}", Units.energy(energy[:, 0]))
+
+
+def _pin_receivers(out, cell, pin):
+    """The pin's receiver capacitance against input slew: the largest over its arcs, every load of each
+    and the transitions that switch no output."""
+    found = {}
+    for pattern in cell.manifest["patterns"] + cell.manifest["quiet"]:
+        if pattern["pin"] != pin:
+            continue
+        outputs = pattern.get("outputs") or {"": 0}
+        for output, sense in outputs.items():
+            for edge in EDGES:
+                arc = f"{pin}-{output}/{output_edge(sense, edge)}" if output else f"{pin}/quiet"
+                if cell.is_excluded(arc):
+                    continue
+                shape = (len(cell.slews), len(cell.loads) if output else 1)
+                for half in (1, 2):
+                    values = cell.table(store.table_key(pattern["key"], output, edge, f"receiver{half}_ff"), arc, "", shape)
+                    found.setdefault((half, edge), []).append(values.max(axis=1))
+    if not found:
+        return
+    with out.group("receiver_capacitance"):
+        for (half, edge), values in sorted(found.items(), key=lambda item: (item[0][0], EDGES.index(item[0][1]))):
+            out.table(f"receiver_capacitance{half}_{edge}", f"receiver_{cell.short}",
+                      Units.capacitance(np.max(values, axis=0)))
 
 
 def _cell(out, cell):
@@ -349,250 +442,3 @@ def write_library(cells, corner, path):
     text = "\n".join(out.lines) + "\n"
     store.write_atomic(path, lambda temporary: temporary.write_text(text))
     return Path(path)
-
-
-_TOKEN = re.compile(r'"[^"\\\n]*(?:\\.[^"\\\n]*)*"|/\*.*?\*/|//[^\n]*|\\\r?\n|[{}():;,]|[^\s"{}():;,\\/]+|/|\S', re.S)
-_PUNCTUATION = set("{}():;,")
-
-
-@dataclass
-class _Group:
-    kind: str
-    names: list
-    simple: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    children: list = field(default_factory=list)
-
-    def title(self):
-        return f"{self.kind} ({', '.join(self.names)})"
-
-
-class _Parser:
-    """Liberty statements from tokens; cells outside the wanted set are passed over by counting braces."""
-
-    def __init__(self, tokens, path, wanted):
-        self.tokens, self.path, self.wanted = tokens, path, wanted
-        self.position = 0
-
-    def fail(self, message, within=None):
-        place = f" in {within.title()}" if within else ""
-        raise RunError(f"{self.path}: {message}{place}")
-
-    def next(self, within):
-        if self.position >= len(self.tokens):
-            self.fail("the file ends early", within)
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def word(self, token, within):
-        if token in _PUNCTUATION or token.startswith('"'):
-            self.fail(f"expected a name, found {token[:40]!r}", within)
-        return token
-
-    def value(self, token, within):
-        if token in _PUNCTUATION:
-            self.fail(f"expected a value, found {token!r}", within)
-        return token[1:-1] if token[0] == '"' else token
-
-    def skip(self, within):
-        depth = 1
-        for position in range(self.position, len(self.tokens)):
-            token = self.tokens[position]
-            if token == "{":
-                depth += 1
-            elif token == "}":
-                depth -= 1
-                if depth == 0:
-                    self.position = position + 1
-                    return
-        self.fail("the file ends early", within)
-
-    def body(self, group):
-        while True:
-            token = self.next(group)
-            if token == "}":
-                return group
-            if token == ";":
-                continue
-            name = self.word(token, group)
-            token = self.next(group)
-            if token == ":":
-                parts = []
-                while (token := self.next(group)) != ";":
-                    if token in ("{", "}"):
-                        self.fail(f"attribute {name} has no ';'", group)
-                    parts.append(self.value(token, group))
-                group.simple[name] = " ".join(parts)
-            elif token == "(":
-                arguments = []
-                while (token := self.next(group)) != ")":
-                    if token == ",":
-                        continue
-                    arguments.append(self.value(token, group))
-                if self.position < len(self.tokens) and self.tokens[self.position] == "{":
-                    self.position += 1
-                    child = _Group(name, arguments)
-                    if name == "cell" and self.wanted is not None and group.kind == "library" and not set(arguments) & self.wanted:
-                        self.skip(child)
-                        continue
-                    group.children.append(self.body(child))
-                else:
-                    group.complex.setdefault(name, arguments)
-            else:
-                self.fail(f"unexpected {token[:40]!r} after {name}", group)
-
-    def library(self):
-        if self.next(None) != "library" or self.next(None) != "(":
-            self.fail("does not begin with a library group")
-        names = []
-        while (token := self.next(None)) != ")":
-            if token != ",":
-                names.append(self.value(token, None))
-        if self.next(None) != "{":
-            self.fail("the library group does not open")
-        library = self.body(_Group("library", names))
-        if self.position != len(self.tokens):
-            self.fail(f"{self.tokens[self.position][:40]!r} follows the library group")
-        return library
-
-
-def _floats(text, where):
-    try:
-        return [float(item) for item in text.replace(",", " ").split()]
-    except ValueError:
-        raise RunError(f"{where}: can't read a number in {text[:60]!r}") from None
-
-
-class Table(NamedTuple):
-    """A table as read, in the library's units; a one-dimensional table has an empty index_2."""
-
-    index_1: list
-    index_2: list
-    values: np.ndarray
-
-
-def _table(group, templates, where):
-    """A table group, indexes taken from its template when the table has none."""
-    template = templates.get(group.names[0]) if group.names else None
-    where = f"{where} {group.kind}"
-    indexes = []
-    for name in ("index_1", "index_2"):
-        source = group.complex.get(name) or (template.complex.get(name) if template else None) or []
-        indexes.append(_floats(" ".join(source), where))
-    if "values" not in group.complex:
-        raise RunError(f"{where}: no values")
-    rows = [_floats(row, where) for row in group.complex["values"]]
-    index_1, index_2 = indexes
-    if index_2:
-        shape = (len(index_1), len(index_2))
-        if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-            raise RunError(f"{where}: values are {[len(row) for row in rows]} for a {shape[0]} x {shape[1]} index")
-        values = np.array(rows)
-    elif index_1:
-        if len(rows) != 1 or len(rows[0]) != len(index_1):
-            raise RunError(f"{where}: values are {[len(row) for row in rows]} for an index of {len(index_1)}")
-        values = np.array(rows[0])
-    else:
-        if len(rows) != 1 or len(rows[0]) != 1:
-            raise RunError(f"{where}: a table with no index holds {[len(row) for row in rows]} values")
-        values = np.array(rows[0][0])
-    return Table(index_1, index_2, values)
-
-
-def _tables(group, templates, where):
-    return {child.kind: _table(child, templates, where) for child in group.children if "values" in child.complex}
-
-
-def _number_of(group, name, where):
-    if name not in group.simple:
-        return None
-    values = _floats(group.simple[name], f"{where} {name}")
-    if len(values) != 1:
-        raise RunError(f"{where}: {name} is not one number")
-    return values[0]
-
-
-def _read_cell(cell, templates):
-    name = cell.names[0]
-    found = {"area": _number_of(cell, "area", name), "cell_leakage_power": _number_of(cell, "cell_leakage_power", name),
-             "pins": {}, "timing": [], "internal_power": [], "leakage": []}
-    for child in cell.children:
-        if child.kind == "leakage_power":
-            found["leakage"].append({"when": child.simple.get("when", ""), "value": _number_of(child, "value", name)})
-        if child.kind != "pin":
-            continue
-        for pin in child.names:
-            where = f"{name} pin {pin}"
-            found["pins"][pin] = {"direction": child.simple.get("direction", "")} | {
-                key: _number_of(child, key, where) for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
-            for group in child.children:
-                if group.kind == "timing":
-                    found["timing"].append({
-                        "output": pin, "related_pin": group.simple.get("related_pin", ""),
-                        "when": group.simple.get("when", ""), "sdf_cond": group.simple.get("sdf_cond", ""),
-                        "sense": group.simple.get("timing_sense", ""), "type": group.simple.get("timing_type", ""),
-                        "tables": _tables(group, templates, f"{where} timing")})
-                elif group.kind == "internal_power":
-                    found["internal_power"].append({
-                        "pin": pin, "related_pin": group.simple.get("related_pin", ""),
-                        "when": group.simple.get("when", ""),
-                        "tables": _tables(group, templates, f"{where} internal_power")})
-    return found
-
-
-def read_tables(path, cells=None):
-    """Area, pin capacitance, timing, internal power and leakage of each cell of a Liberty file, in its units.
-
-    Tables are Table tuples; with cells, only those cells are parsed.
-    """
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunError(f"can't read {path}: {error}") from error
-    # drop comments and line continuations
-    tokens = [token for token in _TOKEN.findall(text) if not token.startswith(("/*", "//", "\\"))]
-    wanted = None if cells is None else {cells} if isinstance(cells, str) else set(cells)
-    library = _Parser(tokens, path, wanted).library()
-
-    # gather templates, then the cells
-    templates = {group.names[0]: group for group in library.children
-                 if group.kind in ("lu_table_template", "power_lut_template") and group.names}
-    found = {}
-    for group in library.children:
-        if group.kind == "cell" and group.names:
-            found[group.names[0]] = _read_cell(group, templates)
-    if wanted is not None and wanted - set(found):
-        raise RunError(f"{path} has no cell {', '.join(sorted(wanted - set(found)))}")
-    return found
-
-
-def _interval(axis, value):
-    """Lower index of the axis interval used for value, clamped to the first and last interval."""
-    if len(axis) < 2 or value <= axis[0]:
-        return 0
-    if value >= axis[-1]:
-        return len(axis) - 2
-    return bisect_right(axis, value) - 1
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """A table's value at (x, y) as OpenSTA finds it: bilinear inside, linear from the edge interval outside."""
-    index_1, index_2 = list(map(float, index_1)), list(map(float, index_2))
-    values = np.asarray(values, float)
-    if not index_2:
-        values = values.reshape(len(index_1), 1)
-        index_2 = [0.0]
-    if values.shape != (len(index_1), len(index_2)):
-        raise RunError(f"a table of shape {values.shape} does not fit indexes of {len(index_1)} and {len(index_2)}")
-
-    def weights(axis, value):
-        if len(axis) == 1:
-            return 0, 0, 0.0
-        low = _interval(axis, value)
-        return low, low + 1, (value - axis[low]) / (axis[low + 1] - axis[low])
-
-    i0, i1, u = weights(index_1, x)
-    j0, j1, v = weights(index_2, y)
-    return float((1 - u) * (1 - v) * values[i0, j0] + u * (1 - v) * values[i1, j0]
-                 + u * v * values[i1, j1] + (1 - u) * v * values[i0, j1])

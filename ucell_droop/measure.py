@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import ngspice
+from . import ccs, ngspice
 from .errors import RunError
 
 SAMPLES = 256
@@ -91,12 +91,15 @@ class Edge:
     i_vpwr: np.ndarray  # A, mean current in each of the SAMPLES bins of bin_edges over the span
     i_vgnd: np.ndarray
     span: tuple  # s, the waveform's first and last time, from the input 50% crossing
+    receiver: tuple = (float("nan"), float("nan"))  # F, over the first and second half of the input ramp
+    vector: object = None  # the CCS vector of the timed output (ccs.Vector), where asked for
 
 
-def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None):
-    """Measure one input edge of a transient inside window (start, stop).
+def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None, load_f=None):
+    """Measure one input edge of a transient inside window (start, stop); the input ramp starts at start.
 
-    direction is the output's sense ("rise" or "fall") when an output is timed, else None.
+    direction is the output's sense ("rise" or "fall") when an output is timed, else None. With
+    load_f, the timed output's CCS vector is taken too.
     """
     time = vectors["time"]
     start, stop = window
@@ -136,8 +139,16 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
     first = -ramp / 2.0
     last = min(max(end, t_in + ramp / 2.0 + 1e-12), stop) - t_in
     edges = t_in + bin_edges(first, last)
+
+    # take the receiver capacitance and the CCS vector from the start of the input ramp
+    receiver = ccs.receiver_capacitance(time, -vectors["i(vin)"], start, ramp, vdd, rising)
+    vector = None
+    if output and load_f is not None:
+        inside = (time >= start) & (time <= stop)
+        vector = ccs.vector(time[inside], out[inside], load_f, vdd, start, direction == "rise",
+                            f"output {output} {direction}: ")
     return Edge(delay, slew, q_vpwr, q_vgnd, q_pin, binned(time, vpwr - leak_vpwr, edges),
-                binned(time, vgnd - leak_vgnd, edges), (first, last))
+                binned(time, vgnd - leak_vgnd, edges), (first, last), receiver, vector)
 
 
 def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
@@ -150,8 +161,11 @@ def check_levels(vectors, vdd, cell, pattern, stop, pin_level):
             raise RunError(f"output {output} ends at {final:.4g} V where the function gives {expected:.4g} V")
 
 
-def measure_run(path, run, cell):
-    """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge."""
+def measure_run(path, run, cell, vectors_too=False):
+    """Both edges of one pattern transient: {"rise": Edge, "fall": Edge}, keyed by the related pin's edge.
+
+    With vectors_too, each edge of a timed output carries its CCS vector.
+    """
     pattern = cell.pattern(run.pattern)
     vdd = run.vdd
 
@@ -168,7 +182,8 @@ def measure_run(path, run, cell):
         edge = "rise" if rising else "fall"
         output = run.timed or None
         direction = pattern.output_edge(output, edge) if output else None
-        edges[edge] = measure_edge(vectors, vdd, rising, window, ramp, output, direction)
+        load_f = run.load_ff * 1e-15 if vectors_too and output else None
+        edges[edge] = measure_edge(vectors, vdd, rising, window, ramp, output, direction, load_f)
 
         # check every output's level, timed or not, against the function
         check_levels(vectors, vdd, cell, pattern, window[1], 1 if rising else 0)

@@ -1,7 +1,6 @@
 """Supply-dependent model of each pattern's timing, charge and supply waveforms"""
 
 import json
-import zipfile
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -261,14 +260,13 @@ class Model:
         path = model_path(cell_name, corner_name, build)
         if not path.is_file():
             raise RunError(f"no model of {cell_name} at {corner_name} in {path.parent}: run 'ucell-droop model'")
+        arrays = store.load_arrays(path)
         try:
-            with np.load(path) as data:
-                arrays = {name: data[name] for name in data.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-            raise RunError(f"the model {path} can't be read ({error})") from None
-        if "manifest" not in arrays:
-            raise RunError(f"the model {path} has no manifest")
-        return cls(arrays)
+            return cls(arrays)
+        except RunError as error:
+            raise store.unreadable(path, error) from None
+        except (KeyError, ValueError, TypeError) as error:
+            raise store.unreadable(path, f"{type(error).__name__}: {error}") from None
 
     def _value(self, name, slew_ps, load_ff, vdd):
         loads = self.loads if load_ff is not None else self.loads[:1]

@@ -82,11 +82,7 @@ def compare(spice, vpwr, vgnd, vdd):
 def main(arguments, data, cells, corner):
     """The playback bench of one characterised cell on the far rail case."""
     cell = cells[arguments.cells[0].removeprefix(data["library"]["prefix"])]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or config.BUILD / "playback" / cell.name)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if path and not Path(path).is_file():
-            raise UsageError(f"{name} names {path}, which is missing")
+    folder, header, netlist = store.bench_inputs(config.BUILD / "playback" / cell.name)
     with store.lock(folder):
         manifest, _ = store.load_char(cell.name, corner.name)
         model = Model.load(cell.name, corner.name)

@@ -1,9 +1,12 @@
 """Resistive supply rails of a row"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import scipy.sparse
+import scipy.sparse.linalg
 
 from . import config, kit
 from .errors import RunError, UsageError
@@ -12,6 +15,9 @@ CASES = config.ROOT / "tests" / "cases" / "rails"
 TOLERANCE_V = 1e-6
 MOST_SWEEPS = 10_000
 RELAXATION = 1.2
+MOST_STRAPS = 20_000
+CASE_KEYS = ("x_um", "length_um", "strap")
+STRAP_KEYS = ("at_um", "at", "resistance_ohm")
 
 
 @dataclass(frozen=True)
@@ -40,12 +46,33 @@ def case_path(name):
     return path if path.suffix == ".toml" else CASES / f"{name}.toml"
 
 
+def case_name(name):
+    """The name that a case's results are filed under: the case file's stem."""
+    return case_path(name).stem
+
+
+def _number(value, where, key, positive=False):
+    """A finite number from a case (a positive one where asked); anything else names the key."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and value <= 0):
+        kind = "a finite positive number" if positive else "a finite number"
+        raise UsageError(f"{where}: {key} must be {kind}, not {value!r}")
+    return float(value)
+
+
+def _keys(table, allowed, where):
+    unknown = sorted(set(table) - set(allowed))
+    if unknown:
+        raise UsageError(f"{where}: unknown key {', '.join(unknown)} (a case takes {', '.join(allowed)})")
+
+
 def load_case(name, cell, stages):
     """A rail case for a row of `stages` copies of a cell; a bad case is an error that names it."""
     path = case_path(name)
     data = config.read_toml(path)
     width, _ = kit.cell_size(cell)
     where = f"rail case {path.stem}"
+    _keys(data, CASE_KEYS, where)
 
     # place the cells: abutted from 0 unless the case gives each left edge
     x_um = data.get("x_um")
@@ -53,11 +80,10 @@ def load_case(name, cell, stages):
         x_um = [index * width for index in range(stages)]
     if not isinstance(x_um, list) or len(x_um) != stages:
         raise UsageError(f"{where}: x_um must give the left edge of each of the {stages} cells")
-    length = data.get("length_um", stages * width)
-    if not isinstance(length, (int, float)) or length <= 0:
-        raise UsageError(f"{where}: the row's length_um must be positive, not {length}")
+    x_um = [_number(x, where, f"x_um[{index}]") for index, x in enumerate(x_um)]
+    length = _number(data.get("length_um", stages * width), where, "length_um", positive=True)
     for index, x in enumerate(x_um):
-        if not isinstance(x, (int, float)) or x < -1e-9 or x + width > length + 1e-9:
+        if x < -1e-9 or x + width > length + 1e-9:
             raise UsageError(f"{where}: cell {index + 1} at {x} um lies off the row (0 to {length:g} um)")
     order = sorted(range(stages), key=lambda index: x_um[index])
     for first, second in zip(order, order[1:]):
@@ -65,22 +91,30 @@ def load_case(name, cell, stages):
             raise UsageError(f"{where}: cells {first + 1} and {second + 1} overlap")
 
     # read the straps
+    entries = data.get("strap", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise UsageError(f"{where}: strap must be a list of [[strap]] tables, not {entries!r}")
+    if len(entries) > MOST_STRAPS:
+        raise UsageError(f"{where} has {len(entries)} straps, more than {MOST_STRAPS}")
     straps = []
-    ends = {"start": 0.0, "end": float(length)}
-    for entry in data.get("strap", []):
-        try:
-            at = ends[entry["at"]] if "at" in entry else float(entry["at_um"])
-            strap = Strap(at, float(entry["resistance_ohm"]))
-        except (KeyError, TypeError, ValueError):
-            raise UsageError(f"{where}: a strap needs at_um (or at = \"start\" or \"end\") and resistance_ohm") from None
-        if strap.resistance_ohm <= 0:
-            raise UsageError(f"{where}: the strap at {strap.at_um:g} um has a non-positive resistance")
+    ends = {"start": 0.0, "end": length}
+    for number, entry in enumerate(entries, 1):
+        named = f"{where}, strap {number}"
+        _keys(entry, STRAP_KEYS, named)
+        if ("at" in entry) == ("at_um" in entry):
+            raise UsageError(f"{named}: give at_um or at (\"start\" or \"end\"), exactly one")
+        if "at" in entry and entry["at"] not in ends:
+            raise UsageError(f"{named}: at must be \"start\" or \"end\", not {entry['at']!r}")
+        if "resistance_ohm" not in entry:
+            raise UsageError(f"{named}: no resistance_ohm")
+        at = ends[entry["at"]] if "at" in entry else _number(entry["at_um"], named, "at_um")
+        strap = Strap(at, _number(entry["resistance_ohm"], named, "resistance_ohm", positive=True))
         if 0 < strap.at_um < length and any(x < strap.at_um < x + width for x in x_um):
             raise UsageError(f"{where}: the strap at {strap.at_um:g} um lands inside a cell")
         straps.append(strap)
     if not straps:
         raise UsageError(f"{where} has no strap")
-    return Case(path.stem, tuple(float(x) for x in x_um), width, float(length), tuple(straps))
+    return Case(path.stem, tuple(x_um), width, length, tuple(straps))
 
 
 @dataclass
@@ -133,17 +167,15 @@ def place(steps, step_s, edges_s, current_a):
 
 
 def system(rail, step_s):
-    """The backward Euler node equations of both rails, unknowns [VPWR nodes, VGND nodes]."""
-    nodes = rail.nodes
+    """The backward Euler node equations of both rails, unknowns [VPWR nodes, VGND nodes], as a sparse
+    matrix: each rail is a chain, and the two are joined only through each node's capacitance."""
     storage = rail.capacitance / step_s
-    chain = np.diag(rail.strap + storage + rail.forward + np.concatenate([[0.0], rail.forward[:-1]]))
-    chain -= np.diag(rail.forward[:-1], 1) + np.diag(rail.forward[:-1], -1)
-    matrix = np.zeros((2 * nodes, 2 * nodes))
-    matrix[:nodes, :nodes] = matrix[nodes:, nodes:] = chain
-    matrix[:nodes, nodes:] = matrix[nodes:, :nodes] = -np.diag(storage)
-    if np.any(np.diag(matrix) <= 0):
+    diagonal = rail.strap + storage + rail.forward + np.concatenate([[0.0], rail.forward[:-1]])
+    if np.any(diagonal <= 0):
         raise UsageError("a rail node is connected to nothing")
-    return matrix
+    chain = scipy.sparse.diags([-rail.forward[:-1], diagonal, -rail.forward[:-1]], [-1, 0, 1])
+    joint = scipy.sparse.diags(-storage)
+    return scipy.sparse.bmat([[chain, joint], [joint, chain]], format="csr")
 
 
 def groups(rail, strong=0.1):
@@ -153,25 +185,31 @@ def groups(rail, strong=0.1):
 
 
 def coarse_basis(rail):
-    """A shift, a tilt and a bow along the rail of each group of strongly joined nodes, on each rail."""
+    """A shift, a tilt and a bow along the rail of each group of strongly joined nodes, on each rail,
+    as a sparse matrix with one column for each shape of each group on each rail."""
     nodes = rail.nodes
     member = groups(rail)
-    columns = []
-    for group in range(int(member[-1]) + 1):
-        inside = member == group
-        positions = rail.positions_um[inside]
-        shapes = [np.ones(inside.sum())]
-        if len(positions) > 1:
-            scaled = (positions - positions.mean()) / np.ptp(positions)
-            shapes.append(scaled)
-        if len(positions) > 2:
-            shapes.append(scaled ** 2 - np.mean(scaled ** 2))
-        for shape in shapes:
-            for offset in (0, nodes):
-                column = np.zeros(2 * nodes)
-                column[offset + np.flatnonzero(inside)] = shape
-                columns.append(column)
-    return np.array(columns).T
+    count = np.bincount(member)
+    first = np.concatenate([[0], np.cumsum(count)[:-1]])
+    positions = rail.positions_um
+    mean = np.bincount(member, positions) / count
+    span = np.maximum.reduceat(positions, first) - np.minimum.reduceat(positions, first)
+    scaled = np.where(count[member] > 1, (positions - mean[member]) / np.where(span > 0, span, 1.0)[member], 0.0)
+    square = scaled ** 2
+    bow = square - (np.bincount(member, square) / count)[member]
+
+    # a group of one node has a shift, of two a shift and a tilt, of more all three
+    shapes = np.minimum(count, 3)
+    column0 = np.concatenate([[0], np.cumsum(shapes)[:-1]])
+    rows, columns, values = [], [], []
+    for order, shape in enumerate((np.ones(nodes), scaled, bow)):
+        has = shapes[member] > order
+        for side in (0, 1):
+            rows.append(np.flatnonzero(has) + side * nodes)
+            columns.append(2 * (column0[member[has]] + order) + side)
+            values.append(shape[has])
+    return scipy.sparse.csc_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
+                                   shape=(2 * nodes, 2 * int(shapes.sum())))
 
 
 def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=MOST_SWEEPS):
@@ -185,13 +223,16 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
     whole by a few per cent of a sweep's change, and a step stopped at 1 uV of change was still
     100 uV from the direct solution. A step stops when no node moves by more than TOLERANCE_V in a
     sweep, and one that takes more than most_sweeps fails.
+
+    The matrix, the groups' shapes and the factored system of those shapes are all sparse, so a
+    sweep's time and memory grow linearly with the nodes.
     """
     nodes, steps = vpwr_a.shape
     matrix = system(rail, step_s)
-    diagonal = np.diag(matrix)
+    diagonal = matrix.diagonal()
     storage = rail.capacitance / step_s
     basis = coarse_basis(rail)
-    correction = basis @ np.linalg.solve(basis.T @ matrix @ basis, basis.T)
+    coarse = scipy.sparse.linalg.splu((basis.T @ matrix @ basis).tocsc())
     even = np.arange(nodes) % 2 == 0
     red = np.concatenate([even, ~even])
     state = np.concatenate([np.full(nodes, float(vdd)), np.zeros(nodes)])
@@ -218,7 +259,7 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
                 change = max(change, float(np.abs(moved).max()))
 
             # correct each group's shift, tilt and bow on each rail
-            shift = correction @ (right - matrix @ state)
+            shift = basis @ coarse.solve(basis.T @ (right - matrix @ state))
             state += shift
             change = max(change, float(np.abs(shift).max()))
             if change <= TOLERANCE_V:

@@ -9,11 +9,12 @@ import numpy as np
 from . import config, kit, ngspice, rail, simulate, store
 from .config import BUILD
 from .errors import RunError, UsageError
-from .liberty import bilinear
+from .tables import bilinear
 
 STAGES = 11
 PERIODS = 6
 JUDGED = 3
+RETRIES = 3
 IDEAL = "ideal"
 
 
@@ -76,8 +77,10 @@ def instances(cell, ports, pattern, taps):
     return found
 
 
-def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0):
-    """The ring deck on a rail case (or on ideal supplies), with the node names the measurement reads."""
+def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0, stop_ps=None):
+    """The ring deck on a rail case (or on ideal supplies), with the node names the measurement reads.
+
+    It runs PERIODS + 2 estimated periods unless stop_ps is given."""
     netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(netlist, cell)
     pattern = ring_pattern(cell)
@@ -100,7 +103,7 @@ def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=No
         cell=cell.full_name, stages=STAGES, case=case, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
         netlist=str(netlist), resistors=resistors, instances=instances(cell, ports, pattern, taps),
         subckt=cell.full_name, start=(f"s{STAGES - 1}", "s0"), vdd=f"{corner.vdd:g}", step=f"{step:.4g}p",
-        stop=f"{(PERIODS + 2) * period_ps:.6g}p", file=file, probes=probes), taps
+        stop=f"{stop_ps or (PERIODS + 2) * period_ps:.6g}p", file=file, probes=probes), taps
 
 
 def crossings(time, value, level):
@@ -111,6 +114,14 @@ def crossings(time, value, level):
     v0 = (value - level)[index]
     v1 = (value - level)[index + 1]
     return t0 + (t1 - t0) * v0 / (v0 - v1), np.where(above[index + 1], 1, -1)
+
+
+class ShortRun(RunError):
+    """A ring run that ended before it made PERIODS periods."""
+
+    def __init__(self, made):
+        super().__init__(f"the ring made {made} periods, fewer than {PERIODS}")
+        self.made = made
 
 
 @dataclass
@@ -162,7 +173,7 @@ def measure(time, nodes, taps, vdd):
     # period of stage 1's output, s1
     rising = [moment for moment, edge, _ in edges[1] if edge == "rise"]
     if len(rising) < PERIODS + 1:
-        raise RunError(f"the ring made {max(len(rising) - 1, 0)} periods, fewer than {PERIODS}")
+        raise ShortRun(max(len(rising) - 1, 0))
     judged = np.diff(rising[-JUDGED - 1:])
     start, stop = rising[-JUDGED - 1], rising[-1]
 
@@ -189,43 +200,80 @@ def measure(time, nodes, taps, vdd):
             "taps": tap_figures}
 
 
-def run_spice(cell, corner, case, folder, header=None, netlist=None):
-    """The whole ring in ngspice on a rail case or on ideal supplies: its measured figures."""
+def rail_record(cell, case):
+    """The rail case that a ring ran on, as read, or ideal supplies: a stored result keeps it."""
+    if case == IDEAL:
+        return {"case": IDEAL}
+    row_case = rail.load_case(case, cell, STAGES)
+    return {"case": row_case.name, "x_um": list(row_case.x_um), "width_um": row_case.width_um,
+            "length_um": row_case.length_um, "straps": [[strap.at_um, strap.resistance_ohm] for strap in row_case.straps],
+            "ohm_per_um": rail.ohm_per_um(cell)}
+
+
+def run_spice(cell, corner, case, folder, header=None, netlist=None, log=print):
+    """The whole ring in ngspice on a rail case or on ideal supplies: its measured figures.
+
+    The run lasts PERIODS + 2 periods of the table estimate. A ring that its rail slows past that
+    is run again for twice as long, at most RETRIES times.
+    """
     manifest, arrays = store.load_char(cell.name, corner.name)
     period, slew = estimate(cell, corner, manifest, arrays)
-    text, taps = render(cell, corner, case, period, slew, "ring.raw", header, netlist)
     folder = Path(folder)
-    (folder / "ring.raw").unlink(missing_ok=True)
-    try:
-        ngspice.run(text, folder, "ring")
-    except RunError as error:
-        raise RunError(f"the {case} ring of {cell.name} failed: {error}") from None
-    vectors, _ = ngspice.read_raw(folder / "ring.raw")
-    nodes = {name[2:-1]: values for name, values in vectors.items() if name.startswith("v(")}
-    found = measure(vectors["time"], nodes, taps, corner.vdd)
-    return {"cell": cell.name, "corner": corner.name, "case": case, "vdd": corner.vdd} | found
+    stop = (PERIODS + 2) * period
+    for attempt in range(RETRIES + 1):
+        text, taps = render(cell, corner, case, period, slew, "ring.raw", header, netlist, stop_ps=stop)
+        (folder / "ring.raw").unlink(missing_ok=True)
+        try:
+            ngspice.run(text, folder, "ring")
+        except RunError as error:
+            raise RunError(f"the {rail.case_name(case)} ring of {cell.name} failed: {error}") from None
+        vectors, _ = ngspice.read_raw(folder / "ring.raw")
+        nodes = {name[2:-1]: values for name, values in vectors.items() if name.startswith("v(")}
+        try:
+            found = measure(vectors["time"], nodes, taps, corner.vdd)
+            break
+        except ShortRun as short:
+            if attempt == RETRIES:
+                raise RunError(f"the {rail.case_name(case)} ring of {cell.name} made {short.made} periods in "
+                               f"{stop:.0f} ps, fewer than {PERIODS}, after {RETRIES} longer runs: its drop "
+                               f"slowed it past the stop time") from None
+            log(f"  the {rail.case_name(case)} ring of {cell.name} made {short.made} periods in {stop:.0f} ps; "
+                f"running it for {2 * stop:.0f} ps")
+            stop *= 2
+    return {"cell": cell.name, "corner": corner.name, "case": rail.case_name(case), "vdd": corner.vdd,
+            "rail": rail_record(cell, case)} | found
 
 
 def ring_path(cell_name, case, build=None):
-    return Path(build or BUILD) / "ring" / f"{cell_name}_{case}_spice.json"
+    return Path(build or BUILD) / "ring" / f"{cell_name}_{rail.case_name(case)}_spice.json"
 
 
 def write_spice(cell, corner, case, build=None):
-    """Run the ring and write build/ring/CELL_CASE_spice.json."""
-    folder = Path(build or BUILD) / "runs" / f"ring_{cell.name}_{case}"
-    found = run_spice(cell, corner, case, folder)
+    """Run the ring and write build/ring/CELL_CASE_spice.json (CASE the case file's stem). A run that
+    fails or is interrupted removes the file, so that an older result is never taken for its own."""
+    folder = Path(build or BUILD) / "runs" / f"ring_{cell.name}_{rail.case_name(case)}"
     path = ring_path(cell.name, case, build)
-    store.write_atomic(path, lambda temporary: temporary.write_text(json.dumps(found, indent=1) + "\n"))
+    try:
+        found = run_spice(cell, corner, case, folder)
+        store.write_atomic(path, lambda temporary: temporary.write_text(json.dumps(found, indent=1) + "\n"))
+    except BaseException:
+        store.discard(path)
+        raise
     return path, found
 
 
-def load_spice(cell_name, case, build=None):
-    path = ring_path(cell_name, case, build)
+def load_spice(cell, case, build=None):
+    """A stored ngspice ring, which must have been run on the rail case as it is now."""
+    path = ring_path(cell.name, case, build)
     if not path.is_file():
-        raise RunError(f"no ngspice ring of {cell_name} on {case} in {path.parent}: run 'ucell-droop ring-spice'")
+        raise RunError(f"no ngspice ring of {cell.name} on {rail.case_name(case)} in {path.parent}: "
+                       f"run 'ucell-droop ring-spice'")
     try:
         found = json.loads(path.read_text())
-        found["period_ps"], found["events"], found["taps"]
+        found["period_ps"], found["events"], found["taps"], found["rail"]
     except (ValueError, KeyError, TypeError) as error:
         raise RunError(f"the ring file {path} can't be read ({error!r})") from None
+    if found["rail"] != json.loads(json.dumps(rail_record(cell, case))):
+        raise RunError(f"{path} was run on another version of the rail case {rail.case_name(case)}: "
+                       f"run 'ucell-droop ring-spice {cell.name} --rail {case}' again")
     return found

@@ -116,36 +116,71 @@ def report_lines(cell, found, seconds):
     return lines
 
 
-def main(arguments, data, cells, corner):
-    """The ring bench of one cell (under signoff), or every named cell with its report (make rings)."""
-    chosen = [cells[name.removeprefix(data["library"]["prefix"])] for name in arguments.cells or data["library"]["characterised"]]
-    for cell in chosen:
-        if cell.name not in data["library"]["characterised"]:
-            raise UsageError(f"{cell.name} is not characterised ([library] characterised of cells.toml)")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if path and not Path(path).is_file():
-            raise UsageError(f"{name} names {path}, which is missing")
-    if os.environ.get("SIGNOFF_DIR") and len(chosen) != 1:
-        raise UsageError("a ring bench takes exactly one cell")
+def result_path(cell_name, build=None):
+    return Path(build or BUILD) / "ring" / f"{cell_name}.json"
 
+
+def sdf_path(cell_name, build=None):
+    return Path(build or BUILD) / "sdf" / f"{cell_name}_{CASE}.sdf"
+
+
+def report_path(build=None):
+    return Path(build or BUILD) / "reports" / "rings.txt"
+
+
+def stored_lines(cell, build=None):
+    """The report's rows of a cell from its last stored result, or a row that says why there is none."""
+    path = result_path(cell.name, build)
+    if not path.is_file():
+        return [f"{cell.name}: no current result; its last ring bench failed or was never run "
+                f"('ucell-droop rings {cell.name}')"]
+    try:
+        found = json.loads(path.read_text())
+        return report_lines(cell, {name: found[name] for name in found if name != "seconds"}, found["seconds"])
+    except (ValueError, KeyError, TypeError, ZeroDivisionError) as error:
+        return [f"{cell.name}: {path} can't be read ({error!r}); run 'ucell-droop rings {cell.name}' again"]
+
+
+def write_report(data, cells, build=None):
+    """The report of every characterised cell's last stored result, as the corner library holds every cell."""
     report = []
+    for name in data["library"]["characterised"]:
+        report += stored_lines(cells[name.removeprefix(data["library"]["prefix"])], build)
+    text = "\n".join(["Ring periods and where the gap to sign-off comes from (ucell-droop rings)", ""] + report) + "\n"
+    store.write_atomic(report_path(build), lambda temporary: temporary.write_text(text))
+
+
+def main(chosen, data, cells, corner):
+    """The ring bench of one cell (under signoff), or of every chosen cell with the report (make rings).
+
+    A cell whose bench fails or is interrupted loses its stored result and SDF, and the report marks it.
+    """
+    bench = bool(os.environ.get("SIGNOFF_DIR"))
+    if bench and len(chosen) != 1:
+        raise UsageError("a ring bench takes exactly one cell")
+    folders = {cell.name: store.bench_inputs(BUILD / "rings" / cell.name) for cell in chosen}
     for cell in chosen:
-        folder = Path(os.environ.get("SIGNOFF_DIR") or BUILD / "rings" / cell.name)
-        with store.lock(folder):
-            found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
-                                      log=lambda text: print(text, flush=True))
-        if not os.environ.get("SIGNOFF_DIR"):
-            store.write_atomic(BUILD / "sdf" / sdf.name, lambda temporary: temporary.write_text(sdf.read_text()))
-            store.write_atomic(BUILD / "ring" / f"{cell.name}.json",
-                               lambda temporary: temporary.write_text(json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
-        report += report_lines(cell, found, seconds)
+        kit.netlist_ports(folders[cell.name][2] or kit.netlist_path(cell), cell)
+    for cell in chosen:
+        folder, header, netlist = folders[cell.name]
+        try:
+            with store.lock(folder):
+                found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
+                                          log=lambda text: print(text, flush=True))
+            if not bench:
+                store.write_atomic(sdf_path(cell.name), lambda temporary: temporary.write_text(sdf.read_text()))
+                store.write_atomic(result_path(cell.name), lambda temporary: temporary.write_text(
+                    json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
+        except BaseException:
+            if not bench:
+                store.discard(result_path(cell.name), sdf_path(cell.name))
+                write_report(data, cells)
+            raise
         for line in report_lines(cell, found, seconds):
             print(line)
         for name in FIGURES:
             if name in found:
                 print(f"{name} = {found[name]:.6g}")
-    if not os.environ.get("SIGNOFF_DIR"):
-        text = "\n".join(["Ring periods and where the gap to sign-off comes from (ucell-droop rings)", ""] + report) + "\n"
-        store.write_atomic(BUILD / "reports" / "rings.txt", lambda temporary: temporary.write_text(text))
+    if not bench:
+        write_report(data, cells)
     return 0

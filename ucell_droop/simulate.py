@@ -18,6 +18,11 @@ START_PS = 20.0
 NETLIST = "NETLIST"
 
 
+def ramp_ps(slew_ps):
+    """The full 0 to vdd ramp of an input whose 20-80% slew is slew_ps, as the testbench runs it."""
+    return round(slew_ps / 0.6, 3)
+
+
 @dataclass(frozen=True)
 class Run:
     """One transient: the related pin rises at t1 and falls at t2."""
@@ -31,7 +36,7 @@ class Run:
 
     @property
     def ramp_ps(self):
-        return round(self.slew_ps / 0.6, 3)
+        return ramp_ps(self.slew_ps)
 
     @property
     def step_ps(self):

@@ -3,6 +3,8 @@
 import fcntl
 import json
 import os
+import zipfile
+import zlib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -64,6 +66,28 @@ def save_char(cell, corner, manifest, arrays, build=None):
     write_atomic(folder / f"{cell.name}.json", lambda temporary: temporary.write_text(json.dumps(manifest, indent=1) + "\n"))
 
 
+# what measure writes into every manifest and array file, which a reader may take as there
+MANIFEST_KEYS = ("cell", "full_name", "corner", "process", "vdd", "supplies_v", "temp", "area_um2", "inputs",
+                 "outputs", "function", "patterns", "quiet", "states", "pin_capacitance_ff", "reference_point",
+                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients")
+ARRAY_KEYS = ("supply_v", "slew_ps", "load_ff", "leakage_nw")
+UNREADABLE = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error)
+
+
+def unreadable(path, error):
+    """The error for a store file that is cut short, garbled or lacks what it should hold."""
+    return RunError(f"{path} can't be read ({error}): run 'ucell-droop models' to write it again")
+
+
+def load_arrays(path):
+    """Every array of an .npz file; one that is cut short or garbled is a RunError naming it."""
+    try:
+        with np.load(path) as data:
+            return {name: data[name] for name in data.files}
+    except UNREADABLE as error:
+        raise unreadable(path, f"{type(error).__name__}: {error}") from None
+
+
 def load_char(cell_name, corner_name, build=None):
     folder = char_folder(corner_name, build)
     manifest_path, arrays_path = folder / f"{cell_name}.json", folder / f"{cell_name}.npz"
@@ -71,10 +95,15 @@ def load_char(cell_name, corner_name, build=None):
         raise RunError(f"no characterisation of {cell_name} at {corner_name} in {folder}: run 'ucell-droop models'")
     try:
         manifest = json.loads(manifest_path.read_text())
-        with np.load(arrays_path) as data:
-            arrays = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError) as error:
-        raise RunError(f"the characterisation of {cell_name} in {folder} can't be read ({error})") from None
+    except UNREADABLE as error:
+        raise unreadable(manifest_path, f"{type(error).__name__}: {error}") from None
+    missing = [key for key in MANIFEST_KEYS if not isinstance(manifest, dict) or key not in manifest]
+    if missing:
+        raise unreadable(manifest_path, f"no {', '.join(missing)}")
+    arrays = load_arrays(arrays_path)
+    missing = [key for key in ARRAY_KEYS if key not in arrays]
+    if missing:
+        raise unreadable(arrays_path, f"no {', '.join(missing)}")
     return manifest, arrays
 
 
@@ -111,3 +140,17 @@ def lock(folder):
             yield
         finally:
             fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def bench_inputs(default_folder):
+    """A bench's run folder (SIGNOFF_DIR where signoff sets it) and the model header and netlist that
+    signoff may name; each one named must be what it says."""
+    named = os.environ.get("SIGNOFF_DIR")
+    folder = Path(named or default_folder)
+    if folder.exists() and not folder.is_dir():
+        raise UsageError(f"{'SIGNOFF_DIR names ' if named else 'the run folder '}{folder}, which is not a folder")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if path and not Path(path).is_file():
+            raise UsageError(f"{name} names {path}, which is missing")
+    return folder, header, netlist

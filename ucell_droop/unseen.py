@@ -12,7 +12,9 @@ import numpy as np
 from . import config, jobs, measure, ngspice, simulate, store
 from .char import arc_name, quiet_run, timed_run
 from .errors import RunError, UsageError
-from .liberty import Units, bilinear, read_tables
+from .liberty import Units
+from .liberty_reader import read_tables
+from .tables import bilinear
 from .model import Model
 
 POINTS = 10
@@ -241,12 +243,7 @@ def run_all(cell, corner, runs, folder, header, netlist):
 def main(arguments, data, cells, corner):
     """Run the unseen points of one characterised cell and print the worst figures."""
     cell = cells[arguments.cells[0].removeprefix(data["library"]["prefix"])]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or config.BUILD / "unseen" / cell.name)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if path and not Path(path).is_file():
-            raise UsageError(f"{name} names {path}, which is missing")
+    folder, header, netlist = store.bench_inputs(config.BUILD / "unseen" / cell.name)
     with store.lock(folder):
         return _bench(cell, corner, data, cells, folder, header, netlist)
 

@@ -1,0 +1,127 @@
+"""CCS driver vectors and receiver capacitance"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+from .errors import RunError
+
+START_SHARE = 0.01  # of the peak current, where a vector starts
+CHARGE_SHARE = 0.995  # of C times vdd, where a vector ends
+VALUE_SHARE = 0.02  # of the peak current, the most that the kept points may stray from the waveform
+CHARGE_MISS = 0.002  # of C times vdd, the most charge that the kept points may miss, net
+CHARGE_TOLERANCE = 0.01  # of C times vdd, the most that a vector's integral may miss
+MOST_POINTS = 64
+
+
+@dataclass
+class Vector:
+    """One CCS vector: times from the start of the input ramp, and the current into the load, which is
+    negative on a falling output."""
+
+    time_s: np.ndarray
+    current_a: np.ndarray
+
+
+def load_current(time, voltage, load_f):
+    """The mean current into the load over each time step, placed at the step's middle.
+
+    The 0 V source's samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps
+    input edges with a 3.5 ps step, while C times each step's change of the load's voltage holds exactly
+    the charge that the simulator put on it.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    return (time[1:] + time[:-1]) / 2.0, load_f * np.diff(voltage) / np.diff(time)
+
+
+def _charge(time, current):
+    return np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2.0)])
+
+
+def simplify(time, current, value_tolerance, charge_tolerance, most=MOST_POINTS):
+    """The indexes of the points that a piecewise-linear fit needs: the ends and the peak, then the point
+    furthest from the fit, until every point lies within value_tolerance and the fit's charge is within
+    charge_tolerance of the waveform's."""
+    charge = _charge(time, current)
+    keep = {0, len(time) - 1, int(np.argmax(np.abs(current)))}
+    while len(keep) < most:
+        kept = np.array(sorted(keep))
+        gap = np.abs(np.interp(time, time[kept], current[kept]) - current)
+        fitted = (current[kept[1:]] + current[kept[:-1]]) * np.diff(time[kept]) / 2.0
+        missed = np.diff(charge[kept]) - fitted
+        if gap.max() <= value_tolerance and abs(missed.sum()) <= charge_tolerance:
+            break
+
+        # add the worst point, or the worst point of the segment that misses most charge
+        if gap.max() > value_tolerance:
+            keep.add(int(np.argmax(gap)))
+            continue
+        segment = int(np.argmax(np.abs(missed)))
+        low, high = kept[segment], kept[segment + 1]
+        if high - low < 2:
+            break
+        keep.add(low + 1 + int(np.argmax(gap[low + 1:high])))
+    return np.array(sorted(keep))
+
+
+def check(vector, load_f, vdd, where=""):
+    """A vector's integral against C times vdd; a miss of more than CHARGE_TOLERANCE fails."""
+    charge = abs(float(np.trapezoid(vector.current_a, vector.time_s)))
+    expected = load_f * vdd
+    miss = charge / expected - 1.0
+    if not np.isfinite(miss) or abs(miss) > CHARGE_TOLERANCE:
+        raise RunError(f"{where}CCS vector integrates to {charge * 1e15:.4g} fC against C times vdd "
+                       f"{expected * 1e15:.4g} fC ({100.0 * miss:+.2f}%)")
+    return miss
+
+
+def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
+    """The CCS vector of one output edge, from the load's voltage over the edge's window.
+
+    It starts at the last step before the current first exceeds START_SHARE of its peak, either way,
+    and ends where its integral reaches CHARGE_SHARE of C times vdd. A waveform that never gets there
+    fails, as does a vector whose kept points miss C times vdd by more than CHARGE_TOLERANCE.
+    """
+    middle, current = load_current(time, voltage, load_f)
+    sign = 1.0 if rising else -1.0
+    magnitude = sign * current
+    peak = float(np.max(magnitude, initial=0.0))
+    if not peak > 0.0:
+        raise RunError(f"{where}the output carries no current the way it switches")
+
+    # start before the current first exceeds its share of the peak
+    start = max(int(np.flatnonzero(np.abs(magnitude) > START_SHARE * peak)[0]) - 1, 0)
+    middle, magnitude = middle[start:], magnitude[start:]
+
+    # end where the charge reaches its share of C times vdd
+    charge = _charge(middle, magnitude)
+    target = CHARGE_SHARE * load_f * vdd
+    past = np.flatnonzero(charge >= target)
+    if not len(past):
+        raise RunError(f"{where}the output's charge reaches {charge.max() * 1e15:.4g} fC, never "
+                       f"{100 * CHARGE_SHARE:g}% of C times vdd ({load_f * vdd * 1e15:.4g} fC)")
+    end = max(int(past[0]), 1)
+    share = (target - charge[end - 1]) / (charge[end] - charge[end - 1])
+    last_time = middle[end - 1] + share * (middle[end] - middle[end - 1])
+    last_current = magnitude[end - 1] + share * (magnitude[end] - magnitude[end - 1])
+    times = np.append(middle[:end], last_time)
+    values = np.append(magnitude[:end], last_current)
+
+    # keep the points that a piecewise-linear fit needs
+    kept = simplify(times, values, VALUE_SHARE * peak, CHARGE_MISS * load_f * vdd)
+    found = Vector(times[kept] - ramp_start_s, sign * values[kept])
+    check(found, load_f, vdd, where)
+    return found
+
+
+def receiver_capacitance(time, pin_current, ramp_start_s, ramp_s, vdd, rising):
+    """The pin's charge over the first and the second half of its input ramp, each over half the swing.
+
+    pin_current flows into the pin. Both figures are positive on either edge.
+    """
+    middle = ramp_start_s + ramp_s / 2.0
+    first = measure.integral(time, pin_current, ramp_start_s, middle)
+    second = measure.integral(time, pin_current, middle, ramp_start_s + ramp_s)
+    sign = 1.0 if rising else -1.0
+    return sign * first / (0.5 * vdd), sign * second / (0.5 * vdd)

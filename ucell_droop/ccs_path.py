@@ -1,0 +1,270 @@
+"""A wired chain timed by OpenSTA with CCS and NLDM, against ngspice"""
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import config, jobs, kit, measure, ngspice, simulate, store
+from .config import ROOT
+from .errors import RunError
+from .liberty import Units
+
+SCRIPT = ROOT / "tcl" / "path.tcl"
+STAGES = ("clkinv_8", "nand3_1", "clkinv_8")
+# the port's net, after each stage; the middle two are long enough that their resistance matters
+WIRES_UM = (10.0, 1000.0, 1000.0, 100.0)
+SEGMENTS = 10
+END_LOAD_FF = 10.0
+SLEW_PS = 50.0
+START_PS = 100.0
+SETTLE_PS = 3000.0
+STEP_PS = 0.2
+LIMIT_PCT = 10.0
+CALCULATORS = ("dmp_ceff_elmore", "ccs_ceff")
+
+
+@dataclass
+class Net:
+    """One net of the chain: a met1 ladder from its driver to its receiver."""
+
+    name: str
+    driver: tuple  # (instance, pin), or ("", port)
+    receiver: tuple
+    length_um: float
+    ohm: float  # of each of the SEGMENTS resistors
+    farad: float  # the whole wire's capacitance
+    end_farad: float = 0.0  # a load at the receiver, on the last net
+
+    def nodes(self):
+        """The SPEF names of the ladder's nodes, from the driver's pin to the receiver's."""
+        ends = [f"{instance}:{pin}" if instance else pin for instance, pin in (self.driver, self.receiver)]
+        return [ends[0]] + [f"{self.name}:{index}" for index in range(1, SEGMENTS)] + [ends[1]]
+
+    def node_farads(self):
+        """Each node's share of the wire: a segment's worth inside, half at each end, and the load."""
+        share = np.full(SEGMENTS + 1, self.farad / SEGMENTS)
+        share[[0, -1]] /= 2.0
+        share[-1] += self.end_farad
+        return share
+
+
+def chain(cells):
+    """The chain's cells and its nets, from the kit's met1 rules."""
+    stages = [cells[name] for name in STAGES]
+    first = stages[0]
+    ohm_per_um = kit.sheet_resistance(first) / kit.wire_width(first)
+    farad_per_um = kit.wire_capacitance(first)
+    ends = [("", "in")] + [(f"X{index}", cell.ring["output"]) for index, cell in enumerate(stages, 1)]
+    starts = [(f"X{index}", cell.ring["input"]) for index, cell in enumerate(stages, 1)] + [("", "out")]
+    names = ["in"] + [f"n{index}" for index in range(1, len(stages))] + ["out"]
+    nets = []
+    for index, (name, driver, receiver, length) in enumerate(zip(names, ends, starts, WIRES_UM)):
+        nets.append(Net(name, driver, receiver, length, ohm_per_um * length / SEGMENTS, farad_per_um * length,
+                        END_LOAD_FF * 1e-15 if name == "out" else 0.0))
+    return stages, nets
+
+
+def verilog(stages):
+    wires = ", ".join(f"n{index}" for index in range(1, len(stages)))
+    lines = ["module path (in, out);", "  input in;", "  output out;", f"  wire {wires};"]
+    for index, cell in enumerate(stages, 1):
+        source = "in" if index == 1 else f"n{index - 1}"
+        target = "out" if index == len(stages) else f"n{index}"
+        ties = [f".{pin}(1'b{value})" for pin, value in cell.ring["sides"].items()]
+        pins = [f".{cell.ring['input']}({source})", f".{cell.ring['output']}({target})"] + ties
+        lines.append(f"  {cell.full_name} X{index} ({', '.join(pins)});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def spef(nets):
+    """Every net of the chain as a resistive ladder, in ns, pF and kohm."""
+    lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "path"', '*DATE "written by ucell-droop"', '*VENDOR "ucell-droop"',
+             '*PROGRAM "ucell-droop ccs-path"', '*VERSION "1"',
+             '*DESIGN_FLOW "EXTERNAL_LOADS" "EXTERNAL_SLEWS" "MISSING_NETS"', "*DIVIDER /", "*DELIMITER :",
+             "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY", ""]
+    for net in nets:
+        nodes, farads = net.nodes(), net.node_farads()
+        lines += [f"*D_NET {net.name} {farads.sum() * 1e12:.6g}", "*CONN"]
+        for (instance, pin), direction in ((net.driver, "O"), (net.receiver, "I")):
+            lines.append(f"*I {instance}:{pin} {direction}" if instance else f"*P {pin} {'I' if pin == 'in' else 'O'}")
+        lines.append("*CAP")
+        lines += [f"{index} {node} {farad * 1e12:.6g}" for index, (node, farad) in enumerate(zip(nodes, farads), 1)]
+        lines.append("*RES")
+        lines += [f"{index} {first} {second} {net.ohm / 1e3:.6g}"
+                  for index, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def _spice_node(node):
+    return node.replace(":", "_").lower()
+
+
+def deck(stages, nets, corner, netlists, header, file):
+    """The chain in ngspice: the same ladders and the extracted cells, the input rising and then falling."""
+    resistors, capacitors, instances = [], [], []
+    for net in nets:
+        nodes = [_spice_node(node) for node in net.nodes()]
+        resistors += [(f"{net.name}_{index}", first, second, f"{net.ohm:.6g}")
+                      for index, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
+        capacitors += [(f"{net.name}_{index}", node, f"{farad:.6g}") for index, (node, farad) in enumerate(zip(nodes, net.node_farads()))]
+    for index, cell in enumerate(stages, 1):
+        ports = kit.netlist_ports(netlists[cell.name], cell)
+        nodes = {pin: "vpwr" if value else "vgnd" for pin, value in cell.ring["sides"].items()}
+        nodes |= {pin: _spice_node(f"X{index}:{pin}") for pin in (cell.ring["input"], cell.ring["output"])}
+        nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+        instances.append({"name": f"X{index}", "ports": " ".join(nodes[port] for port in ports), "subckt": cell.full_name})
+    ramp = simulate.ramp_ps(SLEW_PS)
+    t2 = START_PS + ramp + SETTLE_PS
+    return simulate._environment.get_template("path.sp.j2").render(
+        cells=[cell.name for cell in stages], header=header.rstrip(), netlists=sorted(set(map(str, netlists.values()))),
+        t1=f"{START_PS:g}p", t1_end=f"{START_PS + ramp:g}p", t2=f"{t2:g}p", t2_end=f"{t2 + ramp:g}p",
+        resistors=resistors, capacitors=capacitors, instances=instances, step=f"{STEP_PS:g}p",
+        stop=f"{t2 + ramp + SETTLE_PS:g}p", file=file, probes=[_spice_node(point) for point in points(stages)])
+
+
+def points(stages):
+    """The chain's pins in path order, as OpenSTA names them, from the input port to the output port."""
+    found = ["in"]
+    for index, cell in enumerate(stages, 1):
+        found += [f"X{index}:{cell.ring['input']}", f"X{index}:{cell.ring['output']}"]
+    return found + ["out"]
+
+
+def spice_arrivals(path, stages, vdd):
+    """Each pin's 50% crossing in ps after the input's, in path order, for each input edge."""
+    vectors, _ = ngspice.read_raw(path)
+    time = vectors["time"]
+    t2 = (START_PS + simulate.ramp_ps(SLEW_PS) + SETTLE_PS) * 1e-12
+    arrivals = {}
+    for edge, start in (("rise", START_PS * 1e-12), ("fall", t2)):
+        moment = measure.crossing(time, vectors["v(in)"], 0.5 * vdd, edge == "rise", start)
+        found = {}
+        for index, point in enumerate(points(stages)):
+            # every stage inverts, and each pin comes in pairs along the path
+            rising = (edge == "rise") == ((index // 2) % 2 == 0)
+            crossing = measure.crossing(time, vectors[f"v({_spice_node(point)})"], 0.5 * vdd, rising, start)
+            found[point.replace(":", "/")] = (crossing - moment) * 1e12
+        arrivals[edge] = found
+    return arrivals
+
+
+_POINT = re.compile(r"^\s*((?:[-\d.]+\s+)+)[v^]\s+(\S+)\s+\(", re.M)
+_ARRIVAL = re.compile(r"^\s*([-\d.]+)\s+data arrival time", re.M)
+
+
+def parse(text, stages):
+    """Each calculator's arrival at every pin of the path, by input edge, in the library's units, and the
+    cells that the CCS calculator says it timed from the vectors."""
+    found = {}
+    names = [point.replace(":", "/") for point in points(stages)]
+    for calculator in CALCULATORS:
+        for edge in ("rise", "fall"):
+            part = re.search(rf"^path {calculator} {edge}$(.*?)(?=^path |\Z)", text, re.M | re.S)
+            if not part:
+                raise RunError(f"OpenSTA reported no {edge} path with {calculator}")
+            if len(_ARRIVAL.findall(part[1])) != 1:
+                raise RunError(f"OpenSTA reported {len(_ARRIVAL.findall(part[1]))} {edge} paths with {calculator}, not 1")
+            arrivals = {match[2]: float(match[1].split()[-1]) for match in _POINT.finditer(part[1])}
+            if list(arrivals) != names:
+                raise RunError(f"OpenSTA's {edge} path with {calculator} passes {list(arrivals)}, not {names}")
+            found[(calculator, edge)] = arrivals
+    timed = re.findall(r"^ccs_dcalc: (\S+)", text, re.M)
+    return found, timed
+
+
+def stage_delays(arrivals, stages):
+    """Each stage's delay, from its input pin's arrival to its output pin's."""
+    return {index: arrivals[f"X{index}/{cell.ring['output']}"] - arrivals[f"X{index}/{cell.ring['input']}"]
+            for index, cell in enumerate(stages, 1)}
+
+
+def run_sta(stages, nets, liberty, folder):
+    """OpenSTA's report of the chain with both calculators."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "path.v").write_text(verilog(stages))
+    (folder / "path.spef").write_text(spef(nets))
+    settings = {"liberty": liberty, "verilog": folder / "path.v", "spef": folder / "path.spef",
+                "slew_ns": f"{float(Units.time(SLEW_PS)):.6f}"}
+    return sta_text(settings, folder)
+
+
+def sta_text(settings, folder, then=""):
+    """OpenSTA's output for the chain: the script's reports, or the design alone and then the lines given."""
+    settings = dict(settings, reports=0 if then else 1)
+    script = "".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + f"source {{{SCRIPT}}}\n" + then
+    (folder / "run.tcl").write_text(script)
+    done = subprocess.run([jobs.require("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                          capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    (folder / "sta.log").write_text(text)
+    unannotated = re.search(r"Found (\d+) unannotated drivers", text)
+    if done.returncode != 0 or re.search(r"^(Warning|Error)\b", text, re.M) or not unannotated or unannotated[1] != "0":
+        said = [line for line in text.splitlines() if line.startswith(("Warning", "Error", "Found"))][:3]
+        raise RunError(f"OpenSTA on the wired chain failed (exit {done.returncode}): {'; '.join(said) or text[-300:]}")
+    return text
+
+
+def figures(spice, found, timed, stages):
+    """The path errors of both calculators against ngspice, in per cent; a stage that the CCS calculator
+    did not time from its vectors fails the bench."""
+    names = {cell.full_name for cell in stages}
+    if set(timed) != names:
+        raise RunError(f"OpenSTA's CCS calculator timed {sorted(set(timed)) or 'no cell'} from its vectors, "
+                       f"not every cell of {sorted(names)}")
+    for edge in ("rise", "fall"):
+        nldm = stage_delays(found[("dmp_ceff_elmore", edge)], stages)
+        ccs = stage_delays(found[("ccs_ceff", edge)], stages)
+        for stage in nldm:
+            if nldm[stage] == ccs[stage]:
+                raise RunError(f"stage X{stage}'s delay from the {edge} input is {ccs[stage]:.6f} ns with either "
+                               f"calculator, so OpenSTA timed it from NLDM")
+    result = {}
+    for calculator, name in zip(CALCULATORS, ("nldm_path_error_pct", "ccs_path_error_pct")):
+        errors = [100.0 * abs(Units.PS * found[(calculator, edge)]["out"] - spice[edge]["out"]) / spice[edge]["out"]
+                  for edge in ("rise", "fall")]
+        result[name] = max(errors)
+    return result
+
+
+def report(spice, found, stages):
+    """The arrival at every pin in ngspice and in OpenSTA with each calculator, in ps."""
+    lines = []
+    for edge in ("rise", "fall"):
+        lines.append(f"input {edge}: arrival in ps at each pin (ngspice, OpenSTA with CCS, with NLDM)")
+        for point in spice[edge]:
+            lines.append(f"  {point:8s} {spice[edge][point]:9.2f} {Units.PS * found[('ccs_ceff', edge)][point]:9.2f} "
+                         f"{Units.PS * found[('dmp_ceff_elmore', edge)][point]:9.2f}")
+    return lines
+
+
+def main(arguments, data, cells, corner):
+    """The ccs_path bench: the chain in ngspice and in OpenSTA with both calculators."""
+    folder, header, netlist = store.bench_inputs(config.BUILD / "ccs_path")
+    stages, nets = chain(cells)
+    netlists = {cell.name: kit.netlist_path(cell) for cell in stages}
+    # signoff names the netlist of the bench's own cell, clkinv_8; nand3_1 comes from `signoff extract`
+    if netlist:
+        netlists["clkinv_8"] = Path(netlist)
+    for cell in stages:
+        kit.netlist_ports(netlists[cell.name], cell)
+    liberty = store.library_path(corner.name)
+    if not liberty.is_file():
+        raise RunError(f"no library at {liberty}: run 'ucell-droop models'")
+    with store.lock(folder):
+        text = deck(stages, nets, corner, netlists, f".include {header}" if header else kit.model_header(corner, stages[0].kit),
+                    "path.raw")
+        (folder / "path.raw").unlink(missing_ok=True)
+        ngspice.run(text, folder, "path")
+        spice = spice_arrivals(folder / "path.raw", stages, corner.vdd)
+        found, timed = parse(run_sta(stages, nets, liberty, folder / "sta"), stages)
+    result = figures(spice, found, timed, stages)
+    for line in report(spice, found, stages):
+        print(line)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

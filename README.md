@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other four cells of cells.toml, the other corners, CCS, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other four cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -33,24 +33,35 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Ring in ngspice | `ucell-droop ring-spice CELL --rail CASE` | char/, netlists, a rail case | ring/CELL_CASE_spice.json |
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
+| Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
 A raw result is stored under the hash of its rendered deck, the netlist, the ngspice version and the contents of every model file that the corner loads, nested includes too, so a kit update runs everything again. The deck is hashed with its model files named from the kit's folder, so the spelling of PDK_ROOT does not matter. A stored result is read whole and checked for its stop time before it counts, and one that fails the check is simulated again and reported. Measurement is never cached. A failed run, a failed measurement or an output that has not settled is an error for that point, and nothing is filled in.
 
-Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current.
+Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key it should hold is an error naming the file (exit 1), which `ucell-droop models` writes again.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback` and `rings`), which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`), which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
 
 | Bad input | Response |
 |---|---|
 | PDK_ROOT unset, or a kit in cells.toml that is not installed | exit 2, naming PDK_ROOT or the kit |
 | a missing or misspelt key in cells.toml, bad TOML in cells.toml or grids.toml | exit 2, naming the file and key |
 | an `[[exclude]]` entry whose cell or arc does not exist | exit 2, naming the cell or arc |
-| a cell not in cells.toml, a cell with no grid, `unseen` of a cell that is not characterised | exit 2, naming the cell |
+| a cell not in cells.toml (`rings nand3` too), a cell with no grid | exit 2, naming the cell |
+| `unseen`, `playback`, `rings`, `ring-spice` or `liberty --output` of a cell that is not characterised | exit 2, naming the cell |
+| a kit that is not installed together with missing netlists | exit 2, naming the kit first |
+| `liberty --output` naming a folder | exit 2, naming it; nothing is written or removed |
+| `liberty CELL` without `--output` | exit 2; the corner library holds every characterised cell |
 | ngspice, signoff or OpenSTA (`sta`) not on PATH, where the command runs it | exit 2, naming the tool, before anything runs |
 | a corner not in the specification's limits, `-j` below 1 | exit 2, before anything runs |
+| SIGNOFF_DIR naming a file, or SIGNOFF_HEADER or SIGNOFF_NETLIST naming a missing file | exit 2, naming it |
+| a rail case with an unknown key (`xum`, `resistence_ohm`), a strap with both `at` and `at_um` or neither, `at` other than "start" or "end" | exit 2, naming the key |
+| a rail value that is not a finite number (`nan`, `inf`, text), a non-positive length or resistance, `strap` that is not a list of tables, more than 20,000 straps | exit 2, naming the key |
+| a rail case whose cells lie off the row or overlap, or with no strap, or a strap inside a cell | exit 2, naming it |
+| a char, manifest or model file cut short, garbled or without a key it should hold | exit 1, naming the file and saying to run `ucell-droop models` |
 | a failed run or measurement on an included arc | exit 1, naming the point |
+| a ring that its rail slows past its stop time | run again for twice as long, at most 3 times, then exit 1 saying so |
 
 ## Cells and patterns
 
@@ -83,7 +94,20 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 
 ## Liberty
 
-build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. doc/samples/ucell_tt_025C_1v80.lib is the two-cell library (`make sample` copies it), and signoff checks that it equals the one just built.
+build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. doc/samples/ucell_tt_025C_1v80.lib is the two-cell library (`make sample` copies it, 778 kB with CCS), and signoff checks that it equals the one just built.
+
+The CCS views come from the same 1.80 V transients as the NLDM tables:
+
+| Group | Content |
+|---|---|
+| output_current_rise, output_current_fall | in every timing group, one vector for each grid point of input slew and load, the current into the load (negative on a fall) |
+| receiver_capacitance1_rise, _fall and receiver_capacitance2_rise, _fall | in every timing group against input slew and load, for the related pin's edge |
+| receiver_capacitance (pin group) | each input pin's largest over its arcs, every load of each and its transitions that switch no output, against input slew |
+| voltage_map (VDD, 1.8) | beside the rails' maps, because OpenSTA's CCS calculator takes the supply from a map named VDD |
+
+A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the load's voltage change over each time step, because the 0 V source's samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept) and ends where its charge reaches 99.5% of C times vdd. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.7%.
+
+The receiver capacitances are the charge into the related pin over the first and the second half of its input ramp, each over half the swing, with the output driving the grid load. OpenSTA 3.1.0 reads them with no warning but times with neither the timing groups' nor the pin groups' tables (tool notes), so they are held against a second simulation instead (tests/test_hand_checks.py).
 
 ## Model
 
@@ -99,22 +123,22 @@ A predicted waveform is rebuilt at the query's centre, brought to the modelled p
 
 A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice.
 
-A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length or a strap of non-positive resistance is an error that names it (exit 2).
+A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file (`--rail mine.toml`) files its results under its stem, mine, and a stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
 
 | Case | Straps | Use |
 |---|---|---|
 | far | 1 ohm, 200 um of rail left of the row | the playback bench and the ring figures |
 | strapped | 1 ohm at both ends of the row (`at = "start"` and `at = "end"`) | for users; its drop is a few millivolts, so it is not judged |
 
-The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
+The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The node matrix, the groups' shapes and the factored system of those shapes are sparse, so a sweep's time and memory grow linearly with the nodes: tests/test_rail.py solves one step of a 20,000-node row and holds the growth of its peak resident memory within 100 MB, where a dense matrix would take 12.8 GB. The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
 
-`ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
+`ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
 
 The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1 and playback_clkinv_8) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
 ## Feedback loop and ring benches
 
-The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. It then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1). The ring runs 6 periods and is judged on the last 3.
+The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. It then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1); it prints each pass as it ends. The ring runs 6 periods and is judged on the last 3.
 
 The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8) times each ring five ways and prints:
 
@@ -131,7 +155,7 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8
 
 OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
 
-`make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from.
+`make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from. The report holds every characterised cell's last stored result, so `ucell-droop rings nand3_1` rewrites nand3_1's rows and keeps clkinv_8's.
 
 ## Verification
 
@@ -158,10 +182,20 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
+| OpenSTA's delay of a wired clkinv_8, nand3_1, clkinv_8 chain with the CCS calculator, against ngspice of the chain | bench ccs_path | 10% for whole paths; the NLDM calculator's error printed beside it |
+| one CCS vector's integral against C times vdd (every vector is checked so in the build) | tests/test_hand_checks.py | 1% |
+| receiver capacitance of clkinv_8 A, both halves of both edges, against a 2 kohm resistor drive whose 0-50% and 50-90% times are R C ln 2 and R C ln 5 | tests/test_hand_checks.py | 8%, where a swapped edge or half misses by 17% or more |
+| the SPEF read back by OpenSTA: the wire capacitance and the Elmore delay of the ladder by hand | tests/test_ccs_path.py | 1e-4 and 1e-3 |
 
 The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml, off every grid line in slew, load and supply (1.60 to 1.90 V), with one point in the last interval of each axis, and never enter the tables or the model. Each point is simulated at its supply, at a partner 0.10 V lower and at 1.80 V, for the written tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
 
 The peak current of the supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) is also printed against its own peak, as a stretch row that gates nothing. It misses 10% (see the figures below) and stands on the pending list.
+
+## Wired path
+
+The ccs_path bench (`ucell-droop ccs-path`) times a chain of clkinv_8, nand3_1 (B and C high) and clkinv_8 from an input port with a 50 ps slew. Each stage drives a met1 wire of the kit's default width (0.14 um, 0.893 ohm and 84.7 aF per um from the technology LEF): 1 mm after each of the first two stages, 100 um and a 10 fF load after the third, and 10 um from the port. The 893 ohm of a 1 mm wire is about clkinv_8's own drive resistance, so its effective capacitance is well below the wire's. Each wire is a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice, which runs the extracted cells. signoff gives the bench the netlist of clkinv_8 alone, so nand3_1 comes from build/extracted, which `signoff extract` wrote.
+
+OpenSTA times the chain with its default calculator (dmp_ceff_elmore) and with `set_delay_calculator ccs_ceff`. The CCS calculator returns its NLDM result without a warning where a net has no resistive pi model or lies off the vectors' axes, so the bench fails unless OpenSTA's CCS debug trace names every cell and every stage's delay differs between the two calculators. It also fails on any OpenSTA warning or an unannotated driver. It prints each pin's arrival in ngspice and under both calculators, ccs_path_error_pct (the worse of the two input edges, held to 10%) and nldm_path_error_pct (a stretch row that gates nothing).
 
 ## Simulation speed
 
