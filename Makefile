@@ -41,9 +41,10 @@ check: $(BIN)/.installed
 	exit $$status
 	PATH="$(abspath $(BIN)):$$PATH" $(SIGNOFF) run signoff/ucell.toml
 
-# simulate clkinv_8's sweep through ucell-droop and through plain ngspice, from empty stores
+# time clkinv_8's loop against its ngspice ring on 11 and 101 stages, then simulate its sweep through
+# ucell-droop and through plain ngspice from empty stores; the 101-stage ring takes about 20 minutes
 bench: $(BIN)/.installed
-	$(BIN)/python -m ucell_droop.speed clkinv_8
+	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101
 
 sample:
 	cp $(LIBRARY) doc/samples/ucell_$(CORNER).lib

@@ -145,13 +145,13 @@ A third review read the parts planned after the first two cells (the supply sub-
      - Each vector is timed from the start of its own edge's input ramp, so every vector of one slew shares reference_time, half the full ramp (tests/test_ccs.py moves a window by 7.5 ns and gets the same vector, tests/test_liberty.py reads reference_time back for every vector). Every net of the ccs_path bench is a resistive SPEF ladder inside the axes, and the bench fails unless OpenSTA's CCS calculator reports timing every cell from its vectors and every stage's delay differs from the NLDM calculator's (tests/test_ccs_path.py). The ccs_path bench and its rows in signoff/ucell.toml.
    * - R10
      - A ring at a nominal 1.50 V on the far rail asks the model for about 1.44 V, below the sweep.
-     - not built yet
-     - A transition whose effective supply leaves 1.50 to 1.90 V ends the run with exit 1 naming the stage and supply. The user ring options come with the stage timing work.
+     - fixed
+     - A transition whose effective supply leaves 1.50 to 1.90 V ends the run with exit 1 naming the stage and supply (tests/test_droop.py, a 250 ohm strap taking a two-stage loop to about 1.29 V, and the neighbour correction just past 1.90 V). ``rings --vdd`` outside the sweep exits 2 (tests/test_cli.py, 1.49 and 1.91 V).
    * - R11
      - Choosing the ring's stage-timing method where it brings the period closer to ngspice judges the figure on the run that made the choice.
-     - not built yet
-     - The method is fixed by rule from runs of one stage alone, before any whole ring is compared.
+     - fixed
+     - The one-stage study (``ucell-droop stage-study``, README "Ring stage timing") showed that a stage timed with the ring's waveform into a real next stage reproduces the ring. The rule times each stage with a correction taken from a chain of its own kind, which is not a ring, and was fixed before any ring was compared with it. It serves the flat model, the loop and every ``rings`` setup alike (tests/test_droop.py checks it on three stages against a hand calculation, and that swapped edges miss).
    * - R12
      - The extracted clkinv_8 already holds its n-well area capacitance (1.225 fF, VNB to VPB), so adding the well junction for each cell would count the area twice.
-     - reason corrected
-     - The pending row plan:supply-capacitance-well now names only the sidewall of a row's merged well as missing, to be added to the model's rail and every ngspice deck on the rail alike.
+     - closed with its measured change
+     - Only the sidewall of the row's merged well is missing. With the kit's deep n-well sidewall standing in for it (the kit has no n-well junction model), the far ring's period moves by +0.03% (clkinv_8) and under 0.001% (nand3_1), and the lowest supply's droop by -2.1 mV of 112.4 mV and -0.04 mV (``ucell-droop stage-study``), so the sidewall is left out and the pending row is closed.

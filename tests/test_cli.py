@@ -201,6 +201,14 @@ BAD_INPUT = {
     "nan rail resistance": (lambda folder: (folder / "mine.toml").write_text(
         "[[strap]]\nat_um = -10.0\nresistance_ohm = nan\n"), ["ring-spice", "clkinv_8", "--rail", "mine.toml"],
         "resistance_ohm must be a finite positive number, not nan"),
+    "ring stages even": (lambda folder: None, ["rings", "clkinv_8", "--stages", "4"], "--stages 4"),
+    "ring stages one": (lambda folder: None, ["rings", "clkinv_8", "--stages", "1"], "--stages 1"),
+    "ring stages past the most": (lambda folder: None, ["rings", "clkinv_8", "--stages", "1003"], "--stages 1003"),
+    "ring supply below the sweep": (lambda folder: None, ["rings", "clkinv_8", "--vdd", "1.49"], "--vdd 1.49"),
+    "ring supply above the sweep": (lambda folder: None, ["rings", "clkinv_8", "--vdd", "1.91"], "--vdd 1.91"),
+    "ring supply garbled": (lambda folder: None, ["rings", "clkinv_8", "--vdd", "nan"], "'nan' is not a supply"),
+    "ring rail key": (lambda folder: (folder / "mine.toml").write_text("[[strap]]\nat_um = -10.0\nresistence_ohm = 5.0\n"),
+                      ["rings", "nand3_1", "--rail", "mine.toml"], "unknown key resistence_ohm"),
     "rail strap a number": (lambda folder: (folder / "mine.toml").write_text("strap = 5\n"),
                             ["ring-spice", "clkinv_8", "--rail", "mine.toml"], "strap must be a list"),
 }
@@ -376,7 +384,7 @@ def test_help_names_pdk_root_corners_and_jobs_where_they_act(capsys):
     assert cli.main(["--help"]) == 0
     assert "PDK_ROOT" in capsys.readouterr().out
     for command in ("extract", "grid", "simulate", "measure", "model", "liberty", "models", "unseen", "ring-spice",
-                    "playback", "rings", "ccs-path"):
+                    "playback", "rings", "ccs-path", "stage-study"):
         assert cli.main([command, "--help"]) == 0
         text = " ".join(capsys.readouterr().out.split())
         assert ("{tt_025C_1v80}" in text and "(default: tt_025C_1v80)" in text) == (command != "extract"), command

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import config, droop, rail, ring, rings, sta, store
+from ucell_droop import chain, config, droop, rail, ring, rings, sta, store
 from ucell_droop.errors import RunError
 from ucell_droop.model import Event
 
@@ -20,6 +20,8 @@ DELAY_PS = 100.0  # at 1.8 V, growing as 1.8 V over the supply
 
 class SupplyModel:
     """A cell whose delay is 100 ps times 1.8 V over its supply, drawing 1 mA from VPWR into VGND throughout."""
+
+    supplies = np.array([1.5, 1.9])
 
     def __init__(self):
         self.calls = []
@@ -69,6 +71,80 @@ def test_loop_one_pass_short_fails_with_its_last_figures(tmp_path):
     needed = droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, stages=2).passes
     with pytest.raises(RunError, match=rf"did not settle in {needed - 1} passes: period [\d.]+ ps, which moved by"):
         droop.loop(SupplyModel(), CELL, load, 1.8, row, log=print, most_passes=needed - 1, stages=2)
+
+
+def test_loop_below_the_sweep_names_the_stage_and_supply(tmp_path):
+    # a 250 ohm strap takes each stage's 1 mA on both rails to about 1.29 V
+    case = tmp_path / "weak.toml"
+    case.write_text("[[strap]]\nat_um = 0.0\nresistance_ohm = 250.0\n")
+    row = rail.build(rail.load_case(case, CELL, 2), OHM_PER_UM, 0.0)
+    with pytest.raises(RunError, match=r"stage [12] \((rise|fall) input at [\d.]+ ps\): the effective supply 1\.[0-4]\d* V "
+                                       r"is outside the swept 1\.5 to 1\.9 V"):
+        droop.loop(SupplyModel(), CELL, {"rise": 10.0, "fall": 10.0}, 1.8, row, log=print, stages=2)
+
+
+class RampModel:
+    """A table model: delay and output slew linear in input slew, unequal by edge, 1 mA throughout."""
+
+    supplies = np.array([1.5, 1.9])
+
+    def predict(self, pattern, output, edge, slew_ps, load_ff, vdd):
+        delay = (30.0 + 0.2 * slew_ps) if edge == "rise" else (20.0 + 0.5 * slew_ps)
+        slew = (10.0 + 0.4 * slew_ps) if edge == "rise" else (15.0 + 0.3 * slew_ps)
+        edges = np.array([0.0, delay])
+        current = np.array([CURRENT_UA])
+        return Event(delay, slew, 1.0, 1.0, edges, current, edges, current)
+
+
+def chain_store(rise, fall):
+    """A store whose chain gives (delay, input slew, output slew) in ps for a rising and a falling input."""
+    manifest = {"pin_capacitance_ff": {"A": {"rise": 20.0, "fall": 21.0}}}
+    arrays = {"supply_v": np.array([1.5, 1.8, 1.9])}
+    for edge, figures in (("rise", rise), ("fall", fall)):
+        for quantity, value in zip(chain.QUANTITIES, figures):
+            arrays[store.table_key("A", "Y", edge, quantity)] = np.full(3, value)
+    return manifest, arrays
+
+
+def test_neighbour_correction_gives_the_chain_on_three_stages():
+    # a rising input takes 40 ps from a 30 ps input to a 28 ps output, a falling one 45 ps from 28 ps to 30 ps
+    manifest, arrays = chain_store((40.0, 30.0, 28.0), (45.0, 28.0, 30.0))
+    neighbours = chain.Neighbours(CELL, RampModel(), manifest, arrays)
+    load = {"rise": 20.0, "fall": 21.0}
+    found = droop.flat(RampModel(), CELL, load, 1.8, stages=3, neighbours=neighbours)
+
+    # each stage settles on the chain's slews, and a period holds a rising and a falling input of each
+    delays = edge_delays(found)
+    print(f"period {found.period_ps:.4f} ps against 3 x (40 + 45) ps, delays {delays}")
+    assert found.period_ps == pytest.approx(255.0, rel=1e-6)
+    assert delays == pytest.approx({"rise": 40.0, "fall": 45.0}, rel=1e-6)
+
+    # the table alone, and the corrections of the two edges swapped, miss the edges' delays
+    plain = edge_delays(droop.flat(RampModel(), CELL, load, 1.8, stages=3))
+    neighbours.delay = {"rise": neighbours.delay["fall"], "fall": neighbours.delay["rise"]}
+    neighbours.slew = {"rise": neighbours.slew["fall"], "fall": neighbours.slew["rise"]}
+    swapped = edge_delays(droop.flat(RampModel(), CELL, load, 1.8, stages=3, neighbours=neighbours))
+    print(f"table alone {plain}, corrections swapped {swapped}")
+    for other in (plain, swapped):
+        assert abs(other["rise"] - 40.0) > 1.0 and abs(other["fall"] - 45.0) > 1.0
+
+
+def edge_delays(result):
+    """Each input edge's stage delay in the last period, which must be the same at every stage."""
+    found = {}
+    for transition in rings.last_period(result):
+        found.setdefault(transition.edge, set()).add(round(transition.event.delay_ps, 6))
+    assert all(len(values) == 1 for values in found.values())
+    return {edge: values.pop() for edge, values in found.items()}
+
+
+def test_neighbour_correction_outside_the_sweep_fails():
+    manifest, arrays = chain_store((40.0, 30.0, 28.0), (45.0, 28.0, 30.0))
+    neighbours = chain.Neighbours(CELL, RampModel(), manifest, arrays)
+    event = RampModel().predict("A", "Y", "rise", 30.0, 20.0, 1.8)
+    assert neighbours.apply("rise", 1.9, event).delay_ps == pytest.approx(40.0)
+    with pytest.raises(RunError, match="1.9010 V is outside the swept 1.5 to 1.9 V"):
+        neighbours.apply("rise", 1.901, event)
 
 
 def test_one_waveform_for_each_input_transition(tmp_path):
@@ -131,7 +207,7 @@ class FakeBench:
         monkeypatch.setattr(rings.kit, "netlist_ports", lambda *arguments: [])
         monkeypatch.delenv("SIGNOFF_DIR", raising=False)
 
-    def run(self, cell, corner, folder, header=None, netlist=None, log=print):
+    def run(self, cell, corner, folder, header=None, netlist=None, log=print, setup=None):
         if cell.name in self.failing:
             raise RunError(f"the ring of {cell.name} failed")
         sdf = folder / f"{cell.name}.sdf"

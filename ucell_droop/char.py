@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import ccs, config, kit, measure, simulate, store, supply_cap
+from . import ccs, chain, config, kit, measure, ring, simulate, store, supply_cap
 from .errors import RunError
 
 REFERENCE_SLEW_PS = 50.0
@@ -62,6 +62,7 @@ def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, exclud
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
     supply_cap.simulate(cell, corner, build)
+    chain.simulate(cell, corner, supplies, workers, build)
     by_key = dict(zip(keys, runs))
     fatal = [message for key, message in failures
              if not key or not excluded_point(cell, cell.pattern(by_key[key].pattern), by_key[key], excluded)]
@@ -85,6 +86,17 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
     if not supply_step.is_file():
         raise RunError(f"no raw supply step for {cell.name}: run 'ucell-droop simulate' first")
     manifest["supply_cap_ff"] = supply_cap.measure(supply_step, cell, corner.vdd)
+
+    # the ring stage in a chain of its own kind, at every supply
+    pattern = ring.ring_pattern(cell)
+    for index, vdd in enumerate(supplies):
+        path = chain.stored(cell, corner, vdd, build)
+        if not path.is_file():
+            raise RunError(f"no raw chain of {cell.name} at {vdd:g} V: run 'ucell-droop simulate' first")
+        for edge, figures in chain.measure_chain(path, cell, vdd).items():
+            for quantity, value in figures.items():
+                key = store.table_key(pattern.key, cell.ring["output"], edge, quantity)
+                arrays.setdefault(key, np.full(len(supplies), np.nan))[index] = value
     manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
     manifest["transients"] = len(runs)
     store.save_char(cell, corner, manifest, arrays, build)

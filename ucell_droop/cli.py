@@ -1,6 +1,7 @@
 """Command line"""
 
 import argparse
+import math
 import os
 import signal
 import sys
@@ -207,11 +208,46 @@ def command_ccs_path(arguments, data, cells, corner):
     return ccs_path.main(arguments, data, cells, corner)
 
 
+def command_stage_study(arguments, data, cells, corner):
+    from . import stage_study
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    _kit_and_netlists(chosen, corner)
+    return stage_study.main(arguments, data, cells, corner)
+
+
 def command_rings(arguments, data, cells, corner):
-    from . import rings
+    from . import rail, rings
     chosen = _characterised_cells(arguments.cells, data, cells)
     _kit_and_netlists(chosen, corner, netlists=False)
-    return rings.main(chosen, data, cells, corner)
+
+    # check the ring's options against the sweep and the rail case
+    supplies = config.supplies(data, corner)
+    if arguments.stages % 2 == 0 or not rings.FEWEST_STAGES <= arguments.stages <= rings.MOST_STAGES:
+        raise UsageError(f"--stages {arguments.stages}: a ring takes an odd number of stages from "
+                         f"{rings.FEWEST_STAGES} to {rings.MOST_STAGES}")
+    vdd = corner.vdd if arguments.vdd is None else arguments.vdd
+    if not min(supplies) - 1e-9 <= vdd <= max(supplies) + 1e-9:
+        raise UsageError(f"--vdd {vdd:g}: the nominal supply must lie in the swept {min(supplies):g} to {max(supplies):g} V")
+    for cell in chosen:
+        rail.load_case(arguments.rail, cell, arguments.stages)
+    return rings.main(chosen, data, cells, corner, rings.Setup(arguments.stages, arguments.rail, vdd))
+
+
+def whole_number(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def supply_volts(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a supply in volts")
+    return value
 
 
 def positive_count(text):
@@ -241,6 +277,8 @@ COMMANDS = (
      False, False, ("ngspice",)),
     ("ccs-path", command_ccs_path, "time a wired chain of the cells in OpenSTA with CCS and with NLDM, against "
      "ngspice", False, False, ("ngspice", "sta")),
+    ("stage-study", command_stage_study, "time one stage of each cell's ring four ways in ngspice, against the "
+     "ring", False, False, ("ngspice",)),
     ("rings", command_rings, "time each cell's ring in ngspice, in the model with and without its own drop, "
      "and in OpenSTA", False, False, ("ngspice", "sta")),
 )
@@ -273,6 +311,13 @@ def parser(corners):
         if name == "ring-spice":
             sub.add_argument("--rail", default="far", metavar="CASE",
                              help="far, strapped (tests/cases/rails), a case file, or ideal (default: far)")
+        if name == "rings":
+            sub.add_argument("--stages", type=whole_number, default=11, metavar="N",
+                             help="an odd number of stages, 3 or more (default: 11, the benches')")
+            sub.add_argument("--rail", default="far", metavar="CASE",
+                             help="far, strapped (tests/cases/rails) or a case file (default: far)")
+            sub.add_argument("--vdd", type=supply_volts, default=None, metavar="V",
+                             help="the nominal supply, inside the swept supplies (default: the corner's)")
         sub.set_defaults(function=function, holds_build=holds_build, tools=tools)
     return top
 

@@ -1,5 +1,6 @@
 """Feedback of the cells' own supply drop into their delays"""
 
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -67,20 +68,29 @@ def effective_supplies(row, windows, vpwr, vgnd, step_ps=STEP_PS):
     return supplies
 
 
-def propagate(model, cell, load, supplies, first_slew_ps=FIRST_SLEW_PS, stages=ring.STAGES):
+def propagate(model, cell, load, supplies, first_slew_ps=FIRST_SLEW_PS, stages=ring.STAGES, neighbours=None):
     """The ring's transitions from stage 1's rising input at 0, one for each supply given.
 
-    Each stage is timed by the model at its transition's supply; its output edge is the next
-    stage's input edge, at the same time and with the same slew.
+    Each stage is timed by the model at its transition's supply and its next stage's pin capacitance,
+    and then corrected for its neighbours where they are given (chain.Neighbours). Its output edge
+    is the next stage's input edge, at the same time and with the same slew. A supply outside the
+    model's sweep ends the run.
     """
     pattern = ring.ring_pattern(cell)
     output = cell.ring["output"]
+    lowest, highest = float(np.min(model.supplies)), float(np.max(model.supplies))
     transitions = []
     moment, slew, edge = 0.0, first_slew_ps, "rise"
     for index, vdd in enumerate(supplies):
+        stage = index % stages + 1
+        where = f"stage {stage} ({edge} input at {moment:.1f} ps): "
+        if not lowest - 1e-9 <= vdd <= highest + 1e-9:
+            raise RunError(f"{where}the effective supply {vdd:.4f} V is outside the swept {lowest:g} to {highest:g} V")
         out_edge = pattern.output_edge(output, edge)
-        transition = Transition(index % stages + 1, pattern.key, output, edge, moment, slew, load[out_edge], vdd)
+        transition = Transition(stage, pattern.key, output, edge, moment, slew, load[out_edge], vdd)
         predict(model, [transition])
+        if neighbours is not None:
+            transition.event = neighbours.apply(edge, vdd, transition.event, where)
         moment, slew, edge = transition.t_out_ps, transition.event.slew_ps, out_edge
         transitions.append(transition)
     return transitions
@@ -109,34 +119,38 @@ class Result:
     supplies: list
     vpwr: np.ndarray = None  # each tap's rail over the steps, when there is a rail
     vgnd: np.ndarray = None
+    seconds: dict = field(default_factory=dict)  # spent timing, placing and solving, in the loop
 
 
-def settle_slew(model, cell, load, vdd, stages=ring.STAGES):
+def settle_slew(model, cell, load, vdd, stages=ring.STAGES, neighbours=None):
     """The slew that stage 1's rising input has in a ring on ideal supplies, to start every run from."""
-    transitions = propagate(model, cell, load, [vdd] * transitions_count(stages), stages=stages)
+    transitions = propagate(model, cell, load, [vdd] * transitions_count(stages), stages=stages, neighbours=neighbours)
     return [transition.slew_ps for transition in transitions if transition.stage == 1 and transition.edge == "rise"][-1]
 
 
-def flat(model, cell, load, vdd, stages=ring.STAGES):
+def flat(model, cell, load, vdd, stages=ring.STAGES, neighbours=None):
     """The ring on ideal supplies."""
-    first = settle_slew(model, cell, load, vdd, stages)
-    transitions = propagate(model, cell, load, [vdd] * transitions_count(stages), first, stages)
+    first = settle_slew(model, cell, load, vdd, stages, neighbours)
+    transitions = propagate(model, cell, load, [vdd] * transitions_count(stages), first, stages, neighbours)
     period, window = period_of(transitions)
     return Result(period, window, transitions, 1, [vdd] * len(transitions))
 
 
-def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages=ring.STAGES):
+def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages=ring.STAGES, neighbours=None):
     """The ring on a rail: time, place, solve and take each transition's supply until nothing moves.
 
     It stops when no transition moves by more than EVENT_PS and the period by less than
     PERIOD_SHARE of itself, and fails after most_passes with its last figures.
     """
-    first = settle_slew(model, cell, load, vdd, stages)
+    seconds = {"timing": 0.0, "placing": 0.0, "solving": 0.0}
+    start = time.monotonic()
+    first = settle_slew(model, cell, load, vdd, stages, neighbours)
     supplies = [vdd] * transitions_count(stages)
     previous, moved, change = None, float("nan"), float("nan")
     for passes in range(1, most_passes + 1):
-        transitions = propagate(model, cell, load, supplies, first, stages)
+        transitions = propagate(model, cell, load, supplies, first, stages, neighbours)
         period, window = period_of(transitions)
+        seconds["timing"] += time.monotonic() - start
         if previous is None:
             log(f"  pass {passes}: period {period:.3f} ps at {vdd:g} V throughout")
         else:
@@ -144,14 +158,19 @@ def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages
             change = abs(period - previous[1])
             log(f"  pass {passes}: period {period:.3f} ps, transitions moved by up to {moved:.3f} ps")
             if moved <= EVENT_PS and change <= PERIOD_SHARE * period:
-                return Result(period, window, transitions, passes, supplies, vpwr[row.taps], vgnd[row.taps])
+                return Result(period, window, transitions, passes, supplies, vpwr[row.taps], vgnd[row.taps], seconds)
         if passes == most_passes:
             break
 
         # place the currents, solve the rail and take each transition's supply
+        start = time.monotonic()
         steps = int(np.ceil((transitions[-1].t_out_ps + period) / STEP_PS))
         vpwr_a, vgnd_a = place(row, transitions, steps)
+        seconds["placing"] += time.monotonic() - start
+        start = time.monotonic()
         vpwr, vgnd = rail.solve(row, STEP_PS * 1e-12, vpwr_a, vgnd_a, vdd)
+        seconds["solving"] += time.monotonic() - start
+        start = time.monotonic()
         supplies = effective_supplies(row, [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions],
                                       vpwr, vgnd)
         previous = (transitions, period)

@@ -16,6 +16,7 @@ TOLERANCE_V = 1e-6
 MOST_SWEEPS = 10_000
 RELAXATION = 1.2
 MOST_STRAPS = 20_000
+DENSE_UNKNOWNS = 400
 CASE_KEYS = ("x_um", "length_um", "strap")
 STRAP_KEYS = ("at_um", "at", "resistance_ohm")
 
@@ -233,6 +234,26 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
     storage = rail.capacitance / step_s
     basis = coarse_basis(rail)
     coarse = scipy.sparse.linalg.splu((basis.T @ matrix @ basis).tocsc())
+
+    # A short row is faster as dense arrays, whose products cost a few microseconds where a sparse
+    # product costs tens; a long one stays sparse, so that it grows linearly.
+    if 2 * nodes <= DENSE_UNKNOWNS:
+        dense = matrix.toarray()
+        correction = basis @ coarse.solve(basis.T.toarray())
+
+        def multiply(vector):
+            return dense @ vector
+
+        def correct(residual):
+            return correction @ residual
+    else:
+        transposed = basis.T.tocsr()
+
+        def multiply(vector):
+            return matrix @ vector
+
+        def correct(residual):
+            return basis @ coarse.solve(transposed @ residual)
     even = np.arange(nodes) % 2 == 0
     red = np.concatenate([even, ~even])
     state = np.concatenate([np.full(nodes, float(vdd)), np.zeros(nodes)])
@@ -254,12 +275,12 @@ def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=
 
             # relax the red nodes, then the black ones
             for colour in (red, ~red):
-                moved = relaxation * (right - matrix @ state) / diagonal * colour
+                moved = relaxation * (right - multiply(state)) / diagonal * colour
                 state += moved
                 change = max(change, float(np.abs(moved).max()))
 
             # correct each group's shift, tilt and bow on each rail
-            shift = basis @ coarse.solve(basis.T @ (right - matrix @ state))
+            shift = correct(right - multiply(state))
             state += shift
             change = max(change, float(np.abs(shift).max()))
             if change <= TOLERANCE_V:

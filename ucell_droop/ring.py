@@ -19,14 +19,14 @@ IDEAL = "ideal"
 
 
 def ring_pattern(cell):
-    """The input pattern of the ring's stage, from the cell's ring configuration."""
+    """The input pattern of the ring's stage, from the cell's ring configuration; it must invert."""
     sides = cell.ring["sides"]
     key = cell.ring["input"]
     if sides:
         key += ":" + config.when_text([(pin, sides[pin]) for pin in cell.inputs if pin in sides])
     pattern = cell.pattern(key)
     if dict(pattern.outputs).get(cell.ring["output"], 0) >= 0:
-        raise UsageError(f"the ring stage of {cell.name} does not invert, so {STAGES} stages would not oscillate")
+        raise UsageError(f"the ring stage of {cell.name} does not invert, so a ring of it would not oscillate")
     return pattern
 
 
@@ -45,11 +45,13 @@ def tap_capacitance_f(cell, manifest):
     return float(np.mean(found)) * 1e-15
 
 
-def estimate(cell, corner, manifest, arrays):
-    """A first guess of the period and the fastest output slew, in ps, from the stored tables."""
+def estimate(cell, corner, manifest, arrays, stages=STAGES):
+    """A first guess of the period and the fastest output slew, in ps, from the stored tables at the swept
+    supply nearest the corner's."""
     pattern = ring_pattern(cell)
     output = cell.ring["output"]
-    arrays = store.at_supply(arrays, corner.vdd)
+    supplies = np.asarray(arrays["supply_v"], float)
+    arrays = store.at_supply(arrays, float(supplies[np.argmin(np.abs(supplies - corner.vdd))]))
     slews, loads = list(arrays["slew_ps"]), list(arrays["load_ff"])
     capacitance = stage_load_ff(manifest, cell)
     slew = {"rise": 50.0, "fall": 50.0}
@@ -61,34 +63,36 @@ def estimate(cell, corner, manifest, arrays):
             delays[edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "delay_ps")], slew[edge], load)
             outputs[out_edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "slew_ps")], slew[edge], load)
         slew = outputs
-    return STAGES * (delays["rise"] + delays["fall"]), min(slew.values())
+    return stages * (delays["rise"] + delays["fall"]), min(slew.values())
 
 
 def instances(cell, ports, pattern, taps):
     """Each stage's ports: ring input from the stage before, side inputs and supplies on its own taps."""
+    stages = len(taps)
     found = []
-    for index in range(1, STAGES + 1):
+    for index in range(1, stages + 1):
         power, ground = taps[index - 1]
         nodes = {pin: power if value else ground for pin, value in pattern.sides}
-        nodes |= {cell.ring["input"]: f"s{index - 1}", cell.ring["output"]: f"s{index % STAGES}"}
+        nodes |= {cell.ring["input"]: f"s{index - 1}", cell.ring["output"]: f"s{index % stages}"}
         nodes |= {output: f"open{index}_{output}" for output in cell.outputs if output != cell.ring["output"]}
         nodes |= {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
         found.append({"index": index, "ports": " ".join(nodes[port] for port in ports)})
     return found
 
 
-def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0, stop_ps=None):
+def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0, stop_ps=None,
+           stages=STAGES):
     """The ring deck on a rail case (or on ideal supplies), with the node names the measurement reads.
 
     It runs PERIODS + 2 estimated periods unless stop_ps is given."""
     netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(netlist, cell)
     pattern = ring_pattern(cell)
-    resistors, probes = [], [f"s{index}" for index in range(STAGES)]
+    resistors, probes = [], [f"s{index}" for index in range(stages)]
     if case == IDEAL:
-        taps = [("supply", "0")] * STAGES
+        taps = [("supply", "0")] * stages
     else:
-        row = rail.build(rail.load_case(case, cell, STAGES), rail.ohm_per_um(cell), capacitance_f)
+        row = rail.build(rail.load_case(case, cell, stages), rail.ohm_per_um(cell), capacitance_f)
         taps = [(f"vp{node}", f"vg{node}") for node in row.taps]
         for node in range(row.nodes):
             if row.forward[node] > 0:
@@ -100,9 +104,9 @@ def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=No
         probes += [f"vp{node}" for node in row.taps] + [f"vg{node}" for node in row.taps]
     step = max(slew_ps / 20.0, 0.05)
     return simulate._environment.get_template("ring.sp.j2").render(
-        cell=cell.full_name, stages=STAGES, case=case, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
+        cell=cell.full_name, stages=stages, case=case, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
         netlist=str(netlist), resistors=resistors, instances=instances(cell, ports, pattern, taps),
-        subckt=cell.full_name, start=(f"s{STAGES - 1}", "s0"), vdd=f"{corner.vdd:g}", step=f"{step:.4g}p",
+        subckt=cell.full_name, start=(f"s{stages - 1}", "s0"), vdd=f"{corner.vdd:g}", step=f"{step:.4g}p",
         stop=f"{stop_ps or (PERIODS + 2) * period_ps:.6g}p", file=file, probes=probes), taps
 
 
@@ -165,9 +169,10 @@ def measure(time, nodes, taps, vdd):
     for power, ground in set(taps):
         supplies[(power, ground)] = (np.broadcast_to(nodes.get(power, vdd), time.shape),
                                      np.broadcast_to(nodes.get(ground, 0.0), time.shape))
+    stages = len(taps)
     edges = {}
-    for stage in range(STAGES):
-        power, ground = supplies[taps[stage - 1 if stage else STAGES - 1]]
+    for stage in range(stages):
+        power, ground = supplies[taps[stage - 1 if stage else stages - 1]]
         edges[stage] = _edges(time, nodes[f"s{stage}"], power, ground)
 
     # period of stage 1's output, s1
@@ -179,8 +184,8 @@ def measure(time, nodes, taps, vdd):
 
     # pair each stage's input edge with the output edge that follows it
     events = []
-    for stage in range(1, STAGES + 1):
-        inputs, outputs = edges[stage - 1], edges[stage % STAGES]
+    for stage in range(1, stages + 1):
+        inputs, outputs = edges[stage - 1], edges[stage % stages]
         for moment, edge, slew in inputs:
             later = [(out_moment, out_slew) for out_moment, out_edge, out_slew in outputs
                      if out_moment > moment and out_edge != edge]
@@ -200,28 +205,28 @@ def measure(time, nodes, taps, vdd):
             "taps": tap_figures}
 
 
-def rail_record(cell, case):
+def rail_record(cell, case, stages=STAGES):
     """The rail case that a ring ran on, as read, or ideal supplies: a stored result keeps it."""
     if case == IDEAL:
         return {"case": IDEAL}
-    row_case = rail.load_case(case, cell, STAGES)
+    row_case = rail.load_case(case, cell, stages)
     return {"case": row_case.name, "x_um": list(row_case.x_um), "width_um": row_case.width_um,
             "length_um": row_case.length_um, "straps": [[strap.at_um, strap.resistance_ohm] for strap in row_case.straps],
             "ohm_per_um": rail.ohm_per_um(cell)}
 
 
-def run_spice(cell, corner, case, folder, header=None, netlist=None, log=print):
+def run_spice(cell, corner, case, folder, header=None, netlist=None, log=print, stages=STAGES):
     """The whole ring in ngspice on a rail case or on ideal supplies: its measured figures.
 
     The run lasts PERIODS + 2 periods of the table estimate. A ring that its rail slows past that
     is run again for twice as long, at most RETRIES times.
     """
     manifest, arrays = store.load_char(cell.name, corner.name)
-    period, slew = estimate(cell, corner, manifest, arrays)
+    period, slew = estimate(cell, corner, manifest, arrays, stages)
     folder = Path(folder)
     stop = (PERIODS + 2) * period
     for attempt in range(RETRIES + 1):
-        text, taps = render(cell, corner, case, period, slew, "ring.raw", header, netlist, stop_ps=stop)
+        text, taps = render(cell, corner, case, period, slew, "ring.raw", header, netlist, stop_ps=stop, stages=stages)
         (folder / "ring.raw").unlink(missing_ok=True)
         try:
             ngspice.run(text, folder, "ring")
@@ -241,7 +246,7 @@ def run_spice(cell, corner, case, folder, header=None, netlist=None, log=print):
                 f"running it for {2 * stop:.0f} ps")
             stop *= 2
     return {"cell": cell.name, "corner": corner.name, "case": rail.case_name(case), "vdd": corner.vdd,
-            "rail": rail_record(cell, case)} | found
+            "stages": stages, "rail": rail_record(cell, case, stages)} | found
 
 
 def ring_path(cell_name, case, build=None):

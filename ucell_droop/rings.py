@@ -3,19 +3,22 @@
 import json
 import os
 import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import droop, kit, rail, ring, sta, store
+from . import chain, droop, kit, rail, ring, sta, store
 from .config import BUILD
 from .errors import UsageError
 from .model import Model
 
 CASE = "far"
+FEWEST_STAGES = 3
+MOST_STAGES = 1001
 LIMIT_SHIFT_PCT = 2.0
 LIMIT_GAP_PCT = 5.0
 FIGURES = ("period_sta_ps", "period_kit_ps", "period_flat_ps", "period_droop_ps", "period_spice_ideal_ps",
-           "period_spice_rail_ps", "period_error_pct", "sta_error_pct", "droop_shift_error_pct", "droop_share_pct",
-           "sdf_period_error_ps")
+           "period_spice_rail_ps", "period_error_pct", "flat_error_pct", "sta_error_pct", "droop_shift_error_pct",
+           "droop_share_pct", "sdf_period_error_ps")
 
 
 def last_period(result):
@@ -39,75 +42,111 @@ def stage_delays(result):
     return delays
 
 
-def figures(periods, sdf_period_ps):
-    """The bench's figures from the six periods; those that are not judged or printed are left out."""
+@dataclass(frozen=True)
+class Setup:
+    """A ring: its stage count, its rail case and its nominal supply; the benches use the defaults."""
+
+    stages: int = ring.STAGES
+    case: str = CASE
+    vdd: float = None  # the corner's when None
+
+    @property
+    def name(self):
+        return rail.case_name(self.case)
+
+    def is_bench(self, corner):
+        return self.stages == ring.STAGES and self.name == CASE and self.vdd in (None, corner.vdd)
+
+
+def figures(periods, sdf_period_ps=None):
+    """The bench's figures from its periods; those that are not judged or printed are left out, and so
+    are sign-off's where the ring is not at the library's supply."""
     found = dict(periods)
     found["period_error_pct"] = 100.0 * abs(periods["period_droop_ps"] - periods["period_spice_rail_ps"]) / periods["period_spice_rail_ps"]
-    found["sta_error_pct"] = 100.0 * abs(periods["period_sta_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
+    found["flat_error_pct"] = 100.0 * abs(periods["period_flat_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
     shift = droop.shift_error_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_spice_ideal_ps"],
                                   periods["period_spice_rail_ps"], LIMIT_SHIFT_PCT)
-    share = droop.droop_share_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_sta_ps"],
-                                  periods["period_spice_rail_ps"], LIMIT_GAP_PCT)
     if shift is not None:
         found["droop_shift_error_pct"] = shift
+    if "period_sta_ps" not in periods:
+        return found
+    found["sta_error_pct"] = 100.0 * abs(periods["period_sta_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
+    share = droop.droop_share_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_sta_ps"],
+                                  periods["period_spice_rail_ps"], LIMIT_GAP_PCT)
     if share is not None:
         found["droop_share_pct"] = share
     found["sdf_period_error_ps"] = abs(sdf_period_ps - periods["period_droop_ps"])
     return found
 
 
-def run(cell, corner, folder, header=None, netlist=None, log=print):
-    """Every figure of one cell's ring bench, and the files it wrote in folder."""
+def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup()):
+    """Every figure of one cell's ring, and the files it wrote in folder. Sign-off's figures are left out
+    where the ring's supply is not the library's."""
     folder = Path(folder)
-    manifest, _ = store.load_char(cell.name, corner.name)
+    library_vdd = corner.vdd
+    corner = replace(corner, vdd=setup.vdd or corner.vdd)
+    manifest, arrays = store.load_char(cell.name, corner.name)
     model = Model.load(cell.name, corner.name)
     load = ring.stage_load_ff(manifest, cell)
+    neighbours = chain.Neighbours(cell, model, manifest, arrays)
     periods, seconds = {}, {}
 
     # run the whole ring in ngspice on ideal supplies and on the rail
-    for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (CASE, "period_spice_rail_ps")):
+    for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (setup.case, "period_spice_rail_ps")):
         start = time.monotonic()
-        log(f"ngspice ring of {cell.name} on {case}")
-        periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{case}", header, netlist)["period_ps"]
-        seconds[case] = time.monotonic() - start
+        label = rail.case_name(case)
+        log(f"ngspice ring of {cell.name} on {label}, {setup.stages} stages at {corner.vdd:g} V")
+        periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{label}", header, netlist, log,
+                                       setup.stages)["period_ps"]
+        seconds[label] = time.monotonic() - start
 
     # the model on ideal supplies, then with its own drop on the rail
-    flat = droop.flat(model, cell, load, corner.vdd)
-    row = rail.build(rail.load_case(CASE, cell, ring.STAGES), rail.ohm_per_um(cell), ring.tap_capacitance_f(cell, manifest))
+    flat = droop.flat(model, cell, load, corner.vdd, setup.stages, neighbours)
+    row = rail.build(rail.load_case(setup.case, cell, setup.stages), rail.ohm_per_um(cell),
+                     ring.tap_capacitance_f(cell, manifest))
     start = time.monotonic()
-    log(f"feedback loop of {cell.name} on {CASE}")
-    result = droop.loop(model, cell, load, corner.vdd, row, log=log)
+    log(f"feedback loop of {cell.name} on {setup.name}")
+    result = droop.loop(model, cell, load, corner.vdd, row, log=log, stages=setup.stages, neighbours=neighbours)
     seconds["loop"] = time.monotonic() - start
     periods["period_flat_ps"], periods["period_droop_ps"] = flat.period_ps, result.period_ps
+    if abs(corner.vdd - library_vdd) > 1e-9:
+        log(f"the ring runs at {corner.vdd:g} V and the library at {library_vdd:g} V, so it is not signed off")
+        return figures(periods), seconds, None
 
     # sign-off with the written library and with the kit's, then the converged delays as SDF
     slews = cut_slews(flat)
-    periods["period_sta_ps"], _, _ = sta.period(cell, store.library_path(corner.name), slews, folder / "sta")
-    periods["period_kit_ps"], _, _ = sta.period(cell, kit.kit_liberty(cell, corner.name), slews, folder / "sta_kit")
-    sdf = sta.write_sdf(cell, stage_delays(result), folder / f"{cell.name}_{CASE}.sdf")
-    sdf_period, _, _ = sta.period(cell, store.library_path(corner.name), cut_slews(result), folder / "sta_sdf", sdf)
-    found = figures(periods, sdf_period)
-    return found, seconds, sdf
+    library = store.library_path(corner.name)
+    periods["period_sta_ps"], _, _ = sta.period(cell, library, slews, folder / "sta", stages=setup.stages)
+    periods["period_kit_ps"], _, _ = sta.period(cell, kit.kit_liberty(cell, corner.name), slews, folder / "sta_kit",
+                                                stages=setup.stages)
+    sdf = sta.write_sdf(cell, stage_delays(result), folder / f"{cell.name}_{setup.name}.sdf")
+    sdf_period, _, _ = sta.period(cell, library, cut_slews(result), folder / "sta_sdf", sdf, stages=setup.stages)
+    return figures(periods, sdf_period), seconds, sdf
 
 
-def report_lines(cell, found, seconds):
+def report_lines(cell, found, seconds, setup=Setup()):
     """The report's rows of one cell: its periods and where its gap to sign-off comes from."""
-    kit_gap = found["period_spice_rail_ps"] - found["period_kit_ps"]
-    library = found["period_spice_ideal_ps"] - found["period_kit_ps"]
+    case = setup.name
     own = found["period_spice_rail_ps"] - found["period_spice_ideal_ps"]
     modelled = found["period_droop_ps"] - found["period_flat_ps"]
     lines = [f"{cell.name}: ngspice {found['period_spice_ideal_ps']:.1f} ps on ideal supplies and "
-             f"{found['period_spice_rail_ps']:.1f} ps on the {CASE} rail; sign-off with the kit's library "
-             f"{found['period_kit_ps']:.1f} ps, with ucell-droop's {found['period_sta_ps']:.1f} ps",
-             f"  gap to sign-off with the kit's library: {kit_gap:+.1f} ps, of which the library's own error "
-             f"{library:+.1f} ps and the cells' own drop {own:+.1f} ps in ngspice ({modelled:+.1f} ps in the model)",
-             f"  model: {found['period_flat_ps']:.1f} ps on ideal supplies, {found['period_droop_ps']:.1f} ps with its "
-             f"own drop; loop {seconds['loop']:.1f} s against {seconds[CASE]:.1f} s for the ngspice ring "
-             f"({seconds['loop'] / seconds[CASE]:.2f} of it)"]
+             f"{found['period_spice_rail_ps']:.1f} ps on the {case} rail"
+             + (f"; sign-off with the kit's library {found['period_kit_ps']:.1f} ps, with ucell-droop's "
+                f"{found['period_sta_ps']:.1f} ps" if "period_sta_ps" in found else "")]
+    if "period_kit_ps" in found:
+        kit_gap = found["period_spice_rail_ps"] - found["period_kit_ps"]
+        library = found["period_spice_ideal_ps"] - found["period_kit_ps"]
+        lines.append(f"  gap to sign-off with the kit's library: {kit_gap:+.1f} ps, of which the library's own error "
+                     f"{library:+.1f} ps and the cells' own drop {own:+.1f} ps in ngspice ({modelled:+.1f} ps in the model)")
+    else:
+        lines.append(f"  the cells' own drop: {own:+.1f} ps in ngspice, {modelled:+.1f} ps in the model")
+    lines.append(f"  model: {found['period_flat_ps']:.1f} ps on ideal supplies, {found['period_droop_ps']:.1f} ps with its "
+                 f"own drop; loop {seconds['loop']:.1f} s against {seconds[case]:.1f} s for the ngspice ring "
+                 f"({seconds['loop'] / seconds[case]:.2f} of it)")
     if "droop_share_pct" in found:
         lines.append(f"  the model gives the cells' own drop {found['droop_share_pct']:.1f}% of the gap between "
                      f"ngspice on the rail and sign-off with ucell-droop's library")
-    else:
+    elif "period_sta_ps" in found:
         lines.append(f"  the gap between ngspice on the rail and sign-off with ucell-droop's library is within "
                      f"{LIMIT_GAP_PCT:g}% of the period, so no share of it is given")
     if "droop_shift_error_pct" not in found:
@@ -116,12 +155,18 @@ def report_lines(cell, found, seconds):
     return lines
 
 
-def result_path(cell_name, build=None):
-    return Path(build or BUILD) / "ring" / f"{cell_name}.json"
+def _stem(cell_name, setup):
+    return cell_name if setup == Setup() else f"{cell_name}_{setup.stages}_{setup.name}_{setup.vdd:g}V"
 
 
-def sdf_path(cell_name, build=None):
-    return Path(build or BUILD) / "sdf" / f"{cell_name}_{CASE}.sdf"
+def result_path(cell_name, build=None, setup=Setup()):
+    """The bench's result, build/ring/CELL.json, or a user's ring's, CELL_STAGES_CASE_VDDV.json."""
+    return Path(build or BUILD) / "ring" / f"{_stem(cell_name, setup)}.json"
+
+
+def sdf_path(cell_name, build=None, setup=Setup()):
+    stem = f"{cell_name}_{CASE}" if setup == Setup() else _stem(cell_name, setup)
+    return Path(build or BUILD) / "sdf" / f"{stem}.sdf"
 
 
 def report_path(build=None):
@@ -150,37 +195,47 @@ def write_report(data, cells, build=None):
     store.write_atomic(report_path(build), lambda temporary: temporary.write_text(text))
 
 
-def main(chosen, data, cells, corner):
+def main(chosen, data, cells, corner, setup=Setup()):
     """The ring bench of one cell (under signoff), or of every chosen cell with the report (make rings).
 
     A cell whose bench fails or is interrupted loses its stored result and SDF, and the report marks it.
+    A user's ring (setup other than the bench's) keeps its own result and SDF and leaves the report.
     """
+    if setup.is_bench(corner):
+        setup = Setup()
+    elif setup.vdd is None:
+        setup = replace(setup, vdd=corner.vdd)
     bench = bool(os.environ.get("SIGNOFF_DIR"))
     if bench and len(chosen) != 1:
         raise UsageError("a ring bench takes exactly one cell")
-    folders = {cell.name: store.bench_inputs(BUILD / "rings" / cell.name) for cell in chosen}
+    folders = {cell.name: store.bench_inputs(BUILD / "rings" / Path(result_path(cell.name, setup=setup)).stem)
+               for cell in chosen}
     for cell in chosen:
         kit.netlist_ports(folders[cell.name][2] or kit.netlist_path(cell), cell)
+    report = not bench and setup == Setup()
     for cell in chosen:
         folder, header, netlist = folders[cell.name]
+        outputs = (result_path(cell.name, setup=setup), sdf_path(cell.name, setup=setup))
         try:
             with store.lock(folder):
                 found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
-                                          log=lambda text: print(text, flush=True))
+                                          log=lambda text: print(text, flush=True), setup=setup)
             if not bench:
-                store.write_atomic(sdf_path(cell.name), lambda temporary: temporary.write_text(sdf.read_text()))
-                store.write_atomic(result_path(cell.name), lambda temporary: temporary.write_text(
+                if sdf is not None:
+                    store.write_atomic(outputs[1], lambda temporary: temporary.write_text(sdf.read_text()))
+                store.write_atomic(outputs[0], lambda temporary: temporary.write_text(
                     json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
         except BaseException:
             if not bench:
-                store.discard(result_path(cell.name), sdf_path(cell.name))
-                write_report(data, cells)
+                store.discard(*outputs)
+                if report:
+                    write_report(data, cells)
             raise
-        for line in report_lines(cell, found, seconds):
+        for line in report_lines(cell, found, seconds, setup):
             print(line)
         for name in FIGURES:
             if name in found:
                 print(f"{name} = {found[name]:.6g}")
-    if not bench:
+    if report:
         write_report(data, cells)
     return 0

@@ -11,13 +11,15 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import char, config, jobs, kit, ngspice, simulate
 from .cli import exit_code, positive_count
 from .errors import RunError, UsageError
 
 DEFAULT_CELL = "clkinv_8"
 DEFAULT_CORNER = "tt_025C_1v80"
-SOURCES = ("ucell_droop", "decks", "tcl", "signoff", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
+SOURCES = ("ucell_droop", "decks", "tcl", "signoff", "tests/cases", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
 TAIL_LINES = 20
 
 
@@ -159,6 +161,38 @@ def benchmark(cell, corner, workers, data):
     return table(tool, plain)
 
 
+def loop_speed(cell, corner, stages_list, case="far", log=print):
+    """The loop's time against the ngspice ring's on a rail case, for each stage count, and where the
+    loop's time goes."""
+    from . import chain, droop, rail, ring, store
+    from .model import Model
+
+    manifest, arrays = store.load_char(cell.name, corner.name)
+    model = Model.load(cell.name, corner.name)
+    load = ring.stage_load_ff(manifest, cell)
+    neighbours = chain.Neighbours(cell, model, manifest, arrays)
+    lines = [f"{'stages':>6s} {'ngspice s':>9s} {'loop s':>7s} {'loop/ngspice':>12s} {'passes':>6s} "
+             f"{'timing s':>8s} {'placing s':>9s} {'solving s':>9s} {'rail steps':>10s}"]
+    with tempfile.TemporaryDirectory() as temporary:
+        for stages in stages_list:
+            log(f"ngspice ring of {cell.name}, {stages} stages on {case}")
+            start = time.monotonic()
+            ring.run_spice(cell, corner, case, Path(temporary) / f"ring_{stages}", stages=stages, log=log)
+            spice_seconds = time.monotonic() - start
+            log(f"feedback loop of {cell.name}, {stages} stages on {case}")
+            row = rail.build(rail.load_case(case, cell, stages), rail.ohm_per_um(cell), ring.tap_capacitance_f(cell, manifest))
+            start = time.monotonic()
+            result = droop.loop(model, cell, load, corner.vdd, row, log=lambda text: None, stages=stages,
+                                neighbours=neighbours)
+            loop_seconds = time.monotonic() - start
+            steps = int(np.ceil((result.transitions[-1].t_out_ps + result.period_ps) / droop.STEP_PS))
+            parts = result.seconds
+            lines.append(f"{stages:6d} {spice_seconds:9.1f} {loop_seconds:7.1f} {loop_seconds / spice_seconds:12.2f} "
+                         f"{result.passes:6d} {parts['timing']:8.1f} {parts['placing']:9.1f} {parts['solving']:9.1f} "
+                         f"{steps * (result.passes - 1):10d}")
+    return "\n".join(lines)
+
+
 def _run(argv):
     corners = config.load_corners()
     parser = argparse.ArgumentParser(
@@ -170,13 +204,21 @@ def _run(argv):
                         help="ngspice processes at once (default: one a core that this process may use)")
     parser.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners),
                         help=f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})")
+    parser.add_argument("--loop-stages", type=positive_count, nargs="*", default=[],
+                        help="time the feedback loop against the ngspice ring on the far case for these stage "
+                             "counts first; the cell must be characterised")
+    parser.add_argument("--loop-only", action="store_true", help="time the loop alone, not the sweep")
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as done:
         return done.code
     data, _ = config.load_cells()
     cell = config.get_cell(arguments.cell)
-    print(benchmark(cell, corners[arguments.corner], arguments.jobs, data))
+    corner = corners[arguments.corner]
+    if arguments.loop_stages:
+        print(loop_speed(cell, corner, arguments.loop_stages, log=lambda text: print(text, flush=True)))
+    if not arguments.loop_only:
+        print(benchmark(cell, corner, arguments.jobs, data))
     return 0
 
 

@@ -1,0 +1,72 @@
+"""The chain of ring stages and the one-stage study, on waveforms whose answers are known"""
+
+import numpy as np
+import pytest
+
+from ucell_droop import chain, stage_study
+from ucell_droop.errors import RunError
+
+VDD = 1.8
+
+
+def chain_vectors(delays, slew_ps=30.0):
+    """Node voltages of a chain whose stage k switches delays[k-1] ps after the one before, every edge a
+    linear ramp with the given 20-80% slew; the first input rises at T1 and falls at T2."""
+    time = np.arange(0.0, chain.STOP_PS, 0.25) * 1e-12
+    ramp = slew_ps / 0.6 * 1e-12
+    vectors = {"time": time}
+    for stage in range(chain.COUNT + 1):
+        shift = sum(delays[:stage]) * 1e-12
+        rising_first = stage % 2 == 0
+        wave = np.zeros_like(time)
+        for start, rising in ((chain.T1_PS * 1e-12, rising_first), (chain.T2_PS * 1e-12, not rising_first)):
+            middle = start + ramp / 2.0 + shift
+            step = np.clip((time - middle) / ramp + 0.5, 0.0, 1.0)
+            wave = wave + (step if rising else -step)
+        vectors[f"v(c{stage})"] = VDD * (wave if rising_first else 1.0 + wave)
+    return vectors
+
+
+def test_settled_chain_gives_the_measured_stage(monkeypatch):
+    delays = [40.0] * chain.COUNT
+    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    found = chain.measure_chain("chain.raw", None, VDD)
+    assert found["rise"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
+    assert found["fall"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
+    assert found["rise"]["chain_in_slew_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("later", [True, False])
+def test_chain_that_has_not_settled_fails(monkeypatch, later):
+    class Cell:
+        name = "clkinv_8"
+
+    # the checked and the measured stage differ by just over 1%, either one the larger
+    delays = [40.0] * chain.COUNT
+    delays[(chain.MEASURED if later else chain.CHECKED) - 1] = 40.0 * 1.0105
+    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    with pytest.raises(RunError, match="has not settled: chain_delay_ps"):
+        chain.measure_chain("chain.raw", Cell(), VDD)
+
+    # and just under 1% passes
+    delays[(chain.MEASURED if later else chain.CHECKED) - 1] = 40.0 * 1.0095
+    chain.measure_chain("chain.raw", Cell(), VDD)
+
+
+def test_study_shares_of_the_period():
+    rows = {"rise": {"ring": 40.0, "slew_ps": 30.0, "load_ff": 2.0, "table": 38.0, "ramp_pin": 38.0},
+            "fall": {"ring": 60.0, "slew_ps": 30.0, "load_ff": 2.0, "table": 63.0, "ramp_pin": 66.0}}
+    found = stage_study.shares(rows)
+    assert found == pytest.approx({"table": 1.0, "ramp_pin": 4.0})
+
+
+def test_study_ramp_crosses_where_the_ring_waveform_does():
+    times = np.linspace(0.0, 200.0, 401)
+    values = VDD / (1.0 + np.exp(-(times - 80.0) / 12.0))
+    event = {"input_edge": "rise", "input_slew_ps": 30.0}
+    for way in ("ring", "ramp"):
+        text, moment = stage_study.source(way, (times, values), event, VDD)
+        points = np.array([[float(part.rstrip("p")) for part in pair] for pair in zip(text.split()[::2], text.split()[1::2])])
+        crossing = np.interp(0.5 * VDD, points[:, 1], points[:, 0])
+        assert moment == pytest.approx(stage_study.START_PS + 80.0, abs=0.05)
+        assert crossing == pytest.approx(moment, abs=0.05)

@@ -34,6 +34,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 | Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
+| Stage study | `ucell-droop stage-study [CELL]` | char/, netlists | its table, printed |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
@@ -41,7 +42,7 @@ A raw result is stored under the hash of its rendered deck, the netlist, the ngs
 
 Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key it should hold is an error naming the file (exit 1), which `ucell-droop models` writes again.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`), which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
 
 | Bad input | Response |
 |---|---|
@@ -62,6 +63,9 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | a char, manifest or model file cut short, garbled or without a key it should hold | exit 1, naming the file and saying to run `ucell-droop models` |
 | a failed run or measurement on an included arc | exit 1, naming the point |
 | a ring that its rail slows past its stop time | run again for twice as long, at most 3 times, then exit 1 saying so |
+| `rings --stages` even, below 3 or above 1001, `--vdd` outside the swept supplies or not a number, a bad `--rail` case | exit 2, naming the option |
+| a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply |
+| a chain of ring stages whose measured stage differs from the one two before by more than 1% | exit 1, naming the quantity |
 
 ## Cells and patterns
 
@@ -121,7 +125,7 @@ A predicted waveform is rebuilt at the query's centre, brought to the modelled p
 
 ## Rail
 
-A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice.
+A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice. The extracted netlists hold each cell's n-well area capacitance between VPB and VNB (clkinv_8 1.225 fF, from the layout extraction's 120 aF/um2), so it is in the tap's capacitance, but not the sidewall of the well's junction. The kit has no model of the n-well to substrate junction, so `ucell-droop stage-study` bounds the sidewall of the far row's merged well with the kit's deep n-well to substrate sidewall (0.61 fF/um at 1.80 V) and runs the far ring in ngspice with and without it: clkinv_8's period moves by +0.03% and its lowest supply's droop by -2.1 mV of 112.4 mV, nand3_1's period by less than 0.001% and its droop by -0.04 mV. The sidewall is therefore left out of both the model's rail and the ngspice decks.
 
 A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file (`--rail mine.toml`) files its results under its stem, mine, and a stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
 
@@ -138,7 +142,7 @@ The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1 and pl
 
 ## Feedback loop and ring benches
 
-The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. It then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1); it prints each pass as it ends. The ring runs 6 periods and is judged on the last 3.
+The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. Each stage is timed at its transition's supply and its next stage's pin capacitance, and then corrected for its neighbours (see Ring stage timing below). A transition whose effective supply leaves the swept 1.50 to 1.90 V ends the run (exit 1), naming the stage and the supply. The loop then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1); it prints each pass as it ends. The ring runs 6 periods and is judged on the last 3.
 
 The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8) times each ring five ways and prints:
 
@@ -146,6 +150,7 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8
 |---|---|
 | period_spice_ideal_ps, period_spice_rail_ps | ngspice of the whole ring, on ideal supplies and on the far rail |
 | period_flat_ps, period_droop_ps | the model on ideal supplies, and the loop on the far rail |
+| flat_error_pct | period_flat_ps against period_spice_ideal_ps, printed and not judged |
 | period_sta_ps, period_kit_ps | OpenSTA at 1.80 V with the written library and with the kit's tt library (tcl/ring.tcl) |
 | period_error_pct | period_droop_ps against period_spice_rail_ps |
 | sta_error_pct | period_sta_ps against period_spice_ideal_ps |
@@ -155,7 +160,35 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8
 
 OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
 
+`ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a rail case name or file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. The benches stay on 11 stages, the far case and 1.80 V.
+
 `make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from. The report holds every characterised cell's last stored result, so `ucell-droop rings nand3_1` rewrites nand3_1's rows and keeps clkinv_8's.
+
+## Ring stage timing
+
+NLDM times a stage from a ramp into a lumped capacitance. In a ring, a stage sees its driver's real waveform and the next stage's input, whose charge depends on that stage's own switching. `ucell-droop stage-study` (ucell_droop/stage_study.py) takes stage 6 of each cell's 11-stage ngspice ring on ideal supplies and times it alone in ngspice four ways: a ramp with the ring's 20-80% input slew into the next stage's pin capacitance (as NLDM assumes), the ring's own input waveform into the pin capacitance, the ramp into a real next stage (itself loaded by its pin capacitance), and the ring's waveform into the real next stage. Each figure is that way's rise plus fall delay against the ring's own:
+
+| Way | nand3_1 | clkinv_8 |
+|---|---|---|
+| table at the ring's input slews and the pin capacitance | -3.97% | -1.31% |
+| ramp into the pin capacitance | -3.95% | -1.34% |
+| the ring's waveform into the pin capacitance | +5.46% | +8.86% |
+| ramp into the real next stage | -8.88% | -9.16% |
+| the ring's waveform into the real next stage | +0.00% | +0.17% |
+
+The input shape alone adds 9.4% (nand3_1) and 10.2% (clkinv_8) to the ramp's delay: the ring's waveform reaches 50% like the ramp but takes longer from there to its rail. The real next stage alone takes 4.9% and 7.8% off, because its input draws less charge before its own output switches than over a whole edge, the pin capacitance: the effective capacitance of the real stage under the ramp equals its receiver_capacitance1 within 1% on all four edges. The two parts nearly cancel for clkinv_8, and the pair of them reproduces the ring within 0.2%. The rest of the model's ring error comes from the slews that NLDM propagates, which are a ramp's into a lumped load: on ideal supplies the flat model of commit 27428bc's CI run was 5.97% (nand3_1) and 2.57% (clkinv_8) short, of which the table at the ring's own slews explains 3.97% and 1.31%.
+
+The rule drawn from this is that a stage is timed between neighbours of its own kind. `ucell-droop simulate` runs a chain of 10 ring stages of the cell (decks/chain.sp.j2) at every swept supply, and measure takes stage 7, whose input has passed six stages of its own kind and whose load is the real stage 8. It fails unless stage 7 agrees with stage 5 within 1% in delay and both slews. The correction of each input edge at each supply is the chain stage's delay and output slew less the model's at the chain's own input slew and the next stage's pin capacitance, and it is interpolated along supply. The flat model, the loop and every ring of `rings` add it to the model's delay and output slew, so that a stage whose input is the chain's is timed as the chain times it, and one whose input differs moves with the table's own slope. The correction was fixed on the chains before any ring was compared with it.
+
+| Ring (ngspice on ideal supplies) | nand3_1 | clkinv_8 |
+|---|---|---|
+| 11 stages, the model without the correction (`.ci/run` on commit 27428bc) | -5.97% | -2.57% |
+| 11 stages, with it | -0.06% | -0.02% |
+| 5 stages, with it | +0.06% | +0.07% |
+| 3 stages, with it | +3.13% | +2.50% |
+| 11, 5 and 3 stages on the far rail, the loop with it | -0.09%, +0.02%, +3.09% | +0.11%, +0.23%, +2.80% |
+
+These figures come from `ucell-droop rings` at 11 stages and `ucell-droop rings --stages 5` and `--stages 3` on this release's build (`make models` at the commit that brought the rule), and the study's from `ucell-droop stage-study` on the same build. A 3-stage ring misses the 2% target, because each node's next edge comes three stage delays after the last one, before the tail that the chain lets settle; it stands on the pending list. OpenSTA with the written NLDM library can't take the correction, so its ring periods keep the table's error (see the figures below). A pin capacitance of the receiver's first half would take the load part into Liberty, but not the input shape, which tables compared as ramps by signoff and by the kit's median can't carry.
 
 ## Verification
 
@@ -178,6 +211,8 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the model's period shift from its own drop, against ngspice's (clkinv_8; nand3_1's ngspice shift is under 2%) | bench ring_clkinv_8 | 25% of the shift |
 | the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8 | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
+| the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
+| the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
