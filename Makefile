@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_025C_1v80
 BIN = $(VENV)/bin
 LIBRARY = build/lib/$(CORNER)/ucell_$(CORNER).lib
+SAMPLE = build/lib/$(CORNER)/sample/ucell_$(CORNER).lib
 
 .PHONY: models model grid rings check bench sample venv clean
 
@@ -41,13 +42,15 @@ check: $(BIN)/.installed
 	exit $$status
 	PATH="$(abspath $(BIN)):$$PATH" $(SIGNOFF) run signoff/ucell.toml
 
-# time clkinv_8's loop against its ngspice ring on 11 and 101 stages, then simulate its sweep through
-# ucell-droop and through plain ngspice from empty stores; the 101-stage ring takes about 20 minutes
+# time clkinv_8's loop against its ngspice ring on 11 and 101 stages, on the far case and on the
+# strapped one, then simulate its sweep through ucell-droop and through plain ngspice from empty stores;
+# each 101-stage ngspice ring takes about an hour on one core
 bench: $(BIN)/.installed
-	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101
+	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101 --loop-only
+	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101 --loop-case strapped
 
 sample:
-	cp $(LIBRARY) doc/samples/ucell_$(CORNER).lib
+	cp $(SAMPLE) doc/samples/ucell_$(CORNER).lib
 
 clean:
 	rm -rf build

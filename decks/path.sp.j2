@@ -4,7 +4,9 @@
 .include {{ netlist }}
 {% endfor %}
 * gear integration: trapezoidal ringing on coarse steps corrupts the edges
-.option method=gear
+* Truncation error is held tight: with ngspice's own trtol and chgtol a slow input into a small load
+* steps over the output's edge, and a22oi_2's delay at 1.33 ns and 0.88 fF came out 2.8 ps (7%) long.
+.option method=gear trtol=0.15 chgtol=1e-16
 
 VPWR vpwr 0 {vdd}
 VGND vgnd 0 0

@@ -95,8 +95,8 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - Rule or test
    * - 1
      - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
-     - fixed for nand3_1 and clkinv_8
-     - CI simulates every pattern and quiet transition of both cells at all five supplies: 2730 transients of nand3_1 and 1040 of clkinv_8 in ``.ci/run`` on commit ddd6504. The other four cells stand on the pending list under review2:1 until they are built the same way.
+     - fixed for nand3_1, clkinv_8 and a22oi_2
+     - CI simulates every pattern and quiet transition of nand3_1, clkinv_8 and a22oi_2 at all five supplies, on the whole grid at 1.80 V and on the sub-grid at the others: 1950, 676 and 7800 transients. The other three cells stand on the pending list under review2:1 until they are built the same way.
    * - 2
      - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
      - not built yet
@@ -133,8 +133,8 @@ A third review read the parts planned after the first two cells (the supply sub-
      - Rule or test
    * - R7
      - An off-nominal supply ratio interpolated between sub-grid loads misses a slow-input clkinv_8 delay at 1.94 fF and 1.50 V by 27.4 ps against a 9.1 ps bound.
-     - not built yet
-     - Every quantity is corrected as a difference from its 1.80 V value, and fixed unseen points sit in the weakest sub-grid cell. CI still runs the whole grid at every supply, so the case can't arise yet.
+     - fixed
+     - Every quantity is corrected as a difference from its 1.80 V value, fitted at the sub-grid points and interpolated on the sub-grid (tests/test_model.py recovers a known difference off the grid in all three axes, between sub-grid points and in each last interval). Three fixed unseen points a pattern sit in the weakest sub-grid cell, whose partners lie in the lowest supply interval. The sub-grid keeps every slew and every second load, because every third point of both axes missed the unseen delay and slew limit on both cells (README, Cells and patterns).
    * - R8
      - The fa_1 rings could take most of the CI hour.
      - not built yet

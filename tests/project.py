@@ -47,3 +47,11 @@ def processes_in(folder, name="ngspice"):
         except OSError:
             continue
     return found
+
+
+def characterise_two(folder):
+    """Keep the copy's characterised cells to nand3_1 and clkinv_8, the ones that SMALL_GRIDS covers."""
+    path = folder / "cells.toml"
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("characterised = "))
+    path.write_text(text.replace(line, 'characterised = ["nand3_1", "clkinv_8"]'))

@@ -13,7 +13,7 @@ import pytest
 from ucell_droop import cli, config, liberty_reader, simulate, store
 from ucell_droop.errors import UsageError
 
-from project import SMALL_GRIDS, copy_project, run_cli, start_cli
+from project import SMALL_GRIDS, characterise_two, copy_project, run_cli, start_cli
 
 CORNER = "tt_025C_1v80"
 
@@ -32,9 +32,10 @@ def raw_files(folder, cell):
 
 @pytest.fixture(scope="module")
 def small_original(tmp_path_factory, netlists):
-    """A copy with a two-by-two grid for each cell, characterised whole once."""
+    """A copy with a two-by-two grid for nand3_1 and clkinv_8, characterised whole once."""
     folder = copy_project(tmp_path_factory.mktemp("small") / "project", netlists)
     (folder / "grids.toml").write_text(SMALL_GRIDS)
+    characterise_two(folder)
     for command in ("simulate", "measure", "liberty"):
         done = run_cli(folder, command)
         assert done.returncode == 0, done.stderr
@@ -182,17 +183,17 @@ BAD_INPUT = {
                     ["measure"], "D-Y/fall"),
     "patterns": (lambda folder: edit(folder, "cells.toml", "patterns = 3\n", ""), ["measure"], "'patterns'"),
     "grids toml": (lambda folder: (folder / "grids.toml").write_text("[nand3_1\nslew_ps = [5]\n"), ["simulate"], "grids.toml"),
-    "no grid": (lambda folder: None, ["unseen", "a22oi_2"], "a22oi_2"),
+    "no grid": (lambda folder: None, ["unseen", "mux2i_1"], "mux2i_1"),
     "jobs": (lambda folder: None, ["simulate", "-j", "-3"], "-3"),
     "corner": (lambda folder: None, ["models", "--corner", "tt_025C_1v8"], "tt_025C_1v8"),
     # the kit is named before the netlists that extract would write
     "kit before netlists": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
                             ["simulate", "nand3_1"], "the kit nokit is not installed"),
     "rings of a cell not in cells.toml": (lambda folder: None, ["rings", "nand3"], "cell nand3 is not in cells.toml"),
-    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "a22oi_2"],
-                                               "a22oi_2 is not characterised"),
-    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "a22oi_2", "--output", "a.lib"],
-                                            "a22oi_2 is not characterised"),
+    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "mux2i_1"],
+                                               "mux2i_1 is not characterised"),
+    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "mux2i_1", "--output", "a.lib"],
+                                            "mux2i_1 is not characterised"),
     "liberty to a folder": (lambda folder: (folder / "libs").mkdir(), ["liberty", "nand3_1", "--output", "libs"],
                             "--output names libs, which is a folder"),
     "misspelt rail key": (lambda folder: (folder / "mine.toml").write_text(
@@ -280,7 +281,7 @@ def test_failed_liberty_output_keeps_the_named_file(small):
     notes = small / "notes.lib"
     notes.write_text("the user's own notes\n")
     char_store(small, "clkinv_8").write_bytes(b"garbled")
-    for arguments, code in ((["a22oi_2"], 2), (["clkinv_8"], 1)):
+    for arguments, code in ((["mux2i_1"], 2), (["clkinv_8"], 1)):
         done = run_cli(small, "liberty", *arguments, "--output", "notes.lib")
         print(done.stderr)
         assert done.returncode == code and "Traceback" not in done.stderr
@@ -339,11 +340,14 @@ def test_corrupt_model_exits_1_naming_it(small, damage):
 
 
 def test_failed_liberty_leaves_no_library(small):
+    sample = small / "build" / "lib" / CORNER / "sample" / f"ucell_{CORNER}.lib"
+    assert sample.exists()
     char_store(small, "clkinv_8").write_bytes(b"garbled")
     done = run_cli(small, "liberty")
     print(done.stderr)
     assert done.returncode == 1
-    assert not library(small).exists()
+    assert not library(small).exists() and not sample.exists()
+
 
 
 # progress and help

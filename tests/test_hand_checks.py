@@ -25,10 +25,10 @@ def characterisation(name):
     return manifest, store.at_supply(arrays, manifest["vdd"])
 
 
-def second_simulation(deck, folder, **values):
-    """Run a test deck with the project's model header; returns ngspice's output."""
+def second_simulation(deck, folder, name="clkinv_8", **values):
+    """Run a test deck with the project's model header and a cell's netlist; returns ngspice's output."""
     corner = config.load_corners()[CORNER]
-    cell = config.get_cell("clkinv_8")
+    cell = config.get_cell(name)
     text = (CASES / deck).read_text().format(header=kit.model_header(corner, cell.kit), netlist=kit.netlist_path(cell), **values)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.sp").write_text(text)
@@ -116,6 +116,9 @@ def test_model_rebuilds_stored_waveforms_at_grid_points(name):
         for edge in ("rise", "fall"):
             spans = arrays[key(pattern, output, edge, "span_ps")]
             for index in np.ndindex(spans.shape[:-1]):
+                # the off-nominal supplies hold the sub-grid alone
+                if not np.all(np.isfinite(spans[index])):
+                    continue
                 vdd, slew = arrays["supply_v"][index[0]], arrays["slew_ps"][index[1]]
                 load = arrays["load_ff"][index[2]] if output else None
                 event = fitted.predict(pattern, output, edge, slew, load, vdd)
@@ -173,3 +176,25 @@ def test_receiver_capacitance_against_a_resistor_drive(tmp_path):
             assert written[edge][half] == pytest.approx(found[edge][half], rel=0.08)
             assert written[other][half] != pytest.approx(found[edge][half], rel=0.08)
             assert written[edge][1 - half] != pytest.approx(found[edge][half], rel=0.08)
+
+
+@pytest.mark.parametrize("toggled, held", [("B1", "B2"), ("B2", "B1")])
+def test_quiet_energy_against_every_supply_apart(tmp_path, toggled, held):
+    # a22oi_2's B1 or B2 toggling with the other three inputs high leaves Y low; its energy is the
+    # n-well's charge exchange, drawn on one edge and given back on the other
+    manifest, arrays = characterisation("a22oi_2")
+    slew, load = float(arrays["slew_ps"][0]), float(arrays["load_ff"][0])
+    ramp = slew / 0.6
+    output = second_simulation("quiet_cycle.sp", tmp_path, name="a22oi_2", ramp=f"{100 + ramp:.4f}p",
+                               ramp2=f"{2100 + ramp:.4f}p", load=f"{load}f", toggled=toggled,
+                               toggled_node=toggled.lower(), held=held, held_node=held.lower())
+    vdd = manifest["vdd"]
+    direct = {edge: -vdd * (number(output, f"qpwr_{edge}") + number(output, f"qpb_{edge}")) * 1e15 for edge in ("rise", "fall")}
+    # the cell is left out of the library, so its store holds the figures that Liberty would carry
+    when = f"A1&A2&{held}"
+    written = {edge: float(arrays[key(f"{toggled}:{when}", "", edge, "energy_fj")][0, 0]) for edge in ("rise", "fall")}
+    print(f"a22oi_2 {toggled} when {when} at {slew:g} ps: stored {written} fJ, VPWR and VPB apart {direct} fJ")
+    for edge in ("rise", "fall"):
+        assert written[edge] == pytest.approx(direct[edge], rel=0.05)
+    assert abs(written["rise"] + written["fall"]) < 0.1 and abs(direct["rise"] + direct["fall"]) < 0.1
+    assert abs(written["rise"]) > 1.0

@@ -103,6 +103,7 @@ def make_store(name, inputs, function):
         "pin_capacitance_ff": {pin: {"rise": 2.0 + index, "fall": 1.6 + index} for index, pin in enumerate(inputs)},
         "reference_point": {"slew_ps": 40.0, "load_ff": 1.0},
         "recorded_failures": [], "supply_cap_ff": [10.0] * len(states), "excluded_arcs": [], "transients": 0,
+        "sub_grid": {"whole_grid_v": [CORNER.vdd], "slew_index": [0, 2], "load_index": [0, 2, 3]},
     }
     return cell, manifest, arrays
 

@@ -16,8 +16,18 @@ BINS = measure.SAMPLES
 CORNERS = np.array([[3.0, 7.0, 11.0, 19.0], [5.0, 2.0, 13.0, 23.0], [17.0, 29.0, 31.0, 37.0]])
 
 
+def supply_change(vdd):
+    """A change along supply, zero at 1.8 V and quadratic."""
+    return 0.8 * (1.8 - vdd) + 2.5 * (1.8 - vdd) ** 2
+
+
+def delta(slew, load):
+    """How much a delay moves for each unit of supply_change: smooth, bilinear in slew and load."""
+    return 2.0 + 0.05 * slew + 0.1 * load + 0.001 * slew * load
+
+
 def supply_factor(vdd):
-    return 1.0 + 0.8 * (1.8 - vdd) + 2.5 * (1.8 - vdd) ** 2
+    return 1.0 + supply_change(vdd)
 
 
 def pulse(edges, charge_fc, centre, width):
@@ -32,9 +42,10 @@ def synthetic_store():
     shape = (len(SUPPLIES), len(SLEWS), len(LOADS))
     arrays = {"supply_v": SUPPLIES, "slew_ps": SLEWS, "load_ff": LOADS}
     factor = supply_factor(SUPPLIES)[:, None, None]
+    change = supply_change(SUPPLIES)[:, None, None] * delta(SLEWS[:, None], LOADS[None, :])[None]
     for edge, offset in (("rise", 0.0), ("fall", 1.0)):
-        arrays[key("A", "Y", edge, "delay_ps")] = (CORNERS + offset)[None] * factor
-        arrays[key("A", "Y", edge, "slew_ps")] = (2.0 * CORNERS + offset)[None] * factor
+        arrays[key("A", "Y", edge, "delay_ps")] = (CORNERS + offset)[None] + change
+        arrays[key("A", "Y", edge, "slew_ps")] = (2.0 * CORNERS + offset)[None] + 2.0 * change
         arrays[key("A", "Y", edge, "q_vpwr_fc")] = np.broadcast_to(0.5 * LOADS[None, None] * factor, shape).copy()
         arrays[key("A", "Y", edge, "q_vgnd_fc")] = np.broadcast_to(0.2 + 0.01 * SLEWS[None, :, None] * factor, shape).copy()
         spans = np.zeros(shape + (2,))
@@ -73,28 +84,44 @@ def bilinear_by_hand(slew, load):
 # supply fit
 
 
-def test_supply_fit_recovers_a_quadratic_exactly():
-    values = np.array([supply_factor(vdd) * CORNERS for vdd in SUPPLIES])
-    coefficients = model.fit_supply(SUPPLIES, values, 1.8)
+def test_supply_fit_recovers_a_quadratic_change_exactly():
+    values = np.array([CORNERS + supply_change(vdd) * delta(SLEWS[:, None], LOADS[None, :]) for vdd in SUPPLIES])
+    coefficients = model.fit_change(SUPPLIES, values, 1.8)
     for vdd in (1.53, 1.64, 1.8, 1.87):
-        assert model.at_supply(coefficients, vdd, 1.8) == pytest.approx(supply_factor(vdd) * CORNERS, rel=1e-10)
+        assert model.change_at(coefficients, vdd, 1.8) == pytest.approx(
+            supply_change(vdd) * delta(SLEWS[:, None], LOADS[None, :]), rel=1e-10, abs=1e-12)
 
 
 def test_supply_fit_refuses_a_missing_value():
     values = np.array([supply_factor(vdd) * CORNERS for vdd in SUPPLIES])
     values[2, 1, 1] = np.nan
     with pytest.raises(RunError, match="not finite"):
-        model.fit_supply(SUPPLIES, values, 1.8)
+        model.fit_change(SUPPLIES, values, 1.8)
 
 
+@pytest.mark.parametrize("count, stride, kept", [(11, 3, [0, 3, 6, 9, 10]), (13, 3, [0, 3, 6, 9, 12]),
+                                                 (16, 3, [0, 3, 6, 9, 12, 15]), (2, 3, [0, 1]),
+                                                 (11, 2, [0, 2, 4, 6, 8, 10]), (16, 2, [0, 2, 4, 6, 8, 10, 12, 14, 15]),
+                                                 (2, 2, [0, 1]), (4, 1, [0, 1, 2, 3])])
+def test_sub_grid_keeps_both_ends_and_every_stride(count, stride, kept):
+    assert model.subgrid(count, stride) == kept
+
+
+def test_sub_grid_keeps_every_slew_and_every_second_load():
+    assert model.sub_slews(13) == list(range(13))
+    assert model.sub_loads(16) == [0, 2, 4, 6, 8, 10, 12, 14, 15]
+
+
+# the sub-grid holds every slew and the loads 1, 16 and 64 fF; 4 fF lies between them
 @pytest.mark.parametrize("slew, load, vdd", [(25.0, 2.5, 1.55), (150.0, 2.5, 1.64), (25.0, 60.0, 1.73),
-                                             (130.0, 50.0, 1.88)])
+                                             (130.0, 50.0, 1.88), (40.0, 4.0, 1.52), (55.0, 16.0, 1.61)])
 def test_off_grid_in_every_axis_and_last_interval(fitted, slew, load, vdd):
     event = fitted.predict("A", "Y", "rise", slew, load, vdd)
-    expected = bilinear_by_hand(slew, load) * supply_factor(vdd)
+    expected = bilinear_by_hand(slew, load) + supply_change(vdd) * delta(slew, load)
     print(f"{slew} ps, {load} fF, {vdd} V: model {event.delay_ps:.6f} ps, written out {expected:.6f} ps")
     assert event.delay_ps == pytest.approx(expected, rel=1e-9)
-    assert event.slew_ps == pytest.approx((2.0 * bilinear_by_hand(slew, load)) * supply_factor(vdd), rel=1e-9)
+    assert event.slew_ps == pytest.approx(2.0 * bilinear_by_hand(slew, load) + 2.0 * supply_change(vdd) * delta(slew, load),
+                                          rel=1e-9)
     assert event.q_vpwr_fc == pytest.approx(0.5 * load * supply_factor(vdd), rel=1e-9)
 
 
@@ -118,8 +145,11 @@ def test_quiet_and_timed_queries_are_told_apart(fitted):
 
 
 def test_waveforms_at_grid_points_keep_peak_and_charge(fitted):
+    # every grid point at 1.80 V, and the sub-grid points at every supply
     manifest, arrays = synthetic_store()
-    for index in np.ndindex(len(SUPPLIES), len(SLEWS), len(LOADS)):
+    points = [(3, i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    points += [(k, i, j) for k in range(len(SUPPLIES)) for i in model.sub_slews(len(SLEWS)) for j in model.sub_loads(len(LOADS))]
+    for index in points:
         vdd, slew, load = SUPPLIES[index[0]], SLEWS[index[1]], LOADS[index[2]]
         event = fitted.predict("A", "Y", "fall", slew, load, vdd)
         stored = arrays[key("A", "Y", "fall", "i_vgnd_ua")][index]
@@ -202,3 +232,20 @@ def test_store_without_a_supply_fails_and_names_it():
     thinned = {name: (values[keep] if name not in ("slew_ps", "load_ff") else values) for name, values in arrays.items()}
     with pytest.raises(RunError, match="1.7 V"):
         model.build(manifest, thinned)
+
+
+def test_store_without_a_sub_grid_point_fails_and_names_it():
+    manifest, arrays = synthetic_store()
+
+    # a point off the sub-grid at another supply is not needed
+    arrays[key("A", "Y", "rise", "delay_ps")][0, 1, 1] = np.nan
+    model.build(manifest, arrays)
+
+    # a sub-grid point is, and so is every point at 1.80 V
+    arrays[key("A", "Y", "rise", "delay_ps")][0, 2, 3] = np.nan
+    with pytest.raises(RunError, match=r"lacks A\|Y\|rise\|delay_ps at the sub-grid"):
+        model.build(manifest, arrays)
+    manifest, arrays = synthetic_store()
+    arrays[key("A", "Y", "fall", "i_vgnd_ua")][3, 1, 1, 7] = np.nan
+    with pytest.raises(RunError, match=r"lacks A\|Y\|fall\|i_vgnd_ua at 1.8 V"):
+        model.build(manifest, arrays)

@@ -132,11 +132,23 @@ def test_plan_pairs_each_point_and_projects_it():
     corner = config.load_corners()["tt_025C_1v80"]
     grid = {"slew_ps": SLEWS, "load_ff": LOADS}
     points = unseen.plan(cell, corner, grid, SUPPLIES, 5)
-    assert len(points) == unseen.POINTS
+    assert len(points) == unseen.POINTS + unseen.FIXED
+    assert [point.fixed for point in points] == [False] * unseen.POINTS + [True] * unseen.FIXED
     for point in points:
         assert point.high.vdd - point.low.vdd == pytest.approx(0.1)
         assert point.nominal.vdd == 1.8
         assert (point.high.slew_ps, point.high.load_ff) == (point.nominal.slew_ps, point.nominal.load_ff)
+
+
+def test_fixed_points_sit_in_the_weakest_sub_grid_cell():
+    # every slew and the loads 0.5, 8 and 128 fF: the cell of the last slew interval and the first load
+    # interval, each point in the middle of one of the whole grid's intervals there
+    grid = {"slew_ps": SLEWS, "load_ff": LOADS}
+    points = unseen.fixed_points(grid, SUPPLIES)
+    assert [slew for slew, _, _ in points] == pytest.approx([200.0] * unseen.FIXED)
+    assert [load for _, load, _ in points] == pytest.approx([1.25, 5.0, 1.25])
+    for _, _, vdd in points:
+        assert 1.5 < vdd - unseen.PAIR_V < 1.6
 
 
 class FixedModel:

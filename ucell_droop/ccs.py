@@ -13,6 +13,8 @@ VALUE_SHARE = 0.02  # of the peak current, the most that the kept points may str
 CHARGE_MISS = 0.002  # of C times vdd, the most charge that the kept points may miss, net
 CHARGE_TOLERANCE = 0.01  # of C times vdd, the most that a vector's integral may miss
 MOST_POINTS = 64
+DIGITS = 5  # of each time in ns as the library prints it; points that print alike are merged
+SUBDIVISIONS = 4
 
 
 @dataclass
@@ -24,15 +26,22 @@ class Vector:
     current_a: np.ndarray
 
 
-def load_current(time, voltage, load_f):
-    """The mean current into the load over each time step, placed at the step's middle.
+def load_current(time, voltage, load_f, parts=SUBDIVISIONS):
+    """The current into the load, C times the slope of its voltage, at ngspice's time points and at
+    parts - 1 more inside each of its steps.
 
-    The 0 V source's samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps
-    input edges with a 3.5 ps step, while C times each step's change of the load's voltage holds exactly
-    the charge that the simulator put on it.
+    The voltage is taken through a shape-preserving cubic through ngspice's points, so the current
+    integrates to exactly the charge that the simulator put on the load between any two of them. The
+    0 V source's own samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps
+    input edges with a 3.5 ps step, and mean currents placed at each step's middle lose charge where
+    a coarse step follows fine ones.
     """
+    from scipy.interpolate import PchipInterpolator
+
     time, voltage = np.asarray(time, float), np.asarray(voltage, float)
-    return (time[1:] + time[:-1]) / 2.0, load_f * np.diff(voltage) / np.diff(time)
+    fractions = np.arange(parts) / parts
+    dense = np.append((time[:-1, None] + np.diff(time)[:, None] * fractions[None]).ravel(), time[-1])
+    return dense, load_f * PchipInterpolator(time, voltage).derivative()(dense)
 
 
 def _charge(time, current):
@@ -83,6 +92,8 @@ def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
     and ends where its integral reaches CHARGE_SHARE of C times vdd. A waveform that never gets there
     fails, as does a vector whose kept points miss C times vdd by more than CHARGE_TOLERANCE.
     """
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise RunError(f"{where}the output's waveform is not finite")
     middle, current = load_current(time, voltage, load_f)
     sign = 1.0 if rising else -1.0
     magnitude = sign * current
@@ -108,9 +119,11 @@ def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
     times = np.append(middle[:end], last_time)
     values = np.append(magnitude[:end], last_current)
 
-    # keep the points that a piecewise-linear fit needs
+    # keep the points that a piecewise-linear fit needs, each time as Liberty will print it
     kept = simplify(times, values, VALUE_SHARE * peak, CHARGE_MISS * load_f * vdd)
-    found = Vector(times[kept] - ramp_start_s, sign * values[kept])
+    printed = np.array([float(format((time - ramp_start_s) * 1e9, f".{DIGITS}g")) * 1e-9 for time in times[kept]])
+    rising_times = np.concatenate([[True], np.diff(printed) > 0])
+    found = Vector(printed[rising_times], sign * values[kept][rising_times])
     check(found, load_f, vdd, where)
     return found
 

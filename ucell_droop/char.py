@@ -4,6 +4,7 @@ import numpy as np
 
 from . import ccs, chain, config, kit, measure, ring, simulate, store, supply_cap
 from .errors import RunError
+from .model import sub_loads, sub_slews
 
 REFERENCE_SLEW_PS = 50.0
 
@@ -18,31 +19,41 @@ def arc_name(pattern, output, input_edge):
     return f"{pattern.pin}-{output}/{pattern.output_edge(output, input_edge)}"
 
 
+def held_points(grid, corner, vdd):
+    """The slews and loads run at a supply: the whole grid at the corner's own, the sub-grid elsewhere."""
+    slews, loads = list(grid["slew_ps"]), list(grid["load_ff"])
+    if abs(vdd - corner.vdd) < 1e-9:
+        return slews, loads
+    return [slews[index] for index in sub_slews(len(slews))], [loads[index] for index in sub_loads(len(loads))]
+
+
 def plan(cell, grid, corner, supplies):
-    """Every transient of a cell at every supply: switching patterns on the grid, quiet transitions along slew."""
-    slews, loads = grid["slew_ps"], grid["load_ff"]
+    """Every transient of a cell at every supply: switching patterns on the grid, quiet transitions along
+    slew, each on the whole grid at the corner's supply and on the sub-grid at the others."""
+    loads, least = grid["load_ff"], grid.get("least_slew_ps", 0.0)
     runs = []
     for vdd in supplies:
+        held_slews, held_loads = held_points(grid, corner, vdd)
         for pattern in cell.patterns:
             for output, _ in pattern.outputs:
-                for slew in slews:
-                    for load in loads:
-                        runs.append(timed_run(pattern.key, output, slew, load, vdd, loads, corner))
+                for slew in held_slews:
+                    for load in held_loads:
+                        runs.append(timed_run(pattern.key, output, slew, load, vdd, loads, corner, least))
         for pattern in cell.quiet:
-            runs.extend(quiet_run(pattern.key, slew, vdd, loads, corner) for slew in slews)
+            runs.extend(quiet_run(pattern.key, slew, vdd, loads, corner, least) for slew in held_slews)
     return runs
 
 
-def timed_run(pattern_key, output, slew, load, vdd, loads, corner):
+def timed_run(pattern_key, output, slew, load, vdd, loads, corner, least=0.0):
     """A pattern transient with the output loaded; the grid was searched at the corner's supply."""
     expected = simulate.expected_slew(slew, load, loads[-1], vdd, corner.vdd)
-    return simulate.Run(pattern_key, output, slew, load, expected, vdd)
+    return simulate.Run(pattern_key, output, slew, load, expected, vdd, least * max(corner.vdd / vdd, 1.0) ** 2)
 
 
-def quiet_run(pattern_key, slew, vdd, loads, corner):
+def quiet_run(pattern_key, slew, vdd, loads, corner, least=0.0):
     """A transition that switches no output, with the timed output loaded by the grid's first load."""
     expected = simulate.expected_slew(slew, 0.0, loads[-1], vdd, corner.vdd) + 20.0
-    return simulate.Run(pattern_key, "", slew, loads[0], expected, vdd)
+    return simulate.Run(pattern_key, "", slew, loads[0], expected, vdd, least * max(corner.vdd / vdd, 1.0) ** 2)
 
 
 def reference_slew(slews):
@@ -98,9 +109,26 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
                 key = store.table_key(pattern.key, cell.ring["output"], edge, quantity)
                 arrays.setdefault(key, np.full(len(supplies), np.nan))[index] = value
     manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
+    manifest["ccs_worst_miss_pct"] = ccs_worst_miss(arrays, supplies, corner.vdd)
     manifest["transients"] = len(runs)
     store.save_char(cell, corner, manifest, arrays, build)
     return manifest, arrays
+
+
+def ccs_worst_miss(arrays, supplies, vdd):
+    """The largest miss of any stored CCS vector's integral against C times vdd, in per cent."""
+    index = store.supply_index(supplies, vdd)
+    worst = 0.0
+    for name, times in arrays.items():
+        if not name.endswith("|ccs_time_ps"):
+            continue
+        currents = arrays[name.replace("|ccs_time_ps", "|ccs_current_ua")]
+        for i, j in np.ndindex(times.shape[1:3]):
+            kept = np.isfinite(times[index, i, j])
+            if kept.any():
+                charge = abs(np.trapezoid(currents[index, i, j][kept], times[index, i, j][kept])) * 1e-3  # fC
+                worst = max(worst, 100.0 * abs(charge / (arrays["load_ff"][j] * vdd) - 1.0))
+    return worst
 
 
 def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, excluded):
@@ -195,5 +223,6 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
         "pin_capacitance_ff": capacitance,
         "reference_point": {"slew_ps": reference, "load_ff": float(loads[0])},
         "recorded_failures": recorded,
+        "sub_grid": {"whole_grid_v": [vdd], "slew_index": sub_slews(len(slews)), "load_index": sub_loads(len(loads))},
     }
     return manifest, arrays

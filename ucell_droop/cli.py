@@ -13,6 +13,7 @@ from . import char, config, jobs, kit, model, store
 from .errors import RunError, UsageError
 
 DEFAULT_CORNER = "tt_025C_1v80"
+SAMPLE_CELLS = ("nand3_1", "clkinv_8")
 
 DESCRIPTION = """Characterise sky130_fd_sc_hd cells with ngspice and write their Liberty library.
 
@@ -116,7 +117,8 @@ def command_measure(arguments, data, cells, corner):
             manifest, _ = char.measure_cell(cell, corner, grids[cell.name], supplies)
         for failure in manifest["recorded_failures"]:
             print(f"  recorded on a declared exclusion: {failure}")
-        print(f"measured {cell.name} at {corner.name}: {manifest['transients']} transients")
+        print(f"measured {cell.name} at {corner.name}: {manifest['transients']} transients; worst CCS vector "
+              f"integral {manifest['ccs_worst_miss_pct']:.2f}% from C times vdd")
 
 
 def command_model(arguments, data, cells, corner):
@@ -144,15 +146,24 @@ def command_liberty(arguments, data, cells, corner):
             raise UsageError(f"--output names {path}, which is a folder: name a file")
     else:
         path = store.library_path(corner.name)
+    sample = store.sample_path(corner.name)
     try:
-        stores = [store.load_char(cell.name, corner.name) for cell in chosen]
-        liberty.write_library([(manifest, store.at_supply(arrays, corner.vdd)) for manifest, arrays in stores], corner, path)
+        stores = {cell.name: store.load_char(cell.name, corner.name) for cell in chosen}
+        tables = {name: (manifest, store.at_supply(arrays, corner.vdd)) for name, (manifest, arrays) in stores.items()}
+        liberty.write_library(list(tables.values()), corner, path)
+
+        # the committed sample is the first two cells alone, so that it stays small as cells are added
+        if not arguments.output:
+            liberty.write_library([tables[name] for name in SAMPLE_CELLS if name in tables], corner, sample)
     except BaseException:
         # the corner library is the build's own; a file named by --output is left as it was
         if not arguments.output:
-            store.discard(path)
+            store.discard(path, sample)
         raise
-    print(f"wrote {os.path.relpath(path)} with {len(stores)} cells")
+    left_out = [name for name, (manifest, _) in stores.items() if "*" in manifest["excluded_arcs"]]
+    print(f"wrote {os.path.relpath(path)} with {len(stores) - len(left_out)} cells"
+          + (f" ({', '.join(left_out)} left out whole in cells.toml)" if left_out else "")
+          + ("" if arguments.output else f", and {os.path.relpath(sample)} with {', '.join(SAMPLE_CELLS)}"))
 
 
 def command_models(arguments, data, cells, corner):

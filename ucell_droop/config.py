@@ -316,7 +316,8 @@ def load_limits(path=None):
 
 
 def load_grids(path=None):
-    """{cell: {"slew_ps", "load_ff", "last_load_ff", "met"}} from grids.toml."""
+    """{cell: {"slew_ps", "load_ff", "last_load_ff", "met", "least_slew_ps"}} from grids.toml; a grid without
+    least_slew_ps has none (0)."""
     path = Path(path or ROOT / "grids.toml")
     if not path.exists():
         raise UsageError(f"{path} is missing: run 'ucell-droop grid' first")
@@ -325,7 +326,8 @@ def load_grids(path=None):
         try:
             grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
                            "load_ff": [float(value) for value in entry["load_ff"]],
-                           "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"])}
+                           "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"]),
+                           "least_slew_ps": float(entry.get("least_slew_ps", 0.0))}
         except (KeyError, TypeError, ValueError) as error:
             raise UsageError(f"{path}: the grid of {name} can't be read ({error!r})") from None
         for axis in ("slew_ps", "load_ff"):

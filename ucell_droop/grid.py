@@ -16,6 +16,7 @@ TARGET_SLEW_PS = 1500.0
 POINTS = 7
 MOST_POINTS = 16
 BISECTIONS = 14
+LEAST_EXPECTED_PS = 500.0
 
 
 def timing_points(cell, corner, runs, workers=None, build=None):
@@ -25,14 +26,18 @@ def timing_points(cell, corner, runs, workers=None, build=None):
         raise RunError(f"{len(failures)} grid runs of {cell.name} failed; first: {failures[0][1]}")
     found = {}
     for run, key in zip(runs, keys):
-        edges = measure.measure_run(raw.path(key), run, cell)
+        try:
+            edges = measure.measure_run(raw.path(key), run, cell)
+        except RunError as error:
+            raise RunError(f"grid run of {cell.name} {run.pattern} {run.timed} at {run.slew_ps:g} ps, "
+                           f"{run.load_ff:g} fF: {error}") from None
         found[run] = {(run.timed, edge): (value.delay * 1e12, value.slew * 1e12) for edge, value in edges.items()}
     return found
 
 
-def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None):
-    """The largest output slew over every arc at the last input slew and one load."""
-    runs = [simulate.Run(pattern.key, output, LAST_SLEW_PS, load_ff, expected_ps, corner.vdd)
+def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None, slew_ps=LAST_SLEW_PS):
+    """The largest output slew over every arc at one input slew (the last by default) and one load."""
+    runs = [simulate.Run(pattern.key, output, slew_ps, load_ff, expected_ps, corner.vdd)
             for pattern in cell.patterns for output, _ in pattern.outputs]
     found = timing_points(cell, corner, runs, workers, build)
     return max(slew for result in found.values() for _, slew in result.values())
@@ -113,7 +118,13 @@ def split(values, intervals, room):
     return sorted(set(values) | set(added))
 
 
-def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, log=sys.stderr):
+def least_slew(cell, corner, workers=None, build=None):
+    """The slowest arc's output slew at the first input slew and load, which sets the floor of every
+    run's expected slew; it is run with a settling gap long enough for any cell here."""
+    return round(worst_slew(cell, corner, FIRST_LOAD_FF, LEAST_EXPECTED_PS, workers, build, FIRST_SLEW_PS), 3)
+
+
+def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, log=sys.stderr, least=0.0):
     """Split intervals until every middle is within half the limit or an axis has 16 points."""
     limits = limits or load_limits()
     for rounds in range(1, 2 * MOST_POINTS):
@@ -127,7 +138,8 @@ def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, lo
             for pattern in cell.patterns:
                 for output, _ in pattern.outputs:
                     runs[(pattern.key, output, x, y)] = simulate.Run(
-                        pattern.key, output, x, y, simulate.expected_slew(x, y, loads[-1], corner.vdd, corner.vdd), corner.vdd)
+                        pattern.key, output, x, y, simulate.expected_slew(x, y, loads[-1], corner.vdd, corner.vdd),
+                        corner.vdd, least)
         found = timing_points(cell, corner, list(runs.values()), workers, build)
         table = {}
         for (pattern_key, output, x, y), run in runs.items():
@@ -152,9 +164,12 @@ def search(cell, corner, workers=None, build=None, log=sys.stderr):
     """The committed grid of one cell."""
     last = last_load(cell, corner, workers, build)
     print(f"  {cell.name}: output slew reaches {TARGET_SLEW_PS:g} ps at {last:g} fF", file=log, flush=True)
+    least = least_slew(cell, corner, workers, build)
+    print(f"  {cell.name}: the slowest arc's output slew at {FIRST_SLEW_PS:g} ps and {FIRST_LOAD_FF:g} fF is "
+          f"{least:g} ps", file=log, flush=True)
     slews, loads, met = refine(cell, corner, geometric(FIRST_SLEW_PS, LAST_SLEW_PS), geometric(FIRST_LOAD_FF, last),
-                               workers, build, log=log)
-    return {"slew_ps": slews, "load_ff": loads, "last_load_ff": last, "met": met}
+                               workers, build, log=log, least=least)
+    return {"slew_ps": slews, "load_ff": loads, "last_load_ff": last, "met": met, "least_slew_ps": least}
 
 
 def write_grids(grids, path=None):
@@ -166,7 +181,10 @@ def write_grids(grids, path=None):
         grid = grids[name]
         lines += [f"[{name}]", f"slew_ps = [{', '.join(f'{value:g}' for value in grid['slew_ps'])}]",
                   f"load_ff = [{', '.join(f'{value:g}' for value in grid['load_ff'])}]",
-                  f"last_load_ff = {grid['last_load_ff']:g}", f"met = {'true' if grid['met'] else 'false'}", ""]
+                  f"last_load_ff = {grid['last_load_ff']:g}", f"met = {'true' if grid['met'] else 'false'}"]
+        if grid.get("least_slew_ps"):
+            lines.append(f"least_slew_ps = {grid['least_slew_ps']:g}")
+        lines.append("")
     text = "\n".join(lines)
     tomllib.loads(text)
     store.write_atomic(path, lambda temporary: temporary.write_text(text))

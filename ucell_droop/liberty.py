@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import simulate, store
+from . import ccs, simulate, store
 from .config import EDGES, RAILS, output_edge, rail_voltage, when_text
 from .errors import RunError, UsageError
 
@@ -61,8 +61,9 @@ def _numbers(values):
 
 
 def _short_numbers(values):
-    """CCS points to 5 digits, 1 fs and 10 nA at their largest, which keeps the library small."""
-    return ", ".join(format(float(value), ".5g") for value in values)
+    """CCS points to ccs.DIGITS digits, which keeps the library small; the vectors' times are kept at that
+    precision already, so that no two print alike."""
+    return ", ".join(format(float(value), f".{ccs.DIGITS}g") for value in values)
 
 
 class _Text:
@@ -429,6 +430,9 @@ def write_library(cells, corner, path):
     for cell in checked:
         if cell.manifest["corner"] != corner.name:
             raise UsageError(f"{cell.name} was characterised at {cell.manifest['corner']}, not {corner.name}")
+
+    # leave out every cell that is declared left out whole
+    checked = [cell for cell in checked if "*" not in cell.excluded]
 
     # build the whole text before anything is written
     out = _Text()

@@ -9,6 +9,7 @@ from .errors import RunError
 
 SAMPLES = 256
 SETTLED = 0.01  # share of vdd by which an output may miss its rail at the end of a window
+TAIL_SHARE = 0.01  # of a supply's charge that may lie past the end of its kept waveform
 
 
 def crossing(time, value, level, rising, after=0.0):
@@ -76,6 +77,20 @@ def peak_current(edges, current):
     return float(np.max(np.abs(means)))
 
 
+def charge_settled(time, current, start, stop):
+    """The time after which a current's running charge from start stays within TAIL_SHARE of its total
+    by stop, measured against the largest the running charge gets."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= stop)
+    moments, values = time[inside], current[inside]
+    running = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(moments) / 2.0)])
+    scale = np.max(np.abs(running))
+    if not scale > 0:
+        return start
+    away = np.flatnonzero(np.abs(running - running[-1]) > TAIL_SHARE * scale)
+    return float(moments[min(away[-1] + 1, len(moments) - 1)]) if len(away) else start
+
+
 def settled_current(time, current, stop, span):
     """Mean current over the last `span` seconds before stop: the leakage of the state reached."""
     return integral(time, current, stop - span, stop) / span
@@ -129,6 +144,11 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
     vgnd = vectors["i(vgnd)"]
     leak_vpwr = settled_current(time, vpwr, stop, span)
     leak_vgnd = settled_current(time, vgnd, stop, span)
+
+    # The kept waveform also runs until each supply's charge is within TAIL_SHARE of its whole, so
+    # that a slow tail stays in it: a quiet a22oi_2 input charges a node between its stacked devices
+    # long after its own ramp, and a waveform cut at the ramp's end held 2.9 of 4.7 fC.
+    end = max(end, charge_settled(time, vpwr - leak_vpwr, start, stop), charge_settled(time, vgnd - leak_vgnd, start, stop))
 
     # integrate each supply's charge less its leakage, and the related pin's charge
     q_vpwr = integral(time, vpwr, start, stop) - leak_vpwr * (stop - start)

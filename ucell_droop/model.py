@@ -13,6 +13,12 @@ from .errors import RunError
 from .measure import bin_edges, peak_current
 
 DEGREE = 2
+# The plan's every third point of both axes missed the unseen delay and slew limit on both cells
+# (model ratio 1.37 on clkinv_8 and 1.50 on nand3_1), and every second 1.13 on nand3_1: a supply
+# change moves slew most where the input slew sets it. Every slew and every second load keeps the
+# grid points that the sub-grid leaves out within 0.65 (nand3_1) and 0.77 (clkinv_8) of the limit.
+SLEW_STRIDE = 1
+LOAD_STRIDE = 2
 COMPONENTS = 6
 QUANTITIES = ("delay_ps", "slew_ps", "q_vpwr_fc", "q_vgnd_fc", "span_ps")
 SUPPLY_CURRENTS = {"i_vpwr_ua": "q_vpwr_fc", "i_vgnd_ua": "q_vgnd_fc"}
@@ -27,10 +33,25 @@ def model_path(cell_name, corner_name, build=None):
     return Path(build or BUILD) / "model" / corner_name / f"{cell_name}.npz"
 
 
-def fit_supply(supplies, values, nominal):
-    """Least-squares polynomial of degree 2 along the leading supply axis.
+def subgrid(count, stride):
+    """The indexes that the off-nominal supplies keep of an axis of count points: the first, every
+    stride-th and the last."""
+    return sorted(set(range(0, count, stride)) | {count - 1})
 
-    Returns coefficients of shape (3,) + values.shape[1:], in powers of (vdd - nominal).
+
+def sub_slews(count):
+    return subgrid(count, SLEW_STRIDE)
+
+
+def sub_loads(count):
+    return subgrid(count, LOAD_STRIDE)
+
+
+def fit_change(supplies, values, nominal):
+    """Each value's change from its value at the nominal supply, fitted along the leading supply axis by
+    least squares of degree 2 through zero there.
+
+    Returns coefficients of shape (2,) + values.shape[1:], of (vdd - nominal) and its square.
     """
     # scikit-learn is imported where it is used, because loading it costs every command about 3 s
     from sklearn.linear_model import LinearRegression
@@ -41,14 +62,15 @@ def fit_supply(supplies, values, nominal):
         raise RunError(f"{values.shape[0]} supplies of values for {len(supplies)} supplies")
     if not np.all(np.isfinite(values)):
         raise RunError("a value to fit along supply is not finite")
-    features = PolynomialFeatures(DEGREE).fit_transform((np.asarray(supplies, float) - nominal)[:, None])
-    regression = LinearRegression(fit_intercept=False).fit(features, values.reshape(len(supplies), -1))
-    return regression.coef_.T.reshape((DEGREE + 1,) + values.shape[1:])
+    change = values - values[store.supply_index(supplies, nominal)]
+    features = PolynomialFeatures(DEGREE, include_bias=False).fit_transform((np.asarray(supplies, float) - nominal)[:, None])
+    regression = LinearRegression(fit_intercept=False).fit(features, change.reshape(len(supplies), -1))
+    return regression.coef_.T.reshape((DEGREE,) + values.shape[1:])
 
 
-def at_supply(coefficients, vdd, nominal):
-    """A fitted table at one supply."""
-    powers = (vdd - nominal) ** np.arange(DEGREE + 1)
+def change_at(coefficients, vdd, nominal):
+    """A fitted change at one supply."""
+    powers = (vdd - nominal) ** np.arange(1, DEGREE + 1)
     return np.tensordot(powers, coefficients, axes=1)
 
 
@@ -134,19 +156,9 @@ def rebin(edges, current, new_edges):
     return np.diff(np.interp(new_edges, edges, charge)) / np.diff(new_edges)
 
 
-def _waveforms(values, spans, nominal, supplies):
-    """Principal components of binned waveforms (supplies, slews, loads, bins), one basis for each input slew.
-
-    Each waveform is moved onto bins that put the time by which half its magnitude has flowed at the
-    middle, so that neighbouring grid points line up and blending them does not smear the pulse, and
-    scaled to a unit largest bin. Its peak current is kept as a figure of its own, times the input
-    ramp: a charge, which follows input slew far more nearly linearly than the peak, which falls
-    about as the inverse of the slew where the input's edge drives the current. The peak and the
-    centre's time are fitted and interpolated like the other figures, so no scale ever comes from a
-    net charge.
-    """
-    from sklearn.decomposition import PCA
-
+def _shapes(values, spans):
+    """Each binned waveform on bins that put its centre in the middle, scaled to a unit largest bin, with
+    its centre time and peak current."""
     bins = values.shape[-1]
     shapes = np.empty(values.shape)
     centre = np.empty(values.shape[:-1])
@@ -158,21 +170,50 @@ def _waveforms(values, spans, nominal, supplies):
         shapes[index] = rebin(edges, values[index], landmark_edges(edges[0], centre[index], edges[-1], bins))
     if np.any(peak <= 0):
         raise RunError("a stored waveform is zero throughout")
-    shapes /= np.max(np.abs(shapes), axis=-1)[..., None]
+    return shapes / np.max(np.abs(shapes), axis=-1)[..., None], centre, peak
 
-    # one basis for each input slew, over its loads and supplies
-    count = min(COMPONENTS, shapes.shape[0] * shapes.shape[2], bins)
-    means = np.empty((shapes.shape[1], bins))
-    components = np.zeros((shapes.shape[1], count, bins))
-    weights = np.zeros(shapes.shape[:3] + (count,))
-    for index in range(shapes.shape[1]):
-        column = shapes[:, index].reshape(-1, bins)
-        analysis = PCA(n_components=count, svd_solver="full").fit(column)
-        means[index], components[index] = analysis.mean_, analysis.components_
-        weights[:, index] = analysis.transform(column).reshape(shapes.shape[0], shapes.shape[2], count)
-    ramp = -2.0 * spans[..., 0]
-    return {"mean": means, "components": components, "weights": fit_supply(supplies, weights, nominal),
-            "peak_ramp": fit_supply(supplies, peak * ramp, nominal), "centre": fit_supply(supplies, centre, nominal)}
+
+def _waveforms(values, spans, supplies, nominal, sub):
+    """The waveform model of one supply current: (supplies, slews, loads, bins) at the sub-grid points
+    (sub) off the nominal supply.
+
+    Each waveform is moved onto bins that put the time by which half its magnitude has flowed at the
+    middle, so that neighbouring grid points line up and blending them does not smear the pulse, and
+    scaled to a unit largest bin. At the nominal supply the shapes of each input slew are reduced to
+    principal components over its loads. The peak current is kept as a figure of its own, times the
+    input ramp: a charge, which follows input slew far more nearly linearly than the peak, which falls
+    about as the inverse of the slew where the input's edge drives the current. The peak, the centre's
+    time and each bin of the shape follow supply as a change from their nominal value, fitted at the
+    sub-grid points, so no scale ever comes from a net charge.
+    """
+    from sklearn.decomposition import PCA
+
+    index = store.supply_index(supplies, nominal)
+    bins = values.shape[-1]
+    shapes, centre, peak = _shapes(values[index], spans[index])
+    slews, loads = sub
+    grid = np.ix_(range(len(supplies)), slews, loads)
+    sub_shapes, sub_centre, sub_peak = _shapes(values[grid], spans[grid])
+
+    # one basis for each input slew, over its loads at the nominal supply
+    count = min(COMPONENTS, shapes.shape[1], bins)
+    means = np.empty((shapes.shape[0], bins))
+    components = np.zeros((shapes.shape[0], count, bins))
+    weights = np.zeros(shapes.shape[:2] + (count,))
+    for slew in range(shapes.shape[0]):
+        # a transition that switches no output has one load, its own shape and no components
+        if shapes.shape[1] == 1:
+            means[slew] = shapes[slew, 0]
+            continue
+        analysis = PCA(n_components=count, svd_solver="full").fit(shapes[slew])
+        means[slew], components[slew] = analysis.mean_, analysis.components_
+        weights[slew] = analysis.transform(shapes[slew])
+    ramp = -2.0 * spans[index][..., 0]
+    sub_ramp = -2.0 * spans[grid][..., 0]
+    return {"mean": means, "components": components, "weights": weights,
+            "shape_change": fit_change(supplies, sub_shapes, nominal),
+            "peak_ramp": peak * ramp, "peak_ramp|change": fit_change(supplies, sub_peak * sub_ramp, nominal),
+            "centre": centre, "centre|change": fit_change(supplies, sub_centre, nominal)}
 
 
 def build(manifest, arrays):
@@ -184,6 +225,22 @@ def build(manifest, arrays):
         return _build(manifest, arrays)
 
 
+def held(arrays, name, sub, supplies, nominal, cell):
+    """A stored table at the nominal supply on the whole grid and at every supply on the sub-grid; a
+    point that the store lacks is an error that names it."""
+    values = np.asarray(arrays[name], float)
+    index = store.supply_index(supplies, nominal)
+    slews, loads = sub
+    checks = ((values[index], f"{nominal:g} V"),)
+    checks += ((values[np.ix_(range(len(supplies)), slews, loads)], "the sub-grid"),)
+    for part, where in checks:
+        bad = np.argwhere(~np.isfinite(part))
+        if len(bad):
+            raise RunError(f"the store of {cell} lacks {name} at {where} (point {tuple(int(i) for i in bad[0])}): "
+                           f"run 'ucell-droop simulate' and 'measure'")
+    return values
+
+
 def _build(manifest, arrays):
     supplies = np.asarray(arrays["supply_v"], float)
     for vdd in manifest["supplies_v"]:
@@ -191,8 +248,12 @@ def _build(manifest, arrays):
     if len(supplies) <= DEGREE:
         raise RunError(f"{len(supplies)} supplies can't carry a fit of degree {DEGREE}")
     nominal = float(manifest["vdd"])
-    model = {"supply_v": supplies, "slew_ps": arrays["slew_ps"], "load_ff": arrays["load_ff"]}
+    index = store.supply_index(supplies, nominal)
+    slews, loads = np.asarray(arrays["slew_ps"], float), np.asarray(arrays["load_ff"], float)
+    model = {"supply_v": supplies, "slew_ps": slews, "load_ff": loads,
+             "sub_slews": np.array(sub_slews(len(slews))), "sub_loads": np.array(sub_loads(len(loads)))}
     for pattern_key, output in _events(manifest):
+        sub = (model["sub_slews"], model["sub_loads"] if output else np.array([0]))
         for edge in EDGES:
             for quantity in QUANTITIES:
                 if not output and quantity in ("delay_ps", "slew_ps"):
@@ -200,12 +261,16 @@ def _build(manifest, arrays):
                 key = store.table_key(pattern_key, output, edge, quantity)
                 if key not in arrays:
                     raise RunError(f"the store of {manifest['cell']} has no {key}")
-                model[key] = fit_supply(supplies, arrays[key], nominal)
-            spans = arrays[store.table_key(pattern_key, output, edge, "span_ps")]
+                values = held(arrays, key, sub, supplies, nominal, manifest["cell"])
+                model[key] = values[index]
+                model[f"{key}|change"] = fit_change(supplies, values[np.ix_(range(len(supplies)), *sub)], nominal)
+            spans = held(arrays, store.table_key(pattern_key, output, edge, "span_ps"), sub, supplies, nominal,
+                         manifest["cell"])
             for current in SUPPLY_CURRENTS:
                 key = store.table_key(pattern_key, output, edge, current)
-                for part, values in _waveforms(arrays[key], spans, nominal, supplies).items():
-                    model[f"{key}|{part}"] = values
+                values = held(arrays, key, sub, supplies, nominal, manifest["cell"])
+                for part, fitted in _waveforms(values, spans, supplies, nominal, sub).items():
+                    model[f"{key}|{part}"] = fitted
     model["manifest"] = np.array(json.dumps(manifest))
     return model
 
@@ -240,6 +305,8 @@ class Model:
         self.slews = np.asarray(arrays["slew_ps"], float)
         self.loads = np.asarray(arrays["load_ff"], float)
         self.nominal = float(self.manifest["vdd"])
+        self.sub_slews = self.slews[np.asarray(arrays["sub_slews"], int)]
+        self.sub_loads = self.loads[np.asarray(arrays["sub_loads"], int)]
         for pattern_key, output in _events(self.manifest):
             for edge in EDGES:
                 for name in self._names(pattern_key, output, edge):
@@ -248,11 +315,12 @@ class Model:
 
     @staticmethod
     def _names(pattern_key, output, edge):
-        names = [store.table_key(pattern_key, output, edge, quantity) for quantity in QUANTITIES
-                 if output or quantity not in ("delay_ps", "slew_ps")]
+        names = [store.table_key(pattern_key, output, edge, quantity) + part for quantity in QUANTITIES
+                 for part in ("", "|change") if output or quantity not in ("delay_ps", "slew_ps")]
         for current in SUPPLY_CURRENTS:
             key = store.table_key(pattern_key, output, edge, current)
-            names += [f"{key}|{part}" for part in ("mean", "components", "weights", "peak_ramp", "centre")]
+            names += [f"{key}|{part}" for part in ("mean", "components", "weights", "shape_change", "peak_ramp",
+                                                   "peak_ramp|change", "centre", "centre|change")]
         return names
 
     @classmethod
@@ -268,23 +336,32 @@ class Model:
         except (KeyError, ValueError, TypeError) as error:
             raise store.unreadable(path, f"{type(error).__name__}: {error}") from None
 
-    def _value(self, name, slew_ps, load_ff, vdd):
-        loads = self.loads if load_ff is not None else self.loads[:1]
-        return bilinear(at_supply(self.arrays[name], vdd, self.nominal), self.slews, loads, slew_ps,
+    def _change(self, name, slew_ps, load_ff, vdd):
+        """A quantity's change from the nominal supply, interpolated on the sub-grid."""
+        loads = self.sub_loads if load_ff is not None else self.loads[:1]
+        return bilinear(change_at(self.arrays[f"{name}|change"], vdd, self.nominal), self.sub_slews, loads, slew_ps,
                         load_ff if load_ff is not None else loads[0])
 
+    def _value(self, name, slew_ps, load_ff, vdd):
+        """A quantity: its nominal table on the whole grid, corrected by its change on the sub-grid."""
+        loads = self.loads if load_ff is not None else self.loads[:1]
+        nominal = bilinear(self.arrays[name], self.slews, loads, slew_ps, load_ff if load_ff is not None else loads[0])
+        return nominal + self._change(name, slew_ps, load_ff, vdd)
+
     def _shape(self, name, slew_ps, load_ff, vdd):
-        """A unit-peak waveform: each neighbouring slew's basis rebuilt at the load and supply, then blended."""
+        """A unit-peak waveform: each neighbouring slew's nominal basis rebuilt at the load and blended,
+        then corrected by the shape's change on the sub-grid."""
         low, high, fraction = _place(self.slews, slew_ps, "input slew (ps)")
         loads = self.loads if load_ff is not None else self.loads[:1]
-        weights = at_supply(self.arrays[f"{name}|weights"], vdd, self.nominal)
+        weights = self.arrays[f"{name}|weights"]
         shape = 0.0
         for index, share in ((low, 1.0 - fraction), (high, fraction)):
             column = bilinear(weights[[index]], [0.0], loads, 0.0, load_ff if load_ff is not None else loads[0])
             rebuilt = self.arrays[f"{name}|mean"][index] + column @ self.arrays[f"{name}|components"][index]
             shape = shape + share * rebuilt
-
-        return shape
+        sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
+        change = change_at(self.arrays[f"{name}|shape_change"], vdd, self.nominal)
+        return shape + bilinear(change, self.sub_slews, sub_loads, slew_ps, load_ff if load_ff is not None else sub_loads[0])
 
     def predict(self, pattern_key, output, edge, slew_ps, load_ff, vdd):
         """One input edge of a pattern; a quiet transition has output '' and load_ff None."""

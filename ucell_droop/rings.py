@@ -112,6 +112,9 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
     if abs(corner.vdd - library_vdd) > 1e-9:
         log(f"the ring runs at {corner.vdd:g} V and the library at {library_vdd:g} V, so it is not signed off")
         return figures(periods), seconds, None
+    if "*" in manifest["excluded_arcs"]:
+        log(f"{cell.name} is left out of the library, so its ring is not signed off")
+        return figures(periods), seconds, None
 
     # sign-off with the written library and with the kit's, then the converged delays as SDF
     slews = cut_slews(flat)

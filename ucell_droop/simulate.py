@@ -33,6 +33,7 @@ class Run:
     load_ff: float
     expected_ps: float  # expected output slew, which sets the step and the settling gap
     vdd: float
+    least_ps: float = 0.0  # the cell's slowest output slew at its smallest load, a floor of the settling gap
 
     @property
     def ramp_ps(self):
@@ -46,7 +47,7 @@ class Run:
     def settle_ps(self):
         # Eight output slews are about eleven time constants of the output node, so it ends within
         # 0.01% of its rail; 300 ps at least lets the fastest arcs' supply current tails die out.
-        return round(max(8.0 * self.expected_ps, 300.0) + self.ramp_ps, 3)
+        return round(max(8.0 * max(self.expected_ps, self.least_ps + self.expected_ps / 2.0), 300.0) + self.ramp_ps, 3)
 
     @property
     def t1_ps(self):
@@ -74,6 +75,9 @@ def expected_slew(slew_ps, load_ff, last_load_ff, vdd, grid_vdd, target_ps=1500.
     share and the 5 ps floor are rough fits to nand3_1 and clkinv_8 at small loads. Below grid_vdd it
     grows with the square of the supply ratio, which covers the drive lost at 1.50 V with room to
     spare. Too large costs time, and too small is caught by the settling check of the measurement.
+    A cell that is slow even at the smallest load (a22oi_2, whose pull-up charges the node between
+    its stacked devices first) lengthens the settling gap alone, through Run.least_ps, so that its
+    fast arcs keep their fine time step.
     """
     return (0.4 * slew_ps + 5.0 + target_ps * load_ff / last_load_ff) * max(grid_vdd / vdd, 1.0) ** 2
 

@@ -171,7 +171,8 @@ def loop_speed(cell, corner, stages_list, case="far", log=print):
     model = Model.load(cell.name, corner.name)
     load = ring.stage_load_ff(manifest, cell)
     neighbours = chain.Neighbours(cell, model, manifest, arrays)
-    lines = [f"{'stages':>6s} {'ngspice s':>9s} {'loop s':>7s} {'loop/ngspice':>12s} {'passes':>6s} "
+    lines = [f"{cell.name} on the {case} case",
+             f"{'stages':>6s} {'ngspice s':>9s} {'loop s':>7s} {'loop/ngspice':>12s} {'passes':>6s} "
              f"{'timing s':>8s} {'placing s':>9s} {'solving s':>9s} {'rail steps':>10s}"]
     with tempfile.TemporaryDirectory() as temporary:
         for stages in stages_list:
@@ -182,8 +183,13 @@ def loop_speed(cell, corner, stages_list, case="far", log=print):
             log(f"feedback loop of {cell.name}, {stages} stages on {case}")
             row = rail.build(rail.load_case(case, cell, stages), rail.ohm_per_um(cell), ring.tap_capacitance_f(cell, manifest))
             start = time.monotonic()
-            result = droop.loop(model, cell, load, corner.vdd, row, log=lambda text: None, stages=stages,
-                                neighbours=neighbours)
+            try:
+                result = droop.loop(model, cell, load, corner.vdd, row, log=lambda text: None, stages=stages,
+                                    neighbours=neighbours)
+            except RunError as error:
+                # a ring whose drop leaves the sweep has no loop time; say why and go on
+                lines.append(f"{stages:6d} {spice_seconds:9.1f}  the loop stopped after {time.monotonic() - start:.1f} s: {error}")
+                continue
             loop_seconds = time.monotonic() - start
             steps = int(np.ceil((result.transitions[-1].t_out_ps + result.period_ps) / droop.STEP_PS))
             parts = result.seconds
@@ -207,6 +213,7 @@ def _run(argv):
     parser.add_argument("--loop-stages", type=positive_count, nargs="*", default=[],
                         help="time the feedback loop against the ngspice ring on the far case for these stage "
                              "counts first; the cell must be characterised")
+    parser.add_argument("--loop-case", default="far", help="the rail case of the loop's rings (default: far)")
     parser.add_argument("--loop-only", action="store_true", help="time the loop alone, not the sweep")
     try:
         arguments = parser.parse_args(argv)
@@ -216,7 +223,7 @@ def _run(argv):
     cell = config.get_cell(arguments.cell)
     corner = corners[arguments.corner]
     if arguments.loop_stages:
-        print(loop_speed(cell, corner, arguments.loop_stages, log=lambda text: print(text, flush=True)))
+        print(loop_speed(cell, corner, arguments.loop_stages, arguments.loop_case, log=lambda text: print(text, flush=True)))
     if not arguments.loop_only:
         print(benchmark(cell, corner, arguments.jobs, data))
     return 0

@@ -42,6 +42,11 @@ def library_path(corner_name, build=None):
     return Path(build or BUILD) / "lib" / corner_name / f"ucell_{corner_name}.lib"
 
 
+def sample_path(corner_name, build=None):
+    """The library of the sample's cells alone, which doc/samples/ keeps."""
+    return Path(build or BUILD) / "lib" / corner_name / "sample" / f"ucell_{corner_name}.lib"
+
+
 def write_atomic(path, writer):
     """Write through a temporary name and rename, so a reader never sees half a file."""
     path = Path(path)
@@ -69,7 +74,7 @@ def save_char(cell, corner, manifest, arrays, build=None):
 # what measure writes into every manifest and array file, which a reader may take as there
 MANIFEST_KEYS = ("cell", "full_name", "corner", "process", "vdd", "supplies_v", "temp", "area_um2", "inputs",
                  "outputs", "function", "patterns", "quiet", "states", "pin_capacitance_ff", "reference_point",
-                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients")
+                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients", "sub_grid")
 ARRAY_KEYS = ("supply_v", "slew_ps", "load_ff", "leakage_nw")
 UNREADABLE = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error)
 

@@ -15,9 +15,10 @@ from .errors import RunError, UsageError
 from .liberty import Units
 from .liberty_reader import read_tables
 from .tables import bilinear
-from .model import Model
+from .model import Model, sub_loads, sub_slews
 
 POINTS = 10
+FIXED = 3
 EDGE_MARGIN = 0.1  # share of an interval kept clear of its grid lines
 PAIR_V = 0.10  # each point's partner lies this much lower in supply, for the slope
 
@@ -193,26 +194,53 @@ class Point:
     high: simulate.Run
     low: simulate.Run
     nominal: simulate.Run
+    fixed: bool = False  # one of the fixed points in the weakest sub-grid cell
 
 
-def _point(make, vdd, nominal):
-    return Point(make(vdd), make(round(vdd - PAIR_V, 4)), make(nominal))
+def _point(make, vdd, nominal, fixed=False):
+    return Point(make(vdd), make(round(vdd - PAIR_V, 4)), make(nominal), fixed)
+
+
+def weakest(axis, kept, last):
+    """FIXED values in the sub-grid cell at an axis's end (the last or the first), each in the middle of
+    one of the whole grid's intervals there, the last interval's point first; kept are the sub-grid's
+    indexes."""
+    axis = list(map(float, axis))
+    low, high = (kept[-2], kept[-1]) if last else (kept[0], kept[1])
+    intervals = list(range(low, high))
+    intervals = intervals[::-1] if last else intervals
+    return [round((axis[index] + axis[index + 1]) / 2.0, 4) for index in (intervals * FIXED)[:FIXED]]
+
+
+def fixed_points(grid, supplies):
+    """FIXED points in the weakest sub-grid cell, the last slew interval and the first load interval,
+    with their partners PAIR_V lower in the lowest supply interval."""
+    slews = weakest(grid["slew_ps"], sub_slews(len(grid["slew_ps"])), True)
+    loads = weakest(grid["load_ff"], sub_loads(len(grid["load_ff"])), False)
+    lowest = sorted(supplies)[:2]
+    partners = [round(lowest[0] + (lowest[1] - lowest[0]) * share, 4) for share in (0.3, 0.5, 0.7)]
+    return [(slew, load, round(vdd + PAIR_V, 4)) for slew, load, vdd in zip(slews, loads, partners)]
 
 
 def plan(cell, corner, grid, supplies, seed):
-    """The unseen points of every pattern's outputs and every quiet transition."""
+    """The unseen points of every pattern's outputs and every quiet transition: the drawn ones, then
+    the fixed ones of each."""
     points = []
     upper = upper_supplies(supplies)
+    fixed = fixed_points(grid, supplies)
     for pattern in cell.patterns:
         for output, _ in pattern.outputs:
-            for slew, load, vdd in draw_points((grid["slew_ps"], grid["load_ff"], upper),
-                                               pattern_seed(seed, cell.name, pattern.key, output)):
-                make = partial(timed_run, pattern.key, output, slew, load, loads=grid["load_ff"], corner=corner)
-                points.append(_point(make, vdd, corner.vdd))
+            drawn = draw_points((grid["slew_ps"], grid["load_ff"], upper), pattern_seed(seed, cell.name, pattern.key, output))
+            for number, (slew, load, vdd) in enumerate(drawn + fixed):
+                make = partial(timed_run, pattern.key, output, slew, load, loads=grid["load_ff"], corner=corner,
+                               least=grid.get("least_slew_ps", 0.0))
+                points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
     for pattern in cell.quiet:
-        for slew, vdd in draw_points((grid["slew_ps"], upper), pattern_seed(seed, cell.name, pattern.key, "")):
-            make = partial(quiet_run, pattern.key, slew, loads=grid["load_ff"], corner=corner)
-            points.append(_point(make, vdd, corner.vdd))
+        drawn = draw_points((grid["slew_ps"], upper), pattern_seed(seed, cell.name, pattern.key, ""))
+        for number, (slew, vdd) in enumerate(drawn + [(slew, vdd) for slew, _, vdd in fixed]):
+            make = partial(quiet_run, pattern.key, slew, loads=grid["load_ff"], corner=corner,
+                           least=grid.get("least_slew_ps", 0.0))
+            points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
     return points
 
 
@@ -279,10 +307,18 @@ def _bench(cell, corner, data, cells, folder, header, netlist):
     multiple = {key: count > 1 for key, count in states.items()}
     nominal = [point.nominal for point in points]
     worst = compare(cell, corner, nominal, [measured[run] for run in nominal], tables, arrays, limits, multiple)
-    worst |= compare_model(cell, model, [((point.high, measured[point.high]), (point.low, measured[point.low]))
-                                         for point in points], limits)
+    def pairs(chosen):
+        return [((point.high, measured[point.high]), (point.low, measured[point.low])) for point in chosen]
+
+    worst |= compare_model(cell, model, pairs(points), limits)
     for name, (value, where) in worst.items():
         print(f"worst {name.replace('_', ' ')}: {where}")
+
+    # the model's figures at the drawn points and at the fixed ones apart, which gate nothing alone
+    for label, chosen in (("drawn", [point for point in points if not point.fixed]),
+                          ("fixed", [point for point in points if point.fixed])):
+        found = compare_model(cell, model, pairs(chosen), limits)
+        print(f"{label} points: " + ", ".join(f"{name} {value:.4g}" for name, (value, _) in found.items()))
     for name, (value, _) in worst.items():
         print(f"{name} = {value:.6g}")
     return 0

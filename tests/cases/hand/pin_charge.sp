@@ -1,7 +1,9 @@
 * second simulation: charge into clkinv_8 A over a rising and a falling swing
 {header}
 .include {netlist}
-.option method=gear
+* Truncation error is held tight: with ngspice's own trtol and chgtol a slow input into a small load
+* steps over the output's edge, and a22oi_2's delay at 1.33 ns and 0.88 fF came out 2.8 ps (7%) long.
+.option method=gear trtol=0.15 chgtol=1e-16
 VPWR vpwr 0 {{vdd}}
 VGND vgnd 0 0
 VIN a 0 PWL(0 0 100p 0 {ramp} {{vdd}} 2n {{vdd}} {ramp2} 0)

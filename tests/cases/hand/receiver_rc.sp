@@ -1,7 +1,9 @@
 * second simulation: clkinv_8 A charged through a resistor from a 1 ps step, up at 100 ps and down at 2.1 ns
 {header}
 .include {netlist}
-.option method=gear
+* Truncation error is held tight: with ngspice's own trtol and chgtol a slow input into a small load
+* steps over the output's edge, and a22oi_2's delay at 1.33 ns and 0.88 fF came out 2.8 ps (7%) long.
+.option method=gear trtol=0.15 chgtol=1e-16
 VPWR vpwr 0 {{vdd}}
 VGND vgnd 0 0
 VSTEP s 0 PWL(0 0 100p 0 101p {{vdd}} 2100p {{vdd}} 2101p 0)

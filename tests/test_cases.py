@@ -1,0 +1,59 @@
+"""Fixed points that once missed a limit, simulated again against the model
+
+Each case under tests/cases/points/ names its point and its limit. A case that still misses must stand
+on signoff/pending under its key, and one that meets its limit must not.
+"""
+
+import re
+import tomllib
+
+import pytest
+
+from ucell_droop import config, measure, model, store, unseen
+from ucell_droop.char import timed_run
+
+CASES = sorted((config.ROOT / "tests" / "cases" / "points").glob("*.toml"))
+PENDING = config.ROOT / "signoff" / "pending"
+
+
+def peak_errors(case, folder):
+    """The model's peak current error of each supply over the edge's larger ngspice peak, in per cent."""
+    cell = config.get_cell(case["cell"])
+    corner = config.load_corners()["tt_025C_1v80"]
+    grid = config.grid_of(cell)
+    run = timed_run(case["pattern"], case["output"], case["slew_ps"], case["load_ff"], case["vdd"], grid["load_ff"], corner)
+    edges = unseen.run_all(cell, corner, [run], folder, None, None)[run]
+    value = edges[case["edge"]]
+    fitted = model.Model.load(cell.name, corner.name)
+    event = fitted.predict(run.pattern, run.timed, case["edge"], run.slew_ps, run.load_ff, run.vdd)
+    direct_edges = measure.bin_edges(*value.span) * 1e12
+    direct = {"vpwr": measure.peak_current(direct_edges, value.i_vpwr * 1e6),
+              "vgnd": measure.peak_current(direct_edges, value.i_vgnd * 1e6)}
+    predicted = {"vpwr": measure.peak_current(event.vpwr_edges_ps, event.i_vpwr_ua),
+                 "vgnd": measure.peak_current(event.vgnd_edges_ps, event.i_vgnd_ua)}
+    largest = max(direct.values())
+    return {supply: (100.0 * abs(predicted[supply] - direct[supply]) / largest, predicted[supply], direct[supply])
+            for supply in direct}
+
+
+def test_every_case_names_its_point():
+    assert CASES
+    for path in CASES:
+        case = tomllib.loads(path.read_text())
+        assert {"cell", "pattern", "output", "edge", "slew_ps", "load_ff", "vdd", "limit_pct", "pending"} <= set(case), path
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_case_meets_its_limit_or_stands_on_the_pending_list(path, tmp_path):
+    case = tomllib.loads(path.read_text())
+    errors = peak_errors(case, tmp_path)
+    worst = max(error for error, _, _ in errors.values())
+    for supply, (error, predicted, direct) in errors.items():
+        print(f"{path.stem} {supply.upper()}: model peak {predicted:.1f} uA, ngspice {direct:.1f} uA, "
+              f"{error:.2f}% of the edge's larger peak")
+    listed = re.search(rf"(?m)^{re.escape(case['pending'])}\s", PENDING.read_text()) is not None
+    if worst > case["limit_pct"]:
+        print(f"{path.stem} misses {case['limit_pct']:g}% ({worst:.2f}%), a listed miss")
+        assert listed, f"{path.stem} misses its limit and is not on signoff/pending as {case['pending']}"
+    else:
+        assert not listed, f"{path.stem} meets its limit, so {case['pending']} must leave signoff/pending"

@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1 and clkinv_8 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other four cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1, clkinv_8 and a22oi_2 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of nand3_1 and clkinv_8 at 1.80 V (a22oi_2's model misses two limits, so it is left out), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other three cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -71,9 +71,22 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 
 cells.toml lists the six cells with their inputs, function and ring stage. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew at the grid's first load, for the input pins' internal power.
 
-Every pattern and quiet transition runs at each supply of cells.toml (`supplies_v`, 1.50 to 1.90 V in steps of 0.10 V), on the committed grid, at the corner's temperature. The characterisation store (build/char/CORNER/) holds each table with a leading supply axis, and the library is written from the corner's own supply, 1.80 V. Leakage, pin capacitance and supply capacitance are taken at that supply.
+Every pattern and quiet transition runs at each supply of cells.toml (`supplies_v`, 1.50 to 1.90 V in steps of 0.10 V), at the corner's temperature: at the corner's own supply, 1.80 V, on the whole committed grid, and at the four others on a sub-grid of every input slew and every second load (the first and last load kept). The characterisation store (build/char/CORNER/) holds each table with a leading supply axis, the points that a supply does not hold left as NaN, and its manifest records the sub-grid. The library is written from 1.80 V. Leakage, pin capacitance and supply capacitance are taken at that supply.
 
-Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`, the supply among them. Each ngspice process has its own folder under build/runs and runs one thread.
+The plan's sub-grid keeps every third point of both axes, which would cut the sweep to about 1.6 times the grid. It was tried first and measured against the whole grid at the grid points that it leaves out and on the unseen benches: with every third point the model's worst delay or slew error at unseen points rose to 1.37 (clkinv_8) and 1.50 (nand3_1) of the limit, and with every second point of both axes to 1.13 on nand3_1. A supply change moves the output slew most where the input slew sets it, and a linear blend across two or three slew intervals misses it. Every slew and every second load keeps the left-out grid points within 0.65 (nand3_1) and 0.77 (clkinv_8) of the limit, and the sweep is 3.2 times the grid instead of 5. These trials were run on this release's whole-grid store before the plan changed.
+
+The model on the sub-grid against the whole-grid fit of the release before, on the same drawn unseen points (committed seed), and on the fixed points that the sub-grid brings (three a pattern in the sub-grid cell of the last slew interval and the first load interval, their partners in the lowest supply interval):
+
+| Figure (limit) | nand3_1 whole grid | nand3_1 sub-grid | clkinv_8 whole grid | clkinv_8 sub-grid | nand3_1 fixed | clkinv_8 fixed |
+|---|---|---|---|---|---|---|
+| model delay and slew (1 of the limit) | 0.46 | 0.55 | 0.52 | 0.73 | 0.29 | 0.38 |
+| model VPWR and VGND charge (2 fC) | 0.09 | 0.08 | 0.51 | 0.28 | 0.09 | 0.83 |
+| peak current (10% of the edge's larger peak) | 7.0% | 5.9% | 4.1% | 6.3% | 5.0% | 4.6% |
+| delay's slope against supply (25%) | 8.2% | 13.2% | 8.7% | 7.0% | 1.5% | 3.7% |
+
+The whole-grid columns come from `.ci/run` on commit c7159d3, and the others from `signoff run` on this release's build, which also carries the tighter truncation error and the longer waveform tails below.
+
+Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Its truncation error is held tight (`trtol=0.15 chgtol=1e-16`), because with ngspice's own settings a slow input into a small load steps over the output's edge at the largest allowed step: a22oi_2's delay at 1.33 ns and 0.88 fF came out 42.8 ps against 39.9 ps at a 0.2 ps step, and signoff's `arcs` check caught it. The tight setting gives 40.0 ps for about a fifth more time points. The settling gap of a cell that is slow even at its smallest load (a22oi_2) also takes that cell's least slew as its floor (see Index grid). Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`, the supply among them. Each ngspice process has its own folder under build/runs and runs one thread.
 
 | Quantity | Definition |
 |---|---|
@@ -95,10 +108,13 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 |---|---|---|---|
 | nand3_1 | 13 | 11 | 137.2 fF |
 | clkinv_8 | 13 | 16 | 1685.7 fF |
+| a22oi_2 | 15 | 11 | 134.0 fF |
+
+Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor. A run that has not settled by the end of its gap fails its measurement, which is how this was found.
 
 ## Liberty
 
-build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. doc/samples/ucell_tt_025C_1v80.lib is the two-cell library (`make sample` copies it, 778 kB with CCS), and signoff checks that it equals the one just built.
+build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. The corner library of three cells is 4.6 MB, so `ucell-droop liberty` also writes nand3_1 and clkinv_8 alone to build/lib/tt_025C_1v80/sample/ucell_tt_025C_1v80.lib. doc/samples/ucell_tt_025C_1v80.lib is that file (`make sample` copies it, 885 kB with CCS), and signoff checks that it equals the one just built.
 
 The CCS views come from the same 1.80 V transients as the NLDM tables:
 
@@ -109,7 +125,7 @@ The CCS views come from the same 1.80 V transients as the NLDM tables:
 | receiver_capacitance (pin group) | each input pin's largest over its arcs, every load of each and its transitions that switch no output, against input slew |
 | voltage_map (VDD, 1.8) | beside the rails' maps, because OpenSTA's CCS calculator takes the supply from a map named VDD |
 
-A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the load's voltage change over each time step, because the 0 V source's samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept) and ends where its charge reaches 99.5% of C times vdd. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.7%.
+A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the slope of the load's voltage, taken through a shape-preserving cubic through ngspice's time points at four points a step, so it integrates to exactly the charge the simulator put on the load. The 0 V source's own samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges, and mean currents at each step's middle lost 0.6% where a coarse step followed fine ones on a22oi_2. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept) and ends where its charge reaches 99.5% of C times vdd. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.70% on each of the three cells.
 
 The receiver capacitances are the charge into the related pin over the first and the second half of its input ramp, each over half the swing, with the output driving the grid load. OpenSTA 3.1.0 reads them with no warning but times with neither the timing groups' nor the pin groups' tables (tool notes), so they are held against a second simulation instead (tests/test_hand_checks.py).
 
@@ -117,11 +133,11 @@ The receiver capacitances are the charge into the related pin over the first and
 
 `ucell-droop model` writes build/model/CORNER/CELL.npz, which gives delay, slew, VPWR and VGND charge and the two supply waveforms of every pattern, output and edge, and of every quiet transition, at any input slew, load and supply inside the grid. A query outside the grid in any axis is an error that names the axis and value. Nothing is extrapolated.
 
-Along slew and load the model interpolates bilinearly on the committed grid, as the Liberty reader does. Along supply each table entry is fitted by least squares of degree 2 over the five supplies (scikit-learn). At 1.80 V the model therefore differs from the written tables only by the residual of that fit.
+Along slew and load the model interpolates the 1.80 V tables bilinearly on the committed grid, as the Liberty reader does, so at 1.80 V it equals the written tables. The supply dependence is a correction on top of them: at each sub-grid point, each quantity's change from its 1.80 V value is fitted by least squares of degree 2 over the five supplies, through zero at 1.80 V (scikit-learn), and the correction is interpolated bilinearly on the sub-grid. Every quantity is corrected as a difference, never as a ratio, because a supply change shifts a slow-input delay by a nearly constant amount while the 1.80 V delay is small and steep in load. A store that lacks a point of the sub-grid at any supply, or of the whole grid at 1.80 V, fails the model and names the point.
 
-Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The shapes of each input slew are reduced to at most 6 principal components over that slew's loads and supplies, and their weights follow the rule above. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The peak, the centre and the weights are each fitted along supply and interpolated like the tables.
+Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The peak and the centre follow the tables' rule.
 
-A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on this release's unseen points of both cells, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
+A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
 
 ## Rail
 
@@ -248,7 +264,30 @@ error = "unseen slew 7.1% against 5%"
 reason = "..."
 ```
 
-The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's quiet transitions, and `arc = "*"` leaves a whole cell out. The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on.
+The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's quiet transitions, and `arc = "*"` leaves a whole cell out of the library, though it is still characterised, modelled and benched when you name it. a22oi_2 is left out whole in this release (see below). The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on.
+
+## a22oi_2
+
+a22oi_2 is characterised at the five supplies like the other cells (7800 transients: 12 patterns, 20 quiet transitions, 15 slews by 11 loads), modelled and benched, and it is left out whole in cells.toml, because its model misses two limits. In `signoff run` on the build of the release that brought it, with the cell still in the library:
+
+| Figure | a22oi_2 | Limit |
+|---|---|---|
+| written tables at unseen points | 0.28 | 1 |
+| model delay and slew at unseen points | 0.50 | 1 |
+| model charge at unseen points | 0.22 fC | 2 fC |
+| model peak current at unseen points | 12.6% | 10% |
+| supply slope at unseen points | 8.9% | 25% |
+| playback peak droop, mean droop | 3.1, 0.07 | 1 |
+| ring period on the far rail, model against ngspice | 0.64% | 10% |
+| the flat model on ideal supplies | 0.70% | printed |
+| OpenSTA with the written library on ideal supplies | 5.7% | 10% |
+| kit's library against ngspice on ideal supplies | 2701.9 against 2060.3 ps | printed |
+
+The peak current misses at a fast input (B2:!A1&!A2&B1, Y, input fall at 9.15 ps, 84.7 fF, 1.714 V: model 126.8 uA, ngspice 147.6 uA). At a load that large the kept waveform spans 3.5 ns, so the peak is the mean over a 13.5 ps window of a spike as short as the input ramp, and the linear blend of peak times ramp between the grid slews of 5 and 12.9 ps misses it by 12% already at 1.80 V. The playback's lowest supply at stage 11 comes out 27.9 mV below 1.80 V where ngspice gives 21.3 mV, while the mean droop agrees (16.3 against 16.5 mV): the characterised ramp's current is peakier than the current of a stage driven by the ring's own waveform. Both stand on the pending list under left-out:a22oi_2.
+
+signoff's `arcs` check also failed two of a22oi_2's energy items: B1 with A1, A2 and B2 high, and B2 with A1, A2 and B1 high, where Y stays low. signoff puts their rise plus fall energy at 5.36 fJ. ngspice with VPWR, VPB, VGND and VNB as separate sources (tests/cases/hand/quiet_cycle.sp) gives -2.80 fJ on one edge and +2.80 fJ on the other, the n-well's charge drawn and given back, and 0.00 fJ a cycle, as the store holds it. signoff's figure is about the two edges' magnitudes added. tests/test_hand_checks.py holds the store to that run within 5% on each edge. When the cell returns to the library, these items go on the pending list with a reason that starts with 'tool:'.
+
+The kit times every side state of a pin with one table. With a22oi_2 in the library, signoff's median error against the kit's tables was 5.1% over the three cells (a22oi_2 4.5%, clkinv_8 5.4%, nand3_1 9.2%). By side state, a22oi_2's groups without `when` (the slowest state) lie 2.7 to 4.0% from the kit's, and its states with `when` from 2.9% (B1 and B2 with A1 high and A2 low) to 15.8% (B2 with A1 and A2 low), read from signoff's reference table of that run.
 
 ## Pending list
 
