@@ -295,56 +295,60 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 27428bc, run on 2026-12-19 under `taskset -c 2,3` so that it had 2 cores.
+These figures come from `.ci/run` on a fresh clone of commit 66d89dc, run on 2026-12-20 under `taskset -c 0,1` so that it had 2 cores.
 
 | Figure | nand3_1 | clkinv_8 |
 |---|---|---|
-| transients, over the five supplies | 2730 (546 a supply: 429 on the grid, 117 quiet) | 1040 (208 a supply) |
-| kit median error of delays and slews (signoff `reference`, both cells) | 8.6% over 2304 entries, against 10% | |
-| written tables at unseen points: worst delay or slew error over its limit | 0.40 | 0.26 |
-| stored charge at unseen points: worst error | 0.06 fC | 0.50 fC |
-| model at unseen points: worst delay or slew error over its limit | 0.46 | 0.52 |
-| model at unseen points: worst charge error | 0.09 fC | 0.51 fC |
-| model at unseen points: worst peak current error, of the edge's larger peak | 7.0% | 4.1% |
-| the same of the supply's own peak (stretch row, not met) | 16.1% | 26.4% |
-| model at unseen points: worst error of the delay's supply slope | 8.2% | 8.7% |
-| ngspice ring period, ideal supplies and far rail | 1580.7 ps, 1594.2 ps | 847.9 ps, 928.0 ps |
+| transients, over the five supplies | 1950 (546 at 1.80 V, 351 at each other supply) | 676 (208 at 1.80 V, 117 at each other supply) |
+| kit median error of delays and slews (signoff `reference`, both cells) | 8.7% over 2304 entries, against 10% | |
+| written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 |
+| stored charge at unseen points: worst error | 0.02 fC | 0.11 fC |
+| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 |
+| model at unseen points: worst charge error | 0.09 fC | 0.83 fC |
+| model at unseen points: worst peak current error, of the edge's larger peak | 5.9% | 6.3% |
+| the same of the supply's own peak (stretch row, not met) | 26.7% | 21.8% |
+| model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% |
+| ngspice ring period, ideal supplies and far rail | 1580.5 ps, 1593.9 ps | 847.8 ps, 928.0 ps |
 | ngspice mid-row supply on the far rail (stage 6), lowest and mean | 1.7911 V, 1.7922 V | 1.6987 V, 1.7126 V |
-| playback: worst tap's peak droop error over its limit | 0.09 (9.03 mV against 9.20 mV) | 0.89 (99.73 mV against 91.56 mV) |
+| playback: worst tap's peak droop error over its limit | 0.10 (8.36 mV against 8.55 mV) | 0.78 (98.72 mV against 91.58 mV) |
 | playback: worst tap's mean droop error over its limit | 0.001 | 0.09 |
-| playback: rail solve against the ngspice ring | 7.7 s (2 passes) against 7.1 s | 10.1 s (4 passes) against 21.5 s |
-| model ring period, ideal supplies and with its own drop | 1486.3 ps, 1499.5 ps | 826.1 ps, 908.6 ps |
-| OpenSTA ring period, written library and kit library | 1494.9 ps, 1262.2 ps | 829.9 ps, 928.7 ps |
-| period error (model with drop against ngspice on the rail), STA error | 5.9%, 5.4% | 2.1%, 2.1% |
-| droop shift error | not judged (ngspice shift 0.85%) | 3.0% |
-| droop share of the gap to sign-off with the written library | 13.3% | 84.1% |
-| feedback loop against the ngspice ring on the far rail | 5.0 s against 6.5 s (0.77) | 11.6 s against 20.0 s (0.58) |
-| simulation time in `make models` | 116 s | 91 s |
-| model fit time | 12 s | 3 s |
+| model ring period, ideal supplies and with its own drop | 1579.9 ps, 1592.8 ps | 847.7 ps, 929.0 ps |
+| OpenSTA ring period, written library and kit library | 1497.4 ps, 1264.7 ps | 831.0 ps, 929.4 ps |
+| period error (model with drop against ngspice on the rail), STA error | 0.07%, 5.3% | 0.11%, 2.0% |
+| droop shift error | not judged (ngspice shift 0.85%) | 1.3% |
+| droop share of the gap to sign-off with the written library | 13.4% | 83.7% |
+| feedback loop against the ngspice ring on the far rail | 6.0 s against 6.0 s (1.01) | 11.6 s against 15.5 s (0.75) |
+| simulation time in `make models` | 109 s | 100 s |
 
-`make models` took 240 s in all, `make venv` 43 s, `make check` (pytest, then signoff with both fault runs) 290 s, and the whole CI run, package installs included, 579 s.
+a22oi_2 took 836 s of simulation (7800 transients) and 15 s of model fit in the same run. The wired path (ccs_path) came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, the worse input edge of each.
+
+| Stage | Seconds |
+|---|---|
+| `make venv` | 46 |
+| `make models` | 1123 |
+| `make check` (pytest 305 s, then signoff with both fault runs) | 496 |
+| the whole CI run, package installs included | 1672 |
 
 The ring benches printed where each ring's gap to sign-off comes from (`make rings` writes the same to build/reports/rings.txt):
 
 ```
-nand3_1: ngspice 1580.7 ps on ideal supplies and 1594.2 ps on the far rail; sign-off with the kit's library 1262.2 ps, with ucell-droop's 1494.9 ps
-  gap to sign-off with the kit's library: +332.0 ps, of which the library's own error +318.5 ps and the cells' own drop +13.5 ps in ngspice (+13.2 ps in the model)
-  model: 1486.3 ps on ideal supplies, 1499.5 ps with its own drop; loop 5.0 s against 6.5 s for the ngspice ring (0.77 of it)
-  the model gives the cells' own drop 13.3% of the gap between ngspice on the rail and sign-off with ucell-droop's library
+nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1497.4 ps
+  gap to sign-off with the kit's library: +329.2 ps, of which the library's own error +315.8 ps and the cells' own drop +13.4 ps in ngspice (+12.9 ps in the model)
+  model: 1579.9 ps on ideal supplies, 1592.8 ps with its own drop; loop 6.0 s against 6.0 s for the ngspice ring (1.01 of it)
+  the model gives the cells' own drop 13.4% of the gap between ngspice on the rail and sign-off with ucell-droop's library
   the drop moves the ngspice period by no more than 2%, so the model's shift is not judged
-clkinv_8: ngspice 847.9 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 928.7 ps, with ucell-droop's 829.9 ps
-  gap to sign-off with the kit's library: -0.7 ps, of which the library's own error -80.8 ps and the cells' own drop +80.1 ps in ngspice (+82.5 ps in the model)
-  model: 826.1 ps on ideal supplies, 908.6 ps with its own drop; loop 11.6 s against 20.0 s for the ngspice ring (0.58 of it)
-  the model gives the cells' own drop 84.1% of the gap between ngspice on the rail and sign-off with ucell-droop's library
+clkinv_8: ngspice 847.8 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 831.0 ps
+  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.6 ps and the cells' own drop +80.2 ps in ngspice (+81.2 ps in the model)
+  model: 847.7 ps on ideal supplies, 929.0 ps with its own drop; loop 11.6 s against 15.5 s for the ngspice ring (0.75 of it)
+  the model gives the cells' own drop 83.7% of the gap between ngspice on the rail and sign-off with ucell-droop's library
 ```
 
-On the far rail the clkinv_8 ring's own drop lengthens its period by 9.4% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1 ps of ngspice on the rail. The nand3_1 ring's drop is under 1%, and its gap to sign-off with the kit's library comes almost all from the library: the kit's tables time the ring 20% faster than ngspice of the extracted netlists.
+On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. The nand3_1 ring's drop is under 1%, and its gap to sign-off with the kit's library comes almost all from the library: the kit's tables time the ring 20% faster than ngspice of the extracted netlists. a22oi_2's ring, benched in the same way before the cell was left out, shows the opposite: the kit's library times it 31% slow (2701.9 ps against 2060.3 ps), and its own drop adds 1.6%.
 
-`make bench` at commit ddd6504, run on 2026-12-19 under `taskset -c 2,3` with `-j 2`, gave:
+## CI budget
 
-| Run of clkinv_8's sweep | Transients | Seconds | Transients per second | Largest process |
-|---|---|---|---|---|
-| `ucell-droop simulate` | 1040 | 99.2 | 10.49 | 47.7 MiB |
-| plain ngspice, same decks | 1040 | 94.5 | 11.00 | 33.6 MiB |
+From this run's rates on 2 cores, simulation costs 0.06 s (nand3_1) to 0.11 s (a22oi_2: 836 s for 7800) a transient, and each cell's benches about 2 minutes. The three remaining cells would bring about 3400 (mux2i_1), 2000 (xnor2_1) and, with fa_1's two outputs each run loaded and open, about 15000 transients, some 40 minutes more, and fa_1's rings alone are estimated at several minutes each. Six cells on 2 cores would so take about 75 minutes, past the 60-minute budget, and the plan's sub-grid of every third point, which the unseen benches refused here, would have taken about 20 minutes of that back. Either the ss and ff corners' way of a fixed CI sample of cells, or a cheaper sub-grid that still passes, is needed before the last three cells.
 
-ucell-droop ran at 0.953 of plain ngspice's rate. The largest process of the first run must be the Python process, since no ngspice process of the second run came near it.
+## Loop speed
+
+`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 11.6 s against ngspice's 15.5 s (0.75) for clkinv_8 and 6.0 s against 6.0 s for nand3_1. A profile of the clkinv_8 loop (cProfile, on this release's build) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case.
