@@ -250,7 +250,16 @@ OpenSTA times the chain with its default calculator (dmp_ceff_elmore) and with `
 
 ## Simulation speed
 
-`make bench` runs clkinv_8's sweep twice from empty stores in one invocation: once through `ucell-droop simulate`, and once as the same rendered decks run by plain ngspice in as many processes. It prints the transients per second and the largest process's peak memory of each, and the ratio of the two rates. `ucell-droop simulate` also runs the leakage and supply-step decks and reads back every result, and all of that is counted against it.
+`make bench` first times clkinv_8's feedback loop against its ngspice ring (see Loop speed), and then runs clkinv_8's sweep twice from empty stores in one invocation: once through `ucell-droop simulate`, and once as the same rendered decks run by plain ngspice in as many processes. It prints the transients per second and the largest process's peak memory of each, and the ratio of the two rates. `ucell-droop simulate` also runs the leakage, supply-step and chain decks and reads back every result, and all of that is counted against it.
+
+`make bench` at commit ddd6504, run on 2026-12-19 under `taskset -c 2,3` with `-j 2`, gave:
+
+| Run of clkinv_8's sweep | Transients | Seconds | Transients per second | Largest process |
+|---|---|---|---|---|
+| `ucell-droop simulate` | 1040 | 99.2 | 10.49 | 47.7 MiB |
+| plain ngspice, same decks | 1040 | 94.5 | 11.00 | 33.6 MiB |
+
+ucell-droop ran at 0.953 of plain ngspice's rate. The largest process of the first run must be the Python process, since no ngspice process of the second run came near it. That commit ran the whole grid at every supply and had no chain decks.
 
 ## Left-out cells and arcs
 
@@ -351,4 +360,11 @@ From this run's rates on 2 cores, simulation costs 0.06 s (nand3_1) to 0.11 s (a
 
 ## Loop speed
 
-`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 11.6 s against ngspice's 15.5 s (0.75) for clkinv_8 and 6.0 s against 6.0 s for nand3_1. A profile of the clkinv_8 loop (cProfile, on this release's build) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case.
+`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 11.6 s against ngspice's 15.5 s (0.75) for clkinv_8 and 6.0 s against 6.0 s for nand3_1. A profile of the clkinv_8 loop (cProfile, on this release's build) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case, which gave (on this release's build, under `taskset -c 6,7`):
+
+| Stages | ngspice | loop | loop against ngspice | passes | timing | placing | solving | rail steps |
+|---|---|---|---|---|---|---|---|---|
+| 11 | 24.0 s | 6.7 s | 0.28 | 4 | 1.9 s | 0.1 s | 4.8 s | 18003 |
+| 101 | 5282 s | 1140.8 s | 0.22 | 6 | 18.8 s | 11.8 s | 1110.1 s | 283895 |
+
+On 101 stages ngspice's cost grows with the square of the stage count and the loop's with its steps times its nodes, so the loop gains only a little; 97% of its time is the rail solve, about 3.9 ms a step for 204 unknowns.
