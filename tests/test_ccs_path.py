@@ -45,7 +45,7 @@ def test_spef_read_back_with_its_resistance_and_capacitance(tmp_path):
     pin = float(re.search(r"X2/A input \S+ ([\d.]+)", text)[1]) * 1e-12
     expected = elmore(nets[1], pin)
     print(f"n1: wire {wire * 1e15:.3f} fF against {nets[1].farad * 1e15:.3f} fF, Elmore to X2/A {found * 1e12:.3f} ps "
-          f"against {expected * 1e12:.3f} ps by hand")
+          f"against the ladder's own sum {expected * 1e12:.3f} ps")
     assert wire == pytest.approx(nets[1].farad, rel=1e-4)
     assert found == pytest.approx(expected, rel=1e-3)
 

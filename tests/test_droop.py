@@ -222,29 +222,32 @@ def bench_report(build):
     return (build / "reports" / "rings.txt").read_text()
 
 
-def test_single_cell_bench_keeps_the_others_in_the_report(monkeypatch, tmp_path):
+@pytest.fixture
+def benched(monkeypatch, tmp_path):
+    """A stood-in bench, and a run of it on nand3_1 and clkinv_8 that stored both cells' results."""
     bench = FakeBench(monkeypatch, tmp_path)
     data, cells = config.load_cells()
     corner = config.load_corners()["tt_025C_1v80"]
     chosen = [cells[name] for name in ("nand3_1", "clkinv_8")]
     rings.main(chosen, data, cells, corner)
+    return bench, lambda names: rings.main([cells[name] for name in names], data, cells, corner)
+
+
+def test_single_cell_bench_keeps_the_others_in_the_report(benched, tmp_path):
+    bench, run = benched
     bench.period = 1234.5
-    rings.main(chosen[:1], data, cells, corner)
+    run(["nand3_1"])
     text = bench_report(tmp_path)
     print(text)
     assert "nand3_1: ngspice 1234.5 ps" in text and "clkinv_8: ngspice 1000.0 ps" in text
 
 
-def test_failed_bench_removes_the_cells_results_and_marks_the_report(monkeypatch, tmp_path):
-    bench = FakeBench(monkeypatch, tmp_path)
-    data, cells = config.load_cells()
-    corner = config.load_corners()["tt_025C_1v80"]
-    chosen = [cells[name] for name in ("nand3_1", "clkinv_8")]
-    rings.main(chosen, data, cells, corner)
+def test_failed_bench_removes_the_cells_results_and_marks_the_report(benched, tmp_path):
+    bench, run = benched
     assert rings.result_path("clkinv_8", tmp_path).is_file() and rings.sdf_path("clkinv_8", tmp_path).is_file()
     bench.failing = {"clkinv_8"}
     with pytest.raises(RunError, match="the ring of clkinv_8 failed"):
-        rings.main(chosen, data, cells, corner)
+        run(["nand3_1", "clkinv_8"])
     text = bench_report(tmp_path)
     print(text)
     assert not rings.result_path("clkinv_8", tmp_path).exists() and not rings.sdf_path("clkinv_8", tmp_path).exists()

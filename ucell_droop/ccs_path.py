@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, jobs, kit, measure, ngspice, simulate, store
+from . import config, jobs, kit, measure, ngspice, ring, simulate, store
 from .config import ROOT
 from .errors import RunError
 from .liberty import Units
@@ -112,11 +112,9 @@ def deck(stages, nets, corner, netlists, header, file):
                       for index, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
         capacitors += [(f"{net.name}_{index}", node, f"{farad:.6g}") for index, (node, farad) in enumerate(zip(nodes, net.node_farads()))]
     for index, cell in enumerate(stages, 1):
-        ports = kit.netlist_ports(netlists[cell.name], cell)
-        nodes = {pin: "vpwr" if value else "vgnd" for pin, value in cell.ring["sides"].items()}
-        nodes |= {pin: _spice_node(f"X{index}:{pin}") for pin in (cell.ring["input"], cell.ring["output"])}
-        nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-        instances.append({"name": f"X{index}", "ports": " ".join(nodes[port] for port in ports), "subckt": cell.full_name})
+        ports = ring.stage_ports(cell, kit.netlist_ports(netlists[cell.name], cell),
+                                 *(_spice_node(f"X{index}:{cell.ring[pin]}") for pin in ("input", "output")))
+        instances.append({"name": f"X{index}", "ports": ports, "subckt": cell.full_name})
     ramp = simulate.ramp_ps(SLEW_PS)
     t2 = START_PS + ramp + SETTLE_PS
     return simulate._environment.get_template("path.sp.j2").render(

@@ -1,16 +1,14 @@
 """Ring stages timed between neighbours of their own kind"""
 
-import os
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from . import jobs, kit, measure, ngspice, ring, store
+from . import kit, measure, ngspice, ring, store
 from .config import BUILD, EDGES
 from .errors import RunError
-from .simulate import NETLIST, Store, _environment
+from .simulate import NETLIST, Store, _environment, stored_or_run_all
 
 COUNT = 10  # the last drives nothing, three stages past the measured one
 MEASURED = 7  # its input has passed six stages of its own kind, and the next stage loads it
@@ -28,14 +26,8 @@ def render(cell, corner, vdd, file, header=None, netlist=None):
     """A chain of COUNT ring stages at one supply; header and netlist default to the project's."""
     netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(kit.netlist_path(cell) if netlist == NETLIST else netlist, cell)
-    pattern = ring.ring_pattern(cell)
-    stages = []
-    for index in range(1, COUNT + 1):
-        nodes = {pin: "vpwr" if value else "vgnd" for pin, value in pattern.sides}
-        nodes |= {cell.ring["input"]: f"c{index - 1}", cell.ring["output"]: f"c{index}"}
-        nodes |= {output: f"open{index}_{output}" for output in cell.outputs if output != cell.ring["output"]}
-        nodes |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-        stages.append({"index": index, "ports": " ".join(nodes[port] for port in ports)})
+    stages = [{"index": index, "ports": ring.stage_ports(cell, ports, f"c{index - 1}", f"c{index}")}
+              for index in range(1, COUNT + 1)]
     return _environment.get_template("chain.sp.j2").render(
         cell=cell.full_name, count=COUNT, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
         netlist=str(netlist), ramp=f"{RAMP_PS:g}p", t1=f"{T1_PS:g}p", t2=f"{T2_PS:g}p", stages=stages,
@@ -61,40 +53,8 @@ def check_result(path):
 
 def simulate(cell, corner, supplies, workers=None, build=None):
     """The raw chain at every supply, from the store or simulated into it, one ngspice process a supply."""
-    build = Path(build or BUILD)
-    paths = {vdd: stored(cell, corner, vdd, build) for vdd in supplies}
-    missing = []
-    for vdd, path in paths.items():
-        try:
-            if path.is_file():
-                check_result(path)
-                continue
-        except RunError as error:
-            print(f"  {cell.name}: stored chain rejected, simulating it again: {error}", file=sys.stderr, flush=True)
-            path.unlink()
-        missing.append(vdd)
-    failures = []
-
-    def launch(vdd, slot):
-        folder = build / "runs" / f"w{slot}"
-        (folder / paths[vdd].name).unlink(missing_ok=True)
-        return ngspice.start(render(cell, corner, vdd, paths[vdd].name), folder, f"{cell.name}_chain")
-
-    def collect(vdd, slot, code):
-        folder = build / "runs" / f"w{slot}"
-        try:
-            ngspice.finish(folder, f"{cell.name}_chain", code)
-            check_result(folder / paths[vdd].name)
-        except RunError as error:
-            failures.append(f"chain of {cell.name} at {vdd:g} V failed: {error}")
-            return
-        paths[vdd].parent.mkdir(parents=True, exist_ok=True)
-        os.replace(folder / paths[vdd].name, paths[vdd])
-
-    jobs.run_all(missing, min(workers or len(os.sched_getaffinity(0)), max(len(missing), 1)), launch, collect)
-    if failures:
-        raise RunError("; ".join(failures))
-    return [paths[vdd] for vdd in supplies]
+    return stored_or_run_all(cell, [(stored(cell, corner, vdd, build), lambda file, vdd=vdd: render(cell, corner, vdd, file),
+                                     check_result, f"chain at {vdd:g} V") for vdd in supplies], workers, build)
 
 
 def stage_edges(vectors, stage, vdd):

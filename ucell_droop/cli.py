@@ -50,13 +50,16 @@ def _characterised_cells(names, data, cells):
     return chosen
 
 
-def _kit_and_netlists(chosen, corner, netlists=True):
-    """Check the kit, the corner's model section and then each cell's netlist, before any stage starts."""
+def _kit(chosen, corner):
+    """Check the kit and the corner's model section of each cell, before any stage starts."""
     for cell in chosen:
         kit.model_files(corner.process, cell.kit)
-    if netlists:
-        for cell in chosen:
-            kit.netlist_ports(kit.netlist_path(cell), cell)
+
+
+def _netlists(chosen):
+    """Check each cell's extracted netlist, after the kit."""
+    for cell in chosen:
+        kit.netlist_ports(kit.netlist_path(cell), cell)
 
 
 @contextmanager
@@ -97,7 +100,9 @@ def _swept(arguments, data, cells, corner):
     chosen = _chosen(arguments.cells, data, cells)
     found = chosen, {cell.name: config.grid_of(cell) for cell in chosen}, config.supplies(data, corner)
     config.load_exclusions(data, cells)
-    _kit_and_netlists(chosen, corner, netlists=arguments.command != "measure")
+    _kit(chosen, corner)
+    if arguments.command != "measure":
+        _netlists(chosen)
     return found
 
 
@@ -191,11 +196,11 @@ def command_unseen(arguments, data, cells, corner):
 def command_ring_spice(arguments, data, cells, corner):
     from . import ring, rail
     chosen = _characterised_cells(arguments.cells, data, cells)
-    _kit_and_netlists(chosen, corner, netlists=False)
+    _kit(chosen, corner)
     if arguments.rail != ring.IDEAL:
         for cell in chosen:
             rail.load_case(arguments.rail, cell, ring.STAGES)
-    _kit_and_netlists(chosen, corner)
+    _netlists(chosen)
     for cell in chosen:
         print(f"running the {arguments.rail} ring of {cell.name} in ngspice", flush=True)
         start = time.monotonic()
@@ -215,21 +220,22 @@ def command_playback(arguments, data, cells, corner):
 def command_ccs_path(arguments, data, cells, corner):
     from . import ccs_path
     chosen = _characterised_cells(list(ccs_path.STAGES), data, cells)
-    _kit_and_netlists(chosen, corner, netlists=False)
+    _kit(chosen, corner)
     return ccs_path.main(arguments, data, cells, corner)
 
 
 def command_stage_study(arguments, data, cells, corner):
     from . import stage_study
     chosen = _characterised_cells(arguments.cells, data, cells)
-    _kit_and_netlists(chosen, corner)
+    _kit(chosen, corner)
+    _netlists(chosen)
     return stage_study.main(arguments, data, cells, corner)
 
 
 def command_rings(arguments, data, cells, corner):
     from . import rail, rings
     chosen = _characterised_cells(arguments.cells, data, cells)
-    _kit_and_netlists(chosen, corner, netlists=False)
+    _kit(chosen, corner)
 
     # check the ring's options against the sweep and the rail case
     supplies = config.supplies(data, corner)

@@ -66,18 +66,21 @@ def estimate(cell, corner, manifest, arrays, stages=STAGES):
     return stages * (delays["rise"] + delays["fall"]), min(slew.values())
 
 
-def instances(cell, ports, pattern, taps):
+def stage_ports(cell, ports, source, target, power="vpwr", ground="vgnd"):
+    """A ring stage's netlist ports in order: its ring input on source and output on target, side inputs
+    tied to its own rails, any other output open, and supplies and bodies on its rails."""
+    nodes = {pin: power if value else ground for pin, value in ring_pattern(cell).sides}
+    nodes |= {cell.ring["input"]: source, cell.ring["output"]: target}
+    nodes |= {output: f"open_{target}_{output}" for output in cell.outputs if output != cell.ring["output"]}
+    nodes |= {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
+    return " ".join(nodes[port] for port in ports)
+
+
+def instances(cell, ports, taps):
     """Each stage's ports: ring input from the stage before, side inputs and supplies on its own taps."""
     stages = len(taps)
-    found = []
-    for index in range(1, stages + 1):
-        power, ground = taps[index - 1]
-        nodes = {pin: power if value else ground for pin, value in pattern.sides}
-        nodes |= {cell.ring["input"]: f"s{index - 1}", cell.ring["output"]: f"s{index % stages}"}
-        nodes |= {output: f"open{index}_{output}" for output in cell.outputs if output != cell.ring["output"]}
-        nodes |= {"VPWR": power, "VPB": power, "VGND": ground, "VNB": ground}
-        found.append({"index": index, "ports": " ".join(nodes[port] for port in ports)})
-    return found
+    return [{"index": index, "ports": stage_ports(cell, ports, f"s{index - 1}", f"s{index % stages}", *taps[index - 1])}
+            for index in range(1, stages + 1)]
 
 
 def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=None, capacitance_f=0.0, stop_ps=None,
@@ -87,7 +90,6 @@ def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=No
     It runs PERIODS + 2 estimated periods unless stop_ps is given."""
     netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(netlist, cell)
-    pattern = ring_pattern(cell)
     resistors, probes = [], [f"s{index}" for index in range(stages)]
     if case == IDEAL:
         taps = [("supply", "0")] * stages
@@ -105,7 +107,7 @@ def render(cell, corner, case, period_ps, slew_ps, file, header=None, netlist=No
     step = max(slew_ps / 20.0, 0.05)
     return simulate._environment.get_template("ring.sp.j2").render(
         cell=cell.full_name, stages=stages, case=case, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
-        netlist=str(netlist), resistors=resistors, instances=instances(cell, ports, pattern, taps),
+        netlist=str(netlist), resistors=resistors, instances=instances(cell, ports, taps),
         subckt=cell.full_name, start=(f"s{stages - 1}", "s0"), vdd=f"{corner.vdd:g}", step=f"{step:.4g}p",
         stop=f"{stop_ps or (PERIODS + 2) * period_ps:.6g}p", file=file, probes=probes), taps
 

@@ -79,16 +79,35 @@ def figures(periods, sdf_period_ps=None):
     return found
 
 
+@dataclass
+class Timing:
+    """What the model needs to time one cell's ring: its store's manifest, the model, each stage's load
+    and the neighbours' correction."""
+
+    manifest: dict
+    model: Model
+    load: dict
+    neighbours: chain.Neighbours
+
+    @classmethod
+    def load_for(cls, cell, corner_name):
+        manifest, arrays = store.load_char(cell.name, corner_name)
+        model = Model.load(cell.name, corner_name)
+        return cls(manifest, model, ring.stage_load_ff(manifest, cell), chain.Neighbours(cell, model, manifest, arrays))
+
+    def row(self, cell, case, stages):
+        """The rail of a ring on a case, each tap with the stage's supply capacitance."""
+        return rail.build(rail.load_case(case, cell, stages), rail.ohm_per_um(cell),
+                          ring.tap_capacitance_f(cell, self.manifest))
+
+
 def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup()):
     """Every figure of one cell's ring, and the files it wrote in folder. Sign-off's figures are left out
     where the ring's supply is not the library's."""
     folder = Path(folder)
     library_vdd = corner.vdd
     corner = replace(corner, vdd=setup.vdd or corner.vdd)
-    manifest, arrays = store.load_char(cell.name, corner.name)
-    model = Model.load(cell.name, corner.name)
-    load = ring.stage_load_ff(manifest, cell)
-    neighbours = chain.Neighbours(cell, model, manifest, arrays)
+    timing = Timing.load_for(cell, corner.name)
     periods, seconds = {}, {}
 
     # run the whole ring in ngspice on ideal supplies and on the rail
@@ -101,18 +120,18 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
         seconds[label] = time.monotonic() - start
 
     # the model on ideal supplies, then with its own drop on the rail
-    flat = droop.flat(model, cell, load, corner.vdd, setup.stages, neighbours)
-    row = rail.build(rail.load_case(setup.case, cell, setup.stages), rail.ohm_per_um(cell),
-                     ring.tap_capacitance_f(cell, manifest))
+    flat = droop.flat(timing.model, cell, timing.load, corner.vdd, setup.stages, timing.neighbours)
+    row = timing.row(cell, setup.case, setup.stages)
     start = time.monotonic()
     log(f"feedback loop of {cell.name} on {setup.name}")
-    result = droop.loop(model, cell, load, corner.vdd, row, log=log, stages=setup.stages, neighbours=neighbours)
+    result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=log, stages=setup.stages,
+                        neighbours=timing.neighbours)
     seconds["loop"] = time.monotonic() - start
     periods["period_flat_ps"], periods["period_droop_ps"] = flat.period_ps, result.period_ps
     if abs(corner.vdd - library_vdd) > 1e-9:
         log(f"the ring runs at {corner.vdd:g} V and the library at {library_vdd:g} V, so it is not signed off")
         return figures(periods), seconds, None
-    if "*" in manifest["excluded_arcs"]:
+    if "*" in timing.manifest["excluded_arcs"]:
         log(f"{cell.name} is left out of the library, so its ring is not signed off")
         return figures(periods), seconds, None
 

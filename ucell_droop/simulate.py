@@ -246,23 +246,47 @@ def stored_or_run(cell, path, render, check, label, build=None):
 
     render(file) gives the deck that writes file, and check(path) raises on a result that can't be used.
     """
-    if path.is_file():
+    return stored_or_run_all(cell, [(path, render, check, label)], 1, build)[0]
+
+
+def stored_or_run_all(cell, results, workers=None, build=None):
+    """Stored results of a cell, each checked, or its deck simulated into the store, one ngspice process
+    each and as many at once as workers; results are (path, render, check, label) as for stored_or_run."""
+    build = Path(build or BUILD)
+    missing = []
+    for number, (path, _, check, _) in enumerate(results):
+        if path.is_file():
+            try:
+                check(path)
+                continue
+            except RunError as error:
+                print(f"  {cell.name}: stored result rejected, simulating it again: {error}", file=sys.stderr, flush=True)
+                path.unlink()
+        missing.append(number)
+    failures = []
+
+    def launch(number, slot):
+        path, render, _, label = results[number]
+        folder = build / "runs" / f"w{slot}"
+        (folder / path.name).unlink(missing_ok=True)
+        return ngspice.start(render(path.name), folder, f"{cell.name}_{label.replace(' ', '_')}")
+
+    def collect(number, slot, code):
+        path, _, check, label = results[number]
+        folder = build / "runs" / f"w{slot}"
         try:
-            check(path)
-            return path
+            ngspice.finish(folder, f"{cell.name}_{label.replace(' ', '_')}", code)
+            check(folder / path.name)
         except RunError as error:
-            print(f"  {cell.name}: stored result rejected, simulating it again: {error}", file=sys.stderr, flush=True)
-            path.unlink()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    folder = Path(build or BUILD) / "runs" / "w0"
-    (folder / path.name).unlink(missing_ok=True)
-    try:
-        ngspice.run(render(path.name), folder, f"{cell.name}_{label.replace(' ', '_')}")
-        check(folder / path.name)
-    except RunError as error:
-        raise RunError(f"{label} run of {cell.name} failed: {error}") from None
-    os.replace(folder / path.name, path)
-    return path
+            failures.append(f"{label} run of {cell.name} failed: {error}")
+            return
+        path.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(folder / path.name, path)
+
+    jobs.run_all(missing, min(workers or len(os.sched_getaffinity(0)), max(len(missing), 1)), launch, collect)
+    if failures:
+        raise RunError("; ".join(failures))
+    return [path for path, _, _, _ in results]
 
 
 def simulate_leakage(cell, corner, build=None):

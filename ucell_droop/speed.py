@@ -164,13 +164,10 @@ def benchmark(cell, corner, workers, data):
 def loop_speed(cell, corner, stages_list, case="far", log=print):
     """The loop's time against the ngspice ring's on a rail case, for each stage count, and where the
     loop's time goes."""
-    from . import chain, droop, rail, ring, store
-    from .model import Model
+    from . import droop, ring
+    from .rings import Timing
 
-    manifest, arrays = store.load_char(cell.name, corner.name)
-    model = Model.load(cell.name, corner.name)
-    load = ring.stage_load_ff(manifest, cell)
-    neighbours = chain.Neighbours(cell, model, manifest, arrays)
+    timing = Timing.load_for(cell, corner.name)
     lines = [f"{cell.name} on the {case} case",
              f"{'stages':>6s} {'ngspice s':>9s} {'loop s':>7s} {'loop/ngspice':>12s} {'passes':>6s} "
              f"{'timing s':>8s} {'placing s':>9s} {'solving s':>9s} {'rail steps':>10s}"]
@@ -181,11 +178,11 @@ def loop_speed(cell, corner, stages_list, case="far", log=print):
             ring.run_spice(cell, corner, case, Path(temporary) / f"ring_{stages}", stages=stages, log=log)
             spice_seconds = time.monotonic() - start
             log(f"feedback loop of {cell.name}, {stages} stages on {case}")
-            row = rail.build(rail.load_case(case, cell, stages), rail.ohm_per_um(cell), ring.tap_capacitance_f(cell, manifest))
+            row = timing.row(cell, case, stages)
             start = time.monotonic()
             try:
-                result = droop.loop(model, cell, load, corner.vdd, row, log=lambda text: None, stages=stages,
-                                    neighbours=neighbours)
+                result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=lambda text: None,
+                                    stages=stages, neighbours=timing.neighbours)
             except RunError as error:
                 # a ring whose drop leaves the sweep has no loop time; say why and go on
                 lines.append(f"{stages:6d} {spice_seconds:9.1f}  the loop stopped after {time.monotonic() - start:.1f} s: {error}")

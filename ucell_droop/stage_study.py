@@ -51,13 +51,8 @@ def source(way, wave, event, vdd):
 
 
 def ports(cell, netlist, nodes):
-    """A stage's ports: ring input and output on the given nodes, side inputs tied, supplies ideal."""
-    pattern = ring.ring_pattern(cell)
-    found = {pin: "vpwr" if value else "vgnd" for pin, value in pattern.sides}
-    found |= {cell.ring["input"]: nodes[0], cell.ring["output"]: nodes[1]}
-    found |= {output: f"open_{nodes[1]}_{output}" for output in cell.outputs if output != cell.ring["output"]}
-    found |= {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-    return " ".join(found[port] for port in kit.netlist_ports(netlist, cell))
+    """A stage's ports with its ring input and output on the given nodes."""
+    return ring.stage_ports(cell, kit.netlist_ports(netlist, cell), *nodes)
 
 
 def stage_delay(cell, corner, folder, way, load, wave, event, header, netlist, load_ff):

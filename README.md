@@ -236,7 +236,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | OpenSTA's delay of a wired clkinv_8, nand3_1, clkinv_8 chain with the CCS calculator, against ngspice of the chain | bench ccs_path | 10% for whole paths; the NLDM calculator's error printed beside it |
 | one CCS vector's integral against C times vdd (every vector is checked so in the build) | tests/test_hand_checks.py | 1% |
 | receiver capacitance of clkinv_8 A, both halves of both edges, against a 2 kohm resistor drive whose 0-50% and 50-90% times are R C ln 2 and R C ln 5 | tests/test_hand_checks.py | 8%, where a swapped edge or half misses by 17% or more |
-| the SPEF read back by OpenSTA: the wire capacitance and the Elmore delay of the ladder by hand | tests/test_ccs_path.py | 1e-4 and 1e-3 |
+| the SPEF read back by OpenSTA: the wire capacitance, and the Elmore delay against the ladder's own sum of each resistor times the capacitance past it | tests/test_ccs_path.py | 1e-4 and 1e-3 |
 
 The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml, off every grid line in slew, load and supply (1.60 to 1.90 V), with one point in the last interval of each axis, and never enter the tables or the model. Each point is simulated at its supply, at a partner 0.10 V lower and at 1.80 V, for the written tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
 
