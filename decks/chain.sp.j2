@@ -11,6 +11,9 @@
 
 VPWR vpwr 0 {vdd}
 VGND vgnd 0 0
+* the measured stage has supplies of its own, whose currents are written
+VPWRM vpwr_m 0 {vdd}
+VGNDM vgnd_m 0 0
 VIN c0 0 PWL(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 
 * stage k drives c<k> from c<k-1>
@@ -24,7 +27,7 @@ set filetype=binary
 alterparam vdd={{ run.vdd }}
 reset
 tran {{ step }} {{ stop }} 0 {{ step }}
-write {{ run.file }}{% for index in range(count + 1) %} v(c{{ index }}){% endfor %}
+write {{ run.file }}{% for index in range(count + 1) %} v(c{{ index }}){% endfor %} i(vpwrm) i(vgndm)
 
 destroy all
 {% endfor %}

@@ -150,7 +150,7 @@ A third review read the parts planned after the first two cells (the supply sub-
    * - R11
      - Choosing the ring's stage-timing method where it brings the period closer to ngspice judges the figure on the run that made the choice.
      - fixed
-     - The one-stage study (``ucell-droop stage-study``, README "Ring stage timing") showed that a stage timed with the ring's waveform into a real next stage reproduces the ring. The rule times each stage with a correction taken from a chain of its own kind, which is not a ring, and was fixed before any ring was compared with it. It serves the flat model, the loop and every ``rings`` setup alike (tests/test_droop.py checks it on three stages against a hand calculation, and that swapped edges miss).
+     - The one-stage study (``ucell-droop stage-study``, README "Ring stage timing") showed that a stage timed with the ring's waveform into a real next stage reproduces the ring. The rule times each stage with a correction taken from a chain of its own kind, which is not a ring, and was fixed before any ring was compared with it. It serves the flat model, the loop and every ``rings`` setup alike (tests/test_droop.py checks it on three stages against a hand calculation, and that swapped edges miss). The same chain later gave the stage's supply currents a correction of the same kind. That part was not fixed before a ring was compared: it was built after a22oi_2's playback had missed its peak droop by 3.1 times the limit, and the playback benches of all three cells, which showed the miss, are what judge it (README, Ring stage timing).
    * - R12
      - The extracted clkinv_8 already holds its n-well area capacitance (1.225 fF, VNB to VPB), so adding the well junction for each cell would count the area twice.
      - closed with its measured change

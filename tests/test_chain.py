@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ucell_droop import chain, stage_study
+from ucell_droop import chain, measure, stage_study
 from ucell_droop.errors import RunError
 
 VDD = 1.8
@@ -24,7 +24,17 @@ def chain_vectors(delays, slew_ps=30.0):
             step = np.clip((time - middle) / ramp + 0.5, 0.0, 1.0)
             wave = wave + (step if rising else -step)
         vectors[f"v(c{stage})"] = VDD * (wave if rising_first else 1.0 + wave)
+
+    # the measured stage draws VPWR_UA from VPWR while its output rises and returns VGND_UA into VGND
+    # while it falls, on top of a leakage of LEAK_UA on each
+    output = vectors[f"v(c{chain.MEASURED})"]
+    slope = np.gradient(output, time)
+    vectors["i(vpwrm)"] = -(LEAK_UA + VPWR_UA * (slope > 1e9)) * 1e-6
+    vectors["i(vgndm)"] = (LEAK_UA + VGND_UA * (slope < -1e9)) * 1e-6
     return vectors
+
+
+LEAK_UA, VPWR_UA, VGND_UA = 1.0, 200.0, 300.0
 
 
 def test_settled_chain_gives_the_measured_stage(monkeypatch):
@@ -34,6 +44,25 @@ def test_settled_chain_gives_the_measured_stage(monkeypatch):
     assert found["rise"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
     assert found["fall"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
     assert found["rise"]["chain_in_slew_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_measured_stage_currents_less_leakage(monkeypatch):
+    # every edge is a 50 ps ramp: each supply's charge is its current over the output's ramp, and each
+    # span starts a whole input ramp before the input's crossing
+    delays = [40.0] * chain.COUNT
+    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    found = chain.measure_chain("chain.raw", None, VDD)
+    ramp = 30.0 / 0.6
+    # a rising input makes the output fall, which returns charge into VGND, and a falling one VPWR
+    for edge, vpwr, vgnd in (("fall", VPWR_UA * ramp, 0.0), ("rise", 0.0, VGND_UA * ramp)):
+        span = found[edge][chain.SPAN]
+        edges = measure.bin_edges(*span)
+        assert span[0] == pytest.approx(-ramp, rel=1e-3)
+        assert span[1] > 40.0 + ramp / 2
+        for name, expected in (("chain_i_vpwr_ua", vpwr), ("chain_i_vgnd_ua", vgnd)):
+            measured = float(np.sum(found[edge][name] * np.diff(edges)))
+            print(f"{edge} input {name}: {measured:.1f} uA ps against {expected:.1f}")
+            assert measured == pytest.approx(expected, rel=0.02, abs=5.0)
 
 
 @pytest.mark.parametrize("later", [True, False])
@@ -70,3 +99,12 @@ def test_study_ramp_crosses_where_the_ring_waveform_does():
         crossing = np.interp(0.5 * VDD, points[:, 1], points[:, 0])
         assert moment == pytest.approx(stage_study.START_PS + 80.0, abs=0.05)
         assert crossing == pytest.approx(moment, abs=0.05)
+
+
+def test_chain_without_the_measured_stage_currents_fails(monkeypatch):
+    vectors = chain_vectors([40.0] * chain.COUNT)
+    del vectors["i(vgndm)"]
+    monkeypatch.setattr(chain.ngspice, "read_raw", lambda path: (vectors, ""))
+    monkeypatch.setattr(chain.ngspice, "check_end", lambda vectors, stop, name: None)
+    with pytest.raises(RunError, match=r"chain.raw has no i\(vgndm\)"):
+        chain.check_result("chain.raw")

@@ -7,9 +7,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import chain, config, droop, rail, ring, rings, sta, store
+from ucell_droop import chain, config, droop, measure, rail, ring, rings, sta, store
 from ucell_droop.errors import RunError
-from ucell_droop.model import Event
+from ucell_droop.model import Event, charge, rebin
 
 CELL = config.get_cell("clkinv_8")
 OHM_PER_UM = 0.125 / 0.48
@@ -93,16 +93,31 @@ class RampModel:
         slew = (10.0 + 0.4 * slew_ps) if edge == "rise" else (15.0 + 0.3 * slew_ps)
         edges = np.array([0.0, delay])
         current = np.array([CURRENT_UA])
-        return Event(delay, slew, 1.0, 1.0, edges, current, edges, current)
+        return Event(delay, slew, CURRENT_UA * delay / 1000.0, CURRENT_UA * delay / 1000.0, edges, current, edges, current)
 
 
-def chain_store(rise, fall):
-    """A store whose chain gives (delay, input slew, output slew) in ps for a rising and a falling input."""
+CHAIN_SPAN_PS = (-60.0, 400.0)
+
+
+def chain_store(rise, fall, currents=None):
+    """A store whose chain gives (delay, input slew, output slew) in ps for a rising and a falling input.
+
+    currents maps an edge to a function of (bin edges in ps, supply index) that gives the measured
+    stage's mean current in each bin, the same on both supplies; by default the chain's currents are
+    RampModel's at the chain's input slew, so that they need no correction.
+    """
     manifest = {"pin_capacitance_ff": {"A": {"rise": 20.0, "fall": 21.0}}}
-    arrays = {"supply_v": np.array([1.5, 1.8, 1.9])}
+    supplies = np.array([1.5, 1.8, 1.9])
+    arrays = {"supply_v": supplies}
+    edges = measure.bin_edges(*CHAIN_SPAN_PS)
     for edge, figures in (("rise", rise), ("fall", fall)):
         for quantity, value in zip(chain.QUANTITIES, figures):
             arrays[store.table_key("A", "Y", edge, quantity)] = np.full(3, value)
+        event = RampModel().predict("A", "Y", edge, figures[1], 20.0, 1.8)
+        current = (currents or {}).get(edge) or (lambda bins, index: rebin(event.vpwr_edges_ps, event.i_vpwr_ua, bins))
+        arrays[store.table_key("A", "Y", edge, chain.SPAN)] = np.tile(CHAIN_SPAN_PS, (3, 1))
+        for name in chain.CURRENTS:
+            arrays[store.table_key("A", "Y", edge, name)] = np.array([current(edges, index) for index in range(3)])
     return manifest, arrays
 
 
@@ -145,6 +160,55 @@ def test_neighbour_correction_outside_the_sweep_fails():
     assert neighbours.apply("rise", 1.9, event).delay_ps == pytest.approx(40.0)
     with pytest.raises(RunError, match="1.9010 V is outside the swept 1.5 to 1.9 V"):
         neighbours.apply("rise", 1.901, event)
+
+
+def square(start_ps, stop_ps, level_ua):
+    """A chain current of level_ua from start_ps to stop_ps (from the input's crossing), zero elsewhere."""
+    def current(bins, index):
+        running = np.interp(bins, [start_ps, stop_ps], [0.0, level_ua * (stop_ps - start_ps)])
+        return np.diff(running) / np.diff(bins)
+    return current
+
+
+def test_neighbour_correction_gives_the_chain_currents():
+    # the chain's stage draws 500 uA for 80 ps on a rising input and 300 uA for 150 ps on a falling one,
+    # where the model draws 1 mA over its delay
+    currents = {"rise": square(-10.0, 70.0, 500.0), "fall": square(5.0, 155.0, 300.0)}
+    manifest, arrays = chain_store((40.0, 30.0, 28.0), (45.0, 28.0, 30.0), currents)
+    neighbours = chain.Neighbours(CELL, RampModel(), manifest, arrays)
+    for edge, slew, (start, stop, level) in (("rise", 30.0, (-10.0, 70.0, 500.0)), ("fall", 28.0, (5.0, 155.0, 300.0))):
+        event = neighbours.apply(edge, 1.8, RampModel().predict("A", "Y", edge, slew, 20.0, 1.8))
+        for supply in ("vpwr", "vgnd"):
+            edges, values = getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua")
+            assert charge(edges, values) == pytest.approx(level * (stop - start) / 1000.0, rel=1e-9)
+            assert getattr(event, f"q_{supply}_fc") == pytest.approx(level * (stop - start) / 1000.0, rel=1e-9)
+            # the waveform is the chain's: its running charge at a few times
+            for moment in (0.0, 30.0, 100.0):
+                running = np.interp(moment, edges, np.concatenate([[0.0], np.cumsum(values * np.diff(edges))]))
+                assert running == pytest.approx(level * np.clip(moment - start, 0.0, stop - start), abs=1e-6)
+
+    # the two edges' corrections swapped put the other edge's charge on each
+    neighbours.currents = {"rise": neighbours.currents["fall"], "fall": neighbours.currents["rise"]}
+    event = neighbours.apply("rise", 1.8, RampModel().predict("A", "Y", "rise", 30.0, 20.0, 1.8))
+    assert abs(event.q_vpwr_fc - 40.0) > 5.0
+
+
+def test_neighbour_current_correction_between_supplies():
+    # the chain's stage draws 100 uA at 1.5 V, 400 uA at 1.8 V and 700 uA at 1.9 V for 100 ps
+    levels = (100.0, 400.0, 700.0)
+    currents = {edge: (lambda bins, index: square(0.0, 100.0, levels[index])(bins, index)) for edge in ("rise", "fall")}
+    manifest, arrays = chain_store((40.0, 30.0, 28.0), (45.0, 28.0, 30.0), currents)
+    neighbours = chain.Neighbours(CELL, RampModel(), manifest, arrays)
+    for vdd, level in ((1.5, 100.0), (1.6, 200.0), (1.75, 350.0), (1.85, 550.0), (1.9, 700.0)):
+        event = neighbours.apply("rise", vdd, RampModel().predict("A", "Y", "rise", 30.0, 20.0, vdd))
+        assert event.q_vgnd_fc == pytest.approx(level * 100.0 / 1000.0, rel=1e-9)
+
+
+def test_store_without_chain_currents_fails():
+    manifest, arrays = chain_store((40.0, 30.0, 28.0), (45.0, 28.0, 30.0))
+    del arrays[store.table_key("A", "Y", "fall", "chain_i_vgnd_ua")]
+    with pytest.raises(RunError, match=r"has no A\|Y\|fall\|chain_i_vgnd_ua: run 'ucell-droop models'"):
+        chain.Neighbours(CELL, RampModel(), manifest, arrays)
 
 
 def test_one_waveform_for_each_input_transition(tmp_path):

@@ -175,6 +175,40 @@ def test_peak_current_is_a_mean_over_a_bin_width_wherever_it_sits():
     assert measure.peak_current(fine, spike) == pytest.approx(25.0)
 
 
+def test_peak_interpolation_along_slew_is_exact_on_a_bilinear_table():
+    # a table whose four corners all differ and that is linear in each axis: the shape-preserving
+    # cubic along slew and the line along load give it back exactly, off the grid in both axes and in
+    # the last interval of each
+    slews, loads = [5.0, 12.0, 40.0, 100.0], [1.0, 4.0, 20.0]
+
+    def exact(slew, load):
+        return 3.0 + 2.0 * slew + 0.5 * load + 0.1 * slew * load
+
+    table = np.array([[exact(x, y) for y in loads] for x in slews])
+    for slew, load in ((8.0, 2.5), (70.0, 12.0), (99.0, 19.0), (5.0, 1.0), (100.0, 20.0)):
+        assert model.monotone_along_slew(table, slews, loads, slew, load) == pytest.approx(exact(slew, load))
+    for slew, load, axis in ((4.99, 2.0, "input slew"), (100.01, 2.0, "input slew"), (8.0, 0.99, "load"),
+                             (8.0, 20.01, "load")):
+        with pytest.raises(model.OutsideGrid, match=axis):
+            model.monotone_along_slew(table, slews, loads, slew, load)
+
+
+def test_peak_interpolation_along_slew_follows_a_bend_without_overshoot():
+    # peak times ramp of a spike of 1000 units read over an 11 ps window: it rises with the ramp while
+    # the window is longer than the ramp and is flat beyond; the cubic stays between its neighbours and
+    # follows the bend closer than a line
+    slews = np.array([5.0, 13.0, 33.0, 60.0])
+    truth = lambda slew: 1000.0 * np.minimum(slew, 11.0) / 11.0
+    column = truth(slews)[:, None]
+    for slew in (6.0, 9.0, 20.0, 45.0):
+        cubic = model.monotone_along_slew(column, slews, [1.0], slew, 1.0)
+        i = int(np.searchsorted(slews, slew)) - 1
+        low, high = sorted(column[i:i + 2, 0])
+        assert low - 1e-9 <= cubic <= high + 1e-9
+    line = np.interp(9.0, slews, column[:, 0])
+    assert abs(model.monotone_along_slew(column, slews, [1.0], 9.0, 1.0) - truth(9.0)) < abs(line - truth(9.0))
+
+
 def test_charge_correction_at_a_net_charge_near_zero():
     # second review case 3: lobes of +15.5 and -15 fC, and a predicted net of -0.5 fC
     edges = np.linspace(0.0, 400.0, 257)

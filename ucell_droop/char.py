@@ -107,7 +107,7 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
         for edge, figures in chain.measure_chain(path, cell, vdd).items():
             for quantity, value in figures.items():
                 key = store.table_key(pattern.key, cell.ring["output"], edge, quantity)
-                arrays.setdefault(key, np.full(len(supplies), np.nan))[index] = value
+                arrays.setdefault(key, np.full((len(supplies),) + np.shape(value), np.nan))[index] = value
     manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
     manifest["ccs_worst_miss_pct"] = ccs_worst_miss(arrays, supplies, corner.vdd)
     manifest["transients"] = len(runs)

@@ -85,6 +85,22 @@ def _place(axis, value, name):
     return low, low + 1, float((value - axis[low]) / (axis[low + 1] - axis[low]))
 
 
+def monotone_along_slew(table, slews, loads, slew_ps, load_ff):
+    """A table of shape (slews, loads) at one point: linear along load, then a shape-preserving cubic
+    (PCHIP) along slew through every slew of that column. It passes through every grid point and never
+    overshoots its neighbours, and it follows a column whose steepness changes within one interval,
+    which a straight line between two slews cuts across."""
+    from scipy.interpolate import PchipInterpolator
+
+    table = np.asarray(table, float)
+    i0, _, _ = _place(slews, slew_ps, "input slew (ps)")
+    j0, j1, v = _place(loads, load_ff, "load (fF)")
+    column = (1 - v) * table[:, j0] + v * table[:, j1]
+    if len(slews) == 1:
+        return float(column[i0])
+    return float(PchipInterpolator(np.asarray(slews, float), column)(slew_ps))
+
+
 def bilinear(table, slews, loads, slew_ps, load_ff):
     """A table of shape (slews, loads, ...) at one point, as the Liberty reader interpolates inside the grid."""
     i0, i1, u = _place(slews, slew_ps, "input slew (ps)")
@@ -182,7 +198,9 @@ def _waveforms(values, spans, supplies, nominal, sub):
     scaled to a unit largest bin. At the nominal supply the shapes of each input slew are reduced to
     principal components over its loads. The peak current is kept as a figure of its own, times the
     input ramp: a charge, which follows input slew far more nearly linearly than the peak, which falls
-    about as the inverse of the slew where the input's edge drives the current. The peak, the centre's
+    about as the inverse of the slew where the input's edge drives the current. Not linearly enough at
+    the fastest slews, where the peak is read over a window longer than the ramp, so Model._peak takes
+    it along slew by a shape-preserving cubic. The peak, the centre's
     time and each bin of the shape follow supply as a change from their nominal value, fitted at the
     sub-grid points, so no scale ever comes from a net charge.
     """
@@ -348,6 +366,17 @@ class Model:
         nominal = bilinear(self.arrays[name], self.slews, loads, slew_ps, load_ff if load_ff is not None else loads[0])
         return nominal + self._change(name, slew_ps, load_ff, vdd)
 
+    def _peak(self, name, slew_ps, load_ff, vdd):
+        """A waveform's peak times input ramp: its nominal table on the whole grid and its change on the
+        sub-grid, each linear along load and a shape-preserving cubic along slew."""
+        loads = self.loads if load_ff is not None else self.loads[:1]
+        sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
+        nominal = monotone_along_slew(self.arrays[f"{name}|peak_ramp"], self.slews, loads, slew_ps,
+                                      load_ff if load_ff is not None else loads[0])
+        change = change_at(self.arrays[f"{name}|peak_ramp|change"], vdd, self.nominal)
+        return nominal + monotone_along_slew(change, self.sub_slews, sub_loads, slew_ps,
+                                             load_ff if load_ff is not None else sub_loads[0])
+
     def _shape(self, name, slew_ps, load_ff, vdd):
         """A unit-peak waveform: each neighbouring slew's nominal basis rebuilt at the load and blended,
         then corrected by the shape's change on the sub-grid."""
@@ -389,7 +418,7 @@ class Model:
 
             # The rebuilt shape is brought to the modelled peak current, measured as the store's was,
             # so that its peak is the model's and not what the truncated basis happens to leave.
-            peak = self._value(f"{name}|peak_ramp", slew_ps, load_ff, vdd) / (-2.0 * first)
+            peak = self._peak(name, slew_ps, load_ff, vdd) / (-2.0 * first)
             shape = shape * (peak / peak_current(edges, shape))
             currents[current] = (edges, correct_charge(edges, shape, figures[quantity]))
         return Event(figures.get("delay_ps", float("nan")), figures.get("slew_ps", float("nan")),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, droop, rail, ring, store
+from . import chain, config, droop, rail, ring, store
 from .errors import RunError, UsageError
 from .model import Model
 
@@ -27,11 +27,12 @@ def transitions(cell, manifest, events, supplies):
             for event, vdd in zip(events, supplies)]
 
 
-def play(cell, corner, spice, model, manifest, log=print):
+def play(cell, corner, spice, model, manifest, neighbours, log=print):
     """Solve the rail under the model's currents at the ngspice ring's events until the supplies settle.
 
-    Each event's supply is taken over its own ngspice crossings. Returns the rail's VPWR and VGND
-    (taps by steps), the events' supplies and the passes taken.
+    Each event's currents are the model's corrected for its neighbours (chain.Neighbours), as the
+    feedback loop places them, and its supply is taken over its own ngspice crossings. Returns the
+    rail's VPWR and VGND (taps by steps), the events' supplies and the passes taken.
     """
     row = rail.build(rail.load_case(spice["case"], cell, ring.STAGES), rail.ohm_per_um(cell),
                      ring.tap_capacitance_f(cell, manifest))
@@ -44,6 +45,9 @@ def play(cell, corner, spice, model, manifest, log=print):
             raise RunError(f"the event supplies of {cell.name} did not settle in {MOST_PASSES} passes; "
                            f"the last pass moved one by {moved * 1e3:.3g} mV")
         placed = droop.predict(model, transitions(cell, manifest, events, supplies))
+        for transition in placed:
+            transition.event = neighbours.apply(transition.edge, transition.vdd, transition.event,
+                                                f"stage {transition.stage} at {transition.t_in_ps:.1f} ps: ")
         vpwr_a, vgnd_a = droop.place(row, placed, steps)
         vpwr, vgnd = rail.solve(row, droop.STEP_PS * 1e-12, vpwr_a, vgnd_a, corner.vdd)
         updated = droop.effective_supplies(row, windows, vpwr, vgnd)
@@ -84,8 +88,9 @@ def main(arguments, data, cells, corner):
     cell = cells[arguments.cells[0].removeprefix(data["library"]["prefix"])]
     folder, header, netlist = store.bench_inputs(config.BUILD / "playback" / cell.name)
     with store.lock(folder):
-        manifest, _ = store.load_char(cell.name, corner.name)
+        manifest, arrays = store.load_char(cell.name, corner.name)
         model = Model.load(cell.name, corner.name)
+        neighbours = chain.Neighbours(cell, model, manifest, arrays)
 
         # run the whole ring in ngspice on the rail
         start = time.monotonic()
@@ -98,7 +103,8 @@ def main(arguments, data, cells, corner):
 
         # play the model's currents at its events
         start = time.monotonic()
-        vpwr, vgnd, _, passes = play(cell, corner, spice, model, manifest, log=lambda text: print(text, flush=True))
+        vpwr, vgnd, _, passes = play(cell, corner, spice, model, manifest, neighbours,
+                                     log=lambda text: print(text, flush=True))
         play_seconds = time.monotonic() - start
     worst = compare(spice, vpwr, vgnd, corner.vdd)
     for name, (value, where) in worst.items():

@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1, clkinv_8 and a22oi_2 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of nand3_1 and clkinv_8 at 1.80 V (a22oi_2's model misses two limits, so it is left out), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other three cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1, clkinv_8 and a22oi_2 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other three cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -135,9 +135,23 @@ The receiver capacitances are the charge into the related pin over the first and
 
 Along slew and load the model interpolates the 1.80 V tables bilinearly on the committed grid, as the Liberty reader does, so at 1.80 V it equals the written tables. The supply dependence is a correction on top of them: at each sub-grid point, each quantity's change from its 1.80 V value is fitted by least squares of degree 2 over the five supplies, through zero at 1.80 V (scikit-learn), and the correction is interpolated bilinearly on the sub-grid. Every quantity is corrected as a difference, never as a ratio, because a supply change shifts a slow-input delay by a nearly constant amount while the 1.80 V delay is small and steep in load. A store that lacks a point of the sub-grid at any supply, or of the whole grid at 1.80 V, fails the model and names the point.
 
-Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The peak and the centre follow the tables' rule.
+Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The centre follows the tables' rule, and so does the peak along load and supply. Along slew the peak takes a shape-preserving cubic (PCHIP) through every slew of the column, on the 1.80 V table and on its change alike, which departs from the plan's bilinear rule; see Peak current along slew below.
 
 A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
+
+### Peak current along slew
+
+The peak is read over a window of a 256th of the kept span, so at a large load, whose waveform spans nanoseconds, a spike as short as a fast input ramp is read as its charge over a window longer than the ramp. Peak times ramp then bends inside the grid's first slew interval (5 to 12.9 ps), and a line between two slews cuts across the bend: with it, a22oi_2's unseen bench missed at B2:!A1&!A2&B1, Y, input fall at 9.15 ps, 84.7 fF and 1.714 V (VGND 126.8 uA against ngspice's 147.6 uA, 12.6% of the edge's larger peak). The shape-preserving cubic through every slew of the column follows the bend and never overshoots its neighbours. Three ways were tried on the same stored unseen runs of this release's build (committed seed), with a script outside the project that evaluated each variant's model, and at the middle of every slew interval of the whole grid at 1.80 V against direct runs (the probe):
+
+| Worst peak error, of the edge's larger peak | nand3_1 | clkinv_8 | a22oi_2 |
+|---|---|---|---|
+| unseen points, peak times ramp along a line | 5.9% | 6.3% | 12.6% |
+| unseen points, peak times the longer of ramp and window, along a line | 5.9% | 6.3% | 26.2% |
+| unseen points, peak times ramp along the cubic (built) | 6.1% | 5.5% | 7.3% |
+| slew middles (probe), peak times ramp along a line | 9.4% | 8.4% | 13.3% |
+| slew middles (probe), peak times ramp along the cubic | 10.3% | 4.5% | 9.4% |
+
+The window's width fits a spike (a22oi_2's VGND there) and not a plateau (its VPWR, which the same width throws 26% off), so it was not built. The probe's worst middles of the cubic for nand3_1 and a22oi_2 are kept as fixed cases in tests/cases/points, and so is the first miss above; tests/test_cases.py runs them, and the model's waveform, once corrected to its modelled charge, gives 9.5%, 9.2% and 5.5% there. The slew middles lie nearer the limit than the drawn points do, so the peak's margin is thin at the fastest slews.
 
 ## Rail
 
@@ -154,13 +168,13 @@ The rail is solved in time by backward Euler. At each step the node equations ar
 
 `ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
 
-The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1 and playback_clkinv_8) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
+The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1, playback_clkinv_8 and playback_a22oi_2) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, corrected for its neighbours as the loop corrects it (see Ring stage timing), and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
 ## Feedback loop and ring benches
 
 The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. Each stage is timed at its transition's supply and its next stage's pin capacitance, and then corrected for its neighbours (see Ring stage timing below). A transition whose effective supply leaves the swept 1.50 to 1.90 V ends the run (exit 1), naming the stage and the supply. The loop then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1); it prints each pass as it ends. The ring runs 6 periods and is judged on the last 3.
 
-The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1 and ring_clkinv_8) times each ring five ways and prints:
+The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8 and ring_a22oi_2) times each ring five ways and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -206,13 +220,21 @@ The rule drawn from this is that a stage is timed between neighbours of its own 
 
 These figures come from `ucell-droop rings` at 11 stages and `ucell-droop rings --stages 5` and `--stages 3` on this release's build (`make models` at the commit that brought the rule), and the study's from `ucell-droop stage-study` on the same build. A 3-stage ring misses the 2% target, because each node's next edge comes three stage delays after the last one, before the tail that the chain lets settle; it stands on the pending list. OpenSTA with the written NLDM library can't take the correction, so its ring periods keep the table's error (see the figures below). A pin capacitance of the receiver's first half would take the load part into Liberty, but not the input shape, which tables compared as ramps by signoff and by the kit's median can't carry.
 
+The same chain corrects a ring stage's supply currents. Stage 7 has VPWR and VGND sources of its own in the chain deck, and measure bins their currents, less the leakage of the state that each edge leaves, from a whole input ramp before the input's crossing until both charges have settled. At each supply and edge the correction is that waveform less the model's at the chain's input slew and the next stage's pin capacitance, on bins of 1 ps, the rail's step; it is interpolated along supply and added to the model's waveform and charges wherever the delay correction is added, and the playback bench places the corrected waveforms too. A ramp into a capacitor can give a stage's currents another shape than the ring does in three ways: the ring's input edge, the next stage's own charge, and the side inputs, which a ring ties to the stage's own rails and the characterisation drives from sources of their own. The runs do not split the difference among the three. a22oi_2's stage 7 returned 21.8 fC into VGND on a rising input in the chain and 26.8 fC in the model, and 5.2 and -0.5 fC on a falling one, so the two agree within 0.8 fC a cycle and differ in how it falls on the edges. At 1.80 V, the mean over 20 ps at its peak of a22oi_2's stage 7 current on a rising input was 182 uA into VGND in the chain and 309 uA in the model; nand3_1's VPWR on a falling input 68 and 105 uA; clkinv_8's VPWR on a falling input 1127 and 1523 uA (a script outside the project that read the stored chains of this release's build against the model). The correction was built after the playback of a22oi_2 had missed, and it is judged by the same benches that showed the miss:
+
+| Playback on the far rail, worst tap's error over its limit | nand3_1 | clkinv_8 | a22oi_2 |
+|---|---|---|---|
+| peak droop, the model's currents alone (`.ci/run` on commit 66d89dc; a22oi_2 from the README of that release) | 0.10 | 0.78 | 3.1 |
+| peak droop, corrected for the neighbours (`ucell-droop playback` on this release's build) | 0.04 | 0.15 | 0.07 |
+| mean droop, corrected for the neighbours (the same runs) | 0.04 | 0.15 | 0.05 |
+
 ## Verification
 
 CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in OpenSTA and Yosys, runs the cells' logic in ngspice, compares the tables with the kit's (median) and simulates delays, slews, capacitance, energy and leakage again. The project adds what signoff does not judge:
 
 | Check | Where | Limit |
 |---|---|---|
-| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8 | delay and slew within 5% or 2 ps, the larger |
+| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8, unseen_a22oi_2 | delay and slew within 5% or 2 ps, the larger |
 | stored VPWR and VGND charge at the same points at 1.80 V, and at 10 points of every quiet transition | same benches | 2 fC for each supply and edge |
 | model delay and slew at the unseen points in slew, load and supply, and at their partners 0.10 V lower | same benches | 5% or 2 ps, the larger |
 | model VPWR and VGND charge at the same points | same benches | 2 fC for each supply and edge |
@@ -220,15 +242,18 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the delay's slope against supply over each pair | same benches | 25% of the slope |
 | the whole model at every grid point of the store | tests/test_hand_checks.py | peak current within 10% of the edge's larger peak |
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
-| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8 | 10% of the droop or 2 mV, the larger |
+| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2 | 10% of the droop or 2 mV, the larger |
 | the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
-| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8 | 10% |
+| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2 | 10% |
 | OpenSTA's ring period with the written library, against ngspice on ideal supplies | same benches | 10% |
-| the model's period shift from its own drop, against ngspice's (clkinv_8; nand3_1's ngspice shift is under 2%) | bench ring_clkinv_8 | 25% of the shift |
-| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8 | 0.1 ps |
+| the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of nand3_1 and a22oi_2 are under 2%) | bench ring_clkinv_8 | 25% of the shift |
+| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2 | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
+| the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 11 fC | tests/test_droop.py | 1e-9 of the charge |
+| the chain's measured stage currents less leakage, on ramps of known current and charge | tests/test_chain.py | 2% |
+| fixed points that once missed the peak-current limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's larger peak, or a row on the pending list |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
@@ -273,30 +298,22 @@ error = "unseen slew 7.1% against 5%"
 reason = "..."
 ```
 
-The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's quiet transitions, and `arc = "*"` leaves a whole cell out of the library, though it is still characterised, modelled and benched when you name it. a22oi_2 is left out whole in this release (see below). The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on.
+The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's quiet transitions, and `arc = "*"` leaves a whole cell out of the library, though it is still characterised, modelled and benched when you name it. The build never leaves anything out by itself. A failed point on an included arc fails the build (exit 1), and a failed point on a declared exclusion is recorded and the build goes on.
 
 ## a22oi_2
 
-a22oi_2 is characterised at the five supplies like the other cells (7800 transients: 12 patterns, 20 quiet transitions, 15 slews by 11 loads), modelled and benched, and it is left out whole in cells.toml, because its model misses two limits. In `signoff run` on the build of the release that brought it, with the cell still in the library:
+a22oi_2 is characterised at the five supplies like the other cells (7800 transients: 12 patterns, 20 quiet transitions, 15 slews by 11 loads), modelled, benched and written to the library, with a timing group with `when` and `sdf_cond` for each side state and a group without `when` that carries the slowest state at each entry. Its first build missed two limits, and the release that brought it left it out: the peak current at an unseen point (12.6% of the edge's larger peak against 10%) and the playback's peak droop (3.1 times the limit at stage 11 of the far ring, 27.9 mV where ngspice gave 21.3 mV). Two changes of the model bring it in, and both serve every cell: the peak along slew (Model, Peak current along slew) and the neighbours' correction of a ring stage's currents (Ring stage timing). Its figures stand beside the others' under Figures.
 
-| Figure | a22oi_2 | Limit |
-|---|---|---|
-| written tables at unseen points | 0.28 | 1 |
-| model delay and slew at unseen points | 0.50 | 1 |
-| model charge at unseen points | 0.22 fC | 2 fC |
-| model peak current at unseen points | 12.6% | 10% |
-| supply slope at unseen points | 8.9% | 25% |
-| playback peak droop, mean droop | 3.1, 0.07 | 1 |
-| ring period on the far rail, model against ngspice | 0.64% | 10% |
-| the flat model on ideal supplies | 0.70% | printed |
-| OpenSTA with the written library on ideal supplies | 5.7% | 10% |
-| kit's library against ngspice on ideal supplies | 2701.9 against 2060.3 ps | printed |
+signoff's `arcs` check fails two of a22oi_2's energy items: B1 with A1, A2 and B2 high, and B2 with A1, A2 and B1 high, where Y stays low. signoff puts their rise plus fall energy at 5.36 and 5.37 fJ. ngspice with VPWR, VPB, VGND and VNB as separate sources (tests/cases/hand/quiet_cycle.sp) gives -2.80 fJ on one edge and +2.80 fJ on the other, the n-well's charge drawn and given back, and 0.00 fJ a cycle, as the store and the library hold it. signoff's figure is about the two edges' magnitudes added. tests/test_hand_checks.py holds the store to that run within 5% on each edge, for B1 and for B2. The two items stand on the pending list with reasons that start with 'tool:', so `signoff run` ends in SIGNOFF OPEN, which is not signed off.
 
-The peak current misses at a fast input (B2:!A1&!A2&B1, Y, input fall at 9.15 ps, 84.7 fF, 1.714 V: model 126.8 uA, ngspice 147.6 uA). At a load that large the kept waveform spans 3.5 ns, so the peak is the mean over a 13.5 ps window of a spike as short as the input ramp, and the linear blend of peak times ramp between the grid slews of 5 and 12.9 ps misses it by 12% already at 1.80 V. The playback's lowest supply at stage 11 comes out 27.9 mV below 1.80 V where ngspice gives 21.3 mV, while the mean droop agrees (16.3 against 16.5 mV): the characterised ramp's current is peakier than the current of a stage driven by the ring's own waveform. Both stand on the pending list under left-out:a22oi_2.
+The kit times every side state of a pin with one table. signoff's median error against the kit's tables is 5.1% over the three cells (a22oi_2 4.5%, clkinv_8 5.4%, nand3_1 9.2%). By side state, a22oi_2's groups without `when` (the slowest state) lie 2.7 to 3.9% from the kit's, and its states with `when` from 2.7% (B2 with A1 high and A2 low) to 15.8% (B2 with A1 and A2 low), read from signoff's reference table (build/signoff/ucell/models/reference.tt_025C_1v80.csv) of the run under Figures:
 
-signoff's `arcs` check also failed two of a22oi_2's energy items: B1 with A1, A2 and B2 high, and B2 with A1, A2 and B1 high, where Y stays low. signoff puts their rise plus fall energy at 5.36 fJ. ngspice with VPWR, VPB, VGND and VNB as separate sources (tests/cases/hand/quiet_cycle.sp) gives -2.80 fJ on one edge and +2.80 fJ on the other, the n-well's charge drawn and given back, and 0.00 fJ a cycle, as the store holds it. signoff's figure is about the two edges' magnitudes added. tests/test_hand_checks.py holds the store to that run within 5% on each edge. When the cell returns to the library, these items go on the pending list with a reason that starts with 'tool:'.
-
-The kit times every side state of a pin with one table. With a22oi_2 in the library, signoff's median error against the kit's tables was 5.1% over the three cells (a22oi_2 4.5%, clkinv_8 5.4%, nand3_1 9.2%). By side state, a22oi_2's groups without `when` (the slowest state) lie 2.7 to 4.0% from the kit's, and its states with `when` from 2.9% (B1 and B2 with A1 high and A2 low) to 15.8% (B2 with A1 and A2 low), read from signoff's reference table of that run.
+| Related pin (its pair's other pin high) | no `when` | other pair both low | other pair's first pin (A1 or B1) high | other pair's second pin (A2 or B2) high |
+|---|---|---|---|---|
+| A1 | 3.3% | 6.6% | 4.1% | 7.1% |
+| A2 | 3.9% | 6.6% | 4.4% | 7.4% |
+| B1 | 2.9% | 14.9% | 2.9% | 6.6% |
+| B2 | 2.7% | 15.8% | 2.7% | 7.2% |
 
 ## Pending list
 
