@@ -95,8 +95,8 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - Rule or test
    * - 1
      - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
-     - fixed for nand3_1, clkinv_8 and a22oi_2
-     - CI simulates every pattern and quiet transition of nand3_1, clkinv_8 and a22oi_2 at all five supplies, on the whole grid at 1.80 V and on the sub-grid at the others: 1950, 676 and 7800 transients. The other three cells stand on the pending list under review2:1 until they are built the same way.
+     - fixed for nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1
+     - CI simulates every pattern and quiet transition of nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1 at all five supplies, on the whole grid at 1.80 V and on the sub-grid at the others: 1950, 676, 7800, 2856 and 1344 transients. fa_1 stands on the pending list under review2:1 until it is built the same way.
    * - 2
      - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
      - not built yet

@@ -39,6 +39,25 @@ def test_vector_keeps_the_charge_and_the_peak(rising):
     assert vector.time_s[-1] == pytest.approx(154.49e-12, abs=STEP_S)
 
 
+def test_vector_starts_where_a_slow_lead_in_carries_its_charge():
+    # the output leans 2% of the swing in over 250 ps at a current far below 1% of the edge's peak,
+    # then switches: the vector starts before the lead-in's charge passes 0.1% of C times vdd and holds it
+    time = np.arange(0.0, 1000e-12, STEP_S) + 1e-9
+    lead = 0.02 * np.clip((time - 1e-9 - 50e-12) / 250e-12, 0.0, 1.0)
+    phase = np.clip((time - 1e-9 - 300e-12) / 60e-12, 0.0, 1.0)
+    share = lead + 0.98 * (phase - np.sin(2 * np.pi * phase) / (2 * np.pi))
+    vector = ccs.vector(time, VDD * (1.0 - share), LOAD_F, VDD, 1e-9, False)
+    # the lead-in's charge passes 0.1% of C times vdd 12.5 ps after it starts
+    assert 50e-12 <= vector.time_s[0] <= 62.5e-12
+    assert abs(np.trapezoid(vector.current_a, vector.time_s)) / (LOAD_F * VDD) == pytest.approx(1.0, abs=ccs.CHARGE_TOLERANCE)
+
+    # a lead-in just under the charge's share does not move the start off the main edge
+    lead = 0.0009 * np.clip((time - 1e-9 - 50e-12) / 250e-12, 0.0, 1.0)
+    share = lead + (1 - 0.0009) * (phase - np.sin(2 * np.pi * phase) / (2 * np.pi))
+    vector = ccs.vector(time, VDD * (1.0 - share), LOAD_F, VDD, 1e-9, False)
+    assert vector.time_s[0] > 290e-12
+
+
 def test_vectors_of_one_slew_share_their_time_frame():
     # the testbench's second edge comes at a time that depends on the load, so the ramp starts differ
     time, voltage = charging(100e-12)

@@ -183,17 +183,17 @@ BAD_INPUT = {
                     ["measure"], "D-Y/fall"),
     "patterns": (lambda folder: edit(folder, "cells.toml", "patterns = 3\n", ""), ["measure"], "'patterns'"),
     "grids toml": (lambda folder: (folder / "grids.toml").write_text("[nand3_1\nslew_ps = [5]\n"), ["simulate"], "grids.toml"),
-    "no grid": (lambda folder: None, ["unseen", "mux2i_1"], "mux2i_1"),
+    "no grid": (lambda folder: None, ["unseen", "fa_1"], "fa_1"),
     "jobs": (lambda folder: None, ["simulate", "-j", "-3"], "-3"),
     "corner": (lambda folder: None, ["models", "--corner", "tt_025C_1v8"], "tt_025C_1v8"),
     # the kit is named before the netlists that extract would write
     "kit before netlists": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
                             ["simulate", "nand3_1"], "the kit nokit is not installed"),
     "rings of a cell not in cells.toml": (lambda folder: None, ["rings", "nand3"], "cell nand3 is not in cells.toml"),
-    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "mux2i_1"],
-                                               "mux2i_1 is not characterised"),
-    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "mux2i_1", "--output", "a.lib"],
-                                            "mux2i_1 is not characterised"),
+    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "fa_1"],
+                                               "fa_1 is not characterised"),
+    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "fa_1", "--output", "a.lib"],
+                                            "fa_1 is not characterised"),
     "liberty to a folder": (lambda folder: (folder / "libs").mkdir(), ["liberty", "nand3_1", "--output", "libs"],
                             "--output names libs, which is a folder"),
     "misspelt rail key": (lambda folder: (folder / "mine.toml").write_text(
@@ -281,7 +281,7 @@ def test_failed_liberty_output_keeps_the_named_file(small):
     notes = small / "notes.lib"
     notes.write_text("the user's own notes\n")
     char_store(small, "clkinv_8").write_bytes(b"garbled")
-    for arguments, code in ((["mux2i_1"], 2), (["clkinv_8"], 1)):
+    for arguments, code in ((["fa_1"], 2), (["clkinv_8"], 1)):
         done = run_cli(small, "liberty", *arguments, "--output", "notes.lib")
         print(done.stderr)
         assert done.returncode == code and "Traceback" not in done.stderr

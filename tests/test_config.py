@@ -34,6 +34,38 @@ def test_senses_and_edges():
     assert dict(full_adder.outputs) == {"COUT": 1, "SUM": -1}
 
 
+def test_non_unate_patterns_of_mux2i_1_and_xnor2_1():
+    _, cells = config.load_cells()
+
+    # mux2i_1: A0 and A1 invert where S selects them, S inverts or follows by the data it selects
+    mux = cells["mux2i_1"]
+    found = {pattern.key: dict(pattern.outputs)["Y"] for pattern in mux.patterns}
+    assert found == {"A0:!A1&!S": -1, "A0:A1&!S": -1, "A1:!A0&S": -1, "A1:A0&S": -1, "S:!A0&A1": -1, "S:A0&!A1": 1}
+    assert {pattern.key for pattern in mux.quiet} == {"A0:!A1&S", "A0:A1&S", "A1:!A0&!S", "A1:A0&!S", "S:!A0&!A1", "S:A0&A1"}
+    for key, rise_gives in (("S:!A0&A1", "fall"), ("S:A0&!A1", "rise")):
+        assert mux.pattern(key).output_edge("Y", "rise") == rise_gives
+        assert mux.pattern(key).output_edge("Y", "fall") == ("rise" if rise_gives == "fall" else "fall")
+
+    # xnor2_1: both pins are non-unate, each inverting with the other low and following it high
+    xnor = cells["xnor2_1"]
+    found = {pattern.key: dict(pattern.outputs)["Y"] for pattern in xnor.patterns}
+    assert found == {"A:!B": -1, "A:B": 1, "B:!A": -1, "B:A": 1}
+    assert xnor.quiet == []
+
+
+def test_pin_unate_in_one_state_non_unate_over_its_states_and_quiet_in_others():
+    # Y = A & B | !A & C: A follows with B high and C low, inverts with B low and C high, and switches
+    # nothing where B equals C
+    patterns, quiet = config.derive_patterns(["A", "B", "C"], {"Y": "A & B | !A & C"})
+    found = {pattern.key: dict(pattern.outputs)["Y"] for pattern in patterns if pattern.pin == "A"}
+    assert found == {"A:B&!C": 1, "A:!B&C": -1}
+    assert {pattern.key for pattern in quiet if pattern.pin == "A"} == {"A:!B&!C", "A:B&C"}
+
+    # B and C are unate over every state that passes them
+    assert {dict(pattern.outputs)["Y"] for pattern in patterns if pattern.pin == "B"} == {1}
+    assert {dict(pattern.outputs)["Y"] for pattern in patterns if pattern.pin == "C"} == {1}
+
+
 def test_evaluate_precedence():
     state = {"A": 1, "B": 0, "C": 1}
     assert config.evaluate("A | B & C", state) == 1

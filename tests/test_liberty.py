@@ -313,6 +313,10 @@ def test_non_unate_default_takes_output_edges_from_both_senses(tables):
     cell = tables[PREFIX + "mux2i_1"]
     (default,) = groups(cell, "timing", "S", "")
     negative, positive = "S:!A0&A1", "S:A0&!A1"
+    # the two states cross over between entries for each output edge, so each is the slower somewhere
+    for first, second in ((arrays[key(negative, "Y", "fall", "delay_ps")], arrays[key(positive, "Y", "rise", "delay_ps")]),
+                          (arrays[key(negative, "Y", "rise", "delay_ps")], arrays[key(positive, "Y", "fall", "delay_ps")])):
+        assert (first > second).any() and (second > first).any()
     rising = np.maximum(arrays[key(negative, "Y", "fall", "delay_ps")], arrays[key(positive, "Y", "rise", "delay_ps")])
     falling = np.maximum(arrays[key(negative, "Y", "rise", "delay_ps")], arrays[key(positive, "Y", "fall", "delay_ps")])
     assert table(default, "cell_rise") == pytest.approx(rising / 1000, rel=1e-6)

@@ -8,6 +8,7 @@ from . import measure
 from .errors import RunError
 
 START_SHARE = 0.01  # of the peak current, where a vector starts
+LEAD_SHARE = 0.001  # of C times vdd, where a vector starts if its charge gets there first
 CHARGE_SHARE = 0.995  # of C times vdd, where a vector ends
 VALUE_SHARE = 0.02  # of the peak current, the most that the kept points may stray from the waveform
 CHARGE_MISS = 0.002  # of C times vdd, the most charge that the kept points may miss, net
@@ -89,7 +90,8 @@ def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
     """The CCS vector of one output edge, from the load's voltage over the edge's window.
 
     It starts at the last step before the current first exceeds START_SHARE of its peak, either way,
-    and ends where its integral reaches CHARGE_SHARE of C times vdd. A waveform that never gets there
+    or before its charge first exceeds LEAD_SHARE of C times vdd, either way, whichever comes first, and
+    ends where its integral reaches CHARGE_SHARE of C times vdd. A waveform that never gets there
     fails, as does a vector whose kept points miss C times vdd by more than CHARGE_TOLERANCE.
     """
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
@@ -101,8 +103,12 @@ def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
     if not peak > 0.0:
         raise RunError(f"{where}the output carries no current the way it switches")
 
-    # start before the current first exceeds its share of the peak
-    start = max(int(np.flatnonzero(np.abs(magnitude) > START_SHARE * peak)[0]) - 1, 0)
+    # Start before the current first exceeds its share of the peak, or before the charge first exceeds
+    # its share of C times vdd: under a slow input xnor2_1's output leans 2% of the swing in at a
+    # current below 0.2% of its peak, and a vector started at the current's share missed that charge.
+    first = int(np.flatnonzero(np.abs(magnitude) > START_SHARE * peak)[0])
+    leaning = np.flatnonzero(np.abs(_charge(middle, magnitude)) > LEAD_SHARE * load_f * vdd)
+    start = max(min(first, int(leaning[0]) if len(leaning) else first) - 1, 0)
     middle, magnitude = middle[start:], magnitude[start:]
 
     # end where the charge reaches its share of C times vdd

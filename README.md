@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1, clkinv_8 and a22oi_2 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V, fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other three cells of cells.toml, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V (mux2i_1 without its select pin's arcs, whose supply model misses the peak-current limit), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. fa_1, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -109,8 +109,10 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 | nand3_1 | 13 | 11 | 137.2 fF |
 | clkinv_8 | 13 | 16 | 1685.7 fF |
 | a22oi_2 | 15 | 11 | 134.0 fF |
+| mux2i_1 | 14 | 9 | 67.0 fF |
+| xnor2_1 | 12 | 8 | 68.0 fF |
 
-Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor. A run that has not settled by the end of its gap fails its measurement, which is how this was found.
+Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor; so do mux2i_1 (89.4 ps) and xnor2_1 (76.3 ps). A run that has not settled by the end of its gap fails its measurement, which is how this was found.
 
 ## Liberty
 
@@ -125,7 +127,7 @@ The CCS views come from the same 1.80 V transients as the NLDM tables:
 | receiver_capacitance (pin group) | each input pin's largest over its arcs, every load of each and its transitions that switch no output, against input slew |
 | voltage_map (VDD, 1.8) | beside the rails' maps, because OpenSTA's CCS calculator takes the supply from a map named VDD |
 
-A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the slope of the load's voltage, taken through a shape-preserving cubic through ngspice's time points at four points a step, so it integrates to exactly the charge the simulator put on the load. The 0 V source's own samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges, and mean currents at each step's middle lost 0.6% where a coarse step followed fine ones on a22oi_2. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept) and ends where its charge reaches 99.5% of C times vdd. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.70% on each of the three cells.
+A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the slope of the load's voltage, taken through a shape-preserving cubic through ngspice's time points at four points a step, so it integrates to exactly the charge the simulator put on the load. The 0 V source's own samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges, and mean currents at each step's middle lost 0.6% where a coarse step followed fine ones on a22oi_2. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept), or before its charge first exceeds 0.1% of C times vdd either way if that comes first, and ends where its charge reaches 99.5% of C times vdd. The charge rule came with xnor2_1: under a slow input its output leans 2% of the swing in at a current below 0.2% of the edge's peak, and vectors started by the current alone held 98% of C times vdd and failed. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.70% (nand3_1, clkinv_8, a22oi_2, xnor2_1) and 0.87% (mux2i_1).
 
 The receiver capacitances are the charge into the related pin over the first and the second half of its input ramp, each over half the swing, with the output driving the grid load. OpenSTA 3.1.0 reads them with no warning but times with neither the timing groups' nor the pin groups' tables (tool notes), so they are held against a second simulation instead (tests/test_hand_checks.py).
 
@@ -168,13 +170,13 @@ The rail is solved in time by backward Euler. At each step the node equations ar
 
 `ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
 
-The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1, playback_clkinv_8 and playback_a22oi_2) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, corrected for its neighbours as the loop corrects it (see Ring stage timing), and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
+The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1 and playback_xnor2_1) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, corrected for its neighbours as the loop corrects it (see Ring stage timing), and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
 ## Feedback loop and ring benches
 
 The loop (ucell_droop/droop.py) times a ring with the model, one transition after another from stage 1's rising input, each stage's output edge being the next stage's input edge at the same time and slew. Each stage is timed at its transition's supply and its next stage's pin capacitance, and then corrected for its neighbours (see Ring stage timing below). A transition whose effective supply leaves the swept 1.50 to 1.90 V ends the run (exit 1), naming the stage and the supply. The loop then places one VPWR and one VGND waveform for each input transition of each instance, solves the rail, and takes each transition's effective supply as the mean of VPWR minus VGND at its tap between its input and output 50% crossings. The next pass times the ring again at those supplies. It stops when no transition moves by more than 0.1 ps and the period by less than 1e-4 of itself, and fails after 30 passes with its last figures (exit 1); it prints each pass as it ends. The ring runs 6 periods and is judged on the last 3.
 
-The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8 and ring_a22oi_2) times each ring five ways and prints:
+The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1 and ring_xnor2_1) times each ring five ways and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -234,7 +236,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 
 | Check | Where | Limit |
 |---|---|---|
-| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8, unseen_a22oi_2 | delay and slew within 5% or 2 ps, the larger |
+| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8, unseen_a22oi_2, unseen_mux2i_1, unseen_xnor2_1 | delay and slew within 5% or 2 ps, the larger |
 | stored VPWR and VGND charge at the same points at 1.80 V, and at 10 points of every quiet transition | same benches | 2 fC for each supply and edge |
 | model delay and slew at the unseen points in slew, load and supply, and at their partners 0.10 V lower | same benches | 5% or 2 ps, the larger |
 | model VPWR and VGND charge at the same points | same benches | 2 fC for each supply and edge |
@@ -242,12 +244,12 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the delay's slope against supply over each pair | same benches | 25% of the slope |
 | the whole model at every grid point of the store | tests/test_hand_checks.py | peak current within 10% of the edge's larger peak |
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
-| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2 | 10% of the droop or 2 mV, the larger |
+| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1, playback_xnor2_1 | 10% of the droop or 2 mV, the larger |
 | the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
-| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2 | 10% |
+| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1, ring_xnor2_1 | 10% |
 | OpenSTA's ring period with the written library, against ngspice on ideal supplies | same benches | 10% |
-| the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of nand3_1 and a22oi_2 are under 2%) | bench ring_clkinv_8 | 25% of the shift |
-| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2 | 0.1 ps |
+| the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of the other four cells are under 2%) | bench ring_clkinv_8 | 25% of the shift |
+| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1, ring_xnor2_1 | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
@@ -306,7 +308,7 @@ a22oi_2 is characterised at the five supplies like the other cells (7800 transie
 
 signoff's `arcs` check fails two of a22oi_2's energy items: B1 with A1, A2 and B2 high, and B2 with A1, A2 and B1 high, where Y stays low. signoff puts their rise plus fall energy at 5.36 and 5.37 fJ. ngspice with VPWR, VPB, VGND and VNB as separate sources (tests/cases/hand/quiet_cycle.sp) gives -2.80 fJ on one edge and +2.80 fJ on the other, the n-well's charge drawn and given back, and 0.00 fJ a cycle, as the store and the library hold it. signoff's figure is about the two edges' magnitudes added. tests/test_hand_checks.py holds the store to that run within 5% on each edge, for B1 and for B2. The two items stand on the pending list with reasons that start with 'tool:', so `signoff run` ends in SIGNOFF OPEN, which is not signed off.
 
-The kit times every side state of a pin with one table. signoff's median error against the kit's tables is 5.1% over the three cells (a22oi_2 4.5%, clkinv_8 5.4%, nand3_1 9.2%). By side state, a22oi_2's groups without `when` (the slowest state) lie 2.7 to 3.9% from the kit's, and its states with `when` from 2.7% (B2 with A1 high and A2 low) to 15.8% (B2 with A1 and A2 low), read from signoff's reference table (build/signoff/ucell/models/reference.tt_025C_1v80.csv) of the run under Figures:
+The kit times every side state of a pin with one table. signoff's median error against the kit's tables is 4.7% over the five cells (a22oi_2 4.5%, clkinv_8 5.4%, nand3_1 9.2%, mux2i_1 5.5%, xnor2_1 2.0%). By side state, a22oi_2's groups without `when` (the slowest state) lie 2.7 to 3.9% from the kit's, and its states with `when` from 2.7% (B2 with A1 high and A2 low) to 15.8% (B2 with A1 and A2 low), read from signoff's reference table (build/signoff/ucell/models/reference.tt_025C_1v80.csv) of the run under Figures:
 
 | Related pin (its pair's other pin high) | no `when` | other pair both low | other pair's first pin (A1 or B1) high | other pair's second pin (A2 or B2) high |
 |---|---|---|---|---|
@@ -314,6 +316,24 @@ The kit times every side state of a pin with one table. signoff's median error a
 | A2 | 3.9% | 6.6% | 4.4% | 7.4% |
 | B1 | 2.9% | 14.9% | 2.9% | 6.6% |
 | B2 | 2.7% | 15.8% | 2.7% | 7.2% |
+
+## mux2i_1 and xnor2_1
+
+mux2i_1's select pin and both pins of xnor2_1 make Y rise on a rising input in one side state and fall in another. Each such pin has a timing group with `when` and `sdf_cond` for each side state, each with its own unate timing_sense, and a group without `when` whose timing_sense is non_unate and whose cell_rise and cell_fall carry, at each entry, the slowest of the states that give that output edge (tests/test_liberty.py, on a synthetic pin whose two states cross over between entries). mux2i_1's six quiet transitions (A0 with S high, A1 with S low, S with A0 equal to A1) are input-pin internal_power with their `when`. mux2i_1's ring stage is A0 with S and A1 low, and xnor2_1's is A with B low.
+
+mux2i_1's select arcs (S-Y/rise and S-Y/fall) are left out of the library, because the model's peak current misses 10% of the edge's larger peak at unseen points: 26.5% at S:A0&!A1, input rise at 7.68 ps, 44.1 fF and 1.551 V (VPWR 115.9 uA against ngspice's 72.9 uA), and 15.3% on the other edge. A fast S edge drives a spike of current into the cell's internal nodes whatever the load, which the peak's window, a 256th of a span that grows with the load, reads as its charge over the window; peak times ramp then falls about as the inverse of the load in the grid's last load interval (29.6 to 67.0 fF) and the sub-grid's (13.1 to 67.0 fF), and a line across either misses it (+20.7% of its own peak at 1.80 V already). None of peak times the window, times the ramp plus the window or times the longer of the two brought that point under 10% on the same stored runs (best 10.3%). The select arcs' written tables were within 0.45 of the delay and slew limit at the unseen points, like the other arcs; they stand on the pending list under left-out:mux2i_1/S-Y/rise and left-out:mux2i_1/S-Y/fall until the peak model meets them.
+
+The kit times each pin with one table. signoff's median error against the kit over the five cells is 4.7% (mux2i_1 5.5%, xnor2_1 2.0%), and with mux2i_1's select arcs written it was 4.8% (mux2i_1 5.6%; `signoff run --only reference` on a library built without the exclusion). By side state, the median error of delays and slews against the kit's one table of each pin (from signoff's reference table of that run):
+
+| Pin | group without `when` (delay, slew) | its side states (delay, slew) |
+|---|---|---|
+| mux2i_1 A0 | 7.0%, 4.5% | A1 low 4.3%, 5.9%; A1 high 9.8%, 8.1% |
+| mux2i_1 A1 | 4.2%, 3.9% | A0 low 4.6%, 7.0%; A0 high 6.6%, 4.8% |
+| mux2i_1 S (non-unate, left out) | 6.6%, 7.4% | A0 low and A1 high 5.6%, 6.5%; A0 high and A1 low 5.0%, 4.7% |
+| xnor2_1 A (non-unate) | 0.9%, 5.1% | B low 1.0%, 2.5%; B high 1.5%, 2.4% |
+| xnor2_1 B (non-unate) | 2.6%, 3.0% | A low 2.1%, 2.1%; A high 3.2%, 1.3% |
+
+The widest single table is the fall_transition of xnor2_1 A's group without `when`, 26.7% from the kit's while each state's lies within 3.0%: the group carries, at each entry, the slew of the state whose delay is the larger, and the kit's one table holds a slew of its own.
 
 ## Pending list
 
