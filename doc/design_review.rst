@@ -95,12 +95,12 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - Rule or test
    * - 1
      - CI simulates most patterns at 1.80 V only, so their unseen points off the supply grid have no fit to test, and narrowing the bench would leave the supply fit of 32 patterns untested.
-     - fixed for nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1
-     - CI simulates every pattern and quiet transition of nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1 at all five supplies, on the whole grid at 1.80 V and on the sub-grid at the others: 1950, 676, 7800, 2856 and 1344 transients. fa_1 stands on the pending list under review2:1 until it is built the same way.
+     - fixed
+     - CI simulates every pattern and quiet transition of the six cells at all five supplies, on the whole grid at 1.80 V and on the sub-grid at the others: 1950 (nand3_1), 676 (clkinv_8), 7800 (a22oi_2), 2856 (mux2i_1), 1344 (xnor2_1) and 4440 (fa_1, its open runs included) transients. fa_1 is left out of the library, because its peak current misses at unseen points, and is characterised all the same.
    * - 2
      - An fa_1 pattern switches SUM and COUT together, so a single load axis can't give the right supply charge when the two outputs carry different loads.
-     - not built yet
-     - Such a pattern is run once for each timed output with the other open, and once with both open. The loop adds the two loaded waveforms and subtracts the open one.
+     - fixed
+     - Such a pattern is run once for each timed output with the other open, and once along slew with both open. The model gives a pattern with both outputs loaded as the two loaded waveforms less the open one (``Model.predict_loads``; tests/test_model.py on synthetic waveforms, and a missing open run fails naming the pattern), and the ring, where COUT is open, takes the SUM run. tests/test_hand_checks.py holds the rule against a direct run with both outputs loaded at one grid point: within 0.11 fC of charges from 37 to 109 fC, where leaving out the open run would miss by 9 to 22 fC.
    * - 3
      - Scaling a predicted waveform to a net charge near zero inverts it or multiplies it many times (clkinv_8, VPWR on a falling output).
      - fixed
@@ -111,8 +111,8 @@ A second review of the plan gave six more cases, listed here with their outcome.
      - The 9 quiet transitions of nand3_1 are characterised along input slew and written as input-pin internal_power with ``when`` (tests/test_config.py counts the 35, tests/test_liberty.py checks the groups). The unseen benches compare their VPWR and VGND charges at slews off the grid. In ``make models`` each of them draws about 2 fC from VPWR on the falling input edge, as much as the unseen charge limit. The loop places their waveforms when it is built.
    * - 5
      - fa_1's internal energy would be written under both SUM and COUT, so a power tool counts it twice.
-     - not built yet
-     - The pattern's internal energy is split among the internal_power groups of the switching outputs so that they sum to it once.
+     - fixed
+     - Each output's internal_power group takes its loaded run's energy less half the open run's, so that the two groups at any pair of loads sum to the pattern's energy once (tests/test_liberty.py on a synthetic full adder for a pattern that switches one output and one that switches two). tests/test_hand_checks.py holds the sum of the two groups, as the writer writes them from the store, against the direct run with both outputs loaded: 18.10 against 18.11 fJ and 39.87 against 39.73 fJ.
    * - 6
      - The cache key ignored the contents of the model files, so a kit update under the same PDK_ROOT reused old runs.
      - fixed
@@ -137,8 +137,8 @@ A third review read the parts planned after the first two cells (the supply sub-
      - Every quantity is corrected as a difference from its 1.80 V value, fitted at the sub-grid points and interpolated on the sub-grid (tests/test_model.py recovers a known difference off the grid in all three axes, between sub-grid points and in each last interval). Three fixed unseen points a pattern sit in the weakest sub-grid cell, whose partners lie in the lowest supply interval. The sub-grid keeps every slew and every second load, because every third point of both axes missed the unseen delay and slew limit on both cells (README, Cells and patterns).
    * - R8
      - The fa_1 rings could take most of the CI hour.
-     - not built yet
-     - Each cell's bench stage count goes into cells.toml, and the fa_1 ring is timed before it is added.
+     - fixed
+     - Each cell's ring gives its bench stage count in cells.toml (``stages``, an odd number from 3; tests/test_config.py), which the ring and playback benches and ``ring-spice`` take, and ``rings --stages`` by default. The 11-stage fa_1 ring ran 96 s on one core on the far rail (``ucell-droop ring-spice fa_1`` on this release's build), so every cell stays at 11 stages.
    * - R9
      - ccs_path could pass with no CCS vector used: OpenSTA falls back to NLDM without a warning off a resistive net or off the vectors' axes, and it keeps one reference_time for each input slew while the testbench's second edge comes at a load-dependent time.
      - fixed

@@ -39,7 +39,7 @@ LEAK_UA, VPWR_UA, VGND_UA = 1.0, 200.0, 300.0
 
 def test_settled_chain_gives_the_measured_stage(monkeypatch):
     delays = [40.0] * chain.COUNT
-    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    monkeypatch.setattr(chain, "check_result", lambda path, times=None: chain_vectors(delays))
     found = chain.measure_chain("chain.raw", None, VDD)
     assert found["rise"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
     assert found["fall"]["chain_delay_ps"] == pytest.approx(40.0, abs=0.01)
@@ -50,7 +50,7 @@ def test_measured_stage_currents_less_leakage(monkeypatch):
     # every edge is a 50 ps ramp: each supply's charge is its current over the output's ramp, and each
     # span starts a whole input ramp before the input's crossing
     delays = [40.0] * chain.COUNT
-    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    monkeypatch.setattr(chain, "check_result", lambda path, times=None: chain_vectors(delays))
     found = chain.measure_chain("chain.raw", None, VDD)
     ramp = 30.0 / 0.6
     # a rising input makes the output fall, which returns charge into VGND, and a falling one VPWR
@@ -73,7 +73,7 @@ def test_chain_that_has_not_settled_fails(monkeypatch, later):
     # the checked and the measured stage differ by just over 1%, either one the larger
     delays = [40.0] * chain.COUNT
     delays[(chain.MEASURED if later else chain.CHECKED) - 1] = 40.0 * 1.0105
-    monkeypatch.setattr(chain, "check_result", lambda path: chain_vectors(delays))
+    monkeypatch.setattr(chain, "check_result", lambda path, times=None: chain_vectors(delays))
     with pytest.raises(RunError, match="has not settled: chain_delay_ps"):
         chain.measure_chain("chain.raw", Cell(), VDD)
 
@@ -108,3 +108,13 @@ def test_chain_without_the_measured_stage_currents_fails(monkeypatch):
     monkeypatch.setattr(chain.ngspice, "check_end", lambda vectors, stop, name: None)
     with pytest.raises(RunError, match=r"chain.raw has no i\(vgndm\)"):
         chain.check_result("chain.raw")
+
+
+def test_window_grows_with_a_slow_stage():
+    # a stage fast enough for the default keeps it; a slower one gets COUNT of 1.5 of its delay and the ramp
+    assert chain.window(100.0) == chain.Window()
+    slow = chain.window(560.0)
+    assert slow.t2_ps - slow.t1_ps == pytest.approx(chain.RAMP_PS + chain.COUNT * chain.STAGE_MARGIN * 560.0)
+    assert slow.stop_ps - slow.t2_ps == pytest.approx(slow.t2_ps - slow.t1_ps)
+    just = (chain.T2_PS - chain.T1_PS - chain.RAMP_PS) / (chain.COUNT * chain.STAGE_MARGIN)
+    assert chain.window(just) == chain.Window() and chain.window(just + 0.1) != chain.Window()

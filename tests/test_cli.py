@@ -173,6 +173,24 @@ def edit(folder, name, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def uncharacterise(folder, cell):
+    """The copy's cells.toml without cell among the characterised ones."""
+    path = folder / "cells.toml"
+    text = path.read_text()
+    line = re.search(r"(?m)^characterised = .*$", text)[0]
+    assert f'"{cell}"' in line
+    path.write_text(text.replace(line, line.replace(f', "{cell}"', "").replace(f'"{cell}", ', "")))
+
+
+def drop_grid(folder, cell):
+    """The copy's grids.toml without the cell's grid."""
+    path = folder / "grids.toml"
+    text = path.read_text()
+    start = text.index(f"[{cell}]\n")
+    end = text.find("\n[", start + 1)
+    path.write_text(text[:start] + (text[end + 1:] if end >= 0 else ""))
+
+
 EXCLUDE = '\n[[exclude]]\ncell = "{cell}"\narc = "{arc}"\nerror = "unseen slew 7.1% against 5%"\nreason = "a test"\n'
 
 BAD_INPUT = {
@@ -183,16 +201,16 @@ BAD_INPUT = {
                     ["measure"], "D-Y/fall"),
     "patterns": (lambda folder: edit(folder, "cells.toml", "patterns = 3\n", ""), ["measure"], "'patterns'"),
     "grids toml": (lambda folder: (folder / "grids.toml").write_text("[nand3_1\nslew_ps = [5]\n"), ["simulate"], "grids.toml"),
-    "no grid": (lambda folder: None, ["unseen", "fa_1"], "fa_1"),
+    "no grid": (lambda folder: drop_grid(folder, "fa_1"), ["unseen", "fa_1"], "fa_1"),
     "jobs": (lambda folder: None, ["simulate", "-j", "-3"], "-3"),
     "corner": (lambda folder: None, ["models", "--corner", "tt_025C_1v8"], "tt_025C_1v8"),
     # the kit is named before the netlists that extract would write
     "kit before netlists": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
                             ["simulate", "nand3_1"], "the kit nokit is not installed"),
     "rings of a cell not in cells.toml": (lambda folder: None, ["rings", "nand3"], "cell nand3 is not in cells.toml"),
-    "ring-spice of a cell not characterised": (lambda folder: None, ["ring-spice", "fa_1"],
+    "ring-spice of a cell not characterised": (lambda folder: uncharacterise(folder, "fa_1"), ["ring-spice", "fa_1"],
                                                "fa_1 is not characterised"),
-    "liberty of a cell not characterised": (lambda folder: None, ["liberty", "fa_1", "--output", "a.lib"],
+    "liberty of a cell not characterised": (lambda folder: uncharacterise(folder, "fa_1"), ["liberty", "fa_1", "--output", "a.lib"],
                                             "fa_1 is not characterised"),
     "liberty to a folder": (lambda folder: (folder / "libs").mkdir(), ["liberty", "nand3_1", "--output", "libs"],
                             "--output names libs, which is a folder"),

@@ -106,3 +106,15 @@ def test_garbled_grids_fail(tmp_path):
         config.load_grids(path)
     with pytest.raises(UsageError, match="missing"):
         config.load_grids(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("stages, message", [("", "has no 'stages'"), (", stages = 10", "odd number from 3, not 10"),
+                                             (", stages = 1", "odd number from 3, not 1"), (', stages = "11"', "not a int")])
+def test_ring_stage_count_is_required_and_odd(tmp_path, stages, message):
+    text = (config.ROOT / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace('sides = { B = 1, C = 1 }, stages = 11 }', f'sides = {{ B = 1, C = 1 }}{stages} }}'))
+    with pytest.raises(UsageError, match=message):
+        config.load_cells(path)
+    path.write_text(text)
+    assert config.load_cells(path)[1]["nand3_1"].ring["stages"] == 11

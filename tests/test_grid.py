@@ -90,3 +90,14 @@ def test_committed_grids_have_room():
         assert len(entry["slew_ps"]) <= grid.MOST_POINTS and len(entry["load_ff"]) <= grid.MOST_POINTS
         assert entry["slew_ps"][0] == pytest.approx(5.0) and entry["slew_ps"][-1] == pytest.approx(1500.0)
         assert entry["load_ff"][0] == pytest.approx(0.5) and entry["load_ff"][-1] == pytest.approx(entry["last_load_ff"])
+
+
+def test_settle_floor_covers_an_output_that_switches_late():
+    from ucell_droop import simulate
+    # a cell with one output: eight least slews; one whose open output switches 575 ps late: that on top
+    assert grid.settle_floor({"least_slew_ps": 67.0}) == pytest.approx(67.0)
+    assert grid.settle_floor({}) == 0.0
+    late = grid.settle_floor({"least_slew_ps": 67.0, "least_delay_ps": 575.0})
+    run = simulate.Run("A:!B&CIN", "COUT", 5.0, 0.5, 10.0, 1.8, late)
+    assert run.settle_ps - run.ramp_ps >= 575.0 + 8 * 67.0
+    assert simulate.Run("A:!B&CIN", "COUT", 5.0, 0.5, 10.0, 1.8, 67.0).settle_ps - run.ramp_ps < 575.0 + 8 * 67.0

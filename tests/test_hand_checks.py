@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, store
+from ucell_droop import char, config, jobs, kit, liberty, liberty_reader, measure, model, store
 from ucell_droop.store import table_key as key
 from ucell_droop.tables import bilinear
 
@@ -190,7 +190,7 @@ def test_quiet_energy_against_every_supply_apart(tmp_path, toggled, held):
                                toggled_node=toggled.lower(), held=held, held_node=held.lower())
     vdd = manifest["vdd"]
     direct = {edge: -vdd * (number(output, f"qpwr_{edge}") + number(output, f"qpb_{edge}")) * 1e15 for edge in ("rise", "fall")}
-    # the cell is left out of the library, so its store holds the figures that Liberty would carry
+    # the store holds the figures that the library carries for these input transitions
     when = f"A1&A2&{held}"
     written = {edge: float(arrays[key(f"{toggled}:{when}", "", edge, "energy_fj")][0, 0]) for edge in ("rise", "fall")}
     print(f"a22oi_2 {toggled} when {when} at {slew:g} ps: stored {written} fJ, VPWR and VPB apart {direct} fJ")
@@ -198,3 +198,68 @@ def test_quiet_energy_against_every_supply_apart(tmp_path, toggled, held):
         assert written[edge] == pytest.approx(direct[edge], rel=0.05)
     assert abs(written["rise"] + written["fall"]) < 0.1 and abs(direct["rise"] + direct["fall"]) < 0.1
     assert abs(written["rise"]) > 1.0
+
+
+def test_two_loaded_outputs_against_the_sum_rule_and_the_energy_split(tmp_path):
+    # fa_1's A with B high and CIN low switches SUM and COUT together. The store holds a run for each
+    # output loaded with the other open and one with both open; the charge with both loaded is the two
+    # loaded runs less the open one (second review case 2), and the two outputs' internal_power groups
+    # add up to the pattern's energy once (second review case 5). Both are held against a direct run
+    # with both outputs loaded, at the grid slew nearest 50 ps, SUM at the fourth load and COUT at the sixth.
+    manifest, arrays = characterisation("fa_1")
+    corner = config.load_corners()[CORNER]
+    grid = config.grid_of(config.get_cell("fa_1"))
+    pattern = "A:B&!CIN"
+    assert pattern in manifest["open"]
+    slews, loads = list(arrays["slew_ps"]), list(arrays["load_ff"])
+    i = slews.index(char.reference_slew(slews))
+    j_sum, j_cout = 3, 5
+    vdd = manifest["vdd"]
+    runs = [char.timed_run(pattern, output, slews[i], loads[j], vdd, loads, corner, char.settle_floor(grid))
+            for output, j in (("SUM", j_sum), ("COUT", j_cout))]
+    settle = max(run.settle_ps for run in runs)
+    ramp, t1 = runs[0].ramp_ps, runs[0].t1_ps
+    t2 = t1 + ramp + settle
+    stop = t2 + ramp + settle
+    output = second_simulation("fa_both_loaded.sp", tmp_path, name="fa_1", t1=f"{t1}p", t1r=f"{t1 + ramp}p", t2=f"{t2}p",
+                               t2r=f"{t2 + ramp}p", stop=f"{stop}p", t2m=f"{t2 - 20}p", stopm=f"{stop - 20}p",
+                               step=f"{min(run.step_ps for run in runs)}p", sum_load=f"{loads[j_sum]}f",
+                               cout_load=f"{loads[j_cout]}f")
+    span = {"rise": t2 - t1, "fall": stop - t2}
+    direct = {}
+    for edge in ("rise", "fall"):
+        for supply, sign in (("pwr", -1.0), ("gnd", 1.0)):
+            charge = number(output, f"q{supply}_{edge}") - number(output, f"leak{supply}_{edge}") * span[edge] * 1e-12
+            direct[(edge, supply)] = sign * charge * 1e15
+
+    # the sum rule on the store's charges
+    for edge in ("rise", "fall"):
+        for supply in ("pwr", "gnd"):
+            name = f"q_v{supply}_fc"
+            rule = (arrays[key(pattern, "SUM", edge, name)][i, j_sum] + arrays[key(pattern, "COUT", edge, name)][i, j_cout]
+                    - arrays[key(pattern, "", edge, name)][i, 0])
+            naive = rule + arrays[key(pattern, "", edge, name)][i, 0]
+            print(f"fa_1 {pattern} input {edge} V{supply.upper()}: sum rule {rule:.3f} fC, direct {direct[(edge, supply)]:.3f} fC, "
+                  f"without the open run {naive:.3f} fC")
+            assert rule == pytest.approx(direct[(edge, supply)], rel=0.03, abs=0.3)
+
+    # the energy split as the library writer writes it (fa_1 is left out of the corner library, so its
+    # store is written to a file of its own): a rising A makes SUM fall and COUT rise
+    full_manifest, full_arrays = store.load_char("fa_1", CORNER)
+    written_lib = tmp_path / "fa_1.lib"
+    liberty.write_library([(full_manifest | {"excluded_arcs": []}, store.at_supply(full_arrays, full_manifest["vdd"]))],
+                          corner, written_lib)
+    tables = liberty_reader.read_tables(written_lib)["sky130_fd_sc_hd__fa_1"]
+
+    def group_energy(out, out_edge, load_index):
+        (group,) = [group for group in tables["internal_power"] if group["pin"] == out and group["related_pin"] == "A"
+                    and group["when"] == "B&!CIN"]
+        return group["tables"][f"{out_edge}_power"][2][i, load_index] * 1000.0
+
+    cv2 = {"SUM": loads[j_sum] * vdd * vdd, "COUT": loads[j_cout] * vdd * vdd}
+    for edge, sum_edge, cout_edge in (("rise", "fall", "rise"), ("fall", "rise", "fall")):
+        written = group_energy("SUM", sum_edge, j_sum) + group_energy("COUT", cout_edge, j_cout)
+        rising = (cv2["SUM"] if sum_edge == "rise" else 0.0) + (cv2["COUT"] if cout_edge == "rise" else 0.0)
+        energy = vdd * direct[(edge, "pwr")] - rising
+        print(f"fa_1 {pattern} input {edge}: the two groups {written:.3f} fJ, direct {energy:.3f} fJ")
+        assert written == pytest.approx(energy, rel=0.03, abs=0.5)

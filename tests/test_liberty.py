@@ -46,6 +46,10 @@ def quiet_energy(number, edge):
     return (0.6 + 0.1 * number + (0.2 if edge == "rise" else 0.0) + 0.002 * SLEWS)[:, None]
 
 
+def open_energy(number, edge):
+    return (1.2 + 0.3 * number + (0.4 if edge == "rise" else 0.0) + 0.003 * SLEWS)[:, None]
+
+
 def receiver(number, edge, half):
     return 1.5 + 0.1 * number + (0.2 if edge == "rise" else 0.0) + (0.4 if half == 2 else 0.0) + 0.001 * SLEW + 0.002 * LOAD
 
@@ -89,6 +93,11 @@ def make_store(name, inputs, function):
             arrays[key(pattern.key, "", edge, "receiver2_ff")] = receiver(number, edge, 2)[:, :1] + 0.5
             arrays[key(pattern.key, "", edge, "energy_fj")] = quiet_energy(number, edge)
             arrays[key(pattern.key, "", edge, "q_pin_fc")] = np.full((len(SLEWS), 1), 3.0)
+    # a pattern that switches two outputs has a run with both open, along slew
+    opened = [pattern for pattern in patterns if len(pattern.outputs) > 1]
+    for number, pattern in enumerate(opened):
+        for edge in EDGES:
+            arrays[key(pattern.key, "", edge, "energy_fj")] = open_energy(number, edge)
     states = list(cell.states())
     arrays["leakage_nw"] = 0.7 * np.arange(1, len(states) + 1)
 
@@ -99,6 +108,7 @@ def make_store(name, inputs, function):
         "inputs": inputs, "outputs": cell.outputs, "function": function,
         "patterns": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides), "outputs": dict(p.outputs)} for p in patterns],
         "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in quiet],
+        "open": [p.key for p in opened],
         "states": states,
         "pin_capacitance_ff": {pin: {"rise": 2.0 + index, "fall": 1.6 + index} for index, pin in enumerate(inputs)},
         "reference_point": {"slew_ps": 40.0, "load_ff": 1.0},
@@ -323,6 +333,44 @@ def test_non_unate_default_takes_output_edges_from_both_senses(tables):
     assert table(default, "cell_fall") == pytest.approx(falling / 1000, rel=1e-6)
     assert table(groups(cell, "timing", "S", positive[2:])[0], "cell_rise") == pytest.approx(
         arrays[key(positive, "Y", "rise", "delay_ps")] / 1000, rel=1e-6)
+
+
+def adder():
+    return make_store("fa_1", ["A", "B", "CIN"], {"COUT": "(A & B) | (A & CIN) | (B & CIN)", "SUM": "A ^ B ^ CIN"})
+
+
+def test_energy_split_adds_up_to_the_pattern_once(tmp_path):
+    cell, manifest, arrays = adder()
+    store.save_char(cell, CORNER, manifest, arrays, tmp_path)
+    path = tmp_path / "fa.lib"
+    liberty.write_library([store.load_char(cell.name, CORNER.name, tmp_path)], CORNER, path)
+    found = liberty_reader.read_tables(path)[PREFIX + "fa_1"]
+
+    def power(output, pin, when, name):
+        (group,) = [group for group in found["internal_power"] if group["pin"] == output and group["related_pin"] == pin
+                    and group["when"] == when]
+        return table(group, name) * 1000
+
+    # A with B and CIN low switches SUM alone: its group holds the loaded run's energy
+    assert power("SUM", "A", "!B&!CIN", "rise_power") == pytest.approx(arrays[key("A:!B&!CIN", "SUM", "rise", "energy_fj")], rel=1e-6)
+    assert "A:!B&!CIN" not in manifest["open"]
+
+    # A with B high and CIN low switches both: a rising A makes SUM fall and COUT rise, and the two
+    # groups at any pair of loads add up to the loaded runs less the open one, which they would count twice
+    both = "A:B&!CIN"
+    assert both in manifest["open"]
+    total = power("SUM", "A", "B&!CIN", "fall_power")[:, :, None] + power("COUT", "A", "B&!CIN", "rise_power")[:, None, :]
+    expected = (arrays[key(both, "SUM", "rise", "energy_fj")][:, :, None] + arrays[key(both, "COUT", "rise", "energy_fj")][:, None, :]
+                - arrays[key(both, "", "rise", "energy_fj")][:, :, None])
+    assert total == pytest.approx(expected, rel=1e-6)
+    naive = (arrays[key(both, "SUM", "rise", "energy_fj")][:, :, None] + arrays[key(both, "COUT", "rise", "energy_fj")][:, None, :])
+    assert not np.allclose(total, naive, rtol=1e-3)
+
+    # a store without the open run fails, naming the arc
+    del arrays[key(both, "", "rise", "energy_fj")]
+    store.save_char(cell, CORNER, manifest, arrays, tmp_path)
+    with pytest.raises(RunError, match=r"A-(SUM|COUT)/(rise|fall) when B&!CIN: the store has no A:B&!CIN\|\|rise\|energy_fj"):
+        liberty.write_library([store.load_char(cell.name, CORNER.name, tmp_path)], CORNER, path)
 
 
 def test_internal_power_per_state_and_mean(tables):

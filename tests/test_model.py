@@ -61,7 +61,7 @@ def synthetic_store():
             arrays[key("A", "Y", edge, name)] = values
         arrays[key("A", "Y", edge, "span_ps")] = spans
     manifest = {"cell": "clkinv_8", "vdd": 1.8, "supplies_v": list(SUPPLIES),
-                "patterns": [{"key": "A", "pin": "A", "sides": {}, "outputs": {"Y": -1}}], "quiet": []}
+                "patterns": [{"key": "A", "pin": "A", "sides": {}, "outputs": {"Y": -1}}], "quiet": [], "open": []}
     return manifest, arrays
 
 
@@ -207,6 +207,35 @@ def test_peak_interpolation_along_slew_follows_a_bend_without_overshoot():
         assert low - 1e-9 <= cubic <= high + 1e-9
     line = np.interp(9.0, slews, column[:, 0])
     assert abs(model.monotone_along_slew(column, slews, [1.0], 9.0, 1.0) - truth(9.0)) < abs(line - truth(9.0))
+
+
+def test_two_loaded_runs_less_the_open_one():
+    # SUM loaded draws 30 fC in a pulse at 40 ps, COUT loaded 20 fC at 90 ps, and each holds the cell's
+    # own 5 fC at 10 ps that the open run holds alone; each run has bins of its own
+    def run(parts, last):
+        edges = np.linspace(-5.0, last, 257)
+        current = sum(pulse(edges, charge, centre, 8.0) for charge, centre in parts)
+        return model.Event(1.0, 1.0, model.charge(edges, current), -model.charge(edges, current), edges, current, edges, -current)
+
+    own = (5.0, 10.0)
+    first, second, both_open = run([own, (30.0, 40.0)], 300.0), run([own, (20.0, 90.0)], 500.0), run([own], 200.0)
+    event = model.both_loaded(first, second, both_open)
+    expected = run([own, (30.0, 40.0), (20.0, 90.0)], 500.0)
+    assert event.q_vpwr_fc == pytest.approx(55.0, rel=1e-3) and event.q_vgnd_fc == pytest.approx(-55.0, rel=1e-3)
+    assert model.charge(event.vpwr_edges_ps, event.i_vpwr_ua) == pytest.approx(event.q_vpwr_fc, rel=1e-9)
+    for moment in (12.0, 45.0, 95.0, 400.0):
+        def running(edges, current):
+            return np.interp(moment, edges, np.concatenate([[0.0], np.cumsum(current * np.diff(edges))]))
+        assert running(event.vpwr_edges_ps, event.i_vpwr_ua) == pytest.approx(
+            running(expected.vpwr_edges_ps, expected.i_vpwr_ua), rel=2e-3, abs=1.0)
+    assert np.isnan(event.delay_ps) and np.isnan(event.slew_ps)
+
+
+def test_two_loaded_outputs_without_an_open_run_fail(fitted):
+    with pytest.raises(RunError, match="has no open run of pattern A"):
+        fitted.predict_loads("A", "rise", 20.0, {"Y": 2.0, "Z": 3.0}, 1.8)
+    events, event = fitted.predict_loads("A", "rise", 20.0, {"Y": 2.0}, 1.8)
+    assert event is events["Y"]
 
 
 def test_charge_correction_at_a_net_charge_near_zero():

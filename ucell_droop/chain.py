@@ -1,6 +1,6 @@
 """Ring stages timed between neighbours of their own kind"""
 
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,25 @@ RAMP_PS = 80.0
 T1_PS = 100.0
 T2_PS = 2500.0
 STOP_PS = 5000.0
+STAGE_MARGIN = 1.5  # of a stage's delay at the reference point, for the chain's real loads and slews
+
+
+@dataclass(frozen=True)
+class Window:
+    """When the first stage's input rises (t1) and falls (t2), and when the run stops, in ps."""
+
+    t1_ps: float = T1_PS
+    t2_ps: float = T2_PS
+    stop_ps: float = STOP_PS
+
+
+def window(stage_ps):
+    """The chain's times for a stage of stage_ps: each edge has COUNT stages of STAGE_MARGIN times that
+    to pass the chain before the next comes; never shorter than the default."""
+    passage = float(np.ceil(RAMP_PS + COUNT * STAGE_MARGIN * stage_ps))
+    if T1_PS + passage <= T2_PS:
+        return Window()
+    return Window(T1_PS, T1_PS + passage, T1_PS + 2 * passage)
 STEP_PS = 1.0
 QUANTITIES = ("chain_delay_ps", "chain_in_slew_ps", "chain_out_slew_ps")
 CURRENTS = {"chain_i_vpwr_ua": "i_vpwr_ua", "chain_i_vgnd_ua": "i_vgnd_ua"}
@@ -27,7 +46,7 @@ LEAKAGE_PS = 20.0
 CORRECTION_STEP_PS = 1.0  # the rail's time step (droop.STEP_PS): nothing finer reaches the rail
 
 
-def render(cell, corner, vdd, file, header=None, netlist=None):
+def render(cell, corner, vdd, file, header=None, netlist=None, times=Window()):
     """A chain of COUNT ring stages at one supply; header and netlist default to the project's."""
     netlist = netlist or kit.netlist_path(cell)
     ports = kit.netlist_ports(kit.netlist_path(cell) if netlist == NETLIST else netlist, cell)
@@ -36,38 +55,40 @@ def render(cell, corner, vdd, file, header=None, netlist=None):
               for index in range(1, COUNT + 1)]
     return _environment.get_template("chain.sp.j2").render(
         cell=cell.full_name, count=COUNT, header=(header or kit.model_header(corner, cell.kit)).rstrip(),
-        netlist=str(netlist), ramp=f"{RAMP_PS:g}p", t1=f"{T1_PS:g}p", t2=f"{T2_PS:g}p", stages=stages,
-        subckt=cell.full_name, step=f"{STEP_PS:g}p", stop=f"{STOP_PS:g}p",
+        netlist=str(netlist), ramp=f"{RAMP_PS:g}p", t1=f"{times.t1_ps:g}p", t2=f"{times.t2_ps:g}p", stages=stages,
+        subckt=cell.full_name, step=f"{STEP_PS:g}p", stop=f"{times.stop_ps:g}p",
         runs=[{"vdd": f"{vdd:.6g}", "file": file}])
 
 
-def stored(cell, corner, vdd, build=None):
+def stored(cell, corner, vdd, build=None, times=Window()):
     """Where the store keeps the raw chain of a cell at one supply."""
     raw = Store(cell, corner, Path(build or BUILD))
-    return raw.path(raw.key(render(cell, corner, vdd, "result.raw", header=raw.header, netlist=NETLIST)))
+    return raw.path(raw.key(render(cell, corner, vdd, "result.raw", header=raw.header, netlist=NETLIST, times=times)))
 
 
-def check_result(path):
+def check_result(path, times=Window()):
     path = Path(path)
     vectors, _ = ngspice.read_raw(path)
-    ngspice.check_end(vectors, STOP_PS * 1e-12, path.name)
+    ngspice.check_end(vectors, times.stop_ps * 1e-12, path.name)
     for name in [f"v(c{index})" for index in range(COUNT + 1)] + ["i(vpwrm)", "i(vgndm)"]:
         if name not in vectors:
             raise RunError(f"{path.name} has no {name}")
     return vectors
 
 
-def simulate(cell, corner, supplies, workers=None, build=None):
+def simulate(cell, corner, supplies, workers=None, build=None, times=Window()):
     """The raw chain at every supply, from the store or simulated into it, one ngspice process a supply."""
-    return stored_or_run_all(cell, [(stored(cell, corner, vdd, build), lambda file, vdd=vdd: render(cell, corner, vdd, file),
-                                     check_result, f"chain at {vdd:g} V") for vdd in supplies], workers, build)
+    return stored_or_run_all(cell, [(stored(cell, corner, vdd, build, times),
+                                     lambda file, vdd=vdd: render(cell, corner, vdd, file, times=times),
+                                     lambda path: check_result(path, times), f"chain at {vdd:g} V")
+                                    for vdd in supplies], workers, build)
 
 
-def stage_edges(vectors, stage, vdd):
+def stage_edges(vectors, stage, vdd, times=Window()):
     """A stage's delay, input slew and output slew in ps, by its input's edge."""
     time = vectors["time"]
     found = {}
-    for driver_rising, start in ((True, T1_PS * 1e-12), (False, T2_PS * 1e-12)):
+    for driver_rising, start in ((True, times.t1_ps * 1e-12), (False, times.t2_ps * 1e-12)):
         # every stage inverts
         rising = driver_rising == (stage % 2 == 1)
         source, target = vectors[f"v(c{stage - 1})"], vectors[f"v(c{stage})"]
@@ -80,7 +101,7 @@ def stage_edges(vectors, stage, vdd):
     return found
 
 
-def stage_currents(vectors, stage, vdd):
+def stage_currents(vectors, stage, vdd, times=Window()):
     """The measured stage's supply currents by its input's edge, each less the leakage of the state that
     the edge leaves: the span in ps from the input's 50% crossing and the mean VPWR and VGND current in
     uA in each bin of measure.bin_edges over it.
@@ -91,7 +112,7 @@ def stage_currents(vectors, stage, vdd):
     time = vectors["time"]
     supplies = (-vectors["i(vpwrm)"], vectors["i(vgndm)"])
     found = {}
-    for driver_rising, start, stop in ((True, T1_PS, T2_PS), (False, T2_PS, STOP_PS)):
+    for driver_rising, start, stop in ((True, times.t1_ps, times.t2_ps), (False, times.t2_ps, times.stop_ps)):
         start, stop = start * 1e-12, stop * 1e-12
         rising = driver_rising == (stage % 2 == 1)
         source = vectors[f"v(c{stage - 1})"]
@@ -108,18 +129,18 @@ def stage_currents(vectors, stage, vdd):
     return found
 
 
-def measure_chain(path, cell, vdd):
+def measure_chain(path, cell, vdd, times=Window()):
     """The measured stage's figures and supply currents by input edge; a chain whose stages have not
     settled fails."""
-    vectors = check_result(path)
-    found, earlier = stage_edges(vectors, MEASURED, vdd), stage_edges(vectors, CHECKED, vdd)
+    vectors = check_result(path, times)
+    found, earlier = stage_edges(vectors, MEASURED, vdd, times), stage_edges(vectors, CHECKED, vdd, times)
     for edge in EDGES:
         for quantity in QUANTITIES:
             now, before = found[edge][quantity], earlier[edge][quantity]
             if abs(now - before) > SETTLED_SHARE * abs(now):
                 raise RunError(f"{cell.name} chain at {vdd:g} V has not settled: {quantity} on a {edge} input is "
                                f"{before:.3f} ps at stage {CHECKED} and {now:.3f} ps at stage {MEASURED}")
-    currents = stage_currents(vectors, MEASURED, vdd)
+    currents = stage_currents(vectors, MEASURED, vdd, times)
     return {edge: found[edge] | currents[edge] for edge in EDGES}
 
 

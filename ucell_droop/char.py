@@ -4,6 +4,7 @@ import numpy as np
 
 from . import ccs, chain, config, kit, measure, ring, simulate, store, supply_cap
 from .errors import RunError
+from .grid import settle_floor
 from .model import sub_loads, sub_slews
 
 REFERENCE_SLEW_PS = 50.0
@@ -27,10 +28,19 @@ def held_points(grid, corner, vdd):
     return [slews[index] for index in sub_slews(len(slews))], [loads[index] for index in sub_loads(len(loads))]
 
 
+def open_patterns(cell):
+    """The patterns that switch more than one output, each of which also runs with every output open."""
+    return [pattern for pattern in cell.patterns if len(pattern.outputs) > 1]
+
+
 def plan(cell, grid, corner, supplies):
     """Every transient of a cell at every supply: switching patterns on the grid, quiet transitions along
-    slew, each on the whole grid at the corner's supply and on the sub-grid at the others."""
-    loads, least = grid["load_ff"], grid.get("least_slew_ps", 0.0)
+    slew, each on the whole grid at the corner's supply and on the sub-grid at the others.
+
+    A pattern that switches two outputs runs once for each timed output with the other open, and once
+    along slew with both open (second review case 2): the open run is what the two loaded runs count
+    twice, so that their sum less it is the pattern's current with both outputs loaded."""
+    loads, least = grid["load_ff"], settle_floor(grid)
     runs = []
     for vdd in supplies:
         held_slews, held_loads = held_points(grid, corner, vdd)
@@ -39,7 +49,7 @@ def plan(cell, grid, corner, supplies):
                 for slew in held_slews:
                     for load in held_loads:
                         runs.append(timed_run(pattern.key, output, slew, load, vdd, loads, corner, least))
-        for pattern in cell.quiet:
+        for pattern in cell.quiet + open_patterns(cell):
             runs.extend(quiet_run(pattern.key, slew, vdd, loads, corner, least) for slew in held_slews)
     return runs
 
@@ -51,13 +61,36 @@ def timed_run(pattern_key, output, slew, load, vdd, loads, corner, least=0.0):
 
 
 def quiet_run(pattern_key, slew, vdd, loads, corner, least=0.0):
-    """A transition that switches no output, with the timed output loaded by the grid's first load."""
+    """A transition along slew with every output open: a quiet transition, or the open run of a pattern
+    that switches two outputs. The grid's first load stands in the run's record and loads nothing."""
     expected = simulate.expected_slew(slew, 0.0, loads[-1], vdd, corner.vdd) + 20.0
     return simulate.Run(pattern_key, "", slew, loads[0], expected, vdd, least * max(corner.vdd / vdd, 1.0) ** 2)
 
 
 def reference_slew(slews):
     return min(slews, key=lambda slew: abs(np.log(slew / REFERENCE_SLEW_PS)))
+
+
+CHAIN_LOAD_FF = 10.0
+
+
+def chain_window(cell, corner, grid, build=None):
+    """The chain's times (chain.window), from the ring stage's slower delay at the grid's slew nearest
+    50 ps and load nearest 10 fF at the corner's supply, measured from its stored run: fa_1's stage is
+    several times slower than the others', and a chain timed for them has not passed its stages when
+    the next edge comes."""
+    pattern = ring.ring_pattern(cell)
+    loads = grid["load_ff"]
+    load = min(loads, key=lambda value: abs(np.log(value / CHAIN_LOAD_FF)))
+    run = timed_run(pattern.key, cell.ring["output"], reference_slew(list(grid["slew_ps"])), load, corner.vdd, loads,
+                    corner, settle_floor(grid))
+    raw = simulate.Store(cell, corner, build)
+    path = raw.path(raw.arc_key(run))
+    if not path.is_file():
+        raise RunError(f"no raw result of {cell.name} {run.pattern} at {run.slew_ps:g} ps and {load:g} fF, which "
+                       f"times its chain: run 'ucell-droop simulate' first")
+    edges = measure.measure_run(path, run, cell)
+    return chain.window(max(edge.delay for edge in edges.values()) * 1e12)
 
 
 def excluded_point(cell, pattern, run, excluded):
@@ -73,7 +106,7 @@ def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, exclud
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
     supply_cap.simulate(cell, corner, build)
-    chain.simulate(cell, corner, supplies, workers, build)
+    chain.simulate(cell, corner, supplies, workers, build, chain_window(cell, corner, grid, build))
     by_key = dict(zip(keys, runs))
     fatal = [message for key, message in failures
              if not key or not excluded_point(cell, cell.pattern(by_key[key].pattern), by_key[key], excluded)]
@@ -100,11 +133,12 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
 
     # the ring stage in a chain of its own kind, at every supply
     pattern = ring.ring_pattern(cell)
+    times = chain_window(cell, corner, grid, build)
     for index, vdd in enumerate(supplies):
-        path = chain.stored(cell, corner, vdd, build)
+        path = chain.stored(cell, corner, vdd, build, times)
         if not path.is_file():
             raise RunError(f"no raw chain of {cell.name} at {vdd:g} V: run 'ucell-droop simulate' first")
-        for edge, figures in chain.measure_chain(path, cell, vdd).items():
+        for edge, figures in chain.measure_chain(path, cell, vdd, times).items():
             for quantity, value in figures.items():
                 key = store.table_key(pattern.key, cell.ring["output"], edge, quantity)
                 arrays.setdefault(key, np.full((len(supplies),) + np.shape(value), np.nan))[index] = value
@@ -219,6 +253,7 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
         "inputs": cell.inputs, "outputs": cell.outputs, "function": cell.function,
         "patterns": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides), "outputs": dict(p.outputs)} for p in cell.patterns],
         "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in cell.quiet],
+        "open": [p.key for p in open_patterns(cell)],
         "states": [state for state in states],
         "pin_capacitance_ff": capacitance,
         "reference_point": {"slew_ps": reference, "load_ff": float(loads[0])},

@@ -199,7 +199,7 @@ def command_ring_spice(arguments, data, cells, corner):
     _kit(chosen, corner)
     if arguments.rail != ring.IDEAL:
         for cell in chosen:
-            rail.load_case(arguments.rail, cell, ring.STAGES)
+            rail.load_case(arguments.rail, cell, cell.ring["stages"])
     _netlists(chosen)
     for cell in chosen:
         print(f"running the {arguments.rail} ring of {cell.name} in ngspice", flush=True)
@@ -239,14 +239,15 @@ def command_rings(arguments, data, cells, corner):
 
     # check the ring's options against the sweep and the rail case
     supplies = config.supplies(data, corner)
-    if arguments.stages % 2 == 0 or not rings.FEWEST_STAGES <= arguments.stages <= rings.MOST_STAGES:
+    if arguments.stages is not None and (arguments.stages % 2 == 0
+                                         or not rings.FEWEST_STAGES <= arguments.stages <= rings.MOST_STAGES):
         raise UsageError(f"--stages {arguments.stages}: a ring takes an odd number of stages from "
                          f"{rings.FEWEST_STAGES} to {rings.MOST_STAGES}")
     vdd = corner.vdd if arguments.vdd is None else arguments.vdd
     if not min(supplies) - 1e-9 <= vdd <= max(supplies) + 1e-9:
         raise UsageError(f"--vdd {vdd:g}: the nominal supply must lie in the swept {min(supplies):g} to {max(supplies):g} V")
     for cell in chosen:
-        rail.load_case(arguments.rail, cell, arguments.stages)
+        rail.load_case(arguments.rail, cell, arguments.stages or cell.ring["stages"])
     return rings.main(chosen, data, cells, corner, rings.Setup(arguments.stages, arguments.rail, vdd))
 
 
@@ -329,8 +330,8 @@ def parser(corners):
             sub.add_argument("--rail", default="far", metavar="CASE",
                              help="far, strapped (tests/cases/rails), a case file, or ideal (default: far)")
         if name == "rings":
-            sub.add_argument("--stages", type=whole_number, default=11, metavar="N",
-                             help="an odd number of stages, 3 or more (default: 11, the benches')")
+            sub.add_argument("--stages", type=whole_number, default=None, metavar="N",
+                             help="an odd number of stages, 3 or more (default: the cell's bench count in cells.toml)")
             sub.add_argument("--rail", default="far", metavar="CASE",
                              help="far, strapped (tests/cases/rails) or a case file (default: far)")
             sub.add_argument("--vdd", type=supply_volts, default=None, metavar="V",

@@ -219,8 +219,10 @@ def _cell(entry, library, path, number):
     patterns, quiet = derive_patterns(inputs, function)
     if len(patterns) != count:
         raise UsageError(f"{name}: the function gives {len(patterns)} input patterns, {path.name} says {count}")
-    for key in ("input", "output", "sides"):
-        _entry(ring, key, dict if key == "sides" else str, f"{where} ring")
+    for key, kind in (("input", str), ("output", str), ("sides", dict), ("stages", int)):
+        _entry(ring, key, kind, f"{where} ring")
+    if ring["stages"] < 3 or ring["stages"] % 2 == 0:
+        raise UsageError(f"{where} ring: 'stages' must be an odd number from 3, not {ring['stages']}")
     if ring["input"] not in inputs or ring["output"] not in function:
         raise UsageError(f"{where}: the ring names a pin that the cell does not have")
     return Cell(name, library["prefix"], list(inputs), dict(function), patterns, quiet, dict(ring), library["kit"])
@@ -316,8 +318,8 @@ def load_limits(path=None):
 
 
 def load_grids(path=None):
-    """{cell: {"slew_ps", "load_ff", "last_load_ff", "met", "least_slew_ps"}} from grids.toml; a grid without
-    least_slew_ps has none (0)."""
+    """{cell: {"slew_ps", "load_ff", "last_load_ff", "met", "least_slew_ps", "least_delay_ps"}} from grids.toml;
+    a grid without least_slew_ps or least_delay_ps has none (0)."""
     path = Path(path or ROOT / "grids.toml")
     if not path.exists():
         raise UsageError(f"{path} is missing: run 'ucell-droop grid' first")
@@ -327,7 +329,8 @@ def load_grids(path=None):
             grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
                            "load_ff": [float(value) for value in entry["load_ff"]],
                            "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"]),
-                           "least_slew_ps": float(entry.get("least_slew_ps", 0.0))}
+                           "least_slew_ps": float(entry.get("least_slew_ps", 0.0)),
+                           "least_delay_ps": float(entry.get("least_delay_ps", 0.0))}
         except (KeyError, TypeError, ValueError) as error:
             raise UsageError(f"{path}: the grid of {name} can't be read ({error!r})") from None
         for axis in ("slew_ps", "load_ff"):

@@ -35,12 +35,14 @@ def timing_points(cell, corner, runs, workers=None, build=None):
     return found
 
 
-def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None, slew_ps=LAST_SLEW_PS):
-    """The largest output slew over every arc at one input slew (the last by default) and one load."""
+def worst_slew(cell, corner, load_ff, expected_ps, workers=None, build=None, slew_ps=LAST_SLEW_PS, delay_too=False):
+    """The largest output slew over every arc at one input slew (the last by default) and one load, and
+    with delay_too the largest delay as well."""
     runs = [simulate.Run(pattern.key, output, slew_ps, load_ff, expected_ps, corner.vdd)
             for pattern in cell.patterns for output, _ in pattern.outputs]
     found = timing_points(cell, corner, runs, workers, build)
-    return max(slew for result in found.values() for _, slew in result.values())
+    slew = max(slew for result in found.values() for _, slew in result.values())
+    return (slew, max(delay for result in found.values() for delay, _ in result.values())) if delay_too else slew
 
 
 def last_load(cell, corner, workers=None, build=None):
@@ -63,6 +65,18 @@ def last_load(cell, corner, workers=None, build=None):
         else:
             high = middle
     return round(float(np.sqrt(low * high)), 3)
+
+
+def settle_floor(grid):
+    """The floor of a cell's settling gaps, as a slew (simulate.Run.least_ps), from its grid's least slew and,
+    where the grid records it, its least delay.
+
+    Eight least slews settle the slowest output of a cell that is slow even at its smallest load
+    (a22oi_2). An output that switches only after the other has (fa_1's SUM after COUT) needs its delay
+    on top, or a run timed on the fast output ends before the open one settles; the delay enters as an
+    eighth, since the gap is eight times the floor.
+    """
+    return grid.get("least_slew_ps", 0.0) + grid.get("least_delay_ps", 0.0) / 8.0
 
 
 def geometric(first, last, count=POINTS):
@@ -118,10 +132,11 @@ def split(values, intervals, room):
     return sorted(set(values) | set(added))
 
 
-def least_slew(cell, corner, workers=None, build=None):
-    """The slowest arc's output slew at the first input slew and load, which sets the floor of every
-    run's expected slew; it is run with a settling gap long enough for any cell here."""
-    return round(worst_slew(cell, corner, FIRST_LOAD_FF, LEAST_EXPECTED_PS, workers, build, FIRST_SLEW_PS), 3)
+def least_point(cell, corner, workers=None, build=None):
+    """The slowest arc's output slew and delay at the first input slew and load, which set the floor of
+    every run's settling gap (char.settle_floor); they are run with a gap long enough for any cell here."""
+    slew, delay = worst_slew(cell, corner, FIRST_LOAD_FF, LEAST_EXPECTED_PS, workers, build, FIRST_SLEW_PS, delay_too=True)
+    return round(slew, 3), round(delay, 3)
 
 
 def refine(cell, corner, slews, loads, workers=None, build=None, limits=None, log=sys.stderr, least=0.0):
@@ -164,12 +179,15 @@ def search(cell, corner, workers=None, build=None, log=sys.stderr):
     """The committed grid of one cell."""
     last = last_load(cell, corner, workers, build)
     print(f"  {cell.name}: output slew reaches {TARGET_SLEW_PS:g} ps at {last:g} fF", file=log, flush=True)
-    least = least_slew(cell, corner, workers, build)
+    least, late = least_point(cell, corner, workers, build)
     print(f"  {cell.name}: the slowest arc's output slew at {FIRST_SLEW_PS:g} ps and {FIRST_LOAD_FF:g} fF is "
-          f"{least:g} ps", file=log, flush=True)
+          f"{least:g} ps, and its delay {late:g} ps", file=log, flush=True)
+    # only a cell with two outputs has one that an open run leaves to switch after the timed one
+    late = late if len(cell.outputs) > 1 else 0.0
     slews, loads, met = refine(cell, corner, geometric(FIRST_SLEW_PS, LAST_SLEW_PS), geometric(FIRST_LOAD_FF, last),
-                               workers, build, log=log, least=least)
-    return {"slew_ps": slews, "load_ff": loads, "last_load_ff": last, "met": met, "least_slew_ps": least}
+                               workers, build, log=log, least=settle_floor({"least_slew_ps": least, "least_delay_ps": late}))
+    return {"slew_ps": slews, "load_ff": loads, "last_load_ff": last, "met": met, "least_slew_ps": least,
+            "least_delay_ps": late}
 
 
 def write_grids(grids, path=None):
@@ -184,6 +202,8 @@ def write_grids(grids, path=None):
                   f"last_load_ff = {grid['last_load_ff']:g}", f"met = {'true' if grid['met'] else 'false'}"]
         if grid.get("least_slew_ps"):
             lines.append(f"least_slew_ps = {grid['least_slew_ps']:g}")
+        if grid.get("least_delay_ps"):
+            lines.append(f"least_delay_ps = {grid['least_delay_ps']:g}")
         lines.append("")
     text = "\n".join(lines)
     tomllib.loads(text)

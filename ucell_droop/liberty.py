@@ -157,12 +157,28 @@ class _Cell:
                 state.tables[out_edge] = {
                     quantity: self.table(store.table_key(pattern["key"], output, edge, quantity), arc, state.when, shape)
                     for quantity in ("delay_ps", "slew_ps", "energy_fj")}
+                state.tables[out_edge]["energy_fj"] = self.energy_share(pattern["key"], output, edge, arc, state.when)
                 state.tables[out_edge]["vectors"] = self.vectors(pattern["key"], output, edge, arc, state.when)
                 state.receivers[edge] = tuple(
                     self.table(store.table_key(pattern["key"], output, edge, quantity), arc, state.when, shape)
                     for quantity in ("receiver1_ff", "receiver2_ff"))
             states.append(state)
         return states if any(state.tables for state in states) else []
+
+    def energy_share(self, pattern_key, output, edge, arc, when):
+        """An output's internal energy of one input edge, in fJ on the grid.
+
+        A pattern that switches two outputs has been run once with each output loaded and the other open,
+        and once with both open. Each output's group takes its loaded run's energy less half the open
+        run's, so that the two groups at any pair of loads add up to the pattern's energy once: the sum
+        of the loaded runs less the open one (second review case 5).
+        """
+        shape = (len(self.slews), len(self.loads))
+        energy = self.table(store.table_key(pattern_key, output, edge, "energy_fj"), arc, when, shape)
+        if pattern_key not in self.manifest["open"]:
+            return energy
+        both_open = self.table(store.table_key(pattern_key, "", edge, "energy_fj"), arc, when, (len(self.slews), 1))
+        return energy - 0.5 * both_open
 
     def vectors(self, pattern_key, output, edge, arc, when):
         """The CCS vectors of an arc, times in ps and currents in uA: an array of (times, currents) at each

@@ -294,9 +294,24 @@ def _build(manifest, arrays):
 
 
 def _events(manifest):
-    """(pattern, timed output) of every pattern's outputs and every quiet transition; '' when quiet."""
+    """(pattern, timed output) of every pattern's outputs, every quiet transition and every open run of a
+    pattern that switches two outputs; '' when no output is loaded."""
     pairs = [(pattern["key"], output) for pattern in manifest["patterns"] for output in pattern["outputs"]]
-    return pairs + [(pattern["key"], "") for pattern in manifest["quiet"]]
+    return pairs + [(pattern["key"], "") for pattern in manifest["quiet"]] + [(key, "") for key in manifest["open"]]
+
+
+def both_loaded(first, second, both_open):
+    """The supply currents and charges of a pattern that switches two outputs, each at its own load: the
+    two runs with one output loaded and the other open, less the run with both open, which they both
+    hold (second review case 2). Delay and slew belong to each output's own run and are left out."""
+    currents = {}
+    for supply in ("vpwr", "vgnd"):
+        parts = [(getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua")) for event in (first, second, both_open)]
+        edges = np.unique(np.concatenate([edges for edges, _ in parts]))
+        values = rebin(*parts[0], edges) + rebin(*parts[1], edges) - rebin(*parts[2], edges)
+        currents[supply] = (edges, values)
+    return Event(float("nan"), float("nan"), first.q_vpwr_fc + second.q_vpwr_fc - both_open.q_vpwr_fc,
+                 first.q_vgnd_fc + second.q_vgnd_fc - both_open.q_vgnd_fc, *currents["vpwr"], *currents["vgnd"])
 
 
 def write(cell_name, corner_name, build_folder=None):
@@ -391,6 +406,18 @@ class Model:
         sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
         change = change_at(self.arrays[f"{name}|shape_change"], vdd, self.nominal)
         return shape + bilinear(change, self.sub_slews, sub_loads, slew_ps, load_ff if load_ff is not None else sub_loads[0])
+
+    def predict_loads(self, pattern_key, edge, slew_ps, loads, vdd):
+        """One input edge of a pattern with each switching output at its load ({output: fF}, an output
+        left out is open): each timed output's own event, and the pattern's supply event."""
+        if len(loads) > 1 and (len(loads) != 2 or pattern_key not in self.manifest["open"]):
+            raise RunError(f"the model of {self.manifest['cell']} has no open run of pattern {pattern_key}, which "
+                           f"{len(loads)} loaded outputs would need")
+        events = {output: self.predict(pattern_key, output, edge, slew_ps, load, vdd) for output, load in loads.items()}
+        if len(events) == 1:
+            return events, next(iter(events.values()))
+        first, second = events.values()
+        return events, both_loaded(first, second, self.predict(pattern_key, "", edge, slew_ps, None, vdd))
 
     def predict(self, pattern_key, output, edge, slew_ps, load_ff, vdd):
         """One input edge of a pattern; a quiet transition has output '' and load_ff None."""

@@ -34,7 +34,7 @@ def play(cell, corner, spice, model, manifest, neighbours, log=print):
     feedback loop places them, and its supply is taken over its own ngspice crossings. Returns the
     rail's VPWR and VGND (taps by steps), the events' supplies and the passes taken.
     """
-    row = rail.build(rail.load_case(spice["case"], cell, ring.STAGES), rail.ohm_per_um(cell),
+    row = rail.build(rail.load_case(spice["case"], cell, cell.ring["stages"]), rail.ohm_per_um(cell),
                      ring.tap_capacitance_f(cell, manifest))
     events = spice["events"]
     windows = [(event["stage"], event["t_in_ps"], event["t_out_ps"]) for event in events]
@@ -94,7 +94,8 @@ def main(arguments, data, cells, corner):
 
         # run the whole ring in ngspice on the rail
         start = time.monotonic()
-        spice = ring.run_spice(cell, corner, CASE, folder / "ring", f".include {header}" if header else None, netlist)
+        spice = ring.run_spice(cell, corner, CASE, folder / "ring", f".include {header}" if header else None, netlist,
+                               stages=cell.ring["stages"])
         spice_seconds = time.monotonic() - start
         middle = spice["taps"][len(spice["taps"]) // 2]
         print(f"playback {cell.name}: ngspice ring on {CASE}, period {spice['period_ps']:.1f} ps, "

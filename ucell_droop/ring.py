@@ -256,12 +256,13 @@ def ring_path(cell_name, case, build=None):
 
 
 def write_spice(cell, corner, case, build=None):
-    """Run the ring and write build/ring/CELL_CASE_spice.json (CASE the case file's stem). A run that
+    """Run the cell's bench ring (its cells.toml stage count) and write build/ring/CELL_CASE_spice.json (CASE the
+    case file's stem). A run that
     fails or is interrupted removes the file, so that an older result is never taken for its own."""
     folder = Path(build or BUILD) / "runs" / f"ring_{cell.name}_{rail.case_name(case)}"
     path = ring_path(cell.name, case, build)
     try:
-        found = run_spice(cell, corner, case, folder)
+        found = run_spice(cell, corner, case, folder, stages=cell.ring["stages"])
         store.write_atomic(path, lambda temporary: temporary.write_text(json.dumps(found, indent=1) + "\n"))
     except BaseException:
         store.discard(path)
@@ -280,7 +281,7 @@ def load_spice(cell, case, build=None):
         found["period_ps"], found["events"], found["taps"], found["rail"]
     except (ValueError, KeyError, TypeError) as error:
         raise RunError(f"the ring file {path} can't be read ({error!r})") from None
-    if found["rail"] != json.loads(json.dumps(rail_record(cell, case))):
+    if found["rail"] != json.loads(json.dumps(rail_record(cell, case, cell.ring["stages"]))):
         raise RunError(f"{path} was run on another version of the rail case {rail.case_name(case)}: "
                        f"run 'ucell-droop ring-spice {cell.name} --rail {case}' again")
     return found

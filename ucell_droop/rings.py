@@ -46,7 +46,7 @@ def stage_delays(result):
 class Setup:
     """A ring: its stage count, its rail case and its nominal supply; the benches use the defaults."""
 
-    stages: int = ring.STAGES
+    stages: int = None  # the cell's bench count (cells.toml) when None
     case: str = CASE
     vdd: float = None  # the corner's when None
 
@@ -54,8 +54,12 @@ class Setup:
     def name(self):
         return rail.case_name(self.case)
 
-    def is_bench(self, corner):
-        return self.stages == ring.STAGES and self.name == CASE and self.vdd in (None, corner.vdd)
+    def count(self, cell):
+        return self.stages or cell.ring["stages"]
+
+    def is_bench(self, corner, cells):
+        return (all(self.count(cell) == cell.ring["stages"] for cell in cells) and self.name == CASE
+                and self.vdd in (None, corner.vdd))
 
 
 def figures(periods, sdf_period_ps=None):
@@ -109,22 +113,23 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
     corner = replace(corner, vdd=setup.vdd or corner.vdd)
     timing = Timing.load_for(cell, corner.name)
     periods, seconds = {}, {}
+    stages = setup.count(cell)
 
     # run the whole ring in ngspice on ideal supplies and on the rail
     for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (setup.case, "period_spice_rail_ps")):
         start = time.monotonic()
         label = rail.case_name(case)
-        log(f"ngspice ring of {cell.name} on {label}, {setup.stages} stages at {corner.vdd:g} V")
+        log(f"ngspice ring of {cell.name} on {label}, {stages} stages at {corner.vdd:g} V")
         periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{label}", header, netlist, log,
-                                       setup.stages)["period_ps"]
+                                       stages)["period_ps"]
         seconds[label] = time.monotonic() - start
 
     # the model on ideal supplies, then with its own drop on the rail
-    flat = droop.flat(timing.model, cell, timing.load, corner.vdd, setup.stages, timing.neighbours)
-    row = timing.row(cell, setup.case, setup.stages)
+    flat = droop.flat(timing.model, cell, timing.load, corner.vdd, stages, timing.neighbours)
+    row = timing.row(cell, setup.case, stages)
     start = time.monotonic()
     log(f"feedback loop of {cell.name} on {setup.name}")
-    result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=log, stages=setup.stages,
+    result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=log, stages=stages,
                         neighbours=timing.neighbours)
     seconds["loop"] = time.monotonic() - start
     periods["period_flat_ps"], periods["period_droop_ps"] = flat.period_ps, result.period_ps
@@ -138,11 +143,11 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
     # sign-off with the written library and with the kit's, then the converged delays as SDF
     slews = cut_slews(flat)
     library = store.library_path(corner.name)
-    periods["period_sta_ps"], _, _ = sta.period(cell, library, slews, folder / "sta", stages=setup.stages)
+    periods["period_sta_ps"], _, _ = sta.period(cell, library, slews, folder / "sta", stages=stages)
     periods["period_kit_ps"], _, _ = sta.period(cell, kit.kit_liberty(cell, corner.name), slews, folder / "sta_kit",
-                                                stages=setup.stages)
+                                                stages=stages)
     sdf = sta.write_sdf(cell, stage_delays(result), folder / f"{cell.name}_{setup.name}.sdf")
-    sdf_period, _, _ = sta.period(cell, library, cut_slews(result), folder / "sta_sdf", sdf, stages=setup.stages)
+    sdf_period, _, _ = sta.period(cell, library, cut_slews(result), folder / "sta_sdf", sdf, stages=stages)
     return figures(periods, sdf_period), seconds, sdf
 
 
@@ -177,17 +182,18 @@ def report_lines(cell, found, seconds, setup=Setup()):
     return lines
 
 
-def _stem(cell_name, setup):
-    return cell_name if setup == Setup() else f"{cell_name}_{setup.stages}_{setup.name}_{setup.vdd:g}V"
+def _stem(cell_name, setup, stages=None):
+    return cell_name if setup == Setup() else f"{cell_name}_{setup.stages or stages}_{setup.name}_{setup.vdd:g}V"
 
 
-def result_path(cell_name, build=None, setup=Setup()):
-    """The bench's result, build/ring/CELL.json, or a user's ring's, CELL_STAGES_CASE_VDDV.json."""
-    return Path(build or BUILD) / "ring" / f"{_stem(cell_name, setup)}.json"
+def result_path(cell_name, build=None, setup=Setup(), stages=None):
+    """The bench's result, build/ring/CELL.json, or a user's ring's, CELL_STAGES_CASE_VDDV.json; stages is the
+    cell's bench count, which a user's ring without a count of its own takes."""
+    return Path(build or BUILD) / "ring" / f"{_stem(cell_name, setup, stages)}.json"
 
 
-def sdf_path(cell_name, build=None, setup=Setup()):
-    stem = f"{cell_name}_{CASE}" if setup == Setup() else _stem(cell_name, setup)
+def sdf_path(cell_name, build=None, setup=Setup(), stages=None):
+    stem = f"{cell_name}_{CASE}" if setup == Setup() else _stem(cell_name, setup, stages)
     return Path(build or BUILD) / "sdf" / f"{stem}.sdf"
 
 
@@ -223,21 +229,23 @@ def main(chosen, data, cells, corner, setup=Setup()):
     A cell whose bench fails or is interrupted loses its stored result and SDF, and the report marks it.
     A user's ring (setup other than the bench's) keeps its own result and SDF and leaves the report.
     """
-    if setup.is_bench(corner):
+    if setup.is_bench(corner, chosen):
         setup = Setup()
     elif setup.vdd is None:
         setup = replace(setup, vdd=corner.vdd)
     bench = bool(os.environ.get("SIGNOFF_DIR"))
     if bench and len(chosen) != 1:
         raise UsageError("a ring bench takes exactly one cell")
-    folders = {cell.name: store.bench_inputs(BUILD / "rings" / Path(result_path(cell.name, setup=setup)).stem)
+    folders = {cell.name: store.bench_inputs(BUILD / "rings" / Path(result_path(cell.name, setup=setup,
+                                                                             stages=cell.ring["stages"])).stem)
                for cell in chosen}
     for cell in chosen:
         kit.netlist_ports(folders[cell.name][2] or kit.netlist_path(cell), cell)
     report = not bench and setup == Setup()
     for cell in chosen:
         folder, header, netlist = folders[cell.name]
-        outputs = (result_path(cell.name, setup=setup), sdf_path(cell.name, setup=setup))
+        outputs = (result_path(cell.name, setup=setup, stages=cell.ring["stages"]),
+                   sdf_path(cell.name, setup=setup, stages=cell.ring["stages"]))
         try:
             with store.lock(folder):
                 found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,

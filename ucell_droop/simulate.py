@@ -33,7 +33,7 @@ class Run:
     load_ff: float
     expected_ps: float  # expected output slew, which sets the step and the settling gap
     vdd: float
-    least_ps: float = 0.0  # the cell's slowest output slew at its smallest load, a floor of the settling gap
+    least_ps: float = 0.0  # a floor of the settling gap as a slew, from the cell's grid (grid.settle_floor)
 
     @property
     def ramp_ps(self):

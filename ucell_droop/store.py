@@ -74,7 +74,7 @@ def save_char(cell, corner, manifest, arrays, build=None):
 # what measure writes into every manifest and array file, which a reader may take as there
 MANIFEST_KEYS = ("cell", "full_name", "corner", "process", "vdd", "supplies_v", "temp", "area_um2", "inputs",
                  "outputs", "function", "patterns", "quiet", "states", "pin_capacitance_ff", "reference_point",
-                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients", "sub_grid")
+                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients", "sub_grid", "open")
 ARRAY_KEYS = ("supply_v", "slew_ps", "load_ff", "leakage_nw")
 UNREADABLE = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error)
 

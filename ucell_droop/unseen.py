@@ -15,6 +15,7 @@ from .errors import RunError, UsageError
 from .liberty import Units
 from .liberty_reader import read_tables
 from .tables import bilinear
+from .grid import settle_floor
 from .model import Model, sub_loads, sub_slews
 
 POINTS = 10
@@ -233,13 +234,13 @@ def plan(cell, corner, grid, supplies, seed):
             drawn = draw_points((grid["slew_ps"], grid["load_ff"], upper), pattern_seed(seed, cell.name, pattern.key, output))
             for number, (slew, load, vdd) in enumerate(drawn + fixed):
                 make = partial(timed_run, pattern.key, output, slew, load, loads=grid["load_ff"], corner=corner,
-                               least=grid.get("least_slew_ps", 0.0))
+                               least=settle_floor(grid))
                 points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
     for pattern in cell.quiet:
         drawn = draw_points((grid["slew_ps"], upper), pattern_seed(seed, cell.name, pattern.key, ""))
         for number, (slew, vdd) in enumerate(drawn + [(slew, vdd) for slew, _, vdd in fixed]):
             make = partial(quiet_run, pattern.key, slew, loads=grid["load_ff"], corner=corner,
-                           least=grid.get("least_slew_ps", 0.0))
+                           least=settle_floor(grid))
             points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
     return points
 

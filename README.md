@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises nand3_1, clkinv_8, a22oi_2, mux2i_1 and xnor2_1 at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes their NLDM and CCS Liberty at 1.80 V (mux2i_1 without its select pin's arcs, whose supply model misses the peak-current limit), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. fa_1, the other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs, and fa_1 not at all, because their supply model misses the peak-current limit), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -69,7 +69,7 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 
 ## Cells and patterns
 
-cells.toml lists the six cells with their inputs, function and ring stage. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew at the grid's first load, for the input pins' internal power.
+cells.toml lists the six cells with their inputs, function and ring stage, and each ring's bench stage count (`stages`, 11 for every cell; third review R8). The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew with every output open, for the input pins' internal power. Each of fa_1's six patterns that switch SUM and COUT together runs once for each timed output with the other open and once along slew with both open (second review case 2); see fa_1 below.
 
 Every pattern and quiet transition runs at each supply of cells.toml (`supplies_v`, 1.50 to 1.90 V in steps of 0.10 V), at the corner's temperature: at the corner's own supply, 1.80 V, on the whole committed grid, and at the four others on a sub-grid of every input slew and every second load (the first and last load kept). The characterisation store (build/char/CORNER/) holds each table with a leading supply axis, the points that a supply does not hold left as NaN, and its manifest records the sub-grid. The library is written from 1.80 V. Leakage, pin capacitance and supply capacitance are taken at that supply.
 
@@ -111,8 +111,9 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 | a22oi_2 | 15 | 11 | 134.0 fF |
 | mux2i_1 | 14 | 9 | 67.0 fF |
 | xnor2_1 | 12 | 8 | 68.0 fF |
+| fa_1 | 10 | 7 | 140.7 fF |
 
-Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor; so do mux2i_1 (89.4 ps) and xnor2_1 (76.3 ps). A run that has not settled by the end of its gap fails its measurement, which is how this was found.
+Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor; so do mux2i_1 (89.4 ps), xnor2_1 (76.3 ps) and fa_1 (67.4 ps). A run that has not settled by the end of its gap fails its measurement, which is how this was found. A cell with two outputs also records its slowest arc's delay there as least_delay_ps (fa_1: 564.9 ps), and an eighth of it is added to the floor (grid.settle_floor): fa_1's SUM switches only after COUT has, so a run timed on COUT with SUM open ended while SUM was still 40 mV from its rail, and the grid search stopped on it.
 
 ## Liberty
 
@@ -256,6 +257,9 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 11 fC | tests/test_droop.py | 1e-9 of the charge |
 | the chain's measured stage currents less leakage, on ramps of known current and charge | tests/test_chain.py | 2% |
 | fixed points that once missed the peak-current limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's larger peak, or a row on the pending list |
+| fa_1's charges with both outputs loaded by the sum rule, against a direct run with both loaded, and the two outputs' internal_power groups against its energy | tests/test_hand_checks.py | 3% or 0.3 fC, 3% or 0.5 fJ |
+| the sum rule and the energy split on synthetic runs, a missing open run | tests/test_model.py, tests/test_liberty.py | 2e-3 of the charge, 1e-6 |
+| the settling floor of a cell whose open output switches late, and the chain's times for a slow stage | tests/test_grid.py, tests/test_chain.py | the open output's delay and eight least slews; the default just below the limit, longer just above |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
@@ -334,6 +338,27 @@ The kit times each pin with one table. signoff's median error against the kit ov
 | xnor2_1 B (non-unate) | 2.6%, 3.0% | A low 2.1%, 2.1%; A high 3.2%, 1.3% |
 
 The widest single table is the fall_transition of xnor2_1 A's group without `when`, 26.7% from the kit's while each state's lies within 3.0%: the group carries, at each entry, the slew of the state whose delay is the larger, and the kit's one table holds a slew of its own.
+
+## fa_1
+
+fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1` run by hand; the library written for them with the cell in it):
+
+| Figure | fa_1 | Limit |
+|---|---|---|
+| written tables at unseen points (delay and slew over the limit) | 0.31 | 1 |
+| model delay and slew at unseen points | 0.80 | 1 |
+| model charge at unseen points | 0.08 fC | 2 fC |
+| model peak current at unseen points | 30.6% | 10% |
+| supply slope at unseen points | 8.8% | 25% |
+| playback peak droop, mean droop (over the limit) | 0.07, 0.01 | 1 |
+| ring period on the far rail, model against ngspice | 0.22% | 10% |
+| OpenSTA with the written library on ideal supplies | 1.46% | 10% |
+| kit's library against ngspice on ideal supplies | 10892.5 against 11526.9 ps | printed |
+| signoff's median error against the kit's tables, fa_1 alone and all six cells (`signoff run --only reference` with fa_1 written) | 8.0%, 5.4% | 10% |
+
+Second review case 2: a pattern with both outputs loaded draws the two loaded runs' currents less the open run's, which both hold (`Model.predict_loads`). At A:B&!CIN, the grid slew nearest 50 ps (33.5 ps), SUM at 8.39 fF and COUT at 54.96 fF, the rule gives VPWR and VGND charges within 0.11 fC of a direct run with both outputs loaded (37 to 109 fC; tests/test_hand_checks.py, tests/cases/hand/fa_both_loaded.sp), where adding the two loaded runs alone would count the open run's 9 to 22 fC twice. The ring stage, A with B high and CIN low, leaves COUT open and takes the SUM run. Second review case 5: each output's internal_power group holds its loaded run's energy less half the open run's, so the two groups add up to the pattern's energy once; at the same point they give 18.10 and 39.87 fJ against the direct run's 18.11 and 39.73 fJ.
+
+fa_1's ring stage is several times slower than the others' (11.5 ns a period on 11 stages, against 0.85 to 3.0 ns), so its chain of ring stages is timed from the stage's own delay (chain.window: each edge gets 1.5 times the delay at the grid slew nearest 50 ps and the load nearest 10 fF, ten times over; fa_1's chain runs 19 ns, and mux2i_1's and xnor2_1's 8.2 and 9.2 ns, where the others keep 5 ns). One 11-stage fa_1 ring ran 96 s on one core on the far rail (`ucell-droop ring-spice fa_1`), and the ring bench's two rings took about 3 minutes, so every cell's bench stays at 11 stages (third review R8).
 
 ## Pending list
 
