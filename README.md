@@ -84,7 +84,7 @@ The model on the sub-grid against the whole-grid fit of the release before, on t
 | peak current (10% of the edge's larger peak) | 7.0% | 5.9% | 4.1% | 6.3% | 5.0% | 4.6% |
 | delay's slope against supply (25%) | 8.2% | 13.2% | 8.7% | 7.0% | 1.5% | 3.7% |
 
-The whole-grid columns come from `.ci/run` on commit c7159d3, and the others from `signoff run` on this release's build, which also carries the tighter truncation error and the longer waveform tails below.
+The whole-grid columns come from `.ci/run` on commit c7159d3, and the others from `signoff run` on the build of commit 66d89dc, which also carries the tighter truncation error and the longer waveform tails below.
 
 Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to vdd and back, the side inputs sit on ideal sources, the timed output drives an ideal capacitor through a 0 V source, and VPWR and VGND are separate sources with VPB on VPWR and VNB on VGND. The settling gap after each edge is at least eight expected output slews, and the maximum time step is a twentieth of the expected output slew. Gear integration is used, because trapezoidal ringing on coarse steps corrupts the supply charge at large loads. Its truncation error is held tight (`trtol=0.15 chgtol=1e-16`), because with ngspice's own settings a slow input into a small load steps over the output's edge at the largest allowed step: a22oi_2's delay at 1.33 ns and 0.88 fF came out 42.8 ps against 39.9 ps at a 0.2 ps step, and signoff's `arcs` check caught it. The tight setting gives 40.0 ps for about a fifth more time points. The settling gap of a cell that is slow even at its smallest load (a22oi_2) also takes that cell's least slew as its floor (see Index grid). Runs are batched, so that one ngspice process loads the models once and runs up to 48 transients with `alterparam`, the supply among them. Each ngspice process has its own folder under build/runs and runs one thread.
 
@@ -117,7 +117,7 @@ Each run's time step and settling gap follow a rough expected output slew. a22oi
 
 ## Liberty
 
-build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. The corner library of three cells is 4.6 MB, so `ucell-droop liberty` also writes nand3_1 and clkinv_8 alone to build/lib/tt_025C_1v80/sample/ucell_tt_025C_1v80.lib. doc/samples/ucell_tt_025C_1v80.lib is that file (`make sample` copies it, 885 kB with CCS), and signoff checks that it equals the one just built.
+build/lib/tt_025C_1v80/ucell_tt_025C_1v80.lib holds every cell and arc that cells.toml does not declare left out. It has NLDM cell_rise, cell_fall, rise_transition and fall_transition at the grid points, pin capacitances, internal_power for output edges and for input transitions that leave the outputs still (with `when`), and leakage_power in every state with their mean as cell_leakage_power. Thresholds are 50% for delay and 20% to 80% for slew. A related pin with several side states gets a timing group with `when` and `sdf_cond` for each, and a group without `when` that carries the slowest state at each entry. The corner library of five cells is 6.7 MB, so `ucell-droop liberty` also writes nand3_1 and clkinv_8 alone to build/lib/tt_025C_1v80/sample/ucell_tt_025C_1v80.lib. doc/samples/ucell_tt_025C_1v80.lib is that file (`make sample` copies it, 890 kB with CCS), and signoff checks that it equals the one just built.
 
 The CCS views come from the same 1.80 V transients as the NLDM tables:
 
@@ -341,7 +341,7 @@ The widest single table is the fall_transition of xnor2_1 A's group without `whe
 
 ## fa_1
 
-fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1` run by hand; the library written for them with the cell in it):
+fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). A trial of the grid search with the peak added to its rule at half its limit (the middle's peak against peak times ramp interpolated bilinearly, over the larger of the edge's two peaks), in a copy of the project that was not kept, grew fa_1's grid from 7 by 7 to 13 by 13 points in two rounds and still asked to split 11 slew and 6 load intervals; at the 16-point cap fa_1 alone would take about 15,500 transients, three and a half times its present sweep, which the CI budget can't carry, so the trial was stopped there. Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1` run by hand; the library written for them with the cell in it):
 
 | Figure | fa_1 | Limit |
 |---|---|---|
@@ -366,63 +366,62 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 66d89dc, run on 2026-12-20 under `taskset -c 0,1` so that it had 2 cores.
+These figures come from `.ci/run` on a fresh clone of commit 1f0fc95, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from runs by hand on the same build, are under fa_1 above.
 
-| Figure | nand3_1 | clkinv_8 |
-|---|---|---|
-| transients, over the five supplies | 1950 (546 at 1.80 V, 351 at each other supply) | 676 (208 at 1.80 V, 117 at each other supply) |
-| kit median error of delays and slews (signoff `reference`, both cells) | 8.7% over 2304 entries, against 10% | |
-| written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 |
-| stored charge at unseen points: worst error | 0.02 fC | 0.11 fC |
-| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 |
-| model at unseen points: worst charge error | 0.09 fC | 0.83 fC |
-| model at unseen points: worst peak current error, of the edge's larger peak | 5.9% | 6.3% |
-| the same of the supply's own peak (stretch row, not met) | 26.7% | 21.8% |
-| model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% |
-| ngspice ring period, ideal supplies and far rail | 1580.5 ps, 1593.9 ps | 847.8 ps, 928.0 ps |
-| ngspice mid-row supply on the far rail (stage 6), lowest and mean | 1.7911 V, 1.7922 V | 1.6987 V, 1.7126 V |
-| playback: worst tap's peak droop error over its limit | 0.10 (8.36 mV against 8.55 mV) | 0.78 (98.72 mV against 91.58 mV) |
-| playback: worst tap's mean droop error over its limit | 0.001 | 0.09 |
-| model ring period, ideal supplies and with its own drop | 1579.9 ps, 1592.8 ps | 847.7 ps, 929.0 ps |
-| OpenSTA ring period, written library and kit library | 1497.4 ps, 1264.7 ps | 831.0 ps, 929.4 ps |
-| period error (model with drop against ngspice on the rail), STA error | 0.07%, 5.3% | 0.11%, 2.0% |
-| droop shift error | not judged (ngspice shift 0.85%) | 1.3% |
-| droop share of the gap to sign-off with the written library | 13.4% | 83.7% |
-| feedback loop against the ngspice ring on the far rail | 6.0 s against 6.0 s (1.01) | 11.6 s against 15.5 s (0.75) |
-| simulation time in `make models` | 109 s | 100 s |
+| Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 |
+|---|---|---|---|---|---|
+| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 73 s | 676, 76 s | 7800, 489 s | 2856, 138 s | 1344, 88 s |
+| written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 |
+| stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.06 fC |
+| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 | 0.50 | 0.64 | 0.41 |
+| model at unseen points: worst charge error | 0.09 fC | 0.83 fC | 0.22 fC | 0.12 fC | 0.11 fC |
+| model at unseen points: worst peak current error, of the edge's larger peak | 6.1% | 5.5% | 7.3% | 8.5% | 8.5% |
+| the same of the supply's own peak (stretch row, not met) | 31.5% | 21.9% | 40.7% | 39.0% | 18.8% |
+| model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% |
+| ngspice ring period, ideal supplies and far rail | 1580.5, 1593.9 ps | 847.8, 928.0 ps | 2060.3, 2094.2 ps | 1888.9, 1903.7 ps | 3034.5, 3056.1 ps |
+| ngspice mid-row supply on the far rail (stage 6), lowest and mean | 1.7911, 1.7922 V | 1.6987, 1.7126 V | 1.7803, 1.7840 V | 1.7914, 1.7930 V | 1.7891, 1.7934 V |
+| playback: worst tap's peak droop error over its limit | 0.04 | 0.15 | 0.07 | 0.11 | 0.20 |
+| playback: worst tap's mean droop error over its limit | 0.04 | 0.15 | 0.05 | 0.004 | 0.01 |
+| model ring period, ideal supplies and with its own drop | 1580.2, 1593.0 ps | 847.7, 926.4 ps | 2074.2, 2107.9 ps | 1893.6, 1907.5 ps | 3068.5, 3090.4 ps |
+| OpenSTA ring period, written library and kit library | 1497.4, 1264.7 ps | 831.0, 929.4 ps | 2178.0, 2701.9 ps | 1923.6, 2024.5 ps | 3065.8, 3091.6 ps |
+| period error (model with drop against ngspice on the rail), STA error | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, 1.8% | 1.12%, 1.0% |
+| droop shift error | not judged | 1.9% | not judged | not judged | not judged |
+| droop share of the gap to sign-off with the written library | 13.2% | 81.1% | gap under 5% | gap under 5% | gap under 5% |
+| feedback loop against the ngspice ring on the far rail | 6.3 s, 5.9 s | 9.2 s, 12.9 s | 7.1 s, 14.4 s | 4.1 s, 8.6 s | 5.4 s, 10.5 s |
 
-a22oi_2 took 836 s of simulation (7800 transients) and 15 s of model fit in the same run. The wired path (ccs_path) came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, the worse input edge of each.
+signoff's median error against the kit's tables was 4.7% over the five cells in the library, against 10%. fa_1 took 735 s of simulation (4440 transients) in the same run. The wired path (ccs_path) came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, the worse input edge of each. The run ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2).
 
 | Stage | Seconds |
 |---|---|
-| `make venv` | 46 |
-| `make models` | 1123 |
-| `make check` (pytest 305 s, then signoff with both fault runs) | 496 |
-| the whole CI run, package installs included | 1672 |
+| `make venv` | 24 |
+| `make models` (six cells) | 1716 |
+| `make check` (pytest 258 s, then signoff with both fault runs) | 611 |
+| the whole CI run, package installs included | 2355 |
 
 The ring benches printed where each ring's gap to sign-off comes from (`make rings` writes the same to build/reports/rings.txt):
 
 ```
 nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1497.4 ps
-  gap to sign-off with the kit's library: +329.2 ps, of which the library's own error +315.8 ps and the cells' own drop +13.4 ps in ngspice (+12.9 ps in the model)
-  model: 1579.9 ps on ideal supplies, 1592.8 ps with its own drop; loop 6.0 s against 6.0 s for the ngspice ring (1.01 of it)
-  the model gives the cells' own drop 13.4% of the gap between ngspice on the rail and sign-off with ucell-droop's library
-  the drop moves the ngspice period by no more than 2%, so the model's shift is not judged
+  gap to sign-off with the kit's library: +329.2 ps, of which the library's own error +315.8 ps and the cells' own drop +13.4 ps in ngspice (+12.8 ps in the model)
 clkinv_8: ngspice 847.8 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 831.0 ps
-  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.6 ps and the cells' own drop +80.2 ps in ngspice (+81.2 ps in the model)
-  model: 847.7 ps on ideal supplies, 929.0 ps with its own drop; loop 11.6 s against 15.5 s for the ngspice ring (0.75 of it)
-  the model gives the cells' own drop 83.7% of the gap between ngspice on the rail and sign-off with ucell-droop's library
+  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.6 ps and the cells' own drop +80.2 ps in ngspice (+78.7 ps in the model)
+a22oi_2: ngspice 2060.3 ps on ideal supplies and 2094.2 ps on the far rail; sign-off with the kit's library 2701.9 ps, with ucell-droop's 2178.0 ps
+  gap to sign-off with the kit's library: -607.7 ps, of which the library's own error -641.6 ps and the cells' own drop +33.9 ps in ngspice (+33.7 ps in the model)
+mux2i_1: ngspice 1888.9 ps on ideal supplies and 1903.7 ps on the far rail; sign-off with the kit's library 2024.5 ps, with ucell-droop's 1923.6 ps
+  gap to sign-off with the kit's library: -120.8 ps, of which the library's own error -135.6 ps and the cells' own drop +14.8 ps in ngspice (+13.8 ps in the model)
+xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.1 ps on the far rail; sign-off with the kit's library 3091.6 ps, with ucell-droop's 3065.8 ps
+  gap to sign-off with the kit's library: -35.5 ps, of which the library's own error -57.1 ps and the cells' own drop +21.6 ps in ngspice (+22.0 ps in the model)
 ```
 
-On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. The nand3_1 ring's drop is under 1%, and its gap to sign-off with the kit's library comes almost all from the library: the kit's tables time the ring 20% faster than ngspice of the extracted netlists. a22oi_2's ring, benched in the same way before the cell was left out, shows the opposite: the kit's library times it 31% slow (2701.9 ps against 2060.3 ps), and its own drop adds 1.6%.
+On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. In the other four rings the drop moves the period by 0.7 to 1.7%, and the gap to sign-off with the kit's library comes almost all from the library: it times the nand3_1 ring 20% fast and the a22oi_2 ring 31% slow, mux2i_1's 7.2% and xnor2_1's 1.9% slow. fa_1's ring, benched by hand, is timed 5.5% fast by the kit's library (10892.5 against 11526.9 ps), and its own drop adds 0.6%.
 
 ## CI budget
 
-From this run's rates on 2 cores, simulation costs 0.06 s (nand3_1) to 0.11 s (a22oi_2: 836 s for 7800) a transient, and each cell's benches about 2 minutes. The three remaining cells would bring about 3400 (mux2i_1), 2000 (xnor2_1) and, with fa_1's two outputs each run loaded and open, about 15000 transients, some 40 minutes more, and fa_1's rings alone are estimated at several minutes each. Six cells on 2 cores would so take about 75 minutes, past the 60-minute budget, and the plan's sub-grid of every third point, which the unseen benches refused here, would have taken about 20 minutes of that back. Either the ss and ff corners' way of a fixed CI sample of cells, or a cheaper sub-grid that still passes, is needed before the last three cells.
+The six-cell run above took 2355 s on 2 cores, of which 1599 s were simulation (a22oi_2 489 s and fa_1 735 s of it). fa_1 is characterised in it but, being left out of the library, not benched; its benches took, by hand on this release's build, about 2 minutes for its unseen points (684 transients, at the run's rate of 0.17 s a transient on 2 cores), 3 minutes for its ring bench and 1.6 minutes for its playback, so with them the run would take about 46 minutes, inside the 60-minute budget. The plan's sub-grid of every third point, which the unseen benches refused, is not needed for it.
 
 ## Loop speed
 
-`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 11.6 s against ngspice's 15.5 s (0.75) for clkinv_8 and 6.0 s against 6.0 s for nand3_1. A profile of the clkinv_8 loop (cProfile, on this release's build) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case, which gave (on this release's build, under `taskset -c 6,7`):
+`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 9.2 s against ngspice's 12.9 s (0.71) for clkinv_8 and 6.3 s against 5.9 s for nand3_1. A profile of the clkinv_8 loop (cProfile, in an earlier release, before the chain corrected the currents) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case, which gave (on this release's build, under `taskset -c 6,7`):
 
 | Stages | ngspice | loop | loop against ngspice | passes | timing | placing | solving | rail steps |
 |---|---|---|---|---|---|---|---|---|
