@@ -193,7 +193,7 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8, r
 
 OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
 
-`ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a rail case name or file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. The benches stay on 11 stages, the far case and 1.80 V.
+`ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a rail case name or file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. Without `--stages` a ring takes the cell's bench stage count from cells.toml, and a ring with the bench's count, case and supply is the bench itself. The benches stay on the far case and 1.80 V, at each cell's count (11 for all six).
 
 `make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from. The report holds every characterised cell's last stored result, so `ucell-droop rings nand3_1` rewrites nand3_1's rows and keeps clkinv_8's.
 
