@@ -11,6 +11,7 @@ import pytest
 
 from ucell_droop import config, measure, model, store, unseen
 from ucell_droop.char import timed_run
+from ucell_droop.grid import settle_floor
 
 CASES = sorted((config.ROOT / "tests" / "cases" / "points").glob("*.toml"))
 PENDING = config.ROOT / "signoff" / "pending"
@@ -21,7 +22,8 @@ def peak_errors(case, folder):
     cell = config.get_cell(case["cell"])
     corner = config.load_corners()["tt_025C_1v80"]
     grid = config.grid_of(cell)
-    run = timed_run(case["pattern"], case["output"], case["slew_ps"], case["load_ff"], case["vdd"], grid["load_ff"], corner)
+    run = timed_run(case["pattern"], case["output"], case["slew_ps"], case["load_ff"], case["vdd"], grid["load_ff"], corner,
+                    settle_floor(grid))
     edges = unseen.run_all(cell, corner, [run], folder, None, None)[run]
     value = edges[case["edge"]]
     fitted = model.Model.load(cell.name, corner.name)

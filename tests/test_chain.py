@@ -9,17 +9,17 @@ from ucell_droop.errors import RunError
 VDD = 1.8
 
 
-def chain_vectors(delays, slew_ps=30.0):
+def chain_vectors(delays, slew_ps=30.0, times=chain.Window()):
     """Node voltages of a chain whose stage k switches delays[k-1] ps after the one before, every edge a
-    linear ramp with the given 20-80% slew; the first input rises at T1 and falls at T2."""
-    time = np.arange(0.0, chain.STOP_PS, 0.25) * 1e-12
+    linear ramp with the given 20-80% slew; the first input rises at t1 and falls at t2."""
+    time = np.arange(0.0, times.stop_ps, 0.25) * 1e-12
     ramp = slew_ps / 0.6 * 1e-12
     vectors = {"time": time}
     for stage in range(chain.COUNT + 1):
         shift = sum(delays[:stage]) * 1e-12
         rising_first = stage % 2 == 0
         wave = np.zeros_like(time)
-        for start, rising in ((chain.T1_PS * 1e-12, rising_first), (chain.T2_PS * 1e-12, not rising_first)):
+        for start, rising in ((times.t1_ps * 1e-12, rising_first), (times.t2_ps * 1e-12, not rising_first)):
             middle = start + ramp / 2.0 + shift
             step = np.clip((time - middle) / ramp + 0.5, 0.0, 1.0)
             wave = wave + (step if rising else -step)
@@ -118,3 +118,14 @@ def test_window_grows_with_a_slow_stage():
     assert slow.stop_ps - slow.t2_ps == pytest.approx(slow.t2_ps - slow.t1_ps)
     just = (chain.T2_PS - chain.T1_PS - chain.RAMP_PS) / (chain.COUNT * chain.STAGE_MARGIN)
     assert chain.window(just) == chain.Window() and chain.window(just + 0.1) != chain.Window()
+
+
+def test_slow_chain_measured_on_its_own_window(monkeypatch):
+    # stages of 560 ps, whose first edge needs 3.4 ns to reach stage 7, measured on the chain's own times
+    delays = [560.0] * chain.COUNT
+    slow = chain.window(560.0)
+    monkeypatch.setattr(chain, "check_result", lambda path, times=None: chain_vectors(delays, times=slow))
+    found = chain.measure_chain("chain.raw", None, VDD, slow)
+    assert found["rise"]["chain_delay_ps"] == pytest.approx(560.0, abs=0.01)
+    assert found["fall"]["chain_delay_ps"] == pytest.approx(560.0, abs=0.01)
+    assert slow.t2_ps > chain.T1_PS + chain.MEASURED * 560.0

@@ -108,8 +108,10 @@ def test_garbled_grids_fail(tmp_path):
         config.load_grids(tmp_path / "none.toml")
 
 
-@pytest.mark.parametrize("stages, message", [("", "has no 'stages'"), (", stages = 10", "odd number from 3, not 10"),
-                                             (", stages = 1", "odd number from 3, not 1"), (', stages = "11"', "not a int")])
+@pytest.mark.parametrize("stages, message", [("", "has no 'stages'"), (", stages = 10", "odd number from 3 to 1001, not 10"),
+                                             (", stages = 1", "odd number from 3 to 1001, not 1"),
+                                             (", stages = 1003", "odd number from 3 to 1001, not 1003"),
+                                             (', stages = "11"', "not a int")])
 def test_ring_stage_count_is_required_and_odd(tmp_path, stages, message):
     text = (config.ROOT / "cells.toml").read_text()
     path = tmp_path / "cells.toml"

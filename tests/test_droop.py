@@ -187,10 +187,11 @@ def test_neighbour_correction_gives_the_chain_currents():
                 running = np.interp(moment, edges, np.concatenate([[0.0], np.cumsum(values * np.diff(edges))]))
                 assert running == pytest.approx(level * np.clip(moment - start, 0.0, stop - start), abs=1e-6)
 
-    # the two edges' corrections swapped put the other edge's charge on each
+    # the two edges' corrections swapped put the other edge's correction on each: the rising edge then
+    # holds its model's 36 fC and the falling edge's 11 fC, 7 fC off the chain's 40 fC
     neighbours.currents = {"rise": neighbours.currents["fall"], "fall": neighbours.currents["rise"]}
     event = neighbours.apply("rise", 1.8, RampModel().predict("A", "Y", "rise", 30.0, 20.0, 1.8))
-    assert abs(event.q_vpwr_fc - 40.0) > 5.0
+    assert event.q_vpwr_fc == pytest.approx(47.0, rel=1e-9)
 
 
 def test_neighbour_current_correction_between_supplies():

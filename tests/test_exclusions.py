@@ -125,3 +125,16 @@ def test_quiet_output_must_hold_its_level(tmp_path, corner):
     write_transient(path, vectors)
     with pytest.raises(RunError, match="function gives"):
         char.measure.measure_run(path, run, nand)
+
+
+def test_open_run_serves_the_arcs_of_both_outputs():
+    # fa_1's A with B high and CIN low switches SUM and COUT; its open run is left out only when every
+    # arc of both outputs is
+    cell = config.get_cell("fa_1")
+    pattern = cell.pattern("A:B&!CIN")
+    run = simulate.Run(pattern.key, "", 5.0, 0.5, 30.0, 1.8)
+    arcs = [("fa_1", f"A-{output}/{edge}") for output in ("SUM", "COUT") for edge in ("rise", "fall")]
+    assert char.excluded_point(cell, pattern, run, set(arcs))
+    for dropped in arcs:
+        assert not char.excluded_point(cell, pattern, run, set(arcs) - {dropped})
+    assert char.excluded_point(cell, pattern, run, {("fa_1", "*")})

@@ -243,6 +243,14 @@ def test_two_loaded_outputs_against_the_sum_rule_and_the_energy_split(tmp_path):
                   f"without the open run {naive:.3f} fC")
             assert rule == pytest.approx(direct[(edge, supply)], rel=0.03, abs=0.3)
 
+    # the model's own path for both outputs loaded, at the same point
+    fitted = model.Model.load("fa_1", CORNER)
+    for edge in ("rise", "fall"):
+        _, both = fitted.predict_loads(pattern, edge, slews[i], {"SUM": loads[j_sum], "COUT": loads[j_cout]}, vdd)
+        for supply, predicted in (("pwr", both.q_vpwr_fc), ("gnd", both.q_vgnd_fc)):
+            print(f"fa_1 {pattern} input {edge} V{supply.upper()}: the model with both loaded {predicted:.3f} fC")
+            assert predicted == pytest.approx(direct[(edge, supply)], rel=0.03, abs=0.3)
+
     # the energy split as the library writer writes it (fa_1 is left out of the corner library, so its
     # store is written to a file of its own): a rising A makes SUM fall and COUT rise
     full_manifest, full_arrays = store.load_char("fa_1", CORNER)

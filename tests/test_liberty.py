@@ -366,6 +366,11 @@ def test_energy_split_adds_up_to_the_pattern_once(tmp_path):
     naive = (arrays[key(both, "SUM", "rise", "energy_fj")][:, :, None] + arrays[key(both, "COUT", "rise", "energy_fj")][:, None, :])
     assert not np.allclose(total, naive, rtol=1e-3)
 
+    # each output's group holds its own run less half the open run, not one of them the whole of it
+    half = 0.5 * arrays[key(both, "", "rise", "energy_fj")]
+    assert power("SUM", "A", "B&!CIN", "fall_power") == pytest.approx(arrays[key(both, "SUM", "rise", "energy_fj")] - half, rel=1e-6)
+    assert power("COUT", "A", "B&!CIN", "rise_power") == pytest.approx(arrays[key(both, "COUT", "rise", "energy_fj")] - half, rel=1e-6)
+
     # a store without the open run fails, naming the arc
     del arrays[key(both, "", "rise", "energy_fj")]
     store.save_char(cell, CORNER, manifest, arrays, tmp_path)

@@ -19,7 +19,9 @@ RAMP_PS = 80.0
 T1_PS = 100.0
 T2_PS = 2500.0
 STOP_PS = 5000.0
-STAGE_MARGIN = 1.5  # of a stage's delay at the reference point, for the chain's real loads and slews
+# Of a stage's delay at 1.80 V at the reference point, for the chain's real loads and slews and its slower
+# stages at lower supplies; a chain whose edges have not passed by the next fails its measurement.
+STAGE_MARGIN = 1.5
 
 
 @dataclass(frozen=True)

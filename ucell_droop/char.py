@@ -94,8 +94,10 @@ def chain_window(cell, corner, grid, build=None):
 
 
 def excluded_point(cell, pattern, run, excluded):
-    """Whether every arc that a run measures is declared left out."""
-    arcs = [arc_name(pattern, run.timed, edge) for edge in ("rise", "fall")] if run.timed else [f"{pattern.pin}/quiet"]
+    """Whether every arc that a run measures is declared left out; an open run of a pattern that switches
+    two outputs serves the arcs of both."""
+    outputs = [run.timed] if run.timed else [output for output, _ in pattern.outputs]
+    arcs = [arc_name(pattern, output, edge) for output in outputs for edge in ("rise", "fall")] or [f"{pattern.pin}/quiet"]
     return (cell.name, "*") in excluded or all((cell.name, arc) in excluded for arc in arcs)
 
 
@@ -191,7 +193,8 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
                 raise RunError(failure)
             edges = measure.measure_run(path, run, cell, vectors_too=k == nominal)
         except RunError as error:
-            point = (f"{cell.name} {run.pattern} {run.timed or '(quiet)'} at {run.slew_ps:.4g} ps, "
+            kind = "(open)" if pattern.outputs else "(quiet)"
+            point = (f"{cell.name} {run.pattern} {run.timed or kind} at {run.slew_ps:.4g} ps, "
                      f"{run.load_ff:.4g} fF, {run.vdd:.3g} V")
             if excluded_point(cell, pattern, run, excluded):
                 recorded.append(f"{point}: {error}")

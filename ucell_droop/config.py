@@ -204,6 +204,9 @@ def _entry(table, key, kind, where):
     return value
 
 
+MOST_RING_STAGES = 1001
+
+
 def _cell(entry, library, path, number):
     """One [[cell]] entry, checked, with its derived patterns."""
     where = f"{path.name}: [[cell]] {entry.get('name', f'number {number}')}"
@@ -221,8 +224,8 @@ def _cell(entry, library, path, number):
         raise UsageError(f"{name}: the function gives {len(patterns)} input patterns, {path.name} says {count}")
     for key, kind in (("input", str), ("output", str), ("sides", dict), ("stages", int)):
         _entry(ring, key, kind, f"{where} ring")
-    if ring["stages"] < 3 or ring["stages"] % 2 == 0:
-        raise UsageError(f"{where} ring: 'stages' must be an odd number from 3, not {ring['stages']}")
+    if not 3 <= ring["stages"] <= MOST_RING_STAGES or ring["stages"] % 2 == 0:
+        raise UsageError(f"{where} ring: 'stages' must be an odd number from 3 to {MOST_RING_STAGES}, not {ring['stages']}")
     if ring["input"] not in inputs or ring["output"] not in function:
         raise UsageError(f"{where}: the ring names a pin that the cell does not have")
     return Cell(name, library["prefix"], list(inputs), dict(function), patterns, quiet, dict(ring), library["kit"])

@@ -134,7 +134,7 @@ def split(values, intervals, room):
 
 def least_point(cell, corner, workers=None, build=None):
     """The slowest arc's output slew and delay at the first input slew and load, which set the floor of
-    every run's settling gap (char.settle_floor); they are run with a gap long enough for any cell here."""
+    every run's settling gap (settle_floor); they are run with a gap long enough for any cell here."""
     slew, delay = worst_slew(cell, corner, FIRST_LOAD_FF, LEAST_EXPECTED_PS, workers, build, FIRST_SLEW_PS, delay_too=True)
     return round(slew, 3), round(delay, 3)
 

@@ -7,13 +7,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import chain, droop, kit, rail, ring, sta, store
-from .config import BUILD
+from .config import BUILD, MOST_RING_STAGES
 from .errors import UsageError
 from .model import Model
 
 CASE = "far"
 FEWEST_STAGES = 3
-MOST_STAGES = 1001
+MOST_STAGES = MOST_RING_STAGES
 LIMIT_SHIFT_PCT = 2.0
 LIMIT_GAP_PCT = 5.0
 FIGURES = ("period_sta_ps", "period_kit_ps", "period_flat_ps", "period_droop_ps", "period_spice_ideal_ps",

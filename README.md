@@ -169,7 +169,7 @@ A rail case in tests/cases/rails/ gives the straps, each a resistance to the ide
 
 The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The node matrix, the groups' shapes and the factored system of those shapes are sparse, so a sweep's time and memory grow linearly with the nodes: tests/test_rail.py solves one step of a 20,000-node row and holds the growth of its peak resident memory within 100 MB, where a dense matrix would take 12.8 GB. The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
 
-`ucell-droop ring-spice CELL --rail CASE` runs an 11-stage ring of the cell in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
+`ucell-droop ring-spice CELL --rail CASE` runs the cell's bench ring (its cells.toml stage count, 11 for every cell) in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
 
 The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1 and playback_xnor2_1) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, corrected for its neighbours as the loop corrects it (see Ring stage timing), and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
@@ -254,7 +254,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
-| the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 11 fC | tests/test_droop.py | 1e-9 of the charge |
+| the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 7 fC | tests/test_droop.py | 1e-9 of the charge |
 | the chain's measured stage currents less leakage, on ramps of known current and charge | tests/test_chain.py | 2% |
 | fixed points that once missed the peak-current limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's larger peak, or a row on the pending list |
 | fa_1's charges with both outputs loaded by the sum rule, against a direct run with both loaded, and the two outputs' internal_power groups against its energy | tests/test_hand_checks.py | 3% or 0.3 fC, 3% or 0.5 fJ |
