@@ -341,7 +341,7 @@ The widest single table is the fall_transition of xnor2_1 A's group without `whe
 
 ## fa_1
 
-fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). A trial of the grid search with the peak added to its rule at half its limit (the middle's peak against peak times ramp interpolated bilinearly, over the larger of the edge's two peaks), in a copy of the project that was not kept, grew fa_1's grid from 7 by 7 to 13 by 13 points in two rounds and still asked to split 11 slew and 6 load intervals; at the 16-point cap fa_1 alone would take about 15,500 transients, three and a half times its present sweep, which the CI budget can't carry, so the trial was stopped there. Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1` run by hand; the library written for them with the cell in it):
+fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). A trial of the grid search with the peak added to its rule at half its limit (the middle's peak against peak times ramp interpolated bilinearly, over the larger of the edge's two peaks), in a copy of the project that was not kept, grew fa_1's grid from 7 by 7 to 13 by 13 points in two rounds and still asked to split 11 slew and 6 load intervals; at the 16-point cap fa_1 alone would take about 15,500 transients, three and a half times its present sweep, which the CI budget can't carry, so the trial was stopped there. Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1`, run outside signoff on a library written with the cell in it):
 
 | Figure | fa_1 | Limit |
 |---|---|---|
@@ -366,7 +366,7 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 1f0fc95, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from runs by hand on the same build, are under fa_1 above.
+These figures come from `.ci/run` on a fresh clone of commit 1f0fc95, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 |
 |---|---|---|---|---|---|
@@ -413,11 +413,11 @@ xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.1 ps on the far rail; sign
   gap to sign-off with the kit's library: -35.5 ps, of which the library's own error -57.1 ps and the cells' own drop +21.6 ps in ngspice (+22.0 ps in the model)
 ```
 
-On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. In the other four rings the drop moves the period by 0.7 to 1.7%, and the gap to sign-off with the kit's library comes almost all from the library: it times the nand3_1 ring 20% fast and the a22oi_2 ring 31% slow, mux2i_1's 7.2% and xnor2_1's 1.9% slow. fa_1's ring, benched by hand, is timed 5.5% fast by the kit's library (10892.5 against 11526.9 ps), and its own drop adds 0.6%.
+On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. In the other four rings the drop moves the period by 0.7 to 1.7%, and the gap to sign-off with the kit's library comes almost all from the library: it times the nand3_1 ring 20% fast and the a22oi_2 ring 31% slow, mux2i_1's 7.2% and xnor2_1's 1.9% slow. fa_1's ring, benched outside signoff, is timed 5.5% fast by the kit's library (10892.5 against 11526.9 ps), and its own drop adds 0.6%.
 
 ## CI budget
 
-The six-cell run above took 2355 s on 2 cores, of which 1599 s were simulation (a22oi_2 489 s and fa_1 735 s of it). fa_1 is characterised in it but, being left out of the library, not benched; its benches took, by hand on this release's build, about 2 minutes for its unseen points (684 transients, at the run's rate of 0.17 s a transient on 2 cores), 3 minutes for its ring bench and 1.6 minutes for its playback, so with them the run would take about 46 minutes, inside the 60-minute budget. The plan's sub-grid of every third point, which the unseen benches refused, is not needed for it.
+The six-cell run above took 2355 s on 2 cores, of which 1599 s were simulation (a22oi_2 489 s and fa_1 735 s of it). fa_1 is characterised in it but, being left out of the library, not benched; its benches, run outside signoff on this release's build, took about 2 minutes for its unseen points (684 transients, at the run's rate of 0.17 s a transient on 2 cores), 3 minutes for its ring bench and 1.6 minutes for its playback, so with them the run would take about 46 minutes, inside the 60-minute budget. The plan's sub-grid of every third point, which the unseen benches refused, is not needed for it.
 
 ## Loop speed
 
