@@ -8,7 +8,7 @@ import numpy as np
 from . import kit, measure, ngspice, ring, store
 from .config import BUILD, EDGES
 from .errors import RunError
-from .model import charge, rebin
+from .model import charge, combine, rebin
 from .simulate import NETLIST, Store, _environment, ramp_ps, stored_or_run_all
 
 COUNT = 10  # the last drives nothing, three stages past the measured one
@@ -153,8 +153,7 @@ def difference(grid, chain_edges, chain_current, event_edges, event_current):
 
 def add(edges, current, grid, extra):
     """A binned waveform with a second one, on bins that hold the edges of both."""
-    joined = np.union1d(edges, grid)
-    return joined, rebin(edges, current, joined) + rebin(grid, extra, joined)
+    return combine([(edges, current, 1.0), (grid, extra, 1.0)])
 
 
 class Neighbours:

@@ -300,16 +300,19 @@ def _events(manifest):
     return pairs + [(pattern["key"], "") for pattern in manifest["quiet"]] + [(key, "") for key in manifest["open"]]
 
 
+def combine(parts):
+    """The sum of binned waveforms, each (edges, mean currents, weight), on bins that hold every edge."""
+    edges = np.unique(np.concatenate([part[0] for part in parts]))
+    return edges, sum(weight * rebin(part_edges, current, edges) for part_edges, current, weight in parts)
+
+
 def both_loaded(first, second, both_open):
     """The supply currents and charges of a pattern that switches two outputs, each at its own load: the
     two runs with one output loaded and the other open, less the run with both open, which they both
     hold (second review case 2). Delay and slew belong to each output's own run and are left out."""
-    currents = {}
-    for supply in ("vpwr", "vgnd"):
-        parts = [(getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua")) for event in (first, second, both_open)]
-        edges = np.unique(np.concatenate([edges for edges, _ in parts]))
-        values = rebin(*parts[0], edges) + rebin(*parts[1], edges) - rebin(*parts[2], edges)
-        currents[supply] = (edges, values)
+    currents = {supply: combine([(getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua"), weight)
+                                 for event, weight in ((first, 1.0), (second, 1.0), (both_open, -1.0))])
+                for supply in ("vpwr", "vgnd")}
     return Event(float("nan"), float("nan"), first.q_vpwr_fc + second.q_vpwr_fc - both_open.q_vpwr_fc,
                  first.q_vgnd_fc + second.q_vgnd_fc - both_open.q_vgnd_fc, *currents["vpwr"], *currents["vgnd"])
 
