@@ -1,8 +1,10 @@
 """Copies of the project for command-line tests"""
 
 import os
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from ucell_droop.speed import copy_project  # noqa: F401
@@ -55,3 +57,31 @@ def characterise_two(folder):
     text = path.read_text()
     line = next(line for line in text.splitlines() if line.startswith("characterised = "))
     path.write_text(text.replace(line, 'characterised = ["nand3_1", "clkinv_8"]'))
+
+
+def wait_for_ngspice(process, folder):
+    """Wait until a started command runs ngspice in its folder; it must not end first."""
+    for _ in range(3000):
+        assert process.poll() is None, "the command ended before it ran ngspice"
+        if processes_in(folder):
+            return
+        time.sleep(0.01)
+    raise AssertionError("no ngspice process was seen in 30 s")
+
+
+def interrupt(folder, *arguments, gaps_ms=()):
+    """Start a command, send it a Ctrl-C once ngspice runs and one more after each gap, and return its
+    exit code and what it printed on stderr."""
+    process = start_cli(folder, *arguments)
+    try:
+        wait_for_ngspice(process, folder)
+        process.send_signal(signal.SIGINT)
+        for gap_ms in gaps_ms:
+            time.sleep(gap_ms / 1000)
+            process.send_signal(signal.SIGINT)
+        _, errors = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            process.kill()
+    print(errors)
+    return process.returncode, errors

@@ -4,16 +4,14 @@ import io
 import json
 import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from ucell_droop import cli, config, liberty_reader, simulate, store
 from ucell_droop.errors import UsageError
 
-from project import SMALL_GRIDS, characterise_two, copy_project, run_cli, start_cli
+from project import copy_project, run_cli, start_cli
 
 CORNER = "tt_025C_1v80"
 
@@ -28,24 +26,6 @@ def char_store(folder, cell):
 
 def raw_files(folder, cell):
     return sorted((folder / "build" / "raw" / CORNER / cell).glob("*.raw"))
-
-
-@pytest.fixture(scope="module")
-def small_original(tmp_path_factory, netlists):
-    """A copy with a two-by-two grid for nand3_1 and clkinv_8, characterised whole once."""
-    folder = copy_project(tmp_path_factory.mktemp("small") / "project", netlists)
-    (folder / "grids.toml").write_text(SMALL_GRIDS)
-    characterise_two(folder)
-    for command in ("simulate", "measure", "liberty"):
-        done = run_cli(folder, command)
-        assert done.returncode == 0, done.stderr
-    return folder
-
-
-@pytest.fixture
-def small(tmp_path, small_original):
-    """A copy of that characterised project of the test's own."""
-    return Path(shutil.copytree(small_original, tmp_path / "project", symlinks=True))
 
 
 # set-up

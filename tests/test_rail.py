@@ -241,7 +241,7 @@ def test_garbled_or_missing_ring_file_fails(tmp_path):
 def test_ring_file_of_a_changed_case_is_refused(tmp_path):
     case = case_file(tmp_path, "[[strap]]\nat_um = -100.0\nresistance_ohm = 2.0\n", "mine")
     path = ring.ring_path("clkinv_8", case, tmp_path)
-    assert path.name == "clkinv_8_mine_spice.json"
+    assert path.name == f"clkinv_8_{rail.case_name(case)}_spice.json" and path.name.startswith("clkinv_8_mine.")
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"period_ps": 900.0, "events": [], "taps": [], "rail": ring.rail_record(CELL, case)}))
     assert ring.load_spice(CELL, case, tmp_path)["period_ps"] == 900.0

@@ -133,7 +133,7 @@ def test_plan_pairs_each_point_and_projects_it():
     grid = {"slew_ps": SLEWS, "load_ff": LOADS}
     points = unseen.plan(cell, corner, grid, SUPPLIES, 5)
     assert len(points) == unseen.POINTS + unseen.FIXED
-    assert [point.fixed for point in points] == [False] * unseen.POINTS + [True] * unseen.FIXED
+    assert [point.kind for point in points] == ["drawn"] * unseen.POINTS + ["fixed"] * unseen.FIXED
     for point in points:
         assert point.high.vdd - point.low.vdd == pytest.approx(0.1)
         assert point.nominal.vdd == 1.8

@@ -180,7 +180,7 @@ class Neighbours:
             for quantity in QUANTITIES + tuple(CURRENTS) + (SPAN,):
                 key = store.table_key(pattern.key, output, edge, quantity)
                 if key not in arrays:
-                    raise RunError(f"the store of {cell.name} has no {key}: run 'ucell-droop models'")
+                    raise store.lacking(arrays, key, f"the store of {cell.name}")
                 chain[quantity] = np.asarray(arrays[key], float)
             events = [model.predict(pattern.key, output, edge, slew, load[out_edge], vdd)
                       for slew, vdd in zip(chain["chain_in_slew_ps"], self.supplies)]

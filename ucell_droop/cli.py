@@ -23,11 +23,21 @@ at a time."""
 
 
 class Interrupted(KeyboardInterrupt):
-    """A SIGTERM, ended like a Ctrl-C."""
+    """A Ctrl-C or SIGTERM, with the signal's number."""
 
 
-def _terminate(signum, frame):
-    raise Interrupted(signum)
+class _FirstSignal:
+    """Raise on the first Ctrl-C or SIGTERM of a run and let later ones pass, so that a second signal
+    that comes while the first is being handled can't cut its clean-up or its one line short."""
+
+    def __init__(self):
+        self.raised = False
+
+    def __call__(self, signum, frame):
+        if self.raised:
+            return
+        self.raised = True
+        raise Interrupted(signum)
 
 
 def _chosen(names, data, cells):
@@ -73,7 +83,8 @@ def _stage_of(cell, corner):
         raise
     except BaseException:
         store.discard_char(cell.name, corner.name)
-        store.discard(model.model_path(cell.name, corner.name), store.library_path(corner.name))
+        store.discard(model.model_path(cell.name, corner.name), store.library_path(corner.name),
+                      store.sample_path(corner.name))
         raise
 
 
@@ -87,7 +98,9 @@ def command_extract(arguments, data, cells, corner):
 def command_grid(arguments, data, cells, corner):
     from . import grid as grid_search
     grids = config.load_grids() if (config.ROOT / "grids.toml").exists() else {}
-    for cell in _chosen(arguments.cells, data, cells):
+    chosen = _chosen(arguments.cells, data, cells)
+    _kit(chosen, corner)
+    for cell in chosen:
         print(f"grid search for {cell.name}", flush=True)
         grids[cell.name] = grid_search.search(cell, corner, arguments.jobs)
         grid_search.write_grids(grids)
@@ -145,17 +158,23 @@ def command_liberty(arguments, data, cells, corner):
         raise UsageError("the corner library holds every characterised cell: "
                          "write a subset with --output FILE, or name no cells")
     chosen = _characterised_cells(arguments.cells, data, cells)
-    if arguments.output:
-        path = Path(arguments.output)
-        if path.is_dir():
-            raise UsageError(f"--output names {path}, which is a folder: name a file")
-    else:
-        path = store.library_path(corner.name)
     sample = store.sample_path(corner.name)
+    if arguments.output:
+        exclusions = config.load_exclusions(data, cells)
+        whole = [cell.name for cell in chosen if (cell.name, "*") in exclusions]
+        if whole:
+            raise UsageError(f"{', '.join(whole)} {'is' if len(whole) == 1 else 'are'} left out of the library "
+                             "whole (an [[exclude]] with arc \"*\" in cells.toml), so --output would not hold it")
+    path = _output_file(arguments.output, corner) if arguments.output else store.library_path(corner.name)
     try:
         stores = {cell.name: store.load_char(cell.name, corner.name) for cell in chosen}
         tables = {name: (manifest, store.at_supply(arrays, corner.vdd)) for name, (manifest, arrays) in stores.items()}
-        liberty.write_library(list(tables.values()), corner, path)
+        try:
+            liberty.write_library(list(tables.values()), corner, path)
+        except OSError as error:
+            if not arguments.output:
+                raise
+            raise UsageError(f"--output {arguments.output} can't be written ({error.strerror or error})") from None
 
         # the committed sample is the first two cells alone, so that it stays small as cells are added
         if not arguments.output:
@@ -169,6 +188,28 @@ def command_liberty(arguments, data, cells, corner):
     print(f"wrote {os.path.relpath(path)} with {len(stores) - len(left_out)} cells"
           + (f" ({', '.join(left_out)} left out whole in cells.toml)" if left_out else "")
           + ("" if arguments.output else f", and {os.path.relpath(sample)} with {', '.join(SAMPLE_CELLS)}"))
+
+
+def _output_file(output, corner):
+    """The file that `liberty --output` writes: a link's target, never the build's own libraries, in a
+    folder that is writable or can be made."""
+    path = Path(output).resolve()
+    if path.is_dir():
+        raise UsageError(f"--output names {output}, which is a folder: name a file")
+    for own in (store.library_path(corner.name), store.sample_path(corner.name)):
+        if path == own.resolve():
+            raise UsageError(f"--output names {output}, which is the build's own library {os.path.relpath(own)}; "
+                             "it always holds every characterised cell, so name another file")
+
+    # find the nearest folder that exists; the write makes any below it
+    folder = path.parent
+    while not folder.exists() and folder != folder.parent:
+        folder = folder.parent
+    if not folder.is_dir():
+        raise UsageError(f"--output {output}: {folder} is not a folder")
+    if not os.access(folder, os.W_OK):
+        raise UsageError(f"--output {output}: the folder {folder} is not writable")
+    return path
 
 
 def command_models(arguments, data, cells, corner):
@@ -189,7 +230,7 @@ def _characterised(arguments, data, cells):
 
 def command_unseen(arguments, data, cells, corner):
     from . import unseen
-    _characterised(arguments, data, cells)
+    _kit([_characterised(arguments, data, cells)], corner)
     return unseen.main(arguments, data, cells, corner)
 
 
@@ -213,7 +254,7 @@ def command_ring_spice(arguments, data, cells, corner):
 
 def command_playback(arguments, data, cells, corner):
     from . import playback
-    _characterised(arguments, data, cells)
+    _kit([_characterised(arguments, data, cells)], corner)
     return playback.main(arguments, data, cells, corner)
 
 
@@ -233,7 +274,7 @@ def command_stage_study(arguments, data, cells, corner):
 
 
 def command_rings(arguments, data, cells, corner):
-    from . import rail, rings
+    from . import rail, ring, rings
     chosen = _characterised_cells(arguments.cells, data, cells)
     _kit(chosen, corner)
 
@@ -246,6 +287,9 @@ def command_rings(arguments, data, cells, corner):
     vdd = corner.vdd if arguments.vdd is None else arguments.vdd
     if not min(supplies) - 1e-9 <= vdd <= max(supplies) + 1e-9:
         raise UsageError(f"--vdd {vdd:g}: the nominal supply must lie in the swept {min(supplies):g} to {max(supplies):g} V")
+    if arguments.rail == ring.IDEAL:
+        raise UsageError(f"--rail {ring.IDEAL}: the ideal case is for ring-spice only, and rings already runs "
+                         f"each ring on ideal supplies beside its rail case")
     for cell in chosen:
         rail.load_case(arguments.rail, cell, arguments.stages or cell.ring["stages"])
     return rings.main(chosen, data, cells, corner, rings.Setup(arguments.stages, arguments.rail, vdd))
@@ -331,7 +375,8 @@ def parser(corners):
                              help="far, strapped (tests/cases/rails), a case file, or ideal (default: far)")
         if name == "rings":
             sub.add_argument("--stages", type=whole_number, default=None, metavar="N",
-                             help="an odd number of stages, 3 or more (default: the cell's bench count in cells.toml)")
+                             help=f"an odd number from 3 to {config.MOST_RING_STAGES} (default: the cell's bench "
+                                  f"count in cells.toml)")
             sub.add_argument("--rail", default="far", metavar="CASE",
                              help="far, strapped (tests/cases/rails) or a case file (default: far)")
             sub.add_argument("--vdd", type=supply_volts, default=None, metavar="V",
@@ -343,7 +388,8 @@ def parser(corners):
 def exit_code(program, function):
     """Run a command's function and map what it raises to the exit codes: 2 bad input, 1 a failed run,
     128 and the signal's number when interrupted."""
-    previous = signal.signal(signal.SIGTERM, _terminate)
+    handler = _FirstSignal()
+    previous = {signum: signal.signal(signum, handler) for signum in (signal.SIGINT, signal.SIGTERM)}
     try:
         return function() or 0
     except UsageError as error:
@@ -358,7 +404,10 @@ def exit_code(program, function):
               file=sys.stderr)
         return 128 + signum
     finally:
-        signal.signal(signal.SIGTERM, previous)
+        # Ignore any later signal once one has ended the run, because the interpreter's own handlers
+        # come back while it shuts down and would kill the process after its one line.
+        for signum, before in previous.items():
+            signal.signal(signum, signal.SIG_IGN if handler.raised else before)
 
 
 def _run(argv):

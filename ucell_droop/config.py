@@ -1,6 +1,7 @@
 """Project configuration"""
 
 import itertools
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -226,8 +227,28 @@ def _cell(entry, library, path, number):
         _entry(ring, key, kind, f"{where} ring")
     if not 3 <= ring["stages"] <= MOST_RING_STAGES or ring["stages"] % 2 == 0:
         raise UsageError(f"{where} ring: 'stages' must be an odd number from 3 to {MOST_RING_STAGES}, not {ring['stages']}")
-    if ring["input"] not in inputs or ring["output"] not in function:
-        raise UsageError(f"{where}: the ring names a pin that the cell does not have")
+
+    # check the ring's pins, and that its stage inverts
+    if ring["input"] not in inputs:
+        raise UsageError(f"{where} ring: input {ring['input']} is not an input of {name} ({', '.join(inputs)})")
+    if ring["output"] not in function:
+        raise UsageError(f"{where} ring: output {ring['output']} is not an output of {name} ({', '.join(function)})")
+    others = [pin for pin in inputs if pin != ring["input"]]
+    for pin, value in ring["sides"].items():
+        if pin not in inputs:
+            raise UsageError(f"{where} ring: side {pin} is not an input of {name} ({', '.join(inputs)})")
+        if pin == ring["input"]:
+            raise UsageError(f"{where} ring: side {pin} is the ring's own input")
+        if value not in (0, 1):
+            raise UsageError(f"{where} ring: side {pin} must be 0 or 1, not {value!r}")
+    missing = [pin for pin in others if pin not in ring["sides"]]
+    if missing:
+        raise UsageError(f"{where} ring: sides gives no value for {', '.join(missing)}")
+    sides = tuple((pin, int(ring["sides"][pin])) for pin in others)
+    stage = next(pattern for pattern in patterns + quiet if pattern.pin == ring["input"] and pattern.sides == sides)
+    if dict(stage.outputs).get(ring["output"], 0) >= 0:
+        raise UsageError(f"{where} ring: the stage {stage.key} does not invert {ring['output']}, "
+                         f"so a ring of it would not oscillate")
     return Cell(name, library["prefix"], list(inputs), dict(function), patterns, quiet, dict(ring), library["kit"])
 
 
@@ -257,17 +278,24 @@ def load_cells(path=None):
         if name not in cells:
             raise UsageError(f"{path.name} [library]: characterised cell {name} has no [[cell]] entry")
     load_exclusions(data, cells, path)
+    load_found_points(data, cells, path)
     return data, cells
 
 
 def load_exclusions(data, cells, path=None):
     """Declared exclusions: {(cell, arc): entry}; arc is PIN-OUTPUT/EDGE, PIN/quiet or *."""
     where = Path(path or ROOT / "cells.toml").name
+    entries = data.get("exclude", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise UsageError(f"{where}: 'exclude' must be a list of [[exclude]] tables, not {entries!r}")
     found = {}
-    for entry in data.get("exclude", []):
+    for number, entry in enumerate(entries, 1):
         for key in ("cell", "arc", "error", "reason"):
-            if not str(entry.get(key, "")).strip():
-                raise UsageError(f"{where}: an [[exclude]] entry has no {key}")
+            value = entry.get(key, "")
+            if not isinstance(value, str):
+                raise UsageError(f"{where}: [[exclude]] entry {number}: '{key}' must be a string, not {value!r}")
+            if not value.strip():
+                raise UsageError(f"{where}: [[exclude]] entry {number} has no {key}")
         cell = cells.get(entry["cell"])
         if cell is None:
             raise UsageError(f"{where}: [[exclude]] names cell {entry['cell']}, which has no [[cell]] entry")
@@ -328,19 +356,41 @@ def load_grids(path=None):
         raise UsageError(f"{path} is missing: run 'ucell-droop grid' first")
     grids = {}
     for name, entry in read_toml(path).items():
-        try:
-            grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
-                           "load_ff": [float(value) for value in entry["load_ff"]],
-                           "last_load_ff": float(entry["last_load_ff"]), "met": bool(entry["met"]),
-                           "least_slew_ps": float(entry.get("least_slew_ps", 0.0)),
-                           "least_delay_ps": float(entry.get("least_delay_ps", 0.0))}
-        except (KeyError, TypeError, ValueError) as error:
-            raise UsageError(f"{path}: the grid of {name} can't be read ({error!r})") from None
+        if not isinstance(entry, dict):
+            raise UsageError(f"{path}: the grid of {name} is not a table")
+        missing = [key for key in ("slew_ps", "load_ff", "last_load_ff", "met") if key not in entry]
+        if missing:
+            raise UsageError(f"{path}: the grid of {name} has no {', '.join(missing)}")
+
+        # check the axes by type first, because every comparison with a NaN is false
         for axis in ("slew_ps", "load_ff"):
-            values = grids[name][axis]
+            values = entry[axis]
+            if not isinstance(values, list) or not all(_finite(value) for value in values):
+                raise UsageError(f"{path}: {name} {axis} must be a list of finite numbers, not {values!r}")
             if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
                 raise UsageError(f"{path}: {name} {axis} must rise strictly from a positive value")
+
+        # check the single figures
+        last = entry["last_load_ff"]
+        if not _finite(last) or last <= 0:
+            raise UsageError(f"{path}: {name} last_load_ff must be a finite positive number, not {last!r}")
+        for key in ("least_slew_ps", "least_delay_ps"):
+            value = entry.get(key, 0.0)
+            if not _finite(value) or value < 0:
+                raise UsageError(f"{path}: {name} {key} must be a finite number of 0 or more, not {value!r}")
+        if not isinstance(entry["met"], bool):
+            raise UsageError(f"{path}: {name} met must be true or false, not {entry['met']!r}")
+        grids[name] = {"slew_ps": [float(value) for value in entry["slew_ps"]],
+                       "load_ff": [float(value) for value in entry["load_ff"]],
+                       "last_load_ff": float(last), "met": entry["met"],
+                       "least_slew_ps": float(entry.get("least_slew_ps", 0.0)),
+                       "least_delay_ps": float(entry.get("least_delay_ps", 0.0))}
     return grids
+
+
+def _finite(value):
+    """A TOML number that is neither nan nor inf, both of which TOML reads as floats."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and abs(value) < float("inf")
 
 
 def grid_of(cell, path=None):
@@ -348,3 +398,42 @@ def grid_of(cell, path=None):
     if cell.name not in grids:
         raise UsageError(f"grids.toml has no grid for {cell.name}: run 'ucell-droop grid {cell.name}'")
     return grids[cell.name]
+
+
+FOUND_POINT_KEYS = {"cell": str, "pattern": str, "output": str, "edge": str, "slew_ps": float, "load_ff": float,
+                    "vdd": float, "found": str}
+
+
+def load_found_points(data, cells, path=None):
+    """Points that a draw outside the unseen bench found past a limit, which the cell's bench runs as
+    its own ([[unseen_point]] of cells.toml): {cell: [entry, ...]}, each checked against the cell's
+    patterns and the sweep."""
+    where = Path(path or ROOT / "cells.toml").name
+    entries = data.get("unseen_point", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise UsageError(f"{where}: 'unseen_point' must be a list of [[unseen_point]] tables")
+    supplies = [float(value) for value in data["library"]["supplies_v"]]
+    found = {}
+    for number, entry in enumerate(entries, 1):
+        label = f"{where}: [[unseen_point]] {number}"
+        unknown = sorted(set(entry) - set(FOUND_POINT_KEYS))
+        if unknown:
+            raise UsageError(f"{label}: unknown key {unknown[0]}")
+        for key, kind in FOUND_POINT_KEYS.items():
+            value = _entry(entry, key, (int, float) if kind is float else kind, label)
+            if kind is float and not (math.isfinite(value) and value > 0):
+                raise UsageError(f"{label}: '{key}' must be a finite positive number, not {value!r}")
+
+        # the cell, its pattern, output and edge
+        cell = cells.get(entry["cell"])
+        if cell is None:
+            raise UsageError(f"{label} names cell {entry['cell']}, which has no [[cell]] entry")
+        pattern = cell.pattern(entry["pattern"])
+        if entry["output"] not in (dict(pattern.outputs) if pattern.switching else {"": 0}):
+            raise UsageError(f"{label}: {cell.name} {pattern.key} does not switch output '{entry['output']}'")
+        if entry["edge"] not in EDGES:
+            raise UsageError(f"{label}: 'edge' must be rise or fall, not {entry['edge']!r}")
+        if not min(supplies) - 1e-9 <= entry["vdd"] <= max(supplies) + 1e-9:
+            raise UsageError(f"{label}: vdd {entry['vdd']:g} lies outside the swept supplies")
+        found.setdefault(cell.name, []).append(dict(entry))
+    return found

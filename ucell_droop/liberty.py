@@ -130,7 +130,7 @@ class _Cell:
         """An array of the store, refused if it is missing, misshapen or not finite."""
         where = f"{self.name} arc {arc}" + (f" when {when}" if when else "")
         if key not in self.arrays:
-            raise RunError(f"{where}: the store has no {key}")
+            raise store.lacking(self.arrays, key, f"{where}: the store")
         values = np.asarray(self.arrays[key], float)
         if values.shape != shape:
             raise RunError(f"{where}: {key} has shape {values.shape}, not {shape}")
@@ -184,10 +184,13 @@ class _Cell:
         """The CCS vectors of an arc, times in ps and currents in uA: an array of (times, currents) at each
         grid point, each vector's unused points trimmed; a grid point with no vector is refused."""
         where = f"{self.name} arc {arc}" + (f" when {when}" if when else "")
-        times, currents = (self.arrays.get(store.table_key(pattern_key, output, edge, quantity))
-                           for quantity in ("ccs_time_ps", "ccs_current_ua"))
+        keys = [store.table_key(pattern_key, output, edge, quantity) for quantity in ("ccs_time_ps", "ccs_current_ua")]
+        for key in keys:
+            if key not in self.arrays:
+                raise store.lacking(self.arrays, key, f"{where}: the store")
+        times, currents = (self.arrays[key] for key in keys)
         shape = (len(self.slews), len(self.loads))
-        if times is None or currents is None or times.shape[:2] != shape or times.shape != currents.shape:
+        if times.shape[:2] != shape or times.shape != currents.shape:
             raise RunError(f"{where}: the store has no CCS vectors on the grid")
         found = np.empty(shape, dtype=object)
         for i, j in np.ndindex(shape):

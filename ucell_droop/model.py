@@ -278,7 +278,7 @@ def _build(manifest, arrays):
                     continue
                 key = store.table_key(pattern_key, output, edge, quantity)
                 if key not in arrays:
-                    raise RunError(f"the store of {manifest['cell']} has no {key}")
+                    raise store.lacking(arrays, key, f"the store of {manifest['cell']}")
                 values = held(arrays, key, sub, supplies, nominal, manifest["cell"])
                 model[key] = values[index]
                 model[f"{key}|change"] = fit_change(supplies, values[np.ix_(range(len(supplies)), *sub)], nominal)

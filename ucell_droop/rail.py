@@ -1,5 +1,6 @@
 """Resistive supply rails of a row"""
 
+import hashlib
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,14 +43,25 @@ class Case:
         return np.asarray(self.x_um) + self.width_um / 2.0
 
 
+def named_by_path(name):
+    """A case given as a file: a name with a suffix or a folder part. A committed case is named bare."""
+    return bool(Path(name).suffix) or "/" in str(name)
+
+
 def case_path(name):
-    path = Path(name)
-    return path if path.suffix == ".toml" else CASES / f"{name}.toml"
+    return Path(name) if named_by_path(name) else CASES / f"{name}.toml"
 
 
 def case_name(name):
-    """The name that a case's results are filed under: the case file's stem."""
-    return case_path(name).stem
+    """The name that a case's results are filed under: a committed case's own name, or a case file's stem
+    and the first 8 hex digits of the SHA-256 of its resolved path, joined by a dot.
+
+    A bare name with a dot would be read as a file, so a case file's results can never be filed under a
+    committed case's name (mine/far.toml is not far)."""
+    if not named_by_path(name):
+        return str(name)
+    path = Path(name).resolve()
+    return f"{path.stem}.{hashlib.sha256(str(path).encode()).hexdigest()[:8]}"
 
 
 def _number(value, where, key, positive=False):

@@ -45,23 +45,54 @@ def tap_capacitance_f(cell, manifest):
     return float(np.mean(found)) * 1e-15
 
 
+def _around(supplies, vdd):
+    """The swept supplies that bracket vdd, each with its weight in a line between them."""
+    same = np.flatnonzero(np.isclose(supplies, vdd, rtol=0, atol=1e-9))
+    if len(same) or len(supplies) == 1:
+        return {int(same[0]) if len(same) else 0: 1.0}
+    upper = int(np.clip(np.searchsorted(supplies, vdd), 1, len(supplies) - 1))
+    share = float(np.clip((vdd - supplies[upper - 1]) / (supplies[upper] - supplies[upper - 1]), 0.0, 1.0))
+    return {upper - 1: 1.0 - share, upper: share}
+
+
 def estimate(cell, corner, manifest, arrays, stages=STAGES):
-    """A first guess of the period and the fastest output slew, in ps, from the stored tables at the swept
-    supply nearest the corner's."""
+    """A first guess of the period and the fastest output slew, in ps, from the stored tables, along a line
+    between the swept supplies around the corner's.
+
+    A supply other than the one of the whole grid holds only the sub-grid (manifest sub_grid) and NaN
+    elsewhere, so each supply's table is read on its own points."""
     pattern = ring_pattern(cell)
     output = cell.ring["output"]
     supplies = np.asarray(arrays["supply_v"], float)
-    arrays = store.at_supply(arrays, float(supplies[np.argmin(np.abs(supplies - corner.vdd))]))
-    slews, loads = list(arrays["slew_ps"]), list(arrays["load_ff"])
+    slews, loads = np.asarray(arrays["slew_ps"], float), np.asarray(arrays["load_ff"], float)
+    sub_grid = manifest["sub_grid"]
+    weights = _around(supplies, corner.vdd)
+
+    def held(index):
+        if np.isclose(supplies[index], sub_grid["whole_grid_v"], rtol=0, atol=1e-9).any():
+            return np.arange(len(slews)), np.arange(len(loads))
+        return np.asarray(sub_grid["slew_index"], int), np.asarray(sub_grid["load_index"], int)
+
+    def lookup(edge, quantity, slew, load):
+        table = arrays[store.table_key(pattern.key, output, edge, quantity)]
+        value = 0.0
+        for index, weight in weights.items():
+            rows, columns = held(index)
+            value += weight * bilinear(slews[rows], loads[columns], table[index][np.ix_(rows, columns)], slew, load)
+        if not np.isfinite(value):
+            raise RunError(f"the store of {cell.name} has no {quantity} of {pattern.key}, {output}, input {edge} "
+                           f"near {slew:.4g} ps and {load:.4g} fF at {corner.vdd:g} V: run 'ucell-droop models'")
+        return value
+
+    # iterate the stage's slews to the ring's own
     capacitance = stage_load_ff(manifest, cell)
     slew = {"rise": 50.0, "fall": 50.0}
     for _ in range(10):
         delays, outputs = {}, {}
         for edge in config.EDGES:
             out_edge = pattern.output_edge(output, edge)
-            load = capacitance[out_edge]
-            delays[edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "delay_ps")], slew[edge], load)
-            outputs[out_edge] = bilinear(slews, loads, arrays[store.table_key(pattern.key, output, edge, "slew_ps")], slew[edge], load)
+            delays[edge] = lookup(edge, "delay_ps", slew[edge], capacitance[out_edge])
+            outputs[out_edge] = lookup(edge, "slew_ps", slew[edge], capacitance[out_edge])
         slew = outputs
     return stages * (delays["rise"] + delays["fall"]), min(slew.values())
 
@@ -256,14 +287,16 @@ def ring_path(cell_name, case, build=None):
 
 
 def write_spice(cell, corner, case, build=None):
-    """Run the cell's bench ring (its cells.toml stage count) and write build/ring/CELL_CASE_spice.json (CASE the
-    case file's stem). A run that
-    fails or is interrupted removes the file, so that an older result is never taken for its own."""
+    """Run the cell's bench ring (its cells.toml stage count) and write build/ring/CELL_CASE_spice.json (CASE as
+    rail.case_name files it). A run that fails or is interrupted removes the file, so that an older result is
+    never taken for its own; an input error keeps it."""
     folder = Path(build or BUILD) / "runs" / f"ring_{cell.name}_{rail.case_name(case)}"
     path = ring_path(cell.name, case, build)
     try:
         found = run_spice(cell, corner, case, folder, stages=cell.ring["stages"])
         store.write_atomic(path, lambda temporary: temporary.write_text(json.dumps(found, indent=1) + "\n"))
+    except UsageError:
+        raise
     except BaseException:
         store.discard(path)
         raise

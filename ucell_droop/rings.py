@@ -3,11 +3,13 @@
 import json
 import os
 import time
+from contextlib import ExitStack
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import chain, droop, kit, rail, ring, sta, store
-from .config import BUILD, MOST_RING_STAGES
+from .char import arc_name
+from .config import BUILD, EDGES, MOST_RING_STAGES
 from .errors import UsageError
 from .model import Model
 
@@ -105,6 +107,13 @@ class Timing:
                           ring.tap_capacitance_f(cell, self.manifest))
 
 
+def left_out_ring_arcs(cell, manifest):
+    """The arcs of the ring's stage that cells.toml leaves out of the library, which sign-off can't time."""
+    pattern = ring.ring_pattern(cell)
+    arcs = [arc_name(pattern, cell.ring["output"], edge) for edge in EDGES]
+    return [arc for arc in arcs if arc in manifest["excluded_arcs"]]
+
+
 def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup()):
     """Every figure of one cell's ring, and the files it wrote in folder. Sign-off's figures are left out
     where the ring's supply is not the library's."""
@@ -138,6 +147,10 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
         return figures(periods), seconds, None
     if "*" in timing.manifest["excluded_arcs"]:
         log(f"{cell.name} is left out of the library, so its ring is not signed off")
+        return figures(periods), seconds, None
+    left_out = left_out_ring_arcs(cell, timing.manifest)
+    if left_out:
+        log(f"the ring's arc {', '.join(left_out)} is left out of the library, so the ring is not signed off")
         return figures(periods), seconds, None
 
     # sign-off with the written library and with the kit's, then the converged delays as SDF
@@ -226,8 +239,9 @@ def write_report(data, cells, build=None):
 def main(chosen, data, cells, corner, setup=Setup()):
     """The ring bench of one cell (under signoff), or of every chosen cell with the report (make rings).
 
-    A cell whose bench fails or is interrupted loses its stored result and SDF, and the report marks it.
-    A user's ring (setup other than the bench's) keeps its own result and SDF and leaves the report.
+    A cell whose bench fails or is interrupted loses its stored result and SDF, and the report marks it;
+    an input error keeps them. A user's ring (setup other than the bench's) keeps its own result and SDF
+    and leaves the report.
     """
     if setup.is_bench(corner, chosen):
         setup = Setup()
@@ -242,30 +256,39 @@ def main(chosen, data, cells, corner, setup=Setup()):
     for cell in chosen:
         kit.netlist_ports(folders[cell.name][2] or kit.netlist_path(cell), cell)
     report = not bench and setup == Setup()
-    for cell in chosen:
-        folder, header, netlist = folders[cell.name]
-        outputs = (result_path(cell.name, setup=setup, stages=cell.ring["stages"]),
-                   sdf_path(cell.name, setup=setup, stages=cell.ring["stages"]))
-        try:
-            with store.lock(folder):
+
+    # hold every chosen cell's run folder first, so that a second run is refused before anything starts
+    with ExitStack() as held:
+        for folder, _, _ in folders.values():
+            held.enter_context(store.lock(folder))
+        for number, cell in enumerate(chosen):
+            folder, header, netlist = folders[cell.name]
+            outputs = (result_path(cell.name, setup=setup, stages=cell.ring["stages"]),
+                       sdf_path(cell.name, setup=setup, stages=cell.ring["stages"]))
+            try:
                 found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
                                           log=lambda text: print(text, flush=True), setup=setup)
-            if not bench:
-                if sdf is not None:
-                    store.write_atomic(outputs[1], lambda temporary: temporary.write_text(sdf.read_text()))
-                store.write_atomic(outputs[0], lambda temporary: temporary.write_text(
-                    json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
-        except BaseException:
-            if not bench:
-                store.discard(*outputs)
-                if report:
+                if not bench:
+                    if sdf is not None:
+                        store.write_atomic(outputs[1], lambda temporary: temporary.write_text(sdf.read_text()))
+                    store.write_atomic(outputs[0], lambda temporary: temporary.write_text(
+                        json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))
+            except UsageError:
+                # an input error keeps the cell's results; the report takes in the cells done before it
+                if report and number:
                     write_report(data, cells)
-            raise
-        for line in report_lines(cell, found, seconds, setup):
-            print(line)
-        for name in FIGURES:
-            if name in found:
-                print(f"{name} = {found[name]:.6g}")
+                raise
+            except BaseException:
+                if not bench:
+                    store.discard(*outputs)
+                    if report:
+                        write_report(data, cells)
+                raise
+            for line in report_lines(cell, found, seconds, setup):
+                print(line)
+            for name in FIGURES:
+                if name in found:
+                    print(f"{name} = {found[name]:.6g}")
     if report:
         write_report(data, cells)
     return 0

@@ -188,6 +188,9 @@ def compare_model(cell, model, pairs, limits):
     return worst.found
 
 
+KINDS = ("drawn", "fixed", "found")  # drawn, in the weakest sub-grid cell, or listed in cells.toml
+
+
 @dataclass(frozen=True)
 class Point:
     """One unseen point: its run at V, its partner PAIR_V lower and its projection to the corner's supply."""
@@ -195,11 +198,17 @@ class Point:
     high: simulate.Run
     low: simulate.Run
     nominal: simulate.Run
-    fixed: bool = False  # one of the fixed points in the weakest sub-grid cell
+    kind: str = "drawn"
 
 
-def _point(make, vdd, nominal, fixed=False):
-    return Point(make(vdd), make(round(vdd - PAIR_V, 4)), make(nominal), fixed)
+def _point(make, vdd, nominal, kind="drawn"):
+    return Point(make(vdd), make(round(vdd - PAIR_V, 4)), make(nominal), kind)
+
+
+def found_supply(vdd, supplies):
+    """The upper supply of a listed point's pair: the point itself where its partner PAIR_V lower stays
+    in the sweep, and otherwise the supply PAIR_V above it, so that the point is the partner."""
+    return vdd if vdd - PAIR_V >= min(supplies) - 1e-9 else round(vdd + PAIR_V, 4)
 
 
 def weakest(axis, kept, last):
@@ -223,9 +232,9 @@ def fixed_points(grid, supplies):
     return [(slew, load, round(vdd + PAIR_V, 4)) for slew, load, vdd in zip(slews, loads, partners)]
 
 
-def plan(cell, corner, grid, supplies, seed):
+def plan(cell, corner, grid, supplies, seed, found=()):
     """The unseen points of every pattern's outputs and every quiet transition: the drawn ones, then
-    the fixed ones of each."""
+    the fixed ones of each, then the points that cells.toml lists for the cell."""
     points = []
     upper = upper_supplies(supplies)
     fixed = fixed_points(grid, supplies)
@@ -235,14 +244,39 @@ def plan(cell, corner, grid, supplies, seed):
             for number, (slew, load, vdd) in enumerate(drawn + fixed):
                 make = partial(timed_run, pattern.key, output, slew, load, loads=grid["load_ff"], corner=corner,
                                least=settle_floor(grid))
-                points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
+                points.append(_point(make, vdd, corner.vdd, "fixed" if number >= len(drawn) else "drawn"))
     for pattern in cell.quiet:
         drawn = draw_points((grid["slew_ps"], upper), pattern_seed(seed, cell.name, pattern.key, ""))
         for number, (slew, vdd) in enumerate(drawn + [(slew, vdd) for slew, _, vdd in fixed]):
             make = partial(quiet_run, pattern.key, slew, loads=grid["load_ff"], corner=corner,
                            least=settle_floor(grid))
-            points.append(_point(make, vdd, corner.vdd, number >= len(drawn)))
+            points.append(_point(make, vdd, corner.vdd, "fixed" if number >= len(drawn) else "drawn"))
+
+    # add the listed points, each inside the grid and the sweep
+    for entry in found:
+        for axis, value in (("slew_ps", entry["slew_ps"]), ("load_ff", entry["load_ff"])):
+            if entry["output"] or axis == "slew_ps":
+                if not grid[axis][0] <= value <= grid[axis][-1]:
+                    raise UsageError(f"cells.toml [[unseen_point]] of {cell.name} {entry['pattern']}: {axis} {value:g} "
+                                     f"lies off the grid ({grid[axis][0]:g} to {grid[axis][-1]:g})")
+        if entry["output"]:
+            make = partial(timed_run, entry["pattern"], entry["output"], entry["slew_ps"], entry["load_ff"],
+                           loads=grid["load_ff"], corner=corner, least=settle_floor(grid))
+        else:
+            make = partial(quiet_run, entry["pattern"], entry["slew_ps"], loads=grid["load_ff"], corner=corner,
+                           least=settle_floor(grid))
+        point = _point(make, found_supply(entry["vdd"], supplies), corner.vdd, "found")
+        if point not in points:
+            points.append(point)
     return points
+
+
+def kept(cell, run, excluded):
+    """Whether a run's arcs are in the library: a timed run's on both edges, a quiet one's pin."""
+    pattern = cell.pattern(run.pattern)
+    if not run.timed:
+        return f"{pattern.pin}/quiet" not in excluded
+    return not any(arc_name(pattern, run.timed, edge) in excluded for edge in config.EDGES)
 
 
 def run_all(cell, corner, runs, folder, header, netlist):
@@ -290,18 +324,16 @@ def _bench(cell, corner, data, cells, folder, header, netlist):
         raise RunError(f"{library} has no cell {cell.full_name}")
     excluded = {arc for name, arc in config.load_exclusions(data, cells) if name == cell.name}
 
-    # draw the points and simulate them directly
-    points = plan(cell, corner, grid, supplies, int(data["seeds"]["unseen"]))
+    # draw the points, add the listed ones and simulate them directly
+    found = config.load_found_points(data, cells).get(cell.name, [])
+    points = plan(cell, corner, grid, supplies, int(data["seeds"]["unseen"]), found)
     runs = [run for point in points for run in (point.high, point.low, point.nominal)]
     print(f"unseen {cell.name} at {corner.name}: {len(points)} points, {len(set(runs))} transients", flush=True)
     measured = run_all(cell, corner, runs, folder / "unseen", header, netlist)
 
     # leave out the arcs that are declared left out
-    def kept(run):
-        return not run.timed or not any(arc_name(cell.pattern(run.pattern), run.timed, edge) in excluded
-                                        for edge in ("rise", "fall"))
-
-    points = [point for point in points if kept(point.high)]
+    left_out = [point for point in points if not kept(cell, point.high, excluded)]
+    points = [point for point in points if kept(cell, point.high, excluded)]
 
     # compare the written tables at the corner's supply, then the model at every supply
     states = Counter((pattern.pin, output) for pattern in cell.patterns for output, _ in pattern.outputs)
@@ -315,11 +347,18 @@ def _bench(cell, corner, data, cells, folder, header, netlist):
     for name, (value, where) in worst.items():
         print(f"worst {name.replace('_', ' ')}: {where}")
 
-    # the model's figures at the drawn points and at the fixed ones apart, which gate nothing alone
-    for label, chosen in (("drawn", [point for point in points if not point.fixed]),
-                          ("fixed", [point for point in points if point.fixed])):
-        found = compare_model(cell, model, pairs(chosen), limits)
-        print(f"{label} points: " + ", ".join(f"{name} {value:.4g}" for name, (value, _) in found.items()))
+    # the model's figures of each kind of point apart, which gate nothing alone
+    for kind in KINDS:
+        chosen = [point for point in points if point.kind == kind]
+        if chosen:
+            figures = compare_model(cell, model, pairs(chosen), limits)
+            print(f"{kind} points: " + ", ".join(f"{name} {value:.4g}" for name, (value, _) in figures.items()))
+
+    # the left-out arcs' listed points, so that their misses stay in sight
+    listed = [point for point in left_out if point.kind == "found"]
+    if listed:
+        for name, (value, where) in compare_model(cell, model, pairs(listed), limits).items():
+            print(f"left out, at the points that cells.toml lists: {name} {value:.4g} at {where}")
     for name, (value, _) in worst.items():
         print(f"{name} = {value:.6g}")
     return 0

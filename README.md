@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs, and fa_1 not at all, because their supply model misses the peak-current limit), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -40,30 +40,36 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 
 A raw result is stored under the hash of its rendered deck, the netlist, the ngspice version and the contents of every model file that the corner loads, nested includes too, so a kit update runs everything again. The deck is hashed with its model files named from the kit's folder, so the spelling of PDK_ROOT does not matter. A stored result is read whole and checked for its stop time before it counts, and one that fails the check is simulated again and reported. Measurement is never cached. A failed run, a failed measurement or an output that has not settled is an error for that point, and nothing is filled in.
 
-Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation and the corner library, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key it should hold is an error naming the file (exit 1), which `ucell-droop models` writes again.
+Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A second Ctrl-C or SIGTERM that comes while the first is handled is ignored, so the run still ends with that one line. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation, the corner library and its sample, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. An input error met inside a ring run removes nothing. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key or table it should hold is an error naming the file and the key (exit 1), which `ucell-droop models` writes again. The manifest is checked in full when a command reads it, so a manifest key of the wrong type or shape stops the command before it runs anything, ngspice rings included.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
 
 | Bad input | Response |
 |---|---|
-| PDK_ROOT unset, or a kit in cells.toml that is not installed | exit 2, naming PDK_ROOT or the kit |
+| PDK_ROOT unset, or a kit in cells.toml that is not installed, for any command but `model` and `liberty` | exit 2, naming PDK_ROOT or the kit |
 | a missing or misspelt key in cells.toml, bad TOML in cells.toml or grids.toml | exit 2, naming the file and key |
 | an `[[exclude]]` entry whose cell or arc does not exist | exit 2, naming the cell or arc |
+| `exclude` in cells.toml that is not a list of `[[exclude]]` tables (`exclude = 3`, a list of names, a single table), or an entry whose `cell`, `arc`, `error` or `reason` is not a string | exit 2, naming cells.toml and the key |
+| an `[[unseen_point]]` entry with an unknown or missing key, a cell, pattern, output or edge the cell lacks, a value that is not a finite positive number, a supply outside the sweep or a slew or load off the cell's grid | exit 2, naming the entry and the key |
+| a grids.toml value that is not a finite number (`nan`, `inf`, text), `slew_ps` or `load_ff` that does not rise strictly from a positive value, a `last_load_ff` that is not positive, `met` other than true or false | exit 2, naming the file, the cell and the key; the build is left as it was |
 | a cell not in cells.toml (`rings nand3` too), a cell with no grid | exit 2, naming the cell |
 | `unseen`, `playback`, `rings`, `ring-spice` or `liberty --output` of a cell that is not characterised | exit 2, naming the cell |
 | a kit that is not installed together with missing netlists | exit 2, naming the kit first |
-| `liberty --output` naming a folder | exit 2, naming it; nothing is written or removed |
+| `liberty --output` naming a folder, the corner library or its sample (through a link too), a path below a file, or a place where no file can be made (/proc) | exit 2, naming it; nothing is written or removed |
+| `liberty CELL --output FILE` of a cell that cells.toml leaves out whole | exit 2, naming the cell and the exclusion; FILE is left as it was |
 | `liberty CELL` without `--output` | exit 2; the corner library holds every characterised cell |
 | ngspice, signoff or OpenSTA (`sta`) not on PATH, where the command runs it | exit 2, naming the tool, before anything runs |
 | a corner not in the specification's limits, `-j` below 1 | exit 2, before anything runs |
-| SIGNOFF_DIR naming a file, or SIGNOFF_HEADER or SIGNOFF_NETLIST naming a missing file | exit 2, naming it |
+| SIGNOFF_DIR naming a file, or SIGNOFF_HEADER or SIGNOFF_NETLIST naming a missing file or a folder | exit 2, naming it and what it names |
 | a rail case with an unknown key (`xum`, `resistence_ohm`), a strap with both `at` and `at_um` or neither, `at` other than "start" or "end" | exit 2, naming the key |
 | a rail value that is not a finite number (`nan`, `inf`, text), a non-positive length or resistance, `strap` that is not a list of tables, more than 20,000 straps | exit 2, naming the key |
 | a rail case whose cells lie off the row or overlap, or with no strap, or a strap inside a cell | exit 2, naming it |
-| a char, manifest or model file cut short, garbled or without a key it should hold | exit 1, naming the file and saying to run `ucell-droop models` |
+| a char, manifest or model file cut short, garbled or without a key or table it should hold, or a manifest key of the wrong type or shape (`"patterns": 5`, `"excluded_arcs": null`, `"supply_cap_ff": "x"`) | exit 1, naming the file and the key and saying to run `ucell-droop models`, before anything runs |
 | a failed run or measurement on an included arc | exit 1, naming the point |
 | a ring that its rail slows past its stop time | run again for twice as long, at most 3 times, then exit 1 saying so |
-| `rings --stages` even, below 3 or above 1001, `--vdd` outside the swept supplies or not a number, a bad `--rail` case | exit 2, naming the option |
+| `rings --stages` even, below 3 or above 1001, `--vdd` outside the swept supplies or not a number, a bad `--rail` case, `rings --rail ideal` | exit 2, naming the option |
+| a ring in cells.toml whose input, output or side pin the cell lacks, whose side is not 0 or 1 or is missing, or whose stage does not invert | exit 2, naming the pin or the stage; no ring result is removed |
+| a second Ctrl-C or SIGTERM while the first is handled | ignored; the run ends with one line and exit 130 (143 after SIGTERM) |
 | a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply |
 | a chain of ring stages whose measured stage differs from the one two before by more than 1% | exit 1, naming the quantity |
 
@@ -160,7 +166,7 @@ The window's width fits a spike (a22oi_2's VGND there) and not a plateau (its VP
 
 A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice. The extracted netlists hold each cell's n-well area capacitance between VPB and VNB (clkinv_8 1.225 fF, from the layout extraction's 120 aF/um2), so it is in the tap's capacitance, but not the sidewall of the well's junction. The kit has no model of the n-well to substrate junction, so `ucell-droop stage-study` bounds the sidewall of the far row's merged well with the kit's deep n-well to substrate sidewall (0.61 fF/um at 1.80 V) and runs the far ring in ngspice with and without it: clkinv_8's period moves by +0.03% and its lowest supply's droop by -2.1 mV of 112.4 mV, nand3_1's period by less than 0.001% and its droop by -0.04 mV. The sidewall is therefore left out of both the model's rail and the ngspice decks.
 
-A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file (`--rail mine.toml`) files its results under its stem, mine, and a stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
+A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file, which is any name with a suffix or a folder part (`--rail mine/far.toml`), files its results under its stem and the first 8 hex digits of the SHA-256 of its resolved path, joined by a dot (for example far.88f981cc). A bare name with a dot is read as a file, so a case file is never filed under the name of a committed case and never writes the bench's files. A stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
 
 | Case | Straps | Use |
 |---|---|---|
@@ -193,7 +199,7 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8, r
 
 OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
 
-`ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a rail case name or file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. Without `--stages` a ring takes the cell's bench stage count from cells.toml, and a ring with the bench's count, case and supply is the bench itself. The benches stay on the far case and 1.80 V, at each cell's count (11 for all six).
+`ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a committed rail case or a case file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. Without `--stages` a ring takes the cell's bench stage count from cells.toml, and a ring with the bench's count, case and supply is the bench itself. The benches stay on the far case and 1.80 V, at each cell's count (11 for all six). Only the bench itself (the committed far case, the cell's count and 1.80 V) writes build/ring/CELL.json, build/sdf/CELL_far.sdf and the report. The ngspice deck's stop time and step come from a first guess of the period from the stored tables, taken along a line between the two swept supplies around V, each read on the points it holds (the whole grid at 1.80 V and the sub-grid at the others). `--rail ideal` is refused (exit 2), because every ring bench runs its ngspice ring on ideal supplies itself. Use `ring-spice --rail ideal` to run that ring alone.
 
 `make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from. The report holds every characterised cell's last stored result, so `ucell-droop rings nand3_1` rewrites nand3_1's rows and keeps clkinv_8's.
 
@@ -248,9 +254,9 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1, playback_xnor2_1 | 10% of the droop or 2 mV, the larger |
 | the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
 | the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1, ring_xnor2_1 | 10% |
-| OpenSTA's ring period with the written library, against ngspice on ideal supplies | same benches | 10% |
+| OpenSTA's ring period with the written library, against ngspice on ideal supplies | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_xnor2_1 (mux2i_1's ring arc is left out) | 10% |
 | the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of the other four cells are under 2%) | bench ring_clkinv_8 | 25% of the shift |
-| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1, ring_xnor2_1 | 0.1 ps |
+| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_xnor2_1 | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
@@ -270,6 +276,8 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the SPEF read back by OpenSTA: the wire capacitance, and the Elmore delay against the ladder's own sum of each resistor times the capacitance past it | tests/test_ccs_path.py | 1e-4 and 1e-3 |
 
 The unseen points are drawn by Latin hypercube sampling with the seed in cells.toml, off every grid line in slew, load and supply (1.60 to 1.90 V), with one point in the last interval of each axis, and never enter the tables or the model. Each point is simulated at its supply, at a partner 0.10 V lower and at 1.80 V, for the written tables. The benches include signoff's model header and netlist, print `name = number` lines and exit non-zero when a simulation fails.
+
+cells.toml also lists points that were found past a limit outside the benches (`[[unseen_point]]`: the cell, pattern, output, input edge, slew, load and supply, and what was found). Each cell's bench runs its listed points as its own, paired with a partner 0.10 V lower, or 0.10 V higher where the lower one would leave the sweep, and judges them with the drawn ones. The six listed now come from a draw of 30 points a pattern with seed 314159, run outside the project on the build of commit 1dcfce6. An arc that misses at a listed point is left out of the library until the model meets it, and the bench prints its figures at those points on a line that gates nothing, so that the miss stays in sight.
 
 The peak current of the supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) is also printed against its own peak, as a stretch row that gates nothing. It misses 10% (see the figures below) and stands on the pending list.
 
@@ -326,6 +334,17 @@ The kit times every side state of a pin with one table. signoff's median error a
 mux2i_1's select pin and both pins of xnor2_1 make Y rise on a rising input in one side state and fall in another. Each such pin has a timing group with `when` and `sdf_cond` for each side state, each with its own unate timing_sense, and a group without `when` whose timing_sense is non_unate and whose cell_rise and cell_fall carry, at each entry, the slowest of the states that give that output edge (tests/test_liberty.py, on a synthetic pin whose two states cross over between entries). mux2i_1's six quiet transitions (A0 with S high, A1 with S low, S with A0 equal to A1) are input-pin internal_power with their `when`. mux2i_1's ring stage is A0 with S and A1 low, and xnor2_1's is A with B low.
 
 mux2i_1's select arcs (S-Y/rise and S-Y/fall) are left out of the library, because the model's peak current misses 10% of the edge's larger peak at unseen points: 26.5% at S:A0&!A1, input rise at 7.68 ps, 44.1 fF and 1.551 V (VPWR 115.9 uA against ngspice's 72.9 uA), and 15.3% on the other edge. A fast S edge drives a spike of current into the cell's internal nodes whatever the load, which the peak's window, a 256th of a span that grows with the load, reads as its charge over the window; peak times ramp then falls about as the inverse of the load in the grid's last load interval (29.6 to 67.0 fF) and the sub-grid's (13.1 to 67.0 fF), and a line across either misses it (+20.7% of its own peak at 1.80 V already). None of peak times the window, times the ramp plus the window or times the longer of the two brought that point under 10% on the same stored runs (best 10.3%). The select arcs' written tables were within 0.45 of the delay and slew limit at the unseen points, like the other arcs; they stand on the pending list under left-out:mux2i_1/S-Y/rise and left-out:mux2i_1/S-Y/fall until the peak model meets them.
+
+Three more arcs are left out because the model misses at points that cells.toml lists for the unseen benches (see Verification). Each was run again on this release's build (`ucell-droop unseen`):
+
+| Arc | Listed point (input edge, slew, load, supply) | Figure | Model | ngspice | Error |
+|---|---|---|---|---|---|
+| mux2i_1 A0-Y/rise | A0:!A1&!S, fall, 1139.73 ps, 21.76 fF, 1.519 V | VPWR peak | 34.6 uA | 31.2 uA | 10.9% of the edge's larger peak |
+| mux2i_1 S/quiet | S:A0&A1, rise, 42.98 ps, 1.877 V | VPWR peak | 101.6 uA | 124.6 uA | 10.4% of 221.5 uA |
+| mux2i_1 S/quiet | S:!A0&!A1, rise, 51.18 ps, 1.754 V | VPWR peak | 73.3 uA | 92.1 uA | 10.2% of 184.8 uA |
+| xnor2_1 B-Y/rise | B:!A, fall, 1160.24 ps, 15.58 fF, 1.615 V | model slew | 595.15 ps | 565.50 ps | 1.049 of the limit |
+
+The xnor2_1 table at 1.80 V lies within 0.09 of the limit at that point, so its miss is the supply correction's. A0-Y/rise is mux2i_1's ring arc, so OpenSTA can't time the mux2i_1 ring with the written library. Its ring bench still prints the model's and ngspice's periods, and its sta and sdf rows leave signoff's configuration until the arc returns.
 
 The kit times each pin with one table. signoff's median error against the kit over the five cells is 4.7% (mux2i_1 5.5%, xnor2_1 2.0%), and with mux2i_1's select arcs written it was 4.8% (mux2i_1 5.6%; `signoff run --only reference` on a library built without the exclusion). By side state, the median error of delays and slews against the kit's one table of each pin (from signoff's reference table of that run):
 
