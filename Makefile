@@ -8,7 +8,7 @@ BIN = $(VENV)/bin
 LIBRARY = build/lib/$(CORNER)/ucell_$(CORNER).lib
 SAMPLE = build/lib/$(CORNER)/sample/ucell_$(CORNER).lib
 
-.PHONY: models model grid rings check bench sample venv clean
+.PHONY: models model grid rings findings check bench sample venv clean
 
 # Make the virtual environment and install the package when either is missing or older than
 # pyproject.toml, so that the two commands of the README work on a fresh clone without activation.
@@ -30,6 +30,11 @@ model: $(BIN)/.installed
 # build/reports/rings.txt, build/ring/CELL.json and build/sdf/CELL_far.sdf
 rings: $(BIN)/.installed
 	$(BIN)/ucell-droop rings --corner $(CORNER)
+
+# run the kit's own entries of each cell directly and write build/reports/findings.txt, findings.csv and
+# one histogram an arc under build/reports/findings/; CELLS names a subset
+findings: $(BIN)/.installed
+	$(BIN)/ucell-droop findings $(CELLS) --corner $(CORNER)
 
 grid: $(BIN)/.installed
 	$(BIN)/ucell-droop grid

@@ -33,7 +33,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - The supply-slope finding compared a typical slope with a kit range so wide that no arc could fall outside it.
      - serious
      - Secants over the one interval that both process extremes cover (-40 C, 1.60 to 1.76 V) are compared at kit entries inside every library's range, with a slope floor.
-     - Built in a later issue (findings, slope).
+     - ``ucell-droop findings`` compares the secants of direct tt runs at -40 C with the kit's ss_n40C and ff_n40C range at the ss_n40C_1v60 entries that lie inside every library's index, and leaves out and counts the others and every entry with a delay that is zero or negative. tests/test_findings.py holds a slope worked by hand at one entry, the floor just past and just inside with the slow and fast slopes in both orders, and the ff delay at 1.60 V interpolated off the grid in both axes and in the last interval.
    * - 5
      - The fa_1 ring stage switches SUM and COUT together, and one waveform per switching arc places about 40.9 fC a cycle where the stage draws 26.5 fC.
      - serious
@@ -58,7 +58,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - Most kit index points lie off the project's grid, so a charge finding would mostly measure the fit's own error.
      - serious
      - Each kit entry is compared with a direct run at its own index point.
-     - Built in a later issue (findings, charge).
+     - ``ucell-droop findings`` runs every kit entry it compares at that entry's own index point, cached and batched like the characterisation, and never reads the model. tests/test_findings.py holds the kit's charge per cycle at one nand3_1 entry, worked from the kit file's numbers, and the 2 fC bound just past and just inside.
    * - 10
      - OpenSTA cut the clkinv_8 ring at a stage of its own choosing and reported a period 9.1% short.
      - minor
@@ -155,3 +155,37 @@ A third review read the parts planned after the first two cells (the supply sub-
      - The extracted clkinv_8 already holds its n-well area capacitance (1.225 fF, VNB to VPB), so adding the well junction for each cell would count the area twice.
      - closed with its measured change
      - Only the sidewall of the row's merged well is missing. With the kit's deep n-well sidewall standing in for it (the kit has no n-well junction model), the far ring's period moves by +0.03% (clkinv_8) and under 0.001% (nand3_1), and the lowest supply's droop by -2.1 mV of 112.4 mV and -0.04 mV (``ucell-droop stage-study``), so the sidewall is left out and the pending row is closed.
+
+Fourth review
+-------------
+
+A fourth review read the parts planned after the six cells stood at tt: the 1 ps peak on a time base that holds it, the split rail solver, and the ss and ff corners with their CI sample. None of them is built in this release, so each case stands on the pending list under the key of the part that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Rule or test
+   * - R13
+     - A fast fa_1 input pushes a coupling spike back into VPWR inside its ramp that is larger than the lobe that droops the rail, so one peak judged against the edge's larger peak would let the lobe miss by 22% of itself.
+     - not built
+     - Each supply's peak draw and peak return over a 1 ps window, each judged against the edge's own largest draw or return (plan:peak-window).
+   * - R14
+     - The corners' two-cell sample in the configuration of the five-cell tt library fails the cells that the sample leaves out.
+     - not built
+     - The sample takes a signoff configuration of its own (plan:corner:ss_100C_1v60, plan:corner:ff_n40C_1v95).
+   * - R15
+     - An ff sweep to 2.05 V leaves the devices' modelled range, and ss unseen points drawn in tt's absolute volts lie above its sweep.
+     - not built
+     - Each corner sweeps from 0.30 V below to 0.10 V above its supply, at most 1.95 V, with unseen points and the loop's range as offsets (the corner rows of the pending list).
+   * - R16
+     - ``make models CORNER=ss_100C_1v60`` is refused while the corner stands only in signoff's configuration, because the build reads corners from the locked limits file.
+     - not built
+     - The build reads its corners from the configuration that judges it (the corner rows of the pending list).
+   * - R17
+     - ``rings clkinv_8 --stages 1001`` runs ngspice of the whole ring first, for days, and the 101-stage far ring ran ngspice 68 minutes before the loop's range check failed it.
+     - not built
+     - The loop and its range check run first, the decks save only their probes, and a ring past a stated stage count is predicted without its ngspice reference (plan:ring-long).

@@ -188,6 +188,11 @@ BAD_INPUT = {
     "kit before netlists": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
                             ["simulate", "nand3_1"], "the kit nokit is not installed"),
     "rings of a cell not in cells.toml": (lambda folder: None, ["rings", "nand3"], "cell nand3 is not in cells.toml"),
+    "findings of a cell not in cells.toml": (lambda folder: None, ["findings", "nand3"], "cell nand3 is not in cells.toml"),
+    "findings without the kit": (lambda folder: edit(folder, "cells.toml", 'kit = "sky130A"', 'kit = "nokit"'),
+                                 ["findings", "nand3_1"], "nokit"),
+    "findings of a cell not characterised": (lambda folder: uncharacterise(folder, "fa_1"), ["findings", "fa_1"],
+                                             "fa_1 is not characterised"),
     "ring-spice of a cell not characterised": (lambda folder: uncharacterise(folder, "fa_1"), ["ring-spice", "fa_1"],
                                                "fa_1 is not characterised"),
     "liberty of a cell not characterised": (lambda folder: uncharacterise(folder, "fa_1"), ["liberty", "fa_1", "--output", "a.lib"],
@@ -386,8 +391,8 @@ def test_help_names_pdk_root_corners_and_jobs_where_they_act(capsys):
     assert cli.main(["--help"]) == 0
     assert "PDK_ROOT" in capsys.readouterr().out
     for command in ("extract", "grid", "simulate", "measure", "model", "liberty", "models", "unseen", "ring-spice",
-                    "playback", "rings", "ccs-path", "stage-study"):
+                    "playback", "rings", "ccs-path", "stage-study", "findings"):
         assert cli.main([command, "--help"]) == 0
         text = " ".join(capsys.readouterr().out.split())
         assert ("{tt_025C_1v80}" in text and "(default: tt_025C_1v80)" in text) == (command != "extract"), command
-        assert ("--jobs" in text) == (command in ("grid", "simulate", "models")), command
+        assert ("--jobs" in text) == (command in ("grid", "simulate", "models", "findings")), command

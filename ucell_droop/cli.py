@@ -295,6 +295,16 @@ def command_rings(arguments, data, cells, corner):
     return rings.main(chosen, data, cells, corner, rings.Setup(arguments.stages, arguments.rail, vdd))
 
 
+def command_findings(arguments, data, cells, corner):
+    from . import findings
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    _kit(chosen, corner)
+    _netlists(chosen)
+    for cell in chosen:
+        config.grid_of(cell)
+    return findings.main(chosen, corner, arguments.jobs)
+
+
 def whole_number(text):
     try:
         return int(text)
@@ -341,6 +351,8 @@ COMMANDS = (
      "ngspice", False, False, ("ngspice", "sta")),
     ("stage-study", command_stage_study, "time one stage of each cell's ring four ways in ngspice, against the "
      "ring", False, False, ("ngspice",)),
+    ("findings", command_findings, "compare the kit's library with direct runs at its own entries and report "
+     "where they disagree", True, True, ("ngspice",)),
     ("rings", command_rings, "time each cell's ring in ngspice, in the model with and without its own drop, "
      "and in OpenSTA", False, False, ("ngspice", "sta")),
 )

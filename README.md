@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. The other corners, the findings and the mapped design come in later releases, and each stands on the pending list until it is built.
+This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. It also reports where the kit's own library disagrees with direct runs at the kit's entries (Findings). The other corners, the mapped design and the cells of the tunable ring oscillator come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -35,6 +35,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 | Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
 | Stage study | `ucell-droop stage-study [CELL]` | char/, netlists | its table, printed |
+| Findings | `ucell-droop findings [CELL]` (`make findings`) | the kit's Liberty files, netlists | raw/, reports/findings.txt, reports/findings.csv, reports/findings/*.png |
 
 `ucell-droop models` runs the first stages after the grid in order. Each stage reads only what the one before it wrote, so you can rerun any of them alone. `ucell-droop --help` and the help of each command list the corners (tt_025C_1v80 is the default), and `-j` sets the number of ngspice processes where a command runs them (one a core by default).
 
@@ -72,6 +73,7 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | a second Ctrl-C or SIGTERM while the first is handled | ignored; the run ends with one line and exit 130 (143 after SIGTERM) |
 | a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply |
 | a chain of ring stages whose measured stage differs from the one two before by more than 1% | exit 1, naming the quantity |
+| `findings` with a kit library that is missing or can't be read, or that lacks the timing arc or internal_power of a pattern, or a run at a kit entry that fails | exit 1, naming the file, the arc or the point |
 
 ## Cells and patterns
 
@@ -280,6 +282,33 @@ The unseen points are drawn by Latin hypercube sampling with the seed in cells.t
 cells.toml also lists points that were found past a limit outside the benches (`[[unseen_point]]`: the cell, pattern, output, input edge, slew, load and supply, and what was found). Each cell's bench runs its listed points as its own, paired with a partner 0.10 V lower, or 0.10 V higher where the lower one would leave the sweep, and judges them with the drawn ones. The six listed now come from a draw of 30 points a pattern with seed 314159, run outside the project on the build of commit 1dcfce6. An arc that misses at a listed point is left out of the library until the model meets it, and the bench prints its figures at those points on a line that gates nothing, so that the miss stays in sight.
 
 The peak current of the supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) is also printed against its own peak, as a stretch row that gates nothing. It misses 10% (see the figures below) and stands on the pending list.
+
+## Findings
+
+`make findings` (`ucell-droop findings [CELL...]`) reports where the kit's own Liberty disagrees with the cells' transistor netlists. Every kit entry that a finding needs is run directly in ngspice at that entry's own index point, never taken from the model or the project's grid, so that no finding can come from the project's interpolation. The runs are stored and batched like the characterisation (build/raw/tt_025C_1v80 and build/raw/tt_n40C_1v80), so a second run measures again without simulating. The project's Liberty reader reads six of the kit's hd libraries: tt_025C_1v80, ss_n40C_1v60, ss_n40C_1v76, ff_n40C_1v76, ff_n40C_1v56 and ff_n40C_1v65.
+
+| Kind | Kit entries | Compared | Flagged when |
+|---|---|---|---|
+| charge | each output internal_power group at tt_025C_1v80, with each pattern whose side state its `when` holds for | the kit's charge a cycle, (rise_power + fall_power) / vdd + C vdd, against the VPWR charge of both edges of a direct run at 1.80 V and 25 C | the two differ by more than 2 fC a cycle |
+| slope | the cell_rise and cell_fall entries of ss_n40C_1v60 that lie inside the index of every other library, for each side state with the kit arc of its own sense | the secant of ln(delay) from 1.60 to 1.76 V of direct runs on the tt models at -40 C, against the range between the ss_n40C secant (1.60 and 1.76 V) and the ff_n40C secant (1.76 V, and 1.60 V on a line between 1.56 and 1.65 V) | the slope lies more than 0.02 per volt outside that range |
+| side-state | the cell_rise and cell_fall entries at tt_025C_1v80 of each kit arc that times more than one side state | each state's delay from direct runs at 1.80 V and 25 C | the states differ by more than 10% of the slowest state's delay |
+
+The kit's hd libraries have no `when` on any timing group and write a non-unate pin as one group of each sense, so each side state is compared with the group of its own sense, and a side-state finding compares only the states that one group times. An entry where a delay is zero or negative (a state's, a run's, or the kit's at a supply) is left out of its kind and counted, because a ratio or a logarithm has no meaning there, and so is a slope entry outside another library's index. Charge entries are never left out, because the kit's internal energy is a difference that may be negative. A pattern that switches two outputs (fa_1) is compared as the library splits its energy: its loaded run less half its open run. The kit also writes an internal_power group without `when` on most input pins, which a power tool adds on every transition of the pin, switching ones too. The charge finding follows its definition and leaves that group out, and the report and the CSV give its charge at each entry beside the finding (nand3_1 A 0.58 fC, a22oi_2 A1 1.8 fC, mux2i_1 S about 8 fC a cycle).
+
+The report goes to the terminal and to build/reports/findings.txt: the files read, the entries compared, flagged and left out of each kind, and each arc with a flagged entry, its worst error and a histogram of its error over its entries. build/reports/findings.csv has one row an entry, and build/reports/findings/ one PNG histogram an arc, with the limit drawn. A kit file that is missing or can't be read, a kit arc or internal_power that a pattern lacks, and a failed run are errors that name them (exit 1). CI runs the findings of nand3_1 and clkinv_8 after `make check`.
+
+`make findings` on this release's build gave, for the six cells (flagged entries of compared entries, flagged arcs of arcs, and the worst error):
+
+| Cell | Charge (fC a cycle) | Slope (per volt outside the range) | Side states (% of the slowest) |
+|---|---|---|---|
+| nand3_1 | 19 of 147, 3 of 3 arcs, 3.08 | 19 of 180, 6 of 6, 0.197 | one state a pin |
+| clkinv_8 | 34 of 49, 1 of 1, 20.5 | 6 of 59, 2 of 2, 0.051 | one state |
+| a22oi_2 | 249 of 588, 10 of 12, 4.64 | 58 of 717, 19 of 24, 0.170 | 236 of 392, 7 of 8, 47.3% |
+| mux2i_1 | 98 of 294, 2 of 6, 10.7 | 32 of 300, 11 of 12, 0.193 | 117 of 196, 4 of 4, 79.1% |
+| xnor2_1 | 98 of 196, 2 of 4, 8.26 | 24 of 240, 8 of 8, 0.128 | one state a group |
+| fa_1 | 756 of 882, 18 of 18, 13.9 | 47 of 1080, 16 of 36, 0.152 | 293 of 882, 9 of 12, 47.3% |
+
+In all 1736 slope entries were left out, each outside another library's index, and no entry of any kind for a delay that is zero or negative. The charge contradictions at small loads are the kit's internal energy: fa_1's SUM groups hold about 2.4 fC a cycle at 0.5 fF where ngspice draws about 15.8 fC, and mux2i_1's select arcs are 10.4 fC short, most of which its S pin group (about 8 fC) would cover. At large loads a few fC of a load's C vdd (clkinv_8: 20.5 fC of 2497 fC at 1.38 pF) exceed the bound, which is absolute. Where the tt slopes at -40 C miss, 180 of the 186 entries are less steep than both process extremes (by up to 0.2 per volt), all at input slews of 79 to 630 ps and mostly into small loads. The side states confirm what the ring benches showed: the kit's one table of a22oi_2 B1 and B2 and of mux2i_1 A0 and A1 is 35 to 79% slower than the fastest state at some entries, so sign-off with the kit times those states as the slowest.
 
 ## Wired path
 
