@@ -1,4 +1,6 @@
+{% block title %}
 * ucell-droop wired chain: {{ cells | join(", ") }}
+{% endblock %}
 {{ header }}
 {% for netlist in netlists %}
 .include {{ netlist }}
@@ -10,7 +12,9 @@
 
 VPWR vpwr 0 {vdd}
 VGND vgnd 0 0
+{% block sources %}
 VIN in 0 PWL(0 0 {{ t1 }} 0 {{ t1_end }} {vdd} {{ t2 }} {vdd} {{ t2_end }} 0)
+{% endblock %}
 
 * each net as its ladder of met1, the same as the SPEF
 {% for name, first, second, value in resistors %}
@@ -24,10 +28,12 @@ C{{ name }} {{ node }} 0 {{ value }}
 {{ instance.name }} {{ instance.ports }} {{ instance.subckt }}
 {% endfor %}
 
+{% block control %}
 .control
 set filetype=binary
 tran {{ step }} {{ stop }} 0 {{ step }}
 write {{ file }}{% for node in probes %} v({{ node }}){% endfor %}
 
 .endc
+{% endblock %}
 .end

@@ -33,7 +33,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - The supply-slope finding compared a typical slope with a kit range so wide that no arc could fall outside it.
      - serious
      - Secants over the one interval that both process extremes cover (-40 C, 1.60 to 1.76 V) are compared at kit entries inside every library's range, with a slope floor.
-     - ``ucell-droop findings`` compares the secants of direct tt runs at -40 C with the kit's ss_n40C and ff_n40C range at the ss_n40C_1v60 entries that lie inside every library's index, and leaves out and counts the others and every entry with a delay that is zero or negative. tests/test_findings.py holds a slope worked by hand at one entry, the floor just past and just inside with the slow and fast slopes in both orders, and the ff delay at 1.60 V interpolated off the grid in both axes and in the last interval.
+     - ``ucell-droop findings`` compares the secants of direct tt runs at -40 C with the kit's ss_n40C and ff_n40C range at the ss_n40C_1v60 entries that lie inside every library's index, and leaves out and counts the others and every entry with a delay that is zero or negative. tests/test_findings.py holds a slope worked out in the test from two delays at one entry, the floor just past and just inside with the slow and fast slopes in both orders, and the ff delay at 1.60 V interpolated off the grid in both axes and in the last interval.
    * - 5
      - The fa_1 ring stage switches SUM and COUT together, and one waveform per switching arc places about 40.9 fC a cycle where the stage draws 26.5 fC.
      - serious

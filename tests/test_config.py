@@ -9,12 +9,14 @@ from ucell_droop.errors import UsageError
 def test_pattern_counts_of_every_cell():
     _, cells = config.load_cells()
     counts = {name: len(cell.patterns) for name, cell in cells.items()}
-    assert counts == {"nand3_1": 3, "a22oi_2": 12, "mux2i_1": 6, "xnor2_1": 4, "fa_1": 12, "clkinv_8": 1}
-    assert sum(counts.values()) == 38
+    assert counts == {"nand3_1": 3, "a22oi_2": 12, "mux2i_1": 6, "xnor2_1": 4, "fa_1": 12, "clkinv_8": 1, "nand2_1": 2,
+                      "clkbuf_1": 1}
+    assert sum(counts.values()) == 41
 
-    # check the quiet transitions: 35 over nand3_1, a22oi_2 and mux2i_1
+    # check the quiet transitions: 37 over nand3_1, a22oi_2, mux2i_1 and nand2_1
     quiet = {name: len(cell.quiet) for name, cell in cells.items()}
-    assert quiet == {"nand3_1": 9, "a22oi_2": 20, "mux2i_1": 6, "xnor2_1": 0, "fa_1": 0, "clkinv_8": 0}
+    assert quiet == {"nand3_1": 9, "a22oi_2": 20, "mux2i_1": 6, "xnor2_1": 0, "fa_1": 0, "clkinv_8": 0, "nand2_1": 2,
+                     "clkbuf_1": 0}
 
 
 def test_senses_and_edges():

@@ -88,8 +88,8 @@ def test_kit_charge_of_nand3_entry(nand3_kits, cells):
 
     # sum the cycle's energy with the load's C V^2, then divide by the supply
     energy_pj = rise_pj + fall_pj + load_pf * vdd * vdd
-    by_hand = energy_pj / vdd * 1000.0
-    assert by_hand == pytest.approx(44.7409, abs=1e-3)
+    worked = energy_pj / vdd * 1000.0
+    assert worked == pytest.approx(44.7409, abs=1e-3)
 
     # read the same entry through the reader
     kits, where = nand3_kits
@@ -99,8 +99,8 @@ def test_kit_charge_of_nand3_entry(nand3_kits, cells):
     i, j = rise.index_1.index(slew_ns), rise.index_2.index(load_pf)
     assert (rise.values[i, j], fall.values[i, j]) == (rise_pj, fall_pj)
     result = findings.kit_charge_fc(rise.values[i, j], fall.values[i, j], rise.index_2[j], vdd)
-    print(f"kit charge of nand3_1 A-Y at {slew_ns} ns, {load_pf} pF: {result:.4f} fC (by hand {by_hand:.4f})")
-    assert result == pytest.approx(by_hand, rel=1e-9)
+    print(f"kit charge of nand3_1 A-Y at {slew_ns} ns, {load_pf} pF: {result:.4f} fC (worked from the file {worked:.4f})")
+    assert result == pytest.approx(worked, rel=1e-9)
 
 
 @pytest.mark.parametrize("error_fc, flagged", [(2.001, True), (1.999, False), (-2.001, True), (-1.999, False)])
@@ -145,7 +145,7 @@ def test_charge_of_a_two_output_pattern_takes_half_the_open_run(cells):
 # supply slope
 
 
-def test_log_slope_by_hand():
+def test_log_slope_worked():
     # 100 ps at 1.60 V and 90 ps at 1.76 V
     assert findings.log_slope(100.0, 90.0) == pytest.approx(-0.6585032, abs=1e-6)
     assert findings.log_slope(90.0, 100.0) == pytest.approx(0.6585032, abs=1e-6)
@@ -267,9 +267,9 @@ SMALL = Table([1.0, 2.0, 4.0], [10.0, 20.0, 40.0], np.array([[1.0, 2.0, 4.0], [3
 
 def test_bilinear_at_in_the_last_interval():
     # u = 0.75 along index_1 (2 to 4) and v = 0.25 along index_2 (20 to 40)
-    by_hand = 0.25 * 0.75 * 5.0 + 0.75 * 0.75 * 11.0 + 0.75 * 0.25 * 20.0 + 0.25 * 0.25 * 9.0
-    assert by_hand == pytest.approx(11.4375)
-    assert findings.at(SMALL, 3.5, 25.0) == pytest.approx(by_hand)
+    worked = 0.25 * 0.75 * 5.0 + 0.75 * 0.75 * 11.0 + 0.75 * 0.25 * 20.0 + 0.25 * 0.25 * 9.0
+    assert worked == pytest.approx(11.4375)
+    assert findings.at(SMALL, 3.5, 25.0) == pytest.approx(worked)
 
     # check the first interval and the corners
     assert findings.at(SMALL, 1.5, 15.0) == pytest.approx(0.25 * (1.0 + 2.0 + 3.0 + 5.0))

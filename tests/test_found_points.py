@@ -121,8 +121,8 @@ def family(run):
     return f"{pin}-{run.timed}" if run.timed else f"{pin}/quiet"
 
 
-@pytest.mark.parametrize("excluded, gone", [({"A0-Y/rise"}, {"A0-Y"}), ({"A0-Y/fall"}, {"A0-Y"}),
-                                            ({"S/quiet"}, {"S/quiet"}), ({"S-Y/rise", "S-Y/fall"}, {"S-Y"}),
+@pytest.mark.parametrize("excluded, gone", [({"A0-Y/rise", "A0-Y/fall"}, {"A0-Y"}), ({"S/quiet"}, {"S/quiet"}),
+                                            ({"S-Y/rise", "S-Y/fall"}, {"S-Y"}), ({"A0-Y/rise"}, set()),
                                             (set(), set())])
 def test_left_out_arcs_leave_the_bench(project, excluded, gone):
     _, cells = project
@@ -133,6 +133,17 @@ def test_left_out_arcs_leave_the_bench(project, excluded, gone):
     assert every == {"A0-Y", "A1-Y", "S-Y", "A0/quiet", "A1/quiet", "S/quiet"}
     left = {family(point.high) for point in points if unseen.kept(cell, point.high, excluded)}
     assert left == every - gone
+
+
+def test_one_left_out_edge_keeps_the_other(project):
+    _, cells = project
+    corner = config.load_corners()["tt_025C_1v80"]
+    (point,) = [point for point in unseen.plan(cells["mux2i_1"], corner, GRID, SUPPLIES, 5, [POINT]) if point.kind == "found"]
+    # A0 falling with S low makes Y rise, so A0-Y/rise leaves only the rising input edge
+    assert unseen.kept(cells["mux2i_1"], point.high, {"A0-Y/rise"}) == {"rise"}
+    assert unseen.kept(cells["mux2i_1"], point.high, {"A0-Y/fall"}) == {"fall"}
+    assert unseen.kept(cells["mux2i_1"], point.high, {"A0-Y/rise", "A0-Y/fall"}) == set()
+    assert unseen.kept(cells["mux2i_1"], point.high, {"A1-Y/rise", "S/quiet"}) == {"rise", "fall"}
 
 
 def test_ring_arcs_left_out_stop_sign_off(project):

@@ -37,11 +37,12 @@ class Net:
     ohm: float  # of each of the SEGMENTS resistors
     farad: float  # the whole wire's capacitance
     end_farad: float = 0.0  # a load at the receiver, on the last net
+    first: int = 1  # number of the first inner node; each branch of a net with several receivers has its own
 
     def nodes(self):
         """The SPEF names of the ladder's nodes, from the driver's pin to the receiver's."""
         ends = [f"{instance}:{pin}" if instance else pin for instance, pin in (self.driver, self.receiver)]
-        return [ends[0]] + [f"{self.name}:{index}" for index in range(1, SEGMENTS)] + [ends[1]]
+        return [ends[0]] + [f"{self.name}:{index}" for index in range(self.first, self.first + SEGMENTS - 1)] + [ends[1]]
 
     def node_farads(self):
         """Each node's share of the wire: a segment's worth inside, half at each end, and the load."""
@@ -79,22 +80,30 @@ def verilog(stages):
     return "\n".join(lines + ["endmodule", ""])
 
 
-def spef(nets):
-    """Every net of the chain as a resistive ladder, in ns, pF and kohm."""
-    lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "path"', '*DATE "written by ucell-droop"', '*VENDOR "ucell-droop"',
-             '*PROGRAM "ucell-droop ccs-path"', '*VERSION "1"',
+def spef(nets, design="path", program="ucell-droop ccs-path"):
+    """Every net as a resistive ladder, in ns, pF and kohm. Nets of the same name are the branches of one
+    net from one driver, and their shared driver node carries the sum of their ends."""
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "written by ucell-droop"',
+             '*VENDOR "ucell-droop"', f'*PROGRAM "{program}"', '*VERSION "1"',
              '*DESIGN_FLOW "EXTERNAL_LOADS" "EXTERNAL_SLEWS" "MISSING_NETS"', "*DIVIDER /", "*DELIMITER :",
              "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY", ""]
-    for net in nets:
-        nodes, farads = net.nodes(), net.node_farads()
-        lines += [f"*D_NET {net.name} {farads.sum() * 1e12:.6g}", "*CONN"]
-        for (instance, pin), direction in ((net.driver, "O"), (net.receiver, "I")):
-            lines.append(f"*I {instance}:{pin} {direction}" if instance else f"*P {pin} {'I' if pin == 'in' else 'O'}")
+    for name in dict.fromkeys(net.name for net in nets):
+        branches = [net for net in nets if net.name == name]
+        farads = {}
+        for net in branches:
+            for node, farad in zip(net.nodes(), net.node_farads()):
+                farads[node] = farads.get(node, 0.0) + farad
+        lines += [f"*D_NET {name} {sum(farads.values()) * 1e12:.6g}", "*CONN"]
+
+        # a port that drives the net is an input of the design
+        ends = [(branches[0].driver, "O")] + [(net.receiver, "I") for net in branches]
+        for (instance, pin), direction in ends:
+            lines.append(f"*I {instance}:{pin} {direction}" if instance else f"*P {pin} {'I' if direction == 'O' else 'O'}")
         lines.append("*CAP")
-        lines += [f"{index} {node} {farad * 1e12:.6g}" for index, (node, farad) in enumerate(zip(nodes, farads), 1)]
+        lines += [f"{index} {node} {farad * 1e12:.6g}" for index, (node, farad) in enumerate(farads.items(), 1)]
         lines.append("*RES")
-        lines += [f"{index} {first} {second} {net.ohm / 1e3:.6g}"
-                  for index, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
+        pairs = [(first, second, net.ohm) for net in branches for first, second in zip(net.nodes(), net.nodes()[1:])]
+        lines += [f"{index} {first} {second} {ohm / 1e3:.6g}" for index, (first, second, ohm) in enumerate(pairs, 1)]
         lines += ["*END", ""]
     return "\n".join(lines)
 
@@ -191,10 +200,10 @@ def run_sta(stages, nets, liberty, folder):
     return sta_text(settings, folder)
 
 
-def sta_text(settings, folder, then=""):
-    """OpenSTA's output for the chain: the script's reports, or the design alone and then the lines given."""
+def sta_text(settings, folder, then="", source=SCRIPT, what="the wired chain"):
+    """OpenSTA's output for a design: the script's reports, or the design alone and then the lines given."""
     settings = dict(settings, reports=0 if then else 1)
-    script = "".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + f"source {{{SCRIPT}}}\n" + then
+    script = "".join(f"set {name} {{{value}}}\n" for name, value in settings.items()) + f"source {{{source}}}\n" + then
     (folder / "run.tcl").write_text(script)
     done = subprocess.run([jobs.require("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
                           capture_output=True, text=True, timeout=600)
@@ -203,24 +212,30 @@ def sta_text(settings, folder, then=""):
     unannotated = re.search(r"Found (\d+) unannotated drivers", text)
     if done.returncode != 0 or re.search(r"^(Warning|Error)\b", text, re.M) or not unannotated or unannotated[1] != "0":
         said = [line for line in text.splitlines() if line.startswith(("Warning", "Error", "Found"))][:3]
-        raise RunError(f"OpenSTA on the wired chain failed (exit {done.returncode}): {'; '.join(said) or text[-300:]}")
+        raise RunError(f"OpenSTA on {what} failed (exit {done.returncode}): {'; '.join(said) or text[-300:]}")
     return text
+
+
+def check_vectors_used(timed, names, nldm, ccs, edge):
+    """Fail unless the CCS calculator's trace names every cell of a path and each stage's delay
+    ({stage: ns}) differs from the NLDM calculator's, because ccs_ceff falls back to NLDM without a warning."""
+    if not set(names) <= set(timed):
+        raise RunError(f"OpenSTA's CCS calculator timed {sorted(set(timed)) or 'no cell'} from its vectors, "
+                       f"not every cell of {sorted(names)}")
+    for stage in nldm:
+        if nldm[stage] == ccs[stage]:
+            raise RunError(f"stage {stage}'s delay from the {edge} input is {ccs[stage]:.6f} ns with either "
+                           f"calculator, so OpenSTA timed it from NLDM")
 
 
 def figures(spice, found, timed, stages):
     """The path errors of both calculators against ngspice, in per cent; a stage that the CCS calculator
     did not time from its vectors fails the bench."""
-    names = {cell.full_name for cell in stages}
-    if set(timed) != names:
-        raise RunError(f"OpenSTA's CCS calculator timed {sorted(set(timed)) or 'no cell'} from its vectors, "
-                       f"not every cell of {sorted(names)}")
     for edge in ("rise", "fall"):
         nldm = stage_delays(found[("dmp_ceff_elmore", edge)], stages)
         ccs = stage_delays(found[("ccs_ceff", edge)], stages)
-        for stage in nldm:
-            if nldm[stage] == ccs[stage]:
-                raise RunError(f"stage X{stage}'s delay from the {edge} input is {ccs[stage]:.6f} ns with either "
-                               f"calculator, so OpenSTA timed it from NLDM")
+        check_vectors_used(timed, {cell.full_name for cell in stages}, {f"X{stage}": delay for stage, delay in nldm.items()},
+                           {f"X{stage}": delay for stage, delay in ccs.items()}, edge)
     result = {}
     for calculator, name in zip(CALCULATORS, ("nldm_path_error_pct", "ccs_path_error_pct")):
         errors = [100.0 * abs(Units.PS * found[(calculator, edge)]["out"] - spice[edge]["out"]) / spice[edge]["out"]

@@ -108,7 +108,8 @@ def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, exclud
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
     supply_cap.simulate(cell, corner, build)
-    chain.simulate(cell, corner, supplies, workers, build, chain_window(cell, corner, grid, build))
+    if cell.ring:
+        chain.simulate(cell, corner, supplies, workers, build, chain_window(cell, corner, grid, build))
     by_key = dict(zip(keys, runs))
     fatal = [message for key, message in failures
              if not key or not excluded_point(cell, cell.pattern(by_key[key].pattern), by_key[key], excluded)]
@@ -133,7 +134,17 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
         raise RunError(f"no raw supply step for {cell.name}: run 'ucell-droop simulate' first")
     manifest["supply_cap_ff"] = supply_cap.measure(supply_step, cell, corner.vdd)
 
-    # the ring stage in a chain of its own kind, at every supply
+    if cell.ring:
+        measure_chains(cell, corner, grid, supplies, arrays, build)
+    manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
+    manifest["ccs_worst_miss_pct"] = ccs_worst_miss(arrays, supplies, corner.vdd)
+    manifest["transients"] = len(runs)
+    store.save_char(cell, corner, manifest, arrays, build)
+    return manifest, arrays
+
+
+def measure_chains(cell, corner, grid, supplies, arrays, build=None):
+    """The ring stage in a chain of its own kind, at every supply, into the store's arrays."""
     pattern = ring.ring_pattern(cell)
     times = chain_window(cell, corner, grid, build)
     for index, vdd in enumerate(supplies):
@@ -144,11 +155,6 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
             for quantity, value in figures.items():
                 key = store.table_key(pattern.key, cell.ring["output"], edge, quantity)
                 arrays.setdefault(key, np.full((len(supplies),) + np.shape(value), np.nan))[index] = value
-    manifest["excluded_arcs"] = sorted(arc for name, arc in excluded if name == cell.name)
-    manifest["ccs_worst_miss_pct"] = ccs_worst_miss(arrays, supplies, corner.vdd)
-    manifest["transients"] = len(runs)
-    store.save_char(cell, corner, manifest, arrays, build)
-    return manifest, arrays
 
 
 def ccs_worst_miss(arrays, supplies, vdd):

@@ -60,6 +60,15 @@ def _characterised_cells(names, data, cells):
     return chosen
 
 
+def _ringed(arguments, data, cells):
+    """The characterised cells that a ring command takes: each one named must have a ring, and without
+    names every characterised cell that has one."""
+    chosen = _characterised_cells(arguments.cells, data, cells)
+    for cell in chosen if arguments.cells else []:
+        cell.require_ring()
+    return [cell for cell in chosen if cell.ring]
+
+
 def _kit(chosen, corner):
     """Check the kit and the corner's model section of each cell, before any stage starts."""
     for cell in chosen:
@@ -236,7 +245,7 @@ def command_unseen(arguments, data, cells, corner):
 
 def command_ring_spice(arguments, data, cells, corner):
     from . import ring, rail
-    chosen = _characterised_cells(arguments.cells, data, cells)
+    chosen = _ringed(arguments, data, cells)
     _kit(chosen, corner)
     if arguments.rail != ring.IDEAL:
         for cell in chosen:
@@ -254,7 +263,9 @@ def command_ring_spice(arguments, data, cells, corner):
 
 def command_playback(arguments, data, cells, corner):
     from . import playback
-    _kit([_characterised(arguments, data, cells)], corner)
+    cell = _characterised(arguments, data, cells)
+    cell.require_ring()
+    _kit([cell], corner)
     return playback.main(arguments, data, cells, corner)
 
 
@@ -265,9 +276,16 @@ def command_ccs_path(arguments, data, cells, corner):
     return ccs_path.main(arguments, data, cells, corner)
 
 
+def command_mapped_path(arguments, data, cells, corner):
+    from . import mapped_path
+    chosen = _characterised_cells([], data, cells)
+    _kit(chosen, corner)
+    return mapped_path.main(arguments, data, cells, corner)
+
+
 def command_stage_study(arguments, data, cells, corner):
     from . import stage_study
-    chosen = _characterised_cells(arguments.cells, data, cells)
+    chosen = _ringed(arguments, data, cells)
     _kit(chosen, corner)
     _netlists(chosen)
     return stage_study.main(arguments, data, cells, corner)
@@ -275,7 +293,7 @@ def command_stage_study(arguments, data, cells, corner):
 
 def command_rings(arguments, data, cells, corner):
     from . import rail, ring, rings
-    chosen = _characterised_cells(arguments.cells, data, cells)
+    chosen = _ringed(arguments, data, cells)
     _kit(chosen, corner)
 
     # check the ring's options against the sweep and the rail case
@@ -349,6 +367,9 @@ COMMANDS = (
      False, False, ("ngspice",)),
     ("ccs-path", command_ccs_path, "time a wired chain of the cells in OpenSTA with CCS and with NLDM, against "
      "ngspice", False, False, ("ngspice", "sta")),
+    ("mapped-path", command_mapped_path, "map designs/small_alu.v onto the corner library and time its worst "
+     "path and its path through the most cell kinds in OpenSTA with CCS and with NLDM, against ngspice", False, False,
+     ("yosys", "ngspice", "sta")),
     ("stage-study", command_stage_study, "time one stage of each cell's ring four ways in ngspice, against the "
      "ring", False, False, ("ngspice",)),
     ("findings", command_findings, "compare the kit's library with direct runs at its own entries and report "
@@ -356,6 +377,10 @@ COMMANDS = (
     ("rings", command_rings, "time each cell's ring in ngspice, in the model with and without its own drop, "
      "and in OpenSTA", False, False, ("ngspice", "sta")),
 )
+
+
+# the bench commands, which take SIGNOFF_CORNER before --corner
+BENCHES = ("unseen", "playback", "rings", "ccs-path", "mapped-path")
 
 
 def parser(corners):
@@ -366,12 +391,12 @@ def parser(corners):
         sub = commands.add_parser(name, help=text, description=text)
         if name in ("unseen", "playback"):
             sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
-        elif name == "ccs-path":
+        elif name in ("ccs-path", "mapped-path"):
             sub.set_defaults(cells=[])
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")
         corner_text = f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})"
-        if name in ("unseen", "playback", "rings", "ccs-path"):
+        if name in BENCHES:
             corner_text += "; SIGNOFF_CORNER, where set, comes first"
         if name != "extract":
             sub.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners), help=corner_text)
@@ -428,7 +453,7 @@ def _run(argv):
         arguments = parser(corners).parse_args(argv)
     except SystemExit as done:
         return done.code
-    corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in ("unseen", "playback", "rings", "ccs-path") else None
+    corner_name = os.environ.get("SIGNOFF_CORNER") if arguments.command in BENCHES else None
     corner_name = corner_name or arguments.corner
     if corner_name not in corners:
         raise UsageError(f"corner {corner_name} is not in the specification's limits ({', '.join(corners)})")

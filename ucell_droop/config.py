@@ -95,6 +95,11 @@ class Cell:
                 return pattern
         raise UsageError(f"cell {self.name} has no input pattern {key}")
 
+    def require_ring(self):
+        """A cell that a ring command takes must have a ring in cells.toml."""
+        if not self.ring:
+            raise UsageError(f"{self.name} has no ring in cells.toml, so it has no chain, ring or playback")
+
     def arcs(self):
         """Every arc name that an exclusion may give: PIN-OUTPUT/EDGE and PIN/quiet."""
         names = {f"{pattern.pin}-{output}/{edge}" for pattern in self.patterns
@@ -215,7 +220,6 @@ def _cell(entry, library, path, number):
     inputs = _entry(entry, "inputs", list, where)
     function = _entry(entry, "function", dict, where)
     count = _entry(entry, "patterns", int, where)
-    ring = _entry(entry, "ring", dict, where)
     if not inputs or not all(isinstance(pin, str) and pin for pin in inputs) or len(set(inputs)) != len(inputs):
         raise UsageError(f"{where}: 'inputs' must be distinct pin names")
     if not function or not all(isinstance(value, str) for value in function.values()):
@@ -223,6 +227,11 @@ def _cell(entry, library, path, number):
     patterns, quiet = derive_patterns(inputs, function)
     if len(patterns) != count:
         raise UsageError(f"{name}: the function gives {len(patterns)} input patterns, {path.name} says {count}")
+
+    # A cell that can't form a ring of its own (a buffer) has none, and no chain, ring or playback.
+    if "ring" not in entry:
+        return Cell(name, library["prefix"], list(inputs), dict(function), patterns, quiet, {}, library["kit"])
+    ring = _entry(entry, "ring", dict, where)
     for key, kind in (("input", str), ("output", str), ("sides", dict), ("stages", int)):
         _entry(ring, key, kind, f"{where} ring")
     if not 3 <= ring["stages"] <= MOST_RING_STAGES or ring["stages"] % 2 == 0:

@@ -231,7 +231,9 @@ def write_report(data, cells, build=None):
     """The report of every characterised cell's last stored result, as the corner library holds every cell."""
     report = []
     for name in data["library"]["characterised"]:
-        report += stored_lines(cells[name.removeprefix(data["library"]["prefix"])], build)
+        cell = cells[name.removeprefix(data["library"]["prefix"])]
+        if cell.ring:
+            report += stored_lines(cell, build)
     text = "\n".join(["Ring periods and where the gap to sign-off comes from (ucell-droop rings)", ""] + report) + "\n"
     store.write_atomic(report_path(build), lambda temporary: temporary.write_text(text))
 

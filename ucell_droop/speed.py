@@ -19,7 +19,8 @@ from .errors import RunError, UsageError
 
 DEFAULT_CELL = "clkinv_8"
 DEFAULT_CORNER = "tt_025C_1v80"
-SOURCES = ("ucell_droop", "decks", "tcl", "signoff", "tests/cases", "cells.toml", "grids.toml", "pyproject.toml", "Makefile")
+SOURCES = ("ucell_droop", "decks", "tcl", "designs", "yosys", "signoff", "tests/cases", "cells.toml", "grids.toml",
+           "pyproject.toml", "Makefile")
 TAIL_LINES = 20
 
 

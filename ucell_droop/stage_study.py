@@ -167,6 +167,8 @@ def main(arguments, data, cells, corner):
     from .config import BUILD
     for name in arguments.cells or data["library"]["characterised"]:
         cell = cells[name.removeprefix(data["library"]["prefix"])]
+        if not cell.ring:
+            continue
         folder = BUILD / "study" / cell.name
         with store.lock(folder):
             rows, found = study(cell, corner, folder)

@@ -272,11 +272,12 @@ def plan(cell, corner, grid, supplies, seed, found=()):
 
 
 def kept(cell, run, excluded):
-    """Whether a run's arcs are in the library: a timed run's on both edges, a quiet one's pin."""
+    """The input edges of a run whose arcs are in the library: a timed run's by its arc on each edge, a
+    quiet one's both or neither by its pin."""
     pattern = cell.pattern(run.pattern)
     if not run.timed:
-        return f"{pattern.pin}/quiet" not in excluded
-    return not any(arc_name(pattern, run.timed, edge) in excluded for edge in config.EDGES)
+        return set() if f"{pattern.pin}/quiet" in excluded else set(config.EDGES)
+    return {edge for edge in config.EDGES if arc_name(pattern, run.timed, edge) not in excluded}
 
 
 def run_all(cell, corner, runs, folder, header, netlist):
@@ -331,9 +332,16 @@ def _bench(cell, corner, data, cells, folder, header, netlist):
     print(f"unseen {cell.name} at {corner.name}: {len(points)} points, {len(set(runs))} transients", flush=True)
     measured = run_all(cell, corner, runs, folder / "unseen", header, netlist)
 
-    # leave out the arcs that are declared left out
-    left_out = [point for point in points if not kept(cell, point.high, excluded)]
-    points = [point for point in points if kept(cell, point.high, excluded)]
+    # leave out the edges whose arcs are declared left out, and fail where nothing is left
+    edges = {run: kept(cell, run, excluded) for run in measured}
+    dropped = {run: {edge: value for edge, value in found.items() if edge not in edges[run]}
+               for run, found in measured.items()}
+    measured = {run: {edge: value for edge, value in found.items() if edge in edges[run]}
+                for run, found in measured.items()}
+    left_out = [point for point in points if dropped[point.high]]
+    points = [point for point in points if edges[point.high]]
+    if not points:
+        raise RunError(f"every arc of {cell.name} is left out, so its unseen bench has nothing to compare")
 
     # compare the written tables at the corner's supply, then the model at every supply
     states = Counter((pattern.pin, output) for pattern in cell.patterns for output, _ in pattern.outputs)
@@ -354,11 +362,12 @@ def _bench(cell, corner, data, cells, folder, header, netlist):
             figures = compare_model(cell, model, pairs(chosen), limits)
             print(f"{kind} points: " + ", ".join(f"{name} {value:.4g}" for name, (value, _) in figures.items()))
 
-    # the left-out arcs' listed points, so that their misses stay in sight
-    listed = [point for point in left_out if point.kind == "found"]
-    if listed:
-        for name, (value, where) in compare_model(cell, model, pairs(listed), limits).items():
-            print(f"left out, at the points that cells.toml lists: {name} {value:.4g} at {where}")
+    # the left-out arcs' edges, so that their misses stay in sight
+    if left_out:
+        outside = [((point.high, dropped[point.high]), (point.low, dropped[point.low])) for point in left_out]
+        for name, (value, where) in compare_model(cell, model, outside, limits).items():
+            if where:
+                print(f"left out of the library, gating nothing: {name} {value:.4g} at {where}")
     for name, (value, _) in worst.items():
         print(f"{name} = {value:.6g}")
     return 0

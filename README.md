@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises the six cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1 and fa_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. It also reports where the kit's own library disagrees with direct runs at the kit's entries (Findings). The other corners, the mapped design and the cells of the tunable ring oscillator come in later releases, and each stands on the pending list until it is built.
+This release characterises the eight cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1, fa_1, nand2_1 and clkbuf_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. It also reports where the kit's own library disagrees with direct runs at the kit's entries (Findings). The other corners, the mapped design and the cells of the tunable ring oscillator come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -34,6 +34,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 | Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
+| Mapped path | `ucell-droop mapped-path` | lib/, designs/small_alu.v, netlists | figures for signoff |
 | Stage study | `ucell-droop stage-study [CELL]` | char/, netlists | its table, printed |
 | Findings | `ucell-droop findings [CELL]` (`make findings`) | the kit's Liberty files, netlists | raw/, reports/findings.txt, reports/findings.csv, reports/findings/*.png |
 
@@ -43,7 +44,7 @@ A raw result is stored under the hash of its rendered deck, the netlist, the ngs
 
 Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A second Ctrl-C or SIGTERM that comes while the first is handled is ignored, so the run still ends with that one line. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation, the corner library and its sample, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. An input error met inside a ring run removes nothing. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key or table it should hold is an error naming the file and the key (exit 1), which `ucell-droop models` writes again. The manifest is checked in full when a command reads it, so a manifest key of the wrong type or shape stops the command before it runs anything, ngspice rings included.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings` and `ccs-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings`, `ccs-path` and `mapped-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
 
 | Bad input | Response |
 |---|---|
@@ -59,7 +60,16 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | `liberty --output` naming a folder, the corner library or its sample (through a link too), a path below a file, or a place where no file can be made (/proc) | exit 2, naming it; nothing is written or removed |
 | `liberty CELL --output FILE` of a cell that cells.toml leaves out whole | exit 2, naming the cell and the exclusion; FILE is left as it was |
 | `liberty CELL` without `--output` | exit 2; the corner library holds every characterised cell |
-| ngspice, signoff or OpenSTA (`sta`) not on PATH, where the command runs it | exit 2, naming the tool, before anything runs |
+| ngspice, signoff, OpenSTA (`sta`) or Yosys (`yosys`) not on PATH, where the command runs it | exit 2, naming the tool, before anything runs |
+| a mapping whose library, design or netlist is missing or can't be read | exit 1, naming the file |
+| a Yosys mapping that exits non-zero, prints an error or a warning about the library, or does not finish in 300 s | exit 1, quoting the log's lines and naming yosys.log; no netlist is left |
+| a mapped netlist with a cell or pin that the library does not define, logic in an assign, or a line that can't be read | exit 1, naming the netlist, the line and the cell or pin |
+| `mapped-path` or `ccs-path` with a cell named | exit 2, naming it as an argument the command does not take |
+| designs/small_alu.v missing | exit 2, naming it |
+| `mapped-path` without a corner library | exit 1, naming the library and saying to run `ucell-droop models` |
+| a mapped netlist with a statement, connection or net name that can't be read, an inout port, a cell that cells.toml lacks, an unconnected input, or an assign that joins nets that cells or ports read | exit 1, naming the netlist and the statement |
+| an OpenSTA report that can't be read, or a chosen path that OpenSTA reports otherwise with either calculator | exit 1, naming the path |
+| no listed path of the mapped design that any state of the other inputs sensitises | exit 1, saying so |
 | a corner not in the specification's limits, `-j` below 1 | exit 2, before anything runs |
 | SIGNOFF_DIR naming a file, or SIGNOFF_HEADER or SIGNOFF_NETLIST naming a missing file or a folder | exit 2, naming it and what it names |
 | a rail case with an unknown key (`xum`, `resistence_ohm`), a strap with both `at` and `at_um` or neither, `at` other than "start" or "end" | exit 2, naming the key |
@@ -77,7 +87,7 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 
 ## Cells and patterns
 
-cells.toml lists the six cells with their inputs, function and ring stage, and each ring's bench stage count (`stages`, 11 for every cell; third review R8). The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 38 patterns of the six cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 35 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew with every output open, for the input pins' internal power. Each of fa_1's six patterns that switch SUM and COUT together runs once for each timed output with the other open and once along slew with both open (second review case 2); see fa_1 below.
+cells.toml lists the eight cells with their inputs, function and ring stage, and each ring's bench stage count (`stages`, 11 for every cell; third review R8). nand2_1 and clkbuf_1 came with the mapped design (see Mapped design), because Yosys's abc maps only onto a library that holds a buffer and a gate of two inputs. A buffer can't form a ring of its own, so clkbuf_1 has no `ring`: it has no chain, ring or playback bench, and `rings`, `ring-spice`, `playback` and `stage-study` refuse it by name. The input patterns are derived from the function: a pattern is one related pin and one assignment of the other inputs under which an output follows the pin. The derivation gives the 41 patterns of the eight cells, and cells.toml states each cell's count so that a changed function can't pass unnoticed. The 37 input transitions that switch no output (9 of them on nand3_1) are characterised too, along input slew with every output open, for the input pins' internal power. Each of fa_1's six patterns that switch SUM and COUT together runs once for each timed output with the other open and once along slew with both open (second review case 2); see fa_1 below.
 
 Every pattern and quiet transition runs at each supply of cells.toml (`supplies_v`, 1.50 to 1.90 V in steps of 0.10 V), at the corner's temperature: at the corner's own supply, 1.80 V, on the whole committed grid, and at the four others on a sub-grid of every input slew and every second load (the first and last load kept). The characterisation store (build/char/CORNER/) holds each table with a leading supply axis, the points that a supply does not hold left as NaN, and its manifest records the sub-grid. The library is written from 1.80 V. Leakage, pin capacitance and supply capacitance are taken at that supply.
 
@@ -120,6 +130,8 @@ The grid is the project's own rule. Input slew starts from 7 points spaced geome
 | mux2i_1 | 14 | 9 | 67.0 fF |
 | xnor2_1 | 12 | 8 | 68.0 fF |
 | fa_1 | 10 | 7 | 140.7 fF |
+| nand2_1 | 14 | 13 | 138.9 fF |
+| clkbuf_1 | 9 | 7 | 112.2 fF |
 
 Each run's time step and settling gap follow a rough expected output slew. a22oi_2's slowest arc is slow even at the smallest load (94.7 ps at 5 ps and 0.5 fF, where its pull-up charges the node between its stacked devices first), so the search also records that slew as least_slew_ps and every run of the cell takes it as its floor; so do mux2i_1 (89.4 ps), xnor2_1 (76.3 ps) and fa_1 (67.4 ps). A run that has not settled by the end of its gap fails its measurement, which is how this was found. A cell with two outputs also records its slowest arc's delay there as least_delay_ps (fa_1: 564.9 ps), and an eighth of it is added to the floor (grid.settle_floor): fa_1's SUM switches only after COUT has, so a run timed on COUT with SUM open ended while SUM was still 40 mV from its rail, and the grid search stopped on it.
 
@@ -273,6 +285,9 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
 | OpenSTA's delay of a wired clkinv_8, nand3_1, clkinv_8 chain with the CCS calculator, against ngspice of the chain | bench ccs_path | 10% for whole paths; the NLDM calculator's error printed beside it |
+| OpenSTA's delay of the mapped small_alu's worst sensitised path and of its sensitised path through the most cell kinds, with the CCS and with the NLDM calculator, against ngspice of the whole mapped netlist | bench mapped_path | 10% for whole paths, each calculator |
+| Yosys's mapping of small_alu with the corner library: no library warning, only library cells, and the sample's failure with abc's own message | tests/test_mapping.py | exact |
+| the mapped path's listing and a garbled report, the states that sensitise a tiny netlist's paths and a false path, the deck of two cells against one written out in the test, the whole bench on the tiny netlist | tests/test_mapped_path.py | exact |
 | one CCS vector's integral against C times vdd (every vector is checked so in the build) | tests/test_hand_checks.py | 1% |
 | receiver capacitance of clkinv_8 A, both halves of both edges, against a 2 kohm resistor drive whose 0-50% and 50-90% times are R C ln 2 and R C ln 5 | tests/test_hand_checks.py | 8%, where a swapped edge or half misses by 17% or more |
 | the SPEF read back by OpenSTA: the wire capacitance, and the Elmore delay against the ladder's own sum of each resistor times the capacitance past it | tests/test_ccs_path.py | 1e-4 and 1e-3 |
@@ -315,6 +330,36 @@ In all 1736 slope entries were left out, each outside another library's index, a
 The ccs_path bench (`ucell-droop ccs-path`) times a chain of clkinv_8, nand3_1 (B and C high) and clkinv_8 from an input port with a 50 ps slew. Each stage drives a met1 wire of the kit's default width (0.14 um, 0.893 ohm and 84.7 aF per um from the technology LEF): 1 mm after each of the first two stages, 100 um and a 10 fF load after the third, and 10 um from the port. The 893 ohm of a 1 mm wire is about clkinv_8's own drive resistance, so its effective capacitance is well below the wire's. Each wire is a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice, which runs the extracted cells. signoff gives the bench the netlist of clkinv_8 alone, so nand3_1 comes from build/extracted, which `signoff extract` wrote.
 
 OpenSTA times the chain with its default calculator (dmp_ceff_elmore) and with `set_delay_calculator ccs_ceff`. The CCS calculator returns its NLDM result without a warning where a net has no resistive pi model or lies off the vectors' axes, so the bench fails unless OpenSTA's CCS debug trace names every cell and every stage's delay differs between the two calculators. It also fails on any OpenSTA warning or an unannotated driver. It prints each pin's arrival in ngspice and under both calculators, ccs_path_error_pct (the worse of the two input edges, held to 10%) and nldm_path_error_pct (a stretch row that gates nothing).
+
+## Mapped design
+
+designs/small_alu.v is a small combinational design that Yosys maps onto the library the build writes: a 4-bit adder with carry in and out, an equality and a less-than comparator, and a select between the sum and a rotated left by one and XORed with b. It has 10 input bits, so a bench can try every input combination. `mapping.map_design` runs yosys/map.tcl, which synthesises the design flat, maps it with `abc -liberty` and writes the netlist without attributes or expressions, so that any logic that abc leaves unmapped appears as a cell that the library lacks. The run fails on any error in the log and on any warning that Yosys or abc prints about the library, and `mapping.check_netlist` fails on a cell or pin that the library does not define and on any line it can't read. Each run takes a short temporary folder of its own, because Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
+
+abc maps only onto a library that holds a buffer and a gate of two inputs. On the five cells of the release before, the kit's own tables of them included, it crashed (SIGSEGV) or stopped with "Current library is not available", and with the kit's clkbuf_1 and any of nand2_1, nor2_1 or or2_2 added it mapped. nand2_1 and clkbuf_1 were therefore characterised like the other cells. On the corner library the design maps onto 63 cells of six kinds (nand2_1 32, clkinv_8 14, xnor2_1 9, nand3_1 4, mux2i_1 3 and a22oi_2 1), and abc uses no buffer in it. The sample library of nand3_1 and clkinv_8 can't be mapped, and its mapping stands on the pending list (tests/test_mapping.py holds abc's message).
+
+clkbuf_1's model misses the peak-current limit at one unseen point on its falling input (11.4% of the edge's larger peak at 7.49 ps, 1.97 fF and 1.735 V: VGND 146.4 uA against ngspice's 125.7 uA), the two-stage cell's spike that fa_1 shows too, so its falling output's arc A-X/fall is left out of the library and stands on the pending list. abc still maps with the buffer's rising arc alone. nand2_1 met every limit (see Figures).
+
+## Mapped path
+
+The mapped_path bench (`ucell-droop mapped-path`) maps designs/small_alu.v onto the corner library (see Mapped design) and times two of its paths in OpenSTA against ngspice of the whole mapped netlist. Every net is a met1 wire of the kit's default width, 50 um from its driver to each of its receivers, and each branch is a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice. Every input has a 50 ps slew and every output carries 10 fF. ngspice runs the extracted cells on ideal supplies with the corner's models. signoff gives the bench the netlist of clkinv_8 alone, so the other cells come from build/extracted, and the bench extracts any that is missing.
+
+OpenSTA first lists every path with its default calculator (at most 20,000 paths and 2,000 to an endpoint, which hold small_alu's 1586, and the bench says whether a count cut the list). The bench takes the worst path, and then the path through the most distinct cell kinds, preferring among those the one with the most kinds that the worst path lacks and then the slowest. In ngspice only the path's start switches. Every other input sits at a level under which each net of the path switches in the path's own sense, found by evaluating the netlist with the functions of cells.toml for every state of the other inputs. A path that no state sensitises is false and is passed over with a line that names it, because the slowest paths through the ripple carry are false (four lie above the worst sensitised path, the slowest at 1912.4 ps with NLDM). Where several states sensitise a path, the first of each distinct state of the path cells' side inputs is run, at most 4, and the slowest counts, because OpenSTA times each arc with its slowest side state. A delay runs from the start's 50% crossing to the 50% crossing after which the output stays. The transient steps at most 1 ps, because a 0.2 ps step moved the worst delay by 0.04 ps at five times the run time.
+
+OpenSTA then times both paths with dmp_ceff_elmore and with ccs_ceff. The bench fails on any OpenSTA warning, an unannotated driver or a failed ngspice run, and, as the wired path does, on a cell of the path that the CCS trace does not name or a stage with the same delay under both calculators. mux2i_1's select arcs are left out of the library, so the six paths that end at its S pins are not timed. The bench prints each pin's arrival in ngspice and with both calculators, and these figures:
+
+| Figure | Meaning |
+|---|---|
+| mapped_path_ccs_error_pct, mapped_path_nldm_error_pct | the worst path's error against ngspice, in % |
+| mapped_path_kinds_ccs_error_pct, mapped_path_kinds_nldm_error_pct | the same for the path through the most kinds |
+| mapped_path_spice_ps, mapped_path_ccs_ps, mapped_path_nldm_ps, and the mapped_path_kinds_ ones | each path's delay |
+| mapped_path_kind_count, mapped_path_kinds_kind_count | the distinct cell kinds on each path |
+
+`ucell-droop mapped-path` on this release's corner library gave (in 119 s, with two ngspice processes):
+
+| Path | Cells | ngspice | CCS | NLDM |
+|---|---|---|---|---|
+| worst, b[1] fall to y[3] rise, 8 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, a22oi_2 | 1948.7 ps | 1954.3 ps (0.29%) | 1912.4 ps (1.86%) |
+| most kinds, b[1] fall to y[2] rise, 7 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, mux2i_1 | 1759.5 ps | 1765.6 ps (0.34%) | 1730.6 ps (1.64%) |
 
 ## Simulation speed
 
