@@ -341,3 +341,22 @@ def test_rings_help_gives_the_stage_limits(tmp_path):
     text = " ".join(done.stdout.split())
     print(text)
     assert "--stages N an odd number from 3 to 1001" in text
+
+
+def test_ring_not_signed_off_leaves_no_older_sdf(monkeypatch, tmp_path):
+    bench = StandInBench(monkeypatch, tmp_path)
+    planted = plant_bench(tmp_path, ["nand3_1"])
+
+    # a ring whose arcs are left out of the library comes back without sign-off's figures or SDF
+    def unsigned(cell, corner, folder, header=None, netlist=None, log=print, setup=None):
+        bench.calls.append((cell.name, setup))
+        periods = {name: 1665.5 for name in ("period_flat_ps", "period_droop_ps", "period_spice_ideal_ps",
+                                              "period_spice_rail_ps")}
+        return rings.figures(periods), {setup.name: 2.0, "loop": 1.0}, None
+
+    monkeypatch.setattr(rings, "run", unsigned)
+    rings.main([CELLS["nand3_1"]], DATA, CELLS, CORNER)
+    assert not rings.sdf_path("nand3_1", tmp_path).exists()
+    found = json.loads(rings.result_path("nand3_1", tmp_path).read_text())
+    assert "period_sta_ps" not in found and found["period_droop_ps"] == 1665.5
+    assert rings.report_path(tmp_path).read_text() != planted[rings.report_path(tmp_path)]

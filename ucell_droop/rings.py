@@ -271,7 +271,10 @@ def main(chosen, data, cells, corner, setup=Setup()):
                 found, seconds, sdf = run(cell, corner, folder, f".include {header}" if header else None, netlist,
                                           log=lambda text: print(text, flush=True), setup=setup)
                 if not bench:
-                    if sdf is not None:
+                    # a ring that is not signed off has no SDF, and an older one must not look current
+                    if sdf is None:
+                        store.discard(outputs[1])
+                    else:
                         store.write_atomic(outputs[1], lambda temporary: temporary.write_text(sdf.read_text()))
                     store.write_atomic(outputs[0], lambda temporary: temporary.write_text(
                         json.dumps(found | {"seconds": seconds}, indent=1) + "\n"))

@@ -287,6 +287,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | OpenSTA's delay of a wired clkinv_8, nand3_1, clkinv_8 chain with the CCS calculator, against ngspice of the chain | bench ccs_path | 10% for whole paths; the NLDM calculator's error printed beside it |
 | OpenSTA's delay of the mapped small_alu's worst sensitised path and of its sensitised path through the most cell kinds, with the CCS and with the NLDM calculator, against ngspice of the whole mapped netlist | bench mapped_path | 10% for whole paths, each calculator |
 | Yosys's mapping of small_alu with the corner library: no library warning, only library cells, and the sample's failure with abc's own message | tests/test_mapping.py | exact |
+| the kit's charge a cycle at one nand3_1 entry and its pin's own internal_power, worked from the kit file's numbers; the charge, slope and side-state flags just past and just inside their limits, with the larger value first and second; the ff delay at 1.60 V and the bilinear lookup off the grid in both axes and in the last interval; a missing kit file, a garbled table, an arc the kit lacks and a failed run | tests/test_findings.py | 1e-6 of the charge, the limits of Findings |
 | the mapped path's listing and a garbled report, the states that sensitise a tiny netlist's paths and a false path, the deck of two cells against one written out in the test, the whole bench on the tiny netlist | tests/test_mapped_path.py | exact |
 | one CCS vector's integral against C times vdd (every vector is checked so in the build) | tests/test_hand_checks.py | 1% |
 | receiver capacitance of clkinv_8 A, both halves of both edges, against a 2 kohm resistor drive whose 0-50% and 50-90% times are R C ln 2 and R C ln 5 | tests/test_hand_checks.py | 8%, where a swapped edge or half misses by 17% or more |
