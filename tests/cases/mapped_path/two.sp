@@ -1,4 +1,4 @@
-* two.v by hand: a rises through u1 and u2 to y, b is high and u2's C is tied high
+* The deck of two.v written out in full: a rises through u1 and u2 to y, b is high and u2's C is tied high
 * Each wire is 50 um of met1 in two segments of 25 um, each 25 * 0.125 / 0.14 = 22.3214 ohm and
 * 25 * 84.743 aF = 2.11857 fF, with half a segment's capacitance at either end. y also carries 10 fF.
 .param vdd=1.8
