@@ -19,8 +19,10 @@ $(BIN)/.installed: pyproject.toml
 
 venv: $(BIN)/.installed
 
+# CELLS names a subset; the corner library still holds every characterised cell, so each one that
+# cells.toml does not leave out whole must have been characterised before
 models: $(BIN)/.installed
-	$(BIN)/ucell-droop models --corner $(CORNER)
+	$(BIN)/ucell-droop models $(CELLS) --corner $(CORNER)
 
 # refit the supply model alone from the characterisation that `make models` left
 model: $(BIN)/.installed

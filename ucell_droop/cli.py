@@ -168,15 +168,16 @@ def command_liberty(arguments, data, cells, corner):
                          "write a subset with --output FILE, or name no cells")
     chosen = _characterised_cells(arguments.cells, data, cells)
     sample = store.sample_path(corner.name)
-    if arguments.output:
-        exclusions = config.load_exclusions(data, cells)
-        whole = [cell.name for cell in chosen if (cell.name, "*") in exclusions]
-        if whole:
-            raise UsageError(f"{', '.join(whole)} {'is' if len(whole) == 1 else 'are'} left out of the library "
-                             "whole (an [[exclude]] with arc \"*\" in cells.toml), so --output would not hold it")
+
+    # a cell left out whole is written as nothing, so its store is not read, and --output refuses it
+    whole = {name for name, arc in config.load_exclusions(data, cells) if arc == "*"}
+    left_out = [cell.name for cell in chosen if cell.name in whole]
+    if arguments.output and left_out:
+        raise UsageError(f"{', '.join(left_out)} {'is' if len(left_out) == 1 else 'are'} left out of the library "
+                         "whole (an [[exclude]] with arc \"*\" in cells.toml), so --output would not hold it")
     path = _output_file(arguments.output, corner) if arguments.output else store.library_path(corner.name)
     try:
-        stores = {cell.name: store.load_char(cell.name, corner.name) for cell in chosen}
+        stores = {cell.name: store.load_char(cell.name, corner.name) for cell in chosen if cell.name not in whole}
         tables = {name: (manifest, store.at_supply(arrays, corner.vdd)) for name, (manifest, arrays) in stores.items()}
         try:
             liberty.write_library(list(tables.values()), corner, path)
@@ -193,8 +194,7 @@ def command_liberty(arguments, data, cells, corner):
         if not arguments.output:
             store.discard(path, sample)
         raise
-    left_out = [name for name, (manifest, _) in stores.items() if "*" in manifest["excluded_arcs"]]
-    print(f"wrote {os.path.relpath(path)} with {len(stores) - len(left_out)} cells"
+    print(f"wrote {os.path.relpath(path)} with {len(stores)} cells"
           + (f" ({', '.join(left_out)} left out whole in cells.toml)" if left_out else "")
           + ("" if arguments.output else f", and {os.path.relpath(sample)} with {', '.join(SAMPLE_CELLS)}"))
 

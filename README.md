@@ -15,7 +15,7 @@ make models     # extract, simulate, measure, model and write build/lib/tt_025C_
 make check      # pytest, then signoff run signoff/ucell.toml
 ```
 
-The first of them makes a virtual environment in .venv and installs the package and its test dependencies there, so you need not activate anything. It does so again when pyproject.toml changes. `make check` reads what `make models` built, so run it first. `.ci/run` does all of this on a fresh clone, installs the Debian packages it uses and prints the time of each stage.
+The first of them makes a virtual environment in .venv and installs the package and its test dependencies there, so you need not activate anything. It does so again when pyproject.toml changes. `make check` reads what `make models` built, so run it first. `.ci/run` does all of this on a fresh clone, installs the Debian packages it uses and prints the time of each stage. Its `make models` leaves out the cells that cells.toml leaves out of the library whole (fa_1), whose sweep does not fit CI's budget beside the others (see CI budget), and it then runs `make findings` for nand3_1 and clkinv_8. `make models CELLS="..."` characterises a subset the same way.
 
 The project is under the Apache License 2.0 (LICENSE), the licence of the sky130 kit.
 
