@@ -81,6 +81,8 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | `rings --stages` even, below 3 or above 1001, `--vdd` outside the swept supplies or not a number, a bad `--rail` case, `rings --rail ideal` | exit 2, naming the option |
 | a ring in cells.toml whose input, output or side pin the cell lacks, whose side is not 0 or 1 or is missing, or whose stage does not invert | exit 2, naming the pin or the stage; no ring result is removed |
 | a second Ctrl-C or SIGTERM while the first is handled | ignored; the run ends with one line and exit 130 (143 after SIGTERM) |
+| a second run while another holds build/ or a cell's run folder | exit 2, naming the process that holds it; nothing is run, written or removed |
+| a stage that fails or is interrupted for a cell after it has started | exit 1 or 130; the cell's characterisation, the corner library and its sample are removed |
 | a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply |
 | a chain of ring stages whose measured stage differs from the one two before by more than 1% | exit 1, naming the quantity |
 | `findings` with a kit library that is missing or can't be read, or that lacks the timing arc or internal_power of a pattern, or a run at a kit entry that fails | exit 1, naming the file, the arc or the point |
