@@ -462,7 +462,33 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-These figures come from `.ci/run` on a fresh clone of commit 1f0fc95, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
+This release's figures come from `.ci/run` on a fresh clone of commit f45975c, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 90 of 90 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.0% over the seven cells of the library. The kit median of each cell, from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
+
+| Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | nand2_1 | clkbuf_1 |
+|---|---|---|---|---|---|---|---|
+| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 104 s | 676, 111 s | 7800, 857 s | 2856, 252 s | 1344, 132 s | 1288, 59 s | 207, 10 s |
+| median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 4.7% | 1.7% | 8.9% | 14.9% |
+| written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 | 0.27 | 0.34 |
+| stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.03 fC | 0.02 fC | 0.03 fC |
+| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 | 0.50 | 0.64 | 0.41 | 0.62 | 0.35 |
+| model at unseen points: worst charge error | 0.09 fC | 0.83 fC | 0.22 fC | 0.12 fC | 0.11 fC | 0.11 fC | 0.07 fC |
+| model at unseen points: worst peak current error, of the edge's larger peak | 6.1% | 5.5% | 7.3% | 8.5% | 8.5% | 5.2% | 6.5% |
+| the same of the supply's own peak (stretch row, not met) | 31.5% | 21.9% | 40.7% | 29.9% | 18.8% | 38.6% | 8.3% |
+| model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% | 8.4% | 6.2% |
+| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.15, 0.15 | 0.07, 0.05 | 0.11, 0.004 | 0.20, 0.01 | 0.03, 0.06 | no ring |
+| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, not signed off | 1.12%, 1.0% | 0.05%, 3.1% | no ring |
+
+The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S and its A0-Y/rise, xnor2_1's B-Y/rise, clkbuf_1's A-X/fall), and the benches print those arcs' own figures on lines that gate nothing. The wired path came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, and the mapped path as under Mapped path. nand2_1's ring, benched as the others are, is 1120.5 ps in ngspice on ideal supplies and 1131.2 ps on the far rail, and OpenSTA times it at 1085.3 ps with the written library and 899.2 ps with the kit's, so the kit's library times that ring 20% fast (`ucell-droop rings nand2_1` on this release's build). clkbuf_1's tables lie furthest from the kit's (a median of 14.9%), which no gate judges by cell.
+
+| Stage | Seconds |
+|---|---|
+| `make venv` | 58 |
+| `make models` (seven cells) | 1710 |
+| `make check` (pytest 558 s, 632 tests, then signoff with both fault runs: arcs 430 s, spec benches 658 s) | 1291 |
+| `make findings` for nand3_1 and clkinv_8 | 50 |
+| the whole CI run, package installs included | 3114 |
+
+The figures below come from `.ci/run` on a fresh clone of commit 1f0fc95, the release before, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 |
 |---|---|---|---|---|---|
@@ -513,7 +539,7 @@ On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngs
 
 ## CI budget
 
-The six-cell run above took 2355 s on 2 cores, of which 1599 s were simulation (a22oi_2 489 s and fa_1 735 s of it). fa_1 is characterised in it but, being left out of the library, not benched; its benches, run outside signoff on this release's build, took about 2 minutes for its unseen points (684 transients, at the run's rate of 0.17 s a transient on 2 cores), 3 minutes for its ring bench and 1.6 minutes for its playback, so with them the run would take about 46 minutes, inside the 60-minute budget. The plan's sub-grid of every third point, which the unseen benches refused, is not needed for it.
+This release's CI run took 3114 s on 2 cores (under Figures). Its machine simulated 1.3 to 1.8 times slower than the one of the release before (nand3_1 104 s against 73 s, a22oi_2 857 s against 489 s), and a 2-core run of commit 47c1fe6 on the same machine, with fa_1 in its sample and other work on the machine's other cores, took 3620 s (2655 s of it `make models`) before this release's findings, mapped path and two new cells were added. fa_1 is left out of the library whole, so no gate judges it, and its sweep took 735 s of simulation in the release before. CI's sample is therefore every cell that the library holds, and fa_1 is characterised by `make models` on your machine. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py). The release before ran fa_1 in CI in 2355 s on its faster machine.
 
 ## Loop speed
 
