@@ -279,7 +279,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 7 fC | tests/test_droop.py | 1e-9 of the charge |
 | the chain's measured stage currents less leakage, on ramps of known current and charge | tests/test_chain.py | 2% |
 | fixed points that once missed the peak-current limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's larger peak, or a row on the pending list |
-| fa_1's charges with both outputs loaded by the sum rule, against a direct run with both loaded, and the two outputs' internal_power groups against its energy | tests/test_hand_checks.py | 3% or 0.3 fC, 3% or 0.5 fJ |
+| fa_1's charges with both outputs loaded by the sum rule, on the three stored kinds of run made through the characterisation's own simulate and measure at one grid point, and the energy split into the two outputs' groups, against a direct run with both loaded | tests/test_hand_checks.py | 3% or 0.3 fC, 3% or 0.5 fJ |
 | the sum rule and the energy split on synthetic runs, a missing open run | tests/test_model.py, tests/test_liberty.py | 2e-3 of the charge, 1e-6 |
 | the settling floor of a cell whose open output switches late, and the chain's times for a slow stage | tests/test_grid.py, tests/test_chain.py | the open output's delay and eight least slews; the default just below the limit, longer just above |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
