@@ -61,8 +61,12 @@ def test_good_netlist_passes():
     assert mapping.check_netlist(GOOD, TINY) == {"tiny_nand2": 2, "tiny_inv": 1}
 
 
-def test_foreign_cell_fails():
-    foreign = CASES / "foreign.v"
+def test_foreign_cell_fails(tmp_path):
+    # good.v with its inverter swapped for tiny_nor2, a cell that the tiny library lacks
+    foreign = tmp_path / "foreign.v"
+    text = GOOD.read_text()
+    assert text.count("tiny_inv _4_ (") == 1
+    foreign.write_text(text.replace("tiny_inv _4_ (", "tiny_nor2 _4_ ("))
     print(f"checking {foreign.name}, which uses tiny_nor2", flush=True)
     with pytest.raises(RunError, match=rf"{re.escape(str(foreign))} line 22: cell tiny_nor2 .*not defined in .*tiny\.lib"):
         mapping.check_netlist(foreign, TINY)
