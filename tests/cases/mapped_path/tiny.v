@@ -1,4 +1,4 @@
-/* A hand-made netlist in the form that Yosys's write_verilog -noattr gives */
+/* A netlist written for the tests in the form that Yosys's write_verilog -noattr gives */
 
 module tiny(a, b, c, s, y, z, w);
   input a;

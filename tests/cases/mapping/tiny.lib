@@ -1,4 +1,4 @@
-/* Three handmade cells with scalar timing, for the mapping tests */
+/* Three cells with scalar timing, written for the mapping tests */
 library (tiny) {
   delay_model : table_lookup;
   time_unit : "1ns";
