@@ -159,7 +159,7 @@ A third review read the parts planned after the first two cells (the supply sub-
 Fourth review
 -------------
 
-A fourth review read the parts planned after the six cells stood at tt: the 1 ps peak on a time base that holds it, the split rail solver, and the ss and ff corners with their CI sample. None of them is built in this release, so each case stands on the pending list under the key of the part that answers it.
+A fourth review read the parts planned after the six cells stood at tt: the 1 ps peak on a time base that holds it, the split rail solver, and the ss and ff corners with their CI sample. This release builds the peaks (R13); each other case stands on the pending list under the key of the part that answers it.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ A fourth review read the parts planned after the six cells stood at tt: the 1 ps
      - Rule or test
    * - R13
      - A fast fa_1 input pushes a coupling spike back into VPWR inside its ramp that is larger than the lobe that droops the rail, so one peak judged against the edge's larger peak would let the lobe miss by 22% of itself.
-     - not built
-     - Each supply's peak draw and peak return over a 1 ps window, each judged against the edge's own largest draw or return (plan:peak-window).
+     - fixed
+     - Each supply's peak draw and peak return over any 1 ps window are kept apart, and the unseen benches judge a draw against the edge's largest draw and a return against its largest return (tests/test_peaks.py, a return spike larger than the draw leaves the draw's figure and allowance alone; the peak_draw and peak_return rows of every unseen bench).
    * - R14
      - The corners' two-cell sample in the configuration of the five-cell tt library fails the cells that the sample leaves out.
      - not built

@@ -18,7 +18,8 @@ PENDING = config.ROOT / "signoff" / "pending"
 
 
 def peak_errors(case, folder):
-    """The model's peak current error of each supply over the edge's larger ngspice peak, in per cent."""
+    """The model's peak draw and return errors of each supply, each over the edge's largest of its kind in
+    ngspice, in per cent: {(supply, kind): (error, model, ngspice)}."""
     cell = config.get_cell(case["cell"])
     corner = config.load_corners()["tt_025C_1v80"]
     grid = config.grid_of(cell)
@@ -29,13 +30,16 @@ def peak_errors(case, folder):
     fitted = model.Model.load(cell.name, corner.name)
     event = fitted.predict(run.pattern, run.timed, case["edge"], run.slew_ps, run.load_ff, run.vdd)
     direct_edges = measure.bin_edges(*value.span) * 1e12
-    direct = {"vpwr": measure.peak_current(direct_edges, value.i_vpwr * 1e6),
-              "vgnd": measure.peak_current(direct_edges, value.i_vgnd * 1e6)}
-    predicted = {"vpwr": measure.peak_current(event.vpwr_edges_ps, event.i_vpwr_ua),
-                 "vgnd": measure.peak_current(event.vgnd_edges_ps, event.i_vgnd_ua)}
-    largest = max(direct.values())
-    return {supply: (100.0 * abs(predicted[supply] - direct[supply]) / largest, predicted[supply], direct[supply])
-            for supply in direct}
+    direct = {"vpwr": measure.peaks(direct_edges, value.i_vpwr * 1e6), "vgnd": measure.peaks(direct_edges, value.i_vgnd * 1e6)}
+    predicted = {"vpwr": measure.peaks(event.vpwr_edges_ps, event.i_vpwr_ua),
+                 "vgnd": measure.peaks(event.vgnd_edges_ps, event.i_vgnd_ua)}
+    errors = {}
+    for position, kind in enumerate(("draw", "return")):
+        largest = max(figures[position] for figures in direct.values())
+        for supply in direct:
+            error = abs(predicted[supply][position] - direct[supply][position])
+            errors[supply, kind] = (unseen.share(error, largest), predicted[supply][position], direct[supply][position])
+    return errors
 
 
 def test_every_case_names_its_point():
@@ -50,9 +54,9 @@ def test_case_meets_its_limit_or_stands_on_the_pending_list(path, tmp_path):
     case = tomllib.loads(path.read_text())
     errors = peak_errors(case, tmp_path)
     worst = max(error for error, _, _ in errors.values())
-    for supply, (error, predicted, direct) in errors.items():
-        print(f"{path.stem} {supply.upper()}: model peak {predicted:.1f} uA, ngspice {direct:.1f} uA, "
-              f"{error:.2f}% of the edge's larger peak")
+    for (supply, kind), (error, predicted, direct) in errors.items():
+        print(f"{path.stem} {supply.upper()} peak {kind}: model {predicted:.1f} uA, ngspice {direct:.1f} uA, "
+              f"{error:.2f}% of the edge's largest {kind}")
     listed = re.search(rf"(?m)^{re.escape(case['pending'])}\s", PENDING.read_text()) is not None
     if worst > case["limit_pct"]:
         print(f"{path.stem} misses {case['limit_pct']:g}% ({worst:.2f}%), a listed miss")

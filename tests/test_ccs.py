@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ucell_droop import ccs
+from ucell_droop import ccs, measure
 from ucell_droop.errors import RunError
 
 VDD = 1.8
@@ -125,7 +125,7 @@ def test_receiver_halves_in_order_for_either_edge(rising):
     level = voltage if rising else VDD - voltage
     capacitance = np.where(level < 0.5 * VDD, 3e-15, 5e-15)
     current = capacitance * np.gradient(voltage, time)
-    first, second = ccs.receiver_capacitance(time, current, start, ramp, VDD, rising)
+    first, second = measure.receiver_capacitance(time, current, start, ramp, VDD, rising)
     print(f"{'rise' if rising else 'fall'}: {first * 1e15:.3f} fF then {second * 1e15:.3f} fF")
     assert first == pytest.approx(3e-15, rel=0.01)
     assert second == pytest.approx(5e-15, rel=0.01)

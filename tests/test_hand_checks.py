@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, simulate, store
+from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, simulate, store, unseen
 from ucell_droop.store import table_key as key
 from ucell_droop.tables import bilinear
 
@@ -123,17 +123,19 @@ def test_model_rebuilds_stored_waveforms_at_grid_points(name):
                 load = arrays["load_ff"][index[2]] if output else None
                 event = fitted.predict(pattern, output, edge, slew, load, vdd)
                 edges = measure.bin_edges(*spans[index])
-                stored = {supply: measure.peak_current(edges, arrays[key(pattern, output, edge, f"i_{supply}_ua")][index])
+                stored = {supply: measure.peaks(edges, arrays[key(pattern, output, edge, f"i_{supply}_ua")][index])
                           for supply in ("vpwr", "vgnd")}
-                largest = max(stored.values())
-                for supply, direct in stored.items():
-                    rebuilt = measure.peak_current(getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua"))
-                    where = f"{pattern} {output or '(quiet)'} {edge} {supply} at {slew:g} ps, {load} fF, {vdd:g} V"
-                    worst = max(worst, (100.0 * abs(rebuilt - direct) / largest, where))
-                    own = max(own, (100.0 * abs(rebuilt - direct) / direct, where))
+                for position, kind in enumerate(("draw", "return")):
+                    largest = max(figures[position] for figures in stored.values())
+                    for supply, direct in stored.items():
+                        rebuilt = measure.peaks(getattr(event, f"{supply}_edges_ps"), getattr(event, f"i_{supply}_ua"))
+                        error = abs(rebuilt[position] - direct[position])
+                        where = f"{pattern} {output or '(quiet)'} {edge} {supply} {kind} at {slew:g} ps, {load} fF, {vdd:g} V"
+                        worst = max(worst, (unseen.share(error, largest), where))
+                        own = max(own, (unseen.share(error, direct[position]), where))
 
-    # the peak-current limit, against the edge's larger peak as the unseen benches judge it
-    print(f"{name}: worst peak error {worst[0]:.3g}% of the edge's larger peak ({worst[1]}), "
+    # the peak limit, against the edge's largest of each kind as the unseen benches judge it
+    print(f"{name}: worst peak error {worst[0]:.3g}% of the edge's largest draw or return ({worst[1]}), "
           f"{own[0]:.3g}% of its own ({own[1]})")
     assert worst[0] <= 10.0
 

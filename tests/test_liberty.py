@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import kit, liberty, liberty_reader, store
+from ucell_droop import kit, liberty, liberty_reader, measure, store
 from ucell_droop.config import Cell, Corner, derive_patterns
 from ucell_droop.errors import RunError, UsageError
 from ucell_droop.store import table_key as key
@@ -114,6 +114,7 @@ def make_store(name, inputs, function):
         "reference_point": {"slew_ps": 40.0, "load_ff": 1.0},
         "recorded_failures": [], "supply_cap_ff": [10.0] * len(states), "excluded_arcs": [], "transients": 0,
         "sub_grid": {"whole_grid_v": [CORNER.vdd], "slew_index": [0, 2], "load_index": [0, 2, 3]},
+        "time_base": measure.TIME_BASE,
     }
     return cell, manifest, arrays
 

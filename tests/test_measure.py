@@ -106,8 +106,16 @@ def test_bins_keep_a_spike_narrower_than_a_bin():
 
 
 def test_bin_edges_split_at_the_ramp_end():
+    # four even bins over the ramp, then four from its end, the first as wide as a ramp bin, each wider by
+    # one ratio r, where 5 (1 + r + r^2 + r^3) = 80
     edges = measure.bin_edges(-10.0, 90.0, 8)
-    assert list(edges) == pytest.approx([-10, -5, 0, 5, 10, 30, 50, 70, 90])
+    assert list(edges[:5]) == pytest.approx([-10, -5, 0, 5, 10])
+    widths = np.diff(edges[4:])
+    ratio = widths[1] / widths[0]
+    assert widths[0] == pytest.approx(5.0)
+    assert widths == pytest.approx(5.0 * ratio ** np.arange(4))
+    assert 5.0 * (1 + ratio + ratio ** 2 + ratio ** 3) == pytest.approx(80.0)
+    assert edges[-1] == 90.0
 
 
 def test_measure_edge_unsettled_output_fails():

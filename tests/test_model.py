@@ -50,7 +50,7 @@ def synthetic_store():
         arrays[key("A", "Y", edge, "q_vgnd_fc")] = np.broadcast_to(0.2 + 0.01 * SLEWS[None, :, None] * factor, shape).copy()
         spans = np.zeros(shape + (2,))
         spans[..., 0] = -SLEWS[None, :, None] / 1.2
-        spans[..., 1] = 100.0 + 10.0 * LOADS[None, None, :]
+        spans[..., 1] = SLEWS[None, :, None] / 1.2 + 100.0 + 10.0 * LOADS[None, None, :]
         currents = {"i_vpwr_ua": np.zeros(shape + (BINS,)), "i_vgnd_ua": np.zeros(shape + (BINS,))}
         for index in np.ndindex(shape):
             edges = measure.bin_edges(*spans[index])
@@ -154,25 +154,25 @@ def test_waveforms_at_grid_points_keep_peak_and_charge(fitted):
         event = fitted.predict("A", "Y", "fall", slew, load, vdd)
         stored = arrays[key("A", "Y", "fall", "i_vgnd_ua")][index]
         edges = measure.bin_edges(*arrays[key("A", "Y", "fall", "span_ps")][index])
-        assert measure.peak_current(event.vgnd_edges_ps, event.i_vgnd_ua) == pytest.approx(
-            measure.peak_current(edges, stored), rel=1e-4)
+        assert measure.peaks(event.vgnd_edges_ps, event.i_vgnd_ua) == pytest.approx(
+            measure.peaks(edges, stored), rel=1e-4, abs=1e-9)
         assert model.charge(event.vgnd_edges_ps, event.i_vgnd_ua) == pytest.approx(
             arrays[key("A", "Y", "fall", "q_vgnd_fc")][index], rel=1e-9)
 
 
-def test_peak_current_is_a_mean_over_a_bin_width_wherever_it_sits():
+def test_peak_is_a_mean_over_the_window_wherever_it_sits():
     edges = np.linspace(0.0, 256.0, 257)
     current = np.where(np.arange(256) == 100, 50.0, 2.0)
-    assert measure.peak_current(edges, current) == pytest.approx(50.0)
-    assert measure.peak_current(edges, -current) == pytest.approx(50.0)
+    assert measure.peaks(edges, current) == pytest.approx((50.0, 0.0))
+    assert measure.peaks(edges, -current) == pytest.approx((0.0, 50.0))
 
     # the same waveform in quarter bins gives the same peak
     fine = np.linspace(0.0, 256.0, 1025)
-    assert measure.peak_current(fine, np.repeat(current, 4)) == pytest.approx(50.0)
+    assert measure.peaks(fine, np.repeat(current, 4))[0] == pytest.approx(50.0)
 
     # a spike a quarter of the window wide counts as its mean over the window
     spike = np.where(np.arange(1024) == 401, 100.0, 0.0)
-    assert measure.peak_current(fine, spike) == pytest.approx(25.0)
+    assert measure.peaks(fine, spike)[0] == pytest.approx(25.0)
 
 
 def test_peak_interpolation_along_slew_is_exact_on_a_bilinear_table():

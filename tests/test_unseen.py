@@ -191,7 +191,7 @@ def test_compare_model_takes_the_worst_in_either_order():
     for pairs in ((bad, good), (good, bad)):
         worst = unseen.compare_model(cell, fixed, list(pairs), LIMITS)
         assert worst["model_delay_slew_ratio"][0] == pytest.approx(8.0 / 2.0)
-        assert worst["peak_current_error_pct"][0] == pytest.approx(100.0 * 20.0 / 120.0, rel=1e-6)
+        assert worst["peak_draw_error_pct"][0] == pytest.approx(100.0 * 20.0 / 120.0, rel=1e-6)
 
         # the model's slope is zero, ngspice's -40 and -10 ps/V
         assert worst["supply_slope_error_pct"][0] == pytest.approx(100.0)
@@ -211,9 +211,9 @@ def test_compare_model_judges_a_small_supply_against_the_edges_larger_peak():
     measured = {"rise": binned_edge(20.0, 30.0, 100.0, 1.0)}
     worst = unseen.compare_model(cell, FixedModel(event), [((run, measured), (low, {"rise": binned_edge(21.0, 30.0, 100.0, 1.0)}))], LIMITS)
 
-    # VGND's peak is 2 against 1 uA: 100% of its own, 1% of the edge's larger peak
-    assert worst["peak_current_error_pct"][0] == pytest.approx(1.0, rel=1e-6)
-    assert worst["peak_current_own_error_pct"][0] == pytest.approx(100.0, rel=1e-6)
+    # VGND's draw is 2 against 1 uA: 100% of its own, 1% of the edge's largest draw
+    assert worst["peak_draw_error_pct"][0] == pytest.approx(1.0, rel=1e-6)
+    assert worst["peak_own_error_pct"][0] == pytest.approx(100.0, rel=1e-6)
 
 
 def test_compare_model_refuses_a_figure_that_is_not_finite():

@@ -1,10 +1,9 @@
-"""CCS driver vectors and receiver capacitance"""
+"""CCS driver vectors"""
 
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure
 from .errors import RunError
 
 START_SHARE = 0.01  # of the peak current, where a vector starts
@@ -132,15 +131,3 @@ def vector(time, voltage, load_f, vdd, ramp_start_s, rising, where=""):
     found = Vector(printed[rising_times], sign * values[kept][rising_times])
     check(found, load_f, vdd, where)
     return found
-
-
-def receiver_capacitance(time, pin_current, ramp_start_s, ramp_s, vdd, rising):
-    """The pin's charge over the first and the second half of its input ramp, each over half the swing.
-
-    pin_current flows into the pin. Both figures are positive on either edge.
-    """
-    middle = ramp_start_s + ramp_s / 2.0
-    first = measure.integral(time, pin_current, ramp_start_s, middle)
-    second = measure.integral(time, pin_current, middle, ramp_start_s + ramp_s)
-    sign = 1.0 if rising else -1.0
-    return sign * first / (0.5 * vdd), sign * second / (0.5 * vdd)

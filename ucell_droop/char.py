@@ -268,5 +268,6 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
         "reference_point": {"slew_ps": reference, "load_ff": float(loads[0])},
         "recorded_failures": recorded,
         "sub_grid": {"whole_grid_v": [vdd], "slew_index": sub_slews(len(slews)), "load_index": sub_loads(len(loads))},
+        "time_base": measure.TIME_BASE,
     }
     return manifest, arrays

@@ -243,6 +243,13 @@ def command_unseen(arguments, data, cells, corner):
     return unseen.main(arguments, data, cells, corner)
 
 
+def command_probe(arguments, data, cells, corner):
+    from . import probe
+    arguments.cells = [cell.name for cell in _characterised_cells(arguments.cells, data, cells)]
+    _kit([cells[name] for name in arguments.cells], corner)
+    return probe.main(arguments, data, cells, corner)
+
+
 def command_ring_spice(arguments, data, cells, corner):
     from . import ring, rail
     chosen = _ringed(arguments, data, cells)
@@ -362,6 +369,8 @@ COMMANDS = (
     ("models", command_models, "extract, simulate, measure, model and write the library", True, True,
      ("signoff", "ngspice")),
     ("unseen", command_unseen, "compare the written tables with direct runs at unseen points", False, False, ("ngspice",)),
+    ("probe", command_probe, "judge each peak rule against direct runs at the grid's interval middles", False,
+     True, ("ngspice",)),
     ("ring-spice", command_ring_spice, "run the cells' rings in ngspice on a rail case", False, True, ("ngspice",)),
     ("playback", command_playback, "play the model's currents on the far rail at the events of the ngspice ring",
      False, False, ("ngspice",)),
@@ -405,6 +414,8 @@ def parser(corners):
         if parallel:
             sub.add_argument("-j", "--jobs", type=positive_count, default=None,
                              help="ngspice processes at once (default: one a core that this process may use)")
+        if name == "probe":
+            sub.add_argument("--rules", nargs="+", metavar="RULE", help="peak rules to judge (default: every rule)")
         if name == "liberty":
             sub.add_argument("--output", metavar="FILE", help="write the named cells to FILE instead")
         if name == "ring-spice":

@@ -8,6 +8,8 @@ from . import ccs, ngspice
 from .errors import RunError
 
 SAMPLES = 256
+WINDOW_PS = 1.0  # of each peak, the rail's own time step
+TIME_BASE = "ramp-even, then geometric from the ramp's end"
 SETTLED = 0.01  # share of vdd by which an output may miss its rail at the end of a window
 TAIL_SHARE = 0.01  # of a supply's charge that may lie past the end of its kept waveform
 
@@ -41,14 +43,44 @@ def integral(time, current, start, stop):
 
 
 def bin_edges(first, last, bins=SAMPLES):
-    """Edges of a waveform's bins: half of them over the input ramp, from first to -first, half after it.
+    """Edges of a waveform's bins, in the units of first and last: half of them even over the input ramp,
+    from first to -first, and the rest growing geometrically from the ramp's end to last.
 
-    Times are from the input's 50% crossing, so the ramp runs from first to -first. The current that
-    the input's edge drives through the gate capacitance is a spike as short as the ramp, which bins
-    spread evenly over a span as long as a large load's output edge would miss or alias.
+    Times are from the input's 50% crossing, so the ramp runs from first to -first. The first bin after
+    the ramp is as wide as a ramp bin, and each one after it wider by a fixed ratio, so a spike that an
+    internal stage draws a fixed time after the input sits in bins of the same width at every load,
+    while the output's own edge, which widens with the load, gets bins that widen with it. Even bins
+    over the span instead grew with the load and read a short spike as its charge over several ps.
     """
     half = bins // 2
-    return np.concatenate([np.linspace(first, -first, half + 1), np.linspace(-first, last, bins - half + 1)[1:]])
+    ramp_end = -first
+    ramp = np.linspace(first, ramp_end, half + 1)
+    after = bins - half
+    width = (ramp_end - first) / half
+    length = last - ramp_end
+    if not (width > 0 and length > 0):
+        raise RunError(f"a waveform from {first:.4g} to {last:.4g} has no ramp or nothing after it")
+    if length <= after * width:
+        return np.concatenate([ramp, np.linspace(ramp_end, last, after + 1)[1:]])
+    ratio = growth(length / width, after)
+    widths = width * ratio ** np.arange(after)
+    tail = ramp_end + np.cumsum(widths) * (length / widths.sum())
+    tail[-1] = last
+    return np.concatenate([ramp, tail])
+
+
+def growth(total, count):
+    """The ratio r > 1 at which count geometric widths, the first 1, add up to total (> count)."""
+    low, high = 1.0, 2.0
+    while (high ** count - 1.0) / (high - 1.0) < total:
+        high *= 2.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if (middle ** count - 1.0) / (middle - 1.0) < total:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def binned(time, current, edges):
@@ -62,19 +94,47 @@ def binned(time, current, edges):
     return np.diff(np.interp(edges, time, charge)) / np.diff(edges)
 
 
-def peak_current(edges, current):
-    """The largest mean current over any window of a SAMPLES-th of the span, wherever the window sits.
+def window_means(edges_ps, current, where="a waveform", window_ps=WINDOW_PS):
+    """Mean current over every window of window_ps, at every start where the mean can turn: where the
+    window's start or its end meets a bin edge. The means between those starts lie on lines, so the
+    largest and least of them are exact for the binned waveform, wherever the bins fall.
 
-    Binned waveforms hold mean currents, and a peak read from the bins alone would move with where
-    the bin edges fall; the sliding window gives the same figure for the same waveform in any bins.
-    """
-    edges, current = np.asarray(edges, float), np.asarray(current, float)
-    window = (edges[-1] - edges[0]) / SAMPLES
+    Returns the starts and the means."""
+    edges, current = np.asarray(edges_ps, float), np.asarray(current, float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(current))):
+        raise RunError(f"{where} holds a value that is not a number")
+    if len(edges) != len(current) + 1 or np.any(np.diff(edges) <= 0):
+        raise RunError(f"{where} has {len(edges)} bin edges for {len(current)} bins, or edges out of order")
+    if edges[-1] - edges[0] < window_ps:
+        raise RunError(f"{where} spans {edges[-1] - edges[0]:.4g} ps, less than the {window_ps:g} ps window of its peaks")
     running = np.concatenate([[0.0], np.cumsum(current * np.diff(edges))])
-    starts = np.union1d(edges, edges - window)
-    starts = starts[(starts >= edges[0]) & (starts <= edges[-1] - window * (1 - 1e-9))]
-    means = (np.interp(starts + window, edges, running) - np.interp(starts, edges, running)) / window
-    return float(np.max(np.abs(means)))
+    starts = np.union1d(edges, edges - window_ps)
+    starts = starts[(starts >= edges[0]) & (starts <= edges[-1] - window_ps)]
+    return starts, (np.interp(starts + window_ps, edges, running) - np.interp(starts, edges, running)) / window_ps
+
+
+def peaks(edges_ps, current, where="a waveform"):
+    """A supply's peak draw and peak return: the largest mean current drawn from it and the largest
+    returned into it over any window of WINDOW_PS, each 0 where the current never flows that way.
+
+    Currents are positive the way the supply feeds a switching cell, out of VPWR and into VGND. The two
+    are kept apart because a fast input pushes a coupling spike back into a supply inside its ramp that
+    can be larger than the lobe that droops the rail (fourth review R13).
+    """
+    _, means = window_means(edges_ps, current, where)
+    return max(float(means.max()), 0.0), max(float(-means.min()), 0.0)
+
+
+def receiver_capacitance(time, pin_current, ramp_start_s, ramp_s, vdd, rising):
+    """The pin's charge over the first and the second half of its input ramp, each over half the swing.
+
+    pin_current flows into the pin. Both figures are positive on either edge.
+    """
+    middle = ramp_start_s + ramp_s / 2.0
+    first = integral(time, pin_current, ramp_start_s, middle)
+    second = integral(time, pin_current, middle, ramp_start_s + ramp_s)
+    sign = 1.0 if rising else -1.0
+    return sign * first / (0.5 * vdd), sign * second / (0.5 * vdd)
 
 
 def charge_settled(time, current, start, stop):
@@ -161,7 +221,7 @@ def measure_edge(vectors, vdd, rising, window, ramp, output=None, direction=None
     edges = t_in + bin_edges(first, last)
 
     # take the receiver capacitance and the CCS vector from the start of the input ramp
-    receiver = ccs.receiver_capacitance(time, -vectors["i(vin)"], start, ramp, vdd, rising)
+    receiver = receiver_capacitance(time, -vectors["i(vin)"], start, ramp, vdd, rising)
     vector = None
     if output and load_f is not None:
         inside = (time >= start) & (time <= stop)

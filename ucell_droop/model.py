@@ -10,7 +10,8 @@ import numpy as np
 from . import store
 from .config import BUILD, EDGES
 from .errors import RunError
-from .measure import bin_edges, peak_current
+from .measure import WINDOW_PS, bin_edges, peaks, window_means
+from .simulate import ramp_ps
 
 DEGREE = 2
 # The plan's every third point of both axes missed the unseen delay and slew limit on both cells
@@ -23,6 +24,24 @@ COMPONENTS = 6
 QUANTITIES = ("delay_ps", "slew_ps", "q_vpwr_fc", "q_vgnd_fc", "span_ps")
 SUPPLY_CURRENTS = {"i_vpwr_ua": "q_vpwr_fc", "i_vgnd_ua": "q_vgnd_fc"}
 UA_PS_PER_FC = 1000.0
+PEAKS = ("draw", "return")
+
+
+@dataclass(frozen=True)
+class PeakRule:
+    """How a supply's peak draw and peak return follow slew, load and supply: the figure kept (the peak
+    times the input ramp, or the peak itself), interpolated by a shape-preserving cubic along slew and
+    along load on a line in the load or in its logarithm, and its change from the nominal supply, fitted
+    as a difference or as a ratio."""
+
+    times_ramp: bool
+    supply: str  # "difference" or "ratio"
+    log_load: bool = False
+
+
+PEAK_RULES = {"ramp": PeakRule(True, "difference"), "plain": PeakRule(False, "difference"),
+              "ramp-ratio": PeakRule(True, "ratio"), "ramp-log-load": PeakRule(True, "difference", True)}
+PEAK_RULE = "ramp-log-load"
 
 
 class OutsideGrid(RunError):
@@ -115,27 +134,72 @@ def charge(edges_ps, current_ua):
 
 
 def shoulder_pulse(edges, current):
-    """A pulse of unit area that follows the waveform's magnitude and vanishes at its peak.
+    """A pulse of unit area that follows the waveform's magnitude, vanishes at its largest draw and at its
+    largest return, and is zero over the windows that those peaks are read in.
 
-    It spreads a correction over the event where current flows and leaves the peak where the model
-    put it; a pulse over the whole span instead moved the peaks of short events by up to 12%.
+    It spreads a correction over the event where current flows and leaves both peaks where the model
+    put them; a pulse over the whole span instead moved the peaks of short events by up to 12%.
     """
+    edges, current = np.asarray(edges, float), np.asarray(current, float)
     magnitude = np.abs(current)
-    pulse = magnitude * (1.0 - magnitude / magnitude.max())
+    draw, back = magnitude[current > 0], magnitude[current < 0]
+    top = np.where(current > 0, draw.max(initial=0.0), back.max(initial=0.0))
+    pulse = np.where(top > 0, magnitude * (1.0 - magnitude / np.where(top > 0, top, 1.0)), 0.0)
+    if edges[-1] - edges[0] >= WINDOW_PS:
+        starts, means = window_means(edges, current, "a rebuilt waveform")
+        for start in (starts[np.argmax(means)], starts[np.argmin(means)]):
+            pulse[(edges[1:] > start) & (edges[:-1] < start + WINDOW_PS)] = 0.0
     area = np.sum(pulse * np.diff(edges))
     if area <= 0:
         raise RunError("a waveform with one level throughout can't take a charge correction")
     return pulse / area
 
 
-def correct_charge(edges_ps, current_ua, charge_fc):
+def correct_charge(edges_ps, current_ua, charge_fc, draw=None, back=None):
     """Add a unit-area pulse times the missing charge, so that the waveform holds exactly the charge.
 
     The waveform is never multiplied, because a supply's net charge can pass through zero while its
-    lobes stay large, and a ratio there would invert or blow up the waveform.
+    lobes stay large, and a ratio there would invert or blow up the waveform. Given the peak draw and
+    return, no bin is moved past them: the pulse is scaled up until the bins held at those bounds
+    carry the charge, and only what they can't carry is spread evenly over the span. A long slow draw
+    whose charge the shape's coarse late bins lost would otherwise come back as one bin above the draw.
     """
+    edges_ps, current_ua = np.asarray(edges_ps, float), np.asarray(current_ua, float)
+    widths = np.diff(edges_ps)
     missing = (charge_fc - charge(edges_ps, current_ua)) * UA_PS_PER_FC
-    return current_ua + missing * shoulder_pulse(edges_ps, current_ua)
+    pulse = shoulder_pulse(edges_ps, current_ua)
+    if draw is None or missing == 0.0:
+        return current_ua + missing * pulse
+    upper, lower = np.maximum(current_ua, draw), np.minimum(current_ua, -back)
+
+    def moved(scale):
+        return np.clip(current_ua + scale * pulse, lower, upper)
+
+    # widen the pulse's scale until it carries the charge, then halve the bracket
+    low, high = 0.0, missing
+    for _ in range(60):
+        if abs(np.sum((moved(high) - current_ua) * widths)) >= abs(missing):
+            break
+        low, high = high, 2.0 * high
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(np.sum((moved(middle) - current_ua) * widths)) < abs(missing):
+            low = middle
+        else:
+            high = middle
+    corrected = moved(high)
+    rest = missing - np.sum((corrected - current_ua) * widths)
+    return corrected + rest / (edges_ps[-1] - edges_ps[0])
+
+
+def to_peaks(edges, shape, draw, back):
+    """A shape whose positive part is scaled to a peak draw and whose negative part to a peak return, each
+    read over the peaks' window; a part that the shape lacks stays empty."""
+    positive, negative = np.clip(shape, 0.0, None), np.clip(shape, None, 0.0)
+    shape_draw = peaks(edges, positive, "the rebuilt waveform")[0]
+    shape_back = peaks(edges, negative, "the rebuilt waveform")[1]
+    return (positive * (draw / shape_draw if shape_draw > 0 else 0.0)
+            + negative * (back / shape_back if shape_back > 0 else 0.0))
 
 
 @dataclass
@@ -174,35 +238,47 @@ def rebin(edges, current, new_edges):
 
 def _shapes(values, spans):
     """Each binned waveform on bins that put its centre in the middle, scaled to a unit largest bin, with
-    its centre time and peak current."""
+    its centre time, peak draw and peak return."""
     bins = values.shape[-1]
     shapes = np.empty(values.shape)
     centre = np.empty(values.shape[:-1])
-    peak = np.empty(values.shape[:-1])
+    draw, back = np.empty(values.shape[:-1]), np.empty(values.shape[:-1])
     for index in np.ndindex(values.shape[:-1]):
         edges = bin_edges(*spans[index], bins)
         centre[index] = centre_time(edges, values[index])
-        peak[index] = peak_current(edges, values[index])
+        draw[index], back[index] = peaks(edges, values[index], f"the stored waveform at point {index}")
         shapes[index] = rebin(edges, values[index], landmark_edges(edges[0], centre[index], edges[-1], bins))
-    if np.any(peak <= 0):
+    if np.any(np.max(np.abs(shapes), axis=-1) <= 0):
         raise RunError("a stored waveform is zero throughout")
-    return shapes / np.max(np.abs(shapes), axis=-1)[..., None], centre, peak
+    return shapes / np.max(np.abs(shapes), axis=-1)[..., None], centre, {"draw": draw, "return": back}
 
 
-def _waveforms(values, spans, supplies, nominal, sub):
+def peak_figure(peak, ramp, rule):
+    """The figure that a rule interpolates: the peak, or the peak times the input ramp."""
+    return peak * ramp if rule.times_ramp else peak
+
+
+def fit_peak(supplies, figures, nominal, rule):
+    """A peak figure's change from the nominal supply, as a difference or as a ratio to its nominal value
+    less one (none where the nominal value is zero)."""
+    figures = np.asarray(figures, float)
+    if rule.supply == "ratio":
+        base = figures[store.supply_index(supplies, nominal)]
+        figures = np.where(base > 0, figures / np.where(base > 0, base, 1.0), 1.0)
+    return fit_change(supplies, figures, nominal)
+
+
+def _waveforms(values, spans, supplies, nominal, sub, rule):
     """The waveform model of one supply current: (supplies, slews, loads, bins) at the sub-grid points
     (sub) off the nominal supply.
 
     Each waveform is moved onto bins that put the time by which half its magnitude has flowed at the
     middle, so that neighbouring grid points line up and blending them does not smear the pulse, and
     scaled to a unit largest bin. At the nominal supply the shapes of each input slew are reduced to
-    principal components over its loads. The peak current is kept as a figure of its own, times the
-    input ramp: a charge, which follows input slew far more nearly linearly than the peak, which falls
-    about as the inverse of the slew where the input's edge drives the current. Not linearly enough at
-    the fastest slews, where the peak is read over a window longer than the ramp, so Model._peak takes
-    it along slew by a shape-preserving cubic. The peak, the centre's
-    time and each bin of the shape follow supply as a change from their nominal value, fitted at the
-    sub-grid points, so no scale ever comes from a net charge.
+    principal components over its loads. The peak draw and the peak return are figures of their own,
+    kept as the rule says, and they, the centre's time and each bin of the shape follow supply as a
+    change from their nominal value, fitted at the sub-grid points, so no scale ever comes from a net
+    charge.
     """
     from sklearn.decomposition import PCA
 
@@ -228,19 +304,23 @@ def _waveforms(values, spans, supplies, nominal, sub):
         weights[slew] = analysis.transform(shapes[slew])
     ramp = -2.0 * spans[index][..., 0]
     sub_ramp = -2.0 * spans[grid][..., 0]
-    return {"mean": means, "components": components, "weights": weights,
-            "shape_change": fit_change(supplies, sub_shapes, nominal),
-            "peak_ramp": peak * ramp, "peak_ramp|change": fit_change(supplies, sub_peak * sub_ramp, nominal),
-            "centre": centre, "centre|change": fit_change(supplies, sub_centre, nominal)}
+    fitted = {"mean": means, "components": components, "weights": weights,
+              "shape_change": fit_change(supplies, sub_shapes, nominal),
+              "centre": centre, "centre|change": fit_change(supplies, sub_centre, nominal)}
+    for kind in PEAKS:
+        fitted[kind] = peak_figure(peak[kind], ramp, rule)
+        fitted[f"{kind}|change"] = fit_peak(supplies, peak_figure(sub_peak[kind], sub_ramp, rule), nominal, rule)
+    return fitted
 
 
-def build(manifest, arrays):
-    """The model's arrays of one cell's store (which must hold every supply in manifest['supplies_v'])."""
+def build(manifest, arrays, rule=PEAK_RULE):
+    """The model's arrays of one cell's store (which must hold every supply in manifest['supplies_v']),
+    its peaks following the named rule of PEAK_RULES."""
     from threadpoolctl import threadpool_limits
 
     # One BLAS thread: threaded decompositions of these small matrices ran about 30 times slower here.
     with threadpool_limits(limits=1):
-        return _build(manifest, arrays)
+        return _build(manifest, arrays, rule)
 
 
 def held(arrays, name, sub, supplies, nominal, cell):
@@ -259,7 +339,9 @@ def held(arrays, name, sub, supplies, nominal, cell):
     return values
 
 
-def _build(manifest, arrays):
+def _build(manifest, arrays, rule):
+    if rule not in PEAK_RULES:
+        raise RunError(f"no peak rule {rule!r}; the rules are {', '.join(PEAK_RULES)}")
     supplies = np.asarray(arrays["supply_v"], float)
     for vdd in manifest["supplies_v"]:
         store.supply_index(supplies, vdd)
@@ -269,7 +351,8 @@ def _build(manifest, arrays):
     index = store.supply_index(supplies, nominal)
     slews, loads = np.asarray(arrays["slew_ps"], float), np.asarray(arrays["load_ff"], float)
     model = {"supply_v": supplies, "slew_ps": slews, "load_ff": loads,
-             "sub_slews": np.array(sub_slews(len(slews))), "sub_loads": np.array(sub_loads(len(loads)))}
+             "sub_slews": np.array(sub_slews(len(slews))), "sub_loads": np.array(sub_loads(len(loads))),
+             "peak_rule": np.array(rule)}
     for pattern_key, output in _events(manifest):
         sub = (model["sub_slews"], model["sub_loads"] if output else np.array([0]))
         for edge in EDGES:
@@ -287,7 +370,7 @@ def _build(manifest, arrays):
             for current in SUPPLY_CURRENTS:
                 key = store.table_key(pattern_key, output, edge, current)
                 values = held(arrays, key, sub, supplies, nominal, manifest["cell"])
-                for part, fitted in _waveforms(values, spans, supplies, nominal, sub).items():
+                for part, fitted in _waveforms(values, spans, supplies, nominal, sub, PEAK_RULES[rule]).items():
                     model[f"{key}|{part}"] = fitted
     model["manifest"] = np.array(json.dumps(manifest))
     return model
@@ -343,6 +426,9 @@ class Model:
         self.nominal = float(self.manifest["vdd"])
         self.sub_slews = self.slews[np.asarray(arrays["sub_slews"], int)]
         self.sub_loads = self.loads[np.asarray(arrays["sub_loads"], int)]
+        self.rule = str(arrays["peak_rule"]) if "peak_rule" in arrays else ""
+        if self.rule not in PEAK_RULES:
+            raise RunError(f"the model of {self.manifest['cell']} has no known peak rule: run 'ucell-droop model'")
         for pattern_key, output in _events(self.manifest):
             for edge in EDGES:
                 for name in self._names(pattern_key, output, edge):
@@ -355,8 +441,8 @@ class Model:
                  for part in ("", "|change") if output or quantity not in ("delay_ps", "slew_ps")]
         for current in SUPPLY_CURRENTS:
             key = store.table_key(pattern_key, output, edge, current)
-            names += [f"{key}|{part}" for part in ("mean", "components", "weights", "shape_change", "peak_ramp",
-                                                   "peak_ramp|change", "centre", "centre|change")]
+            names += [f"{key}|{part}" for part in ("mean", "components", "weights", "shape_change", "draw",
+                                                   "draw|change", "return", "return|change", "centre", "centre|change")]
         return names
 
     @classmethod
@@ -384,16 +470,20 @@ class Model:
         nominal = bilinear(self.arrays[name], self.slews, loads, slew_ps, load_ff if load_ff is not None else loads[0])
         return nominal + self._change(name, slew_ps, load_ff, vdd)
 
-    def _peak(self, name, slew_ps, load_ff, vdd):
-        """A waveform's peak times input ramp: its nominal table on the whole grid and its change on the
-        sub-grid, each linear along load and a shape-preserving cubic along slew."""
+    def _peak(self, name, kind, slew_ps, load_ff, vdd):
+        """A waveform's peak draw or return in uA: its figure's nominal table on the whole grid and its
+        change on the sub-grid, each a shape-preserving cubic along slew and a line along load, taken
+        back through the model's peak rule."""
+        rule = PEAK_RULES[self.rule]
         loads = self.loads if load_ff is not None else self.loads[:1]
         sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
-        nominal = monotone_along_slew(self.arrays[f"{name}|peak_ramp"], self.slews, loads, slew_ps,
-                                      load_ff if load_ff is not None else loads[0])
-        change = change_at(self.arrays[f"{name}|peak_ramp|change"], vdd, self.nominal)
-        return nominal + monotone_along_slew(change, self.sub_slews, sub_loads, slew_ps,
-                                             load_ff if load_ff is not None else sub_loads[0])
+        load = load_ff if load_ff is not None else loads[0]
+        axis = np.log if rule.log_load else np.asarray
+        nominal = monotone_along_slew(self.arrays[f"{name}|{kind}"], self.slews, axis(loads), slew_ps, axis(load))
+        change = monotone_along_slew(change_at(self.arrays[f"{name}|{kind}|change"], vdd, self.nominal),
+                                     self.sub_slews, axis(sub_loads), slew_ps, axis(load))
+        figure = nominal * (1.0 + change) if rule.supply == "ratio" else nominal + change
+        return max(figure / (ramp_ps(slew_ps) if rule.times_ramp else 1.0), 0.0)
 
     def _shape(self, name, slew_ps, load_ff, vdd):
         """A unit-peak waveform: each neighbouring slew's nominal basis rebuilt at the load and blended,
@@ -446,10 +536,10 @@ class Model:
             edges = landmark_edges(first, centre, last, bins)
             shape = self._shape(name, slew_ps, load_ff, vdd)
 
-            # The rebuilt shape is brought to the modelled peak current, measured as the store's was,
-            # so that its peak is the model's and not what the truncated basis happens to leave.
-            peak = self._peak(name, slew_ps, load_ff, vdd) / (-2.0 * first)
-            shape = shape * (peak / peak_current(edges, shape))
-            currents[current] = (edges, correct_charge(edges, shape, figures[quantity]))
+            # The rebuilt shape is brought to the modelled peaks, measured as the store's were, so that
+            # they are the model's and not what the truncated basis happens to leave.
+            draw, back = (self._peak(name, kind, slew_ps, load_ff, vdd) for kind in PEAKS)
+            shape = to_peaks(edges, shape, draw, back)
+            currents[current] = (edges, correct_charge(edges, shape, figures[quantity], draw, back))
         return Event(figures.get("delay_ps", float("nan")), figures.get("slew_ps", float("nan")),
                      figures["q_vpwr_fc"], figures["q_vgnd_fc"], *currents["i_vpwr_ua"], *currents["i_vgnd_ua"])

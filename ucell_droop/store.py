@@ -12,6 +12,7 @@ import numpy as np
 
 from .config import BUILD
 from .errors import RunError, UsageError
+from .measure import TIME_BASE
 
 
 def table_key(pattern_key, output, edge, quantity):
@@ -75,7 +76,7 @@ def save_char(cell, corner, manifest, arrays, build=None):
 # what measure writes into every manifest and array file, which a reader may take as there
 MANIFEST_KEYS = ("cell", "full_name", "corner", "process", "vdd", "supplies_v", "temp", "area_um2", "inputs",
                  "outputs", "function", "patterns", "quiet", "states", "pin_capacitance_ff", "reference_point",
-                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients", "sub_grid", "open")
+                 "recorded_failures", "supply_cap_ff", "excluded_arcs", "transients", "sub_grid", "open", "time_base")
 ARRAY_KEYS = ("supply_v", "slew_ps", "load_ff", "leakage_nw")
 UNREADABLE = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error)
 
@@ -158,6 +159,7 @@ MANIFEST_SHAPES = (
     ("sub_grid", "a whole_grid_v, slew_index and load_index", lambda manifest: isinstance(manifest["sub_grid"], dict)
      and _numbers(manifest["sub_grid"].get("whole_grid_v"))
      and _indices(manifest["sub_grid"].get("slew_index")) and _indices(manifest["sub_grid"].get("load_index"))),
+    ("time_base", f"'{TIME_BASE}', this version's bins", lambda manifest: manifest["time_base"] == TIME_BASE),
 )
 
 

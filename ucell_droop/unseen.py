@@ -136,7 +136,7 @@ def compare(cell, corner, runs, measured, tables, arrays, limits, multiple_state
 
 
 MODEL_FIGURES = ("model_delay_slew_ratio", "model_vpwr_charge_error_fc", "model_vgnd_charge_error_fc",
-                 "peak_current_error_pct", "peak_current_own_error_pct", "supply_slope_error_pct")
+                 "peak_draw_error_pct", "peak_return_error_pct", "peak_own_error_pct", "supply_slope_error_pct")
 
 
 def compare_model(cell, model, pairs, limits):
@@ -160,22 +160,16 @@ def compare_model(cell, model, pairs, limits):
 
                 # charge of each supply
                 direct_edges = measure.bin_edges(*value.span) * 1e12
-                peaks = {}
+                found = {}
                 for supply, predicted, direct, edges_ps, current, binned in (
                         ("vpwr", event.q_vpwr_fc, value.q_vpwr * 1e15, event.vpwr_edges_ps, event.i_vpwr_ua, value.i_vpwr),
                         ("vgnd", event.q_vgnd_fc, value.q_vgnd * 1e15, event.vgnd_edges_ps, event.i_vgnd_ua, value.i_vgnd)):
                     worst.keep(f"model_{supply}_charge_error_fc", abs(predicted - direct),
                                f"{where} {supply.upper()}: model {predicted:.2f} fC, ngspice {direct:.2f} fC")
-                    peaks[supply] = (measure.peak_current(edges_ps, current), measure.peak_current(direct_edges, binned * 1e6))
-
-                # Each supply's peak error is judged against the larger of the edge's two peaks, the
-                # current that moves the rail; against its own peak it is printed and gates nothing.
-                largest = max(direct for _, direct in peaks.values())
-                for supply, (predicted, direct) in peaks.items():
-                    text = f"{where} {supply.upper()}: model peak {predicted:.1f} uA, ngspice {direct:.1f} uA"
-                    worst.keep("peak_current_error_pct", 100.0 * abs(predicted - direct) / largest,
-                               f"{text}, edge's largest {largest:.1f} uA")
-                    worst.keep("peak_current_own_error_pct", 100.0 * abs(predicted - direct) / direct, text)
+                    found[supply] = (measure.peaks(edges_ps, current, f"the model's {supply.upper()} at {where}"),
+                                     measure.peaks(direct_edges, binned * 1e6, f"ngspice's {supply.upper()} at {where}"))
+                for name, text in peak_errors(found, where):
+                    worst.keep(name, *text)
 
         # slope of delay against supply over the pair
         for edge, points in delays.items():
@@ -186,6 +180,38 @@ def compare_model(cell, model, pairs, limits):
                        f"{_where(cell.pattern(pair[0][0].pattern), pair[0][0], edge)} to {low:.4g} V: "
                        f"model {predicted:.1f} ps/V, ngspice {direct:.1f} ps/V")
     return worst.found
+
+
+def share(error, scale):
+    """An error in percent of a scale; against a zero scale, any error is all of it."""
+    if scale > 0:
+        return 100.0 * error / scale
+    return 100.0 if error > 0 else 0.0
+
+
+# A peak under 1 uA drops the far rail's 52 ohm by under 52 uV, a fortieth of the playback's 2 mV floor,
+# so it is too small to judge against itself.
+OWN_FLOOR_UA = 1.0
+
+
+def peak_errors(found, where):
+    """Each supply's peak draw and peak return against ngspice, found {supply: ((draw, return) of the
+    model, (draw, return) of ngspice)}: a draw's error in percent of the edge's largest draw over its
+    supplies, a return's of its largest return, and each in percent of its own figure where that is at
+    least OWN_FLOOR_UA. A return of a few nA, which is all that a slow edge pushes back, is judged
+    against the edge's largest return alone.
+
+    Yields (figure name, (value, where)) for Worst.keep."""
+    largest = [max(direct[position] for _, direct in found.values()) for position in (0, 1)]
+    for position, kind in enumerate(("draw", "return")):
+        for supply, (model, direct) in found.items():
+            error = abs(model[position] - direct[position])
+            text = (f"{where} {supply.upper()} peak {kind}: model {model[position]:.2f} uA, "
+                    f"ngspice {direct[position]:.2f} uA")
+            yield f"peak_{kind}_error_pct", (share(error, largest[position]),
+                                              f"{text}, edge's largest {largest[position]:.2f} uA")
+            if direct[position] >= OWN_FLOOR_UA:
+                yield "peak_own_error_pct", (share(error, direct[position]), text)
 
 
 KINDS = ("drawn", "fixed", "found")  # drawn, in the weakest sub-grid cell, or listed in cells.toml

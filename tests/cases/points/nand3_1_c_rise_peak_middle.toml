@@ -4,6 +4,7 @@
 # the edge's larger peak), where a line along slew gave 159.2 uA (9.4%). The model's waveform, once
 # corrected to its modelled charge, peaks at 159.3 uA (9.5%). It stays here as a fixed case; while
 # it misses, signoff/pending lists it.
+# On the 1 ps peak draw the model gives 165.0 uA against ngspice's 158.3 uA (4.2%).
 cell = "nand3_1"
 pattern = "C:A&B"
 output = "Y"

@@ -2,7 +2,7 @@
 
 ucell-droop characterises sky130_fd_sc_hd cells with ngspice and keeps the supply-current waveform of every switching event, so that you can see how much of a ring oscillator's gap to sign-off comes from the supply drop that its own cells cause. It writes Liberty that OpenSTA and Yosys read, and every number in it comes from the project's own ngspice runs on the kit's extracted netlists. The method follows the thesis "IR Drop Estimation Based on Cell Current Waveform Characterizations" (chapter 2, "The Method for Creating the Library of Cell Characterization").
 
-This release characterises the eight cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1, fa_1, nand2_1 and clkbuf_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of the first five at 1.80 V (mux2i_1 without its select pin's arcs and quiet power or A0's rising output, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. It also reports where the kit's own library disagrees with direct runs at the kit's entries (Findings). The other corners, the mapped design and the cells of the tunable ring oscillator come in later releases, and each stands on the pending list until it is built.
+This release characterises the eight cells of cells.toml (nand3_1, clkinv_8, a22oi_2, mux2i_1, xnor2_1, fa_1, nand2_1 and clkbuf_1) at tt_025C_1v80 (25 C) at five supplies from 1.50 to 1.90 V, writes the NLDM and CCS Liberty of seven of them at 1.80 V (mux2i_1 without its select pin's quiet power, xnor2_1 without B's rising output, and fa_1 not at all, because their supply model misses a limit at unseen points), fits a model of their timing, charge and supply waveforms along supply, plays the model's currents on a resistive rail against ngspice of a whole ring, feeds the drooped supply back into the delays to predict each cell's ring period, and signs them off. It also reports where the kit's own library disagrees with direct runs at the kit's entries (Findings). The other corners, the mapped design and the cells of the tunable ring oscillator come in later releases, and each stands on the pending list until it is built.
 
 ## Set-up
 
@@ -29,6 +29,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Measurement | `ucell-droop measure` | raw/ | char/CORNER/CELL.npz and CELL.json |
 | Model | `ucell-droop model` | char/ | model/CORNER/CELL.npz |
 | Liberty | `ucell-droop liberty` | char/ | lib/CORNER/ucell_CORNER.lib |
+| Peak rule probe | `ucell-droop probe [CELL] [--rules RULE ...]` | char/, netlists | raw/, probe/CELL.json and each rule's figures, printed (Model, Peak rule) |
 | Unseen points | `ucell-droop unseen CELL` | lib/, char/, model/ | figures for signoff |
 | Ring in ngspice | `ucell-droop ring-spice CELL --rail CASE` | char/, netlists, a rail case | ring/CELL_CASE_spice.json |
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
@@ -114,11 +115,13 @@ Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to
 | slew | output from 20% to 80%, not scaled |
 | VPWR charge, VGND charge | each supply's current over the edge's window, less the settled leakage times the window |
 | internal energy | vdd times the VPWR charge, less C times vdd squared on a rising output |
-| supply waveforms | VPWR and VGND currents, less leakage, as the mean current in each of 256 bins, time from the input 50% crossing: 128 bins over the input ramp and 128 from its end to 2.5 full output ramps past the output's 50% crossing |
-| peak current | the largest mean current over any window of a 256th of the waveform's span, wherever it sits |
+| supply waveforms | VPWR and VGND currents, less leakage, as the mean current in each of 256 bins, time from the input 50% crossing: 128 even bins over the input ramp, and 128 from its end to 2.5 full output ramps past the output's 50% crossing, the first as wide as a ramp bin and each one after it wider by one ratio |
+| peak draw, peak return | for each supply, the largest mean current drawn from it (out of VPWR, into VGND) and the largest returned into it, over any window of 1 ps, the rail's time step, wherever the window sits; read from the bins, and 0 where the current never flows that way |
 | supply capacitance | VPWR to VGND capacitance of the idle cell in each input state, from the charge of a 10 mV step on VPWR with the high inputs on VPWR (decks/supply_cap.sp.j2) |
 | pin capacitance | charge into the related pin over the swing divided by vdd, at the grid slew nearest 50 ps and the first load, the largest over the pin's side states for each edge |
 | leakage | VPWR current times vdd in every input state, from an operating point (decks/leakage.sp.j2) |
+
+The waveform's bins after the ramp grow geometrically from its end, so a spike that an internal stage draws a fixed time after the input (fa_1, mux2i_1's select, clkbuf_1) sits in bins of about the same width at every load, while the output's own edge, which widens with the load, gets bins that widen with it. On a 10 ps ramp and a 2 ns span the bins after the ramp run from 0.08 ps to about 100 ps, and a 4 ps spike 3 ps after the ramp keeps its 1 ps peak within 2% (tests/test_peaks.py). The bins of the release before were even over the span after the ramp, a 128th of it (15.6 ps on that span), and read such a spike as its charge over the bin; the peak was then read over a window of a 256th of the span, so it grew with the load and bent along load in a way that no interpolation followed. The peak draw and return of a stored run, of a direct run at an unseen point and of the model's waveform are all read from bins by the same function (measure.peaks). How closely the bins hold the 1 ps peaks of the raw waveform was measured on 300 stored runs of each cell drawn with a fixed seed, against the same runs binned at 0.01 ps (a script outside the project): the median loss is 0.04% of the edge's largest draw or less on every cell, and the largest 2.1% (clkinv_8) to 10.7% (mux2i_1). Every loss over 5% is on a quiet transition at an input slew of 1.27 or 1.5 ns, whose draws are about 1 uA and whose ramp bins are 16 to 19.5 ps wide; the largest on a timed arc is 4.6% (xnor2_1 A:B at 1.5 ns). The same bins hold the model's store and the direct runs it is judged against, so the loss does not enter the model's error. The bin count stays at 256, so each cell's model file keeps its size (a22oi_2 35.1 MB, fa_1 23.4 MB, mux2i_1 13.7 MB, nand3_1 8.9 MB, xnor2_1 6.6 MB, nand2_1 5.5 MB, clkinv_8 2.7 MB, clkbuf_1 1.1 MB, on this release's build).
 
 ## Index grid
 
@@ -160,23 +163,35 @@ The receiver capacitances are the charge into the related pin over the first and
 
 Along slew and load the model interpolates the 1.80 V tables bilinearly on the committed grid, as the Liberty reader does, so at 1.80 V it equals the written tables. The supply dependence is a correction on top of them: at each sub-grid point, each quantity's change from its 1.80 V value is fitted by least squares of degree 2 over the five supplies, through zero at 1.80 V (scikit-learn), and the correction is interpolated bilinearly on the sub-grid. Every quantity is corrected as a difference, never as a ratio, because a supply change shifts a slow-input delay by a nearly constant amount while the 1.80 V delay is small and steep in load. A store that lacks a point of the sub-grid at any supply, or of the whole grid at 1.80 V, fails the model and names the point.
 
-Each waveform is kept as a shape, its peak current and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The peak is kept as the peak current times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current. The centre follows the tables' rule, and so does the peak along load and supply. Along slew the peak takes a shape-preserving cubic (PCHIP) through every slew of the column, on the 1.80 V table and on its change alike, which departs from the plan's bilinear rule; see Peak current along slew below.
+Each waveform is kept as a shape, its peak draw and peak return, and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The centre follows the tables' rule. The peaks follow the rule that the probe chose (Peak rule, below): each is kept as the peak times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current, and is interpolated by a shape-preserving cubic (PCHIP) through every slew of the column and on a line in the logarithm of the load, on the 1.80 V table and on its change along supply alike. This departs from the plan's bilinear rule, which the written tables keep.
 
-A predicted waveform is rebuilt at the query's centre, brought to the modelled peak, and then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude and vanishes at its peak. This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak, and the pulse that vanishes at the peak keeps every peak within 7%.
+A predicted waveform is rebuilt at the query's centre, its positive part is brought to the modelled peak draw and its negative part to the modelled peak return, and it is then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude, vanishes at its largest draw and return and over the 1 ps windows that they are read in, and no bin is moved past the modelled peaks: the pulse is scaled until the bins held at those bounds carry the charge, and only the rest, if any, is spread evenly. Without the bound a slow draw of about 1 uA, whose charge the shape's late bins had lost, came back as one 32 ps bin at 32 uA (nand2_1 B:A, input rise at 5 ps and 117.8 fF; the probe below found it). This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak.
 
-### Peak current along slew
+### Peak rule
 
-The peak is read over a window of a 256th of the kept span, so at a large load, whose waveform spans nanoseconds, a spike as short as a fast input ramp is read as its charge over a window longer than the ramp. Peak times ramp then bends inside the grid's first slew interval (5 to 12.9 ps), and a line between two slews cuts across the bend: with it, a22oi_2's unseen bench missed at B2:!A1&!A2&B1, Y, input fall at 9.15 ps, 84.7 fF and 1.714 V (VGND 126.8 uA against ngspice's 147.6 uA, 12.6% of the edge's larger peak). The shape-preserving cubic through every slew of the column follows the bend and never overshoots its neighbours. Three ways were tried on the same stored unseen runs of this release's build (committed seed), with a script outside the project that evaluated each variant's model, and at the middle of every slew interval of the whole grid at 1.80 V against direct runs (the probe):
+How the peaks follow slew, load and supply was chosen by a rule before any unseen point was run on the new figures. The first three rules below were tried first, and ramp-log-load was added after their probe figures of mux2i_1 showed the sub-grid's load intervals at 1.50 V; no unseen figure was seen before the choice. `ucell-droop probe CELL` runs every pattern directly at the middle of every slew interval at each grid load, of every load interval at each grid slew and of every grid cell, on the whole grid at 1.80 V and on the sub-grid at 1.50 and 1.90 V (quiet transitions and open runs at the slew middles), 31,075 transients over the eight cells, and judges each rule's model against them as the unseen benches judge it. The rule with the fewest edges past 10% over every cell and both sides wins, and the smaller worst error breaks a tie. At 1.80 V alone ramp and ramp-ratio tie, because they differ only along supply, so the sub-grid's middles decide between them. The rules tried:
 
-| Worst peak error, of the edge's larger peak | nand3_1 | clkinv_8 | a22oi_2 |
+| Rule | Figure kept | Along load | Change along supply |
 |---|---|---|---|
-| unseen points, peak times ramp along a line | 5.9% | 6.3% | 12.6% |
-| unseen points, peak times the longer of ramp and window, along a line | 5.9% | 6.3% | 26.2% |
-| unseen points, peak times ramp along the cubic (built) | 6.1% | 5.5% | 7.3% |
-| slew middles (probe), peak times ramp along a line | 9.4% | 8.4% | 13.3% |
-| slew middles (probe), peak times ramp along the cubic | 10.3% | 4.5% | 9.4% |
+| ramp | peak times input ramp | line in the load | difference |
+| plain | peak | line in the load | difference |
+| ramp-ratio | peak times input ramp | line in the load | ratio to the 1.80 V value |
+| ramp-log-load (chosen) | peak times input ramp | line in the logarithm of the load | difference |
 
-The window's width fits a spike (a22oi_2's VGND there) and not a plateau (its VPWR, which the same width throws 26% off), so it was not built. The probe's worst middles of the cubic for nand3_1 and a22oi_2 are kept as fixed cases in tests/cases/points, and so is the first miss above; tests/test_cases.py runs them, and the model's waveform, once corrected to its modelled charge, gives 9.5%, 9.2% and 5.5% there. The slew middles lie nearer the limit than the drawn points do, so the peak's margin is thin at the fastest slews.
+Worst peak draw and peak return error, in percent of the edge's largest of each kind, with the count of edges past 10% where there are any:
+
+| Rule, supplies | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | fa_1 | nand2_1 | clkbuf_1 | edges past 10% |
+|---|---|---|---|---|---|---|---|---|---|
+| ramp, 1.80 V | 7.9%, 5.3% | 8.4%, 1.4% | 5.7%, 3.4% | 11.4%, 5.3% (2) | 8.0%, 1.9% | 14.9%, 1.2% (31) | 6.1%, 1.9% | 7.2%, 1.0% | 33 |
+| ramp, 1.50 and 1.90 V | 8.1%, 6.1% | 11.2%, 1.7% (1) | 12.4%, 4.3% (8) | 18.9%, 8.0% (39) | 13.0%, 1.8% (3) | 14.8%, 1.3% (31) | 9.8%, 2.6% | 6.2%, 0.8% | 82 |
+| plain, 1.80 V | 10.9%, 14.1% (116) | 8.9%, 11.6% (35) | 11.2%, 13.9% (408) | 10.7%, 13.4% (127) | 10.6%, 11.8% (86) | 18.9%, 11.6% (459) | 10.9%, 13.6% (93) | 8.3%, 10.9% (13) | 1337 |
+| plain, 1.50 and 1.90 V | 11.0%, 14.2% (136) | 9.7%, 11.5% (42) | 12.4%, 13.6% (482) | 18.8%, 13.6% (178) | 13.7%, 12.0% (117) | 26.7%, 11.7% (538) | 11.0%, 13.8% (98) | 8.3%, 11.0% (14) | 1605 |
+| ramp-ratio, 1.80 V | 7.9%, 5.3% | 8.4%, 1.4% | 5.7%, 3.4% | 11.4%, 5.3% (2) | 8.0%, 1.9% | 14.9%, 1.2% (31) | 6.1%, 1.9% | 7.2%, 1.0% | 33 |
+| ramp-ratio, 1.50 and 1.90 V | 8.8%, 6.5% | 11.1%, 78.3% (4) | 42.8%, 997.9% (22) | 13.7%, 51684.7% (28) | 10.4%, 166.9% (12) | 15.9%, 1.5% (51) | 7.7%, 4.0% | 7.0%, 0.9% | 117 |
+| ramp-log-load, 1.80 V | 7.9%, 2.8% | 8.4%, 1.2% | 5.7%, 3.4% | 11.4%, 4.3% (2) | 8.0%, 1.5% | 14.9%, 1.2% (37) | 6.1%, 1.6% | 7.2%, 1.0% | 39 |
+| ramp-log-load, 1.50 and 1.90 V | 8.1%, 3.9% | 11.2%, 1.1% (1) | 9.0%, 3.9% | 11.0%, 8.4% (9) | 12.3%, 1.9% (1) | 14.0%, 1.3% (34) | 7.1%, 1.7% | 6.2%, 0.8% | 45 |
+
+The ratio fails where a peak is near zero at 1.80 V (a return of a few nA) and far from it elsewhere. The logarithm of the load follows the grid's geometric loads, and it matters most on the sub-grid, whose every second load leaves wide intervals: on mux2i_1's A0 and A1 arcs at 1.50 V and 40 fF, between the sub-grid loads 13.1 and 67.0 fF, the VPWR draw saturates with the load, and a line in the load missed it by up to 18.9% of the edge's largest draw where the line in its logarithm misses by 11.0%. fa_1 misses under every rule at 1.80 V already, at the middles of its slew intervals (see fa_1). The figures are those of `ucell-droop probe` on this release's build (build/probe/CELL.json). The four fixed points of tests/cases/points, which earlier probes and unseen benches found, are judged on the chosen rule by tests/test_cases.py.
 
 ## Rail
 
@@ -259,26 +274,28 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 
 | Check | Where | Limit |
 |---|---|---|
-| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_nand3_1, unseen_clkinv_8, unseen_a22oi_2, unseen_mux2i_1, unseen_xnor2_1 | delay and slew within 5% or 2 ps, the larger |
+| written tables at 10 unseen points per pattern and output, at 1.80 V | benches unseen_CELL, one for each cell of the library | delay and slew within 5% or 2 ps, the larger |
 | stored VPWR and VGND charge at the same points at 1.80 V, and at 10 points of every quiet transition | same benches | 2 fC for each supply and edge |
 | model delay and slew at the unseen points in slew, load and supply, and at their partners 0.10 V lower | same benches | 5% or 2 ps, the larger |
 | model VPWR and VGND charge at the same points | same benches | 2 fC for each supply and edge |
-| model peak current of each supply at the same points | same benches | 10% of the larger of the edge's two supply peaks |
+| model peak draw and peak return of each supply at the same points | same benches | 10% of the edge's largest draw, or of its largest return, over its supplies |
 | the delay's slope against supply over each pair | same benches | 25% of the slope |
-| the whole model at every grid point of the store | tests/test_hand_checks.py | peak current within 10% of the edge's larger peak |
+| the whole model at every grid point of the store | tests/test_hand_checks.py | peak draw and return within 10% of the edge's largest of each |
+| each peak rule at the middle of every slew and load interval and grid cell, on the whole grid at 1.80 V and the sub-grid at 1.50 and 1.90 V (the probe; run when the model's rule is chosen, not in CI) | `ucell-droop probe` | the rule with the fewest edges past 10% |
+| the peaks of triangular spikes against their hand-worked 1 ps means, wherever the bins fall, both orders of two spikes, a return larger than the draw, a NaN and a span under 1 ps; a spike on the time base; a two-lobe family at a load middle against a hand calculation; the charge correction's bound | tests/test_peaks.py | 0.2% to 2%, 1% of the hand value |
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
-| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1, playback_xnor2_1 | 10% of the droop or 2 mV, the larger |
+| each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_CELL, one for each cell of the library with a ring | 10% of the droop or 2 mV, the larger |
 | the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
-| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_mux2i_1, ring_xnor2_1 | 10% |
-| OpenSTA's ring period with the written library, against ngspice on ideal supplies | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_xnor2_1 (mux2i_1's ring arc is left out) | 10% |
+| the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_CELL, one for each cell of the library with a ring | 10% |
+| OpenSTA's ring period with the written library, against ngspice on ideal supplies | benches ring_CELL | 10% |
 | the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of the other four cells are under 2%) | bench ring_clkinv_8 | 25% of the shift |
-| the ring period from the SDF of the converged delays, against the loop's | benches ring_nand3_1, ring_clkinv_8, ring_a22oi_2, ring_xnor2_1 | 0.1 ps |
+| the ring period from the SDF of the converged delays, against the loop's | benches ring_CELL | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
 | the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 7 fC | tests/test_droop.py | 1e-9 of the charge |
 | the chain's measured stage currents less leakage, on ramps of known current and charge | tests/test_chain.py | 2% |
-| fixed points that once missed the peak-current limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's larger peak, or a row on the pending list |
+| fixed points that once missed the peak limit or came near it (tests/cases/points) | tests/test_cases.py | 10% of the edge's largest draw or return, or a row on the pending list |
 | fa_1's charges with both outputs loaded by the sum rule, on the three stored kinds of run made through the characterisation's own simulate and measure at one grid point, and the energy split into the two outputs' groups, against a direct run with both loaded | tests/test_hand_checks.py | 3% or 0.3 fC, 3% or 0.5 fJ |
 | the sum rule and the energy split on synthetic runs, a missing open run | tests/test_model.py, tests/test_liberty.py | 2e-3 of the charge, 1e-6 |
 | the settling floor of a cell whose open output switches late, and the chain's times for a slow stage | tests/test_grid.py, tests/test_chain.py | the open output's delay and eight least slews; the default just below the limit, longer just above |
@@ -299,7 +316,7 @@ The unseen points are drawn by Latin hypercube sampling with the seed in cells.t
 
 cells.toml also lists points that were found past a limit outside the benches (`[[unseen_point]]`: the cell, pattern, output, input edge, slew, load and supply, and what was found). Each cell's bench runs its listed points as its own, paired with a partner 0.10 V lower, or 0.10 V higher where the lower one would leave the sweep, and judges them with the drawn ones. The six listed now come from a draw of 30 points a pattern with seed 314159, run outside the project on the build of commit 1dcfce6. An arc that misses at a listed point is left out of the library until the model meets it, and the bench prints its figures at those points on a line that gates nothing, so that the miss stays in sight.
 
-The peak current of the supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) is also printed against its own peak, as a stretch row that gates nothing. It misses 10% (see the figures below) and stands on the pending list.
+Each peak draw and return of 1 uA or more is also printed against its own magnitude, as a stretch row that gates nothing. A smaller peak drops the far rail's 52 ohm by under 52 uV, a fortieth of the playback's 2 mV floor, so it is judged against the edge's largest of its kind alone. The supply that carries little of an edge's current (for example VPWR while nand3_1's output falls) misses 10% of its own peak (see the figures below), and the row stands on the pending list.
 
 ## Findings
 
@@ -340,7 +357,7 @@ designs/small_alu.v is a small combinational design that Yosys maps onto the lib
 
 abc maps only onto a library that holds a buffer and a gate of two inputs. On the five cells of the release before, the kit's own tables of them included, it crashed (SIGSEGV) or stopped with "Current library is not available", and with the kit's clkbuf_1 and any of nand2_1, nor2_1 or or2_2 added it mapped. nand2_1 and clkbuf_1 were therefore characterised like the other cells. On the corner library the design maps onto 63 cells of six kinds (nand2_1 32, clkinv_8 14, xnor2_1 9, nand3_1 4, mux2i_1 3 and a22oi_2 1), and abc uses no buffer in it. The sample library of nand3_1 and clkinv_8 can't be mapped, and its mapping stands on the pending list (tests/test_mapping.py holds abc's message).
 
-clkbuf_1's model misses the peak-current limit at one unseen point on its falling input (11.4% of the edge's larger peak at 7.49 ps, 1.97 fF and 1.735 V: VGND 146.4 uA against ngspice's 125.7 uA), the two-stage cell's spike that fa_1 shows too, so its falling output's arc A-X/fall is left out of the library and stands on the pending list. abc still maps with the buffer's rising arc alone. nand2_1 met every limit (see Figures).
+clkbuf_1's falling arc A-X/fall was left out in the release before, because the model's peak, then read over a window that grew with the span, missed 10% at one unseen point (11.4% at 7.49 ps, 1.97 fF and 1.735 V), the two-stage cell's spike that fa_1 shows too. On the 1 ps peak its unseen bench gives 5.8% at worst, so both arcs are in the library. nand2_1 met every limit (see Figures).
 
 ## Mapped path
 
@@ -410,18 +427,17 @@ The kit times every side state of a pin with one table. signoff's median error a
 
 mux2i_1's select pin and both pins of xnor2_1 make Y rise on a rising input in one side state and fall in another. Each such pin has a timing group with `when` and `sdf_cond` for each side state, each with its own unate timing_sense, and a group without `when` whose timing_sense is non_unate and whose cell_rise and cell_fall carry, at each entry, the slowest of the states that give that output edge (tests/test_liberty.py, on a synthetic pin whose two states cross over between entries). mux2i_1's six quiet transitions (A0 with S high, A1 with S low, S with A0 equal to A1) are input-pin internal_power with their `when`. mux2i_1's ring stage is A0 with S and A1 low, and xnor2_1's is A with B low.
 
-mux2i_1's select arcs (S-Y/rise and S-Y/fall) are left out of the library, because the model's peak current misses 10% of the edge's larger peak at unseen points: 26.5% at S:A0&!A1, input rise at 7.68 ps, 44.1 fF and 1.551 V (VPWR 115.9 uA against ngspice's 72.9 uA), and 15.3% on the other edge. A fast S edge drives a spike of current into the cell's internal nodes whatever the load, which the peak's window, a 256th of a span that grows with the load, reads as its charge over the window; peak times ramp then falls about as the inverse of the load in the grid's last load interval (29.6 to 67.0 fF) and the sub-grid's (13.1 to 67.0 fF), and a line across either misses it (+20.7% of its own peak at 1.80 V already). None of peak times the window, times the ramp plus the window or times the longer of the two brought that point under 10% on the same stored runs (best 10.3%). The select arcs' written tables were within 0.45 of the delay and slew limit at the unseen points, like the other arcs; they stand on the pending list under left-out:mux2i_1/S-Y/rise and left-out:mux2i_1/S-Y/fall until the peak model meets them.
+mux2i_1's select arcs (S-Y/rise and S-Y/fall) and A0-Y/rise, its ring arc, were left out in the release before, because the model's peak missed 10% at unseen points (26.5% on S-Y/rise at 7.68 ps, 44.1 fF and 1.551 V): a fast S edge drives a spike into the cell's internal nodes whatever the load, and the window of a 256th of a span that grows with the load read it as its charge over the window. On the 1 ps peak and the chosen rule they are in the library; the unseen bench's worst peak draw on mux2i_1's arcs is 8.5% (S-Y/rise at 46.4 ps, 3.07 fF and 1.725 V), and the ring bench times mux2i_1's ring in OpenSTA again.
 
-Three more arcs are left out because the model misses at points that cells.toml lists for the unseen benches (see Verification). Each was run again on this release's build (`ucell-droop unseen`):
+Two arcs are still left out because the model misses at points that cells.toml lists for the unseen benches (see Verification). Each was run again on this release's build (a script outside the project that runs the listed points as the bench does):
 
 | Arc | Listed point (input edge, slew, load, supply) | Figure | Model | ngspice | Error |
 |---|---|---|---|---|---|
-| mux2i_1 A0-Y/rise | A0:!A1&!S, fall, 1139.73 ps, 21.76 fF, 1.519 V | VPWR peak | 34.6 uA | 31.2 uA | 10.9% of the edge's larger peak |
-| mux2i_1 S/quiet | S:A0&A1, rise, 42.98 ps, 1.877 V | VPWR peak | 101.6 uA | 124.6 uA | 10.4% of 221.5 uA |
-| mux2i_1 S/quiet | S:!A0&!A1, rise, 51.18 ps, 1.754 V | VPWR peak | 73.3 uA | 92.1 uA | 10.2% of 184.8 uA |
+| mux2i_1 S/quiet | S:!A0&!A1, rise, 51.18 ps, 1.754 V | VPWR peak draw | 73.2 uA | 91.7 uA | 10.02% of 184.7 uA |
+| mux2i_1 S/quiet | S:A0&A1, rise, 42.98 ps, 1.776 V (the partner of the listed 1.877 V) | VPWR peak draw | 94.5 uA | 114.7 uA | 9.94% of 202.6 uA |
 | xnor2_1 B-Y/rise | B:!A, fall, 1160.24 ps, 15.58 fF, 1.615 V | model slew | 595.15 ps | 565.50 ps | 1.049 of the limit |
 
-The xnor2_1 table at 1.80 V lies within 0.09 of the limit at that point, so its miss is the supply correction's. A0-Y/rise is mux2i_1's ring arc, so OpenSTA can't time the mux2i_1 ring with the written library. Its ring bench still prints the model's and ngspice's periods, and its sta and sdf rows leave signoff's configuration until the arc returns.
+The select pin's quiet rise draws its spike from VPWR inside the input ramp, and the spike's 1 ps peak falls along slew faster than peak times ramp follows between the grid slews 33.5 and 60.0 ps. The listed A0-Y/rise point now gives 7.99% (VPWR 33.8 uA against ngspice's 31.3 uA). The xnor2_1 table at 1.80 V lies within 0.09 of the limit at its point, so its miss is the supply correction's, and its peak draw there is 7.9%.
 
 The kit times each pin with one table. signoff's median error against the kit over the five cells is 4.7% (mux2i_1 5.5%, xnor2_1 2.0%), and with mux2i_1's select arcs written it was 4.8% (mux2i_1 5.6%; `signoff run --only reference` on a library built without the exclusion). By side state, the median error of delays and slews against the kit's one table of each pin (from signoff's reference table of that run):
 
@@ -437,14 +453,14 @@ The widest single table is the fall_transition of xnor2_1 A's group without `whe
 
 ## fa_1
 
-fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak current misses 10% of the edge's larger peak at unseen points on 10 of its 12 arcs: 30.6% at A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V (VPWR 158.8 uA against ngspice's 103.0 uA), 23 of its 1872 peak figures over 10%, and 12.7% at a fixed point (B:A&!CIN, SUM, input rise at 1270 ps, 0.89 fF, 1.53 V). Its grid of 7 loads (4 on the sub-grid) holds delay and slew within half their limit at every middle, which is the grid rule, but not the peak; of the peak's interpolation quantities tried on the same stored runs (see Peak current along slew) the best, peak times the longer of ramp and window, still left 10 figures over 10% (14.6%). The peak needs a grid rule of its own, which stands with the cell on the pending list (left-out:fa_1). A trial of the grid search with the peak added to its rule at half its limit (the middle's peak against peak times ramp interpolated bilinearly, over the larger of the edge's two peaks), in a copy of the project that was not kept, grew fa_1's grid from 7 by 7 to 13 by 13 points in two rounds and still asked to split 11 slew and 6 load intervals; at the 16-point cap fa_1 alone would take about 15,500 transients, three and a half times its present sweep, which the CI budget can't carry, so the trial was stopped there. Everything else met its limit on this release's build (`ucell-droop unseen`, `playback` and `rings fa_1`, run outside signoff on a library written with the cell in it):
+fa_1 is characterised at the five supplies (4440 transients: 12 patterns, 18 timed outputs, 6 open runs along slew, 10 slews by 7 loads), modelled and benched, and it is left out of the library, because its model's peak draw misses 10% of the edge's largest draw. In the release before, the peak's window grew with the span and missed by 30.6% (A:B&CIN, SUM, input rise at 6.36 ps, 94.9 fF and 1.529 V). On the 1 ps peak that point and the load axis are no longer the trouble, and the unseen bench's worst is 12.1% (A:B&!CIN, COUT, input fall at 980.7 ps, 6.54 fF, 1.569 V: VGND 100.0 uA against ngspice's 89.2 uA). The probe shows the cause at 1.80 V already: 37 of its edges miss 10%, nearly all at the middles of slew intervals, the worst 14.9% (A:!B&CIN, SUM, input rise at 155.3 ps, 1.28 fF: VGND 94.9 uA against ngspice's 82.6 uA). Along slew the draw falls from 782 uA at 5 ps to 105 uA at 86.6 ps as an internal stage's spike shrinks with the input's edge, then dips to 83 uA at 155.3 ps and rises to 92 uA at 224.1 ps where the output's own lobe takes over, and 10 slews can't follow the dip. Slew points at those middles would follow it (the grid rule extended to the peak), but fa_1's 4440 transients already don't fit the 2-core CI budget beside the other cells (see CI budget), so the cell stays out with its measured error on the pending list (left-out:fa_1). Everything else met its limit in the release before (`ucell-droop unseen`, `playback` and `rings fa_1`, run outside signoff on a library written with the cell in it); the unseen figures below are this release's, the others the release before's:
 
 | Figure | fa_1 | Limit |
 |---|---|---|
 | written tables at unseen points (delay and slew over the limit) | 0.31 | 1 |
 | model delay and slew at unseen points | 0.80 | 1 |
 | model charge at unseen points | 0.08 fC | 2 fC |
-| model peak current at unseen points | 30.6% | 10% |
+| model peak draw and return at unseen points | 12.1%, 0.8% | 10% |
 | supply slope at unseen points | 8.8% | 25% |
 | playback peak droop, mean droop (over the limit) | 0.07, 0.01 | 1 |
 | ring period on the far rail, model against ngspice | 0.22% | 10% |
