@@ -38,7 +38,7 @@ Before it was built, the design was reviewed twice against its requirements. Eac
      - The fa_1 ring stage switches SUM and COUT together, and one waveform per switching arc places about 40.9 fC a cycle where the stage draws 26.5 fC.
      - serious
      - Supply current belongs to the input pattern, one waveform is placed for each input transition, and the untimed output is left open.
-     - The feedback loop places exactly one waveform of each supply for each input transition, a quiet one or a two-output fa_1 pattern timed on SUM alike (tests/test_droop.py). fa_1 itself is not built yet.
+     - The feedback loop places exactly one waveform of each supply for each input transition, a quiet one or a two-output fa_1 pattern timed on SUM alike (tests/test_droop.py). fa_1 is characterised and benched, and it stays out of the library while its peak misses (left-out:fa_1).
    * - 6
      - With the ss and ff corners locked, every bench ran at corners that had no data and failed as an accuracy row, which can't be pending.
      - serious

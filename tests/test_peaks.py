@@ -52,7 +52,8 @@ def test_return_larger_than_the_draw_leaves_the_draw_and_its_allowance_alone():
     for current in (draw_only, with_return):
         direct = measure.peaks(edges, current)
         found = {"vpwr": ((direct[0] + 4.0, direct[1]), direct), "vgnd": ((0.0, 0.0), (0.0, 0.0))}
-        vpwr_draw = next(value for name, (value, _) in unseen.peak_errors(found, "here") if name == "peak_draw_error_pct")
+        vpwr_draw = next(value for name, (value, _) in unseen.peak_errors(found, "here")
+                         if name == "peak_draw_error_pct")
         print(f"draw error {vpwr_draw:.2f}% with return {direct[1]:.1f} uA")
         assert vpwr_draw == pytest.approx(100.0 * 4.0 / direct[0], rel=1e-9)
 
@@ -182,7 +183,8 @@ def two_lobe_store(moving_height):
         arrays[key("A", "Y", edge, "span_ps")] = spans
         for supply, values in (("q_vpwr_fc", vpwr), ("q_vgnd_fc", vgnd)):
             widths = np.diff(np.array([measure.bin_edges(*spans[index]) for index in np.ndindex(shape)]), axis=-1)
-            arrays[key("A", "Y", edge, supply)] = np.sum(values.reshape(-1, measure.SAMPLES) * widths, axis=-1).reshape(shape) / 1000.0
+            charges = np.sum(values.reshape(-1, measure.SAMPLES) * widths, axis=-1) / 1000.0
+            arrays[key("A", "Y", edge, supply)] = charges.reshape(shape)
         arrays[key("A", "Y", edge, "delay_ps")] = np.broadcast_to(10.0 + LOADS, shape).copy()
         arrays[key("A", "Y", edge, "slew_ps")] = np.broadcast_to(20.0 + LOADS, shape).copy()
     manifest = {"cell": "clkinv_8", "vdd": 1.8, "supplies_v": list(SUPPLIES),
@@ -204,14 +206,15 @@ def test_model_peak_at_a_load_middle_follows_each_lobe_in_its_own_time(case):
     event = fitted.predict("A", "Y", "rise", 40.0, 2.5, 1.8)
     draw = measure.peaks(event.vpwr_edges_ps, event.i_vpwr_ua)[0]
 
-    # by hand: the larger lobe's 1 ps mean at loads 1 and 4 fF, on a line in the load's logarithm at
-    # 2.5 fF, which lies ln 2.5 / ln 4 = 0.661 of the way (a line in the load itself gives 0.5)
+    # Work it out apart from the model: the larger lobe's 1 ps mean at loads 1 and 4 fF, on a line
+    # in the load's logarithm at 2.5 fF, which lies ln 2.5 / ln 4 = 0.661 of the way (a line in the
+    # load itself gives 0.5).
     if case == "fixed lobe larger":
         expected = 0.875 * 100.0
     else:
         share = np.log(2.5) / np.log(4.0)
         expected = (1.0 - share) * gaussian_ps_mean(heights(1.0)) + share * gaussian_ps_mean(heights(4.0))
-    print(f"{case}: model draw {draw:.2f} uA, by hand {expected:.2f} uA")
+    print(f"{case}: model draw {draw:.2f} uA, worked out {expected:.2f} uA")
     assert draw == pytest.approx(expected, rel=0.01)
 
 
@@ -229,7 +232,8 @@ def test_charge_correction_moves_neither_peak():
             model.correct_charge(edges, current, wanted)
         assert model.charge(edges, corrected) == pytest.approx(wanted, rel=1e-9)
         print(f"bounded {bounded}: peaks {measure.peaks(edges, corrected)} against {draw:.2f}, {back:.2f}")
-    assert measure.peaks(edges, model.correct_charge(edges, current, wanted, draw, back)) == pytest.approx((draw, back), rel=1e-6)
+    bounded = model.correct_charge(edges, current, wanted, draw, back)
+    assert measure.peaks(edges, bounded) == pytest.approx((draw, back), rel=1e-6)
 
 
 def test_charge_correction_past_the_bins_capacity_spreads_the_rest_evenly():
@@ -251,3 +255,18 @@ def test_own_error_leaves_out_peaks_under_one_microampere():
     found["vgnd"] = ((0.0, 2.1), (0.0, 1.1))
     own = [value for name, (value, _) in unseen.peak_errors(found, "here") if name == "peak_own_error_pct"]
     assert own == pytest.approx([0.0, 100.0 / 1.1])
+
+
+def test_peak_along_load_is_a_line_in_its_logarithm_off_the_grid():
+    # a table linear in slew and in the load's logarithm, with four corners that all differ: the model's
+    # axes give it back exactly off the grid in both axes and in the last interval of each
+    slews, loads = [5.0, 12.0, 40.0, 100.0], [1.0, 4.0, 20.0]
+
+    def exact(slew, load):
+        return 3.0 + 2.0 * slew + 5.0 * np.log(load) + 0.1 * slew * np.log(load)
+
+    table = np.array([[exact(x, y) for y in loads] for x in slews])
+    for slew, load in ((8.0, 2.5), (70.0, 12.0), (99.0, 19.0), (5.0, 1.0), (100.0, 20.0)):
+        found = model.monotone_along_slew(table, slews, np.log(loads), slew, np.log(load))
+        assert found == pytest.approx(exact(slew, load))
+    assert model.PEAK_RULES[model.PEAK_RULE].log_load
