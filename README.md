@@ -102,7 +102,7 @@ The model on the sub-grid against the whole-grid fit of the release before, on t
 |---|---|---|---|---|---|---|
 | model delay and slew (1 of the limit) | 0.46 | 0.55 | 0.52 | 0.73 | 0.29 | 0.38 |
 | model VPWR and VGND charge (2 fC) | 0.09 | 0.08 | 0.51 | 0.28 | 0.09 | 0.83 |
-| peak current (10% of the edge's larger peak) | 7.0% | 5.9% | 4.1% | 6.3% | 5.0% | 4.6% |
+| peak current, then read over a 256th of the span (10% of the edge's larger peak) | 7.0% | 5.9% | 4.1% | 6.3% | 5.0% | 4.6% |
 | delay's slope against supply (25%) | 8.2% | 13.2% | 8.7% | 7.0% | 1.5% | 3.7% |
 
 The whole-grid columns come from `.ci/run` on commit c7159d3, and the others from `signoff run` on the build of commit 66d89dc, which also carries the tighter truncation error and the longer waveform tails below.
@@ -410,7 +410,7 @@ The arc name is PIN-OUTPUT/EDGE with the output's edge, PIN/quiet for a pin's qu
 
 ## a22oi_2
 
-a22oi_2 is characterised at the five supplies like the other cells (7800 transients: 12 patterns, 20 quiet transitions, 15 slews by 11 loads), modelled, benched and written to the library, with a timing group with `when` and `sdf_cond` for each side state and a group without `when` that carries the slowest state at each entry. Its first build missed two limits, and the release that brought it left it out: the peak current at an unseen point (12.6% of the edge's larger peak against 10%) and the playback's peak droop (3.1 times the limit at stage 11 of the far ring, 27.9 mV where ngspice gave 21.3 mV). Two changes of the model bring it in, and both serve every cell: the peak along slew (Model, Peak current along slew) and the neighbours' correction of a ring stage's currents (Ring stage timing). Its figures stand beside the others' under Figures.
+a22oi_2 is characterised at the five supplies like the other cells (7800 transients: 12 patterns, 20 quiet transitions, 15 slews by 11 loads), modelled, benched and written to the library, with a timing group with `when` and `sdf_cond` for each side state and a group without `when` that carries the slowest state at each entry. Its first build missed two limits, and the release that brought it left it out: the peak current at an unseen point (12.6% of the edge's larger peak against 10%) and the playback's peak droop (3.1 times the limit at stage 11 of the far ring, 27.9 mV where ngspice gave 21.3 mV). Two changes of the model bring it in, and both serve every cell: the peak along slew, then read over a window that grew with the span (Model, Peak rule, which replaces it) and the neighbours' correction of a ring stage's currents (Ring stage timing). Its figures stand beside the others' under Figures.
 
 signoff's `arcs` check fails two of a22oi_2's energy items: B1 with A1, A2 and B2 high, and B2 with A1, A2 and B1 high, where Y stays low. signoff puts their rise plus fall energy at 5.36 and 5.37 fJ. ngspice with VPWR, VPB, VGND and VNB as separate sources (tests/cases/hand/quiet_cycle.sp) gives -2.80 fJ on one edge and +2.80 fJ on the other, the n-well's charge drawn and given back, and 0.00 fJ a cycle, as the store and the library hold it. signoff's figure is about the two edges' magnitudes added. tests/test_hand_checks.py holds the store to that run within 5% on each edge, for B1 and for B2. The two items stand on the pending list with reasons that start with 'tool:', so `signoff run` ends in SIGNOFF OPEN, which is not signed off.
 
@@ -478,31 +478,32 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-This release's figures come from `.ci/run` on a fresh clone of commit f45975c, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 90 of 90 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.0% over the seven cells of the library. The kit median of each cell, from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
+This release's figures come from `.ci/run` on a fresh clone of commit e05f1b2, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 99 of 99 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | nand2_1 | clkbuf_1 |
 |---|---|---|---|---|---|---|---|
-| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 104 s | 676, 111 s | 7800, 857 s | 2856, 252 s | 1344, 132 s | 1288, 59 s | 207, 10 s |
-| median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 4.7% | 1.7% | 8.9% | 14.9% |
+| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 97 s | 676, 98 s | 7800, 866 s | 2856, 205 s | 1344, 140 s | 1288, 66 s | 207, 10 s |
+| median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 5.6% | 1.7% | 8.9% | 10.3% |
 | written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 | 0.27 | 0.34 |
 | stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.03 fC | 0.02 fC | 0.03 fC |
-| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 | 0.50 | 0.64 | 0.41 | 0.62 | 0.35 |
-| model at unseen points: worst charge error | 0.09 fC | 0.83 fC | 0.22 fC | 0.12 fC | 0.11 fC | 0.11 fC | 0.07 fC |
-| model at unseen points: worst peak current error, of the edge's larger peak | 6.1% | 5.5% | 7.3% | 8.5% | 8.5% | 5.2% | 6.5% |
-| the same of the supply's own peak (stretch row, not met) | 31.5% | 21.9% | 40.7% | 29.9% | 18.8% | 38.6% | 8.3% |
+| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 | 0.50 | 0.64 | 0.41 | 0.62 | 0.37 |
+| model at unseen points: worst charge error | 0.09 fC | 0.83 fC | 0.22 fC | 0.18 fC | 0.11 fC | 0.11 fC | 0.07 fC |
+| model at unseen points: worst peak draw error, of the edge's largest draw | 6.9% | 5.8% | 6.2% | 8.5% | 6.4% | 5.4% | 5.8% |
+| model at unseen points: worst peak return error, of the edge's largest return | 2.2% | 0.8% | 2.2% | 2.7% | 1.4% | 1.4% | 0.6% |
+| the same of each peak of 1 uA or more, of its own magnitude (stretch row, which only clkbuf_1 meets) | 31.2% | 52.0% | 58.8% | 44.7% | 18.6% | 24.4% | 5.8% |
 | model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% | 8.4% | 6.2% |
-| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.15, 0.15 | 0.07, 0.05 | 0.11, 0.004 | 0.20, 0.01 | 0.03, 0.06 | no ring |
-| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, not signed off | 1.12%, 1.0% | 0.05%, 3.1% | no ring |
+| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.15, 0.15 | 0.08, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
+| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, 1.8% | 1.12%, 1.0% | 0.05%, 3.1% | no ring |
 
-The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S and its A0-Y/rise, xnor2_1's B-Y/rise, clkbuf_1's A-X/fall), and the benches print those arcs' own figures on lines that gate nothing. The wired path came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, and the mapped path as under Mapped path. nand2_1's ring, benched as the others are, is 1120.5 ps in ngspice on ideal supplies and 1131.2 ps on the far rail, and OpenSTA times it at 1085.3 ps with the written library and 899.2 ps with the kit's, so the kit's library times that ring 20% fast (`ucell-droop rings nand2_1` on this release's build). clkbuf_1's tables lie furthest from the kit's (a median of 14.9%), which no gate judges by cell.
+The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The wired path came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, and the mapped path as under Mapped path. nand2_1's ring, benched as the others are, is 1120.5 ps in ngspice on ideal supplies and 1131.2 ps on the far rail, and OpenSTA times it at 1085.3 ps with the written library and 899.2 ps with the kit's, so the kit's library times that ring 20% fast (`ucell-droop rings nand2_1` on the build of the release before). clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
 
 | Stage | Seconds |
 |---|---|
-| `make venv` | 58 |
-| `make models` (seven cells) | 1710 |
-| `make check` (pytest 558 s, 632 tests, then signoff with both fault runs: arcs 430 s, spec benches 658 s) | 1291 |
-| `make findings` for nand3_1 and clkinv_8 | 50 |
-| the whole CI run, package installs included | 3114 |
+| `make venv` | 48 |
+| `make models` (seven cells) | 1682 |
+| `make check` (pytest 585 s, 660 tests, then signoff with both fault runs: arcs 376 s, spec benches 630 s) | 1303 |
+| `make findings` for nand3_1 and clkinv_8 | 56 |
+| the whole CI run, package installs included | 3094 |
 
 The figures below come from `.ci/run` on a fresh clone of commit 1f0fc95, the release before, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
 
@@ -555,7 +556,9 @@ On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngs
 
 ## CI budget
 
-This release's CI run took 3114 s on 2 cores (under Figures). Its machine simulated 1.3 to 1.8 times slower than the one of the release before (nand3_1 104 s against 73 s, a22oi_2 857 s against 489 s), and a 2-core run of commit 47c1fe6 on the same machine, with fa_1 in its sample and other work on the machine's other cores, took 3620 s (2655 s of it `make models`) before this release's findings, mapped path and two new cells were added. fa_1 is left out of the library whole, so no gate judges it, and its sweep took 735 s of simulation in the release before. CI's sample is therefore every cell that the library holds, and fa_1 is characterised by `make models` on your machine. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py). The release before ran fa_1 in CI in 2355 s on its faster machine.
+This release's CI run took 3094 s on 2 cores (under Figures). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
+
+About two thirds of the time points of a pattern transient sit at the maximum step, a twentieth of the expected output slew, mostly in the settling gaps. A study outside the project ran 24 transients of each cell with that step doubled and quadrupled: ngspice's own transient time fell to 0.73 and 0.59 of the present deck's, delays and slews moved by at most 0.45%, and charges and 1 ps peaks moved by up to 0.85 fC (0.03% of 3071 fC) and 3.7% of the edge's largest draw, where halving the step moves them by up to 0.48 fC and 2.6%. The deck keeps its step.
 
 ## Loop speed
 
