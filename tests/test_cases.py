@@ -9,7 +9,7 @@ import tomllib
 
 import pytest
 
-from ucell_droop import config, measure, model, store, unseen
+from ucell_droop import config, model, unseen
 from ucell_droop.char import timed_run
 from ucell_droop.grid import settle_floor
 
@@ -29,10 +29,9 @@ def peak_errors(case, folder):
     value = edges[case["edge"]]
     fitted = model.Model.load(cell.name, corner.name)
     event = fitted.predict(run.pattern, run.timed, case["edge"], run.slew_ps, run.load_ff, run.vdd)
-    direct_edges = measure.bin_edges(*value.span) * 1e12
-    direct = {"vpwr": measure.peaks(direct_edges, value.i_vpwr * 1e6), "vgnd": measure.peaks(direct_edges, value.i_vgnd * 1e6)}
-    predicted = {"vpwr": measure.peaks(event.vpwr_edges_ps, event.i_vpwr_ua),
-                 "vgnd": measure.peaks(event.vgnd_edges_ps, event.i_vgnd_ua)}
+    found = unseen.edge_peaks(event, value, f"{case['cell']} {case['pattern']}")
+    predicted = {supply: model_peaks for supply, (model_peaks, _) in found.items()}
+    direct = {supply: direct_peaks for supply, (_, direct_peaks) in found.items()}
     errors = {}
     for position, kind in enumerate(("draw", "return")):
         largest = max(figures[position] for figures in direct.values())

@@ -3,12 +3,12 @@
 import json
 
 from . import config, measure, store
-from .char import open_patterns, quiet_run, timed_run
+from .char import held_points, open_patterns, quiet_run, timed_run
 from .errors import RunError, UsageError
 from .grid import settle_floor
-from .model import PEAK_RULES, Model, build, sub_loads, sub_slews
+from .model import PEAK_RULES, Model, build
 from .simulate import simulate
-from .unseen import Worst, peak_errors
+from .unseen import Worst, edge_peaks, peak_errors
 
 FIGURES = ("peak_draw_error_pct", "peak_return_error_pct", "peak_own_error_pct")
 LIMIT_PCT = 10.0
@@ -27,22 +27,13 @@ def points(slews, loads):
     return found + [(slew, load) for slew in middles(slews) for load in middles(loads)]
 
 
-def held(grid, vdd, nominal):
-    """The slews and loads that the store holds at a supply: the whole grid at the nominal supply, the
-    sub-grid elsewhere."""
-    slews, loads = list(grid["slew_ps"]), list(grid["load_ff"])
-    if abs(vdd - nominal) < 1e-9:
-        return slews, loads
-    return [slews[index] for index in sub_slews(len(slews))], [loads[index] for index in sub_loads(len(loads))]
-
-
 def plan(cell, corner, grid, supplies):
     """Every probe run of a cell: switching patterns at the middles, quiet transitions and open runs at the
     slew middles alone."""
     least, every_load = settle_floor(grid), grid["load_ff"]
     runs = []
     for vdd in (corner.vdd, min(supplies), max(supplies)):
-        slews, loads = held(grid, vdd, corner.vdd)
+        slews, loads = held_points(grid, corner, vdd)
         for pattern in cell.patterns:
             for output, _ in pattern.outputs:
                 runs += [timed_run(pattern.key, output, slew, load, vdd, every_load, corner, least)
@@ -63,12 +54,7 @@ def judge(cell, fitted, measured):
             where = (f"{run.pattern} {run.timed or '(open)'} input {edge} at {run.slew_ps:g} ps, "
                      f"{run.load_ff:g} fF, {run.vdd:.3g} V")
             event = fitted.predict(run.pattern, run.timed, edge, run.slew_ps, run.load_ff if run.timed else None, run.vdd)
-            direct_edges = measure.bin_edges(*value.span) * 1e12
-            found = {supply: (measure.peaks(model_edges, current, f"the model's {supply.upper()} at {where}"),
-                              measure.peaks(direct_edges, direct * 1e6, f"ngspice's {supply.upper()} at {where}"))
-                     for supply, model_edges, current, direct in (
-                         ("vpwr", event.vpwr_edges_ps, event.i_vpwr_ua, value.i_vpwr),
-                         ("vgnd", event.vgnd_edges_ps, event.i_vgnd_ua, value.i_vgnd))}
+            found = edge_peaks(event, value, where)
             missed = False
             for name, (error, text) in peak_errors(found, where):
                 worst[side].keep(name, error, text)

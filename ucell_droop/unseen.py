@@ -158,17 +158,12 @@ def compare_model(cell, model, pairs, limits):
                                    f"{where} {name}: model {predicted:.2f} ps, ngspice {direct:.2f} ps")
                     delays.setdefault(edge, []).append((run.vdd, event.delay_ps, value.delay * 1e12))
 
-                # charge of each supply
-                direct_edges = measure.bin_edges(*value.span) * 1e12
-                found = {}
-                for supply, predicted, direct, edges_ps, current, binned in (
-                        ("vpwr", event.q_vpwr_fc, value.q_vpwr * 1e15, event.vpwr_edges_ps, event.i_vpwr_ua, value.i_vpwr),
-                        ("vgnd", event.q_vgnd_fc, value.q_vgnd * 1e15, event.vgnd_edges_ps, event.i_vgnd_ua, value.i_vgnd)):
+                # charge and peaks of each supply
+                for supply, predicted, direct in (("vpwr", event.q_vpwr_fc, value.q_vpwr * 1e15),
+                                                  ("vgnd", event.q_vgnd_fc, value.q_vgnd * 1e15)):
                     worst.keep(f"model_{supply}_charge_error_fc", abs(predicted - direct),
                                f"{where} {supply.upper()}: model {predicted:.2f} fC, ngspice {direct:.2f} fC")
-                    found[supply] = (measure.peaks(edges_ps, current, f"the model's {supply.upper()} at {where}"),
-                                     measure.peaks(direct_edges, binned * 1e6, f"ngspice's {supply.upper()} at {where}"))
-                for name, text in peak_errors(found, where):
+                for name, text in peak_errors(edge_peaks(event, value, where), where):
                     worst.keep(name, *text)
 
         # slope of delay against supply over the pair
@@ -180,6 +175,17 @@ def compare_model(cell, model, pairs, limits):
                        f"{_where(cell.pattern(pair[0][0].pattern), pair[0][0], edge)} to {low:.4g} V: "
                        f"model {predicted:.1f} ps/V, ngspice {direct:.1f} ps/V")
     return worst.found
+
+
+def edge_peaks(event, value, where):
+    """{supply: ((draw, return) of the model's event, (draw, return) of the measured edge)} in uA, each
+    read from its own bins."""
+    direct_edges = measure.bin_edges(*value.span) * 1e12
+    return {supply: (measure.peaks(model_edges, current, f"the model's {supply.upper()} at {where}"),
+                     measure.peaks(direct_edges, direct * 1e6, f"ngspice's {supply.upper()} at {where}"))
+            for supply, model_edges, current, direct in (
+                ("vpwr", event.vpwr_edges_ps, event.i_vpwr_ua, value.i_vpwr),
+                ("vgnd", event.vgnd_edges_ps, event.i_vgnd_ua, value.i_vgnd))}
 
 
 def share(error, scale):
