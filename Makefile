@@ -49,12 +49,14 @@ check: $(BIN)/.installed
 	exit $$status
 	PATH="$(abspath $(BIN)):$$PATH" $(SIGNOFF) run signoff/ucell.toml
 
-# time clkinv_8's loop against its ngspice ring on 11 and 101 stages, on the far case and on the
-# strapped one, then simulate its sweep through ucell-droop and through plain ngspice from empty stores;
-# each 101-stage ngspice ring takes about an hour on one core
+# time clkinv_8's feedback loop alone on the far case around the longest ring that stays inside the swept
+# supply, then against its ngspice ring on 11 and 101 stages of the strapped case and alone on 1001 stages
+# of the pitched case, each ring in a process of its own, and then simulate its sweep through ucell-droop
+# and through plain ngspice from empty stores; the 101-stage ngspice ring takes over an hour on one core
 bench: $(BIN)/.installed
-	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101 --loop-only
-	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-stages 11 101 --loop-case strapped
+	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-case far --loop-long 79 81 101 --loop-only
+	$(BIN)/python -m ucell_droop.speed clkinv_8 --loop-case strapped --loop-stages 11 101 --loop-long 1001 \
+		--loop-long-case pitched
 
 sample:
 	cp $(SAMPLE) doc/samples/ucell_$(CORNER).lib

@@ -22,6 +22,9 @@ X{{ stage.index }} {{ stage.ports }} {{ subckt }}
 
 .control
 set filetype=binary
+* Save the probes alone, because ngspice otherwise holds every node of a long ring in memory for the whole run.
+save{% for node in probes %} v({{ node }}){% endfor %}
+
 tran {{ step }} {{ stop }} 0 {{ step }}
 write {{ file }}{% for node in probes %} v({{ node }}){% endfor %}
 

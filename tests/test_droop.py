@@ -11,6 +11,8 @@ from ucell_droop import chain, config, droop, measure, rail, ring, rings, sta, s
 from ucell_droop.errors import RunError
 from ucell_droop.model import Event, charge, rebin
 
+import test_rail
+
 CELL = config.get_cell("clkinv_8")
 OHM_PER_UM = 0.125 / 0.48
 CURRENT_UA = 1000.0
@@ -34,6 +36,11 @@ class SupplyModel:
         charge = CURRENT_UA * delay / 1000.0
         return Event(delay if output else float("nan"), 50.0 if output else float("nan"), charge, charge,
                      edges, current, edges, current)
+
+    def timing(self, pattern, output, edge, slew_ps, load_ff, vdd):
+        event = self.predict(pattern, output, edge, slew_ps, load_ff, vdd)
+        self.calls.pop()
+        return event.delay_ps, event.slew_ps
 
 
 def two_stage_row(tmp_path):
@@ -95,6 +102,10 @@ class RampModel:
         current = np.array([CURRENT_UA])
         return Event(delay, slew, CURRENT_UA * delay / 1000.0, CURRENT_UA * delay / 1000.0, edges, current, edges, current)
 
+    def timing(self, pattern, output, edge, slew_ps, load_ff, vdd):
+        event = self.predict(pattern, output, edge, slew_ps, load_ff, vdd)
+        return event.delay_ps, event.slew_ps
+
 
 CHAIN_SPAN_PS = (-60.0, 400.0)
 
@@ -148,7 +159,7 @@ def edge_delays(result):
     """Each input edge's stage delay in the last period, which must be the same at every stage."""
     found = {}
     for transition in rings.last_period(result):
-        found.setdefault(transition.edge, set()).add(round(transition.event.delay_ps, 6))
+        found.setdefault(transition.edge, set()).add(round(transition.delay_ps, 6))
     assert all(len(values) == 1 for values in found.values())
     return {edge: values.pop() for edge, values in found.items()}
 
@@ -160,6 +171,63 @@ def test_neighbour_correction_outside_the_sweep_fails():
     assert neighbours.apply("rise", 1.9, event).delay_ps == pytest.approx(40.0)
     with pytest.raises(RunError, match="1.9010 V is outside the swept 1.5 to 1.9 V"):
         neighbours.apply("rise", 1.901, event)
+    assert neighbours.timing("rise", 1.9, event.delay_ps, event.slew_ps) == pytest.approx((40.0, 28.0))
+    with pytest.raises(RunError, match="1.4990 V is outside the swept 1.5 to 1.9 V"):
+        neighbours.timing("rise", 1.499, event.delay_ps, event.slew_ps)
+
+
+@pytest.mark.parametrize("name", ["clkinv_8", "nand3_1"])
+def test_timing_alone_gives_the_delay_and_slew_of_the_whole_prediction(name):
+    cell = config.get_cell(name)
+    timing = rings.Timing.load_for(cell, "tt_025C_1v80")
+    pattern, output = ring.ring_pattern(cell), cell.ring["output"]
+    for edge, slew, vdd in (("rise", 37.3, 1.512), ("fall", 81.9, 1.8), ("rise", 140.2, 1.893)):
+        load = timing.load[pattern.output_edge(output, edge)]
+        delay, out_slew = timing.neighbours.timing(edge, vdd, *timing.model.timing(pattern.key, output, edge, slew,
+                                                                                    load, vdd))
+        event = timing.neighbours.apply(edge, vdd, timing.model.predict(pattern.key, output, edge, slew, load, vdd))
+        print(f"{name} {edge} input at {slew} ps and {vdd} V: delay {delay:.4f} ps, slew {out_slew:.4f} ps")
+        assert (delay, out_slew) == (event.delay_ps, event.slew_ps)
+
+
+def whole_array_supplies(row, windows, vpwr, vgnd):
+    """Each window's mean of VPWR less VGND at its stage's tap, read straight from arrays of every step."""
+    supplies = []
+    for stage, t_in, t_out in windows:
+        node = row.taps[stage - 1]
+        first = int(t_in / droop.STEP_PS)
+        last = max(int(np.ceil(t_out / droop.STEP_PS)), first + 1)
+        supplies.append(float(np.mean(vpwr[node, first:last] - vgnd[node, first:last])))
+    return supplies
+
+
+def test_chunked_rail_gives_the_supplies_of_whole_arrays(tmp_path, monkeypatch):
+    # three transitions at one tap and one at the other, the rail solved in chunks of 7 steps
+    case = tmp_path / "fed.toml"
+    case.write_text("[[strap]]\nat_um = -50.0\nresistance_ohm = 5.0\n")
+    row = rail.build(rail.load_case(case, CELL, 2), OHM_PER_UM, 18e-15)
+    transitions = [droop.Transition(stage, "A", "Y", "rise", t_in, 30.0, 10.0, 1.8, delay_ps=delay)
+                   for stage, t_in, delay in ((1, 3.0, 21.0), (2, 8.5, 30.0), (1, 40.2, 12.0), (1, 51.0, 40.0))]
+    for number, transition in enumerate(transitions):
+        edges = np.linspace(-2.0, 30.0 + 5 * number, 9)
+        current = np.array([0.2, 1.0, 2.5, 1.5, 0.5, -0.3, 0.1, 0.05]) * (1.0 + 0.4 * number) * 1000.0
+        transition.event = Event(transition.delay_ps, 20.0, 0.0, 0.0, edges, current, edges + 3.0, 0.6 * current)
+    windows = [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions]
+    whole_vpwr_a, whole_vgnd_a = droop.place(row, transitions, 120)
+    vpwr, vgnd = test_rail.solve(row, 1e-12, whole_vpwr_a, whole_vgnd_a, 1.8)
+    expected = whole_array_supplies(row, windows, vpwr, vgnd)
+    monkeypatch.setattr(rail, "CHUNK_STEPS", 7)
+    found, (tap_vpwr, tap_vgnd) = droop.run_rail(row, transitions, 120, 1.8, windows, keep_taps=True)
+    print(f"supplies {np.round(found, 6)} V in chunks, {np.round(expected, 6)} V on whole arrays")
+    assert found == pytest.approx(expected, abs=1e-12)
+    assert tap_vpwr == pytest.approx(vpwr[row.taps], abs=1e-12) and tap_vgnd == pytest.approx(vgnd[row.taps], abs=1e-12)
+    assert min(found) < 1.8 - 1e-3
+
+
+def test_supply_window_past_the_solved_steps_fails(tmp_path):
+    row = two_stage_row(tmp_path)
+    with pytest.raises(RunError, match="runs from step 10 to 121, outside the 120 steps solved"):
+        droop.Windows(row, [(1, 10.0, 120.4)], 120)
 
 
 def square(start_ps, stop_ps, level_ua):

@@ -209,6 +209,43 @@ def test_peak_interpolation_along_slew_follows_a_bend_without_overshoot():
     assert abs(model.monotone_along_slew(column, slews, [1.0], 9.0, 1.0) - truth(9.0)) < abs(line - truth(9.0))
 
 
+# the local cubic along slew against scipy's PCHIP; the first column turns back at both ends, so that
+# the end rule sets one end slope to zero and holds the other at three times its interval's slope
+PCHIP_COLUMNS = {"all differ": ([5.0, 12.0, 33.0, 60.0, 87.0, 155.0, 224.0, 402.0],
+                                [0.0, 1.0, 21.0, 13.0, 12.5, 20.0, 7.0, 8.0]),
+                 "flat and turning": ([1.0, 2.0, 4.0, 7.0, 11.0, 16.0, 23.0], [2.0, 2.0, 2.0, 5.0, 3.0, 4.0, 4.0]),
+                 "two points": ([1.0, 3.0], [2.0, 5.0])}
+
+
+@pytest.mark.parametrize("name", PCHIP_COLUMNS)
+def test_local_pchip_equals_scipy_in_every_interval(name):
+    from scipy.interpolate import PchipInterpolator
+
+    axis, values = (np.array(column) for column in PCHIP_COLUMNS[name])
+    spline = PchipInterpolator(axis, values)
+    points = [low + share * (high - low) for low, high in zip(axis, axis[1:]) for share in (0.13, 0.5, 0.87)]
+    worst = 0.0
+    for x in points + list(axis):
+        found, expected = model.pchip(axis, values, x), float(spline(x))
+        worst = max(worst, abs(found - expected))
+        assert found == pytest.approx(expected, rel=1e-13, abs=1e-13)
+    print(f"{name}: {len(points)} points off the grid, largest difference from scipy {worst:.3g}")
+
+
+def test_peak_interpolation_along_slew_equals_scipy_off_the_load_grid():
+    from scipy.interpolate import PchipInterpolator
+
+    slews, values = (np.array(column) for column in PCHIP_COLUMNS["all differ"])
+    loads = np.array([1.0, 4.0, 9.0])
+    table = np.stack([values, values[::-1], 0.5 * values], axis=1)
+    for slew, load in ((6.0, 2.0), (100.0, 6.5), (300.0, 8.0), (402.0, 1.0)):
+        share = (load - 1.0) / 3.0 if load < 4.0 else (load - 4.0) / 5.0
+        low = 0 if load < 4.0 else 1
+        column = (1 - share) * table[:, low] + share * table[:, low + 1]
+        expected = float(PchipInterpolator(slews, column)(slew))
+        assert model.monotone_along_slew(table, slews, loads, slew, load) == pytest.approx(expected, rel=1e-13)
+
+
 def test_two_loaded_runs_less_the_open_one():
     # SUM loaded draws 30 fC in a pulse at 40 ps, COUT loaded 20 fC at 90 ps, and each holds the cell's
     # own 5 fC at 10 ps that the open run holds alone; each run has bins of its own
@@ -258,6 +295,34 @@ def test_charge_correction_never_multiplies():
     assert model.charge(edges, current) == pytest.approx(0.0, abs=1e-9)
     assert model.charge(edges, corrected) == pytest.approx(1.0)
     assert np.max(np.abs(corrected)) < 1.2 * np.max(np.abs(current))
+
+
+# The exact charge correction on eight 1 ps bins of 0, 2, 4, 8, 4, 2, 0 and -4 uA, which hold 16 uA ps.
+# The pulse is |i| (1 - |i| / top), with top the largest bin of the same sign, and it is cleared in the
+# windows of the largest draw and return, so it is 1.5, 2, 2 and 1.5 over 7 in bins 1, 2, 4 and 5. A
+# scale s moves bins 1 and 5 by 1.5 s / 7 and bins 2 and 4 by 2 s / 7 until they reach the 8 uA draw,
+# at s = 28 and s = 14.
+CORRECTED_EDGES = np.arange(9.0)
+CORRECTED_BINS = np.array([0.0, 2.0, 4.0, 8.0, 4.0, 2.0, 0.0, -4.0])
+
+
+@pytest.mark.parametrize("missing, expected", [
+    # no bin reaches the draw: s = 3, so the waveform takes 3 times the pulse
+    (3.0, CORRECTED_BINS + 3.0 * np.array([0.0, 1.5, 2.0, 0.0, 2.0, 1.5, 0.0, 0.0]) / 7.0),
+    # bins 2 and 4 are held at the draw and carry 8, and s = 21 moves bins 1 and 5 by the other 9
+    (17.0, np.array([0.0, 6.5, 8.0, 8.0, 8.0, 6.5, 0.0, -4.0])),
+    # every bin of the pulse at the draw carries 20, and the other 20 is spread over the 8 ps
+    (40.0, np.array([2.5, 10.5, 10.5, 10.5, 10.5, 10.5, 2.5, -1.5]))])
+def test_charge_correction_solves_the_scale_exactly(missing, expected):
+    charge_fc = (16.0 + missing) / model.UA_PS_PER_FC
+    corrected = model.correct_charge(CORRECTED_EDGES, CORRECTED_BINS, charge_fc, 8.0, 4.0)
+    print(f"{missing} uA ps missing: {np.round(corrected, 6)}")
+    assert corrected == pytest.approx(expected, rel=1e-12, abs=1e-12)
+    assert model.charge(CORRECTED_EDGES, corrected) == pytest.approx(charge_fc, rel=1e-12)
+
+    # the same waveform turned over takes the charge turned over, held at the return instead
+    turned = model.correct_charge(CORRECTED_EDGES, -CORRECTED_BINS, -charge_fc, 4.0, 8.0)
+    assert turned == pytest.approx(-expected, rel=1e-12, abs=1e-12)
 
 
 # files

@@ -96,6 +96,19 @@ def test_garbled_bins_fail():
         measure.peaks(np.array([0.0, 5.0, 4.0, 10.0]), np.ones(3), "VPWR")
 
 
+def test_window_means_of_rows_equal_each_waveform_alone():
+    # a draw and a return on bins of 0.25 ps, whose edges lie exactly a window apart, and then wider bins
+    edges = np.concatenate([np.linspace(-5.0, 5.0, 41), 5.0 + np.cumsum(np.geomspace(0.1, 20.0, 40))])
+    draw = binned_spike(edges, 1.0, 3.0, 60.0)
+    rows = np.stack([draw, -0.5 * draw[::-1]])
+    starts, means = measure.window_means(edges, rows)
+    for row, found in zip(rows, means):
+        alone = measure.window_means(edges, row)
+        assert np.array_equal(alone[0], starts) and np.array_equal(alone[1], found)
+    assert len(np.unique(starts)) == len(starts)
+    print(f"{len(starts)} starts, peaks {means[0].max():.3f} and {-means[1].min():.3f} uA")
+
+
 # the time base
 
 

@@ -10,8 +10,9 @@ import pytest
 import scipy.sparse
 import scipy.sparse.linalg
 
-from ucell_droop import config, playback, rail, ring
+from ucell_droop import config, droop, playback, rail, ring
 from ucell_droop.errors import RunError, UsageError
+from ucell_droop.model import Event
 
 CELL = config.get_cell("clkinv_8")
 OHM_PER_UM = 0.125 / 0.48
@@ -49,8 +50,17 @@ BAD_CASES = {
     "garbled": ("[[strap]\nat_um = 1\n", "can't read"),
     "misspelt x_um": ("xum = [0.0, 5.98]\n" + STRAP, "unknown key xum"),
     "misspelt resistance": ("[[strap]]\nat_um = -10.0\nresistence_ohm = 5.0\n", "strap 1: unknown key resistence_ohm"),
-    "both positions": ("[[strap]]\nat = \"start\"\nat_um = 3.0\nresistance_ohm = 1.0\n", "strap 1: give at_um or at"),
-    "neither position": ("[[strap]]\nresistance_ohm = 1.0\n", "strap 1: give at_um or at"),
+    "both positions": ("[[strap]]\nat = \"start\"\nat_um = 3.0\nresistance_ohm = 1.0\n", "strap 1: give at_um, at"),
+    "position and pitch": ("[[strap]]\nat_um = 3.0\nevery_cells = 1\nresistance_ohm = 1.0\n", "strap 1: give at_um, at"),
+    "neither position": ("[[strap]]\nresistance_ohm = 1.0\n", "strap 1: give at_um, at \\(\"start\" or \"end\"\\) or "
+                         "every_cells, exactly one"),
+    "zero pitch": ("[[strap]]\nevery_cells = 0\nresistance_ohm = 1.0\n", "every_cells must be a whole number from 1, not 0"),
+    "fractional pitch": ("[[strap]]\nevery_cells = 1.5\nresistance_ohm = 1.0\n", "every_cells must be a whole number"),
+    "true pitch": ("[[strap]]\nevery_cells = true\nresistance_ohm = 1.0\n", "every_cells must be a whole number"),
+    "text pitch": ("[[strap]]\nevery_cells = \"5\"\nresistance_ohm = 1.0\n", "every_cells must be a whole number"),
+    "pitch without resistance": ("[[strap]]\nevery_cells = 1\n", "strap 1: no resistance_ohm"),
+    "too many pitched straps": ("[[strap]]\nevery_cells = 1\nresistance_ohm = 1.0\n" * 21,
+                                f"has 21000 straps, more than {rail.MOST_STRAPS}", 1001),
     "unknown end": ("[[strap]]\nat = \"middle\"\nresistance_ohm = 1.0\n", "at must be \"start\" or \"end\", not 'middle'"),
     "no resistance": ("[[strap]]\nat_um = -10.0\n", "strap 1: no resistance_ohm"),
     "nan resistance": ("[[strap]]\nat_um = -10.0\nresistance_ohm = nan\n", "resistance_ohm must be a finite positive"),
@@ -67,9 +77,30 @@ BAD_CASES = {
 
 @pytest.mark.parametrize("name", sorted(BAD_CASES))
 def test_bad_case_fails_naming_it(tmp_path, name):
-    text, message = BAD_CASES[name]
+    text, message, *cells = BAD_CASES[name]
     with pytest.raises(UsageError, match=message):
-        rail.load_case(case_file(tmp_path, text), CELL, 2)
+        rail.load_case(case_file(tmp_path, text), CELL, cells[0] if cells else 2)
+
+
+def test_pitched_straps_land_on_every_nth_cell_edge(tmp_path):
+    # eleven abutted cells strapped every 5 cells: at the left edges of the sixth and the eleventh
+    case = rail.load_case("pitched", CELL, 11)
+    assert [strap.at_um for strap in case.straps] == pytest.approx([0.0, 65.78])
+    pitched = case_file(tmp_path, "[[strap]]\nevery_cells = 5\nresistance_ohm = 2.0\n")
+    found = rail.load_case(pitched, CELL, 11)
+    print(f"straps every 5 of 11 cells at {[strap.at_um for strap in found.straps]} um")
+    assert [strap.at_um for strap in found.straps] == pytest.approx([5 * 5.98, 10 * 5.98])
+    assert {strap.resistance_ohm for strap in found.straps} == {2.0}
+
+    # cells given out of order are counted along the row
+    shuffled = case_file(tmp_path, "x_um = [11.96, 0.0, 5.98]\n[[strap]]\nevery_cells = 1\nresistance_ohm = 2.0\n",
+                         "shuffled")
+    assert [strap.at_um for strap in rail.load_case(shuffled, CELL, 3).straps] == pytest.approx([5.98, 11.96])
+
+    # every cell of a 1001-stage row, and every 25th of the committed case
+    assert len(rail.load_case(case_file(tmp_path, "[[strap]]\nevery_cells = 1\nresistance_ohm = 2.0\n", "each"),
+                              CELL, 1001).straps) == 1000
+    assert len(rail.load_case("pitched", CELL, 1001).straps) == 2 + 40
 
 
 def test_missing_case_fails(tmp_path):
@@ -92,7 +123,7 @@ def test_dc_drop_at_two_taps_against_i_times_r(tmp_path):
     vpwr_a, vgnd_a = np.zeros((row.nodes, 5)), np.zeros((row.nodes, 5))
     vpwr_a[row.taps[0]], vpwr_a[row.taps[1]] = first, second
     vgnd_a[row.taps[0]], vgnd_a[row.taps[1]] = first, second
-    vpwr, vgnd = rail.solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+    vpwr, vgnd = solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
 
     # in closed form: both currents cross the strap and 102.99 um of rail, the second tap's 5.98 um more
     shared = (first + second) * (2.0 + OHM_PER_UM * (100.0 + 2.99))
@@ -104,10 +135,32 @@ def test_dc_drop_at_two_taps_against_i_times_r(tmp_path):
     assert vgnd[row.taps[1], -1] == pytest.approx(shared + own, rel=1e-4)
 
 
+def solve(row, step_s, vpwr_a, vgnd_a, vdd, chunk_steps=rail.CHUNK_STEPS):
+    """VPWR and VGND at every node and step (nodes by steps) from the solver, chunk by chunk, the rails at
+    rest at first."""
+    solver = rail.Solver(row, step_s, vdd)
+    vpwr, vgnd = np.empty(vpwr_a.shape), np.empty(vgnd_a.shape)
+    for start in range(0, vpwr_a.shape[1], chunk_steps):
+        part = slice(start, start + chunk_steps)
+        found = solver.advance(vpwr_a[:, part].T, vgnd_a[:, part].T)
+        vpwr[:, part], vgnd[:, part] = found[0].T, found[1].T
+    return vpwr, vgnd
+
+
+def system(row, step_s):
+    """The backward Euler node equations of both rails, unknowns [VPWR nodes, VGND nodes], as a sparse
+    matrix: each rail is a chain, and the two are joined only through each node's capacitance."""
+    storage = row.capacitance / step_s
+    diagonal = row.strap + storage + row.forward + np.concatenate([[0.0], row.forward[:-1]])
+    chain = scipy.sparse.diags([-row.forward[:-1], diagonal, -row.forward[:-1]], [-1, 0, 1])
+    joint = scipy.sparse.diags(-storage)
+    return scipy.sparse.bmat([[chain, joint], [joint, chain]], format="csr")
+
+
 def direct(row, step_s, vpwr_a, vgnd_a, vdd):
     """Backward Euler by a direct sparse solve at every step."""
     nodes, steps = vpwr_a.shape
-    solver = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(rail.system(row, step_s)))
+    solver = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(system(row, step_s)))
     storage = row.capacitance / step_s
     state = np.concatenate([np.full(nodes, vdd), np.zeros(nodes)])
     result = np.empty((2 * nodes, steps))
@@ -133,7 +186,7 @@ def pulses(row, steps):
 def test_solver_against_a_direct_solve():
     row = rail.build(rail.load_case("far", CELL, 11), OHM_PER_UM, 18e-15)
     vpwr_a, vgnd_a = pulses(row, 600)
-    vpwr, vgnd = rail.solve(row, 0.5e-12, vpwr_a, vgnd_a, 1.8)
+    vpwr, vgnd = solve(row, 0.5e-12, vpwr_a, vgnd_a, 1.8)
     exact_vpwr, exact_vgnd = direct(row, 0.5e-12, vpwr_a, vgnd_a, 1.8)
     error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
     print(f"largest difference from the direct solve: {error * 1e6:.3f} uV; lowest supply {np.min(vpwr - vgnd):.4f} V")
@@ -141,18 +194,144 @@ def test_solver_against_a_direct_solve():
     assert np.min(vpwr - vgnd) < 1.75
 
 
-def test_solver_fails_just_past_the_sweep_count():
-    row = rail.build(rail.load_case("far", CELL, 11), OHM_PER_UM, 18e-15)
-    vpwr_a, vgnd_a = pulses(row, 600)
-    with pytest.raises(RunError, match=r"after 2 sweeps; the last sweep moved a node by [0-9.e-]+ V"):
-        rail.solve(row, 0.5e-12, vpwr_a, vgnd_a, 1.8, most_sweeps=2)
+def five_cells(tmp_path, capacitance):
+    """Five clkinv_8 cells abutted from a 1 ohm strap at the row's start."""
+    case = rail.load_case(case_file(tmp_path, "[[strap]]\nat = \"start\"\nresistance_ohm = 1.0\n"), CELL, 5)
+    return rail.build(case, OHM_PER_UM, capacitance)
 
 
-def test_placed_waveform_keeps_its_charge():
-    edges = np.array([1.2e-12, 2.0e-12, 3.7e-12])
-    current = np.array([2e-3, -1e-3])
-    placed = rail.place(10, 0.5e-12, edges, current)
-    assert np.sum(placed) * 0.5e-12 == pytest.approx(2e-3 * 0.8e-12 - 1e-3 * 1.7e-12)
+def test_five_cells_against_i_times_r_and_a_direct_solve(tmp_path):
+    # a draw from VPWR at the third tap and a smaller return into VGND at the fifth, with no capacitance
+    row = five_cells(tmp_path, 0.0)
+    drawn, returned = 2e-3, 0.5e-3
+    vpwr_a, vgnd_a = np.zeros((row.nodes, 3)), np.zeros((row.nodes, 3))
+    vpwr_a[row.taps[2]], vgnd_a[row.taps[4]] = drawn, returned
+    vpwr, vgnd = solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+
+    # in closed form: each current crosses the strap and the rail from 0 to its tap's centre
+    third, fifth = 1.0 + OHM_PER_UM * 2.5 * 5.98, 1.0 + OHM_PER_UM * 4.5 * 5.98
+    print(f"VPWR at the third tap {vpwr[row.taps[2], -1]:.6f} V against {1.8 - drawn * third:.6f} V, "
+          f"VGND at the fifth {vgnd[row.taps[4], -1] * 1e3:.4f} mV against {returned * fifth * 1e3:.4f} mV")
+    assert vpwr[row.taps[2], -1] == pytest.approx(1.8 - drawn * third, abs=1e-7)
+    assert vgnd[row.taps[4], -1] == pytest.approx(returned * fifth, abs=1e-7)
+    assert vgnd[row.taps[2], -1] == pytest.approx(returned * third, abs=1e-7)
+    assert vpwr[row.taps[4], -1] == pytest.approx(1.8 - drawn * third, abs=1e-7)
+
+    # with each tap's capacitance the rails meet, and the direct solve of both holds them
+    row = five_cells(tmp_path, 18e-15)
+    vpwr_a, vgnd_a = pulses(row, 300)
+    vpwr, vgnd = solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+    exact_vpwr, exact_vgnd = direct(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+    error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
+    print(f"five cells with capacitance: {error * 1e9:.4f} nV from the direct solve")
+    assert error <= 1e-9
+
+
+def spread_pulses(row, steps, seed):
+    """Three unequal triangular pulses on each rail at every tap, at seeded times inside the steps."""
+    generator = np.random.default_rng(seed)
+    vpwr_a, vgnd_a = np.zeros((row.nodes, steps)), np.zeros((row.nodes, steps))
+    shape = np.concatenate([np.linspace(0, 1, 15), np.linspace(1, 0, 15)])
+    for node in row.taps:
+        for currents in (vpwr_a, vgnd_a):
+            for start in generator.integers(0, steps - len(shape), 3):
+                currents[node, start:start + len(shape)] += generator.uniform(0.2, 1.0) * 1e-3 * shape
+    return vpwr_a, vgnd_a
+
+
+@pytest.mark.parametrize("cells", [11, 101, 1001])
+@pytest.mark.parametrize("case", ["far", "strapped"])
+def test_long_rows_within_a_microvolt_of_a_direct_solve(case, cells):
+    row = rail.build(rail.load_case(case, CELL, cells), OHM_PER_UM, 18e-15)
+    vpwr_a, vgnd_a = spread_pulses(row, 300, cells)
+    scale = {11: 1.0, 101: 0.1, 1001: 0.01}[cells]
+    vpwr, vgnd = solve(row, 1e-12, scale * vpwr_a, scale * vgnd_a, 1.8, chunk_steps=128)
+    exact_vpwr, exact_vgnd = direct(row, 1e-12, scale * vpwr_a, scale * vgnd_a, 1.8)
+    error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
+    print(f"{cells} cells on {case}: {error * 1e6:.2e} uV from the direct solve over 300 steps, "
+          f"lowest supply {np.min(vpwr - vgnd):.4f} V")
+    assert error <= 1e-6
+    assert np.min(vpwr - vgnd) < 1.8 - 0.005
+
+
+def scaled(solver, share):
+    """The solver with each factored chain's inverse scaled by share, an approximate inverse whose sweeps
+    leave 1 - share of the error each time."""
+    for chain in (solver.sum, solver.difference):
+        def solve(right, overwrite=False, exact=chain.solve):
+            found = share * exact(right)
+            if overwrite:
+                right[...] = found
+                return right
+            return found
+        chain.solve = solve
+    return solver
+
+
+@pytest.mark.parametrize("over", [True, False])
+def test_residual_just_over_a_microvolt_takes_another_sweep(tmp_path, over):
+    # At rest every node of VPWR is at vdd and of VGND at 0, and half the inverse leaves half the
+    # error a sweep. After n sweeps the residual through that half inverse is vdd / 2^(n + 1).
+    row = five_cells(tmp_path, 18e-15)
+    vdd = (1.0001e-6 if over else 0.9999e-6) * 2 ** 21
+    solver = scaled(rail.Solver(row, 1e-12, vdd), 0.5)
+    vpwr, vgnd = solver.advance(np.zeros((1, row.nodes)), np.zeros((1, row.nodes)))
+    print(f"vdd {vdd:.6f} V: {solver.sweeps} sweeps, VPWR {vpwr.min():.6f} V")
+    assert solver.sweeps == (21 if over else 20)
+    assert vpwr.min() == pytest.approx(vdd, abs=2e-6) and np.max(np.abs(vgnd)) < 2e-6
+
+
+def test_step_that_never_settles_fails_with_its_residual(tmp_path):
+    # twice the inverse flips the error's sign every sweep and never shrinks it
+    row = five_cells(tmp_path, 18e-15)
+    solver = scaled(rail.Solver(row, 1e-12, 1.8), 2.0)
+    with pytest.raises(RunError, match=r"did not settle at step 0 \(0 ps\) in 100 sweeps: its residual is "
+                                       r"3\.6 V through the factored chains, over the 1e-06 V limit"):
+        solver.advance(np.zeros((1, row.nodes)), np.zeros((1, row.nodes)))
+
+
+def test_later_chunk_fails_naming_its_own_step(tmp_path):
+    row = five_cells(tmp_path, 18e-15)
+    solver = rail.Solver(row, 1e-12, 1.8)
+    solver.advance(np.zeros((4, row.nodes)), np.zeros((4, row.nodes)))
+    scaled(solver, 2.0)
+    with pytest.raises(RunError, match=r"at step 4 \(4 ps\)"):
+        solver.advance(np.zeros((2, row.nodes)), np.zeros((2, row.nodes)))
+
+
+def test_unfed_rail_can_not_be_factored():
+    with pytest.raises(UsageError, match="connected to no supply"):
+        rail.Chain(np.array([1.0, 2.0, 1.0]), np.array([1.0, 1.0]), "a floating chain")
+
+
+def test_chain_times_its_own_solve_gives_the_right_side():
+    chain = rail.Chain(np.array([3.0, 4.0, 5.0, 2.5]), np.array([1.0, 2.0, 0.5]), "a chain")
+    right = np.array([[1.0, 0.5, 2.0, -1.0], [-2.0, 3.0, 0.0, 1.5]])
+    dense = np.diag([3.0, 4.0, 5.0, 2.5]) - np.diag([1.0, 2.0, 0.5], 1) - np.diag([1.0, 2.0, 0.5], -1)
+    for vectors in (right, right[0]):
+        assert chain.times(chain.solve(vectors)) == pytest.approx(vectors, abs=1e-12)
+        assert chain.times(vectors) == pytest.approx((dense @ vectors.T).T, abs=1e-12)
+        assert chain.solve(vectors) == pytest.approx(np.linalg.solve(dense, vectors.T).T, abs=1e-12)
+
+    # an answer written in place, into a C-ordered array and into one that LAPACK must copy
+    expected = np.linalg.solve(dense, right.T).T
+    for written in (right.copy(), np.asfortranarray(right)):
+        assert chain.solve(written, overwrite=True) is written
+        assert written == pytest.approx(expected, abs=1e-12)
+
+
+def test_placed_waveform_keeps_its_charge(tmp_path):
+    # a draw of 2 mA for 0.8 ps and a return of 1 mA for 1.7 ps, from 0.9 ps after the input crossing at 0.3 ps
+    row = two_taps(tmp_path)
+    event = Event(1.0, 1.0, 0.0, 0.0, np.array([0.9, 1.7, 3.4]), np.array([2000.0, -1000.0]),
+                  np.array([0.9, 1.7, 3.4]), np.array([2000.0, -1000.0]))
+    transition = droop.Transition(2, "A", "Y", "rise", 0.3, 10.0, 1.0, 1.8, event=event)
+    vpwr, vgnd = droop.place(row, [transition], 10, step_ps=0.5)
+    print(f"placed at tap 2: {vpwr[row.taps[1]]} A")
+    assert np.sum(vpwr) * 0.5e-12 == pytest.approx(2e-3 * 0.8e-12 - 1e-3 * 1.7e-12)
+    assert np.sum(vpwr[row.taps[1]]) == pytest.approx(np.sum(vpwr))
+    assert vpwr[row.taps[1], 2] == pytest.approx(2e-3 * 0.3 / 0.5) and vpwr[row.taps[1], 6] == pytest.approx(-1e-3)
+    assert vgnd == pytest.approx(vpwr)
 
 
 # ring measurement
@@ -321,9 +500,9 @@ case = rail.Case("large", tuple(index * width for index in range(11)), width, 11
 row = rail.build(case, rail.ohm_per_um(cell), 18e-15)
 vpwr_a, vgnd_a = np.zeros((row.nodes, 1)), np.zeros((row.nodes, 1))
 vpwr_a[row.taps], vgnd_a[row.taps] = 1e-3, 1e-3
-vpwr, vgnd = rail.solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
+vpwr, vgnd = rail.Solver(row, 1e-12, 1.8).advance(vpwr_a.T, vgnd_a.T)
 after = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
-print(row.nodes, int(rail.groups(row)[-1]) + 1, before, after, float(np.min(vpwr - vgnd)))
+print(row.nodes, before, after, float(np.min(vpwr - vgnd)))
 """
 
 
@@ -334,7 +513,7 @@ def test_twenty_thousand_node_row_solves_a_step_in_little_memory():
                           env=dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1"), timeout=600)
     print(done.stdout, done.stderr[-2000:])
     assert done.returncode == 0
-    nodes, group_count, before, after, lowest = done.stdout.split()
-    assert int(nodes) == 20_000 and int(group_count) > 9_000
+    nodes, before, after, lowest = done.stdout.split()
+    assert int(nodes) == 20_000
     assert (int(after) - int(before)) / 1024 <= 100.0
     assert 1.0 < float(lowest) < 1.8

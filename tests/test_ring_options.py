@@ -5,11 +5,12 @@ import os
 import shutil
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ucell_droop import config, kit, model, rail, ring, rings, store
+from ucell_droop import config, kit, model, ngspice, rail, ring, rings, store
 from ucell_droop.errors import RunError, UsageError
 
 from project import copy_project, run_cli
@@ -360,3 +361,117 @@ def test_ring_not_signed_off_leaves_no_older_sdf(monkeypatch, tmp_path):
     found = json.loads(rings.result_path("nand3_1", tmp_path).read_text())
     assert "period_sta_ps" not in found and found["period_droop_ps"] == 1665.5
     assert rings.report_path(tmp_path).read_text() != planted[rings.report_path(tmp_path)]
+
+
+# the model first, and ngspice up to its stage limit
+
+
+def stand_in_result(stages, delay_ps):
+    """A ring's transitions as the model gives them, every stage taking delay_ps on either edge."""
+    transitions, moment, edge = [], 0.0, "rise"
+    for index in range(2 * stages * ring.PERIODS + 1):
+        transitions.append(SimpleNamespace(stage=index % stages + 1, edge=edge, t_in_ps=moment, slew_ps=20.0,
+                                           delay_ps=delay_ps))
+        moment += delay_ps
+        edge = "fall" if edge == "rise" else "rise"
+    return SimpleNamespace(period_ps=2 * stages * delay_ps, transitions=transitions)
+
+
+class StandInTools:
+    """The model, ngspice and OpenSTA stood in for under the real rings.run, each call recorded in order."""
+
+    def __init__(self, monkeypatch, build):
+        self.calls = []
+        monkeypatch.setattr(rings, "BUILD", build)
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+        monkeypatch.setattr(rings.droop, "flat", self.flat)
+        monkeypatch.setattr(rings.droop, "loop", self.loop)
+        monkeypatch.setattr(ring, "run_spice", self.run_spice)
+        monkeypatch.setattr(rings.sta, "period", self.period)
+        monkeypatch.setattr(rings.sta, "write_sdf", self.write_sdf)
+        monkeypatch.setattr(rings.kit, "kit_liberty", lambda cell, corner_name: Path("kit.lib"))
+
+    def flat(self, model, cell, load, vdd, stages, neighbours=None):
+        self.calls.append(("flat", stages))
+        return stand_in_result(stages, 10.0)
+
+    def loop(self, model, cell, load, vdd, row, log=print, stages=None, neighbours=None, **keywords):
+        self.calls.append(("loop", stages))
+        return stand_in_result(stages, 10.5)
+
+    def run_spice(self, cell, corner, case, folder, header=None, netlist=None, log=print, stages=None):
+        self.calls.append(("ngspice", rail.case_name(case), stages))
+        return {"period_ps": 2 * stages * (10.2 if case == ring.IDEAL else 10.6)}
+
+    def period(self, cell, liberty, slews, folder, sdf=None, stages=None):
+        self.calls.append(("sta", Path(liberty).name, stages))
+        return 2 * stages * (10.5 if sdf else 9.8), {}, ""
+
+    def write_sdf(self, cell, delays, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("(DELAYFILE)\n")
+        return path
+
+
+def test_ring_past_the_spice_limit_is_predicted_without_a_reference(monkeypatch, tmp_path, capsys):
+    tools = StandInTools(monkeypatch, tmp_path)
+
+    # the next odd count above the limit, as the bench count of clkinv_8, so that the report is written too
+    stages = rings.SPICE_MOST_STAGES + 2
+    cell = replace(CELLS["clkinv_8"], ring=CELLS["clkinv_8"].ring | {"stages": stages})
+    rings.main([cell], DATA, CELLS | {"clkinv_8": cell}, CORNER)
+    shown = capsys.readouterr().out
+    print(shown)
+
+    print(f"a {stages}-stage ring runs the model and sign-off, and never ngspice: {tools.calls}")
+    assert tools.calls == [("flat", stages), ("loop", stages), ("sta", "ucell_tt_025C_1v80.lib", stages),
+                           ("sta", "kit.lib", stages), ("sta", "ucell_tt_025C_1v80.lib", stages)]
+
+    print("its result keeps the model's and sign-off's figures, and no ngspice figure or time")
+    found = json.loads(rings.result_path("clkinv_8", tmp_path).read_text())
+    assert set(found) == {"period_flat_ps", "period_droop_ps", "period_sta_ps", "period_kit_ps", "sdf_period_error_ps",
+                          "seconds"}
+    assert found["period_droop_ps"] == pytest.approx(2 * stages * 10.5) and set(found["seconds"]) == {"loop"}
+    assert rings.sdf_path("clkinv_8", tmp_path).is_file()
+
+    print("the printed lines and the report say that it has no reference and why")
+    reason = f"clkinv_8: no ngspice reference, because ngspice runs rings of at most 101 stages and this one has {stages}"
+    assert reason in shown and "no ngspice reference for clkinv_8" in shown
+    assert "period_spice" not in shown and "error_pct" not in shown
+    report = rings.report_path(tmp_path).read_text()
+    assert reason in report and "can't be read" not in report
+
+
+def test_ring_at_the_spice_limit_runs_ngspice_after_the_model(monkeypatch, tmp_path):
+    tools = StandInTools(monkeypatch, tmp_path)
+    stages = rings.SPICE_MOST_STAGES
+    setup = rings.Setup(stages, "far", CORNER.vdd)
+    rings.main([CELLS["clkinv_8"]], DATA, CELLS, CORNER, setup)
+
+    print(f"a {stages}-stage ring runs the model first, then ngspice on ideal supplies and on the rail: "
+          f"{tools.calls[:4]}")
+    assert tools.calls[:4] == [("flat", stages), ("loop", stages), ("ngspice", "ideal", stages),
+                               ("ngspice", "far", stages)]
+
+    print("its result holds ngspice's periods and the figures judged against them")
+    found = json.loads(rings.result_path("clkinv_8", tmp_path, setup).read_text())
+    for name in ("period_spice_ideal_ps", "period_spice_rail_ps", "period_error_pct", "flat_error_pct", "sta_error_pct"):
+        assert name in found, name
+    assert set(found["seconds"]) == {"loop", "ideal", "far"}
+
+
+def test_ring_that_leaves_the_swept_supply_fails_before_ngspice(monkeypatch, tmp_path):
+    def refused(*arguments, **keywords):
+        pytest.fail("ngspice was started for a ring whose loop leaves the swept supplies")
+
+    monkeypatch.setattr(ngspice, "run", refused)
+    monkeypatch.setattr(ring, "run_spice", refused)
+    monkeypatch.setattr(rings, "BUILD", tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    # run the real loop, whose drop takes a ring at 1.55 V below the swept 1.50 V
+    print("clkinv_8's 11-stage ring on the far rail at 1.55 V fails in the loop, naming the stage, before ngspice")
+    with pytest.raises(RunError, match=r"stage \d+ .*swept") as raised:
+        rings.main([CELLS["clkinv_8"]], DATA, CELLS, CORNER, rings.Setup(11, "far", 1.55))
+    print(raised.value)
+    assert not list(tmp_path.glob("rings/*/spice_*"))

@@ -198,6 +198,15 @@ class Neighbours:
                                    for edges, measured, event in zip(bins, chain[name], events)])
                 for name, current in CURRENTS.items()}
 
+    def timing(self, edge, vdd, delay_ps, slew_ps, where=""):
+        """A delay and output slew with the correction at its supply added, as apply adds it."""
+        if not self.supplies[0] - 1e-9 <= vdd <= self.supplies[-1] + 1e-9:
+            raise RunError(f"{where}the effective supply {vdd:.4f} V is outside the swept "
+                           f"{self.supplies[0]:g} to {self.supplies[-1]:g} V")
+        vdd = min(max(vdd, self.supplies[0]), self.supplies[-1])
+        return (delay_ps + float(np.interp(vdd, self.supplies, self.delay[edge])),
+                slew_ps + float(np.interp(vdd, self.supplies, self.slew[edge])))
+
     def apply(self, edge, vdd, event, where=""):
         """The model's event with the correction at its supply added to its delay, slew, currents and
         charges."""

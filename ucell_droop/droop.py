@@ -27,49 +27,136 @@ class Transition:
     slew_ps: float
     load_ff: float = None  # None for a quiet transition
     vdd: float = 0.0
-    event: object = field(default=None, repr=False)
+    delay_ps: float = float("nan")  # the timed output's, once timed
+    out_slew_ps: float = float("nan")
+    event: object = field(default=None, repr=False)  # delay, slew and waveforms, once predicted
 
     @property
     def t_out_ps(self):
-        return self.t_in_ps + self.event.delay_ps if self.output else self.t_in_ps
+        return self.t_in_ps + self.delay_ps if self.output else self.t_in_ps
 
 
-def predict(model, transitions):
-    """Time every transition with the model at its own supply: one prediction, and one waveform, each."""
+def predict(model, transitions, neighbours=None):
+    """Each transition's event at its own supply, corrected for its neighbours where they are given: one
+    prediction, and one waveform of each supply, each."""
     for transition in transitions:
-        transition.event = model.predict(transition.pattern, transition.output, transition.edge, transition.slew_ps,
-                                         transition.load_ff, transition.vdd)
+        event = model.predict(transition.pattern, transition.output, transition.edge, transition.slew_ps,
+                              transition.load_ff, transition.vdd)
+        if neighbours is not None:
+            event = neighbours.apply(transition.edge, transition.vdd, event,
+                                     f"stage {transition.stage} at {transition.t_in_ps:.1f} ps: ")
+        transition.event = event
     return transitions
 
 
+class Placed:
+    """Every transition's VPWR and VGND waveforms as running charges on the time axis, ready to be read
+    as the mean current in any run of steps. Each waveform is read only over the steps that it spans,
+    so placing costs in proportion to the transitions and not to the steps."""
+
+    def __init__(self, row, transitions, step_ps=STEP_PS):
+        self.step_ps = step_ps
+        self.nodes, self.rails, self.edges, self.running, first, last = [], [], [], [], [], []
+        for transition in transitions:
+            event = transition.event
+            for side, edges, current in ((0, event.vpwr_edges_ps, event.i_vpwr_ua),
+                                         (1, event.vgnd_edges_ps, event.i_vgnd_ua)):
+                edges = transition.t_in_ps + np.asarray(edges, float)
+                self.nodes.append(row.taps[transition.stage - 1])
+                self.rails.append(side)
+                self.edges.append(edges)
+                self.running.append(np.concatenate([[0.0], np.cumsum(np.asarray(current, float) * 1e-6 * np.diff(edges))]))
+                first.append(int(np.floor(edges[0] / step_ps)))
+                last.append(int(np.ceil(edges[-1] / step_ps)))
+        self.first, self.last = np.array(first, int), np.array(last, int)
+
+    def add(self, vpwr_a, vgnd_a, start):
+        """Add the mean current of every waveform over the steps from start to the arrays' last row (the
+        arrays are steps by nodes)."""
+        stop = start + vpwr_a.shape[0]
+        for index in np.flatnonzero((self.first < stop) & (self.last > start)):
+            low, high = max(self.first[index], start, 0), min(self.last[index], stop)
+            if high <= low:
+                continue
+            grid = np.arange(low, high + 1) * self.step_ps
+            means = np.diff(np.interp(grid, self.edges[index], self.running[index])) / self.step_ps
+            (vgnd_a if self.rails[index] else vpwr_a)[low - start:high - start, self.nodes[index]] += means
+
+
 def place(row, transitions, steps, step_ps=STEP_PS):
-    """Each tap's VPWR and VGND current: exactly one waveform of each supply for each input transition."""
-    vpwr, vgnd = np.zeros((row.nodes, steps)), np.zeros((row.nodes, steps))
-    for transition in transitions:
-        node = row.taps[transition.stage - 1]
-        event = transition.event
-        start = transition.t_in_ps
-        vpwr[node] += rail.place(steps, step_ps * 1e-12, (start + event.vpwr_edges_ps) * 1e-12, event.i_vpwr_ua * 1e-6)
-        vgnd[node] += rail.place(steps, step_ps * 1e-12, (start + event.vgnd_edges_ps) * 1e-12, event.i_vgnd_ua * 1e-6)
-    return vpwr, vgnd
+    """Each tap's VPWR and VGND current over the steps: exactly one waveform of each supply for each
+    input transition, charge kept."""
+    vpwr, vgnd = np.zeros((steps, row.nodes)), np.zeros((steps, row.nodes))
+    Placed(row, transitions, step_ps).add(vpwr, vgnd, 0)
+    return vpwr.T, vgnd.T
 
 
-def effective_supplies(row, windows, vpwr, vgnd, step_ps=STEP_PS):
-    """Each window's supply: the mean of VPWR minus VGND at the tap of stage, from t_in to t_out (ps).
+class Windows:
+    """The mean supply at a tap over windows of steps, gathered chunk by chunk from running sums of each
+    tap's drop, so that no array of every step is held."""
 
-    windows are (stage, t_in_ps, t_out_ps), an event's input and output 50% crossings.
-    """
-    supplies = []
-    for stage, t_in, t_out in windows:
-        node = row.taps[stage - 1]
-        first = int(t_in / step_ps)
-        last = max(int(np.ceil(t_out / step_ps)), first + 1)
-        supplies.append(float(np.mean(vpwr[node, first:last] - vgnd[node, first:last])))
-    return supplies
+    def __init__(self, row, windows, steps, step_ps=STEP_PS):
+        nodes = np.array([row.taps[stage - 1] for stage, _, _ in windows], int)
+        first = np.array([int(t_in / step_ps) for _, t_in, _ in windows], int)
+        last = np.maximum(np.array([int(np.ceil(t_out / step_ps)) for _, _, t_out in windows], int), first + 1)
+        if len(windows) and (first.min() < 0 or last.max() > steps):
+            raise RunError(f"a supply window runs from step {first.min()} to {last.max()}, outside the "
+                           f"{steps} steps solved")
+        self.tapped, self.row_of = np.unique(nodes, return_inverse=True)
+        self.first, self.last = first, last
+        self.at_first, self.at_last = np.zeros(len(windows)), np.zeros(len(windows))
+        self.offset = np.zeros(len(self.tapped))
+
+    def add(self, drop, start):
+        """Take in the drop (VPWR less VGND less nominal) at the tapped nodes over the steps from start
+        (steps by tapped nodes)."""
+        running = self.offset + np.cumsum(drop, axis=0)
+        stop = start + drop.shape[0]
+        for ends, values in ((self.first, self.at_first), (self.last, self.at_last)):
+            inside = np.flatnonzero((ends > start) & (ends <= stop))
+            values[inside] = running[ends[inside] - start - 1, self.row_of[inside]]
+        self.offset = running[-1].copy()
+
+    def means(self):
+        """Each window's mean drop."""
+        return (self.at_last - self.at_first) / (self.last - self.first)
+
+
+def run_rail(row, transitions, steps, vdd, windows, step_ps=STEP_PS, keep_taps=False, seconds=None):
+    """Place the transitions' currents and solve the rail chunk by chunk over the steps.
+
+    Returns each window's effective supply, the mean of VPWR less VGND at its stage's tap from t_in to
+    t_out (windows are (stage, t_in_ps, t_out_ps)), and with keep_taps each tap's VPWR and VGND at every
+    step (taps by steps)."""
+    seconds = seconds if seconds is not None else {}
+    start = time.monotonic()
+    placed = Placed(row, transitions, step_ps)
+    gathered = Windows(row, windows, steps, step_ps)
+    solver = rail.Solver(row, step_ps * 1e-12, vdd)
+    taps = (np.empty((len(row.taps), steps)), np.empty((len(row.taps), steps))) if keep_taps else None
+    currents = (np.empty((rail.CHUNK_STEPS, row.nodes)), np.empty((rail.CHUNK_STEPS, row.nodes)))
+    seconds["placing"] = seconds.get("placing", 0.0) + time.monotonic() - start
+    for first in range(0, steps, rail.CHUNK_STEPS):
+        count = min(rail.CHUNK_STEPS, steps - first)
+        start = time.monotonic()
+        vpwr_a, vgnd_a = currents[0][:count], currents[1][:count]
+        vpwr_a.fill(0.0)
+        vgnd_a.fill(0.0)
+        placed.add(vpwr_a, vgnd_a, first)
+        seconds["placing"] += time.monotonic() - start
+        start = time.monotonic()
+        vpwr, vgnd = solver.advance(vpwr_a, vgnd_a)
+        gathered.add(vpwr[:, gathered.tapped] - vgnd[:, gathered.tapped] - vdd, first)
+        if keep_taps:
+            taps[0][:, first:first + count], taps[1][:, first:first + count] = vpwr[:, row.taps].T, vgnd[:, row.taps].T
+        seconds["solving"] = seconds.get("solving", 0.0) + time.monotonic() - start
+    supplies = [float(vdd + mean) for mean in gathered.means()]
+    return (supplies, taps) if keep_taps else supplies
 
 
 def propagate(model, cell, load, supplies, first_slew_ps=FIRST_SLEW_PS, stages=ring.STAGES, neighbours=None):
-    """The ring's transitions from stage 1's rising input at 0, one for each supply given.
+    """The ring's transitions from stage 1's rising input at 0, one for each supply given, timed but
+    without their waveforms (predict adds them).
 
     Each stage is timed by the model at its transition's supply and its next stage's pin capacitance,
     and then corrected for its neighbours where they are given (chain.Neighbours). Its output edge
@@ -88,10 +175,11 @@ def propagate(model, cell, load, supplies, first_slew_ps=FIRST_SLEW_PS, stages=r
             raise RunError(f"{where}the effective supply {vdd:.4f} V is outside the swept {lowest:g} to {highest:g} V")
         out_edge = pattern.output_edge(output, edge)
         transition = Transition(stage, pattern.key, output, edge, moment, slew, load[out_edge], vdd)
-        predict(model, [transition])
+        delay, out_slew = model.timing(pattern.key, output, edge, slew, load[out_edge], vdd)
         if neighbours is not None:
-            transition.event = neighbours.apply(edge, vdd, transition.event, where)
-        moment, slew, edge = transition.t_out_ps, transition.event.slew_ps, out_edge
+            delay, out_slew = neighbours.timing(edge, vdd, delay, out_slew, where)
+        transition.delay_ps, transition.out_slew_ps = delay, out_slew
+        moment, slew, edge = transition.t_out_ps, out_slew, out_edge
         transitions.append(transition)
     return transitions
 
@@ -117,9 +205,7 @@ class Result:
     transitions: list
     passes: int
     supplies: list
-    vpwr: np.ndarray = None  # each tap's rail over the steps, when there is a rail
-    vgnd: np.ndarray = None
-    seconds: dict = field(default_factory=dict)  # spent timing, placing and solving, in the loop
+    seconds: dict = field(default_factory=dict)  # spent timing, predicting waveforms, placing and solving
 
 
 def settle_slew(model, cell, load, vdd, stages=ring.STAGES, neighbours=None):
@@ -142,7 +228,7 @@ def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages
     It stops when no transition moves by more than EVENT_PS and the period by less than
     PERIOD_SHARE of itself, and fails after most_passes with its last figures.
     """
-    seconds = {"timing": 0.0, "placing": 0.0, "solving": 0.0}
+    seconds = {"timing": 0.0, "waveforms": 0.0, "placing": 0.0, "solving": 0.0}
     start = time.monotonic()
     first = settle_slew(model, cell, load, vdd, stages, neighbours)
     supplies = [vdd] * transitions_count(stages)
@@ -158,22 +244,21 @@ def loop(model, cell, load, vdd, row, log=print, most_passes=MOST_PASSES, stages
             change = abs(period - previous[1])
             log(f"  pass {passes}: period {period:.3f} ps, transitions moved by up to {moved:.3f} ps")
             if moved <= EVENT_PS and change <= PERIOD_SHARE * period:
-                return Result(period, window, transitions, passes, supplies, vpwr[row.taps], vgnd[row.taps], seconds)
+                return Result(period, window, transitions, passes, supplies, seconds)
         if passes == most_passes:
             break
 
-        # place the currents, solve the rail and take each transition's supply
+        # predict the waveforms, then place them, solve the rail and take each transition's supply
         start = time.monotonic()
+        predict(model, transitions, neighbours)
+        seconds["waveforms"] += time.monotonic() - start
         steps = int(np.ceil((transitions[-1].t_out_ps + period) / STEP_PS))
-        vpwr_a, vgnd_a = place(row, transitions, steps)
-        seconds["placing"] += time.monotonic() - start
-        start = time.monotonic()
-        vpwr, vgnd = rail.solve(row, STEP_PS * 1e-12, vpwr_a, vgnd_a, vdd)
-        seconds["solving"] += time.monotonic() - start
-        start = time.monotonic()
-        supplies = effective_supplies(row, [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions],
-                                      vpwr, vgnd)
+        supplies = run_rail(row, transitions, steps, vdd,
+                            [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions], seconds=seconds)
+        for transition in transitions:
+            transition.event = None
         previous = (transitions, period)
+        start = time.monotonic()
     raise RunError(f"the loop did not settle in {most_passes} passes: period {period:.3f} ps, which moved by "
                    f"{change:.4g} ps, and transitions moved by up to {moved:.4g} ps in the last pass")
 

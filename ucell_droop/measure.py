@@ -97,20 +97,38 @@ def binned(time, current, edges):
 def window_means(edges_ps, current, where="a waveform", window_ps=WINDOW_PS):
     """Mean current over every window of window_ps, at every start where the mean can turn: where the
     window's start or its end meets a bin edge. The means between those starts lie on lines, so the
-    largest and least of them are exact for the binned waveform, wherever the bins fall.
+    largest and least of them are exact for the binned waveform, wherever the bins fall. Several
+    waveforms on the same edges can be given as rows of one array, and their means come back as rows.
 
     Returns the starts and the means."""
     edges, current = np.asarray(edges_ps, float), np.asarray(current, float)
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(current))):
+    if not (np.isfinite(edges).all() and np.isfinite(current).all()):
         raise RunError(f"{where} holds a value that is not a number")
-    if len(edges) != len(current) + 1 or np.any(np.diff(edges) <= 0):
-        raise RunError(f"{where} has {len(edges)} bin edges for {len(current)} bins, or edges out of order")
+    widths, bins = edges[1:] - edges[:-1], current.shape[-1] if current.ndim else 0
+    if len(edges) != bins + 1 or (widths <= 0).any():
+        raise RunError(f"{where} has {len(edges)} bin edges for {bins} bins, or edges out of order")
     if edges[-1] - edges[0] < window_ps:
         raise RunError(f"{where} spans {edges[-1] - edges[0]:.4g} ps, less than the {window_ps:g} ps window of its peaks")
-    running = np.concatenate([[0.0], np.cumsum(current * np.diff(edges))])
-    starts = np.union1d(edges, edges - window_ps)
-    starts = starts[(starts >= edges[0]) & (starts <= edges[-1] - window_ps)]
-    return starts, (np.interp(starts + window_ps, edges, running) - np.interp(starts, edges, running)) / window_ps
+
+    # find every start once, in order, whose window lies inside the span
+    starts = np.concatenate((edges, edges - window_ps))
+    starts.sort()
+    starts = starts[starts.searchsorted(edges[0]):starts.searchsorted(edges[-1] - window_ps, side="right")]
+    starts = starts[np.concatenate(([True], starts[1:] != starts[:-1]))]
+    count = len(starts)
+    times = np.concatenate((starts, starts + window_ps))
+
+    # read each waveform's running charge at both ends of every window
+    running = np.zeros(current.shape[:-1] + edges.shape)
+    np.cumsum(current * widths, axis=-1, out=running[..., 1:])
+    if current.ndim == 1:
+        charges = np.interp(times, edges, running)
+        return starts, (charges[count:] - charges[:count]) / window_ps
+    means = np.empty(current.shape[:-1] + starts.shape)
+    for row, found in zip(running.reshape(-1, len(edges)), means.reshape(-1, count)):
+        charges = np.interp(times, edges, row)
+        np.divide(charges[count:] - charges[:count], window_ps, out=found)
+    return starts, means
 
 
 def peaks(edges_ps, current, where="a waveform"):

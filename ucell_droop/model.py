@@ -89,8 +89,15 @@ def fit_change(supplies, values, nominal):
 
 def change_at(coefficients, vdd, nominal):
     """A fitted change at one supply."""
-    powers = (vdd - nominal) ** np.arange(1, DEGREE + 1)
-    return np.tensordot(powers, coefficients, axes=1)
+    return _weighted([(vdd - nominal) ** power for power in range(1, DEGREE + 1)], coefficients)
+
+
+def _weighted(weights, tables):
+    """The sum of tables, each times its weight."""
+    total = weights[0] * tables[0]
+    for weight, table in zip(weights[1:], tables[1:]):
+        total = total + weight * table
+    return total
 
 
 def _place(axis, value, name):
@@ -100,8 +107,73 @@ def _place(axis, value, name):
         return 0, 0, 0.0
     if not axis[0] <= value <= axis[-1]:
         raise OutsideGrid(f"{name} {value:g} is outside the grid ({axis[0]:g} to {axis[-1]:g})")
-    low = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
-    return low, low + 1, float((value - axis[low]) / (axis[low + 1] - axis[low]))
+    low = min(int(axis.searchsorted(value, side="right")) - 1, len(axis) - 2)
+    lower, upper = axis[low:low + 2].tolist()
+    return low, low + 1, float((value - lower) / (upper - lower))
+
+
+def _sign(value):
+    return int(value > 0) - int(value < 0)
+
+
+def _end_slope(step, next_step, slope, next_slope):
+    """PCHIP's slope at an end point: the three-point estimate, zero where its sign differs from the end
+    interval's and at most three times that interval's slope where the next interval turns back."""
+    estimate = ((2 * step + next_step) * slope - step * next_slope) / (step + next_step)
+    if _sign(estimate) != _sign(slope):
+        return 0.0
+    if _sign(slope) != _sign(next_slope) and abs(estimate) > 3.0 * abs(slope):
+        return 3.0 * slope
+    return estimate
+
+
+def _inner_slope(before_step, after_step, before, after):
+    """PCHIP's slope at an inner point: zero at a turn or next to a flat interval, else the weighted
+    harmonic mean of the two intervals' slopes."""
+    if before == 0 or after == 0 or _sign(before) != _sign(after):
+        return 0.0
+    first, second = 2 * after_step + before_step, after_step + 2 * before_step
+    return 1.0 / ((first / before + second / after) / (first + second))
+
+
+def pchip(axis, values, x):
+    """The shape-preserving cubic (PCHIP) through values on an axis, at x inside the axis.
+
+    Only the interval that holds x and the interval on each side are read. The slopes are found and
+    the cubic is summed in the order that scipy's PchipInterpolator uses, so the two agree to rounding,
+    and a spline built over the whole axis for every point is avoided.
+    """
+    axis, values = np.asarray(axis, float), np.asarray(values, float)
+    low = min(max(int(axis.searchsorted(x, side="right")) - 1, 0), len(axis) - 2)
+    first = max(low - 1, 0)
+    return _pchip_piece(axis[first:low + 3].tolist(), values[first:low + 3].tolist(), low - first, first == 0,
+                        low + 3 >= len(axis), x)
+
+
+def _pchip_piece(points, levels, index, at_start, at_end, x):
+    """PCHIP at x on interval index of a run of points, which holds the interval on each side where the
+    axis has one; at_start and at_end tell whether the run begins and ends the axis."""
+    steps = [after - before for before, after in zip(points, points[1:])]
+    slopes = [(after - before) / step for before, after, step in zip(levels, levels[1:], steps)]
+
+    # find the slope at each end of the interval
+    ends = []
+    for point in (index, index + 1):
+        if len(steps) == 1:
+            ends.append(slopes[0])
+        elif point == 0 and at_start:
+            ends.append(_end_slope(steps[0], steps[1], slopes[0], slopes[1]))
+        elif point == len(points) - 1 and at_end:
+            ends.append(_end_slope(steps[-1], steps[-2], slopes[-1], slopes[-2]))
+        else:
+            ends.append(_inner_slope(steps[point - 1], steps[point], slopes[point - 1], slopes[point]))
+
+    # sum the cubic on the interval from the constant term up
+    step, slope, start = steps[index], slopes[index], ends[0]
+    bend = (start + ends[1] - 2 * slope) / step
+    offset = x - points[index]
+    square = offset * offset
+    return levels[index] + start * offset + ((slope - start) / step - bend) * square + bend / step * (square * offset)
 
 
 def monotone_along_slew(table, slews, loads, slew_ps, load_ff):
@@ -109,28 +181,46 @@ def monotone_along_slew(table, slews, loads, slew_ps, load_ff):
     (PCHIP) along slew through every slew of that column. It passes through every grid point and never
     overshoots its neighbours, and it follows a column whose steepness changes within one interval,
     which a straight line between two slews cuts across."""
-    from scipy.interpolate import PchipInterpolator
+    slews = np.asarray(slews, float)
+    low = _place(slews, slew_ps, "input slew (ps)")[0]
+    columns = _place(loads, load_ff, "load (fF)")
+    return _along_slew(np.asarray(table, float)[None], slews, low, columns, float(slew_ps))
 
-    table = np.asarray(table, float)
-    i0, _, _ = _place(slews, slew_ps, "input slew (ps)")
-    j0, j1, v = _place(loads, load_ff, "load (fF)")
-    column = (1 - v) * table[:, j0] + v * table[:, j1]
+
+def _along_slew(tables, slews, low, columns, slew_ps, weights=(1.0,)):
+    """monotone_along_slew of the weighted sum of tables (a fitted change, weighted by the powers of
+    the supply's offset), with the slew's interval (low) and the load's place (lower, upper, fraction)
+    already found."""
+    j0, j1, v = columns
+    first = max(low - 1, 0)
+    column = None
+    for weight, rows in zip(weights, np.asarray(tables)[:, first:low + 3, j0:j1 + 1].tolist()):
+        blended = [weight * ((1 - v) * row[0] + v * row[-1]) for row in rows]
+        column = blended if column is None else [total + part for total, part in zip(column, blended)]
     if len(slews) == 1:
-        return float(column[i0])
-    return float(PchipInterpolator(np.asarray(slews, float), column)(slew_ps))
+        return column[0]
+    return _pchip_piece(slews[first:low + 3].tolist(), column, low - first, first == 0, low + 3 >= len(slews), slew_ps)
 
 
-def bilinear(table, slews, loads, slew_ps, load_ff):
-    """A table of shape (slews, loads, ...) at one point, as the Liberty reader interpolates inside the grid."""
-    i0, i1, u = _place(slews, slew_ps, "input slew (ps)")
-    j0, j1, v = _place(loads, load_ff, "load (fF)")
-    return ((1 - u) * (1 - v) * table[i0, j0] + u * (1 - v) * table[i1, j0]
-            + (1 - u) * v * table[i0, j1] + u * v * table[i1, j1])
+def _blend(table, rows, columns):
+    """A table between two rows and two columns, each given as (lower, upper, fraction)."""
+    i0, i1, u = rows
+    j0, j1, v = columns
+    return ((1 - u) * (1 - v) * table[i0][j0] + u * (1 - v) * table[i1][j0]
+            + (1 - u) * v * table[i0][j1] + u * v * table[i1][j1])
+
+
+def _corners(table, rows, columns):
+    """The values of a table (over its last two axes) around a point as nested lists, with the point's
+    rows and columns among them."""
+    (i0, i1, u), (j0, j1, v) = rows, columns
+    return table[..., i0:i1 + 1, j0:j1 + 1].tolist(), (0, i1 - i0, u), (0, j1 - j0, v)
 
 
 def charge(edges_ps, current_ua):
     """The charge in fC of a binned waveform: bin currents over bins between edges."""
-    return float(np.sum(current_ua * np.diff(edges_ps))) / UA_PS_PER_FC
+    edges_ps = np.asarray(edges_ps, float)
+    return float((current_ua * (edges_ps[1:] - edges_ps[:-1])).sum()) / UA_PS_PER_FC
 
 
 def shoulder_pulse(edges, current):
@@ -141,15 +231,16 @@ def shoulder_pulse(edges, current):
     put them; a pulse over the whole span instead moved the peaks of short events by up to 12%.
     """
     edges, current = np.asarray(edges, float), np.asarray(current, float)
-    magnitude = np.abs(current)
-    draw, back = magnitude[current > 0], magnitude[current < 0]
-    top = np.where(current > 0, draw.max(initial=0.0), back.max(initial=0.0))
-    pulse = np.where(top > 0, magnitude * (1.0 - magnitude / np.where(top > 0, top, 1.0)), 0.0)
+
+    # divide each bin by the largest bin of its sign, or by one where that sign never occurs
+    draw, back = max(current.max(), 0.0), max(-current.min(), 0.0)
+    pulse = np.abs(current) * (1.0 - current / np.where(current > 0, draw or 1.0, -back or -1.0))
     if edges[-1] - edges[0] >= WINDOW_PS:
         starts, means = window_means(edges, current, "a rebuilt waveform")
-        for start in (starts[np.argmax(means)], starts[np.argmin(means)]):
-            pulse[(edges[1:] > start) & (edges[:-1] < start + WINDOW_PS)] = 0.0
-    area = np.sum(pulse * np.diff(edges))
+        for start in (starts[means.argmax()], starts[means.argmin()]):
+            # clear the bins that end after the window's start and begin before its end
+            pulse[max(int(edges.searchsorted(start, side="right")) - 1, 0):edges.searchsorted(start + WINDOW_PS)] = 0.0
+    area = (pulse * (edges[1:] - edges[:-1])).sum()
     if area <= 0:
         raise RunError("a waveform with one level throughout can't take a charge correction")
     return pulse / area
@@ -163,43 +254,79 @@ def correct_charge(edges_ps, current_ua, charge_fc, draw=None, back=None):
     return, no bin is moved past them: the pulse is scaled up until the bins held at those bounds
     carry the charge, and only what they can't carry is spread evenly over the span. A long slow draw
     whose charge the shape's coarse late bins lost would otherwise come back as one bin above the draw.
+    The scale is solved exactly, and the little that rounding leaves of the charge rides on the pulse,
+    so that bins without current stay at zero.
     """
     edges_ps, current_ua = np.asarray(edges_ps, float), np.asarray(current_ua, float)
-    widths = np.diff(edges_ps)
-    missing = (charge_fc - charge(edges_ps, current_ua)) * UA_PS_PER_FC
+    widths = edges_ps[1:] - edges_ps[:-1]
+    missing = (charge_fc - float((current_ua * widths).sum()) / UA_PS_PER_FC) * UA_PS_PER_FC
     pulse = shoulder_pulse(edges_ps, current_ua)
     if draw is None or missing == 0.0:
         return current_ua + missing * pulse
-    upper, lower = np.maximum(current_ua, draw), np.minimum(current_ua, -back)
 
-    def moved(scale):
-        return np.clip(current_ua + scale * pulse, lower, upper)
+    # bound the bins by the draw when charge is added and by the return when it is taken away
+    bound = np.maximum(current_ua, draw) if missing > 0 else np.minimum(current_ua, -back)
+    scale = _pulse_scale(abs(missing), bound - current_ua if missing > 0 else current_ua - bound, pulse, widths)
+    if scale is None:
+        corrected = np.where(pulse > 0, bound, current_ua)
+        return corrected + (missing - ((corrected - current_ua) * widths).sum()) / (edges_ps[-1] - edges_ps[0])
+    if missing > 0:
+        corrected = np.minimum(current_ua + scale * pulse, bound)
+    else:
+        corrected = np.maximum(current_ua - scale * pulse, bound)
+    return corrected + (missing - ((corrected - current_ua) * widths).sum()) * pulse
 
-    # widen the pulse's scale until it carries the charge, then halve the bracket
-    low, high = 0.0, missing
-    for _ in range(60):
-        if abs(np.sum((moved(high) - current_ua) * widths)) >= abs(missing):
-            break
-        low, high = high, 2.0 * high
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(np.sum((moved(middle) - current_ua) * widths)) < abs(missing):
-            low = middle
-        else:
-            high = middle
-    corrected = moved(high)
-    rest = missing - np.sum((corrected - current_ua) * widths)
-    return corrected + rest / (edges_ps[-1] - edges_ps[0])
+
+def _pulse_scale(missing, room, pulse, widths):
+    """The scale at which a unit-area pulse moves bins by exactly the missing charge (given as positive)
+    when each bin stops after moving by its room; None when every bin at its bound still moves less.
+
+    Each bin reaches its room at its own scale, so the charge moved is piecewise linear in the scale.
+    Sorting those scales gives the charge at each, and the piece that holds the missing charge is
+    solved as a line. Most corrections move no bin that far, and the scale is the missing charge.
+    """
+    if (missing * pulse <= room).all():
+        return missing
+    moving = np.flatnonzero(pulse > 0)
+    limits = room[moving] / pulse[moving]
+    order = moving[limits.argsort(kind="stable")]
+    limits.sort(kind="stable")
+    held = (room * widths)[order].cumsum()
+    rates = (pulse * widths)[order][::-1].cumsum()[::-1]
+
+    # find the charge moved at each bin's limit, the bins up to it held and the rest still moving
+    carried = held + limits * np.append(rates[1:], 0.0)
+    piece = int((carried >= missing).argmax())
+    if carried[piece] < missing:
+        return None
+    return (missing - (held[piece - 1] if piece else 0.0)) / rates[piece]
 
 
 def to_peaks(edges, shape, draw, back):
     """A shape whose positive part is scaled to a peak draw and whose negative part to a peak return, each
     read over the peaks' window; a part that the shape lacks stays empty."""
-    positive, negative = np.clip(shape, 0.0, None), np.clip(shape, None, 0.0)
-    shape_draw = peaks(edges, positive, "the rebuilt waveform")[0]
-    shape_back = peaks(edges, negative, "the rebuilt waveform")[1]
+    parts = np.empty((2,) + np.shape(shape))
+    positive, negative = np.maximum(shape, 0.0, out=parts[0]), np.minimum(shape, 0.0, out=parts[1])
+    _, means = window_means(edges, parts, "the rebuilt waveform")
+    shape_draw, shape_back = max(float(means[0].max()), 0.0), max(float(-means[1].min()), 0.0)
     return (positive * (draw / shape_draw if shape_draw > 0 else 0.0)
             + negative * (back / shape_back if shape_back > 0 else 0.0))
+
+
+@dataclass(frozen=True)
+class Point:
+    """A query of a model: its input slew, the powers of its supply's offset from nominal that weight a
+    fitted change, and where the slew and the load fall on each axis, as (lower, upper, fraction). The
+    axes are the grid's, the sub-grid's and those that the peak rule reads the loads on."""
+
+    slew_ps: float
+    powers: list
+    slews: tuple
+    sub_slews: tuple
+    loads: tuple
+    sub_loads: tuple
+    peak_loads: tuple
+    peak_sub_loads: tuple
 
 
 @dataclass
@@ -219,7 +346,14 @@ class Event:
 def landmark_edges(first, centre, last, bins):
     """Bin edges with half the bins from first to the centre's time and half from there to last."""
     half = bins // 2
-    return np.concatenate([np.linspace(first, centre, half + 1), np.linspace(centre, last, bins - half + 1)[1:]])
+    steps = np.arange(bins - half + 1, dtype=float)
+
+    # space each half as np.linspace does, and set the centre and the last edge exactly
+    edges = np.empty(bins + 1)
+    edges[:half + 1] = steps[:half + 1] * ((centre - first) / half) + first
+    edges[half:] = steps * ((last - centre) / (bins - half)) + centre
+    edges[-1] = last
+    return edges
 
 
 def centre_time(edges, current):
@@ -232,8 +366,11 @@ def centre_time(edges, current):
 
 def rebin(edges, current, new_edges):
     """Mean current in new bins, from the running charge of a binned waveform."""
-    charge = np.concatenate([[0.0], np.cumsum(current * np.diff(edges))])
-    return np.diff(np.interp(new_edges, edges, charge)) / np.diff(new_edges)
+    edges, new_edges = np.asarray(edges, float), np.asarray(new_edges, float)
+    charge = np.zeros(len(edges))
+    np.cumsum(current * (edges[1:] - edges[:-1]), out=charge[1:])
+    charge = np.interp(new_edges, edges, charge)
+    return (charge[1:] - charge[:-1]) / (new_edges[1:] - new_edges[:-1])
 
 
 def _shapes(values, spans):
@@ -385,8 +522,15 @@ def _events(manifest):
 
 def combine(parts):
     """The sum of binned waveforms, each (edges, mean currents, weight), on bins that hold every edge."""
-    edges = np.unique(np.concatenate([part[0] for part in parts]))
-    return edges, sum(weight * rebin(part_edges, current, edges) for part_edges, current, weight in parts)
+    edges = np.concatenate([part[0] for part in parts])
+    edges.sort()
+    edges = edges[np.concatenate(([True], edges[1:] != edges[:-1]))]
+    total = None
+    for part_edges, current, weight in parts:
+        binned = rebin(part_edges, current, edges)
+        binned = binned if weight == 1.0 else weight * binned
+        total = binned if total is None else total + binned
+    return edges, total
 
 
 def both_loaded(first, second, both_open):
@@ -429,6 +573,7 @@ class Model:
         self.rule = str(arrays["peak_rule"]) if "peak_rule" in arrays else ""
         if self.rule not in PEAK_RULES:
             raise RunError(f"the model of {self.manifest['cell']} has no known peak rule: run 'ucell-droop model'")
+        self.log_loads, self.log_sub_loads = np.log(self.loads), np.log(self.sub_loads)
         for pattern_key, output in _events(self.manifest):
             for edge in EDGES:
                 for name in self._names(pattern_key, output, edge):
@@ -458,47 +603,70 @@ class Model:
         except (KeyError, ValueError, TypeError) as error:
             raise store.unreadable(path, f"{type(error).__name__}: {error}") from None
 
-    def _change(self, name, slew_ps, load_ff, vdd):
-        """A quantity's change from the nominal supply, interpolated on the sub-grid."""
-        loads = self.sub_loads if load_ff is not None else self.loads[:1]
-        return bilinear(change_at(self.arrays[f"{name}|change"], vdd, self.nominal), self.sub_slews, loads, slew_ps,
-                        load_ff if load_ff is not None else loads[0])
+    def _point(self, slew_ps, load_ff, vdd):
+        """A query placed on every axis of the model; a quiet transition (load_ff None) sits on the first
+        load."""
+        slews = _place(self.slews, slew_ps, "input slew (ps)")
+        sub_slews = _place(self.sub_slews, slew_ps, "input slew (ps)")
+        powers = [float(vdd - self.nominal) ** power for power in range(1, DEGREE + 1)]
+        if load_ff is None:
+            return Point(float(slew_ps), powers, slews, sub_slews, *((0, 0, 0.0),) * 4)
+        loads = _place(self.loads, load_ff, "load (fF)")
+        sub_loads = _place(self.sub_loads, load_ff, "load (fF)")
+        if not PEAK_RULES[self.rule].log_load:
+            return Point(float(slew_ps), powers, slews, sub_slews, loads, sub_loads, loads, sub_loads)
+        load = np.log(load_ff)
+        return Point(float(slew_ps), powers, slews, sub_slews, loads, sub_loads,
+                     _place(self.log_loads, load, "load (fF)"), _place(self.log_sub_loads, load, "load (fF)"))
 
     def _value(self, name, slew_ps, load_ff, vdd):
         """A quantity: its nominal table on the whole grid, corrected by its change on the sub-grid."""
-        loads = self.loads if load_ff is not None else self.loads[:1]
-        nominal = bilinear(self.arrays[name], self.slews, loads, slew_ps, load_ff if load_ff is not None else loads[0])
-        return nominal + self._change(name, slew_ps, load_ff, vdd)
+        return self._value_at(name, self._point(slew_ps, load_ff, vdd))
 
-    def _peak(self, name, kind, slew_ps, load_ff, vdd):
+    def _value_at(self, name, point):
+        """_value of a query already placed; a table that holds a pair of figures at each grid point (a
+        span) gives the pair."""
+        table, coefficients = self.arrays[name], self.arrays[f"{name}|change"]
+        if table.ndim > 2:
+            return tuple(self._figure_at(table[..., index], coefficients[..., index], point)
+                         for index in range(table.shape[-1]))
+        return self._figure_at(table, coefficients, point)
+
+    def _figure_at(self, table, coefficients, point):
+        nominal = _blend(*_corners(table, point.slews, point.loads))
+        fits, rows, columns = _corners(coefficients, point.sub_slews, point.sub_loads)
+        return nominal + _weighted(point.powers, [_blend(fit, rows, columns) for fit in fits])
+
+    def _peak_at(self, name, kind, point):
         """A waveform's peak draw or return in uA: its figure's nominal table on the whole grid and its
         change on the sub-grid, each a shape-preserving cubic along slew and a line along load, taken
         back through the model's peak rule."""
         rule = PEAK_RULES[self.rule]
-        loads = self.loads if load_ff is not None else self.loads[:1]
-        sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
-        load = load_ff if load_ff is not None else loads[0]
-        axis = np.log if rule.log_load else np.asarray
-        nominal = monotone_along_slew(self.arrays[f"{name}|{kind}"], self.slews, axis(loads), slew_ps, axis(load))
-        change = monotone_along_slew(change_at(self.arrays[f"{name}|{kind}|change"], vdd, self.nominal),
-                                     self.sub_slews, axis(sub_loads), slew_ps, axis(load))
+        nominal = _along_slew(self.arrays[f"{name}|{kind}"][None], self.slews, point.slews[0], point.peak_loads,
+                              point.slew_ps)
+        change = _along_slew(self.arrays[f"{name}|{kind}|change"], self.sub_slews, point.sub_slews[0],
+                             point.peak_sub_loads, point.slew_ps, point.powers)
         figure = nominal * (1.0 + change) if rule.supply == "ratio" else nominal + change
-        return max(figure / (ramp_ps(slew_ps) if rule.times_ramp else 1.0), 0.0)
+        return max(figure / (ramp_ps(point.slew_ps) if rule.times_ramp else 1.0), 0.0)
 
-    def _shape(self, name, slew_ps, load_ff, vdd):
+    def _shape_at(self, name, point):
         """A unit-peak waveform: each neighbouring slew's nominal basis rebuilt at the load and blended,
         then corrected by the shape's change on the sub-grid."""
-        low, high, fraction = _place(self.slews, slew_ps, "input slew (ps)")
-        loads = self.loads if load_ff is not None else self.loads[:1]
-        weights = self.arrays[f"{name}|weights"]
-        shape = 0.0
+        low, high, fraction = point.slews
+        j0, j1, v = point.loads
+        weights, means, components = (self.arrays[f"{name}|{part}"] for part in ("weights", "mean", "components"))
+        shape = None
         for index, share in ((low, 1.0 - fraction), (high, fraction)):
-            column = bilinear(weights[[index]], [0.0], loads, 0.0, load_ff if load_ff is not None else loads[0])
-            rebuilt = self.arrays[f"{name}|mean"][index] + column @ self.arrays[f"{name}|components"][index]
-            shape = shape + share * rebuilt
-        sub_loads = self.sub_loads if load_ff is not None else self.loads[:1]
-        change = change_at(self.arrays[f"{name}|shape_change"], vdd, self.nominal)
-        return shape + bilinear(change, self.sub_slews, sub_loads, slew_ps, load_ff if load_ff is not None else sub_loads[0])
+            column = (1 - v) * weights[index, j0] + v * weights[index, j1]
+            rebuilt = share * (means[index] + column @ components[index])
+            shape = rebuilt if shape is None else shape + rebuilt
+
+        # take the change at the four sub-grid points around the point alone, in one weighted sum
+        (i0, i1, u), (j0, j1, v) = point.sub_slews, point.sub_loads
+        corners = self.arrays[f"{name}|shape_change"][:, i0:i1 + 1, j0:j1 + 1]
+        shares = [power * row * column for power in point.powers for row in (1 - u, u)[:i1 - i0 + 1]
+                  for column in (1 - v, v)[:j1 - j0 + 1]]
+        return shape + np.dot(shares, corners.reshape(len(shares), -1))
 
     def predict_loads(self, pattern_key, edge, slew_ps, loads, vdd):
         """One input edge of a pattern with each switching output at its load ({output: fF}, an output
@@ -523,23 +691,36 @@ class Model:
             raise RunError(f"the model of {self.manifest['cell']} has no pattern {pattern_key} output '{output}'")
 
         # figures, then the bins that the waveforms were kept in
-        figures = {quantity: float(self._value(key(quantity), slew_ps, load_ff, vdd))
+        point = self._point(slew_ps, load_ff, vdd)
+        figures = {quantity: float(self._value_at(key(quantity), point))
                    for quantity in ("delay_ps", "slew_ps", "q_vpwr_fc", "q_vgnd_fc") if output or quantity[0] == "q"}
-        first, last = self._value(key("span_ps"), slew_ps, load_ff, vdd)
+        first, last = self._value_at(key("span_ps"), point)
         bins = self.arrays[key("i_vpwr_ua") + "|mean"].shape[-1]
 
         # rebuild each supply's waveform in its own bins, at its modelled peak and charge
         currents = {}
         for current, quantity in SUPPLY_CURRENTS.items():
             name = key(current)
-            centre = min(max(float(self._value(f"{name}|centre", slew_ps, load_ff, vdd)), first), last)
+            centre = min(max(float(self._value_at(f"{name}|centre", point)), first), last)
             edges = landmark_edges(first, centre, last, bins)
-            shape = self._shape(name, slew_ps, load_ff, vdd)
+            shape = self._shape_at(name, point)
 
             # The rebuilt shape is brought to the modelled peaks, measured as the store's were, so that
             # they are the model's and not what the truncated basis happens to leave.
-            draw, back = (self._peak(name, kind, slew_ps, load_ff, vdd) for kind in PEAKS)
+            draw, back = (self._peak_at(name, kind, point) for kind in PEAKS)
             shape = to_peaks(edges, shape, draw, back)
             currents[current] = (edges, correct_charge(edges, shape, figures[quantity], draw, back))
         return Event(figures.get("delay_ps", float("nan")), figures.get("slew_ps", float("nan")),
                      figures["q_vpwr_fc"], figures["q_vgnd_fc"], *currents["i_vpwr_ua"], *currents["i_vgnd_ua"])
+
+    def timing(self, pattern_key, output, edge, slew_ps, load_ff, vdd):
+        """A timed output's delay and output slew in ps, exactly as predict gives them, without its waveforms."""
+        if not output or load_ff is None:
+            raise RunError("only a timed output with a load has a delay")
+        if not self.supplies[0] <= vdd <= self.supplies[-1]:
+            raise OutsideGrid(f"supply (V) {vdd:g} is outside the grid ({self.supplies[0]:g} to {self.supplies[-1]:g})")
+        key = partial(store.table_key, pattern_key, output, edge)
+        if key("span_ps") not in self.arrays:
+            raise RunError(f"the model of {self.manifest['cell']} has no pattern {pattern_key} output '{output}'")
+        return (float(self._value(key("delay_ps"), slew_ps, load_ff, vdd)),
+                float(self._value(key("slew_ps"), slew_ps, load_ff, vdd)))

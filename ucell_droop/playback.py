@@ -44,19 +44,14 @@ def play(cell, corner, spice, model, manifest, neighbours, log=print):
         if passes > MOST_PASSES:
             raise RunError(f"the event supplies of {cell.name} did not settle in {MOST_PASSES} passes; "
                            f"the last pass moved one by {moved * 1e3:.3g} mV")
-        placed = droop.predict(model, transitions(cell, manifest, events, supplies))
-        for transition in placed:
-            transition.event = neighbours.apply(transition.edge, transition.vdd, transition.event,
-                                                f"stage {transition.stage} at {transition.t_in_ps:.1f} ps: ")
-        vpwr_a, vgnd_a = droop.place(row, placed, steps)
-        vpwr, vgnd = rail.solve(row, droop.STEP_PS * 1e-12, vpwr_a, vgnd_a, corner.vdd)
-        updated = droop.effective_supplies(row, windows, vpwr, vgnd)
+        placed = droop.predict(model, transitions(cell, manifest, events, supplies), neighbours)
+        updated, (vpwr, vgnd) = droop.run_rail(row, placed, steps, corner.vdd, windows, keep_taps=True)
         moved = float(np.max(np.abs(np.subtract(updated, supplies))))
         supplies = updated
         log(f"  pass {passes}: event supplies from {min(supplies):.4f} to {max(supplies):.4f} V, moved {moved * 1e3:.3f} mV")
         if moved <= SETTLED_V:
             break
-    return vpwr[row.taps], vgnd[row.taps], supplies, passes
+    return vpwr, vgnd, supplies, passes
 
 
 def droop_ratio(model_v, spice_v, vdd):

@@ -6,20 +6,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import scipy.sparse
-import scipy.sparse.linalg
+from scipy.linalg import lapack
 
 from . import config, kit
 from .errors import RunError, UsageError
 
 CASES = config.ROOT / "tests" / "cases" / "rails"
 TOLERANCE_V = 1e-6
-MOST_SWEEPS = 10_000
-RELAXATION = 1.2
+MOST_SWEEPS = 100
+CHUNK_STEPS = 512
 MOST_STRAPS = 20_000
-DENSE_UNKNOWNS = 400
 CASE_KEYS = ("x_um", "length_um", "strap")
-STRAP_KEYS = ("at_um", "at", "resistance_ohm")
+STRAP_KEYS = ("at_um", "at", "every_cells", "resistance_ohm")
 
 
 @dataclass(frozen=True)
@@ -114,19 +112,30 @@ def load_case(name, cell, stages):
     for number, entry in enumerate(entries, 1):
         named = f"{where}, strap {number}"
         _keys(entry, STRAP_KEYS, named)
-        if ("at" in entry) == ("at_um" in entry):
-            raise UsageError(f"{named}: give at_um or at (\"start\" or \"end\"), exactly one")
+        if sum(key in entry for key in ("at", "at_um", "every_cells")) != 1:
+            raise UsageError(f"{named}: give at_um, at (\"start\" or \"end\") or every_cells, exactly one")
         if "at" in entry and entry["at"] not in ends:
             raise UsageError(f"{named}: at must be \"start\" or \"end\", not {entry['at']!r}")
         if "resistance_ohm" not in entry:
             raise UsageError(f"{named}: no resistance_ohm")
-        at = ends[entry["at"]] if "at" in entry else _number(entry["at_um"], named, "at_um")
-        strap = Strap(at, _number(entry["resistance_ohm"], named, "resistance_ohm", positive=True))
-        if 0 < strap.at_um < length and any(x < strap.at_um < x + width for x in x_um):
-            raise UsageError(f"{where}: the strap at {strap.at_um:g} um lands inside a cell")
-        straps.append(strap)
+        resistance = _number(entry["resistance_ohm"], named, "resistance_ohm", positive=True)
+
+        # a pitch in cells puts a strap at the left edge of every every_cells-th cell along the row
+        if "every_cells" in entry:
+            every = entry["every_cells"]
+            if isinstance(every, bool) or not isinstance(every, int) or every < 1:
+                raise UsageError(f"{named}: every_cells must be a whole number from 1, not {every!r}")
+            places = [x_um[order[index]] for index in range(every, stages, every)]
+        else:
+            places = [ends[entry["at"]] if "at" in entry else _number(entry["at_um"], named, "at_um")]
+        for at in places:
+            if 0 < at < length and any(x + 1e-9 < at < x + width - 1e-9 for x in x_um):
+                raise UsageError(f"{where}: the strap at {at:g} um lands inside a cell")
+            straps.append(Strap(at, resistance))
     if not straps:
         raise UsageError(f"{where} has no strap")
+    if len(straps) > MOST_STRAPS:
+        raise UsageError(f"{where} has {len(straps)} straps, more than {MOST_STRAPS}")
     return Case(path.stem, tuple(x_um), width, length, tuple(straps))
 
 
@@ -172,130 +181,154 @@ def build(case, resistance_per_um, capacitance_f):
     return Rail(positions, taps, forward, strap, capacitance)
 
 
-def place(steps, step_s, edges_s, current_a):
-    """A binned waveform as the mean current in each time step of [0, steps * step_s], charge kept."""
-    running = np.concatenate([[0.0], np.cumsum(current_a * np.diff(edges_s))])
-    grid = np.arange(steps + 1) * step_s
-    return np.diff(np.interp(grid, edges_s, running, left=0.0, right=running[-1])) / step_s
+class Chain:
+    """A chain of conductances, each node also held to a fixed level, as a tridiagonal matrix factored once.
+
+    diagonal is each node's total conductance and joints the conductance from each node to the next.
+    Vectors run along the last axis, so an array of steps by nodes holds one vector a step."""
+
+    def __init__(self, diagonal, joints, what):
+        self.diagonal = np.asarray(diagonal, float)
+        self.joints = np.asarray(joints, float)
+        factored_diagonal, factored_joints, info = lapack.dpttrf(self.diagonal, -self.joints)
+        if info != 0:
+            raise UsageError(f"{what} can't be factored: a part of the rail is connected to no supply")
+        self.factored = (factored_diagonal, factored_joints)
+
+    def times(self, values, out=None):
+        """The matrix times each vector, into out when it is given."""
+        product = np.multiply(values, self.diagonal, out=out)
+        scratch = values[..., 1:] * self.joints
+        product[..., :-1] -= scratch
+        np.multiply(values[..., :-1], self.joints, out=scratch)
+        product[..., 1:] -= scratch
+        return product
+
+    def solve(self, right, overwrite=False):
+        """The matrix's inverse applied to each vector; with overwrite, written into right (an array of
+        floats), which is returned."""
+        found, info = lapack.dpttrs(*self.factored, np.asarray(right, float).T, overwrite_b=int(overwrite))
+        if info != 0:
+            raise RunError(f"the factored rail chain could not be applied (LAPACK dpttrs info {info})")
+        if overwrite and not np.shares_memory(found, right):
+            right[...] = found.T
+        return right if overwrite else found.T
 
 
-def system(rail, step_s):
-    """The backward Euler node equations of both rails, unknowns [VPWR nodes, VGND nodes], as a sparse
-    matrix: each rail is a chain, and the two are joined only through each node's capacitance."""
-    storage = rail.capacitance / step_s
-    diagonal = rail.strap + storage + rail.forward + np.concatenate([[0.0], rail.forward[:-1]])
-    if np.any(diagonal <= 0):
-        raise UsageError("a rail node is connected to nothing")
-    chain = scipy.sparse.diags([-rail.forward[:-1], diagonal, -rail.forward[:-1]], [-1, 0, 1])
-    joint = scipy.sparse.diags(-storage)
-    return scipy.sparse.bmat([[chain, joint], [joint, chain]], format="csr")
+class Solver:
+    """VPWR and VGND at every node, step after step, by backward Euler and the first-order iteration.
 
+    Each sweep adds to the node voltages the residual of the node equations taken through an approximate
+    inverse of their matrix. Both rails share one chain of rail resistors and straps and meet only through
+    each tap's capacitance, so their sum obeys the chain alone and their difference the chain with twice
+    each tap's storage conductance on its diagonal. The approximate inverse is those two chains, factored
+    once a pass, so the first sweep lands on the solution to rounding and the check confirms it. The sum
+    has no memory, so its sweeps take every step of a chunk at once, and the difference goes step by step.
 
-def groups(rail, strong=0.1):
-    """Each node's group: nodes joined by met1 of at least `strong` times the best joint's conductance."""
-    joined = rail.forward[:-1] >= strong * np.max(rail.forward[:-1], initial=0.0)
-    return np.concatenate([[0], np.cumsum(~joined)])
-
-
-def coarse_basis(rail):
-    """A shift, a tilt and a bow along the rail of each group of strongly joined nodes, on each rail,
-    as a sparse matrix with one column for each shape of each group on each rail."""
-    nodes = rail.nodes
-    member = groups(rail)
-    count = np.bincount(member)
-    first = np.concatenate([[0], np.cumsum(count)[:-1]])
-    positions = rail.positions_um
-    mean = np.bincount(member, positions) / count
-    span = np.maximum.reduceat(positions, first) - np.minimum.reduceat(positions, first)
-    scaled = np.where(count[member] > 1, (positions - mean[member]) / np.where(span > 0, span, 1.0)[member], 0.0)
-    square = scaled ** 2
-    bow = square - (np.bincount(member, square) / count)[member]
-
-    # a group of one node has a shift, of two a shift and a tilt, of more all three
-    shapes = np.minimum(count, 3)
-    column0 = np.concatenate([[0], np.cumsum(shapes)[:-1]])
-    rows, columns, values = [], [], []
-    for order, shape in enumerate((np.ones(nodes), scaled, bow)):
-        has = shapes[member] > order
-        for side in (0, 1):
-            rows.append(np.flatnonzero(has) + side * nodes)
-            columns.append(2 * (column0[member[has]] + order) + side)
-            values.append(shape[has])
-    return scipy.sparse.csc_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
-                                   shape=(2 * nodes, 2 * int(shapes.sum())))
-
-
-def solve(rail, step_s, vpwr_a, vgnd_a, vdd, relaxation=RELAXATION, most_sweeps=MOST_SWEEPS):
-    """VPWR and VGND at every node and step, by backward Euler and Gauss-Seidel with over-relaxation.
-
-    vpwr_a and vgnd_a are (nodes, steps): the current each node's cell draws from VPWR and returns
-    into VGND over each step. The rails are at rest at first, and each step starts from the step
-    before, carried on at its own rate. A sweep updates the nodes in red-black order, VPWR's even
-    nodes with VGND's odd ones, and then corrects the shift, tilt and bow of each group of strongly
-    joined nodes on each rail. Without that correction a row fed through a long rail moves as a
-    whole by a few per cent of a sweep's change, and a step stopped at 1 uV of change was still
-    100 uV from the direct solution. A step stops when no node moves by more than TOLERANCE_V in a
-    sweep, and one that takes more than most_sweeps fails.
-
-    The matrix, the groups' shapes and the factored system of those shapes are all sparse, so a
-    sweep's time and memory grow linearly with the nodes.
+    A step stops once its residual, taken to volts through the factored chains, is under TOLERANCE_V at
+    every node of both rails, and a step that is still over it after most_sweeps fails.
     """
-    nodes, steps = vpwr_a.shape
-    matrix = system(rail, step_s)
-    diagonal = matrix.diagonal()
-    storage = rail.capacitance / step_s
-    basis = coarse_basis(rail)
-    coarse = scipy.sparse.linalg.splu((basis.T @ matrix @ basis).tocsc())
 
-    # A short row is faster as dense arrays, whose products cost a few microseconds where a sparse
-    # product costs tens; a long one stays sparse, so that it grows linearly.
-    if 2 * nodes <= DENSE_UNKNOWNS:
-        dense = matrix.toarray()
-        correction = basis @ coarse.solve(basis.T.toarray())
+    def __init__(self, rail, step_s, vdd, most_sweeps=MOST_SWEEPS):
+        storage = 2.0 * rail.capacitance / step_s
+        diagonal = rail.strap + rail.forward + np.concatenate([[0.0], rail.forward[:-1]])
+        if np.any(diagonal <= 0):
+            raise UsageError("a rail node is connected to nothing")
+        self.sum = Chain(diagonal, rail.forward[:-1], "the rails' sum")
+        self.difference = Chain(diagonal + storage, rail.forward[:-1], "the rails' difference")
+        self.storage = storage
+        self.feed = rail.strap * float(vdd)
+        self.step_s = step_s
+        self.most_sweeps = most_sweeps
+        self.held = np.full(rail.nodes, float(vdd))  # VPWR less VGND after the last step solved
+        self.done = 0  # steps solved
+        self.sweeps = 0  # the most sweeps that any step took
+        self.buffers = {}
 
-        def multiply(vector):
-            return dense @ vector
+    def buffer(self, name, shape):
+        """A work array kept from chunk to chunk, since a fresh one of this size costs more in page faults
+        than the arithmetic done on it."""
+        kept = self.buffers.get(name)
+        if kept is None or kept.shape[0] < shape[0]:
+            kept = self.buffers[name] = np.empty(shape)
+        return kept[:shape[0]]
 
-        def correct(residual):
-            return correction @ residual
-    else:
-        transposed = basis.T.tocsr()
+    def residual_v(self, total, apart, before, sum_right, difference_right):
+        """Each step's residual in volts through the factored chains: the most that a sweep would move a
+        node of either rail. Arrays are steps by nodes.
 
-        def multiply(vector):
-            return matrix @ vector
+        The inverse of a chain of conductances has no negative entry, so its largest row sum, its inverse
+        applied to ones, bounds how far it takes any residual. A step whose bound is under the limit needs
+        no solve, and only the others are taken through the chains exactly."""
+        over_sum = self.sum.times(total, out=self.buffer("over_sum", total.shape))
+        np.subtract(sum_right, over_sum, out=over_sum)
+        over_apart = self.difference.times(apart, out=self.buffer("over_apart", apart.shape))
+        np.subtract(difference_right, over_apart, out=over_apart)
+        over_apart += self.storage * before
+        ones = np.ones(total.shape[1])
+        bound = 0.5 * (np.max(self.sum.solve(ones)) * np.max(np.abs(over_sum), axis=1)
+                       + np.max(self.difference.solve(ones)) * np.max(np.abs(over_apart), axis=1))
+        residual = np.where(bound < TOLERANCE_V, bound, np.nan)
+        open_steps = np.flatnonzero(~(bound < TOLERANCE_V))
+        if len(open_steps):
+            moved = np.abs(self.sum.solve(over_sum[open_steps])) + np.abs(self.difference.solve(over_apart[open_steps]))
+            residual[open_steps] = 0.5 * np.max(moved, axis=1)
+        return residual
 
-        def correct(residual):
-            return basis @ coarse.solve(transposed @ residual)
-    even = np.arange(nodes) % 2 == 0
-    red = np.concatenate([even, ~even])
-    state = np.concatenate([np.full(nodes, float(vdd)), np.zeros(nodes)])
-    before = state.copy()
-    result = np.empty((2 * nodes, steps))
+    def advance(self, vpwr_a, vgnd_a):
+        """The next steps under each node's VPWR draw and VGND return (steps by nodes, amperes): VPWR and
+        VGND at every node after each of them, steps by nodes, in arrays that the next advance reuses."""
+        shape = np.shape(vpwr_a)
+        steps = shape[0]
+        sum_right = np.subtract(self.feed, vpwr_a, out=self.buffer("sum_right", shape))
+        sum_right += vgnd_a
+        difference_right = np.subtract(self.feed, vpwr_a, out=self.buffer("difference_right", shape))
+        difference_right -= vgnd_a
+        total = self.buffer("total", shape)
+        apart = self.buffer("apart", shape)
+        apart.fill(0.0)
+        first = 0  # the first step not yet settled
+        for sweep in range(1, self.most_sweeps + 1):
+            # sweep the sum of every open step at once
+            if sweep > 1:
+                total[first:] += self.sum.solve(sum_right[first:] - self.sum.times(total[first:]))
+            else:
+                total[:] = sum_right
+                self.sum.solve(total, overwrite=True)
 
-    for step in range(steps):
-        history = state[:nodes] - state[nodes:]
-        right = np.concatenate([rail.strap * vdd + storage * history - vpwr_a[:, step],
-                                -storage * history + vgnd_a[:, step]])
+            # sweep the difference step by step, since each step starts from the one before
+            previous = apart[first - 1] if first else self.held
+            for step in range(first, steps):
+                right = difference_right[step] + self.storage * previous
+                if sweep > 1:
+                    right -= self.difference.times(apart[step])
+                apart[step] += self.difference.solve(right, overwrite=True)
+                previous = apart[step]
 
-        # start from the last step carried on at its own rate
-        state, before = 2.0 * state - before, state
-        for sweep in range(1, most_sweeps + 2):
-            if sweep > most_sweeps:
-                raise RunError(f"the rail did not settle at step {step} ({step * step_s * 1e12:.4g} ps) after "
-                               f"{most_sweeps} sweeps; the last sweep moved a node by {change:.3g} V")
-            change = 0.0
-
-            # relax the red nodes, then the black ones
-            for colour in (red, ~red):
-                moved = relaxation * (right - multiply(state)) / diagonal * colour
-                state += moved
-                change = max(change, float(np.abs(moved).max()))
-
-            # correct each group's shift, tilt and bow on each rail
-            shift = correct(right - multiply(state))
-            state += shift
-            change = max(change, float(np.abs(shift).max()))
-            if change <= TOLERANCE_V:
+            # check every open step
+            before = self.buffer("before", shape)
+            before[0] = self.held
+            before[1:] = apart[:-1]
+            residual = self.residual_v(total[first:], apart[first:], before[first:], sum_right[first:],
+                                       difference_right[first:])
+            over = np.flatnonzero(~(residual < TOLERANCE_V))
+            self.sweeps = max(self.sweeps, sweep)
+            if not len(over):
                 break
-        result[:, step] = state
-    return result[:nodes], result[nodes:]
+            first += int(over[0])
+            last_residual = float(residual[over[0]])
+        else:
+            step = self.done + first
+            raise RunError(f"the rail did not settle at step {step} ({step * self.step_s * 1e12:.6g} ps) in "
+                           f"{self.most_sweeps} sweeps: its residual is {last_residual:.4g} V through the factored "
+                           f"chains, over the {TOLERANCE_V:g} V limit")
+        self.held = apart[-1].copy()
+        self.done += steps
+
+        # turn the sum and the difference into VPWR and VGND in place
+        total += apart
+        apart *= -2.0
+        apart += total
+        total *= 0.5
+        apart *= 0.5
+        return total, apart

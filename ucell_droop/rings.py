@@ -16,6 +16,10 @@ from .model import Model
 CASE = "far"
 FEWEST_STAGES = 3
 MOST_STAGES = MOST_RING_STAGES
+
+# ngspice's time on a whole ring grows faster than the square of its stages (clkinv_8: 24 s at 11, 5282 s at 101)
+SPICE_MOST_STAGES = 101
+
 LIMIT_SHIFT_PCT = 2.0
 LIMIT_GAP_PCT = 5.0
 FIGURES = ("period_sta_ps", "period_kit_ps", "period_flat_ps", "period_droop_ps", "period_spice_ideal_ps",
@@ -40,7 +44,7 @@ def stage_delays(result):
     delays = {}
     for transition in last_period(result):
         out_edge = "rise" if transition.edge == "fall" else "fall"
-        delays.setdefault(transition.stage, {})[out_edge] = transition.event.delay_ps
+        delays.setdefault(transition.stage, {})[out_edge] = transition.delay_ps
     return delays
 
 
@@ -66,21 +70,24 @@ class Setup:
 
 def figures(periods, sdf_period_ps=None):
     """The bench's figures from its periods; those that are not judged or printed are left out, and so
-    are sign-off's where the ring is not at the library's supply."""
+    are sign-off's where the ring is not at the library's supply and ngspice's where it has no ngspice run."""
     found = dict(periods)
-    found["period_error_pct"] = 100.0 * abs(periods["period_droop_ps"] - periods["period_spice_rail_ps"]) / periods["period_spice_rail_ps"]
-    found["flat_error_pct"] = 100.0 * abs(periods["period_flat_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
-    shift = droop.shift_error_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_spice_ideal_ps"],
-                                  periods["period_spice_rail_ps"], LIMIT_SHIFT_PCT)
-    if shift is not None:
-        found["droop_shift_error_pct"] = shift
+    spice = "period_spice_rail_ps" in periods
+    if spice:
+        found["period_error_pct"] = 100.0 * abs(periods["period_droop_ps"] - periods["period_spice_rail_ps"]) / periods["period_spice_rail_ps"]
+        found["flat_error_pct"] = 100.0 * abs(periods["period_flat_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
+        shift = droop.shift_error_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_spice_ideal_ps"],
+                                      periods["period_spice_rail_ps"], LIMIT_SHIFT_PCT)
+        if shift is not None:
+            found["droop_shift_error_pct"] = shift
     if "period_sta_ps" not in periods:
         return found
-    found["sta_error_pct"] = 100.0 * abs(periods["period_sta_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
-    share = droop.droop_share_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_sta_ps"],
-                                  periods["period_spice_rail_ps"], LIMIT_GAP_PCT)
-    if share is not None:
-        found["droop_share_pct"] = share
+    if spice:
+        found["sta_error_pct"] = 100.0 * abs(periods["period_sta_ps"] - periods["period_spice_ideal_ps"]) / periods["period_spice_ideal_ps"]
+        share = droop.droop_share_pct(periods["period_flat_ps"], periods["period_droop_ps"], periods["period_sta_ps"],
+                                      periods["period_spice_rail_ps"], LIMIT_GAP_PCT)
+        if share is not None:
+            found["droop_share_pct"] = share
     found["sdf_period_error_ps"] = abs(sdf_period_ps - periods["period_droop_ps"])
     return found
 
@@ -116,7 +123,9 @@ def left_out_ring_arcs(cell, manifest):
 
 def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup()):
     """Every figure of one cell's ring, and the files it wrote in folder. Sign-off's figures are left out
-    where the ring's supply is not the library's."""
+    where the ring's supply is not the library's, and ngspice's where the ring has more than SPICE_MOST_STAGES.
+
+    The model runs first, so that a ring whose loop leaves the swept supplies fails before ngspice starts."""
     folder = Path(folder)
     library_vdd = corner.vdd
     corner = replace(corner, vdd=setup.vdd or corner.vdd)
@@ -124,16 +133,7 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
     periods, seconds = {}, {}
     stages = setup.count(cell)
 
-    # run the whole ring in ngspice on ideal supplies and on the rail
-    for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (setup.case, "period_spice_rail_ps")):
-        start = time.monotonic()
-        label = rail.case_name(case)
-        log(f"ngspice ring of {cell.name} on {label}, {stages} stages at {corner.vdd:g} V")
-        periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{label}", header, netlist, log,
-                                       stages)["period_ps"]
-        seconds[label] = time.monotonic() - start
-
-    # the model on ideal supplies, then with its own drop on the rail
+    # time the model on ideal supplies, then with its own drop on the rail
     flat = droop.flat(timing.model, cell, timing.load, corner.vdd, stages, timing.neighbours)
     row = timing.row(cell, setup.case, stages)
     start = time.monotonic()
@@ -142,6 +142,20 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
                         neighbours=timing.neighbours)
     seconds["loop"] = time.monotonic() - start
     periods["period_flat_ps"], periods["period_droop_ps"] = flat.period_ps, result.period_ps
+
+    # run the whole ring in ngspice on ideal supplies and on the rail
+    if stages > SPICE_MOST_STAGES:
+        log(f"no ngspice reference for {cell.name}: ngspice runs rings of at most {SPICE_MOST_STAGES} stages, "
+            f"and this one has {stages}")
+    else:
+        for case, name in ((ring.IDEAL, "period_spice_ideal_ps"), (setup.case, "period_spice_rail_ps")):
+            start = time.monotonic()
+            label = rail.case_name(case)
+            log(f"ngspice ring of {cell.name} on {label}, {stages} stages at {corner.vdd:g} V")
+            periods[name] = ring.run_spice(cell, corner, case, folder / f"spice_{label}", header, netlist, log,
+                                           stages)["period_ps"]
+            seconds[label] = time.monotonic() - start
+
     if abs(corner.vdd - library_vdd) > 1e-9:
         log(f"the ring runs at {corner.vdd:g} V and the library at {library_vdd:g} V, so it is not signed off")
         return figures(periods), seconds, None
@@ -167,8 +181,21 @@ def run(cell, corner, folder, header=None, netlist=None, log=print, setup=Setup(
 def report_lines(cell, found, seconds, setup=Setup()):
     """The report's rows of one cell: its periods and where its gap to sign-off comes from."""
     case = setup.name
-    own = found["period_spice_rail_ps"] - found["period_spice_ideal_ps"]
+    stages = setup.count(cell)
     modelled = found["period_droop_ps"] - found["period_flat_ps"]
+
+    # give a ring past ngspice's limit the model and sign-off alone
+    if stages > SPICE_MOST_STAGES:
+        lines = [f"{cell.name}: no ngspice reference, because ngspice runs rings of at most {SPICE_MOST_STAGES} "
+                 f"stages and this one has {stages}",
+                 f"  model: {found['period_flat_ps']:.1f} ps on ideal supplies, {found['period_droop_ps']:.1f} ps with "
+                 f"its own drop on the {case} rail ({modelled:+.1f} ps); loop {seconds['loop']:.1f} s"]
+        if "period_sta_ps" in found:
+            lines.append(f"  sign-off with the kit's library {found['period_kit_ps']:.1f} ps, with ucell-droop's "
+                         f"{found['period_sta_ps']:.1f} ps")
+        return lines
+
+    own = found["period_spice_rail_ps"] - found["period_spice_ideal_ps"]
     lines = [f"{cell.name}: ngspice {found['period_spice_ideal_ps']:.1f} ps on ideal supplies and "
              f"{found['period_spice_rail_ps']:.1f} ps on the {case} rail"
              + (f"; sign-off with the kit's library {found['period_kit_ps']:.1f} ps, with ucell-droop's "

@@ -2,6 +2,7 @@
 
 import argparse
 import collections
+import json
 import os
 import shutil
 import subprocess
@@ -162,39 +163,117 @@ def benchmark(cell, corner, workers, data):
     return table(tool, plain)
 
 
-def loop_speed(cell, corner, stages_list, case="far", log=print):
-    """The loop's time against the ngspice ring's on a rail case, for each stage count, and where the
-    loop's time goes."""
+LOOP_PARTS = ("timing", "waveforms", "placing", "solving")
+
+
+def loop_child(cell_name, corner_name, case, stages, what):
+    """Run one ring in this process, the loop or the ngspice ring, and print its figures as JSON."""
     from . import droop, ring
     from .rings import Timing
 
-    timing = Timing.load_for(cell, corner.name)
-    lines = [f"{cell.name} on the {case} case",
-             f"{'stages':>6s} {'ngspice s':>9s} {'loop s':>7s} {'loop/ngspice':>12s} {'passes':>6s} "
-             f"{'timing s':>8s} {'placing s':>9s} {'solving s':>9s} {'rail steps':>10s}"]
-    with tempfile.TemporaryDirectory() as temporary:
-        for stages in stages_list:
-            log(f"ngspice ring of {cell.name}, {stages} stages on {case}")
-            start = time.monotonic()
-            ring.run_spice(cell, corner, case, Path(temporary) / f"ring_{stages}", stages=stages, log=log)
-            spice_seconds = time.monotonic() - start
-            log(f"feedback loop of {cell.name}, {stages} stages on {case}")
-            row = timing.row(cell, case, stages)
-            start = time.monotonic()
-            try:
-                result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=lambda text: None,
-                                    stages=stages, neighbours=timing.neighbours)
-            except RunError as error:
-                # a ring whose drop leaves the sweep has no loop time; say why and go on
-                lines.append(f"{stages:6d} {spice_seconds:9.1f}  the loop stopped after {time.monotonic() - start:.1f} s: {error}")
-                continue
-            loop_seconds = time.monotonic() - start
+    cell = config.get_cell(cell_name)
+    corner = config.load_corners()[corner_name]
+    start = time.monotonic()
+    if what == "spice":
+        with tempfile.TemporaryDirectory() as temporary:
+            found = ring.run_spice(cell, corner, case, Path(temporary) / "ring", stages=stages, log=lambda text: None)
+        figures = {"period_ps": found["period_ps"]}
+    else:
+        timing = Timing.load_for(cell, corner.name)
+        row = timing.row(cell, case, stages)
+        try:
+            result = droop.loop(timing.model, cell, timing.load, corner.vdd, row, log=lambda text: None,
+                                stages=stages, neighbours=timing.neighbours)
+        except RunError as error:
+            figures = {"error": str(error)}
+        else:
             steps = int(np.ceil((result.transitions[-1].t_out_ps + result.period_ps) / droop.STEP_PS))
-            parts = result.seconds
-            lines.append(f"{stages:6d} {spice_seconds:9.1f} {loop_seconds:7.1f} {loop_seconds / spice_seconds:12.2f} "
-                         f"{result.passes:6d} {parts['timing']:8.1f} {parts['placing']:9.1f} {parts['solving']:9.1f} "
-                         f"{steps * (result.passes - 1):10d}")
-    return "\n".join(lines)
+            figures = {"period_ps": result.period_ps, "passes": result.passes, "parts": result.seconds,
+                       "steps": steps * (result.passes - 1), "nodes": row.nodes}
+    print(json.dumps(figures | {"seconds": time.monotonic() - start}))
+    return 0
+
+
+def measure_child(cell, corner, case, stages, what):
+    """One ring in a child process: its figures, and the largest resident set of the child or of the
+    processes it ran (ngspice)."""
+    command = [sys.executable, "-m", "ucell_droop.speed", "--child", what, cell.name, corner.name, case, str(stages)]
+    process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    try:
+        output = process.stdout.read()
+
+        # wait4 gives the child's own peak, or its largest reaped child's where that is larger
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.terminate()
+        process.wait()
+        raise
+    finally:
+        process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    lines = output.strip().splitlines()
+    if process.returncode != 0:
+        raise RunError(f"the {what} run of {stages} stages exited {process.returncode}; its last lines:\n  "
+                       + "\n  ".join(lines[-TAIL_LINES:]))
+    try:
+        return json.loads(lines[-1]) | {"peak_kb": usage.ru_maxrss}
+    except (IndexError, ValueError):
+        raise RunError(f"the {what} run of {stages} stages printed no figures; its output:\n  "
+                       + "\n  ".join(lines[-TAIL_LINES:])) from None
+
+
+def spice_estimate(measured, stages):
+    """ngspice's time for a ring, on the power of the stage count through the two longest measured rings."""
+    (few, few_s), (many, many_s) = sorted(measured.items())[-2:]
+    power = np.log(many_s / few_s) / np.log(many / few)
+    return many_s * (stages / many) ** power, power
+
+
+def loop_speed(cell, corner, stages_list, case="strapped", long_list=(), long_case=None, log=print):
+    """The loop's time and memory against the ngspice ring's on a rail case, for each stage count, with
+    where the loop's time goes; rings of long_list run the loop alone on long_case (case when None), and
+    ngspice's time for them is estimated from the measured rings."""
+    long_case = long_case or case
+    lines = [f"{cell.name} on the {case} case" + (f", and on the {long_case} case from {min(long_list)} stages"
+                                                  if long_list and long_case != case else "")
+             + ", each ring in a process of its own (MiB: its largest resident set)",
+             f"{'stages':>6s} {'ngspice s':>10s} {'MiB':>6s} {'loop s':>7s} {'MiB':>6s} {'loop/ngspice':>12s} "
+             f"{'passes':>6s} {'timing s':>8s} {'waveforms s':>11s} {'placing s':>9s} {'solving s':>9s} "
+             f"{'rail steps':>10s}"]
+    measured, notes = {}, []
+    for stages in list(stages_list) + list(long_list):
+        estimated = stages not in stages_list
+        spice = None
+        if not estimated:
+            log(f"ngspice ring of {cell.name}, {stages} stages on {case}")
+            spice = measure_child(cell, corner, case, stages, "spice")
+            measured[stages] = spice["seconds"]
+        log(f"feedback loop of {cell.name}, {stages} stages on {long_case if estimated else case}")
+        found = measure_child(cell, corner, long_case if estimated else case, stages, "loop")
+        if estimated and len(measured) >= 2:
+            spice_s, power = spice_estimate(measured, stages)
+            spice_text = f"~{spice_s:9.0f}"
+            notes.append(f"ngspice's time at {stages} stages is an estimate: {spice_s:.0f} s, from the measured "
+                         f"rings' time growing as the stage count to the power {power:.2f}")
+        elif estimated:
+            spice_s, spice_text = None, f"{'-':>10s}"
+        else:
+            spice_s, spice_text = spice["seconds"], f"{spice['seconds']:10.1f}"
+        spice_mib = f"{spice['peak_kb'] / 1024:6.0f}" if spice else f"{'-':>6s}"
+        if "error" in found:
+            lines.append(f"{stages:6d} {spice_text} {spice_mib}  the loop stopped after {found['seconds']:.1f} s: "
+                         f"{found['error']}")
+            continue
+        ratio = f"{found['seconds'] / spice_s:12.4f}" if spice_s else f"{'-':>12s}"
+        parts = found["parts"]
+        lines.append(f"{stages:6d} {spice_text} {spice_mib} {found['seconds']:7.1f} {found['peak_kb'] / 1024:6.0f} "
+                     f"{ratio} {found['passes']:6d} {parts['timing']:8.1f} {parts['waveforms']:11.1f} "
+                     f"{parts['placing']:9.1f} {parts['solving']:9.1f} {found['steps']:10d}")
+        if spice:
+            notes.append(f"{stages} stages: period {found['period_ps']:.1f} ps in the loop, {spice['period_ps']:.1f} ps "
+                         f"in ngspice")
+    return "\n".join(lines + notes)
 
 
 def _run(argv):
@@ -209,9 +288,13 @@ def _run(argv):
     parser.add_argument("--corner", default=DEFAULT_CORNER, choices=sorted(corners),
                         help=f"a corner of signoff/ucell.limits.toml (default: {DEFAULT_CORNER})")
     parser.add_argument("--loop-stages", type=positive_count, nargs="*", default=[],
-                        help="time the feedback loop against the ngspice ring on the far case for these stage "
-                             "counts first; the cell must be characterised")
-    parser.add_argument("--loop-case", default="far", help="the rail case of the loop's rings (default: far)")
+                        help="time the feedback loop against the ngspice ring for these stage counts first; the "
+                             "cell must be characterised")
+    parser.add_argument("--loop-long", type=positive_count, nargs="*", default=[],
+                        help="time the loop alone for these stage counts, with ngspice's time estimated from the "
+                             "--loop-stages rings")
+    parser.add_argument("--loop-case", default="strapped", help="the rail case of the loop's rings (default: strapped)")
+    parser.add_argument("--loop-long-case", help="the rail case of the --loop-long rings (default: --loop-case)")
     parser.add_argument("--loop-only", action="store_true", help="time the loop alone, not the sweep")
     try:
         arguments = parser.parse_args(argv)
@@ -220,14 +303,19 @@ def _run(argv):
     data, _ = config.load_cells()
     cell = config.get_cell(arguments.cell)
     corner = corners[arguments.corner]
-    if arguments.loop_stages:
-        print(loop_speed(cell, corner, arguments.loop_stages, arguments.loop_case, log=lambda text: print(text, flush=True)))
+    if arguments.loop_stages or arguments.loop_long:
+        print(loop_speed(cell, corner, arguments.loop_stages, arguments.loop_case, arguments.loop_long,
+                         arguments.loop_long_case, log=lambda text: print(text, flush=True)))
     if not arguments.loop_only:
         print(benchmark(cell, corner, arguments.jobs, data))
     return 0
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--child"]:
+        what, cell_name, corner_name, case, stages = argv[1:]
+        return exit_code("ucell_droop.speed", lambda: loop_child(cell_name, corner_name, case, int(stages), what))
     return exit_code("ucell_droop.speed", lambda: _run(argv))
 
 

@@ -84,7 +84,7 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | a second Ctrl-C or SIGTERM while the first is handled | ignored; the run ends with one line and exit 130 (143 after SIGTERM) |
 | a second run while another holds build/ or a cell's run folder | exit 2, naming the process that holds it; nothing is run, written or removed |
 | a stage that fails or is interrupted for a cell after it has started | exit 1 or 130; the cell's characterisation, the corner library and its sample are removed |
-| a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply |
+| a ring transition whose effective supply leaves the swept 1.50 to 1.90 V | exit 1, naming the stage and the supply, before any ngspice ring of `rings` starts |
 | a chain of ring stages whose measured stage differs from the one two before by more than 1% | exit 1, naming the quantity |
 | `findings` with a kit library that is missing or can't be read, or that lacks the timing arc or internal_power of a pattern, or a run at a kit entry that fails | exit 1, naming the file, the arc or the point |
 
@@ -197,16 +197,21 @@ The ratio fails where a peak is near zero at 1.80 V (a return of a few nA) and f
 
 A row is modelled as two met1 rails, VPWR on top and VGND below. Their resistance per micron is the kit's met1 sheet resistance over the cells' rail width, both read from the kit (0.125 ohm per square from the technology LEF, 0.48 um from the height of the VPWR pin's rectangle in the cell LEF: 0.260 ohm/um). Each cell taps both rails at its centre, and each tap carries the cell's VPWR to VGND capacitance, the mean of the two input states that a ring stage passes through. A cell characterised on ideal supplies draws no current into that capacitance, so adding it on the rail counts nothing twice. The extracted netlists hold each cell's n-well area capacitance between VPB and VNB (clkinv_8 1.225 fF, from the layout extraction's 120 aF/um2), so it is in the tap's capacitance, but not the sidewall of the well's junction. The kit has no model of the n-well to substrate junction, so `ucell-droop stage-study` bounds the sidewall of the far row's merged well with the kit's deep n-well to substrate sidewall (0.61 fF/um at 1.80 V) and runs the far ring in ngspice with and without it: clkinv_8's period moves by +0.03% and its lowest supply's droop by -2.1 mV of 112.4 mV, nand3_1's period by less than 0.001% and its droop by -0.04 mV. The sidewall is therefore left out of both the model's rail and the ngspice decks.
 
-A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, or `at = "start"` or `"end"`. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file, which is any name with a suffix or a folder part (`--rail mine/far.toml`), files its results under its stem and the first 8 hex digits of the SHA-256 of its resolved path, joined by a dot (for example far.88f981cc). A bare name with a dot is read as a file, so a case file is never filed under the name of a committed case and never writes the bench's files. A stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
+A rail case in tests/cases/rails/ gives the straps, each a resistance to the ideal supplies at a place along the rail: `at_um`, where the row runs from 0 to its length, `at = "start"` or `"end"`, or `every_cells = N`, which puts one at the left edge of every Nth cell along the row. The cells abut from 0 unless the case gives each one's left edge in `x_um`. A cell off the row, two cells that overlap, no strap, a row of non-positive length, a strap of non-positive resistance, an `every_cells` that is not a whole number from 1, an unknown key, a value that is not a finite number or more than 20,000 straps is an error that names it (exit 2). A case given as a file, which is any name with a suffix or a folder part (`--rail mine/far.toml`), files its results under its stem and the first 8 hex digits of the SHA-256 of its resolved path, joined by a dot (for example far.88f981cc). A bare name with a dot is read as a file, so a case file is never filed under the name of a committed case and never writes the bench's files. A stored ngspice ring keeps the case it ran on, so a result of an older version of a case is refused (`ring.load_spice`).
 
 | Case | Straps | Use |
 |---|---|---|
 | far | 1 ohm, 200 um of rail left of the row | the playback bench and the ring figures |
 | strapped | 1 ohm at both ends of the row (`at = "start"` and `at = "end"`) | for users; its drop is a few millivolts, so it is not judged |
+| pitched | 1 ohm at both ends and at every 25th cell's left edge (149.5 um apart for clkinv_8), as a grid of straps feeds a long row | the 1001-stage ring of `make bench`, whose middle the strapped case drops below the swept supply |
 
-The rail is solved in time by backward Euler. At each step the node equations are solved by Gauss-Seidel with over-relaxation (a factor of 1.2) in red-black order, warm-started from the step before. Each sweep ends with a correction of the shift, tilt and bow of every group of strongly joined nodes on each rail. A step stops when no node moves by more than 1 uV in a sweep, and fails after 10,000 sweeps with its last change (exit 1). The node matrix, the groups' shapes and the factored system of those shapes are sparse, so a sweep's time and memory grow linearly with the nodes: tests/test_rail.py solves one step of a 20,000-node row and holds the growth of its peak resident memory within 100 MB, where a dense matrix would take 12.8 GB. The correction departs from the plain first-order iteration of the plan: a row fed through 200 um of rail moves as a whole by a few per cent of a sweep's change, and without it a step stopped at 1 uV of change was still 100 uV from the direct solution (tests/test_rail.py holds the solver within 1 uV of it).
+The rail is solved in time by backward Euler with the thesis's first-order iteration ("IR Drop Estimation Based on Cell Current Waveform Characterizations", chapter 2): each sweep adds to the node voltages the residual of the node equations taken through an approximate inverse of their matrix. Both rails share one chain of rail resistors and straps and meet only through each tap's capacitance, so the sum of the two rails' voltages obeys the chain alone and their difference the chain with twice each tap's capacitance over the step on its diagonal. Both are tridiagonal and positive definite, and each is factored once a pass (LAPACK dpttrf). Those two factored chains are the iteration's approximate inverse, so the first sweep lands on the solution to rounding and the residual check confirms it. The sum has no memory and is swept for every step of a chunk of 512 steps at once, while the difference goes step by step. A step stops when its residual, taken to volts through the factored chains, is under 1 uV at every node of both rails, and a step still over it after 100 sweeps fails with its residual (exit 1).
 
-`ucell-droop ring-spice CELL --rail CASE` runs the cell's bench ring (its cells.toml stage count, 11 for every cell) in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
+tests/test_rail.py holds the solver within 1 uV of a direct sparse solve of both rails at every node and step on rows of 11, 101 and 1001 cells, far and strapped, over 300 steps with three pulses on each rail at every tap (the largest difference was 9e-12 V). On five cells it checks one step's drop at a tap against I times R through the strap and the rail, on VPWR and on VGND, which catches the sum and the difference swapped. The solver's time and memory grow linearly with the nodes, and the test solves a step of a 20,000-node row with its peak resident memory growing by no more than 100 MB. The red-black over-relaxation of earlier releases stopped when a sweep moved no node by more than 1 uV, and a study of it on rows from the project's rail builder, run outside the project, put its answer 138 to 161 uV from the direct solution on 101 cells and 310 to 955 uV on 1001 cells.
+
+The loop and the playback place their waveforms and solve the rail in chunks of time, so no array of every node by every step is held. Each waveform is read as a running charge over the steps that it spans only, and each transition's supply is gathered from running sums of each tap's drop.
+
+`ucell-droop ring-spice CELL --rail CASE` runs the cell's bench ring (its cells.toml stage count, 11 for every cell) in its cells.toml ring configuration (decks/ring.sp.j2), from the extracted netlists, abutted in one row on the case's resistors, or on ideal supplies with `--rail ideal`. The deck saves only the nodes that it measures (every stage's output and each tap's two rail nodes), so ngspice holds no other vector in memory. The side inputs and the body pins sit on the local rail nodes. The ring starts from an initial condition on two nodes, runs about 8 periods of the tables' estimate with a time step of a twentieth of the fastest stage slew, and is judged on its last 3. A ring that its rail slows so much that it makes fewer than 6 periods is run again for twice as long, at most 3 times, and then fails saying that its drop slowed it past the stop time. Every crossing and slew is taken against the driving cell's own local supply. build/ring/CELL_CASE_spice.json holds the period, each stage's input and output 50% crossings and slews, and each tap's lowest and mean supply over the judged periods.
 
 The playback bench (`ucell-droop playback CELL`, benches playback_nand3_1, playback_clkinv_8, playback_a22oi_2, playback_mux2i_1 and playback_xnor2_1) runs the ring on the far case in ngspice, places one VPWR and one VGND model waveform for each input transition at that stage's time, input slew, load (the next stage's pin capacitance) and supply, corrected for its neighbours as the loop corrects it (see Ring stage timing), and solves the rail with a 1 ps step. Each transition's supply is then the mean of VPWR minus VGND at its tap between its input and output crossings, and the placement is repeated until no supply moves by more than 0.1 mV (at most 30 passes). Each tap's lowest and mean supply over the ngspice ring's judged periods are compared with the ngspice figures.
 
@@ -231,6 +236,8 @@ The ring bench (`ucell-droop rings CELL`, benches ring_nand3_1, ring_clkinv_8, r
 OpenSTA would cut a closed ring at a stage of its own choosing, so tcl/ring.tcl times a ring that its Verilog opens at stage 1's input. A port drives stage 1 with the ring's own slew there, taken from the model's ring on ideal supplies, and stage 11 drives a copy of the cell as stage 1 would be loaded. The period is the sum of the two ways around, from a rising and a falling edge at the cut, which tests/test_droop.py holds equal to the sum of the 22 stage delays. This departs from the plan's `set_disable_timing` at stage 1: on a closed nand3_1 ring with tied side inputs, OpenSTA reported every stage's delay as zero from the internal startpoint.
 
 `ucell-droop rings CELL --stages N --rail CASE --vdd V` times a ring of your own: an odd stage count from 3 to 1001, a committed rail case or a case file, and a nominal supply inside the swept 1.50 to 1.90 V. The ngspice rings and the model take the same three. Sign-off's figures are printed only at the library's 1.80 V, and the result goes to build/ring/CELL_N_CASE_VV.json (for example clkinv_8_5_far_1.8V.json) without touching the report. A stage count that is even or out of range, a supply outside the sweep and a bad rail case exit 2 naming them. Without `--stages` a ring takes the cell's bench stage count from cells.toml, and a ring with the bench's count, case and supply is the bench itself. The benches stay on the far case and 1.80 V, at each cell's count (11 for all six). Only the bench itself (the committed far case, the cell's count and 1.80 V) writes build/ring/CELL.json, build/sdf/CELL_far.sdf and the report. The ngspice deck's stop time and step come from a first guess of the period from the stored tables, taken along a line between the two swept supplies around V, each read on the points it holds (the whole grid at 1.80 V and the sub-grid at the others). `--rail ideal` is refused (exit 2), because every ring bench runs its ngspice ring on ideal supplies itself. Use `ring-spice --rail ideal` to run that ring alone.
+
+`rings` times every ring with the model first: on ideal supplies, then the loop on the rail. A ring whose effective supply leaves the swept 1.50 to 1.90 V fails in the loop (exit 1, naming the stage and the supply) before any ngspice ring starts. The two ngspice rings, on ideal supplies and on the rail, run only after the loop has settled, and only for rings of up to 101 stages, because ngspice's time grows faster than the square of the stage count (see Loop speed for the measured times). A longer ring is predicted without its ngspice reference, and its report lines say so and give the limit. Its result holds period_flat_ps and period_droop_ps, and, where the ring runs at the library's 1.80 V and its arcs are in the library, period_sta_ps, period_kit_ps and sdf_period_error_ps.
 
 `make rings` also writes each cell's converged delays of the last period as build/sdf/CELL_far.sdf, which OpenSTA reads back with no warning, and build/reports/rings.txt, which says where each ring's gap to sign-off comes from. The report holds every characterised cell's last stored result, so `ucell-droop rings nand3_1` rewrites nand3_1's rows and keeps clkinv_8's.
 
@@ -285,7 +292,7 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the peaks of triangular spikes against their hand-worked 1 ps means, wherever the bins fall, both orders of two spikes, a return larger than the draw, a NaN and a span under 1 ps; a spike on the time base; a two-lobe family at a load middle against a hand calculation; the charge correction's bound | tests/test_peaks.py | 0.2% to 2%, 1% of the hand value |
 | supply capacitance against an AC analysis at 1 MHz | tests/test_supply_cap.py | 5% |
 | each tap's lowest and mean supply under the model's currents on the far rail, against ngspice of the whole ring | benches playback_CELL, one for each cell of the library with a ring | 10% of the droop or 2 mV, the larger |
-| the DC drop at two taps against I times R, and the solver against a direct sparse solve | tests/test_rail.py | 1e-4 of the drop, 1 uV |
+| the DC drop at two and at five taps against I times R, the solver against a direct sparse solve on 5 to 1001 cells, a residual just over and just under 1 uV, and a step that never settles | tests/test_rail.py | 1e-4 of the drop or 0.1 uV, 1 uV, one sweep more, exit 1 after 100 sweeps |
 | the model's ring period with its own drop on the far rail, against ngspice of the whole ring | benches ring_CELL, one for each cell of the library with a ring | 10% |
 | OpenSTA's ring period with the written library, against ngspice on ideal supplies | benches ring_CELL | 10% |
 | the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of the other four cells are under 2%) | bench ring_clkinv_8 | 25% of the shift |
