@@ -163,9 +163,9 @@ The receiver capacitances are the charge into the related pin over the first and
 
 Along slew and load the model interpolates the 1.80 V tables bilinearly on the committed grid, as the Liberty reader does, so at 1.80 V it equals the written tables. The supply dependence is a correction on top of them: at each sub-grid point, each quantity's change from its 1.80 V value is fitted by least squares of degree 2 over the five supplies, through zero at 1.80 V (scikit-learn), and the correction is interpolated bilinearly on the sub-grid. Every quantity is corrected as a difference, never as a ratio, because a supply change shifts a slow-input delay by a nearly constant amount while the 1.80 V delay is small and steep in load. A store that lacks a point of the sub-grid at any supply, or of the whole grid at 1.80 V, fails the model and names the point.
 
-Each waveform is kept as a shape, its peak draw and peak return, and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The centre follows the tables' rule. The peaks follow the rule that the probe chose (Peak rule, below): each is kept as the peak times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current, and is interpolated by a shape-preserving cubic (PCHIP) through every slew of the column and on a line in the logarithm of the load, on the 1.80 V table and on its change along supply alike. This departs from the plan's bilinear rule, which the written tables keep.
+Each waveform is kept as a shape, its peak draw and peak return, and the time by which half of its magnitude has flowed (its centre). The shape is the waveform moved onto bins with half of them before the centre and half after it, so that neighbouring grid points line up, and scaled to a unit largest bin. The 1.80 V shapes of each input slew are reduced to at most 6 principal components over that slew's loads. How a shape follows supply is the change of each of its bins from its 1.80 V value, fitted and interpolated on the sub-grid like the tables and added to the rebuilt 1.80 V shape. The centre follows the tables' rule. The peaks follow the rule that the probe chose (Peak rule, below): each is kept as the peak times the input ramp, a charge, which follows input slew far more nearly linearly than the peak does where the input's edge drives the current, and is interpolated by a shape-preserving cubic (PCHIP) through every slew of the column and on a line in the logarithm of the load, on the 1.80 V table and on its change along supply alike. The cubic is evaluated from the interval that holds the slew and one interval on each side, with scipy's slope and end rules, so it equals scipy's PchipInterpolator over the whole column to rounding (tests/test_model.py). This departs from the plan's bilinear rule, which the written tables keep.
 
-A predicted waveform is rebuilt at the query's centre, its positive part is brought to the modelled peak draw and its negative part to the modelled peak return, and it is then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude, vanishes at its largest draw and return and over the 1 ps windows that they are read in, and no bin is moved past the modelled peaks: the pulse is scaled until the bins held at those bounds carry the charge, and only the rest, if any, is spread evenly. Without the bound a slow draw of about 1 uA, whose charge the shape's late bins had lost, came back as one 32 ps bin at 32 uA (nand2_1 B:A, input rise at 5 ps and 117.8 fF; the probe below found it). This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak.
+A predicted waveform is rebuilt at the query's centre, its positive part is brought to the modelled peak draw and its negative part to the modelled peak return, and it is then corrected to the modelled charge of its supply by adding a pulse of unit area times the charge difference. The waveform is never multiplied to reach its charge, because a supply's net charge can pass through zero while its lobes stay large (clkinv_8 VPWR on a falling output runs from -12.7 to -1.9 fC along slew at 0.5 fF). The pulse follows the waveform's own magnitude, vanishes at its largest draw and return and over the 1 ps windows that they are read in, and no bin is moved past the modelled peaks: the pulse is scaled until the bins held at those bounds carry the charge, and only the rest, if any, is spread evenly. The scale is solved exactly: each bin meets its bound at a scale of its own, so the charge moved is piecewise linear in the scale, and the piece that holds the missing charge is found by sorting those scales. What rounding leaves of the charge is added along the pulse, so bins without current stay at zero. Without the bound a slow draw of about 1 uA, whose charge the shape's late bins had lost, came back as one 32 ps bin at 32 uA (nand2_1 B:A, input rise at 5 ps and 117.8 fF; the probe below found it). This departs from the smooth pulse over the whole event that the plan names. In a trial on the unseen points of nand3_1 and clkinv_8 when the model was first built, a Hann pulse over the waveform's span moved the peaks of short quiet transitions by up to 12% of the edge's larger peak.
 
 ### Peak rule
 
@@ -298,6 +298,10 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the model's period shift from its own drop, against ngspice's (clkinv_8; the ngspice shifts of the other four cells are under 2%) | bench ring_clkinv_8 | 25% of the shift |
 | the ring period from the SDF of the converged delays, against the loop's | benches ring_CELL | 0.1 ps |
 | the loop on two stages against a hand calculation, one waveform for each input transition | tests/test_droop.py | 0.2% of the period |
+| each transition's supply and the taps' rails from the chunked placement and solve, against whole arrays of every step; a supply window past the solved steps; the timing alone against the whole prediction | tests/test_droop.py | 1e-12 V, exact |
+| a ring above ngspice's stage limit reported without a reference, the ring at the limit running ngspice after the model, and a ring that leaves the swept supply failing before any ngspice starts | tests/test_ring_options.py | exact |
+| ngspice's time estimated for a long ring from two measured rings, against a square law worked in the test; the bench's table of measured and estimated rings | tests/test_speed.py | 1e-6 |
+| the local PCHIP against scipy's in every interval of three columns, and along slew between loads; the charge correction's exact scale on a hand-worked waveform (no bin at the draw, two held at it, all held with the rest spread, and the same against the return) | tests/test_model.py | 1e-13, 1e-12 |
 | the neighbour correction on three stages against a hand calculation, where the table alone and swapped edges miss each edge's delay by more than 1 ps | tests/test_droop.py | 1e-6 |
 | the chain of ring stages: stage 7 against stage 5 in delay and both slews | measurement of every build | 1% |
 | the neighbour correction of a ring stage's currents: square chain currents of known charge replace the model's on each edge, between supplies too, where swapped edges miss by 7 fC | tests/test_droop.py | 1e-9 of the charge |
