@@ -172,6 +172,13 @@ def direct(row, step_s, vpwr_a, vgnd_a, vdd):
     return result[:nodes], result[nodes:]
 
 
+def against_direct(row, step_s, vpwr_a, vgnd_a, chunk_steps=rail.CHUNK_STEPS):
+    """The solver's rails at 1.8 V and their largest difference from the direct solve at any node and step."""
+    vpwr, vgnd = solve(row, step_s, vpwr_a, vgnd_a, 1.8, chunk_steps)
+    exact_vpwr, exact_vgnd = direct(row, step_s, vpwr_a, vgnd_a, 1.8)
+    return max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd))), vpwr, vgnd
+
+
 def pulses(row, steps):
     """Unequal triangular pulses at every tap, VGND's later than VPWR's."""
     vpwr_a, vgnd_a = np.zeros((row.nodes, steps)), np.zeros((row.nodes, steps))
@@ -186,9 +193,7 @@ def pulses(row, steps):
 def test_solver_against_a_direct_solve():
     row = rail.build(rail.load_case("far", CELL, 11), OHM_PER_UM, 18e-15)
     vpwr_a, vgnd_a = pulses(row, 600)
-    vpwr, vgnd = solve(row, 0.5e-12, vpwr_a, vgnd_a, 1.8)
-    exact_vpwr, exact_vgnd = direct(row, 0.5e-12, vpwr_a, vgnd_a, 1.8)
-    error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
+    error, vpwr, vgnd = against_direct(row, 0.5e-12, vpwr_a, vgnd_a)
     print(f"largest difference from the direct solve: {error * 1e6:.3f} uV; lowest supply {np.min(vpwr - vgnd):.4f} V")
     assert error <= 1e-6
     assert np.min(vpwr - vgnd) < 1.75
@@ -220,9 +225,7 @@ def test_five_cells_against_i_times_r_and_a_direct_solve(tmp_path):
     # with each tap's capacitance the rails meet, and the direct solve of both holds them
     row = five_cells(tmp_path, 18e-15)
     vpwr_a, vgnd_a = pulses(row, 300)
-    vpwr, vgnd = solve(row, 1e-12, vpwr_a, vgnd_a, 1.8)
-    exact_vpwr, exact_vgnd = direct(row, 1e-12, vpwr_a, vgnd_a, 1.8)
-    error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
+    error, _, _ = against_direct(row, 1e-12, vpwr_a, vgnd_a)
     print(f"five cells with capacitance: {error * 1e9:.4f} nV from the direct solve")
     assert error <= 1e-9
 
@@ -245,9 +248,7 @@ def test_long_rows_within_a_microvolt_of_a_direct_solve(case, cells):
     row = rail.build(rail.load_case(case, CELL, cells), OHM_PER_UM, 18e-15)
     vpwr_a, vgnd_a = spread_pulses(row, 300, cells)
     scale = {11: 1.0, 101: 0.1, 1001: 0.01}[cells]
-    vpwr, vgnd = solve(row, 1e-12, scale * vpwr_a, scale * vgnd_a, 1.8, chunk_steps=128)
-    exact_vpwr, exact_vgnd = direct(row, 1e-12, scale * vpwr_a, scale * vgnd_a, 1.8)
-    error = max(np.max(np.abs(vpwr - exact_vpwr)), np.max(np.abs(vgnd - exact_vgnd)))
+    error, vpwr, vgnd = against_direct(row, 1e-12, scale * vpwr_a, scale * vgnd_a, chunk_steps=128)
     print(f"{cells} cells on {case}: {error * 1e6:.2e} uV from the direct solve over 300 steps, "
           f"lowest supply {np.min(vpwr - vgnd):.4f} V")
     assert error <= 1e-6

@@ -619,13 +619,9 @@ class Model:
         return Point(float(slew_ps), powers, slews, sub_slews, loads, sub_loads,
                      _place(self.log_loads, load, "load (fF)"), _place(self.log_sub_loads, load, "load (fF)"))
 
-    def _value(self, name, slew_ps, load_ff, vdd):
-        """A quantity: its nominal table on the whole grid, corrected by its change on the sub-grid."""
-        return self._value_at(name, self._point(slew_ps, load_ff, vdd))
-
     def _value_at(self, name, point):
-        """_value of a query already placed; a table that holds a pair of figures at each grid point (a
-        span) gives the pair."""
+        """A quantity at a placed query: its nominal table on the whole grid, corrected by its change on the
+        sub-grid. A table that holds a pair of figures at each grid point (a span) gives the pair."""
         table, coefficients = self.arrays[name], self.arrays[f"{name}|change"]
         if table.ndim > 2:
             return tuple(self._figure_at(table[..., index], coefficients[..., index], point)
@@ -684,11 +680,7 @@ class Model:
         """One input edge of a pattern; a quiet transition has output '' and load_ff None."""
         if bool(output) != (load_ff is not None):
             raise RunError("a timed output needs a load, and a quiet transition takes none")
-        if not self.supplies[0] <= vdd <= self.supplies[-1]:
-            raise OutsideGrid(f"supply (V) {vdd:g} is outside the grid ({self.supplies[0]:g} to {self.supplies[-1]:g})")
-        key = partial(store.table_key, pattern_key, output, edge)
-        if key("span_ps") not in self.arrays:
-            raise RunError(f"the model of {self.manifest['cell']} has no pattern {pattern_key} output '{output}'")
+        key = self._key(pattern_key, output, edge, vdd)
 
         # figures, then the bins that the waveforms were kept in
         point = self._point(slew_ps, load_ff, vdd)
@@ -717,10 +709,15 @@ class Model:
         """A timed output's delay and output slew in ps, exactly as predict gives them, without its waveforms."""
         if not output or load_ff is None:
             raise RunError("only a timed output with a load has a delay")
+        key = self._key(pattern_key, output, edge, vdd)
+        point = self._point(slew_ps, load_ff, vdd)
+        return float(self._value_at(key("delay_ps"), point)), float(self._value_at(key("slew_ps"), point))
+
+    def _key(self, pattern_key, output, edge, vdd):
+        """The table key of a query, at a supply inside the sweep and of an output that the model holds."""
         if not self.supplies[0] <= vdd <= self.supplies[-1]:
             raise OutsideGrid(f"supply (V) {vdd:g} is outside the grid ({self.supplies[0]:g} to {self.supplies[-1]:g})")
         key = partial(store.table_key, pattern_key, output, edge)
         if key("span_ps") not in self.arrays:
             raise RunError(f"the model of {self.manifest['cell']} has no pattern {pattern_key} output '{output}'")
-        return (float(self._value(key("delay_ps"), slew_ps, load_ff, vdd)),
-                float(self._value(key("slew_ps"), slew_ps, load_ff, vdd)))
+        return key

@@ -1,7 +1,6 @@
 """Simulation speed against plain ngspice"""
 
 import argparse
-import collections
 import json
 import os
 import shutil
@@ -64,18 +63,20 @@ def copy_project(folder, netlists=None):
     return folder
 
 
-def run_tool(folder, cell, corner, workers):
-    """ucell-droop simulate in the copy, its output passed on as it comes. Returns seconds and peak kB."""
-    command = [sys.executable, "-m", "ucell_droop.cli", "simulate", cell.name, "--corner", corner.name,
-               "-j", str(workers)]
-    tail = collections.deque(maxlen=TAIL_LINES)
+def run_measured(command, cwd=None, echo=False):
+    """Run a command and read its output as it comes, printed when echo is set: its exit code, its output
+    lines, its seconds and the largest resident set in kB of it or of any process that it reaped."""
+    lines = []
     start = time.monotonic()
-    process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+    process = subprocess.Popen(command, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     try:
         for line in process.stdout:
-            tail.append(line.rstrip())
-            print(f"  | {line.rstrip()}", flush=True)
+            lines.append(line.rstrip())
+            if echo:
+                print(f"  | {line.rstrip()}", flush=True)
+
+        # wait4 gives the child's own peak, or its largest reaped child's where that is larger
         _, status, usage = os.wait4(process.pid, 0)
     except BaseException:
         # SIGTERM lets the command stop its own ngspice processes, which run in sessions of their own
@@ -84,11 +85,17 @@ def run_tool(folder, cell, corner, workers):
         raise
     finally:
         process.stdout.close()
-    seconds = time.monotonic() - start
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise RunError(f"ucell-droop simulate exited {process.returncode}; its last lines:\n  " + "\n  ".join(tail))
-    return seconds, usage.ru_maxrss
+    return os.waitstatus_to_exitcode(status), lines, time.monotonic() - start, usage.ru_maxrss
+
+
+def run_tool(folder, cell, corner, workers):
+    """ucell-droop simulate in the copy, its output passed on as it comes. Returns seconds and peak kB."""
+    command = [sys.executable, "-m", "ucell_droop.cli", "simulate", cell.name, "--corner", corner.name,
+               "-j", str(workers)]
+    code, lines, seconds, peak = run_measured(command, folder, echo=True)
+    if code != 0:
+        raise RunError(f"ucell-droop simulate exited {code}; its last lines:\n  " + "\n  ".join(lines[-TAIL_LINES:]))
+    return seconds, peak
 
 
 def run_plain(cell, corner, runs, workers, build):
@@ -198,26 +205,12 @@ def measure_child(cell, corner, case, stages, what):
     """One ring in a child process: its figures, and the largest resident set of the child or of the
     processes it ran (ngspice)."""
     command = [sys.executable, "-m", "ucell_droop.speed", "--child", what, cell.name, corner.name, case, str(stages)]
-    process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True)
-    try:
-        output = process.stdout.read()
-
-        # wait4 gives the child's own peak, or its largest reaped child's where that is larger
-        _, status, usage = os.wait4(process.pid, 0)
-    except BaseException:
-        process.terminate()
-        process.wait()
-        raise
-    finally:
-        process.stdout.close()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    lines = output.strip().splitlines()
-    if process.returncode != 0:
-        raise RunError(f"the {what} run of {stages} stages exited {process.returncode}; its last lines:\n  "
+    code, lines, _, peak = run_measured(command)
+    if code != 0:
+        raise RunError(f"the {what} run of {stages} stages exited {code}; its last lines:\n  "
                        + "\n  ".join(lines[-TAIL_LINES:]))
     try:
-        return json.loads(lines[-1]) | {"peak_kb": usage.ru_maxrss}
+        return json.loads(lines[-1]) | {"peak_kb": peak}
     except (IndexError, ValueError):
         raise RunError(f"the {what} run of {stages} stages printed no figures; its output:\n  "
                        + "\n  ".join(lines[-TAIL_LINES:])) from None
