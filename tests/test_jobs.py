@@ -16,7 +16,17 @@ def alive(pid):
     return True
 
 
-def test_interrupt_right_after_a_start_leaves_no_child(tmp_path):
+@pytest.fixture
+def ctrl_c():
+    """Ctrl-C raising KeyboardInterrupt in this process, also where the runner started it with SIGINT
+    ignored, as a shell does with a command sent to the background; the runner's own handler comes back
+    after the test."""
+    before = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, before)
+
+
+def test_interrupt_right_after_a_start_leaves_no_child(tmp_path, ctrl_c):
     started = []
 
     # the Ctrl-C lands between the child's start and its recording, where a child was once left behind
