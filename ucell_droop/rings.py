@@ -17,7 +17,8 @@ CASE = "far"
 FEWEST_STAGES = 3
 MOST_STAGES = MOST_RING_STAGES
 
-# ngspice's time on a whole ring grows faster than the square of its stages (clkinv_8: 24 s at 11, 5282 s at 101)
+# ngspice's time on a whole ring grows faster than the square of its stages (clkinv_8 strapped: 21.5 s at 11,
+# 4298 s at 101)
 SPICE_MOST_STAGES = 101
 
 LIMIT_SHIFT_PCT = 2.0

@@ -573,11 +573,18 @@ About two thirds of the time points of a pattern transient sit at the maximum st
 
 ## Loop speed
 
-`make bench` times clkinv_8's loop against its ngspice ring on 11 and 101 stages. In the CI run above, the 11-stage loop on the far case took 9.2 s against ngspice's 12.9 s (0.71) for clkinv_8 and 6.3 s against 5.9 s for nand3_1. A profile of the clkinv_8 loop (cProfile, in an earlier release, before the chain corrected the currents) put about two thirds of its time in the rail solve and a quarter in timing the transitions with the model. The rail solve is backward Euler at 1 ps over some 9000 steps a pass, each step a few sweeps of red-black relaxation and the coarse correction, run in Python: per step it does about as much as ngspice does per time point of the ring, so at this size the loop is no faster than the circuit simulation. Rows of more than 200 nodes switch the solver to sparse products, which grow linearly with the row. A 101-stage ring on the far case ran ngspice for about 68 minutes on one core in `make bench`, and the loop then stopped at stage 84, whose effective supply fell to 1.4989 V, below the swept 1.50 V (third review R10), so that row has no loop time. `make bench` therefore also runs both stage counts on the strapped case, which gave (on this release's build, under `taskset -c 6,7`):
+`make bench` times clkinv_8's feedback loop against ngspice of the same ring, each ring in a process of its own so that its largest resident set is its own (for ngspice, the ngspice process's). It runs the 11- and 101-stage rings on the strapped case side by side, and the loop alone on a 1001-stage ring of the pitched case, whose ngspice time it estimates from the two measured rings. The strapped case drops the middle of a 1001-stage row below the swept supply (stage 196 at 1.4983 V), so the long ring runs on the pitched case, strapped every 25 cells as a power grid feeds a long row. The run of the bench's loop rings at commit 1a1138f, on this release's build under `taskset -c 6,7`, gave:
 
-| Stages | ngspice | loop | loop against ngspice | passes | timing | placing | solving | rail steps |
-|---|---|---|---|---|---|---|---|---|
-| 11 | 24.0 s | 6.7 s | 0.28 | 4 | 1.9 s | 0.1 s | 4.8 s | 18003 |
-| 101 | 5282 s | 1140.8 s | 0.22 | 6 | 18.8 s | 11.8 s | 1110.1 s | 283895 |
+| Stages | ngspice | ngspice memory | loop | loop memory | loop against ngspice | passes | timing | waveforms | placing | solving | rail steps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 11 | 21.5 s | 163 MiB | 1.6 s | 71 MiB | 0.075 | 4 | 0.1 s | 0.9 s | 0.1 s | 0.3 s | 17997 |
+| 101 | 4298.1 s | 1725 MiB | 18.4 s | 109 MiB | 0.0043 | 6 | 0.8 s | 10.7 s | 1.1 s | 5.4 s | 283540 |
+| 1001 (pitched) | about 1.03e6 s, estimated | | 454.0 s | 528 MiB | about 0.0004 | 5 | 9.2 s | 103.1 s | 17.8 s | 323.4 s | 2181932 |
 
-On 101 stages ngspice's cost grows with the square of the stage count and the loop's with its steps times its nodes, so the loop gains only a little; 97% of its time is the rail solve, about 3.9 ms a step for 204 unknowns.
+The 101-stage loop takes 0.0043 of ngspice's time, inside the target of 0.01. The loop's periods were 851.7 and 8095.7 ps against ngspice's 852.6 and 8109.2 ps. ngspice's time for 1001 stages is an estimate, not a run: the two measured rings grow as the stage count to the power 2.39, which puts it at about 12 days. The loop's memory stays small because its arrays of nodes by steps are held in chunks of 512 steps.
+
+The rail solve, which took 97% of the release before's 101-stage loop (1110 of 1141 s, about 3.9 ms a step), now takes about 19 us a step at 103 nodes and 150 us at 1003. What is left is mostly the model's waveforms, about 2 ms a transition, predicted once a pass for each of the ring's transitions. Each transition is first timed alone (delay and output slew, which is all that the next stage needs), and its waveforms are predicted only for the passes that place them. Placing reads each waveform over the steps that it spans, so it grows with the transitions and not with the steps. Before these changes one prediction took about 9 ms: the PCHIP along slew was built by scipy over the whole column at every call and the charge correction bisected its scale, and both now give the same values by local evaluation and an exact solve.
+
+The far case leaves the swept supply on long rings, which stays an error, as every ring outside the sweep is. The first command of `make bench` runs the far case's loop alone: 79 stages is the longest far ring that stays inside (44.4 s in the loop, lowest point above 1.50 V), 81 stages fails after 4.5 s at stage 81 (1.4994 V), and 101 stages after 5.4 s at stage 88 (1.4941 V), with no ngspice started. The release before ran the 101-stage far ring in ngspice for about 68 minutes before its loop failed at stage 84; the model has changed since, so the stage differs. `ucell-droop rings` now runs the loop before ngspice, and runs ngspice only up to 101 stages, whose measured time is the 4298 s above.
+
+`make bench` then simulates clkinv_8's sweep through ucell-droop and through plain ngspice (see Simulation speed); that part was not run again for this release.
