@@ -489,11 +489,11 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-This release's figures come from `.ci/run` on a fresh clone of commit e05f1b2, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 99 of 99 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
+This release's figures come from `.ci/run` on a fresh clone of commit 3b7c1a6, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 99 of 99 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | nand2_1 | clkbuf_1 |
 |---|---|---|---|---|---|---|---|
-| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 97 s | 676, 98 s | 7800, 866 s | 2856, 205 s | 1344, 140 s | 1288, 66 s | 207, 10 s |
+| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 85 s | 676, 88 s | 7800, 718 s | 2856, 231 s | 1344, 107 s | 1288, 52 s | 207, 10 s |
 | median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 5.6% | 1.7% | 8.9% | 10.3% |
 | written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 | 0.27 | 0.34 |
 | stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.03 fC | 0.02 fC | 0.03 fC |
@@ -505,16 +505,17 @@ This release's figures come from `.ci/run` on a fresh clone of commit e05f1b2, r
 | model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% | 8.4% | 6.2% |
 | playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.15, 0.15 | 0.08, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
 | ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, 1.8% | 1.12%, 1.0% | 0.05%, 3.1% | no ring |
+| feedback loop against the ngspice ring on the far rail | 1.8 s, 7.2 s | 3.2 s, 23.8 s | 2.8 s, 37.4 s | 1.9 s, 13.4 s | 1.7 s, 35.9 s | 3.2 s, 12.0 s | no ring |
 
 The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The wired path came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, and the mapped path as under Mapped path. nand2_1's ring, benched as the others are, is 1120.5 ps in ngspice on ideal supplies and 1131.2 ps on the far rail, and OpenSTA times it at 1085.3 ps with the written library and 899.2 ps with the kit's, so the kit's library times that ring 20% fast (`ucell-droop rings nand2_1` on the build of the release before). clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
 
 | Stage | Seconds |
 |---|---|
-| `make venv` | 48 |
-| `make models` (seven cells) | 1682 |
-| `make check` (pytest 585 s, 660 tests, then signoff with both fault runs: arcs 376 s, spec benches 630 s) | 1303 |
-| `make findings` for nand3_1 and clkinv_8 | 56 |
-| the whole CI run, package installs included | 3094 |
+| `make venv` | 54 |
+| `make models` (seven cells) | 1486 |
+| `make check` (pytest 546 s, 698 tests, then signoff with both fault runs: arcs 361 s, spec benches 608 s) | 1244 |
+| `make findings` for nand3_1 and clkinv_8 | 61 |
+| the whole CI run, package installs included | 2850 |
 
 The figures below come from `.ci/run` on a fresh clone of commit 1f0fc95, the release before, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
 
@@ -567,7 +568,7 @@ On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngs
 
 ## CI budget
 
-This release's CI run took 3094 s on 2 cores (under Figures). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
+This release's CI run took 2850 s on 2 cores (under Figures). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
 
 About two thirds of the time points of a pattern transient sit at the maximum step, a twentieth of the expected output slew, mostly in the settling gaps. A study outside the project ran 24 transients of each cell with that step doubled and quadrupled: ngspice's own transient time fell to 0.73 and 0.59 of the present deck's, delays and slews moved by at most 0.45%, and charges and 1 ps peaks moved by up to 0.85 fC (0.03% of 3071 fC) and 3.7% of the edge's largest draw, where halving the step moves them by up to 0.48 fC and 2.6%. The deck keeps its step.
 
