@@ -190,6 +190,13 @@ def test_timing_alone_gives_the_delay_and_slew_of_the_whole_prediction(name):
         assert (delay, out_slew) == (event.delay_ps, event.slew_ps)
 
 
+def place(row, transitions, steps):
+    """Each node's VPWR and VGND current over every step (nodes by steps), placed in one chunk."""
+    vpwr, vgnd = np.zeros((steps, row.nodes)), np.zeros((steps, row.nodes))
+    droop.Placed(row, transitions).add(vpwr, vgnd, 0)
+    return vpwr.T, vgnd.T
+
+
 def whole_array_supplies(row, windows, vpwr, vgnd):
     """Each window's mean of VPWR less VGND at its stage's tap, read straight from arrays of every step."""
     supplies = []
@@ -213,7 +220,7 @@ def test_chunked_rail_gives_the_supplies_of_whole_arrays(tmp_path, monkeypatch):
         current = np.array([0.2, 1.0, 2.5, 1.5, 0.5, -0.3, 0.1, 0.05]) * (1.0 + 0.4 * number) * 1000.0
         transition.event = Event(transition.delay_ps, 20.0, 0.0, 0.0, edges, current, edges + 3.0, 0.6 * current)
     windows = [(item.stage, item.t_in_ps, item.t_out_ps) for item in transitions]
-    whole_vpwr_a, whole_vgnd_a = droop.place(row, transitions, 120)
+    whole_vpwr_a, whole_vgnd_a = place(row, transitions, 120)
     vpwr, vgnd = test_rail.solve(row, 1e-12, whole_vpwr_a, whole_vgnd_a, 1.8)
     expected = whole_array_supplies(row, windows, vpwr, vgnd)
     monkeypatch.setattr(rail, "CHUNK_STEPS", 7)
@@ -287,7 +294,7 @@ def test_one_waveform_for_each_input_transition(tmp_path):
     transitions = [droop.Transition(1, "A:!B&C", "", "rise", 10.0, 30.0, None, 1.8),
                    droop.Transition(2, "A:B&!CIN", "SUM", "fall", 300.0, 30.0, 4.0, 1.8)]
     droop.predict(model, transitions)
-    vpwr, vgnd = droop.place(row, transitions, 600)
+    vpwr, vgnd = place(row, transitions, 600)
     assert model.calls == [("A:!B&C", "", "rise"), ("A:B&!CIN", "SUM", "fall")]
     placed = np.sum(vpwr, axis=1) * droop.STEP_PS * 1e-12 * 1e15
     assert placed[row.taps[0]] == pytest.approx(transitions[0].event.q_vpwr_fc, rel=1e-6)

@@ -327,7 +327,9 @@ def test_placed_waveform_keeps_its_charge(tmp_path):
     event = Event(1.0, 1.0, 0.0, 0.0, np.array([0.9, 1.7, 3.4]), np.array([2000.0, -1000.0]),
                   np.array([0.9, 1.7, 3.4]), np.array([2000.0, -1000.0]))
     transition = droop.Transition(2, "A", "Y", "rise", 0.3, 10.0, 1.0, 1.8, event=event)
-    vpwr, vgnd = droop.place(row, [transition], 10, step_ps=0.5)
+    vpwr, vgnd = np.zeros((10, row.nodes)), np.zeros((10, row.nodes))
+    droop.Placed(row, [transition], step_ps=0.5).add(vpwr, vgnd, 0)
+    vpwr, vgnd = vpwr.T, vgnd.T
     print(f"placed at tap 2: {vpwr[row.taps[1]]} A")
     assert np.sum(vpwr) * 0.5e-12 == pytest.approx(2e-3 * 0.8e-12 - 1e-3 * 1.7e-12)
     assert np.sum(vpwr[row.taps[1]]) == pytest.approx(np.sum(vpwr))

@@ -198,22 +198,24 @@ class Neighbours:
                                    for edges, measured, event in zip(bins, chain[name], events)])
                 for name, current in CURRENTS.items()}
 
-    def timing(self, edge, vdd, delay_ps, slew_ps, where=""):
-        """A delay and output slew with the correction at its supply added, as apply adds it."""
+    def _inside(self, vdd, where):
+        """A supply inside the sweep, brought onto it where rounding put it just outside."""
         if not self.supplies[0] - 1e-9 <= vdd <= self.supplies[-1] + 1e-9:
             raise RunError(f"{where}the effective supply {vdd:.4f} V is outside the swept "
                            f"{self.supplies[0]:g} to {self.supplies[-1]:g} V")
-        vdd = min(max(vdd, self.supplies[0]), self.supplies[-1])
+        return min(max(vdd, self.supplies[0]), self.supplies[-1])
+
+    def timing(self, edge, vdd, delay_ps, slew_ps, where=""):
+        """A delay and output slew with the correction at its supply added."""
+        vdd = self._inside(vdd, where)
         return (delay_ps + float(np.interp(vdd, self.supplies, self.delay[edge])),
                 slew_ps + float(np.interp(vdd, self.supplies, self.slew[edge])))
 
     def apply(self, edge, vdd, event, where=""):
         """The model's event with the correction at its supply added to its delay, slew, currents and
         charges."""
-        if not self.supplies[0] - 1e-9 <= vdd <= self.supplies[-1] + 1e-9:
-            raise RunError(f"{where}the effective supply {vdd:.4f} V is outside the swept "
-                           f"{self.supplies[0]:g} to {self.supplies[-1]:g} V")
-        vdd = min(max(vdd, self.supplies[0]), self.supplies[-1])
+        delay, slew = self.timing(edge, vdd, event.delay_ps, event.slew_ps, where)
+        vdd = self._inside(vdd, where)
         low = min(int(np.searchsorted(self.supplies, vdd, side="right")) - 1, len(self.supplies) - 2)
         share = (vdd - self.supplies[low]) / (self.supplies[low + 1] - self.supplies[low])
         grid = self.grid[edge]
@@ -224,8 +226,7 @@ class Neighbours:
             supply = current.split("_")[1]
             found |= {f"{supply}_edges_ps": edges, current: values,
                       f"q_{supply}_fc": getattr(event, f"q_{supply}_fc") + charge(grid, extra)}
-        return replace(event, delay_ps=event.delay_ps + float(np.interp(vdd, self.supplies, self.delay[edge])),
-                       slew_ps=event.slew_ps + float(np.interp(vdd, self.supplies, self.slew[edge])), **found)
+        return replace(event, delay_ps=delay, slew_ps=slew, **found)
 
 
 def event_current(event, current):

@@ -83,14 +83,6 @@ class Placed:
             (vgnd_a if self.rails[index] else vpwr_a)[low - start:high - start, self.nodes[index]] += means
 
 
-def place(row, transitions, steps, step_ps=STEP_PS):
-    """Each tap's VPWR and VGND current over the steps: exactly one waveform of each supply for each
-    input transition, charge kept."""
-    vpwr, vgnd = np.zeros((steps, row.nodes)), np.zeros((steps, row.nodes))
-    Placed(row, transitions, step_ps).add(vpwr, vgnd, 0)
-    return vpwr.T, vgnd.T
-
-
 class Windows:
     """The mean supply at a tap over windows of steps, gathered chunk by chunk from running sums of each
     tap's drop, so that no array of every step is held."""
