@@ -1,5 +1,5 @@
 {% block title %}
-* ucell-droop wired chain: {{ cells | join(", ") }}
+* ucell-droop chain: {{ cells | join(", ") }}
 {% endblock %}
 {{ header }}
 {% for netlist in netlists %}

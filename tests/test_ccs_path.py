@@ -39,7 +39,7 @@ def test_spef_read_back_with_its_resistance_and_capacitance(tmp_path):
     script = ("report_net -digits 6 n1\nreport_checks -unconstrained > /dev/null\n"
               "puts \"elmore [sta::find_elmore [get_pins X1/Y] [get_pins X2/A] rise max]\"\n")
     text = ccs_path.sta_text({"liberty": LIBRARY, "verilog": tmp_path / "path.v", "spef": tmp_path / "path.spef",
-                              "slew_ns": "0.05"}, tmp_path, script)
+                              "load_pf": "", "slew_ns": "0.05"}, tmp_path, script)
     wire = float(re.search(r"Wire capacitance: ([\d.]+)", text)[1]) * 1e-12
     found = float(re.search(r"^elmore (\S+)", text, re.M)[1])
     pin = float(re.search(r"X2/A input \S+ ([\d.]+)", text)[1]) * 1e-12
@@ -53,7 +53,8 @@ def test_spef_read_back_with_its_resistance_and_capacitance(tmp_path):
 def test_missing_or_garbled_spef_fails(tmp_path):
     stages, nets = chain()
     (tmp_path / "path.v").write_text(ccs_path.verilog(stages))
-    settings = {"liberty": LIBRARY, "verilog": tmp_path / "path.v", "spef": tmp_path / "path.spef", "slew_ns": "0.05"}
+    settings = {"liberty": LIBRARY, "verilog": tmp_path / "path.v", "spef": tmp_path / "path.spef", "load_pf": "",
+                "slew_ns": "0.05"}
     with pytest.raises(RunError, match="OpenSTA on the wired chain failed"):
         ccs_path.sta_text(settings, tmp_path)
     (tmp_path / "path.spef").write_text(ccs_path.spef(nets).replace("*CONN", "*CONNECT", 1))

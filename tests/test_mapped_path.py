@@ -174,6 +174,95 @@ def test_chosen_paths_pass_over_false_ones():
         mapped_path.choose(design, false)
 
 
+def test_named_path_is_the_slowest_true_one_between_its_ends(monkeypatch):
+    design, _ = load()
+    paths, _ = mapped_path.parse_paths(survey())
+    monkeypatch.setattr(mapped_path, "NAMED", {"tiny": {"named": ("a", "fall", "w")}})
+    chosen, found, passed = mapped_path.choose(design, paths)
+    print({role: path.label() for role, path in chosen.items()})
+    assert chosen["named"].label() == "av u1/Av u1/Y^ u4/A0^ u4/Yv wv" and passed["named"] == []
+    assert set(chosen) == {"worst", "kinds", "named"} and len(found["named"]) == 4
+
+    # both paths from a falling to y are false, and no other path stands in for them
+    monkeypatch.setattr(mapped_path, "NAMED", {"tiny": {"named": ("a", "fall", "y")}})
+    with pytest.raises(mapped_path.FalsePath, match="any of the 1 paths that OpenSTA listed for the named path"):
+        mapped_path.choose(design, paths)
+    monkeypatch.setattr(mapped_path, "NAMED", {"tiny": {"named": ("b", "rise", "w")}})
+    with pytest.raises(mapped_path.FalsePath, match="any of the 0 paths"):
+        mapped_path.choose(design, paths)
+
+
+def test_held_inputs_as_the_script_takes_them():
+    assert mapped_path.cases({"a[2]": 0, "cin": 1}) == "{a[2]} 0 {cin} 1"
+    assert mapped_path.cases({}) == ""
+
+
+def without_groups(text, cell, pin, whens):
+    """A library's text without the timing groups of a cell's pin whose `when` is one of whens (None: none)."""
+    start = text.index(f'cell ("sky130_fd_sc_hd__{cell}")')
+    position = start
+    while True:
+        position = text.find("timing () {", position + 1)
+        if position < 0 or position > text.find('\n  cell (', start + 1) > 0:
+            return text
+        depth, end = 0, position
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            end += 1
+            if text[end - 1] == "}" and depth == 0:
+                break
+        group = text[position:end]
+        when = re.search(r'\n\s*when : "([^"]*)";', group)
+        if f'related_pin : "{pin}";' in group and (when[1] if when else None) in whens:
+            text = text[:position] + text[end:]
+            position -= 1
+
+
+def held_timing(folder, liberty, then=None):
+    """OpenSTA's arrival and slew at each pin of held.v's path from a rising with b held high: through
+    mapped.tcl, or through the lines of then after the design is read."""
+    design, cells = load(CASES / "held.v")
+    nets = mapped_path.wires(design, cells["clkinv_8"])
+    folder.mkdir()
+    (folder / "held.spef").write_text(ccs_path.spef(nets, "held", "ucell-droop mapped-path"))
+    settings = {"liberty": liberty, "verilog": CASES / "held.v", "top": "held", "spef": folder / "held.spef",
+                "slew_ns": "0.05", "survey": 0, "group_count": 1, "endpoint_count": 1}
+    path = path_of("a^ u1/A^ u1/Y^ u2/A^ u2/Yv yv", design)
+    if then:
+        text = ccs_path.sta_text(settings | {"paths": ""}, folder, then, mapped_path.SCRIPT, "the mapped design")
+    else:
+        steps = f"named {{{mapped_path.path_steps(path)}}} {{{mapped_path.cases({'b': 1})}}}"
+        text = mapped_path.run_sta(folder, settings, False, steps)
+        mapped_path.parse_timed(text, {"named": path})
+    parts = re.split(r"^path named (\w+)$", text, flags=re.M)
+    reports = dict(zip(parts[1::2], parts[2::2])) if not then else {"dmp_ceff_elmore": text}
+    return {calculator: {pin: (float(slew), float(time)) for slew, time, pin in
+                         re.findall(r"^\s*(?:[\d.]+\s+)?([\d.]+)\s+[\d.]+\s+([\d.]+) [v^] (\S+) \(", report, re.M)}
+            for calculator, report in reports.items()}
+
+
+def test_held_path_takes_only_the_arcs_of_its_state(tmp_path):
+    # Without the xnor2_1 groups of A that b high rules out, OpenSTA can only take A's own arc with B high.
+    full = LIBRARY.read_text()
+    stripped = without_groups(full, "xnor2_1", "A", (None, "!B"))
+    assert stripped.count("timing () {") == full.count("timing () {") - 2
+    (tmp_path / "stripped.lib").write_text(stripped)
+    held = held_timing(tmp_path / "held", LIBRARY)
+    alone = held_timing(tmp_path / "alone", tmp_path / "stripped.lib")
+    for calculator in mapped_path.CALCULATORS:
+        print(f"{calculator}: u1/Y held {held[calculator]['u1/Y']}, with the ruled-out groups taken out "
+              f"{alone[calculator]['u1/Y']}")
+        assert held[calculator]["u1/Y"] == pytest.approx(alone[calculator]["u1/Y"], abs=2e-6)
+        assert held[calculator]["y"] == pytest.approx(alone[calculator]["y"], abs=2e-6)
+    held = held["dmp_ceff_elmore"]
+
+    # case analysis alone leaves the ruled-out arcs' slew in u1/Y's
+    lines = "set_case_analysis 1 [get_ports b]\nreport_checks -rise_from [get_ports a] -to [get_ports y] -unconstrained -digits 6 -fields {slew}\n"
+    plain = held_timing(tmp_path / "plain", LIBRARY, lines)["dmp_ceff_elmore"]
+    print(f"u1/Y with case analysis alone: {plain['u1/Y']}")
+    assert plain["u1/Y"][0] > 1.2 * held["u1/Y"][0]
+
+
 # wires, SPEF and the deck
 
 def test_nets_are_branches_of_one_spef_net(tmp_path):

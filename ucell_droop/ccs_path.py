@@ -112,25 +112,39 @@ def _spice_node(node):
     return node.replace(":", "_").lower()
 
 
-def deck(stages, nets, corner, netlists, header, file):
+def spice_nodes(nets):
+    """The ngspice node of every SPEF node: each node of a wired net apart, and every node of a net
+    without wire (ohm 0) on one node named for the net."""
+    found = {}
+    for net in nets:
+        found |= {node: _spice_node(node if net.ohm else net.name) for node in net.nodes()}
+    return found
+
+
+def deck(stages, nets, corner, netlists, header, file, step_ps=STEP_PS):
     """The chain in ngspice: the same ladders and the extracted cells, the input rising and then falling."""
+    nodes = spice_nodes(nets)
     resistors, capacitors, instances = [], [], []
     for net in nets:
-        nodes = [_spice_node(node) for node in net.nodes()]
-        resistors += [(f"{net.name}_{index}", first, second, f"{net.ohm:.6g}")
-                      for index, (first, second) in enumerate(zip(nodes, nodes[1:]), 1)]
-        capacitors += [(f"{net.name}_{index}", node, f"{farad:.6g}") for index, (node, farad) in enumerate(zip(nodes, net.node_farads()))]
+        if net.ohm:
+            ladder = [nodes[node] for node in net.nodes()]
+            resistors += [(f"{net.name}_{index}", first, second, f"{net.ohm:.6g}")
+                          for index, (first, second) in enumerate(zip(ladder, ladder[1:]), 1)]
+            capacitors += [(f"{net.name}_{index}", node, f"{farad:.6g}")
+                           for index, (node, farad) in enumerate(zip(ladder, net.node_farads()))]
+        elif net.end_farad:
+            capacitors.append((f"{net.name}_0", nodes[net.nodes()[-1]], f"{net.end_farad:.6g}"))
     for index, cell in enumerate(stages, 1):
         ports = ring.stage_ports(cell, kit.netlist_ports(netlists[cell.name], cell),
-                                 *(_spice_node(f"X{index}:{cell.ring[pin]}") for pin in ("input", "output")))
+                                 *(nodes[f"X{index}:{cell.ring[pin]}"] for pin in ("input", "output")))
         instances.append({"name": f"X{index}", "ports": ports, "subckt": cell.full_name})
     ramp = simulate.ramp_ps(SLEW_PS)
     t2 = START_PS + ramp + SETTLE_PS
     return simulate._environment.get_template("path.sp.j2").render(
         cells=[cell.name for cell in stages], header=header.rstrip(), netlists=sorted(set(map(str, netlists.values()))),
         t1=f"{START_PS:g}p", t1_end=f"{START_PS + ramp:g}p", t2=f"{t2:g}p", t2_end=f"{t2 + ramp:g}p",
-        resistors=resistors, capacitors=capacitors, instances=instances, step=f"{STEP_PS:g}p",
-        stop=f"{t2 + ramp + SETTLE_PS:g}p", file=file, probes=[_spice_node(point) for point in points(stages)])
+        resistors=resistors, capacitors=capacitors, instances=instances, step=f"{step_ps:g}p",
+        stop=f"{t2 + ramp + SETTLE_PS:g}p", file=file, probes=list(dict.fromkeys(nodes[point] for point in points(stages))))
 
 
 def points(stages):
@@ -141,8 +155,9 @@ def points(stages):
     return found + ["out"]
 
 
-def spice_arrivals(path, stages, vdd):
+def spice_arrivals(path, stages, nets, vdd):
     """Each pin's 50% crossing in ps after the input's, in path order, for each input edge."""
+    nodes = spice_nodes(nets)
     vectors, _ = ngspice.read_raw(path)
     time = vectors["time"]
     t2 = (START_PS + simulate.ramp_ps(SLEW_PS) + SETTLE_PS) * 1e-12
@@ -153,7 +168,7 @@ def spice_arrivals(path, stages, vdd):
         for index, point in enumerate(points(stages)):
             # every stage inverts, and each pin comes in pairs along the path
             rising = (edge == "rise") == ((index // 2) % 2 == 0)
-            crossing = measure.crossing(time, vectors[f"v({_spice_node(point)})"], 0.5 * vdd, rising, start)
+            crossing = measure.crossing(time, vectors[f"v({nodes[point]})"], 0.5 * vdd, rising, start)
             found[point.replace(":", "/")] = (crossing - moment) * 1e12
         arrivals[edge] = found
     return arrivals
@@ -190,13 +205,18 @@ def stage_delays(arrivals, stages):
 
 
 def run_sta(stages, nets, liberty, folder):
-    """OpenSTA's report of the chain with both calculators."""
+    """OpenSTA's report of the chain with both calculators: with the SPEF where its nets have wire, and
+    otherwise with the output's load set on its port."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(verilog(stages))
-    (folder / "path.spef").write_text(spef(nets))
-    settings = {"liberty": liberty, "verilog": folder / "path.v", "spef": folder / "path.spef",
+    settings = {"liberty": liberty, "verilog": folder / "path.v", "spef": "", "load_pf": "",
                 "slew_ns": f"{float(Units.time(SLEW_PS)):.6f}"}
+    if any(net.ohm for net in nets):
+        (folder / "path.spef").write_text(spef(nets))
+        settings["spef"] = folder / "path.spef"
+    else:
+        settings["load_pf"] = f"{nets[-1].end_farad * 1e12:.6g}"
     return sta_text(settings, folder)
 
 
@@ -209,8 +229,10 @@ def sta_text(settings, folder, then="", source=SCRIPT, what="the wired chain"):
                           capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
     (folder / "sta.log").write_text(text)
+    # a design read with SPEF must have every driver annotated
     unannotated = re.search(r"Found (\d+) unannotated drivers", text)
-    if done.returncode != 0 or re.search(r"^(Warning|Error)\b", text, re.M) or not unannotated or unannotated[1] != "0":
+    missed = settings.get("spef") and (not unannotated or unannotated[1] != "0")
+    if done.returncode != 0 or re.search(r"^(Warning|Error)\b", text, re.M) or missed:
         said = [line for line in text.splitlines() if line.startswith(("Warning", "Error", "Found"))][:3]
         raise RunError(f"OpenSTA on {what} failed (exit {done.returncode}): {'; '.join(said) or text[-300:]}")
     return text
@@ -273,7 +295,7 @@ def main(arguments, data, cells, corner):
                     "path.raw")
         (folder / "path.raw").unlink(missing_ok=True)
         ngspice.run(text, folder, "path")
-        spice = spice_arrivals(folder / "path.raw", stages, corner.vdd)
+        spice = spice_arrivals(folder / "path.raw", stages, nets, corner.vdd)
         found, timed = parse(run_sta(stages, nets, liberty, folder / "sta"), stages)
     result = figures(spice, found, timed, stages)
     for line in report(spice, found, stages):

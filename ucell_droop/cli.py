@@ -283,6 +283,13 @@ def command_ccs_path(arguments, data, cells, corner):
     return ccs_path.main(arguments, data, cells, corner)
 
 
+def command_chain_paths(arguments, data, cells, corner):
+    from . import chain_paths
+    chosen = _characterised_cells([cell.name for cell in chain_paths.cells_of(cells)], data, cells)
+    _kit(chosen, corner)
+    return chain_paths.main(arguments, data, cells, corner)
+
+
 def command_mapped_path(arguments, data, cells, corner):
     from . import mapped_path
     chosen = _characterised_cells([], data, cells)
@@ -376,8 +383,11 @@ COMMANDS = (
      False, False, ("ngspice",)),
     ("ccs-path", command_ccs_path, "time a wired chain of the cells in OpenSTA with CCS and with NLDM, against "
      "ngspice", False, False, ("ngspice", "sta")),
+    ("chain-paths", command_chain_paths, "time chains of small gates falling into clkinv_8 in OpenSTA with CCS and "
+     "with NLDM, bare and wired, against ngspice", False, False, ("ngspice", "sta")),
     ("mapped-path", command_mapped_path, "map designs/small_alu.v onto the corner library and time its worst "
-     "path and its path through the most cell kinds in OpenSTA with CCS and with NLDM, against ngspice", False, False,
+     "path, its path through the most cell kinds and its named paths in OpenSTA with CCS and with NLDM, against "
+     "ngspice", False, False,
      ("yosys", "ngspice", "sta")),
     ("stage-study", command_stage_study, "time one stage of each cell's ring four ways in ngspice, against the "
      "ring", False, False, ("ngspice",)),
@@ -389,7 +399,7 @@ COMMANDS = (
 
 
 # the bench commands, which take SIGNOFF_CORNER before --corner
-BENCHES = ("unseen", "playback", "rings", "ccs-path", "mapped-path")
+BENCHES = ("unseen", "playback", "rings", "ccs-path", "chain-paths", "mapped-path")
 
 
 def parser(corners):
@@ -400,7 +410,7 @@ def parser(corners):
         sub = commands.add_parser(name, help=text, description=text)
         if name in ("unseen", "playback"):
             sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
-        elif name in ("ccs-path", "mapped-path"):
+        elif name in ("ccs-path", "chain-paths", "mapped-path"):
             sub.set_defaults(cells=[])
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")

@@ -36,7 +36,12 @@ ENDPOINT_PATHS = 2000
 MOST_SIDE_STATES = 4
 MOST_INPUTS = 16
 
-ROLES = {"worst": "mapped_path", "kinds": "mapped_path_kinds"}
+# Paths timed by name on a design besides its worst and the one through the most kinds, each the slowest
+# sensitised path from a start and edge to an end. small_alu's from a[3] rising to equal has a nand2_1 and a
+# nand3_1 each falling into a clkinv_8.
+NAMED = {"small_alu": {"equal": ("a[3]", "rise", "equal")}}
+ROLES = {"worst": "mapped_path", "kinds": "mapped_path_kinds"} | {role: f"mapped_path_{role}" for named in NAMED.values()
+                                                                  for role in named}
 EDGE = {"^": "rise", "v": "fall"}
 MARK = {"rise": "^", "fall": "v"}
 TIES = {"1'b0": 0, "1'h0": 0, "1'b1": 1, "1'h1": 1}
@@ -290,16 +295,21 @@ class FalsePath(RunError):
 
 
 def choose(design, paths):
-    """The worst path that a state of the other inputs sensitises, and the sensitised path through the most
-    distinct cell kinds, each with its sensitising states and the false paths that rank above it. Of the
-    paths through the most kinds, the one with the most kinds that the worst path lacks is taken, and
-    then the slowest. OpenSTA's own worst path can be false: a ripple carry's longest path is."""
-    orders = {"worst": lambda path: path.arrival,
-              "kinds": lambda path: (len(set(path.kinds)), len(set(path.kinds) - set(chosen["worst"].kinds)), path.arrival)}
+    """The worst path that a state of the other inputs sensitises, the sensitised path through the most
+    distinct cell kinds, and each path that NAMED gives the design, each with its sensitising states and the
+    false paths that rank above it. Of the paths through the most kinds, the one with the most kinds that
+    the worst path lacks is taken, and then the slowest. OpenSTA's own worst path can be false: a ripple
+    carry's longest path is."""
+    roles = {"worst": (lambda path: True, lambda path: path.arrival),
+             "kinds": (lambda path: True, lambda path: (len(set(path.kinds)), len(set(path.kinds) - set(chosen["worst"].kinds)),
+                                                        path.arrival))}
+    for role, ends in NAMED.get(design.top, {}).items():
+        roles[role] = (lambda path, ends=ends: (path.start, path.edge, path.end) == ends, lambda path: path.arrival)
     chosen, states, passed, cache = {}, {}, {}, {}
-    for role, order in orders.items():
+    for role, (fits, order) in roles.items():
         passed[role] = []
-        for path in sorted(paths, key=order, reverse=True):
+        candidates = [path for path in paths if fits(path)]
+        for path in sorted(candidates, key=order, reverse=True):
             try:
                 states[role] = sensitising(design, path, cache)
             except FalsePath:
@@ -308,7 +318,8 @@ def choose(design, paths):
             chosen[role] = path
             break
         else:
-            raise FalsePath(f"no state of the other inputs sensitises any of the {len(paths)} paths that OpenSTA listed")
+            raise FalsePath(f"no state of the other inputs sensitises any of the {len(candidates)} paths that OpenSTA "
+                            f"listed{'' if role in ('worst', 'kinds') else ' for the ' + role + ' path'}")
     return chosen, states, passed
 
 
@@ -531,7 +542,8 @@ def run_sta(folder, settings, survey, paths=""):
 
 def simulate_paths(chosen, found, design, nets, netlists, header, corner, folder):
     """Each distinct path in ngspice in each of its chosen side states, one deck a state and two decks at a
-    time: {role: arrivals in ps} of the slowest state, and that state's label."""
+    time: {role: arrivals in ps} of the slowest state, that state's label and its assignment of the other
+    inputs."""
     roles_of = {}
     for role, path in chosen.items():
         roles_of.setdefault(path.pins, []).append(role)
@@ -543,7 +555,7 @@ def simulate_paths(chosen, found, design, nets, netlists, header, corner, folder
         print(f"{' and '.join(roles)} path: {len(states)} of its {count} side states in ngspice", flush=True)
         for number, (state, assignment) in enumerate(states):
             text = deck(design, nets, path, assignment, netlists, header, stop_ps)
-            work.append((roles, path, state, stop_ps, text, folder / f"{roles[0]}_{number}"))
+            work.append((roles, path, (state, assignment), stop_ps, text, folder / f"{roles[0]}_{number}"))
 
     def launch(job, slot):
         place = job[5]
@@ -562,19 +574,25 @@ def simulate_paths(chosen, found, design, nets, netlists, header, corner, folder
     for roles, path, state, stop_ps, _, place in work:
         runs.setdefault(tuple(roles), []).append((spice_arrivals(place / "state.raw", path, names, corner.vdd, stop_ps),
                                                    state))
-    spice, slowest = {}, {}
+    spice, slowest, held = {}, {}, {}
     for roles, found_runs in runs.items():
-        arrivals, state = max(found_runs, key=lambda run: run[0][chosen[roles[0]].end])
+        arrivals, (state, assignment) = max(found_runs, key=lambda run: run[0][chosen[roles[0]].end])
         for role in roles:
             spice[role] = arrivals
             slowest[role] = " ".join(f"{pin}={before}" if before == after else f"{pin}={before}{after}"
                                      for pin, before, after in state) or "no side inputs"
-    return spice, slowest
+            held[role] = assignment
+    return spice, slowest, held
+
+
+def cases(assignment):
+    """The other inputs' levels as mapped.tcl's case list: {port} level ..."""
+    return " ".join(f"{{{port}}} {level}" for port, level in assignment.items())
 
 
 def main(arguments, data, cells, corner):
-    """The mapped_path bench: the mapped design's worst path and its path through the most cell kinds, in
-    ngspice and in OpenSTA with both calculators."""
+    """The mapped_path bench: the mapped design's worst path, its path through the most cell kinds and its named
+    paths, in ngspice and in OpenSTA with both calculators."""
     folder, header, netlist = store.bench_inputs(config.BUILD / "mapped_path")
     if not DESIGN.is_file():
         raise UsageError(f"the design {DESIGN} is missing")
@@ -611,12 +629,18 @@ def main(arguments, data, cells, corner):
             if passed[role] and not same:
                 print(f"  passed over {len(passed[role])} false paths above it, the first {passed[role][0].label()} "
                       f"({Units.PS * passed[role][0].arrival:.1f} ps)", flush=True)
-        steps = " ".join(f"{role} {{{path_steps(path)}}}" for role, path in chosen.items())
-        timings, timed = parse_timed(run_sta(folder / "sta" / "paths", settings, False, steps), chosen)
 
-        # the same paths in ngspice
+        # the chosen paths in ngspice
         header = f".include {header}" if header else kit.model_header(corner, data["library"]["kit"])
-        spice, slowest = simulate_paths(chosen, found, design, nets, netlists, header, corner, folder)
+        spice, slowest, held = simulate_paths(chosen, found, design, nets, netlists, header, corner, folder)
+
+        # A named path is timed with the other inputs held at its slowest state in ngspice, so that OpenSTA
+        # takes the arcs whose `when` that state meets and not each arc's slowest state: small_alu's xnor2_1
+        # raises Y from A with B high in 334 ps, where A falling with B low takes 606 ps.
+        named = NAMED.get(design.top, {})
+        steps = " ".join(f"{role} {{{path_steps(path)}}} {{{cases(held[role]) if role in named else ''}}}"
+                         for role, path in chosen.items())
+        timings, timed = parse_timed(run_sta(folder / "sta" / "paths", settings, False, steps), chosen)
     result = figures(chosen, spice, timings, timed)
     for line in report(chosen, spice, timings, prefix):
         print(line)
