@@ -189,3 +189,17 @@ A fourth review read the parts planned after the six cells stood at tt: the 1 ps
      - ``rings clkinv_8 --stages 1001`` runs ngspice of the whole ring first, for days, and the 101-stage far ring ran ngspice 68 minutes before the loop's range check failed it.
      - not built
      - The loop and its range check run first, the decks save only their probes, and a ring past a stated stage count is predicted without its ngspice reference (plan:ring-long).
+
+Repairs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - Small gates falling into clkinv_8 were timed up to 15% long: pin capacitance was the whole swing's charge.
+     - It is matched behind nand2_1 on the pair's delay.
+     - bench chain_paths, tests/test_pin_load.py

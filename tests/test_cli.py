@@ -11,7 +11,7 @@ import pytest
 from ucell_droop import cli, config, liberty_reader, simulate, store
 from ucell_droop.errors import UsageError
 
-from project import copy_project, run_cli, start_cli
+from project import SMALL_GRIDS, copy_project, run_cli, start_cli
 
 CORNER = "tt_025C_1v80"
 
@@ -65,7 +65,8 @@ def test_pdk_root_spelling_keeps_the_cache(small):
     for spelling in (os.environ["PDK_ROOT"] + "/", os.environ["PDK_ROOT"] + "/./"):
         done = run_cli(small, "simulate", env=dict(os.environ, PDK_ROOT=spelling))
         assert done.returncode == 0, done.stderr
-        assert re.findall(r"(\d+)/\d+ run", done.stderr) == ["0", "0"], done.stderr
+        # each cell's transients and, for each, the reference driver's
+        assert re.findall(r"(\d+)/\d+ run", done.stderr) == ["0"] * 4, done.stderr
 
 
 def test_store_key_ignores_pdk_root_spelling(monkeypatch, tmp_path):
@@ -91,7 +92,8 @@ def test_second_run_in_one_clone_is_refused(tmp_path, netlists):
     # keep the first two loads of clkinv_8, about 130 transients over the five supplies
     grid = config.load_grids()["clkinv_8"]
     (folder / "grids.toml").write_text(f"[clkinv_8]\nslew_ps = {grid['slew_ps']}\nload_ff = {grid['load_ff'][:2]}\n"
-                                       f"last_load_ff = {grid['last_load_ff']}\nmet = true\n")
+                                       f"last_load_ff = {grid['last_load_ff']}\nmet = true\n\n"
+                                       + SMALL_GRIDS[SMALL_GRIDS.index("[nand2_1]"):])
     first = start_cli(folder, "simulate", "clkinv_8", "-j", "2")
     try:
         # wait until the first run has started its transients

@@ -75,20 +75,29 @@ def test_internal_energy_removes_the_load_once():
 
 
 def test_pin_capacitance_against_a_second_simulation(tmp_path):
-    manifest, arrays = characterisation("clkinv_8")
-    slew = char.reference_slew(list(arrays["slew_ps"]))
-    ramp = slew / 0.6
-    output = second_simulation("pin_charge.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2000 + ramp:.4f}p",
-                               load=f"{arrays['load_ff'][0]}f")
-    vdd = manifest["vdd"]
-    rise = -number(output, "qrise") / vdd * 1e15
-    fall = number(output, "qfall") / vdd * 1e15
-    tables = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]
-    pin = tables["pins"]["A"]
-    print(f"clkinv_8 A: Liberty {pin['rise_capacitance'] * 1e3:.3f} / {pin['fall_capacitance'] * 1e3:.3f} fF, "
-          f"second simulation {rise:.3f} / {fall:.3f} fF")
-    assert pin["rise_capacitance"] * 1e3 == pytest.approx(rise, rel=0.03)
-    assert pin["fall_capacitance"] * 1e3 == pytest.approx(fall, rel=0.03)
+    # Each written capacitance of clkinv_8 A is where nand2_1 alone into it and clkinv_8 from a straight
+    # ramp of the slew that nand2_1 gives there add up to the pair's delay, nand2_1 into clkinv_8 itself.
+    _, arrays = characterisation("clkinv_8")
+    pin = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]["pins"]["A"]
+    rise, fall = pin["rise_capacitance"] * 1e3, pin["fall_capacitance"] * 1e3
+    driver = config.get_cell("nand2_1")
+    ramp = simulate.ramp_ps(char.driver_slew(driver))
+    load = f"{arrays['load_ff'][0]}f"
+    pair = second_simulation("pin_pair.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2100 + ramp:.4f}p",
+                             load=load, fall=f"{fall:.6g}f", rise=f"{rise:.6g}f", driver=kit.netlist_path(driver))
+    found = {name: number(pair, name) * 1e12 for name in ("pairfall", "pairrise", "drivefall", "slewfall", "driverise",
+                                                           "slewrise", "swappedfall", "swappedslewfall")}
+    ends = {name: f"{100 + found[slew] / 0.6:.4f}p" for name, slew in
+            (("fall_end", "slewfall"), ("rise_end", "slewrise"), ("swapped_end", "swappedslewfall"))}
+    receiver = second_simulation("pin_receiver.sp", tmp_path, load=load, **ends)
+    found |= {name: number(receiver, name) * 1e12 for name in ("recvfall", "recvrise", "recvswapped")}
+    print(f"clkinv_8 A: Liberty rise {rise:.3f} fF, fall {fall:.3f} fF; " + ", ".join(f"{name} {value:.2f} ps"
+                                                                                    for name, value in found.items()))
+    assert found["drivefall"] + found["recvfall"] == pytest.approx(found["pairfall"], rel=0.02)
+    assert found["driverise"] + found["recvrise"] == pytest.approx(found["pairrise"], rel=0.02)
+
+    # the rise capacitance read for a falling pin misses the pair by far more
+    assert abs(found["swappedfall"] + found["recvswapped"] - found["pairfall"]) > 0.05 * found["pairfall"]
     assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, rel=1e-5)
 
 

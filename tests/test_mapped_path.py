@@ -380,7 +380,7 @@ def test_bench_on_the_tiny_netlist(monkeypatch, tmp_path, capsys):
     with capsys.disabled():
         print(text)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    assert "worst path: s^ u4/S^ u4/Y^ w^" in text
+    assert "worst path: sv u4/Sv u4/Y^ w^" in text
     assert "kinds path: a^ u1/A^ u1/Yv u4/A0v u4/Y^ w^" in text
     assert float(figures["mapped_path_kinds_kind_count"]) == 2
     for name in ("mapped_path_nldm_error_pct", "mapped_path_ccs_error_pct", "mapped_path_kinds_nldm_error_pct",

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import ccs, chain, config, kit, measure, ring, simulate, store, supply_cap
+from . import ccs, chain, config, kit, measure, pin_load, ring, simulate, store, supply_cap
 from .errors import RunError
 from .grid import settle_floor
 from .model import sub_loads, sub_slews
@@ -93,6 +93,47 @@ def chain_window(cell, corner, grid, build=None):
     return chain.window(max(edge.delay for edge in edges.values()) * 1e12)
 
 
+def reference_driver():
+    """The cell whose ring stage drives every input pin whose capacitance is measured (pin_load.DRIVER)."""
+    _, cells = config.load_cells()
+    return cells[pin_load.DRIVER]
+
+
+def driver_runs(driver, corner):
+    """The driver's own pattern transients at its grid slew nearest 50 ps and every grid load at the corner's
+    supply, which its characterisation holds too."""
+    grid = config.grid_of(driver)
+    pattern = ring.ring_pattern(driver)
+    slew = driver_slew(driver)
+    return [timed_run(pattern.key, driver.ring["output"], slew, load, corner.vdd, grid["load_ff"], corner, settle_floor(grid))
+            for load in grid["load_ff"]]
+
+
+def driver_rows(driver, corner, build=None):
+    """The driver's delay and output slew in ps at each grid load, by input edge: {edge: (loads, delays, slews)}."""
+    runs = driver_runs(driver, corner)
+    raw = simulate.Store(driver, corner, build)
+    found = {edge: ([], [], []) for edge in config.EDGES}
+    for run in runs:
+        path = raw.path(raw.arc_key(run))
+        if not path.is_file():
+            raise RunError(f"no raw result of the reference driver {driver.name} at {run.slew_ps:g} ps and "
+                           f"{run.load_ff:g} fF: run 'ucell-droop simulate' first")
+        for edge, measured in measure.measure_run(path, run, driver).items():
+            for values, value in zip(found[edge], (run.load_ff, measured.delay * 1e12, measured.slew * 1e12)):
+                values.append(value)
+    return found
+
+
+def driver_slew(driver):
+    return reference_slew(list(config.grid_of(driver)["slew_ps"]))
+
+
+def pin_times(driver, grid):
+    """The pin load deck's times, from the driver's input slew and the receiver's settling floor."""
+    return pin_load.times(driver_slew(driver), settle_floor(grid))
+
+
 def excluded_point(cell, pattern, run, excluded):
     """Whether every arc that a run measures is declared left out; an open run of a pattern that switches
     two outputs serves the arcs of both."""
@@ -108,6 +149,12 @@ def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, exclud
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
     supply_cap.simulate(cell, corner, build)
+    driver = reference_driver()
+    _, _, failures_of_driver = simulate.simulate(driver, corner, driver_runs(driver, corner), workers, build, label="driver")
+    if failures_of_driver:
+        raise RunError(f"{len(failures_of_driver)} transient(s) of the reference driver {driver.name} failed:\n  "
+                       + "\n  ".join(message for _, message in failures_of_driver[:20]))
+    pin_load.simulate(cell, driver, corner, grid["load_ff"][0], pin_times(driver, grid), workers, build)
     if cell.ring:
         chain.simulate(cell, corner, supplies, workers, build, chain_window(cell, corner, grid, build))
     by_key = dict(zip(keys, runs))
@@ -133,6 +180,13 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
     if not supply_step.is_file():
         raise RunError(f"no raw supply step for {cell.name}: run 'ucell-droop simulate' first")
     manifest["supply_cap_ff"] = supply_cap.measure(supply_step, cell, corner.vdd)
+
+    # each input pin's capacitance behind the reference driver, at the receiver's first load
+    driver = reference_driver()
+    when = pin_times(driver, grid)
+    manifest["pin_capacitance_ff"] = pin_load.measure_cell(cell, driver, corner, store.at_supply(arrays, corner.vdd),
+                                                           grid["load_ff"][0], when, driver_rows(driver, corner, build), build)
+    manifest["reference_point"] = {"slew_ps": float(driver_slew(driver)), "load_ff": float(grid["load_ff"][0])}
 
     if cell.ring:
         measure_chains(cell, corner, grid, supplies, arrays, build)
@@ -232,28 +286,11 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
     if errors:
         raise RunError(f"{len(errors)} point(s) of {cell.name} failed; nothing is written for them:\n  " + "\n  ".join(errors[:20]))
 
-    # leakage and pin capacitance at the corner's own supply
+    # leakage at the corner's own supply
     vdd = corner.vdd
     states = list(cell.states())
     leakage = measure.measure_leakage(leakage_path, vdd, states)
     arrays["leakage_nw"] = np.array(leakage) * 1e9
-
-    reference = reference_slew(list(slews))
-    i = int(np.flatnonzero(slews == reference)[0])
-    capacitance = {}
-    for pin in cell.inputs:
-        charges = {"rise": [], "fall": []}
-        for pattern in cell.patterns + cell.quiet:
-            if pattern.pin != pin:
-                continue
-            outputs = [output for output, _ in pattern.outputs] or [""]
-            for edge in charges:
-                values = arrays.get(store.table_key(pattern.key, outputs[0], edge, "q_pin_fc"))
-                if values is not None and np.isfinite(values[nominal, i, 0]):
-                    charges[edge].append(abs(values[nominal, i, 0]))
-        if not charges["rise"] or not charges["fall"]:
-            raise RunError(f"{cell.name} pin {pin}: no transient measured its capacitance")
-        capacitance[pin] = {edge: max(values) / vdd for edge, values in charges.items()}
 
     manifest = {
         "generated_by": "ucell-droop measure",
@@ -264,8 +301,6 @@ def assemble(cell, corner, grid, supplies, runs, paths, failures, leakage_path, 
         "quiet": [{"key": p.key, "pin": p.pin, "sides": dict(p.sides)} for p in cell.quiet],
         "open": [p.key for p in open_patterns(cell)],
         "states": [state for state in states],
-        "pin_capacitance_ff": capacitance,
-        "reference_point": {"slew_ps": reference, "load_ff": float(loads[0])},
         "recorded_failures": recorded,
         "sub_grid": {"whole_grid_v": [vdd], "slew_index": sub_slews(len(slews)), "load_index": sub_loads(len(loads))},
         "time_base": measure.TIME_BASE,

@@ -9,7 +9,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import char, config, jobs, kit, model, store
+from . import char, config, jobs, kit, model, pin_load, store
 from .errors import RunError, UsageError
 
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -98,7 +98,9 @@ def _stage_of(cell, corner):
 
 
 def command_extract(arguments, data, cells, corner):
-    for cell in _chosen(arguments.cells, data, cells):
+    # every cell's pin capacitance is measured behind the reference driver, so its netlist comes too
+    chosen = _chosen(arguments.cells, data, cells)
+    for cell in chosen + [cell for cell in [cells[pin_load.DRIVER]] if cell not in chosen]:
         path = kit.extract(cell)
         kit.netlist_ports(path, cell)
         print(f"extracted {cell.full_name} to {path.relative_to(config.ROOT)}")
@@ -120,9 +122,11 @@ def _swept(arguments, data, cells, corner):
     """The chosen cells with their grids and the swept supplies, and their kit and netlists, all checked
     before any stage runs."""
     chosen = _chosen(arguments.cells, data, cells)
-    found = chosen, {cell.name: config.grid_of(cell) for cell in chosen}, config.supplies(data, corner)
+    driver = cells[pin_load.DRIVER]
+    found = chosen, {cell.name: config.grid_of(cell) for cell in chosen + [driver]}, config.supplies(data, corner)
     config.load_exclusions(data, cells)
     _kit(chosen, corner)
+    _netlists([driver])
     if arguments.command != "measure":
         _netlists(chosen)
     return found

@@ -35,6 +35,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Playback | `ucell-droop playback CELL` | char/, model/, netlists | figures for signoff |
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 | Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
+| Chain paths | `ucell-droop chain-paths` | lib/, netlists | figures for signoff |
 | Mapped path | `ucell-droop mapped-path` | lib/, designs/small_alu.v, netlists | figures for signoff |
 | Stage study | `ucell-droop stage-study [CELL]` | char/, netlists | its table, printed |
 | Findings | `ucell-droop findings [CELL]` (`make findings`) | the kit's Liberty files, netlists | raw/, reports/findings.txt, reports/findings.csv, reports/findings/*.png |
@@ -45,7 +46,7 @@ A raw result is stored under the hash of its rendered deck, the netlist, the ngs
 
 Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A second Ctrl-C or SIGTERM that comes while the first is handled is ignored, so the run still ends with that one line. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation, the corner library and its sample, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. An input error met inside a ring run removes nothing. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key or table it should hold is an error naming the file and the key (exit 1), which `ucell-droop models` writes again. The manifest is checked in full when a command reads it, so a manifest key of the wrong type or shape stops the command before it runs anything, ngspice rings included.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings`, `ccs-path` and `mapped-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings`, `ccs-path`, `chain-paths` and `mapped-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
 
 | Bad input | Response |
 |---|---|
@@ -65,9 +66,9 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | a mapping whose library, design or netlist is missing or can't be read | exit 1, naming the file |
 | a Yosys mapping that exits non-zero, prints an error or a warning about the library, or does not finish in 300 s | exit 1, quoting the log's lines and naming yosys.log; no netlist is left |
 | a mapped netlist with a cell or pin that the library does not define, logic in an assign, or a line that can't be read | exit 1, naming the netlist, the line and the cell or pin |
-| `mapped-path` or `ccs-path` with a cell named | exit 2, naming it as an argument the command does not take |
+| `mapped-path`, `ccs-path` or `chain-paths` with a cell named | exit 2, naming it as an argument the command does not take |
 | designs/small_alu.v missing | exit 2, naming it |
-| `mapped-path` without a corner library | exit 1, naming the library and saying to run `ucell-droop models` |
+| `mapped-path` or `chain-paths` without a corner library | exit 1, naming the library and saying to run `ucell-droop models` |
 | a mapped netlist with a statement, connection or net name that can't be read, an inout port, a cell that cells.toml lacks, an unconnected input, or an assign that joins nets that cells or ports read | exit 1, naming the netlist and the statement |
 | an OpenSTA report that can't be read, or a chosen path that OpenSTA reports otherwise with either calculator | exit 1, naming the path |
 | no listed path of the mapped design that any state of the other inputs sensitises | exit 1, saying so |
@@ -118,7 +119,8 @@ Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to
 | supply waveforms | VPWR and VGND currents, less leakage, as the mean current in each of 256 bins, time from the input 50% crossing: 128 even bins over the input ramp, and 128 from its end to 2.5 full output ramps past the output's 50% crossing, the first as wide as a ramp bin and each one after it wider by one ratio |
 | peak draw, peak return | for each supply, the largest mean current drawn from it (out of VPWR, into VGND) and the largest returned into it, over any window of 1 ps, the rail's time step, wherever the window sits; read from the bins, and 0 where the current never flows that way |
 | supply capacitance | VPWR to VGND capacitance of the idle cell in each input state, from the charge of a 10 mV step on VPWR with the high inputs on VPWR (decks/supply_cap.sp.j2) |
-| pin capacitance | charge into the related pin over the swing divided by vdd, at the grid slew nearest 50 ps and the first load, the largest over the pin's side states for each edge |
+| pin capacitance | for each timed pattern and output, the capacitance at which the reference driver's own delay into it and the arc's delay at the driver's output slew there add up to the delay of the driver and the cell together in ngspice; the largest over the pin's patterns for each edge (see Pin capacitance) |
+| pin charge | charge into the related pin over the swing divided by vdd, kept in the store; signoff's `arcs` check compares the written capacitance with it |
 | leakage | VPWR current times vdd in every input state, from an operating point (decks/leakage.sp.j2) |
 
 The waveform's bins after the ramp grow geometrically from its end, so a spike that an internal stage draws a fixed time after the input (fa_1, mux2i_1's select, clkbuf_1) sits in bins of about the same width at every load, while the output's own edge, which widens with the load, gets bins that widen with it. On a 10 ps ramp and a 2 ns span the bins after the ramp run from 0.08 ps to about 100 ps, and a 4 ps spike 3 ps after the ramp keeps its 1 ps peak within 2% (tests/test_peaks.py). The bins of the release before were even over the span after the ramp, a 128th of it (15.6 ps on that span), and read such a spike as its charge over the bin; the peak was then read over a window of a 256th of the span, so it grew with the load and bent along load in a way that no interpolation followed. The peak draw and return of a stored run, of a direct run at an unseen point and of the model's waveform are all read from bins by the same function (measure.peaks). How closely the bins hold the 1 ps peaks of the raw waveform was measured on 300 stored runs of each cell drawn with a fixed seed, against the same runs binned at 0.01 ps (a script outside the project): the median loss is 0.04% of the edge's largest draw or less on every cell, and the largest 2.1% (clkinv_8) to 10.7% (mux2i_1). Every loss over 5% is on a quiet transition at an input slew of 1.27 or 1.5 ns, whose draws are about 1 uA and whose ramp bins are 16 to 19.5 ps wide; the largest on a timed arc is 4.6% (xnor2_1 A:B at 1.5 ns). The same bins hold the model's store and the direct runs it is judged against, so the loss does not enter the model's error. The bin count stays at 256, so each cell's model file keeps its size (a22oi_2 35.1 MB, fa_1 23.4 MB, mux2i_1 13.7 MB, nand3_1 8.9 MB, xnor2_1 6.6 MB, nand2_1 5.5 MB, clkinv_8 2.7 MB, clkbuf_1 1.1 MB, on this release's build).
@@ -156,6 +158,23 @@ The CCS views come from the same 1.80 V transients as the NLDM tables:
 A vector's times run from the start of its own edge's input ramp, so every vector of one input slew has the same reference_time, the input's 50% crossing at half the full ramp. The testbench's falling input edge comes at a time that depends on the load, and OpenSTA keeps one reference_time for each input slew. The current is C times the slope of the load's voltage, taken through a shape-preserving cubic through ngspice's time points at four points a step, so it integrates to exactly the charge the simulator put on the load. The 0 V source's own samples under gear integration integrate up to 0.9% short of C times vdd on 5 ps input edges, and mean currents at each step's middle lost 0.6% where a coarse step followed fine ones on a22oi_2. A vector starts a step before the current first exceeds 1% of its peak either way (a Miller lead-in of the opposite sign is kept), or before its charge first exceeds 0.1% of C times vdd either way if that comes first, and ends where its charge reaches 99.5% of C times vdd. The charge rule came with xnor2_1: under a slow input its output leans 2% of the swing in at a current below 0.2% of the edge's peak, and vectors started by the current alone held 98% of C times vdd and failed. It keeps the points that a piecewise-linear fit needs to stay within 2% of the peak and 0.2% of the charge, at most 64. Measurement fails on a waveform that never reaches 99.5% of C times vdd and on a vector whose integral misses C times vdd by more than 1%. In `make models` every vector passed, the worst at 0.70% (nand3_1, clkinv_8, a22oi_2, xnor2_1) and 0.87% (mux2i_1).
 
 The receiver capacitances are the charge into the related pin over the first and the second half of its input ramp, each over half the swing, with the output driving the grid load. OpenSTA 3.1.0 reads them with no warning but times with neither the timing groups' nor the pin groups' tables (tool notes), so they are held against a second simulation instead (tests/test_hand_checks.py).
+
+### Pin capacitance
+
+OpenSTA reads a driver's tables at the sum of its receivers' rise_capacitance or fall_capacitance, and reads each receiver's own tables at the driver's output slew there. A receiver's charge is not linear in its voltage: clkinv_8 A takes 15.7 fF (its receiver_capacitance1_fall) before a falling driver reaches 50%, and 22.14 fF over the whole swing, because its gate charge grows as its own output switches. The release before wrote the whole swing's charge, and OpenSTA timed five nand3_1 and clkinv_8 pairs 14.8% long from the port's rising edge, where each nand3_1 falls into a clkinv_8.
+
+Each input pin's capacitance is therefore measured where it is used, between a driver and the pin's own arcs. `ucell-droop simulate` runs every timed pattern and output of a cell once more behind a reference driver (decks/pin_load.sp.j2): nand2_1's ring stage (A switching, B high), driven by a ramp at nand2_1's grid slew nearest 50 ps (60.0 ps), drives the pattern's related pin, the side inputs sit on the rails and the timed output drives the cell's first grid load. For each edge, `ucell-droop measure` finds the capacitance at which nand2_1's delay into it and the arc's delay at nand2_1's output slew there add up to the delay of the pair in ngspice, from nand2_1's input to the cell's output (ucell_droop/pin_load.py). nand2_1's delay and slew come from its own transients at that slew and every grid load, which its characterisation holds, interpolated along the load as OpenSTA reads a table at a grid slew, and the arc's delay comes from the cell's own 1.80 V table. A pair that falls outside nand2_1's loads is an error. A pin's rise_capacitance and fall_capacitance are the largest over its patterns for each edge of the pin, and capacitance is their mean. The store keeps the whole swing's charge as well (pin charge), and signoff's `arcs` check compares capacitance with it within a factor of 1.35; the written means lie between 0.92 (clkinv_8) and 1.11 (xnor2_1 B) of the largest charge that it simulates.
+
+| Pin | whole swing's charge, rise and fall | receiver_capacitance1 at the cell's grid slew nearest 50 ps and 0.5 fF, rise and fall | written, rise and fall |
+|---|---|---|---|
+| clkinv_8 A | 22.15, 22.14 fF | 20.52, 15.68 fF | 23.04, 17.62 fF |
+| nand3_1 A | 2.50, 2.50 fF | 2.17, 1.91 fF | 2.46, 2.48 fF |
+| nand2_1 A | 2.48, 2.48 fF | 2.16, 1.93 fF | 2.34, 2.38 fF |
+| xnor2_1 B | 4.59, 4.63 fF | 4.38, 4.05 fF | 4.58, 5.65 fF |
+
+The driver's delay alone is met at about the receiver's first-half charge, whatever the driver (clkinv_8 A falling: 15.95 to 16.03 fF behind nand2_1, nand3_1, mux2i_1, xnor2_1 and a22oi_2 from 50 ps), and a library written so times paths short: the driver's edge then has the slow tail that the receiver's second half gives it, and that tail slows the receiver itself. With the first-half charge written for every pin the two chains below came out 7 to 11% short, and the nand3_1 and clkinv_8 rings 12%. Timed as a pair, a receiver's capacitance hardly depends on its driver as long as the driver is weak: clkinv_8 A falling behind nand2_1 or nand3_1 comes out 17.3 to 17.9 fF with their input slew from 20 to 760 ps and clkinv_8's load from 0.5 to 10 fF. Behind clkinv_8 itself it moves from 16.7 to 19.7 fF, and behind a strong driver a small receiver's delay hardly depends on the slew at all, so the match is ill-conditioned (clkinv_8 driving a22oi_2 A1 falling: 9.8 fF against 5.3 fF behind the weak drivers). nand2_1 is the reference driver because it is weak, it is in the library, and abc maps most of small_alu onto it.
+
+The rule was fixed on those pair runs, made by scripts outside the project on this release's build, before the whole-path benches were run on it, and they were run on it once. Before it, the chains, the rings, the wired path and the mapped paths had been timed with the first-half charge written for every pin and with clkinv_8 A's fall capacitance alone set to 16.0 fF, which is how the over-correction was seen. One capacitance a pin can't suit every driver: rings of a strong stage of its own kind now time shorter in OpenSTA than before (clkinv_8 6.9% against 2.0%; Figures), because behind clkinv_8 its own pin loads like about 19.5 fF, not 17.6 fF.
 
 ## Model
 
@@ -253,7 +272,7 @@ NLDM times a stage from a ramp into a lumped capacitance. In a ring, a stage see
 | ramp into the real next stage | -8.88% | -9.16% |
 | the ring's waveform into the real next stage | +0.00% | +0.17% |
 
-The input shape alone adds 9.4% (nand3_1) and 10.2% (clkinv_8) to the ramp's delay: the ring's waveform reaches 50% like the ramp but takes longer from there to its rail. The real next stage alone takes 4.9% and 7.8% off, because its input draws less charge before its own output switches than over a whole edge, the pin capacitance: the effective capacitance of the real stage under the ramp equals its receiver_capacitance1 within 1% on all four edges. The two parts nearly cancel for clkinv_8, and the pair of them reproduces the ring within 0.2%. The rest of the model's ring error comes from the slews that NLDM propagates, which are a ramp's into a lumped load: on ideal supplies the flat model of commit 27428bc's CI run was 5.97% (nand3_1) and 2.57% (clkinv_8) short, of which the table at the ring's own slews explains 3.97% and 1.31%.
+The input shape alone adds 9.4% (nand3_1) and 10.2% (clkinv_8) to the ramp's delay: the ring's waveform reaches 50% like the ramp but takes longer from there to its rail. The real next stage alone takes 4.9% and 7.8% off, because its input draws less charge before its own output switches than over a whole edge, which the library then wrote as the pin capacitance: the effective capacitance of the real stage under the ramp equals its receiver_capacitance1 within 1% on all four edges. The two parts nearly cancel for clkinv_8, and the pair of them reproduces the ring within 0.2%. The rest of the model's ring error comes from the slews that NLDM propagates, which are a ramp's into a lumped load: on ideal supplies the flat model of commit 27428bc's CI run was 5.97% (nand3_1) and 2.57% (clkinv_8) short, of which the table at the ring's own slews explains 3.97% and 1.31%.
 
 The rule drawn from this is that a stage is timed between neighbours of its own kind. `ucell-droop simulate` runs a chain of 10 ring stages of the cell (decks/chain.sp.j2) at every swept supply, and measure takes stage 7, whose input has passed six stages of its own kind and whose load is the real stage 8. It fails unless stage 7 agrees with stage 5 within 1% in delay and both slews. The correction of each input edge at each supply is the chain stage's delay and output slew less the model's at the chain's own input slew and the next stage's pin capacitance, and it is interpolated along supply. The flat model, the loop and every ring of `rings` add it to the model's delay and output slew, so that a stage whose input is the chain's is timed as the chain times it, and one whose input differs moves with the table's own slope. The correction was fixed on the chains before any ring was compared with it.
 
@@ -265,7 +284,7 @@ The rule drawn from this is that a stage is timed between neighbours of its own 
 | 3 stages, with it | +3.13% | +2.50% |
 | 11, 5 and 3 stages on the far rail, the loop with it | -0.09%, +0.02%, +3.09% | +0.11%, +0.23%, +2.80% |
 
-These figures come from `ucell-droop rings` at 11 stages and `ucell-droop rings --stages 5` and `--stages 3` on this release's build (`make models` at the commit that brought the rule), and the study's from `ucell-droop stage-study` on the same build. A 3-stage ring misses the 2% target, because each node's next edge comes three stage delays after the last one, before the tail that the chain lets settle; it stands on the pending list. OpenSTA with the written NLDM library can't take the correction, so its ring periods keep the table's error (see the figures below). A pin capacitance of the receiver's first half would take the load part into Liberty, but not the input shape, which tables compared as ramps by signoff and by the kit's median can't carry.
+These figures come from `ucell-droop rings` at 11 stages and `ucell-droop rings --stages 5` and `--stages 3` on this release's build (`make models` at the commit that brought the rule), and the study's from `ucell-droop stage-study` on the same build. A 3-stage ring misses the 2% target, because each node's next edge comes three stage delays after the last one, before the tail that the chain lets settle; it stands on the pending list. OpenSTA with the written NLDM library can't take the correction, so its ring periods keep the table's error (see the figures below). The study's pin capacitance was the whole swing's charge, as the library then wrote it. The library's pin capacitance now comes from a driver and its receiver timed together (see Pin capacitance), which takes the receiver's smaller early charge into Liberty; the input shape can't be carried by tables that signoff and the kit's median compare as ramps.
 
 The same chain corrects a ring stage's supply currents. Stage 7 has VPWR and VGND sources of its own in the chain deck, and measure bins their currents, less the leakage of the state that each edge leaves, from a whole input ramp before the input's crossing until both charges have settled. At each supply and edge the correction is that waveform less the model's at the chain's input slew and the next stage's pin capacitance, on bins of 1 ps, the rail's step; it is interpolated along supply and added to the model's waveform and charges wherever the delay correction is added, and the playback bench places the corrected waveforms too. A ramp into a capacitor can give a stage's currents another shape than the ring does in three ways: the ring's input edge, the next stage's own charge, and the side inputs, which a ring ties to the stage's own rails and the characterisation drives from sources of their own. The runs do not split the difference among the three. a22oi_2's stage 7 returned 21.8 fC into VGND on a rising input in the chain and 26.8 fC in the model, and 5.2 and -0.5 fC on a falling one, so the two agree within 0.8 fC a cycle and differ in how it falls on the edges. At 1.80 V, the mean over 20 ps at its peak of a22oi_2's stage 7 current on a rising input was 182 uA into VGND in the chain and 309 uA in the model; nand3_1's VPWR on a falling input 68 and 105 uA; clkinv_8's VPWR on a falling input 1127 and 1523 uA (a script outside the project that read the stored chains of this release's build against the model). The correction was built after the playback of a22oi_2 had missed, and it is judged by the same benches that showed the miss:
 
@@ -312,7 +331,13 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the settling floor of a cell whose open output switches late, and the chain's times for a slow stage | tests/test_grid.py, tests/test_chain.py | the open output's delay and eight least slews; the default just below the limit, longer just above |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
-| pin capacitance and leakage against second ngspice decks | tests/test_hand_checks.py | 3% and 1% |
+| pin capacitance: nand2_1 alone into clkinv_8 A's written fall and rise capacitance, plus clkinv_8 from a straight ramp of the slew that nand2_1 gives there, against the pair in ngspice; the rise capacitance read for a falling pin | tests/test_hand_checks.py | 2%; the swapped edge misses by more than 5% |
+| the pin capacitance's match on a driver row with no three loads on a line, off its loads, in its last interval, at its ends and just past them, with a NaN; the largest over a pin's patterns with the larger first and second; a missing or cut pair run | tests/test_pin_load.py | 1e-9 fF, errors naming the pin |
+| leakage against a second ngspice deck | tests/test_hand_checks.py | 1% |
+| OpenSTA's delay of five nand3_1 or nand2_1 and clkinv_8 pairs into a nand2_1, bare and wired, from both launch edges, with both calculators, against ngspice of the chain | bench chain_paths | 10% for whole paths |
+| the chains' nets, decks and OpenSTA's reading of a bare chain with its port load; the worse edge in either order; a wired stage timed from NLDM | tests/test_chain_paths.py | exact |
+| OpenSTA's delay of small_alu's named path `equal` with its other inputs held, with both calculators, against ngspice | bench mapped_path | 10% for whole paths, each calculator |
+| a named path chosen between its ends, past false paths, and none when every candidate is false; a held path against the same path on a library without the groups its state rules out, and against case analysis alone | tests/test_mapped_path.py | 2e-6 ns; a slew over 1.2 times as long |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
 | OpenSTA's delay of a wired clkinv_8, nand3_1, clkinv_8 chain with the CCS calculator, against ngspice of the chain | bench ccs_path | 10% for whole paths; the NLDM calculator's error printed beside it |
 | OpenSTA's delay of the mapped small_alu's worst sensitised path and of its sensitised path through the most cell kinds, with the CCS and with the NLDM calculator, against ngspice of the whole mapped netlist | bench mapped_path | 10% for whole paths, each calculator |
@@ -362,6 +387,21 @@ The ccs_path bench (`ucell-droop ccs-path`) times a chain of clkinv_8, nand3_1 (
 
 OpenSTA times the chain with its default calculator (dmp_ceff_elmore) and with `set_delay_calculator ccs_ceff`. The CCS calculator returns its NLDM result without a warning where a net has no resistive pi model or lies off the vectors' axes, so the bench fails unless OpenSTA's CCS debug trace names every cell and every stage's delay differs between the two calculators. It also fails on any OpenSTA warning or an unannotated driver. It prints each pin's arrival in ngspice and under both calculators, ccs_path_error_pct (the worse of the two input edges, held to 10%) and nldm_path_error_pct (a stretch row that gates nothing).
 
+## Chain paths
+
+The chain_paths bench (`ucell-droop chain-paths`) times chains in which a small gate falls into clkinv_8, the case where a receiver's charge is furthest from linear. Each chain is five pairs of its gate and clkinv_8 (nand3_1 with B and C high, and nand2_1 with B high), and the last clkinv_8 drives a nand2_1 (A, with B high) whose output carries 10 fF at the output port. An input port with a 50 ps slew drives the first gate. Each chain runs bare, with no wire, and wired, with 20 ohm and 2 fF on every net as a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice. A bare chain's output load is set on its port. signoff gives the bench clkinv_8's netlist, and the other cells come from build/extracted. ngspice runs the extracted cells on ideal supplies with a 1 ps step (a 0.2 ps step moved the nand3_1 chain's arrivals by at most 0.6 ps in 1400 ps, at four times the run time), and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. On a bare chain ccs_ceff returns its NLDM result, as it does on any lumped net; on a wired one the bench fails, as the wired path does, unless the CCS trace names every cell and every stage's delay differs between the calculators.
+
+Each figure is the worse launch edge's error at the nand2_1's input, the chain's end, against ngspice, and each is held to 10% (chain_nand3_1_bare_nldm_error and so on in signoff/ucell.toml). From the port's rising edge every gate falls into a clkinv_8, and from its falling edge every clkinv_8 falls into a gate:
+
+| Chain | library of the release before, port rising (falling) | this release, port rising (falling) |
+|---|---|---|
+| nand3_1, bare, either calculator | +14.84% (-3.91%) | -2.27% (-1.31%) |
+| nand3_1, wired, NLDM and CCS | +13.24%, +15.90% (-3.68%, -1.96%) | -2.34%, +0.11% (-1.24%, +0.54%) |
+| nand2_1, bare, either calculator | +14.17% (-3.91%) | -3.30% (-1.32%) |
+| nand2_1, wired, NLDM and CCS | +12.72%, +14.69% (-3.66%, -2.01%) | -3.11%, -1.58% (-1.23%, +0.45%) |
+
+Both columns come from `ucell-droop chain-paths` on this release's build, the first with the release before's corner library in place of the written one. The same bare chains of the other small gates, run by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +14.21% and -5.65% before, -1.88% and -2.75% now; xnor2_1 (A, with B low) +13.70% and -4.97%, now -1.78% and -1.97%; a22oi_2 (A1, with A2 high and B1 and B2 low) +11.43% and +0.92%, now -0.35% and +3.84%.
+
 ## Mapped design
 
 designs/small_alu.v is a small combinational design that Yosys maps onto the library the build writes: a 4-bit adder with carry in and out, an equality and a less-than comparator, and a select between the sum and a rotated left by one and XORed with b. It has 10 input bits, so a bench can try every input combination. `mapping.map_design` runs yosys/map.tcl, which synthesises the design flat, maps it with `abc -liberty` and writes the netlist without attributes or expressions, so that any logic that abc leaves unmapped appears as a cell that the library lacks. The run fails on any error in the log and on any warning that Yosys or abc prints about the library, and `mapping.check_netlist` fails on a cell or pin that the library does not define and on any line it can't read. Each run takes a short temporary folder of its own, because Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
@@ -372,25 +412,31 @@ clkbuf_1's falling arc A-X/fall was left out in the release before, because the 
 
 ## Mapped path
 
-The mapped_path bench (`ucell-droop mapped-path`) maps designs/small_alu.v onto the corner library (see Mapped design) and times two of its paths in OpenSTA against ngspice of the whole mapped netlist. Every net is a met1 wire of the kit's default width, 50 um from its driver to each of its receivers, and each branch is a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice. Every input has a 50 ps slew and every output carries 10 fF. ngspice runs the extracted cells on ideal supplies with the corner's models. signoff gives the bench the netlist of clkinv_8 alone, so the other cells come from build/extracted, and the bench extracts any that is missing.
+The mapped_path bench (`ucell-droop mapped-path`) maps designs/small_alu.v onto the corner library (see Mapped design) and times three of its paths in OpenSTA against ngspice of the whole mapped netlist. Every net is a met1 wire of the kit's default width, 50 um from its driver to each of its receivers, and each branch is a ladder of 10 segments, written as SPEF for OpenSTA and as the same resistors and capacitors for ngspice. Every input has a 50 ps slew and every output carries 10 fF. ngspice runs the extracted cells on ideal supplies with the corner's models. signoff gives the bench the netlist of clkinv_8 alone, so the other cells come from build/extracted, and the bench extracts any that is missing.
 
-OpenSTA first lists every path with its default calculator (at most 20,000 paths and 2,000 to an endpoint, which hold small_alu's 1586, and the bench says whether a count cut the list). The bench takes the worst path, and then the path through the most distinct cell kinds, preferring among those the one with the most kinds that the worst path lacks and then the slowest. In ngspice only the path's start switches. Every other input sits at a level under which each net of the path switches in the path's own sense, found by evaluating the netlist with the functions of cells.toml for every state of the other inputs. A path that no state sensitises is false and is passed over with a line that names it, because the slowest paths through the ripple carry are false (four lie above the worst sensitised path, the slowest at 1912.4 ps with NLDM). Where several states sensitise a path, the first of each distinct state of the path cells' side inputs is run, at most 4, and the slowest counts, because OpenSTA times each arc with its slowest side state. A delay runs from the start's 50% crossing to the 50% crossing after which the output stays. The transient steps at most 1 ps, because a 0.2 ps step moved the worst delay by 0.04 ps at five times the run time.
+OpenSTA first lists every path with its default calculator (at most 20,000 paths and 2,000 to an endpoint, which hold small_alu's 1682, and the bench says whether a count cut the list). The bench takes the worst path, then the path through the most distinct cell kinds, preferring among those the one with the most kinds that the worst path lacks and then the slowest, and then each path that it names for the design (mapped_path.NAMED), the slowest from a given start and edge to a given end. small_alu's named path, `equal`, is the slowest from a[3] rising to equal, through xnor2_1, nand2_1, clkinv_8, nand3_1 and clkinv_8, where a nand2_1 and a nand3_1 each fall into a clkinv_8. In ngspice only the path's start switches. Every other input sits at a level under which each net of the path switches in the path's own sense, found by evaluating the netlist with the functions of cells.toml for every state of the other inputs. A path that no state sensitises is false and is passed over with a line that names it, because the slowest paths through the ripple carry can be false (with the release before's library four lay above the worst sensitised path). Where several states sensitise a path, the first of each distinct state of the path cells' side inputs is run, at most 4, and the slowest counts, because OpenSTA times each arc with its slowest side state. A delay runs from the start's 50% crossing to the 50% crossing after which the output stays. The transient steps at most 1 ps, because a 0.2 ps step moved the worst delay by 0.04 ps at five times the run time.
 
-OpenSTA then times both paths with dmp_ceff_elmore and with ccs_ceff. The bench fails on any OpenSTA warning, an unannotated driver or a failed ngspice run, and, as the wired path does, on a cell of the path that the CCS trace does not name or a stage with the same delay under both calculators. mux2i_1's select arcs are left out of the library, so the six paths that end at its S pins are not timed. The bench prints each pin's arrival in ngspice and with both calculators, and these figures:
+OpenSTA then times each path with dmp_ceff_elmore and with ccs_ceff. The bench fails on any OpenSTA warning, an unannotated driver or a failed ngspice run, and, as the wired path does, on a cell of the path that the CCS trace does not name or a stage with the same delay under both calculators.
+
+The worst path and the path through the most kinds are timed without case analysis, so OpenSTA takes each arc's slowest side state, as sign-off does, and the slowest state in ngspice stands against it. A named path is timed with every other input held by `set_case_analysis` at its slowest state in ngspice, because its own state need not be an arc's slowest: `equal`'s xnor2_1 raises Y from A with B high in 334 ps, where A falling with B low, which no state of the path gives, takes 606 ps into the same load, and without case analysis the path came out 41.6% long with the release before's library. Case analysis disables the arcs whose `when` the held inputs fail, and OpenSTA 3.1.0 leaves them out of its arrivals but still merges their slews into the output's (xnor2_1's Y rises in 0.76 ns where its own arc gives 0.37 ns), so tcl/mapped.tcl also disables those arcs of the path's cells with `set_disable_timing`, wherever another arc between the same pins stays. tests/test_mapped_path.py holds a held path timed so equal to the same path on a library copy from which the ruled-out groups are deleted, and case analysis alone gives the held cell's output a slew over 1.2 times as long. With the release before's library, `equal` came out +15.06% (NLDM) and +17.82% (CCS) under case analysis alone, and +5.6% and +8.4% with the arcs disabled too, so about 9.5 points of the first figures were OpenSTA's merged slew and not the library's.
+
+The bench prints each pin's arrival in ngspice and with both calculators, and these figures:
 
 | Figure | Meaning |
 |---|---|
 | mapped_path_ccs_error_pct, mapped_path_nldm_error_pct | the worst path's error against ngspice, in % |
 | mapped_path_kinds_ccs_error_pct, mapped_path_kinds_nldm_error_pct | the same for the path through the most kinds |
-| mapped_path_spice_ps, mapped_path_ccs_ps, mapped_path_nldm_ps, and the mapped_path_kinds_ ones | each path's delay |
-| mapped_path_kind_count, mapped_path_kinds_kind_count | the distinct cell kinds on each path |
+| mapped_path_equal_ccs_error_pct, mapped_path_equal_nldm_error_pct | the same for the named path `equal` |
+| mapped_path_spice_ps, mapped_path_ccs_ps, mapped_path_nldm_ps, and the mapped_path_kinds_ and mapped_path_equal_ ones | each path's delay |
+| mapped_path_kind_count, mapped_path_kinds_kind_count, mapped_path_equal_kind_count | the distinct cell kinds on each path |
 
-`ucell-droop mapped-path` on this release's corner library gave (in 119 s, with two ngspice processes):
+`ucell-droop mapped-path` on this release's corner library gave:
 
 | Path | Cells | ngspice | CCS | NLDM |
 |---|---|---|---|---|
-| worst, b[1] fall to y[3] rise, 8 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, a22oi_2 | 1948.7 ps | 1954.3 ps (0.29%) | 1912.4 ps (1.86%) |
-| most kinds, b[1] fall to y[2] rise, 7 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, mux2i_1 | 1759.5 ps | 1765.6 ps (0.34%) | 1730.6 ps (1.64%) |
+| worst, b[1] fall to y[3] rise, 8 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, a22oi_2 | 1948.7 ps | 1969.4 ps (1.06%) | 1927.4 ps (1.09%) |
+| most kinds, b[1] fall to y[2] rise, 7 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, mux2i_1 | 1759.5 ps | 1769.5 ps (0.57%) | 1734.6 ps (1.42%) |
+| equal, a[3] rise to equal rise, 5 stages, held | xnor2_1, nand2_1, clkinv_8, nand3_1 | 1027.6 ps | 1047.0 ps (1.88%) | 1017.5 ps (0.99%) |
 
 ## Simulation speed
 
