@@ -17,8 +17,8 @@ def receiver(slew):
     return 7.0 + 0.5 * slew
 
 
-def by_hand(load):
-    """The pair's delay at a load, interpolated here by hand along the row."""
+def worked_out(load):
+    """The pair's delay at a load, interpolated along the row in the test itself."""
     upper = next(index for index, value in enumerate(LOADS) if value >= load)
     share = (load - LOADS[upper - 1]) / (LOADS[upper] - LOADS[upper - 1])
     delay = DELAYS[upper - 1] + share * (DELAYS[upper] - DELAYS[upper - 1])
@@ -30,14 +30,14 @@ def by_hand(load):
 def test_matched_capacitance_off_the_loads_and_in_the_last_interval(load):
     # 6.0 fF: 31 + 29 / 2 = 45.5 ps and 44 + 26 / 2 = 57 ps, so 45.5 + 7 + 28.5 = 81 ps
     if load == 6.0:
-        assert by_hand(load) == pytest.approx(81.0)
-    found = pin_load.matched(LOADS, DELAYS, SLEWS, receiver, by_hand(load))
-    print(f"{load} fF: pair {by_hand(load):.3f} ps gives {found:.6f} fF")
+        assert worked_out(load) == pytest.approx(81.0)
+    found = pin_load.matched(LOADS, DELAYS, SLEWS, receiver, worked_out(load))
+    print(f"{load} fF: pair {worked_out(load):.3f} ps gives {found:.6f} fF")
     assert found == pytest.approx(load, abs=1e-9)
 
 
 def test_matched_capacitance_at_and_just_past_the_driver_loads():
-    low, high = by_hand(LOADS[0]), by_hand(LOADS[-1])
+    low, high = worked_out(LOADS[0]), worked_out(LOADS[-1])
     assert pin_load.matched(LOADS, DELAYS, SLEWS, receiver, low) == pytest.approx(LOADS[0], abs=1e-9)
     assert pin_load.matched(LOADS, DELAYS, SLEWS, receiver, high) == pytest.approx(LOADS[-1], abs=1e-9)
     for target in (low - 1e-6, high + 1e-6):
@@ -68,12 +68,12 @@ def test_each_edge_takes_the_largest_over_the_pin_s_patterns_in_either_order(mon
     (tmp_path / "run.raw").write_text("")
     monkeypatch.setattr(pin_load, "stored", lambda *arguments, **options: tmp_path / "run.raw")
 
-    # The pair takes by_hand(3.1) ps from the driver's rising input (a falling pin) on the larger pattern and
-    # by_hand(2.5) on the other, and from its falling input (a rising pin) the other way round.
+    # The pair takes worked_out(3.1) ps from the driver's rising input (a falling pin) on the larger pattern and
+    # worked_out(2.5) on the other, and from its falling input (a rising pin) the other way round.
     other = "A:!B" if larger == "A:B" else "A:B"
-    targets = {larger: {"rise": by_hand(3.1), "fall": by_hand(2.5)}, other: {"rise": by_hand(2.5), "fall": by_hand(3.1)}}
+    targets = {larger: {"rise": worked_out(3.1), "fall": worked_out(2.5)}, other: {"rise": worked_out(2.5), "fall": worked_out(3.1)}}
     for key in ("B:A", "B:!A"):
-        targets[key] = {"rise": by_hand(1.5), "fall": by_hand(1.5)}
+        targets[key] = {"rise": worked_out(1.5), "fall": worked_out(1.5)}
     monkeypatch.setattr(pin_load, "pair_delays", lambda path, cell, driver, pattern, *rest: targets[pattern.key])
 
     rows = {edge: (LOADS, DELAYS, SLEWS) for edge in ("rise", "fall")}

@@ -161,7 +161,7 @@ The receiver capacitances are the charge into the related pin over the first and
 
 ### Pin capacitance
 
-OpenSTA reads a driver's tables at the sum of its receivers' rise_capacitance or fall_capacitance, and reads each receiver's own tables at the driver's output slew there. A receiver's charge is not linear in its voltage: clkinv_8 A takes 15.7 fF (its receiver_capacitance1_fall) before a falling driver reaches 50%, and 22.14 fF over the whole swing, because its gate charge grows as its own output switches. The release before wrote the whole swing's charge, and OpenSTA timed five nand3_1 and clkinv_8 pairs 14.8% long from the port's rising edge, where each nand3_1 falls into a clkinv_8.
+OpenSTA reads a driver's tables at the sum of its receivers' rise_capacitance or fall_capacitance, and reads each receiver's own tables at the driver's output slew there. A receiver's charge is not linear in its voltage: clkinv_8 A takes 15.7 fF (its receiver_capacitance1_fall) before a falling driver reaches 50%, and 22.14 fF over the whole swing, because its gate charge grows as its own output switches. The release before wrote the whole swing's charge, and OpenSTA timed five nand3_1 and clkinv_8 pairs 14.9% long from the port's rising edge, where each nand3_1 falls into a clkinv_8.
 
 Each input pin's capacitance is therefore measured where it is used, between a driver and the pin's own arcs. `ucell-droop simulate` runs every timed pattern and output of a cell once more behind a reference driver (decks/pin_load.sp.j2): nand2_1's ring stage (A switching, B high), driven by a ramp at nand2_1's grid slew nearest 50 ps (60.0 ps), drives the pattern's related pin, the side inputs sit on the rails and the timed output drives the cell's first grid load. For each edge, `ucell-droop measure` finds the capacitance at which nand2_1's delay into it and the arc's delay at nand2_1's output slew there add up to the delay of the pair in ngspice, from nand2_1's input to the cell's output (ucell_droop/pin_load.py). nand2_1's delay and slew come from its own transients at that slew and every grid load, which its characterisation holds, interpolated along the load as OpenSTA reads a table at a grid slew, and the arc's delay comes from the cell's own 1.80 V table. A pair that falls outside nand2_1's loads is an error. A pin's rise_capacitance and fall_capacitance are the largest over its patterns for each edge of the pin, and capacitance is their mean. The store keeps the whole swing's charge as well (pin charge), and signoff's `arcs` check compares capacitance with it within a factor of 1.35; the written means lie between 0.92 (clkinv_8) and 1.11 (xnor2_1 B) of the largest charge that it simulates.
 
@@ -395,12 +395,12 @@ Each figure is the worse launch edge's error at the nand2_1's input, the chain's
 
 | Chain | library of the release before, port rising (falling) | this release, port rising (falling) |
 |---|---|---|
-| nand3_1, bare, either calculator | +14.84% (-3.91%) | -2.27% (-1.31%) |
-| nand3_1, wired, NLDM and CCS | +13.24%, +15.90% (-3.68%, -1.96%) | -2.34%, +0.11% (-1.24%, +0.54%) |
-| nand2_1, bare, either calculator | +14.17% (-3.91%) | -3.30% (-1.32%) |
-| nand2_1, wired, NLDM and CCS | +12.72%, +14.69% (-3.66%, -2.01%) | -3.11%, -1.58% (-1.23%, +0.45%) |
+| nand3_1, bare, either calculator | +14.89% (-3.90%) | -2.23% (-1.30%) |
+| nand3_1, wired, NLDM and CCS | +13.28%, +15.94% (-3.68%, -1.96%) | -2.31%, +0.15% (-1.24%, +0.53%) |
+| nand2_1, bare, either calculator | +14.24% (-3.90%) | -3.24% (-1.31%) |
+| nand2_1, wired, NLDM and CCS | +12.78%, +14.75% (-3.66%, -2.01%) | -3.05%, -1.53% (-1.23%, +0.45%) |
 
-Both columns come from `ucell-droop chain-paths` on this release's build, the first with the release before's corner library in place of the written one. The same bare chains of the other small gates, run by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +14.21% and -5.65% before, -1.88% and -2.75% now; xnor2_1 (A, with B low) +13.70% and -4.97%, now -1.78% and -1.97%; a22oi_2 (A1, with A2 high and B1 and B2 low) +11.43% and +0.92%, now -0.35% and +3.84%.
+This release's column comes from signoff's chain_paths bench in the CI run of Figures, and the release before's from the same ngspice runs timed in OpenSTA with the release before's corner library. The same bare chains of the other small gates, run by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +14.21% and -5.65% before, -1.88% and -2.75% now; xnor2_1 (A, with B low) +13.70% and -4.97%, now -1.78% and -1.97%; a22oi_2 (A1, with A2 high and B1 and B2 low) +11.43% and +0.92%, now -0.35% and +3.84%.
 
 ## Mapped design
 
@@ -535,11 +535,11 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-This release's figures come from `.ci/run` on a fresh clone of commit 3b7c1a6, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 99 of 99 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
+This release's figures come from `.ci/run` on a fresh clone of commit 955556c, run on 2026-12-21 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 109 of 109 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | nand2_1 | clkbuf_1 |
 |---|---|---|---|---|---|---|---|
-| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 85 s | 676, 88 s | 7800, 718 s | 2856, 231 s | 1344, 107 s | 1288, 52 s | 207, 10 s |
+| transients over the five supplies, and seconds of simulation on 2 cores (the pin load runs and the reference driver's included) | 1950, 111 s | 676, 120 s | 7800, 822 s | 2856, 270 s | 1344, 114 s | 1288, 54 s | 207, 12 s |
 | median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 5.6% | 1.7% | 8.9% | 10.3% |
 | written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 | 0.27 | 0.34 |
 | stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.03 fC | 0.02 fC | 0.03 fC |
@@ -549,72 +549,47 @@ This release's figures come from `.ci/run` on a fresh clone of commit 3b7c1a6, r
 | model at unseen points: worst peak return error, of the edge's largest return | 2.2% | 0.8% | 2.2% | 2.7% | 1.4% | 1.4% | 0.6% |
 | the same of each peak of 1 uA or more, of its own magnitude (stretch row, which only clkbuf_1 meets) | 31.2% | 52.0% | 58.8% | 44.7% | 18.6% | 24.4% | 5.8% |
 | model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% | 8.4% | 6.2% |
-| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.15, 0.15 | 0.08, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
-| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, 1.8% | 1.12%, 1.0% | 0.05%, 3.1% | no ring |
-| feedback loop against the ngspice ring on the far rail | 1.8 s, 7.2 s | 3.2 s, 23.8 s | 2.8 s, 37.4 s | 1.9 s, 13.4 s | 1.7 s, 35.9 s | 3.2 s, 12.0 s | no ring |
+| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.19, 0.16 | 0.07, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
+| ngspice ring period, ideal supplies and far rail | 1580.5, 1593.9 ps | 847.8, 928.1 ps | 2060.2, 2094.2 ps | 1888.9, 1903.7 ps | 3034.5, 3056.2 ps | 1120.5, 1131.2 ps | no ring |
+| model ring period, ideal supplies and with its own drop | 1580.2, 1593.0 ps | 847.7, 926.5 ps | 2074.2, 2107.8 ps | 1893.7, 1907.5 ps | 3068.3, 3090.2 ps | 1120.3, 1130.6 ps | no ring |
+| OpenSTA ring period, written library and kit library | 1490.8, 1264.7 ps | 789.2, 929.4 ps | 2204.6, 2701.9 ps | 1929.9, 2024.5 ps | 3149.5, 3091.6 ps | 1057.5, 899.2 ps | no ring |
+| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.7% | 0.17%, 6.9% | 0.65%, 7.0% | 0.20%, 2.2% | 1.11%, 3.8% | 0.05%, 5.6% | no ring |
+| droop shift error | not judged | 1.9% | not judged | not judged | not judged | not judged | no ring |
+| droop share of the gap to sign-off with the written library | 12.4% | 56.7% | -30.5% | gap under 5% | gap under 5% | 14.0% | no ring |
+| feedback loop against the ngspice ring on the far rail | 1.6 s, 5.0 s | 2.9 s, 26.9 s | 2.5 s, 30.3 s | 1.3 s, 13.5 s | 1.7 s, 12.8 s | 2.8 s, 8.1 s | no ring |
 
-The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The wired path came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, and the mapped path as under Mapped path. nand2_1's ring, benched as the others are, is 1120.5 ps in ngspice on ideal supplies and 1131.2 ps on the far rail, and OpenSTA times it at 1085.3 ps with the written library and 899.2 ps with the kit's, so the kit's library times that ring 20% fast (`ucell-droop rings nand2_1` on the build of the release before). clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
-
-| Stage | Seconds |
-|---|---|
-| `make venv` | 54 |
-| `make models` (seven cells) | 1486 |
-| `make check` (pytest 546 s, 698 tests, then signoff with both fault runs: arcs 361 s, spec benches 608 s) | 1244 |
-| `make findings` for nand3_1 and clkinv_8 | 61 |
-| the whole CI run, package installs included | 2850 |
-
-The figures below come from `.ci/run` on a fresh clone of commit 1f0fc95, the release before, run on 2026-12-20 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. fa_1 is left out of the library, so signoff ran none of its benches; its figures, from the same commands run outside signoff on the same build, are under fa_1 above.
-
-| Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 |
-|---|---|---|---|---|---|
-| transients over the five supplies, and seconds of simulation on 2 cores | 1950, 73 s | 676, 76 s | 7800, 489 s | 2856, 138 s | 1344, 88 s |
-| written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 |
-| stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.06 fC |
-| model at unseen points: worst delay or slew error over its limit | 0.55 | 0.73 | 0.50 | 0.64 | 0.41 |
-| model at unseen points: worst charge error | 0.09 fC | 0.83 fC | 0.22 fC | 0.12 fC | 0.11 fC |
-| model at unseen points: worst peak current error, of the edge's larger peak | 6.1% | 5.5% | 7.3% | 8.5% | 8.5% |
-| the same of the supply's own peak (stretch row, not met) | 31.5% | 21.9% | 40.7% | 39.0% | 18.8% |
-| model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% |
-| ngspice ring period, ideal supplies and far rail | 1580.5, 1593.9 ps | 847.8, 928.0 ps | 2060.3, 2094.2 ps | 1888.9, 1903.7 ps | 3034.5, 3056.1 ps |
-| ngspice mid-row supply on the far rail (stage 6), lowest and mean | 1.7911, 1.7922 V | 1.6987, 1.7126 V | 1.7803, 1.7840 V | 1.7914, 1.7930 V | 1.7891, 1.7934 V |
-| playback: worst tap's peak droop error over its limit | 0.04 | 0.15 | 0.07 | 0.11 | 0.20 |
-| playback: worst tap's mean droop error over its limit | 0.04 | 0.15 | 0.05 | 0.004 | 0.01 |
-| model ring period, ideal supplies and with its own drop | 1580.2, 1593.0 ps | 847.7, 926.4 ps | 2074.2, 2107.9 ps | 1893.6, 1907.5 ps | 3068.5, 3090.4 ps |
-| OpenSTA ring period, written library and kit library | 1497.4, 1264.7 ps | 831.0, 929.4 ps | 2178.0, 2701.9 ps | 1923.6, 2024.5 ps | 3065.8, 3091.6 ps |
-| period error (model with drop against ngspice on the rail), STA error | 0.06%, 5.3% | 0.17%, 2.0% | 0.65%, 5.7% | 0.20%, 1.8% | 1.12%, 1.0% |
-| droop shift error | not judged | 1.9% | not judged | not judged | not judged |
-| droop share of the gap to sign-off with the written library | 13.2% | 81.1% | gap under 5% | gap under 5% | gap under 5% |
-| feedback loop against the ngspice ring on the far rail | 6.3 s, 5.9 s | 9.2 s, 12.9 s | 7.1 s, 14.4 s | 4.1 s, 8.6 s | 5.4 s, 10.5 s |
-
-signoff's median error against the kit's tables was 4.7% over the five cells in the library, against 10%. fa_1 took 735 s of simulation (4440 transients) in the same run. The wired path (ccs_path) came out 4.5% from ngspice with OpenSTA's CCS calculator and 3.3% with its NLDM one, the worse input edge of each. The run ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2).
+The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The chains came out within 3.3% with either calculator (Chain paths), the wired path 1.1% from ngspice with OpenSTA's CCS calculator and 2.4% with its NLDM one, and the mapped paths as under Mapped path. The OpenSTA ring periods moved from the release before's (5.3%, 2.0%, 5.7%, 1.8%, 1.0% and 3.1% in the order of the table), because each pin's capacitance is now measured behind nand2_1 (see Pin capacitance); the unseen, playback and model figures differ from the release before's by at most 0.05 (clkinv_8's playback peak droop 0.19 of its limit against 0.15). The a22oi_2 ring's gap to sign-off with the written library now exceeds 5% of the period, and its droop share is negative because OpenSTA times the ring longer than ngspice does on the rail. clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
 
 | Stage | Seconds |
 |---|---|
-| `make venv` | 24 |
-| `make models` (six cells) | 1716 |
-| `make check` (pytest 258 s, then signoff with both fault runs) | 611 |
-| the whole CI run, package installs included | 2355 |
+| `make venv` | 57 |
+| `make models` (seven cells) | 1666 |
+| `make check` (pytest 422 s, 720 tests, then signoff with both fault runs: arcs 321 s, spec benches 598 s) | 1077 |
+| `make findings` for nand3_1 and clkinv_8 | 59 |
+| the whole CI run, package installs included | 2867 |
 
 The ring benches printed where each ring's gap to sign-off comes from (`make rings` writes the same to build/reports/rings.txt):
 
 ```
-nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1497.4 ps
+nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1490.8 ps
   gap to sign-off with the kit's library: +329.2 ps, of which the library's own error +315.8 ps and the cells' own drop +13.4 ps in ngspice (+12.8 ps in the model)
-clkinv_8: ngspice 847.8 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 831.0 ps
-  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.6 ps and the cells' own drop +80.2 ps in ngspice (+78.7 ps in the model)
-a22oi_2: ngspice 2060.3 ps on ideal supplies and 2094.2 ps on the far rail; sign-off with the kit's library 2701.9 ps, with ucell-droop's 2178.0 ps
-  gap to sign-off with the kit's library: -607.7 ps, of which the library's own error -641.6 ps and the cells' own drop +33.9 ps in ngspice (+33.7 ps in the model)
-mux2i_1: ngspice 1888.9 ps on ideal supplies and 1903.7 ps on the far rail; sign-off with the kit's library 2024.5 ps, with ucell-droop's 1923.6 ps
+clkinv_8: ngspice 847.8 ps on ideal supplies and 928.1 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 789.2 ps
+  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.7 ps and the cells' own drop +80.3 ps in ngspice (+78.7 ps in the model)
+a22oi_2: ngspice 2060.2 ps on ideal supplies and 2094.2 ps on the far rail; sign-off with the kit's library 2701.9 ps, with ucell-droop's 2204.6 ps
+  gap to sign-off with the kit's library: -607.7 ps, of which the library's own error -641.7 ps and the cells' own drop +34.0 ps in ngspice (+33.7 ps in the model)
+mux2i_1: ngspice 1888.9 ps on ideal supplies and 1903.7 ps on the far rail; sign-off with the kit's library 2024.5 ps, with ucell-droop's 1929.9 ps
   gap to sign-off with the kit's library: -120.8 ps, of which the library's own error -135.6 ps and the cells' own drop +14.8 ps in ngspice (+13.8 ps in the model)
-xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.1 ps on the far rail; sign-off with the kit's library 3091.6 ps, with ucell-droop's 3065.8 ps
-  gap to sign-off with the kit's library: -35.5 ps, of which the library's own error -57.1 ps and the cells' own drop +21.6 ps in ngspice (+22.0 ps in the model)
+xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.2 ps on the far rail; sign-off with the kit's library 3091.6 ps, with ucell-droop's 3149.5 ps
+  gap to sign-off with the kit's library: -35.4 ps, of which the library's own error -57.0 ps and the cells' own drop +21.7 ps in ngspice (+21.9 ps in the model)
+nand2_1: ngspice 1120.5 ps on ideal supplies and 1131.2 ps on the far rail; sign-off with the kit's library 899.2 ps, with ucell-droop's 1057.5 ps
+  gap to sign-off with the kit's library: +231.9 ps, of which the library's own error +221.3 ps and the cells' own drop +10.7 ps in ngspice (+10.3 ps in the model)
 ```
 
-On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. In the other four rings the drop moves the period by 0.7 to 1.7%, and the gap to sign-off with the kit's library comes almost all from the library: it times the nand3_1 ring 20% fast and the a22oi_2 ring 31% slow, mux2i_1's 7.2% and xnor2_1's 1.9% slow. fa_1's ring, benched outside signoff, is timed 5.5% fast by the kit's library (10892.5 against 11526.9 ps), and its own drop adds 0.6%.
+On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngspice, and the kit's library happens to be slow by about as much, so sign-off with it lands within 1.5 ps of ngspice on the rail. In the other five rings the drop moves the period by 0.7 to 1.7%, and the gap to sign-off with the kit's library comes almost all from the library: it times the nand3_1 and nand2_1 rings 20% fast and the a22oi_2 ring 31% slow, mux2i_1's 7.2% and xnor2_1's 1.9% slow. fa_1's ring, benched outside signoff, is timed 5.5% fast by the kit's library (10892.5 against 11526.9 ps), and its own drop adds 0.6%.
 
 ## CI budget
 
-This release's CI run took 2850 s on 2 cores (under Figures). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
+This release's CI run took 2867 s on 2 cores (under Figures). Of the release before's 2850 s, the pin load runs and the reference driver's transients add about 3 minutes to `make models` (1666 s against 1486 s), and the chain_paths bench took 52 s of signoff's spec benches. fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
 
 About two thirds of the time points of a pattern transient sit at the maximum step, a twentieth of the expected output slew, mostly in the settling gaps. A study outside the project ran 24 transients of each cell with that step doubled and quadrupled: ngspice's own transient time fell to 0.73 and 0.59 of the present deck's, delays and slews moved by at most 0.45%, and charges and 1 ps peaks moved by up to 0.85 fC (0.03% of 3071 fC) and 3.7% of the edge's largest draw, where halving the step moves them by up to 0.48 fC and 2.6%. The deck keeps its step.
 
