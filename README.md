@@ -418,7 +418,7 @@ OpenSTA first lists every path with its default calculator (at most 20,000 paths
 
 OpenSTA then times each path with dmp_ceff_elmore and with ccs_ceff. The bench fails on any OpenSTA warning, an unannotated driver or a failed ngspice run, and, as the wired path does, on a cell of the path that the CCS trace does not name or a stage with the same delay under both calculators.
 
-The worst path and the path through the most kinds are timed without case analysis, so OpenSTA takes each arc's slowest side state, as sign-off does, and the slowest state in ngspice stands against it. A named path is timed with every other input held by `set_case_analysis` at its slowest state in ngspice, because its own state need not be an arc's slowest: `equal`'s xnor2_1 raises Y from A with B high in 334 ps, where A falling with B low, which no state of the path gives, takes 606 ps into the same load, and without case analysis the path came out 41.6% long with the release before's library. Case analysis disables the arcs whose `when` the held inputs fail, and OpenSTA 3.1.0 leaves them out of its arrivals but still merges their slews into the output's (xnor2_1's Y rises in 0.76 ns where its own arc gives 0.37 ns), so tcl/mapped.tcl also disables those arcs of the path's cells with `set_disable_timing`, wherever another arc between the same pins stays. tests/test_mapped_path.py holds a held path timed so equal to the same path on a library copy from which the ruled-out groups are deleted, and case analysis alone gives the held cell's output a slew over 1.2 times as long. With the release before's library, `equal` came out +15.06% (NLDM) and +17.82% (CCS) under case analysis alone, and +5.6% and +8.4% with the arcs disabled too, so about 9.5 points of the first figures were OpenSTA's merged slew and not the library's.
+The worst path and the path through the most kinds are timed without case analysis, so OpenSTA takes each arc's slowest side state, as sign-off does, and the slowest state in ngspice stands against it. A named path is timed with every other input held by `set_case_analysis` at its slowest state in ngspice, because its own state need not be an arc's slowest: `equal`'s xnor2_1 raises Y from A with B high in 334 ps, where A falling with B low, which no state of the path gives, takes 606 ps into the same load, and without case analysis the path came out 41.6% long with the release before's library. Case analysis disables the arcs whose `when` the held inputs fail, and OpenSTA 3.1.0 leaves them out of its arrivals but still merges their slews into the output's (xnor2_1's Y rises in 0.76 ns where its own arc gives 0.37 ns), so tcl/mapped.tcl also disables those arcs of the path's cells with `set_disable_timing`, wherever another arc between the same pins stays. tests/test_mapped_path.py holds a held path timed so equal to the same path on a library copy from which the ruled-out groups are deleted, and case analysis alone gives the held cell's output a slew over 1.2 times as long. With the release before's library, `equal` came out +15.06% (NLDM) and +17.82% (CCS) under case analysis alone, and +5.6% and +8.4% with the arcs disabled too, so about 9.5 points of the first figures were OpenSTA's merged slew and not the library's. On this release's library case analysis alone still gives +8.1% and +10.9% (a script outside the project on the build of Figures), so a path timed that way in OpenSTA 3.1.0 keeps the merged slew's pessimism, which no library can take out.
 
 The bench prints each pin's arrival in ngspice and with both calculators, and these figures:
 
