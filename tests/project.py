@@ -1,6 +1,7 @@
 """Copies of the project for command-line tests"""
 
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -36,6 +37,19 @@ def run_cli(folder, *arguments, env=None, timeout=600):
     print(f"running ucell-droop {' '.join(arguments)} in {folder}", flush=True)
     return subprocess.run([sys.executable, "-m", "ucell_droop.cli", *arguments], cwd=folder, env=env or dict(os.environ),
                           capture_output=True, text=True, timeout=timeout)
+
+
+def refused_without_library(folder, command):
+    """A copy whose bench command takes no cell name (exit 2) and, with an empty build, no library (exit 1)."""
+    folder = copy_project(folder)
+    done = run_cli(folder, command, "nand3_1")
+    print(done.stderr)
+    assert done.returncode == 2 and "unrecognized arguments: nand3_1" in done.stderr
+    done = run_cli(folder, command)
+    print(done.stderr)
+    assert done.returncode == 1 and re.search(r"no library at \S+ucell_tt_025C_1v80\.lib: run 'ucell-droop models'",
+                                              done.stderr)
+    return folder
 
 
 def start_cli(folder, *arguments):

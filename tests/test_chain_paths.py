@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from project import copy_project, run_cli
+from project import refused_without_library
 from ucell_droop import ccs_path, chain_paths, config, kit, store
 from ucell_droop.errors import RunError
 
@@ -117,14 +117,5 @@ def test_chain_without_its_raw_result_fails(tmp_path):
 
 
 def test_command_takes_no_cell_and_needs_its_library(tmp_path):
-    folder = copy_project(tmp_path / "project")
-    done = run_cli(folder, "chain-paths", "nand3_1")
-    print(done.stderr)
-    assert done.returncode == 2 and "unrecognized arguments: nand3_1" in done.stderr
-
-    # an empty build has no library
-    done = run_cli(folder, "chain-paths")
-    print(done.stderr)
-    assert done.returncode == 1 and re.search(r"no library at \S+ucell_tt_025C_1v80\.lib: run 'ucell-droop models'",
-                                              done.stderr)
+    folder = refused_without_library(tmp_path / "project", "chain-paths")
     assert not (folder / "build" / "chain_paths").exists()

@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from project import copy_project, run_cli
+from project import refused_without_library, run_cli
 from ucell_droop import ccs_path, config, mapped_path, store
 from ucell_droop.errors import RunError
 
@@ -350,16 +350,9 @@ def test_figures_need_the_vectors_at_every_stage():
 # the command line
 
 def test_command_takes_no_cell_and_needs_its_inputs(tmp_path):
-    folder = copy_project(tmp_path / "project")
-    done = run_cli(folder, "mapped-path", "nand3_1")
-    print(done.stderr)
-    assert done.returncode == 2 and "unrecognized arguments: nand3_1" in done.stderr
+    folder = refused_without_library(tmp_path / "project", "mapped-path")
 
-    # an empty build has no library, and a copy without the design is bad input
-    done = run_cli(folder, "mapped-path")
-    print(done.stderr)
-    assert done.returncode == 1 and re.search(r"no library at \S+ucell_tt_025C_1v80\.lib: run 'ucell-droop models'",
-                                              done.stderr)
+    # a copy without the design is bad input
     shutil.rmtree(folder / "designs")
     done = run_cli(folder, "mapped-path")
     print(done.stderr)

@@ -58,14 +58,18 @@ def chain(cells):
     first = stages[0]
     ohm_per_um = kit.sheet_resistance(first) / kit.wire_width(first)
     farad_per_um = kit.wire_capacitance(first)
+    wires = [(length, ohm_per_um * length / SEGMENTS, farad_per_um * length) for length in WIRES_UM]
+    return stages, chain_nets(stages, wires)
+
+
+def chain_nets(stages, wires):
+    """A chain's nets, from the input port through each stage to the output port, which carries END_LOAD_FF;
+    wires gives each net's length in um, the ohm of each of its segments and its farads."""
     ends = [("", "in")] + [(f"X{index}", cell.ring["output"]) for index, cell in enumerate(stages, 1)]
     starts = [(f"X{index}", cell.ring["input"]) for index, cell in enumerate(stages, 1)] + [("", "out")]
     names = ["in"] + [f"n{index}" for index in range(1, len(stages))] + ["out"]
-    nets = []
-    for index, (name, driver, receiver, length) in enumerate(zip(names, ends, starts, WIRES_UM)):
-        nets.append(Net(name, driver, receiver, length, ohm_per_um * length / SEGMENTS, farad_per_um * length,
-                        END_LOAD_FF * 1e-15 if name == "out" else 0.0))
-    return stages, nets
+    return [Net(name, driver, receiver, *wire, END_LOAD_FF * 1e-15 if name == "out" else 0.0)
+            for name, driver, receiver, wire in zip(names, ends, starts, wires)]
 
 
 def verilog(stages):
@@ -250,14 +254,18 @@ def check_vectors_used(timed, names, nldm, ccs, edge):
                            f"calculator, so OpenSTA timed it from NLDM")
 
 
+def check_chain_vectors(found, timed, stages):
+    """check_vectors_used on every stage of a chain, from each input edge."""
+    for edge in ("rise", "fall"):
+        nldm, ccs = (stage_delays(found[(calculator, edge)], stages) for calculator in ("dmp_ceff_elmore", "ccs_ceff"))
+        check_vectors_used(timed, {cell.full_name for cell in stages}, {f"X{stage}": delay for stage, delay in nldm.items()},
+                           {f"X{stage}": delay for stage, delay in ccs.items()}, edge)
+
+
 def figures(spice, found, timed, stages):
     """The path errors of both calculators against ngspice, in per cent; a stage that the CCS calculator
     did not time from its vectors fails the bench."""
-    for edge in ("rise", "fall"):
-        nldm = stage_delays(found[("dmp_ceff_elmore", edge)], stages)
-        ccs = stage_delays(found[("ccs_ceff", edge)], stages)
-        check_vectors_used(timed, {cell.full_name for cell in stages}, {f"X{stage}": delay for stage, delay in nldm.items()},
-                           {f"X{stage}": delay for stage, delay in ccs.items()}, edge)
+    check_chain_vectors(found, timed, stages)
     result = {}
     for calculator, name in zip(CALCULATORS, ("nldm_path_error_pct", "ccs_path_error_pct")):
         errors = [100.0 * abs(Units.PS * found[(calculator, edge)]["out"] - spice[edge]["out"]) / spice[edge]["out"]

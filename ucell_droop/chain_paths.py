@@ -18,7 +18,6 @@ BENCH_CELL = "clkinv_8"
 VARIANTS = ("bare", "wired")
 WIRE_OHM = 20.0
 WIRE_FF = 2.0
-END_LOAD_FF = ccs_path.END_LOAD_FF
 CALCULATORS = ccs_path.CALCULATORS
 NAMES = {"dmp_ceff_elmore": "nldm", "ccs_ceff": "ccs"}
 EDGES = ("rise", "fall")
@@ -40,16 +39,10 @@ def cells_of(cells):
 
 def chain(cells, gate, variant):
     """A chain's cells and its nets, each net from its driver to its one receiver; the last drives the
-    output port, which carries END_LOAD_FF."""
+    output port, which carries ccs_path.END_LOAD_FF."""
     stages = [cells[name] for name in stage_names(gate)]
-    wired = variant == "wired"
-    ends = [("", "in")] + [(f"X{index}", cell.ring["output"]) for index, cell in enumerate(stages, 1)]
-    starts = [(f"X{index}", cell.ring["input"]) for index, cell in enumerate(stages, 1)] + [("", "out")]
-    names = ["in"] + [f"n{index}" for index in range(1, len(stages))] + ["out"]
-    nets = [ccs_path.Net(name, driver, receiver, 0.0, WIRE_OHM / ccs_path.SEGMENTS if wired else 0.0,
-                         WIRE_FF * 1e-15 if wired else 0.0, END_LOAD_FF * 1e-15 if name == "out" else 0.0)
-            for name, driver, receiver in zip(names, ends, starts)]
-    return stages, nets
+    wire = (0.0, WIRE_OHM / ccs_path.SEGMENTS, WIRE_FF * 1e-15) if variant == "wired" else (0.0, 0.0, 0.0)
+    return stages, ccs_path.chain_nets(stages, [wire] * (len(stages) + 1))
 
 
 def end_pin(stages):
@@ -62,11 +55,7 @@ def figures(gate, variant, stages, spice, found, timed):
     wired chain, a stage that the CCS calculator did not time from its vectors fails the bench."""
     end = end_pin(stages)
     if variant == "wired":
-        for edge in EDGES:
-            nldm, ccs = (ccs_path.stage_delays(found[(calculator, edge)], stages) for calculator in CALCULATORS)
-            ccs_path.check_vectors_used(timed, {cell.full_name for cell in stages},
-                                        {f"X{stage}": delay for stage, delay in nldm.items()},
-                                        {f"X{stage}": delay for stage, delay in ccs.items()}, edge)
+        ccs_path.check_chain_vectors(found, timed, stages)
     errors = {}
     for calculator in CALCULATORS:
         for edge in EDGES:
