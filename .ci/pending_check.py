@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 ROW = re.compile(r"(?P<key>[^\s:]+:[^\s:]+(?::\S*)?)(?:\t|\s{2,})\s*(?P<reason>\S.*)")
-ACCURACY = re.compile(r"reference|median|unseen|period|sta_error|ccs_path|chain_path|mapped_path|timed paths?", re.IGNORECASE)
+ACCURACY = re.compile(r"reference|median|unseen|period|sta_error|ccs_path|chain_path|tree_path|mapped_path|timed paths?", re.IGNORECASE)
 MISSED = re.compile(r"\bmiss(es|ed|ing)?\b|\bexceed|\bover (the |its )?(limit|bound)|\bfail(s|ed|ing)?\b"
                     r"|\d\s*%|\d\s*(ps|fC|mV)\b", re.IGNORECASE)
 

@@ -76,6 +76,7 @@ def test_timed_path_row_fails(tmp_path):
     assert check(tmp_path, "plan:bench:ring_clkinv_8  period_error_pct is 12 on the far case\n") == 1
     assert check(tmp_path, "ucell:spec:mapped_path_error  the path is 11% slow in OpenSTA\n") == 1
     assert check(tmp_path, "plan:chain_paths:nand3_1  the bare chain is 14.8% long in OpenSTA\n") == 1
+    assert check(tmp_path, "plan:tree_paths:6x6_open  the tree is 13.0% short in OpenSTA\n") == 1
 
 
 def test_spec_row_found_by_its_figure(tmp_path):

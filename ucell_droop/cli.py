@@ -294,6 +294,13 @@ def command_chain_paths(arguments, data, cells, corner):
     return chain_paths.main(arguments, data, cells, corner)
 
 
+def command_tree_paths(arguments, data, cells, corner):
+    from . import tree_paths
+    chosen = _characterised_cells([tree_paths.CELL], data, cells)
+    _kit(chosen, corner)
+    return tree_paths.main(arguments, data, cells, corner)
+
+
 def command_mapped_path(arguments, data, cells, corner):
     from . import mapped_path
     chosen = _characterised_cells([], data, cells)
@@ -389,6 +396,8 @@ COMMANDS = (
      "ngspice", False, False, ("ngspice", "sta")),
     ("chain-paths", command_chain_paths, "time chains of small gates falling into clkinv_8 in OpenSTA with CCS and "
      "with NLDM, bare and wired, against ngspice", False, False, ("ngspice", "sta")),
+    ("tree-paths", command_tree_paths, "time rows of clkinv_8 that each drive several clkinv_8 in OpenSTA with CCS "
+     "and with NLDM, against ngspice", False, False, ("ngspice", "sta")),
     ("mapped-path", command_mapped_path, "map designs/small_alu.v onto the corner library and time its worst "
      "path, its path through the most cell kinds and its named paths in OpenSTA with CCS and with NLDM, against "
      "ngspice", False, False,
@@ -403,7 +412,7 @@ COMMANDS = (
 
 
 # the bench commands, which take SIGNOFF_CORNER before --corner
-BENCHES = ("unseen", "playback", "rings", "ccs-path", "chain-paths", "mapped-path")
+BENCHES = ("unseen", "playback", "rings", "ccs-path", "chain-paths", "tree-paths", "mapped-path")
 
 
 def parser(corners):
@@ -414,7 +423,7 @@ def parser(corners):
         sub = commands.add_parser(name, help=text, description=text)
         if name in ("unseen", "playback"):
             sub.add_argument("cells", nargs=1, metavar="CELL", help="a characterised cell")
-        elif name in ("ccs-path", "chain-paths", "mapped-path"):
+        elif name in ("ccs-path", "chain-paths", "tree-paths", "mapped-path"):
             sub.set_defaults(cells=[])
         else:
             sub.add_argument("cells", nargs="*", metavar="CELL", help="cells (default: the characterised cells of cells.toml)")

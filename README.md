@@ -36,6 +36,7 @@ The project is under the Apache License 2.0 (LICENSE), the licence of the sky130
 | Ring benches | `ucell-droop rings [CELL]` (`make rings`) | char/, model/, lib/, netlists | ring/CELL.json, sdf/CELL_far.sdf, reports/rings.txt |
 | Wired path | `ucell-droop ccs-path` | lib/, netlists | figures for signoff |
 | Chain paths | `ucell-droop chain-paths` | lib/, netlists | figures for signoff |
+| Tree paths | `ucell-droop tree-paths` | lib/, netlists | figures for signoff |
 | Mapped path | `ucell-droop mapped-path` | lib/, designs/small_alu.v, netlists | figures for signoff |
 | Stage study | `ucell-droop stage-study [CELL]` | char/, netlists | its table, printed |
 | Findings | `ucell-droop findings [CELL]` (`make findings`) | the kit's Liberty files, netlists | raw/, reports/findings.txt, reports/findings.csv, reports/findings/*.png |
@@ -46,7 +47,7 @@ A raw result is stored under the hash of its rendered deck, the netlist, the ngs
 
 Every result is written under a temporary name and renamed when complete, so an interrupted run resumes where it stopped. One Ctrl-C ends a run promptly: it stops every ngspice process, prints one line and exits 130. A second Ctrl-C or SIGTERM that comes while the first is handled is ignored, so the run still ends with that one line. A stage that fails or is interrupted for a cell after it has started removes that cell's characterisation, the corner library and its sample, so that nothing it would have rewritten is left looking current. Every input (the kit first, then the netlists, grids, exclusions and rail cases) is checked before a stage starts, so an input error leaves the build as it was. A failed `rings` removes the cell's build/ring/CELL.json and SDF and marks the cell in build/reports/rings.txt, and a failed or interrupted `ring-spice` removes the CELL_CASE_spice.json it would have rewritten. An input error met inside a ring run removes nothing. A file named by `--output` is never removed. A store file that is cut short, garbled or lacks a key or table it should hold is an error naming the file and the key (exit 1), which `ucell-droop models` writes again. The manifest is checked in full when a command reads it, so a manifest key of the wrong type or shape stops the command before it runs anything, ngspice rings included.
 
-Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings`, `ccs-path`, `chain-paths` and `mapped-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
+Every command holds build/ for itself, but for the bench commands (`unseen`, `playback`, `rings`, `ccs-path`, `chain-paths`, `tree-paths` and `mapped-path`) and `stage-study`, which hold their own run folders. A second run in the same clone is refused at once (exit 2), naming the process that holds it. `rings` takes the run folder of every cell you name before any of them starts, so a run that is refused has run nothing and changed nothing. The corner library always holds every characterised cell. `ucell-droop liberty CELL --output FILE` writes a subset to a file of its own, and `ucell-droop liberty CELL` alone is refused. Where FILE is a symbolic link, the library is written to the link's target and the link is kept. `model` and `liberty` read only build/char, so they run without the kit.
 
 | Bad input | Response |
 |---|---|
@@ -66,9 +67,9 @@ Every command holds build/ for itself, but for the bench commands (`unseen`, `pl
 | a mapping whose library, design or netlist is missing or can't be read | exit 1, naming the file |
 | a Yosys mapping that exits non-zero, prints an error or a warning about the library, or does not finish in 300 s | exit 1, quoting the log's lines and naming yosys.log; no netlist is left |
 | a mapped netlist with a cell or pin that the library does not define, logic in an assign, or a line that can't be read | exit 1, naming the netlist, the line and the cell or pin |
-| `mapped-path`, `ccs-path` or `chain-paths` with a cell named | exit 2, naming it as an argument the command does not take |
+| `mapped-path`, `ccs-path`, `chain-paths` or `tree-paths` with a cell named | exit 2, naming it as an argument the command does not take |
 | designs/small_alu.v missing | exit 2, naming it |
-| `mapped-path` or `chain-paths` without a corner library | exit 1, naming the library and saying to run `ucell-droop models` |
+| `mapped-path`, `chain-paths` or `tree-paths` without a corner library | exit 1, naming the library and saying to run `ucell-droop models` |
 | a mapped netlist with a statement, connection or net name that can't be read, an inout port, a cell that cells.toml lacks, an unconnected input, or an assign that joins nets that cells or ports read | exit 1, naming the netlist and the statement |
 | an OpenSTA report that can't be read, or a chosen path that OpenSTA reports otherwise with either calculator | exit 1, naming the path |
 | no listed path of the mapped design that any state of the other inputs sensitises | exit 1, saying so |
@@ -336,6 +337,8 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | leakage against a second ngspice deck | tests/test_hand_checks.py | 1% |
 | OpenSTA's delay of five nand3_1 or nand2_1 and clkinv_8 pairs into a nand2_1, bare and wired, from both launch edges, with both calculators, against ngspice of the chain | bench chain_paths | 10% for whole paths |
 | the chains' nets, decks and OpenSTA's reading of a bare chain with its port load; the worse edge in either order; a wired stage timed from NLDM | tests/test_chain_paths.py | exact |
+| OpenSTA's delay of rows of clkinv_8 that each drive four, six or eight clkinv_8 inputs, the side receivers' outputs open or on 20 fF, from both launch edges, with both calculators, against ngspice of the tree | bench tree_paths | 10% for whole paths |
+| the trees' netlists, decks and side loads, OpenSTA's reading of a tree with its fan-out, the worse edge in either order | tests/test_tree_paths.py | exact |
 | OpenSTA's delay of small_alu's named path `equal` with its other inputs held, with both calculators, against ngspice | bench mapped_path | 10% for whole paths, each calculator |
 | a named path chosen between its ends, past false paths, and none when every candidate is false; a held path against the same path on a library without the groups its state rules out, and against case analysis alone | tests/test_mapped_path.py | 2e-6 ns; a slew over 1.2 times as long |
 | planted fault: supply current read 1000 times too large | tests/faults/current_scaled_1000.patch | caught by the energy item of signoff's `arcs` check |
@@ -401,6 +404,20 @@ Each figure is the worse launch edge's error at the nand2_1's input, the chain's
 | nand2_1, wired, NLDM and CCS | +12.78%, +14.75% (-3.66%, -2.01%) | -3.05%, -1.53% (-1.23%, +0.45%) |
 
 This release's column comes from signoff's chain_paths bench in the CI run of Figures, and the release before's from the same ngspice runs timed in OpenSTA with the release before's corner library. The same bare chains of the other small gates, run by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +14.21% and -5.65% before, -1.88% and -2.75% now; xnor2_1 (A, with B low) +13.70% and -4.97%, now -1.78% and -1.97%; a22oi_2 (A1, with A2 high and B1 and B2 low) +11.43% and +0.92%, now -0.35% and +3.84%.
+
+## Tree paths
+
+The tree_paths bench (`ucell-droop tree-paths`) times clkinv_8 driving several clkinv_8, the case where a strong driver meets receivers whose Miller charge comes late in its edge. Each tree is a row of clkinv_8 stages from an input port with a 50 ps slew. Every stage drives the next stage and side receivers, all clkinv_8, so that its fan-out is four, six or eight clkinv_8 inputs, and the last stage drives one more clkinv_8, the end, whose output carries 10 fF at the output port. The side receivers' outputs are open or carry 20 fF each, about one clkinv_8 input.
+
+| Tree | stages | fan-out | side receivers' outputs |
+|---|---|---|---|
+| 6x4_open | 6 | 4 | open |
+| 6x6_open | 6 | 6 | open |
+| 6x4_loaded | 6 | 4 | 20 fF |
+| 6x6_loaded | 6 | 6 | 20 fF |
+| 5x8_loaded | 5 | 8 | 20 fF |
+
+ngspice runs the tree's extracted cells on ideal supplies with a 1 ps step, and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. The trees have no wire, so ccs_ceff returns its NLDM result. OpenSTA's delay into a pin does not depend on what the receiver drives, so the side receivers' loads are in the deck alone. Each figure is the worse launch edge's error at the end clkinv_8's input against ngspice, held to 10% (tree_6x6_open_nldm_error and so on in signoff/ucell.toml).
 
 ## Mapped design
 
