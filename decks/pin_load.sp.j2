@@ -1,4 +1,4 @@
-* ucell-droop pin load: {{ cell }} {{ pattern }} driven by {{ driver }}
+* ucell-droop pin load: {{ cell }} {{ pattern }} driven by {{ driver }}, fan-out {{ fanout }}
 {{ header }}
 {% for netlist in netlists %}
 .include {{ netlist }}
@@ -15,10 +15,12 @@ VPWR vpwr 0 {vdd}
 VGND vgnd 0 0
 VIN in 0 PWL(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 
-* the reference driver's ring stage drives the related pin, and the timed output drives the load
+* the reference driver's ring stage drives the related pin of every copy, and the first copy is timed
 XD {{ driver_ports }} {{ driver_subckt }}
-X1 {{ ports }} {{ subckt }}
-CLOAD out 0 {{ load }}
+{% for receiver in receivers %}
+X{{ loop.index }} {{ receiver.ports }} {{ subckt }}
+C{{ loop.index }} {{ receiver.out }} 0 {{ receiver.load }}
+{% endfor %}
 
 .control
 set filetype=binary

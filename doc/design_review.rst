@@ -203,3 +203,6 @@ Repairs
    * - Small gates falling into clkinv_8 were timed up to 15% long: pin capacitance was the whole swing's charge.
      - It is matched behind nand2_1 on the pair's delay.
      - bench chain_paths, tests/test_pin_load.py
+   * - clkinv_8 driving several clkinv_8 was timed up to 13% short: the pin was matched behind nand2_1 alone.
+     - It holds pairs behind nand2_1, clkinv_8 and eight clkinv_8 equally close.
+     - bench tree_paths, tests/test_pin_load.py

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from ucell_droop.speed import copy_project  # noqa: F401
 
-# Two slews and two loads a cell, so that a whole characterisation takes a few seconds; nand2_1 drives
-# every pin whose capacitance is measured, up to clkinv_8's.
+# Two slews and two loads a cell, so that a whole characterisation takes a few seconds; nand2_1 and clkinv_8
+# drive every pin whose capacitance is measured, clkinv_8 up to eight of its own.
 SMALL_GRIDS = """[nand3_1]
 slew_ps = [10, 100]
 load_ff = [1, 10]
@@ -20,8 +20,8 @@ met = true
 
 [clkinv_8]
 slew_ps = [10, 100]
-load_ff = [1, 40]
-last_load_ff = 40
+load_ff = [1, 400]
+last_load_ff = 400
 met = true
 
 [nand2_1]

@@ -48,7 +48,7 @@ def test_make_builds_its_own_environment(tmp_path):
 
 
 def test_corrupt_stored_result_is_simulated_again(small):
-    victim = raw_files(small, "clkinv_8")[0]
+    victim = next(path for path in raw_files(small, "clkinv_8") if b"pattern transient" in path.read_bytes()[:100])
     victim.write_bytes(b"")
 
     done = run_cli(small, "simulate", "clkinv_8")
@@ -65,8 +65,8 @@ def test_pdk_root_spelling_keeps_the_cache(small):
     for spelling in (os.environ["PDK_ROOT"] + "/", os.environ["PDK_ROOT"] + "/./"):
         done = run_cli(small, "simulate", env=dict(os.environ, PDK_ROOT=spelling))
         assert done.returncode == 0, done.stderr
-        # each cell's transients and, for each, the reference driver's
-        assert re.findall(r"(\d+)/\d+ run", done.stderr) == ["0"] * 4, done.stderr
+        # each cell's transients, both reference drivers' and the cell's pin loads
+        assert re.findall(r"(\d+)/\d+ run", done.stderr) == ["0"] * 8, done.stderr
 
 
 def test_store_key_ignores_pdk_root_spelling(monkeypatch, tmp_path):

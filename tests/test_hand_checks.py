@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, simulate, store, unseen
+from ucell_droop import char, config, jobs, kit, liberty_reader, measure, model, pin_load, simulate, store, unseen
 from ucell_droop.store import table_key as key
 from ucell_droop.tables import bilinear
 
@@ -74,30 +74,49 @@ def test_internal_energy_removes_the_load_once():
     assert abs(rise) < 0.1 * load * vdd * vdd
 
 
-def test_pin_capacitance_against_a_second_simulation(tmp_path):
-    # Each written capacitance of clkinv_8 A is where nand2_1 alone into it and clkinv_8 from a straight
-    # ramp of the slew that nand2_1 gives there add up to the pair's delay, nand2_1 into clkinv_8 itself.
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_pin_capacitance_against_a_second_simulation(tmp_path, edge):
+    # Each written capacitance of clkinv_8 A holds the three pairs (nand2_1 into it, clkinv_8 into it, and
+    # clkinv_8 into it and seven more copies, the timed copy on its heavy load) equally far either side of
+    # ngspice: each driver alone into one or eight copies of it, plus clkinv_8 from a straight ramp of the
+    # slew that the driver gives there, on the timed copy's load.
+    cell = config.get_cell("clkinv_8")
     _, arrays = characterisation("clkinv_8")
-    pin = liberty_reader.read_tables(LIBRARY, cells=["sky130_fd_sc_hd__clkinv_8"])["sky130_fd_sc_hd__clkinv_8"]["pins"]["A"]
-    rise, fall = pin["rise_capacitance"] * 1e3, pin["fall_capacitance"] * 1e3
-    driver = config.get_cell("nand2_1")
-    ramp = simulate.ramp_ps(char.driver_slew(driver))
-    load = f"{arrays['load_ff'][0]}f"
-    pair = second_simulation("pin_pair.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2100 + ramp:.4f}p",
-                             load=load, fall=f"{fall:.6g}f", rise=f"{rise:.6g}f", driver=kit.netlist_path(driver))
-    found = {name: number(pair, name) * 1e12 for name in ("pairfall", "pairrise", "drivefall", "slewfall", "driverise",
-                                                           "slewrise", "swappedfall", "swappedslewfall")}
-    ends = {name: f"{100 + found[slew] / 0.6:.4f}p" for name, slew in
-            (("fall_end", "slewfall"), ("rise_end", "slewrise"), ("swapped_end", "swappedslewfall"))}
-    receiver = second_simulation("pin_receiver.sp", tmp_path, load=load, **ends)
-    found |= {name: number(receiver, name) * 1e12 for name in ("recvfall", "recvrise", "recvswapped")}
-    print(f"clkinv_8 A: Liberty rise {rise:.3f} fF, fall {fall:.3f} fF; " + ", ".join(f"{name} {value:.2f} ps"
-                                                                                    for name, value in found.items()))
-    assert found["drivefall"] + found["recvfall"] == pytest.approx(found["pairfall"], rel=0.02)
-    assert found["driverise"] + found["recvrise"] == pytest.approx(found["pairrise"], rel=0.02)
+    pin = liberty_reader.read_tables(LIBRARY, cells=[cell.full_name])[cell.full_name]["pins"]["A"]
+    other_edge = "rise" if edge == "fall" else "fall"
+    value, other = pin[f"{edge}_capacitance"] * 1e3, pin[f"{other_edge}_capacitance"] * 1e3
+    grid = config.grid_of(cell)
+    heavy = pin_load.heavy_loads(cell, char.table_charges(cell, arrays, grid), grid["load_ff"], 1.8)[("A", "Y")]
+    first = float(arrays["load_ff"][0])
+    # one input ramp serves both drivers, whose grid slews nearest 50 ps are the same
+    slews = {char.driver_slew(config.get_cell(name)) for name in pin_load.DRIVERS}
+    assert len(slews) == 1
+    ramp = simulate.ramp_ps(slews.pop())
 
-    # the rise capacitance read for a falling pin misses the pair by far more
-    assert abs(found["swappedfall"] + found["recvswapped"] - found["pairfall"]) > 0.05 * found["pairfall"]
+    # a falling pin comes from the drivers' rising input, a rising one 2 ns later from the falling input
+    falling = edge == "fall"
+    words = {"input": "rise" if falling else "fall", "pin": edge, "output": other_edge, "td": "0" if falling else "2.1n"}
+    pair = second_simulation("pin_situations.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2100 + ramp:.4f}p",
+                             first=f"{first}f", heavy=f"{heavy}f", cap=f"{value:.6g}f", cap8=f"{8 * value:.6g}f",
+                             other=f"{other:.6g}f", other8=f"{8 * other:.6g}f", driver=kit.netlist_path(config.get_cell("nand2_1")),
+                             start=1.44 if falling else 0.36, end=0.36 if falling else 1.44, **words)
+    names = [f"{kind}{copy}{index}" for kind in ("drive", "slew") for copy in "ab" for index in (1, 2, 3)]
+    found = {name: number(pair, name) * 1e12 for name in names + ["pair1", "pair2", "pair3"]}
+    ends = {f"end_{copy}{index}": f"{100 + found[f'slew{copy}{index}'] / 0.6:.4f}p" for copy in "ab" for index in (1, 2, 3)}
+    receiver = second_simulation("pin_ramps.sp", tmp_path, first=f"{first}f", heavy=f"{heavy}f", begin=1.8 if falling else 0,
+                                 finish=0 if falling else 1.8, pin=edge, output=other_edge, **ends)
+    found |= {f"recv{copy}{index}": number(receiver, f"recv{copy}{index}") * 1e12 for copy in "ab" for index in (1, 2, 3)}
+    errors = {copy: [(found[f"drive{copy}{index}"] + found[f"recv{copy}{index}"]) / found[f"pair{index}"] - 1.0
+                     for index in (1, 2, 3)] for copy in "ab"}
+    print(f"clkinv_8 A {edge}: Liberty {value:.3f} fF, other edge {other:.3f} fF, heavy load {heavy:g} fF; "
+          + ", ".join(f"{name} {figure:.2f} ps" for name, figure in found.items())
+          + f"; errors {[f'{100 * error:+.2f}%' for error in errors['a']]}, with the other edge's "
+          + f"{[f'{100 * error:+.2f}%' for error in errors['b']]}")
+
+    # the pairs straddle ngspice about equally, and the other edge's capacitance tips them far to one side
+    assert min(errors["a"]) < 0.0 < max(errors["a"])
+    assert abs(max(errors["a"]) + min(errors["a"])) < 0.015
+    assert abs(max(errors["b"]) + min(errors["b"])) > 0.05
     assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, rel=1e-5)
 
 

@@ -24,6 +24,7 @@ SETTLE_PS = 3000.0
 STEP_PS = 0.2
 LIMIT_PCT = 10.0
 CALCULATORS = ("dmp_ceff_elmore", "ccs_ceff")
+NAMES = {"dmp_ceff_elmore": "nldm", "ccs_ceff": "ccs"}
 
 
 @dataclass
@@ -159,12 +160,13 @@ def points(stages):
     return found + ["out"]
 
 
-def spice_arrivals(path, stages, nets, vdd):
-    """Each pin's 50% crossing in ps after the input's, in path order, for each input edge."""
+def spice_arrivals(path, stages, nets, vdd, settle_ps=SETTLE_PS):
+    """Each pin's 50% crossing in ps after the input's, in path order, for each input edge; the input falls
+    settle_ps after its rising ramp ends."""
     nodes = spice_nodes(nets)
     vectors, _ = ngspice.read_raw(path)
     time = vectors["time"]
-    t2 = (START_PS + simulate.ramp_ps(SLEW_PS) + SETTLE_PS) * 1e-12
+    t2 = (START_PS + simulate.ramp_ps(SLEW_PS) + settle_ps) * 1e-12
     arrivals = {}
     for edge, start in (("rise", START_PS * 1e-12), ("fall", t2)):
         moment = measure.crossing(time, vectors["v(in)"], 0.5 * vdd, edge == "rise", start)
@@ -272,6 +274,25 @@ def figures(spice, found, timed, stages):
                   for edge in ("rise", "fall")]
         result[name] = max(errors)
     return result
+
+
+def end_errors(spice, found, end):
+    """Each calculator's signed error at a path's end against ngspice, by (calculator, launch edge), in per cent."""
+    return {(calculator, edge): 100.0 * (Units.PS * found[(calculator, edge)][end] - spice[edge][end]) / spice[edge][end]
+            for calculator in CALCULATORS for edge in ("rise", "fall")}
+
+
+def arrival_report(title, spice, found, errors):
+    """The arrival at every pin in ngspice and in OpenSTA with each calculator, in ps, under each edge's signed
+    errors."""
+    lines = []
+    for edge in ("rise", "fall"):
+        signed = ", ".join(f"{NAMES[calculator]} {errors[(calculator, edge)]:+.2f}%" for calculator in CALCULATORS)
+        lines.append(f"{title}, input {edge} ({signed}): arrival in ps at each pin (ngspice, OpenSTA with CCS, with NLDM)")
+        for point in spice[edge]:
+            lines.append(f"  {point:8s} {spice[edge][point]:9.2f} {Units.PS * found[('ccs_ceff', edge)][point]:9.2f} "
+                         f"{Units.PS * found[('dmp_ceff_elmore', edge)][point]:9.2f}")
+    return lines
 
 
 def report(spice, found, stages):

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from . import ccs_path, config, jobs, kit, ngspice, store
 from .errors import RunError
-from .liberty import Units
 
 # Each chain is five pairs of its gate and clkinv_8, and the last clkinv_8 drives a nand2_1, so that a
 # small gate falls into clkinv_8 at every pair on one launch edge and rises into it on the other.
@@ -19,7 +18,7 @@ VARIANTS = ("bare", "wired")
 WIRE_OHM = 20.0
 WIRE_FF = 2.0
 CALCULATORS = ccs_path.CALCULATORS
-NAMES = {"dmp_ceff_elmore": "nldm", "ccs_ceff": "ccs"}
+NAMES = ccs_path.NAMES
 EDGES = ("rise", "fall")
 SLOTS = 2
 
@@ -53,14 +52,9 @@ def end_pin(stages):
 def figures(gate, variant, stages, spice, found, timed):
     """A chain's error against ngspice at its end, for each calculator and launch edge, in per cent; on a
     wired chain, a stage that the CCS calculator did not time from its vectors fails the bench."""
-    end = end_pin(stages)
     if variant == "wired":
         ccs_path.check_chain_vectors(found, timed, stages)
-    errors = {}
-    for calculator in CALCULATORS:
-        for edge in EDGES:
-            measured = spice[edge][end]
-            errors[(calculator, edge)] = 100.0 * (Units.PS * found[(calculator, edge)][end] - measured) / measured
+    errors = ccs_path.end_errors(spice, found, end_pin(stages))
     result = {f"{gate}_{variant}_{NAMES[calculator]}_error_pct": max(abs(errors[(calculator, edge)]) for edge in EDGES)
               for calculator in CALCULATORS}
     return result, errors
@@ -68,15 +62,7 @@ def figures(gate, variant, stages, spice, found, timed):
 
 def report(gate, variant, stages, spice, found, errors):
     """The arrival at every pin in ngspice and in OpenSTA with each calculator, in ps, and the signed errors."""
-    lines = []
-    for edge in EDGES:
-        signed = ", ".join(f"{NAMES[calculator]} {errors[(calculator, edge)]:+.2f}%" for calculator in CALCULATORS)
-        lines.append(f"{gate} chain, {variant}, input {edge} ({signed}): arrival in ps at each pin (ngspice, "
-                     f"OpenSTA with CCS, with NLDM)")
-        for point in spice[edge]:
-            lines.append(f"  {point:8s} {spice[edge][point]:9.2f} {Units.PS * found[('ccs_ceff', edge)][point]:9.2f} "
-                         f"{Units.PS * found[('dmp_ceff_elmore', edge)][point]:9.2f}")
-    return lines
+    return ccs_path.arrival_report(f"{gate} chain, {variant}", spice, found, errors)
 
 
 def simulate_chains(work, header, corner):

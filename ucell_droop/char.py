@@ -93,10 +93,10 @@ def chain_window(cell, corner, grid, build=None):
     return chain.window(max(edge.delay for edge in edges.values()) * 1e12)
 
 
-def reference_driver():
-    """The cell whose ring stage drives every input pin whose capacitance is measured (pin_load.DRIVER)."""
+def reference_drivers():
+    """The cells whose ring stages drive every input pin whose capacitance is measured (pin_load.DRIVERS)."""
     _, cells = config.load_cells()
-    return cells[pin_load.DRIVER]
+    return [cells[name] for name in pin_load.DRIVERS]
 
 
 def driver_runs(driver, corner):
@@ -129,9 +129,35 @@ def driver_slew(driver):
     return reference_slew(list(config.grid_of(driver)["slew_ps"]))
 
 
-def pin_times(driver, grid):
-    """The pin load deck's times, from the driver's input slew and the receiver's settling floor."""
-    return pin_load.times(driver_slew(driver), settle_floor(grid))
+def pin_times(grid):
+    """The pin load decks' times behind each reference driver, {name: Times}, from the driver's input slew and
+    the receiver's settling floor."""
+    return {driver.name: pin_load.times(driver_slew(driver), settle_floor(grid)) for driver in reference_drivers()}
+
+
+def pin_charges(cell, corner, grid, build=None):
+    """Each timed pattern's pin charge in fC on each edge at the grid slew nearest 50 ps and the first load at
+    the corner's supply, from its stored run: {(pattern key, output): [rise, fall]}."""
+    raw = simulate.Store(cell, corner, build)
+    slew, loads = reference_slew(list(grid["slew_ps"])), grid["load_ff"]
+    found = {}
+    for pattern, timed in pin_load.timed_outputs(cell):
+        run = timed_run(pattern.key, timed, slew, loads[0], corner.vdd, loads, corner, settle_floor(grid))
+        path = raw.path(raw.arc_key(run))
+        if not path.is_file():
+            raise RunError(f"no raw result of {cell.name} {pattern.key} at {slew:g} ps and {loads[0]:g} fF, whose pin "
+                           f"charge sets its heavy pin load: run 'ucell-droop simulate' first")
+        edges = measure.measure_run(path, run, cell)
+        found[(pattern.key, timed)] = [edges[edge].q_pin * 1e15 for edge in config.EDGES]
+    return found
+
+
+def table_charges(cell, tables, grid):
+    """pin_charges read from the cell's tables at the corner's supply."""
+    index = list(tables["slew_ps"]).index(reference_slew(list(grid["slew_ps"])))
+    return {(pattern.key, timed): [float(tables[store.table_key(pattern.key, timed, edge, "q_pin_fc")][index, 0])
+                                   for edge in config.EDGES]
+            for pattern, timed in pin_load.timed_outputs(cell)}
 
 
 def excluded_point(cell, pattern, run, excluded):
@@ -149,12 +175,13 @@ def simulate_cell(cell, corner, grid, supplies, workers=None, build=None, exclud
     _, keys, failures = simulate.simulate(cell, corner, runs, workers, build)
     simulate.simulate_leakage(cell, corner, build)
     supply_cap.simulate(cell, corner, build)
-    driver = reference_driver()
-    _, _, failures_of_driver = simulate.simulate(driver, corner, driver_runs(driver, corner), workers, build, label="driver")
-    if failures_of_driver:
-        raise RunError(f"{len(failures_of_driver)} transient(s) of the reference driver {driver.name} failed:\n  "
-                       + "\n  ".join(message for _, message in failures_of_driver[:20]))
-    pin_load.simulate(cell, driver, corner, grid["load_ff"][0], pin_times(driver, grid), workers, build)
+    for driver in reference_drivers():
+        _, _, failures_of_driver = simulate.simulate(driver, corner, driver_runs(driver, corner), workers, build, label="driver")
+        if failures_of_driver:
+            raise RunError(f"{len(failures_of_driver)} transient(s) of the reference driver {driver.name} failed:\n  "
+                           + "\n  ".join(message for _, message in failures_of_driver[:20]))
+    heavy = pin_load.heavy_loads(cell, pin_charges(cell, corner, grid, build), grid["load_ff"], corner.vdd)
+    pin_load.simulate(cell, corner, heavy, grid["load_ff"][0], pin_times(grid), workers, build)
     if cell.ring:
         chain.simulate(cell, corner, supplies, workers, build, chain_window(cell, corner, grid, build))
     by_key = dict(zip(keys, runs))
@@ -181,12 +208,16 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
         raise RunError(f"no raw supply step for {cell.name}: run 'ucell-droop simulate' first")
     manifest["supply_cap_ff"] = supply_cap.measure(supply_step, cell, corner.vdd)
 
-    # each input pin's capacitance behind the reference driver, at the receiver's first load
-    driver = reference_driver()
-    when = pin_times(driver, grid)
-    manifest["pin_capacitance_ff"] = pin_load.measure_cell(cell, driver, corner, store.at_supply(arrays, corner.vdd),
-                                                           grid["load_ff"][0], when, driver_rows(driver, corner, build), build)
-    manifest["reference_point"] = {"slew_ps": float(driver_slew(driver)), "load_ff": float(grid["load_ff"][0])}
+    # each input pin's capacitance behind the reference drivers
+    tables = store.at_supply(arrays, corner.vdd)
+    heavy = pin_load.heavy_loads(cell, table_charges(cell, tables, grid), grid["load_ff"], corner.vdd)
+    rows = {driver.name: driver_rows(driver, corner, build) for driver in reference_drivers()}
+    print(f"pin capacitance of {cell.name} behind {', '.join(situation.name for situation in pin_load.SITUATIONS)}",
+          flush=True)
+    manifest["pin_capacitance_ff"] = pin_load.measure_cell(cell, corner, tables, grid["load_ff"][0], heavy,
+                                                           pin_times(grid), rows, build)
+    weak = config.get_cell(pin_load.SITUATIONS[0].driver)
+    manifest["reference_point"] = {"slew_ps": float(driver_slew(weak)), "load_ff": float(grid["load_ff"][0])}
 
     if cell.ring:
         measure_chains(cell, corner, grid, supplies, arrays, build)

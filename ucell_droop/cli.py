@@ -98,9 +98,9 @@ def _stage_of(cell, corner):
 
 
 def command_extract(arguments, data, cells, corner):
-    # every cell's pin capacitance is measured behind the reference driver, so its netlist comes too
+    # every cell's pin capacitance is measured behind the reference drivers, so their netlists come too
     chosen = _chosen(arguments.cells, data, cells)
-    for cell in chosen + [cell for cell in [cells[pin_load.DRIVER]] if cell not in chosen]:
+    for cell in chosen + [cells[name] for name in pin_load.DRIVERS if cells[name] not in chosen]:
         path = kit.extract(cell)
         kit.netlist_ports(path, cell)
         print(f"extracted {cell.full_name} to {path.relative_to(config.ROOT)}")
@@ -122,11 +122,11 @@ def _swept(arguments, data, cells, corner):
     """The chosen cells with their grids and the swept supplies, and their kit and netlists, all checked
     before any stage runs."""
     chosen = _chosen(arguments.cells, data, cells)
-    driver = cells[pin_load.DRIVER]
-    found = chosen, {cell.name: config.grid_of(cell) for cell in chosen + [driver]}, config.supplies(data, corner)
+    drivers = [cells[name] for name in pin_load.DRIVERS]
+    found = chosen, {cell.name: config.grid_of(cell) for cell in chosen + drivers}, config.supplies(data, corner)
     config.load_exclusions(data, cells)
     _kit(chosen, corner)
-    _netlists([driver])
+    _netlists(drivers)
     if arguments.command != "measure":
         _netlists(chosen)
     return found

@@ -249,9 +249,10 @@ def stored_or_run(cell, path, render, check, label, build=None):
     return stored_or_run_all(cell, [(path, render, check, label)], 1, build)[0]
 
 
-def stored_or_run_all(cell, results, workers=None, build=None):
+def stored_or_run_all(cell, results, workers=None, build=None, progress_label=None):
     """Stored results of a cell, each checked, or its deck simulated into the store, one ngspice process
-    each and as many at once as workers; results are (path, render, check, label) as for stored_or_run."""
+    each and as many at once as workers; results are (path, render, check, label) as for stored_or_run.
+    With progress_label the runs' progress is shown under it."""
     build = Path(build or BUILD)
     missing = []
     for number, (path, _, check, _) in enumerate(results):
@@ -264,6 +265,7 @@ def stored_or_run_all(cell, results, workers=None, build=None):
                 path.unlink()
         missing.append(number)
     failures = []
+    progress = Progress(progress_label, cell, len(missing), len(results) - len(missing)) if progress_label else None
 
     def launch(number, slot):
         path, render, _, label = results[number]
@@ -282,8 +284,12 @@ def stored_or_run_all(cell, results, workers=None, build=None):
             return
         path.parent.mkdir(parents=True, exist_ok=True)
         os.replace(folder / path.name, path)
+        if progress:
+            progress.advance(1)
 
     jobs.run_all(missing, min(workers or len(os.sched_getaffinity(0)), max(len(missing), 1)), launch, collect)
+    if progress:
+        progress.close()
     if failures:
         raise RunError("; ".join(failures))
     return [path for path, _, _, _ in results]

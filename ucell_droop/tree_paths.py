@@ -19,10 +19,12 @@ TREES = {
     "5x8_loaded": (5, 8, SIDE_LOAD_FF),
 }
 CALCULATORS = ccs_path.CALCULATORS
-NAMES = {"dmp_ceff_elmore": "nldm", "ccs_ceff": "ccs"}
+NAMES = ccs_path.NAMES
 EDGES = ("rise", "fall")
 SLOTS = 2
 STEP_PS = 1.0
+# the slowest tree's last stage crosses 50% about 1 ns after its input
+SETTLE_PS = 1500.0
 
 
 class Tree:
@@ -77,12 +79,12 @@ def deck(tree, corner, netlist, header, file):
     if tree.side_load_ff:
         capacitors += [(target, target, f"{tree.side_load_ff * 1e-15:.6g}") for _, _, target in tree.sides()]
     ramp = simulate.ramp_ps(ccs_path.SLEW_PS)
-    t2 = ccs_path.START_PS + ramp + ccs_path.SETTLE_PS
+    t2 = ccs_path.START_PS + ramp + SETTLE_PS
     return simulate._environment.get_template("path.sp.j2").render(
         cells=[f"{tree.name} tree of {cell.name}"], header=header.rstrip(), netlists=[str(netlist)],
         t1=f"{ccs_path.START_PS:g}p", t1_end=f"{ccs_path.START_PS + ramp:g}p", t2=f"{t2:g}p", t2_end=f"{t2 + ramp:g}p",
         resistors=[], capacitors=capacitors, instances=instances, step=f"{STEP_PS:g}p",
-        stop=f"{t2 + ramp + ccs_path.SETTLE_PS:g}p", file=file,
+        stop=f"{t2 + ramp + SETTLE_PS:g}p", file=file,
         probes=list(dict.fromkeys(nodes[point] for point in ccs_path.points(tree.stages))))
 
 
@@ -99,12 +101,7 @@ def run_sta(tree, liberty, folder):
 
 def figures(tree, spice, found):
     """A tree's error against ngspice at its end, for each calculator and launch edge, in per cent."""
-    end = tree.end_pin()
-    errors = {}
-    for calculator in CALCULATORS:
-        for edge in EDGES:
-            measured = spice[edge][end]
-            errors[(calculator, edge)] = 100.0 * (Units.PS * found[(calculator, edge)][end] - measured) / measured
+    errors = ccs_path.end_errors(spice, found, tree.end_pin())
     result = {f"tree_{tree.name}_{NAMES[calculator]}_error_pct": max(abs(errors[(calculator, edge)]) for edge in EDGES)
               for calculator in CALCULATORS}
     return result, errors
@@ -112,15 +109,7 @@ def figures(tree, spice, found):
 
 def report(tree, spice, found, errors):
     """The arrival at every path pin in ngspice and in OpenSTA with each calculator, in ps, and the signed errors."""
-    lines = []
-    for edge in EDGES:
-        signed = ", ".join(f"{NAMES[calculator]} {errors[(calculator, edge)]:+.2f}%" for calculator in CALCULATORS)
-        lines.append(f"{tree.name} tree, input {edge} ({signed}): arrival in ps at each pin (ngspice, OpenSTA with "
-                     f"CCS, with NLDM)")
-        for point in spice[edge]:
-            lines.append(f"  {point:8s} {spice[edge][point]:9.2f} {Units.PS * found[('ccs_ceff', edge)][point]:9.2f} "
-                         f"{Units.PS * found[('dmp_ceff_elmore', edge)][point]:9.2f}")
-    return lines
+    return ccs_path.arrival_report(f"{tree.name} tree", spice, found, errors)
 
 
 def simulate_trees(trees, folder, corner, netlist, header):
@@ -136,7 +125,7 @@ def simulate_trees(trees, folder, corner, netlist, header):
         ngspice.finish(folder / tree.name, "deck", code)
 
     jobs.run_all(trees, SLOTS, launch, collect)
-    return {tree.name: ccs_path.spice_arrivals(folder / tree.name / "path.raw", tree.stages, tree.nets(), corner.vdd)
+    return {tree.name: ccs_path.spice_arrivals(folder / tree.name / "path.raw", tree.stages, tree.nets(), corner.vdd, SETTLE_PS)
             for tree in trees}
 
 

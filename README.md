@@ -120,7 +120,7 @@ Each pattern is one transient (decks/arc.sp.j2). The related pin ramps from 0 to
 | supply waveforms | VPWR and VGND currents, less leakage, as the mean current in each of 256 bins, time from the input 50% crossing: 128 even bins over the input ramp, and 128 from its end to 2.5 full output ramps past the output's 50% crossing, the first as wide as a ramp bin and each one after it wider by one ratio |
 | peak draw, peak return | for each supply, the largest mean current drawn from it (out of VPWR, into VGND) and the largest returned into it, over any window of 1 ps, the rail's time step, wherever the window sits; read from the bins, and 0 where the current never flows that way |
 | supply capacitance | VPWR to VGND capacitance of the idle cell in each input state, from the charge of a 10 mV step on VPWR with the high inputs on VPWR (decks/supply_cap.sp.j2) |
-| pin capacitance | for each timed pattern and output, the capacitance at which the reference driver's own delay into it and the arc's delay at the driver's output slew there add up to the delay of the driver and the cell together in ngspice; the largest over the pin's patterns for each edge (see Pin capacitance) |
+| pin capacitance | for each timed pattern and output, the capacitance that holds three pairs (nand2_1 into the pin, clkinv_8 into it, and clkinv_8 into eight copies of it), each timed from the driver's and the arc's own tables, equally close to their delays in ngspice; the largest over the pin's patterns for each edge (see Pin capacitance) |
 | pin charge | charge into the related pin over the swing divided by vdd, kept in the store; signoff's `arcs` check compares the written capacitance with it |
 | leakage | VPWR current times vdd in every input state, from an operating point (decks/leakage.sp.j2) |
 
@@ -162,20 +162,28 @@ The receiver capacitances are the charge into the related pin over the first and
 
 ### Pin capacitance
 
-OpenSTA reads a driver's tables at the sum of its receivers' rise_capacitance or fall_capacitance, and reads each receiver's own tables at the driver's output slew there. A receiver's charge is not linear in its voltage: clkinv_8 A takes 15.7 fF (its receiver_capacitance1_fall) before a falling driver reaches 50%, and 22.14 fF over the whole swing, because its gate charge grows as its own output switches. The release before wrote the whole swing's charge, and OpenSTA timed five nand3_1 and clkinv_8 pairs 14.9% long from the port's rising edge, where each nand3_1 falls into a clkinv_8.
+OpenSTA reads a driver's tables at the sum of its receivers' rise_capacitance or fall_capacitance, and reads each receiver's own tables at the driver's output slew there. A receiver's charge is not linear in its voltage, so no one capacitance times every driver exactly. clkinv_8 A takes 15.7 fF (its receiver_capacitance1_fall) before a falling driver reaches 50% and 22.14 fF over the whole swing, because its gate charge grows as its own output switches. Where that second half of the charge comes depends on the driver. Behind a weak driver it comes within the driver's slow edge and loads the pin like a capacitance of about 17.6 fF. Behind clkinv_8 driving eight copies of the pin, with the timed copy driving a load of eight pins in turn, the side copies' Miller charge comes late in the edge and stretches its tail, the heavily loaded copy responds to that tail, and the pin loads like 23.2 fF.
 
-Each input pin's capacitance is therefore measured where it is used, between a driver and the pin's own arcs. `ucell-droop simulate` runs every timed pattern and output of a cell once more behind a reference driver (decks/pin_load.sp.j2): nand2_1's ring stage (A switching, B high), driven by a ramp at nand2_1's grid slew nearest 50 ps (60.0 ps), drives the pattern's related pin, the side inputs sit on the rails and the timed output drives the cell's first grid load. For each edge, `ucell-droop measure` finds the capacitance at which nand2_1's delay into it and the arc's delay at nand2_1's output slew there add up to the delay of the pair in ngspice, from nand2_1's input to the cell's output (ucell_droop/pin_load.py). nand2_1's delay and slew come from its own transients at that slew and every grid load, which its characterisation holds, interpolated along the load as OpenSTA reads a table at a grid slew, and the arc's delay comes from the cell's own 1.80 V table. A pair that falls outside nand2_1's loads is an error. A pin's rise_capacitance and fall_capacitance are the largest over its patterns for each edge of the pin, and capacitance is their mean. The store keeps the whole swing's charge as well (pin charge), and signoff's `arcs` check compares capacitance with it within a factor of 1.35; the written means lie between 0.92 (clkinv_8) and 1.11 (xnor2_1 B) of the largest charge that it simulates.
+Each input pin's capacitance is therefore measured in three situations, pairs of a reference driver and the pin's own arcs, and the written value is the one that holds all three pairs closest to ngspice:
 
-| Pin | whole swing's charge, rise and fall | receiver_capacitance1 at the cell's grid slew nearest 50 ps and 0.5 fF, rise and fall | written, rise and fall |
+| Situation | Driver | Copies of the pin on the driver | Timed copy's output |
 |---|---|---|---|
-| clkinv_8 A | 22.15, 22.14 fF | 20.52, 15.68 fF | 23.04, 17.62 fF |
-| nand3_1 A | 2.50, 2.50 fF | 2.17, 1.91 fF | 2.46, 2.48 fF |
-| nand2_1 A | 2.48, 2.48 fF | 2.16, 1.93 fF | 2.34, 2.38 fF |
-| xnor2_1 B | 4.59, 4.63 fF | 4.38, 4.05 fF | 4.58, 5.65 fF |
+| weak | nand2_1's ring stage (A switching, B high) | 1 | the cell's first grid load |
+| strong | clkinv_8 | 1 | the cell's first grid load |
+| strong, fan-out 8 | clkinv_8 | 8, the other seven on the first grid load | the grid load nearest eight times the pin's whole-swing charge over vdd |
 
-The driver's delay alone is met at about the receiver's first-half charge, whatever the driver (clkinv_8 A falling: 15.95 to 16.03 fF behind nand2_1, nand3_1, mux2i_1, xnor2_1 and a22oi_2 from 50 ps), and a library written so times paths short: the driver's edge then has the slow tail that the receiver's second half gives it, and that tail slows the receiver itself. With the first-half charge written for every pin the two chains below came out 7 to 11% short, and the nand3_1 and clkinv_8 rings 12%. Timed as a pair, a receiver's capacitance hardly depends on its driver as long as the driver is weak: clkinv_8 A falling behind nand2_1 or nand3_1 comes out 17.3 to 17.9 fF with their input slew from 20 to 760 ps and clkinv_8's load from 0.5 to 10 fF. Behind clkinv_8 itself it moves from 16.7 to 19.7 fF, and behind a strong driver a small receiver's delay hardly depends on the slew at all, so the match is ill-conditioned (clkinv_8 driving a22oi_2 A1 falling: 9.8 fF against 5.3 fF behind the weak drivers). nand2_1 is the reference driver because it is weak, it is in the library, and abc maps most of small_alu onto it.
+`ucell-droop simulate` runs every timed pattern and output of a cell once in each situation (decks/pin_load.sp.j2, 1 ps step), the driver's input a ramp at its grid slew nearest 50 ps (60.0 ps for both drivers) and the side inputs on the rails. The heavy load comes from the pattern's own run at its grid slew nearest 50 ps and first load. For each edge of the pin, `ucell-droop measure` times each pair from the tables as OpenSTA would: the driver's delay and output slew at its input slew, interpolated along its loads at the number of copies times the capacitance, plus the arc's 1.80 V delay at that slew on the timed copy's load. Each situation's own match is where that sum equals the pair's delay in ngspice, and a pair outside the driver's loads is an error. The written capacitance lies between the smallest and the largest match, where the most negative error of the three pairs against ngspice equals the most positive, so that the largest error is least (ucell_droop/pin_load.py). A pin's rise_capacitance and fall_capacitance are the largest of these over its patterns for each edge, and capacitance is their mean. `ucell-droop measure` prints each situation's match and the written value. The store keeps the whole swing's charge as well (pin charge), and signoff's `arcs` check compares capacitance with it within a factor of 1.35.
 
-The rule was fixed on those pair runs, made by scripts outside the project on this release's build, before the whole-path benches were run on it, and they were run on it once. Before it, the chains, the rings, the wired path and the mapped paths had been timed with the first-half charge written for every pin and with clkinv_8 A's fall capacitance alone set to 16.0 fF, which is how the over-correction was seen. One capacitance a pin can't suit every driver: rings of a strong stage of its own kind now time shorter in OpenSTA than before (clkinv_8 6.9% against 2.0%; Figures), because behind clkinv_8 its own pin loads like about 19.5 fF, not 17.6 fF.
+| Pin, edge | match behind nand2_1 | behind clkinv_8 | behind eight clkinv_8 | written, and its largest pair error |
+|---|---|---|---|---|
+| clkinv_8 A, fall | 17.63 fF | 17.02 fF | 23.17 fF | 19.74 fF, 7.87% |
+| clkinv_8 A, rise | 23.04 fF | 20.26 fF | 25.37 fF | 23.52 fF, 3.74% |
+| nand3_1 A, fall | 2.48 fF | 2.55 fF | 2.48 fF | 2.49 fF, 0.13% |
+| nand3_1 A, rise | 2.46 fF | 3.15 fF | 2.64 fF | 2.56 fF, 1.00% |
+
+The figures come from the `make models` of Figures. A small pin behind clkinv_8 hardly changes clkinv_8's delay, so its own match there is ill-conditioned (nand3_1 C rising: 1.22 fF against 2.18 fF behind nand2_1), but its pair error is small either way, and the balance weighs each pair by its error, not by its match. A strong pin is the one whose matches spread: the three situations keep clkinv_8 A's written values within 7.9% of every pair, where the whole-path benches hold 10%.
+
+The situations were not chosen on the pair runs alone. The weak one is the release before's rule, chosen after the chains had been timed with the first-half charge and with a 16.0 fF trial for clkinv_8 A. That rule matched each pin behind nand2_1 only, and with it the tree_paths bench showed clkinv_8 driving several clkinv_8 up to 13% short. The fan-out of eight and its heavy load were then chosen from pair runs made by scripts outside the project (clkinv_8 behind one to eight clkinv_8 with the timed copy on 0.5 to 193 fF), and the balanced values from them (19.74 and 23.52 fF) were written into a trial library and timed by tree_paths and chain_paths before the rule was built into `ucell-droop measure`. Figures gives the benches' results on the library it wrote.
 
 ## Model
 
@@ -332,8 +340,8 @@ CI runs `signoff run signoff/ucell.toml` whole. signoff reads the library in Ope
 | the settling floor of a cell whose open output switches late, and the chain's times for a slow stage | tests/test_grid.py, tests/test_chain.py | the open output's delay and eight least slews; the default just below the limit, longer just above |
 | planted fault: the loop sees no drop, as on a rail of no resistance | tests/faults/rail_resistance_left_out.patch | caught by the droop-shift row of ring_clkinv_8 |
 | load charge on the right supply at the largest load | tests/test_hand_checks.py | 1.0 to 1.1 times C times vdd |
-| pin capacitance: nand2_1 alone into clkinv_8 A's written fall and rise capacitance, plus clkinv_8 from a straight ramp of the slew that nand2_1 gives there, against the pair in ngspice; the rise capacitance read for a falling pin | tests/test_hand_checks.py | 2%; the swapped edge misses by more than 5% |
-| the pin capacitance's match on a driver row with no three loads on a line, off its loads, in its last interval, at its ends and just past them, with a NaN; the largest over a pin's patterns with the larger first and second; a missing or cut pair run | tests/test_pin_load.py | 1e-9 fF, errors naming the pin |
+| pin capacitance: each driver of the three situations alone into one or eight copies of clkinv_8 A's written fall and rise capacitance, plus clkinv_8 from a straight ramp of the slew that the driver gives there on the timed copy's load, against the three pairs in ngspice; the other edge's capacitance read for each edge | tests/test_hand_checks.py | the largest and the most negative pair error cancel within 1.5 points; with the other edge's they miss by more than 5 points |
+| the pin capacitance's match on a driver row with no three loads on a line, off its loads, in its last interval, at its ends and just past them, with a NaN; the balanced capacitance of two pairs against a scan, in either order, of one pair and of none; the heavy load just either side of a log middle, with either edge's charge the larger, and of a garbled charge; the pin load deck's copies and loads; the largest over a pin's patterns with the larger first and second; a missing or cut pair run | tests/test_pin_load.py | 1e-9 fF, 2e-6 fF against the scan, errors naming the pin |
 | leakage against a second ngspice deck | tests/test_hand_checks.py | 1% |
 | OpenSTA's delay of five nand3_1 or nand2_1 and clkinv_8 pairs into a nand2_1, bare and wired, from both launch edges, with both calculators, against ngspice of the chain | bench chain_paths | 10% for whole paths |
 | the chains' nets, decks and OpenSTA's reading of a bare chain with its port load; the worse edge in either order; a wired stage timed from NLDM | tests/test_chain_paths.py | exact |
@@ -396,14 +404,14 @@ The chain_paths bench (`ucell-droop chain-paths`) times chains in which a small 
 
 Each figure is the worse launch edge's error at the nand2_1's input, the chain's end, against ngspice, and each is held to 10% (chain_nand3_1_bare_nldm_error and so on in signoff/ucell.toml). From the port's rising edge every gate falls into a clkinv_8, and from its falling edge every clkinv_8 falls into a gate:
 
-| Chain | library of the release before, port rising (falling) | this release, port rising (falling) |
+| Chain | port rising | port falling |
 |---|---|---|
-| nand3_1, bare, either calculator | +14.89% (-3.90%) | -2.23% (-1.30%) |
-| nand3_1, wired, NLDM and CCS | +13.28%, +15.94% (-3.68%, -1.96%) | -2.31%, +0.15% (-1.24%, +0.53%) |
-| nand2_1, bare, either calculator | +14.24% (-3.90%) | -3.24% (-1.31%) |
-| nand2_1, wired, NLDM and CCS | +12.78%, +14.75% (-3.66%, -2.01%) | -3.05%, -1.53% (-1.23%, +0.45%) |
+| nand3_1, bare, either calculator | +5.99% | +0.14% |
+| nand3_1, wired, NLDM and CCS | +5.07%, +7.68% | +0.11%, +1.92% |
+| nand2_1, bare, either calculator | +5.18% | +0.18% |
+| nand2_1, wired, NLDM and CCS | +4.42%, +5.93% | +0.17%, +1.88% |
 
-This release's column comes from signoff's chain_paths bench in the CI run of Figures, and the release before's from the same ngspice runs timed in OpenSTA with the release before's corner library. The same bare chains of the other small gates, run by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +14.21% and -5.65% before, -1.88% and -2.75% now; xnor2_1 (A, with B low) +13.70% and -4.97%, now -1.78% and -1.97%; a22oi_2 (A1, with A2 high and B1 and B2 low) +11.43% and +0.92%, now -0.35% and +3.84%.
+The figures come from the chain_paths bench on the `make models` build of Figures. The same bare chains of the other small gates, run on that build by a script outside the project with this bench's functions and not in CI, gave from the port's rising and falling edge: mux2i_1 (A0, with A1 and S low) +5.84% and -1.18%, xnor2_1 (A, with B low) +5.60% and -0.45%, a22oi_2 (A1, with A2 high and B1 and B2 low) +5.30% and +5.65%. Every gate falling into clkinv_8 is timed long, because clkinv_8 A's fall capacitance (19.74 fF) lies above its 17.63 fF match behind a weak driver (Pin capacitance).
 
 ## Tree paths
 
@@ -417,7 +425,7 @@ The tree_paths bench (`ucell-droop tree-paths`) times clkinv_8 driving several c
 | 6x6_loaded | 6 | 6 | 20 fF |
 | 5x8_loaded | 5 | 8 | 20 fF |
 
-ngspice runs the tree's extracted cells on ideal supplies with a 1 ps step, and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. The trees have no wire, so ccs_ceff returns its NLDM result. OpenSTA's delay into a pin does not depend on what the receiver drives, so the side receivers' loads are in the deck alone. Each figure is the worse launch edge's error at the end clkinv_8's input against ngspice, held to 10% (tree_6x6_open_nldm_error and so on in signoff/ucell.toml).
+ngspice runs the tree's extracted cells on ideal supplies with a 1 ps step, and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. The trees have no wire, so ccs_ceff returns its NLDM result. OpenSTA's delay into a pin does not depend on what the receiver drives, so the side receivers' loads are in the deck alone. Each figure is the worse launch edge's error at the end clkinv_8's input against ngspice, held to 10% (tree_6x6_open_nldm_error and so on in signoff/ucell.toml). On the `make models` build of Figures every tree is timed short, by 7.88% (6x6_open), 6.33% (6x4_open), 5.86% (5x8_loaded), 5.85% (6x6_loaded) and 4.29% (6x4_loaded), each from the port's rising edge but 5x8_loaded, whose worse edge is the falling one. The side receivers' Miller charge stretches each stage's edge, and the written capacitance of clkinv_8 A lies below its 23.17 fF match behind eight clkinv_8.
 
 ## Mapped design
 
