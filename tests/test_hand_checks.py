@@ -86,7 +86,10 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path, edge):
     other_edge = "rise" if edge == "fall" else "fall"
     value, other = pin[f"{edge}_capacitance"] * 1e3, pin[f"{other_edge}_capacitance"] * 1e3
     grid = config.grid_of(cell)
-    heavy = pin_load.heavy_loads(cell, char.table_charges(cell, arrays, grid), grid["load_ff"], 1.8)[("A", "Y")]
+    # the heavy load from the stored pin charge at the grid slew nearest 50 ps and the first load
+    index = list(arrays["slew_ps"]).index(char.reference_slew(list(grid["slew_ps"])))
+    charges = [arrays[key("A", "Y", pin_edge, "q_pin_fc")][index, 0] for pin_edge in ("rise", "fall")]
+    heavy = pin_load.heavy_load(grid["load_ff"], charges, 1.8, 8)
     first = float(arrays["load_ff"][0])
     # one input ramp serves both drivers, whose grid slews nearest 50 ps are the same
     slews = {char.driver_slew(config.get_cell(name)) for name in pin_load.DRIVERS}

@@ -152,14 +152,6 @@ def pin_charges(cell, corner, grid, build=None):
     return found
 
 
-def table_charges(cell, tables, grid):
-    """pin_charges read from the cell's tables at the corner's supply."""
-    index = list(tables["slew_ps"]).index(reference_slew(list(grid["slew_ps"])))
-    return {(pattern.key, timed): [float(tables[store.table_key(pattern.key, timed, edge, "q_pin_fc")][index, 0])
-                                   for edge in config.EDGES]
-            for pattern, timed in pin_load.timed_outputs(cell)}
-
-
 def excluded_point(cell, pattern, run, excluded):
     """Whether every arc that a run measures is declared left out; an open run of a pattern that switches
     two outputs serves the arcs of both."""
@@ -210,7 +202,7 @@ def measure_cell(cell, corner, grid, supplies, build=None, excluded=None):
 
     # each input pin's capacitance behind the reference drivers
     tables = store.at_supply(arrays, corner.vdd)
-    heavy = pin_load.heavy_loads(cell, table_charges(cell, tables, grid), grid["load_ff"], corner.vdd)
+    heavy = pin_load.heavy_loads(cell, pin_charges(cell, corner, grid, build), grid["load_ff"], corner.vdd)
     rows = {driver.name: driver_rows(driver, corner, build) for driver in reference_drivers()}
     print(f"pin capacitance of {cell.name} behind {', '.join(situation.name for situation in pin_load.SITUATIONS)}",
           flush=True)
