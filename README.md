@@ -443,7 +443,7 @@ OpenSTA first lists every path with its default calculator (at most 20,000 paths
 
 OpenSTA then times each path with dmp_ceff_elmore and with ccs_ceff. The bench fails on any OpenSTA warning, an unannotated driver or a failed ngspice run, and, as the wired path does, on a cell of the path that the CCS trace does not name or a stage with the same delay under both calculators.
 
-The worst path and the path through the most kinds are timed without case analysis, so OpenSTA takes each arc's slowest side state, as sign-off does, and the slowest state in ngspice stands against it. A named path is timed with every other input held by `set_case_analysis` at its slowest state in ngspice, because its own state need not be an arc's slowest: `equal`'s xnor2_1 raises Y from A with B high in 334 ps, where A falling with B low, which no state of the path gives, takes 606 ps into the same load, and without case analysis the path came out 41.6% long with the release before's library. Case analysis disables the arcs whose `when` the held inputs fail, and OpenSTA 3.1.0 leaves them out of its arrivals but still merges their slews into the output's (xnor2_1's Y rises in 0.76 ns where its own arc gives 0.37 ns), so tcl/mapped.tcl also disables those arcs of the path's cells with `set_disable_timing`, wherever another arc between the same pins stays. tests/test_mapped_path.py holds a held path timed so equal to the same path on a library copy from which the ruled-out groups are deleted, and case analysis alone gives the held cell's output a slew over 1.2 times as long. With the release before's library, `equal` came out +15.06% (NLDM) and +17.82% (CCS) under case analysis alone, and +5.6% and +8.4% with the arcs disabled too, so about 9.5 points of the first figures were OpenSTA's merged slew and not the library's. On this release's library case analysis alone still gives +8.1% and +10.9% (a script outside the project on the build of Figures), so a path timed that way in OpenSTA 3.1.0 keeps the merged slew's pessimism, which no library can take out.
+The worst path and the path through the most kinds are timed without case analysis, so OpenSTA takes each arc's slowest side state, as sign-off does, and the slowest state in ngspice stands against it. A named path is timed with every other input held by `set_case_analysis` at its slowest state in ngspice, because its own state need not be an arc's slowest: `equal`'s xnor2_1 raises Y from A with B high in 334 ps, where A falling with B low, which no state of the path gives, takes 606 ps into the same load, and without case analysis the path came out 41.6% long with the release before's library. Case analysis disables the arcs whose `when` the held inputs fail, and OpenSTA 3.1.0 leaves them out of its arrivals but still merges their slews into the output's (xnor2_1's Y rises in 0.76 ns where its own arc gives 0.37 ns), so tcl/mapped.tcl also disables those arcs of the path's cells with `set_disable_timing`, wherever another arc between the same pins stays. tests/test_mapped_path.py holds a held path timed so equal to the same path on a library copy from which the ruled-out groups are deleted, and case analysis alone gives the held cell's output a slew over 1.2 times as long. With the release before's library, `equal` came out +15.06% (NLDM) and +17.82% (CCS) under case analysis alone, and +5.6% and +8.4% with the arcs disabled too, so about 9.5 points of the first figures were OpenSTA's merged slew and not the library's. On this release's library case analysis alone gives +12.35% and +15.17% (OpenSTA on the bench's own files from the CI run of Figures, with a copy of tcl/mapped.tcl that leaves the disabling out, run outside the project), against +2.98% and +5.84% with it, so a path timed that way in OpenSTA 3.1.0 keeps the merged slew's pessimism, which no library can take out.
 
 The bench prints each pin's arrival in ngspice and with both calculators, and these figures:
 
@@ -455,13 +455,13 @@ The bench prints each pin's arrival in ngspice and with both calculators, and th
 | mapped_path_spice_ps, mapped_path_ccs_ps, mapped_path_nldm_ps, and the mapped_path_kinds_ and mapped_path_equal_ ones | each path's delay |
 | mapped_path_kind_count, mapped_path_kinds_kind_count, mapped_path_equal_kind_count | the distinct cell kinds on each path |
 
-`ucell-droop mapped-path` on this release's corner library gave:
+`ucell-droop mapped-path` on this release's corner library gave, in the CI run of Figures:
 
 | Path | Cells | ngspice | CCS | NLDM |
 |---|---|---|---|---|
-| worst, b[1] fall to y[3] rise, 8 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, a22oi_2 | 1948.7 ps | 1969.4 ps (1.06%) | 1927.4 ps (1.09%) |
-| most kinds, b[1] fall to y[2] rise, 7 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, mux2i_1 | 1759.5 ps | 1769.5 ps (0.57%) | 1734.6 ps (1.42%) |
-| equal, a[3] rise to equal rise, 5 stages, held | xnor2_1, nand2_1, clkinv_8, nand3_1 | 1027.6 ps | 1047.0 ps (1.88%) | 1017.5 ps (0.99%) |
+| worst, b[1] fall to y[3] rise, 8 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, a22oi_2 | 1948.7 ps | 1986.5 ps (1.94%) | 1944.3 ps (0.23%) |
+| most kinds, b[1] fall to y[2] rise, 7 stages | xnor2_1, clkinv_8, nand2_1, nand3_1, mux2i_1 | 1759.5 ps | 1780.4 ps (1.19%) | 1745.1 ps (0.82%) |
+| equal, a[3] rise to equal rise, 5 stages, held | xnor2_1, nand2_1, clkinv_8, nand3_1 | 1027.6 ps | 1087.6 ps (5.84%) | 1058.2 ps (2.98%) |
 
 ## Simulation speed
 
@@ -560,11 +560,11 @@ signoff/pending holds every part of the plan that is not built yet, each with a 
 
 ## Figures
 
-This release's figures come from `.ci/run` on a fresh clone of commit 955556c, run on 2026-12-21 with an empty HOME under `taskset -c 0,1`, so that it had 2 cores. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 109 of 109 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
+This release's figures come from `.ci/run` on a fresh clone of commit 0c6f342, run on 2026-12-21 with an empty HOME under `taskset -c 2,3`, so that it had 2 cores, while a second CI run of the commit before held two other cores for most of its time. It ended in SIGNOFF OPEN, whose only open items are the two a22oi_2 energy items that signoff judges wrongly (see a22oi_2): 119 of 119 spec rows and both faults passed, and signoff's median error against the kit's tables was 5.2% over the seven cells of the library (19,532 entries). The kit median of each cell, worked out from signoff's reference table of that run, is given beside its figures. fa_1 is not in CI's sample (see CI budget).
 
 | Figure | nand3_1 | clkinv_8 | a22oi_2 | mux2i_1 | xnor2_1 | nand2_1 | clkbuf_1 |
 |---|---|---|---|---|---|---|---|
-| transients over the five supplies, and seconds of simulation on 2 cores (the pin load runs and the reference driver's included) | 1950, 111 s | 676, 120 s | 7800, 822 s | 2856, 270 s | 1344, 114 s | 1288, 54 s | 207, 12 s |
+| transients over the five supplies, and seconds of simulation on 2 cores (the pin load runs and the reference drivers' included) | 1950, 94 s | 676, 87 s | 7800, 762 s | 2856, 294 s | 1344, 170 s | 1288, 66 s | 207, 15 s |
 | median error of delays and slews against the kit's tables | 9.2% | 5.4% | 4.5% | 5.6% | 1.7% | 8.9% | 10.3% |
 | written tables at unseen points: worst delay or slew error over its limit | 0.41 | 0.26 | 0.28 | 0.45 | 0.39 | 0.27 | 0.34 |
 | stored charge at unseen points: worst error | 0.02 fC | 0.11 fC | 0.07 fC | 0.03 fC | 0.03 fC | 0.02 fC | 0.03 fC |
@@ -574,39 +574,39 @@ This release's figures come from `.ci/run` on a fresh clone of commit 955556c, r
 | model at unseen points: worst peak return error, of the edge's largest return | 2.2% | 0.8% | 2.2% | 2.7% | 1.4% | 1.4% | 0.6% |
 | the same of each peak of 1 uA or more, of its own magnitude (stretch row, which only clkbuf_1 meets) | 31.2% | 52.0% | 58.8% | 44.7% | 18.6% | 24.4% | 5.8% |
 | model at unseen points: worst error of the delay's supply slope | 13.2% | 7.0% | 8.9% | 14.2% | 6.0% | 8.4% | 6.2% |
-| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.19, 0.16 | 0.07, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
-| ngspice ring period, ideal supplies and far rail | 1580.5, 1593.9 ps | 847.8, 928.1 ps | 2060.2, 2094.2 ps | 1888.9, 1903.7 ps | 3034.5, 3056.2 ps | 1120.5, 1131.2 ps | no ring |
-| model ring period, ideal supplies and with its own drop | 1580.2, 1593.0 ps | 847.7, 926.5 ps | 2074.2, 2107.8 ps | 1893.7, 1907.5 ps | 3068.3, 3090.2 ps | 1120.3, 1130.6 ps | no ring |
-| OpenSTA ring period, written library and kit library | 1490.8, 1264.7 ps | 789.2, 929.4 ps | 2204.6, 2701.9 ps | 1929.9, 2024.5 ps | 3149.5, 3091.6 ps | 1057.5, 899.2 ps | no ring |
-| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 5.7% | 0.17%, 6.9% | 0.65%, 7.0% | 0.20%, 2.2% | 1.11%, 3.8% | 0.05%, 5.6% | no ring |
+| playback: worst tap's peak and mean droop error over its limit | 0.04, 0.04 | 0.19, 0.15 | 0.06, 0.05 | 0.11, 0.00 | 0.20, 0.01 | 0.03, 0.06 | no ring |
+| ngspice ring period, ideal supplies and far rail | 1580.5, 1593.9 ps | 847.8, 928.0 ps | 2060.2, 2094.3 ps | 1889.0, 1903.6 ps | 3034.5, 3056.3 ps | 1120.5, 1131.2 ps | no ring |
+| model ring period, ideal supplies and with its own drop | 1580.2, 1593.0 ps | 847.7, 926.4 ps | 2074.2, 2107.7 ps | 1893.7, 1907.5 ps | 3068.3, 3090.2 ps | 1120.3, 1130.6 ps | no ring |
+| OpenSTA ring period, written library and kit library | 1505.1, 1264.7 ps | 817.7, 929.4 ps | 2249.0, 2701.9 ps | 1963.2, 2024.5 ps | 3150.2, 3091.6 ps | 1072.7, 899.2 ps | no ring |
+| ring period error on the far rail, and OpenSTA's against ngspice on ideal supplies | 0.06%, 4.8% | 0.17%, 3.6% | 0.64%, 9.2% | 0.20%, 3.9% | 1.11%, 3.8% | 0.05%, 4.3% | no ring |
 | droop shift error | not judged | 1.9% | not judged | not judged | not judged | not judged | no ring |
-| droop share of the gap to sign-off with the written library | 12.4% | 56.7% | -30.5% | gap under 5% | gap under 5% | 14.0% | no ring |
-| feedback loop against the ngspice ring on the far rail | 1.6 s, 5.0 s | 2.9 s, 26.9 s | 2.5 s, 30.3 s | 1.3 s, 13.5 s | 1.7 s, 12.8 s | 2.8 s, 8.1 s | no ring |
+| droop share of the gap to sign-off with the written library | 14.4% | 71.3% | -21.7% | gap under 5% | gap under 5% | 17.6% | no ring |
+| feedback loop against the ngspice ring on the far rail | 1.3 s, 5.7 s | 2.0 s, 39.8 s | 3.5 s, 32.9 s | 2.1 s, 26.4 s | 2.6 s, 38.0 s | 1.2 s, 3.4 s | no ring |
 
-The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The chains came out within 3.3% with either calculator (Chain paths), the wired path 1.1% from ngspice with OpenSTA's CCS calculator and 2.4% with its NLDM one, and the mapped paths as under Mapped path. The OpenSTA ring periods moved from the release before's (5.3%, 2.0%, 5.7%, 1.8%, 1.0% and 3.1% in the order of the table), because each pin's capacitance is now measured behind nand2_1 (see Pin capacitance); the unseen, playback and model figures differ from the release before's by at most 0.05 (clkinv_8's playback peak droop 0.19 of its limit against 0.15). The a22oi_2 ring's gap to sign-off with the written library now exceeds 5% of the period, and its droop share is negative because OpenSTA times the ring longer than ngspice does on the rail. clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
+The unseen figures leave out the arcs that cells.toml leaves out (mux2i_1's S/quiet and xnor2_1's B-Y/rise), and the benches print those arcs' own figures on lines that gate nothing. The chains came out within 7.7% with either calculator (Chain paths), the trees within 7.9% (Tree paths), the wired path 2.7% from ngspice with OpenSTA's CCS calculator and 2.1% with its NLDM one, and the mapped paths as under Mapped path. The OpenSTA ring periods moved from the release before's (5.7%, 6.9%, 7.0%, 2.2%, 3.8% and 5.6% in the order of the table), because each pin's capacitance is now balanced over three situations (see Pin capacitance), and the a22oi_2 ring's 9.2% is the figure nearest its 10% row. The unseen figures are the release before's to the digits given, the playback figures move by one in their last digit at most (clkinv_8's mean droop 0.15 of its limit against 0.16), and the model and ngspice ring periods by 0.1 ps at most. The a22oi_2 ring's gap to sign-off with the written library exceeds 5% of the period, and its droop share is negative because OpenSTA times the ring longer than ngspice does on the rail. clkbuf_1's tables lie furthest from the kit's (a median of 10.3% with both arcs written), which no gate judges by cell.
 
 | Stage | Seconds |
 |---|---|
-| `make venv` | 57 |
-| `make models` (seven cells) | 1666 |
-| `make check` (pytest 422 s, 720 tests, then signoff with both fault runs: arcs 321 s, spec benches 598 s) | 1077 |
-| `make findings` for nand3_1 and clkinv_8 | 59 |
-| the whole CI run, package installs included | 2867 |
+| `make venv` | 41 |
+| `make models` (seven cells) | 1676 |
+| `make check` (pytest 572 s, 740 tests, then signoff with both fault runs: arcs 348 s, spec benches 914 s, faults 66 s) | 1556 |
+| `make findings` for nand3_1 and clkinv_8 | 51 |
+| the whole CI run, package installs included | 3328 |
 
 The ring benches printed where each ring's gap to sign-off comes from (`make rings` writes the same to build/reports/rings.txt):
 
 ```
-nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1490.8 ps
+nand3_1: ngspice 1580.5 ps on ideal supplies and 1593.9 ps on the far rail; sign-off with the kit's library 1264.7 ps, with ucell-droop's 1505.1 ps
   gap to sign-off with the kit's library: +329.2 ps, of which the library's own error +315.8 ps and the cells' own drop +13.4 ps in ngspice (+12.8 ps in the model)
-clkinv_8: ngspice 847.8 ps on ideal supplies and 928.1 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 789.2 ps
-  gap to sign-off with the kit's library: -1.4 ps, of which the library's own error -81.7 ps and the cells' own drop +80.3 ps in ngspice (+78.7 ps in the model)
-a22oi_2: ngspice 2060.2 ps on ideal supplies and 2094.2 ps on the far rail; sign-off with the kit's library 2701.9 ps, with ucell-droop's 2204.6 ps
-  gap to sign-off with the kit's library: -607.7 ps, of which the library's own error -641.7 ps and the cells' own drop +34.0 ps in ngspice (+33.7 ps in the model)
-mux2i_1: ngspice 1888.9 ps on ideal supplies and 1903.7 ps on the far rail; sign-off with the kit's library 2024.5 ps, with ucell-droop's 1929.9 ps
-  gap to sign-off with the kit's library: -120.8 ps, of which the library's own error -135.6 ps and the cells' own drop +14.8 ps in ngspice (+13.8 ps in the model)
-xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.2 ps on the far rail; sign-off with the kit's library 3091.6 ps, with ucell-droop's 3149.5 ps
-  gap to sign-off with the kit's library: -35.4 ps, of which the library's own error -57.0 ps and the cells' own drop +21.7 ps in ngspice (+21.9 ps in the model)
-nand2_1: ngspice 1120.5 ps on ideal supplies and 1131.2 ps on the far rail; sign-off with the kit's library 899.2 ps, with ucell-droop's 1057.5 ps
+clkinv_8: ngspice 847.8 ps on ideal supplies and 928.0 ps on the far rail; sign-off with the kit's library 929.4 ps, with ucell-droop's 817.7 ps
+  gap to sign-off with the kit's library: -1.5 ps, of which the library's own error -81.6 ps and the cells' own drop +80.2 ps in ngspice (+78.7 ps in the model)
+a22oi_2: ngspice 2060.2 ps on ideal supplies and 2094.3 ps on the far rail; sign-off with the kit's library 2701.9 ps, with ucell-droop's 2249.0 ps
+  gap to sign-off with the kit's library: -607.7 ps, of which the library's own error -641.7 ps and the cells' own drop +34.0 ps in ngspice (+33.5 ps in the model)
+mux2i_1: ngspice 1889.0 ps on ideal supplies and 1903.6 ps on the far rail; sign-off with the kit's library 2024.5 ps, with ucell-droop's 1963.2 ps
+  gap to sign-off with the kit's library: -120.9 ps, of which the library's own error -135.5 ps and the cells' own drop +14.7 ps in ngspice (+13.7 ps in the model)
+xnor2_1: ngspice 3034.5 ps on ideal supplies and 3056.3 ps on the far rail; sign-off with the kit's library 3091.6 ps, with ucell-droop's 3150.2 ps
+  gap to sign-off with the kit's library: -35.3 ps, of which the library's own error -57.1 ps and the cells' own drop +21.8 ps in ngspice (+21.9 ps in the model)
+nand2_1: ngspice 1120.5 ps on ideal supplies and 1131.2 ps on the far rail; sign-off with the kit's library 899.2 ps, with ucell-droop's 1072.7 ps
   gap to sign-off with the kit's library: +231.9 ps, of which the library's own error +221.3 ps and the cells' own drop +10.7 ps in ngspice (+10.3 ps in the model)
 ```
 
@@ -614,7 +614,7 @@ On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngs
 
 ## CI budget
 
-This release's CI run took 2867 s on 2 cores (under Figures). Of the release before's 2850 s, the pin load runs and the reference driver's transients add about 3 minutes to `make models` (1666 s against 1486 s), and the chain_paths bench took 52 s of signoff's spec benches. fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
+This release's CI run took 3328 s on 2 cores (under Figures), and the run of the commit before, on two other cores at the same time, 3270 s. Against the release before's 2867 s, signoff's spec benches took 914 s (598 s before), the tree_paths bench among them, and pytest 572 s (422 s). The pin load runs are three a timed pattern now, at a 1 ps step, and `make models` takes about as long as before (1676 s against 1666 s). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
 
 About two thirds of the time points of a pattern transient sit at the maximum step, a twentieth of the expected output slew, mostly in the settling gaps. A study outside the project ran 24 transients of each cell with that step doubled and quadrupled: ngspice's own transient time fell to 0.73 and 0.59 of the present deck's, delays and slews moved by at most 0.45%, and charges and 1 ps peaks moved by up to 0.85 fC (0.03% of 3071 fC) and 3.7% of the edge's largest draw, where halving the step moves them by up to 0.48 fC and 2.6%. The deck keeps its step.
 
