@@ -74,8 +74,7 @@ def test_internal_energy_removes_the_load_once():
     assert abs(rise) < 0.1 * load * vdd * vdd
 
 
-@pytest.mark.parametrize("edge", ["fall", "rise"])
-def test_pin_capacitance_against_a_second_simulation(tmp_path, edge):
+def test_pin_capacitance_against_a_second_simulation(tmp_path):
     # Each written capacitance of clkinv_8 A holds the three pairs (nand2_1 into it, clkinv_8 into it, and
     # clkinv_8 into it and seven more copies, the timed copy on its heavy load) equally far either side of
     # ngspice: each driver alone into one or eight copies of it, plus clkinv_8 from a straight ramp of the
@@ -83,8 +82,7 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path, edge):
     cell = config.get_cell("clkinv_8")
     _, arrays = characterisation("clkinv_8")
     pin = liberty_reader.read_tables(LIBRARY, cells=[cell.full_name])[cell.full_name]["pins"]["A"]
-    other_edge = "rise" if edge == "fall" else "fall"
-    value, other = pin[f"{edge}_capacitance"] * 1e3, pin[f"{other_edge}_capacitance"] * 1e3
+    written = {edge: pin[f"{edge}_capacitance"] * 1e3 for edge in ("rise", "fall")}
     grid = config.grid_of(cell)
     # the heavy load from the stored pin charge at the grid slew nearest 50 ps and the first load
     index = list(arrays["slew_ps"]).index(char.reference_slew(list(grid["slew_ps"])))
@@ -96,30 +94,31 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path, edge):
     assert len(slews) == 1
     ramp = simulate.ramp_ps(slews.pop())
 
-    # a falling pin comes from the drivers' rising input, a rising one 2 ns later from the falling input
-    falling = edge == "fall"
-    words = {"input": "rise" if falling else "fall", "pin": edge, "output": other_edge, "td": "0" if falling else "2.1n"}
+    # one run holds both edges: copies a carry the fall capacitance and copies b the rise capacitance
     pair = second_simulation("pin_situations.sp", tmp_path, ramp=f"{100 + ramp:.4f}p", ramp2=f"{2100 + ramp:.4f}p",
-                             first=f"{first}f", heavy=f"{heavy}f", cap=f"{value:.6g}f", cap8=f"{8 * value:.6g}f",
-                             other=f"{other:.6g}f", other8=f"{8 * other:.6g}f", driver=kit.netlist_path(config.get_cell("nand2_1")),
-                             start=1.44 if falling else 0.36, end=0.36 if falling else 1.44, **words)
-    names = [f"{kind}{copy}{index}" for kind in ("drive", "slew") for copy in "ab" for index in (1, 2, 3)]
-    found = {name: number(pair, name) * 1e12 for name in names + ["pair1", "pair2", "pair3"]}
-    ends = {f"end_{copy}{index}": f"{100 + found[f'slew{copy}{index}'] / 0.6:.4f}p" for copy in "ab" for index in (1, 2, 3)}
-    receiver = second_simulation("pin_ramps.sp", tmp_path, first=f"{first}f", heavy=f"{heavy}f", begin=1.8 if falling else 0,
-                                 finish=0 if falling else 1.8, pin=edge, output=other_edge, **ends)
-    found |= {f"recv{copy}{index}": number(receiver, f"recv{copy}{index}") * 1e12 for copy in "ab" for index in (1, 2, 3)}
-    errors = {copy: [(found[f"drive{copy}{index}"] + found[f"recv{copy}{index}"]) / found[f"pair{index}"] - 1.0
-                     for index in (1, 2, 3)] for copy in "ab"}
-    print(f"clkinv_8 A {edge}: Liberty {value:.3f} fF, other edge {other:.3f} fF, heavy load {heavy:g} fF; "
-          + ", ".join(f"{name} {figure:.2f} ps" for name, figure in found.items())
-          + f"; errors {[f'{100 * error:+.2f}%' for error in errors['a']]}, with the other edge's "
-          + f"{[f'{100 * error:+.2f}%' for error in errors['b']]}")
+                             first=f"{first}f", heavy=f"{heavy}f", fall=f"{written['fall']:.6g}f",
+                             fall8=f"{8 * written['fall']:.6g}f", rise=f"{written['rise']:.6g}f",
+                             rise8=f"{8 * written['rise']:.6g}f", driver=kit.netlist_path(config.get_cell("nand2_1")))
+    for edge, tag, own, other in (("fall", "f", "a", "b"), ("rise", "r", "b", "a")):
+        falling = edge == "fall"
+        found = {f"pair{index}": number(pair, f"pair{tag}{index}") * 1e12 for index in (1, 2, 3)}
+        found |= {f"{kind}{copy}{index}": number(pair, f"{kind}{tag}{copy}{index}") * 1e12
+                  for kind in ("drive", "slew") for copy in "ab" for index in (1, 2, 3)}
+        ends = {f"end_{copy}{index}": f"{100 + found[f'slew{copy}{index}'] / 0.6:.4f}p" for copy in "ab" for index in (1, 2, 3)}
+        receiver = second_simulation("pin_ramps.sp", tmp_path, first=f"{first}f", heavy=f"{heavy}f", begin=1.8 if falling else 0,
+                                     finish=0 if falling else 1.8, pin=edge, output="rise" if falling else "fall", **ends)
+        found |= {f"recv{copy}{index}": number(receiver, f"recv{copy}{index}") * 1e12 for copy in "ab" for index in (1, 2, 3)}
+        errors = {copy: [(found[f"drive{copy}{index}"] + found[f"recv{copy}{index}"]) / found[f"pair{index}"] - 1.0
+                         for index in (1, 2, 3)] for copy in "ab"}
+        print(f"clkinv_8 A {edge}: Liberty {written[edge]:.3f} fF, heavy load {heavy:g} fF; "
+              + ", ".join(f"{name} {figure:.2f} ps" for name, figure in found.items())
+              + f"; errors {[f'{100 * error:+.2f}%' for error in errors[own]]}, with the other edge's capacitance "
+              + f"{[f'{100 * error:+.2f}%' for error in errors[other]]}")
 
-    # the pairs straddle ngspice about equally, and the other edge's capacitance tips them far to one side
-    assert min(errors["a"]) < 0.0 < max(errors["a"])
-    assert abs(max(errors["a"]) + min(errors["a"])) < 0.015
-    assert abs(max(errors["b"]) + min(errors["b"])) > 0.05
+        # the pairs straddle ngspice about equally, and the other edge's capacitance tips them far to one side
+        assert min(errors[own]) < 0.0 < max(errors[own])
+        assert abs(max(errors[own]) + min(errors[own])) < 0.015
+        assert abs(max(errors[other]) + min(errors[other])) > 0.05
     assert pin["capacitance"] == pytest.approx((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, rel=1e-5)
 
 

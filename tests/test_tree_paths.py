@@ -52,7 +52,7 @@ def test_deck_holds_side_receivers_and_their_loads(name, side_farads):
     assert sorted(capacitors.values()) == pytest.approx(side_farads)
 
     # n3 is X3's output and the input of X4 and three side receivers
-    assert sum(1 for fields in instances if "n3" in fields) == 5 and "tran 1p" in text
+    assert sum(1 for fields in instances if "n3" in fields) == 5 and "tran 2p" in text
 
 
 def test_opensta_reads_the_tree_with_its_fanout(tmp_path):

@@ -22,7 +22,8 @@ CALCULATORS = ccs_path.CALCULATORS
 NAMES = ccs_path.NAMES
 EDGES = ("rise", "fall")
 SLOTS = 2
-STEP_PS = 1.0
+# a 2 ps step moved every tree's figure by at most 0.011 points against 1 ps, at half the run time
+STEP_PS = 2.0
 # the slowest tree's last stage crosses 50% about 1 ns after its input
 SETTLE_PS = 1500.0
 

@@ -1,5 +1,5 @@
 * second simulation: clkinv_8 A behind nand2_1, behind clkinv_8 and behind clkinv_8 with seven more copies,
-* and each driver alone into the capacitance under test and into the other edge's
+* and each driver alone into the fall and into the rise capacitance under test
 {header}
 .include {netlist}
 .include {driver}
@@ -35,37 +35,55 @@ CS6 s6 0 {first}
 CS7 s7 0 {first}
 CS8 s8 0 {first}
 
-* each driver alone into one or eight copies of the capacitance under test (a) and of the other edge's (b)
+* each driver alone into one or eight copies of the fall capacitance (a) and of the rise capacitance (b)
 XA1 in vpwr vgnd vgnd vpwr vpwr a1 sky130_fd_sc_hd__nand2_1
-CA1 a1 0 {cap}
+CA1 a1 0 {fall}
 XA2 in vgnd vgnd vpwr vpwr a2 sky130_fd_sc_hd__clkinv_8
-CA2 a2 0 {cap}
+CA2 a2 0 {fall}
 XA3 in vgnd vgnd vpwr vpwr a3 sky130_fd_sc_hd__clkinv_8
-CA3 a3 0 {cap8}
+CA3 a3 0 {fall8}
 XB1 in vpwr vgnd vgnd vpwr vpwr b1 sky130_fd_sc_hd__nand2_1
-CB1 b1 0 {other}
+CB1 b1 0 {rise}
 XB2 in vgnd vgnd vpwr vpwr b2 sky130_fd_sc_hd__clkinv_8
-CB2 b2 0 {other}
+CB2 b2 0 {rise}
 XB3 in vgnd vgnd vpwr vpwr b3 sky130_fd_sc_hd__clkinv_8
-CB3 b3 0 {other8}
+CB3 b3 0 {rise8}
 
 .control
 tran 1p 4.2n 0 1p
-meas tran pair1 trig v(in) val=0.9 {input}=1 td={td} targ v(o1) val=0.9 {output}=1 td={td}
-meas tran pair2 trig v(in) val=0.9 {input}=1 td={td} targ v(o2) val=0.9 {output}=1 td={td}
-meas tran pair3 trig v(in) val=0.9 {input}=1 td={td} targ v(o3) val=0.9 {output}=1 td={td}
-meas tran drivea1 trig v(in) val=0.9 {input}=1 td={td} targ v(a1) val=0.9 {pin}=1 td={td}
-meas tran drivea2 trig v(in) val=0.9 {input}=1 td={td} targ v(a2) val=0.9 {pin}=1 td={td}
-meas tran drivea3 trig v(in) val=0.9 {input}=1 td={td} targ v(a3) val=0.9 {pin}=1 td={td}
-meas tran driveb1 trig v(in) val=0.9 {input}=1 td={td} targ v(b1) val=0.9 {pin}=1 td={td}
-meas tran driveb2 trig v(in) val=0.9 {input}=1 td={td} targ v(b2) val=0.9 {pin}=1 td={td}
-meas tran driveb3 trig v(in) val=0.9 {input}=1 td={td} targ v(b3) val=0.9 {pin}=1 td={td}
-meas tran slewa1 trig v(a1) val={start} {pin}=1 td={td} targ v(a1) val={end} {pin}=1 td={td}
-meas tran slewa2 trig v(a2) val={start} {pin}=1 td={td} targ v(a2) val={end} {pin}=1 td={td}
-meas tran slewa3 trig v(a3) val={start} {pin}=1 td={td} targ v(a3) val={end} {pin}=1 td={td}
-meas tran slewb1 trig v(b1) val={start} {pin}=1 td={td} targ v(b1) val={end} {pin}=1 td={td}
-meas tran slewb2 trig v(b2) val={start} {pin}=1 td={td} targ v(b2) val={end} {pin}=1 td={td}
-meas tran slewb3 trig v(b3) val={start} {pin}=1 td={td} targ v(b3) val={end} {pin}=1 td={td}
-print pair1 pair2 pair3 drivea1 drivea2 drivea3 driveb1 driveb2 driveb3 slewa1 slewa2 slewa3 slewb1 slewb2 slewb3
+* a falling pin from the rising input at 0, a rising pin from the falling input after 2.1 ns
+meas tran pairf1 trig v(in) val=0.9 rise=1 td=0 targ v(o1) val=0.9 rise=1 td=0
+meas tran pairf2 trig v(in) val=0.9 rise=1 td=0 targ v(o2) val=0.9 rise=1 td=0
+meas tran pairf3 trig v(in) val=0.9 rise=1 td=0 targ v(o3) val=0.9 rise=1 td=0
+meas tran drivefa1 trig v(in) val=0.9 rise=1 td=0 targ v(a1) val=0.9 fall=1 td=0
+meas tran slewfa1 trig v(a1) val=1.44 fall=1 td=0 targ v(a1) val=0.36 fall=1 td=0
+meas tran drivefa2 trig v(in) val=0.9 rise=1 td=0 targ v(a2) val=0.9 fall=1 td=0
+meas tran slewfa2 trig v(a2) val=1.44 fall=1 td=0 targ v(a2) val=0.36 fall=1 td=0
+meas tran drivefa3 trig v(in) val=0.9 rise=1 td=0 targ v(a3) val=0.9 fall=1 td=0
+meas tran slewfa3 trig v(a3) val=1.44 fall=1 td=0 targ v(a3) val=0.36 fall=1 td=0
+meas tran drivefb1 trig v(in) val=0.9 rise=1 td=0 targ v(b1) val=0.9 fall=1 td=0
+meas tran slewfb1 trig v(b1) val=1.44 fall=1 td=0 targ v(b1) val=0.36 fall=1 td=0
+meas tran drivefb2 trig v(in) val=0.9 rise=1 td=0 targ v(b2) val=0.9 fall=1 td=0
+meas tran slewfb2 trig v(b2) val=1.44 fall=1 td=0 targ v(b2) val=0.36 fall=1 td=0
+meas tran drivefb3 trig v(in) val=0.9 rise=1 td=0 targ v(b3) val=0.9 fall=1 td=0
+meas tran slewfb3 trig v(b3) val=1.44 fall=1 td=0 targ v(b3) val=0.36 fall=1 td=0
+meas tran pairr1 trig v(in) val=0.9 fall=1 td=2.1n targ v(o1) val=0.9 fall=1 td=2.1n
+meas tran pairr2 trig v(in) val=0.9 fall=1 td=2.1n targ v(o2) val=0.9 fall=1 td=2.1n
+meas tran pairr3 trig v(in) val=0.9 fall=1 td=2.1n targ v(o3) val=0.9 fall=1 td=2.1n
+meas tran drivera1 trig v(in) val=0.9 fall=1 td=2.1n targ v(a1) val=0.9 rise=1 td=2.1n
+meas tran slewra1 trig v(a1) val=0.36 rise=1 td=2.1n targ v(a1) val=1.44 rise=1 td=2.1n
+meas tran drivera2 trig v(in) val=0.9 fall=1 td=2.1n targ v(a2) val=0.9 rise=1 td=2.1n
+meas tran slewra2 trig v(a2) val=0.36 rise=1 td=2.1n targ v(a2) val=1.44 rise=1 td=2.1n
+meas tran drivera3 trig v(in) val=0.9 fall=1 td=2.1n targ v(a3) val=0.9 rise=1 td=2.1n
+meas tran slewra3 trig v(a3) val=0.36 rise=1 td=2.1n targ v(a3) val=1.44 rise=1 td=2.1n
+meas tran driverb1 trig v(in) val=0.9 fall=1 td=2.1n targ v(b1) val=0.9 rise=1 td=2.1n
+meas tran slewrb1 trig v(b1) val=0.36 rise=1 td=2.1n targ v(b1) val=1.44 rise=1 td=2.1n
+meas tran driverb2 trig v(in) val=0.9 fall=1 td=2.1n targ v(b2) val=0.9 rise=1 td=2.1n
+meas tran slewrb2 trig v(b2) val=0.36 rise=1 td=2.1n targ v(b2) val=1.44 rise=1 td=2.1n
+meas tran driverb3 trig v(in) val=0.9 fall=1 td=2.1n targ v(b3) val=0.9 rise=1 td=2.1n
+meas tran slewrb3 trig v(b3) val=0.36 rise=1 td=2.1n targ v(b3) val=1.44 rise=1 td=2.1n
+print pairf1 pairf2 pairf3 drivefa1 slewfa1 drivefa2 slewfa2 drivefa3 slewfa3 drivefb1
+print slewfb1 drivefb2 slewfb2 drivefb3 slewfb3 pairr1 pairr2 pairr3 drivera1 slewra1
+print drivera2 slewra2 drivera3 slewra3 driverb1 slewrb1 driverb2 slewrb2 driverb3 slewrb3
 .endc
 .end

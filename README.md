@@ -425,7 +425,7 @@ The tree_paths bench (`ucell-droop tree-paths`) times clkinv_8 driving several c
 | 6x6_loaded | 6 | 6 | 20 fF |
 | 5x8_loaded | 5 | 8 | 20 fF |
 
-ngspice runs the tree's extracted cells on ideal supplies with a 1 ps step, and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. The trees have no wire, so ccs_ceff returns its NLDM result. OpenSTA's delay into a pin does not depend on what the receiver drives, so the side receivers' loads are in the deck alone. Each figure is the worse launch edge's error at the end clkinv_8's input against ngspice, held to 10% (tree_6x6_open_nldm_error and so on in signoff/ucell.toml). On the `make models` build of Figures every tree is timed short, by 7.88% (6x6_open), 6.33% (6x4_open), 5.86% (5x8_loaded), 5.85% (6x6_loaded) and 4.29% (6x4_loaded), each from the port's rising edge but 5x8_loaded, whose worse edge is the falling one. The side receivers' Miller charge stretches each stage's edge, and the written capacitance of clkinv_8 A lies below its 23.17 fF match behind eight clkinv_8.
+ngspice runs the tree's extracted cells on ideal supplies with a 2 ps step (a 1 ps step moved no figure by more than 0.011 points, at twice the run time), and OpenSTA times both launch edges with dmp_ceff_elmore and with ccs_ceff. The trees have no wire, so ccs_ceff returns its NLDM result. OpenSTA's delay into a pin does not depend on what the receiver drives, so the side receivers' loads are in the deck alone. Each figure is the worse launch edge's error at the end clkinv_8's input against ngspice, held to 10% (tree_6x6_open_nldm_error and so on in signoff/ucell.toml). On the `make models` build of Figures, at the 2 ps step, every tree is timed short, by 7.88% (6x6_open), 6.34% (6x4_open), 5.86% (5x8_loaded), 5.85% (6x6_loaded) and 4.30% (6x4_loaded), each from the port's rising edge but 5x8_loaded, whose worse edge is the falling one. The side receivers' Miller charge stretches each stage's edge, and the written capacitance of clkinv_8 A lies below its 23.17 fF match behind eight clkinv_8.
 
 ## Mapped design
 
