@@ -614,7 +614,7 @@ On the far rail the clkinv_8 ring's own drop lengthens its period by 9.5% in ngs
 
 ## CI budget
 
-This release's CI run took 3328 s on 2 cores (under Figures), and the run of the commit before, on two other cores at the same time, 3270 s. Against the release before's 2867 s, signoff's spec benches took 914 s (598 s before), the tree_paths bench among them, and pytest 572 s (422 s). The pin load runs are three a timed pattern now, at a 1 ps step, and `make models` takes about as long as before (1676 s against 1666 s). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
+This release's CI run took 3328 s on 2 cores (under Figures), and the run of the commit before, on two other cores at the same time, 3270 s. Against the release before's 2867 s, signoff's spec benches took 914 s (598 s before), the tree_paths bench among them, and pytest 572 s (422 s). The pin load runs are three a timed pattern now, at a 1 ps step, and `make models` takes about as long as before (1676 s against 1666 s). The machine's speed moves these totals by several minutes: a run of 17f2e46 on cores 0 and 1 alone took 3605 s, with `make models` at 1916 s. The tree bench then moved to a 2 ps step and the pin capacitance hand check to one run for both edges, and the run of b82a1ae on cores 0 and 1 alone took 3356 s (`make models` 1833 s, `make check` 1405 s with pytest 623 s and spec benches 725 s). fa_1 is still left out of the library whole (see fa_1), so CI's sample is every cell that the library holds, and fa_1 is characterised by `make models` on your machine. On this machine fa_1's sweep took 1148 s of simulation on 2 cores (a 2-core run of commit 47c1fe6), and its benches about 7 minutes in the release before, which with the other cells' 2-core run comes to about 80 minutes, so it can't join CI until its simulation is cheaper. Its two-output rule is still held in CI against a direct run with both outputs loaded (tests/test_hand_checks.py makes the three stored kinds of run at one grid point itself), and the model's path for two loaded outputs on synthetic runs (tests/test_model.py).
 
 About two thirds of the time points of a pattern transient sit at the maximum step, a twentieth of the expected output slew, mostly in the settling gaps. A study outside the project ran 24 transients of each cell with that step doubled and quadrupled: ngspice's own transient time fell to 0.73 and 0.59 of the present deck's, delays and slews moved by at most 0.45%, and charges and 1 ps peaks moved by up to 0.85 fC (0.03% of 3071 fC) and 3.7% of the edge's largest draw, where halving the step moves them by up to 0.48 fC and 2.6%. The deck keeps its step.
 
